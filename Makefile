@@ -9,7 +9,7 @@ PROGRAMS := $(patsubst %.cpp,build/bin/%,$(notdir $(wildcard meas/*.cpp model/*.
 TESTS    := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 HEADERS  := $(wildcard meas/*.hpp model/*.hpp gen/*.hpp tests/*.hpp)
 
-.PHONY: all tools test lane lock plots clean
+.PHONY: all tools test test-channel channel check signoff lane lock plots clean
 
 all: tools
 
@@ -31,6 +31,25 @@ build/bin build/tests:
 test: tools $(TESTS)
 	@status=0; for t in $(TESTS); do $$t || status=1; done; exit $$status
 
+# channel model, regenerated into the committed netlist
+channel: build/bin/channel
+	build/bin/channel benches/lib/channel.sp
+
+# channel SDD21 and pulse response, no kit models needed
+test-channel: build/bin/channel_check
+	rm -rf build/channel
+	mkdir -p build/channel
+	printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/channel/.spiceinit
+	cd build/channel && ngspice -b ../../benches/lib/channel_test.sp > channel_test.log 2>&1
+	build/bin/channel_check build/channel/channel_ac.dat build/channel/channel_pulse.dat
+
+# everything CI runs: unit tests, the channel, then the whole sign-off
+check: test test-channel
+	signoff run $(CONFIG)
+
+signoff: tools
+	signoff run $(CONFIG)
+
 # the whole transistor lane at the typical corner
 lane: tools
 	signoff sim $(CONFIG) lane --corner tt
@@ -38,6 +57,12 @@ lane: tools
 # copy of the locked limits
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+PYTHON ?= python3
+plots: doc/img/channel_loss.png
+doc/img/channel_loss.png: scripts/plot_channel.py benches/lib/channel.sp benches/lib/channel_test.sp
+	$(MAKE) test-channel
+	$(PYTHON) scripts/plot_channel.py build/channel/channel_ac.dat $@
 
 clean:
 	rm -rf build spec
