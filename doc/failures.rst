@@ -34,3 +34,36 @@ the specification is numbered as an attempt at that limit.
    * - Residual error in the di-bit fit of a synthetic record
      - Times written at 6 significant digits left 0.037 mV rms of fit error.
      - Times are written at 12 digits; ngspice's wrdata gives 9, which is enough.
+
+2. Front end
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - CTLE output offset sigma of 13.9 mV over 20 samples (bench ctle, tt, schematic)
+     - Devices written as ``m=N`` alone take the mismatch of one unit, because the kit scales mismatch by ``mult``.
+     - ``mult=N m=N`` on every multi-unit device; sigma fell to 4.0 mV over 30 samples.
+   * - Bias current sigma of 15 %
+     - Small core devices in the constant-gm loop (lvt 0.9/0.5, pfet 8/1).
+     - lvt 7.2/4 and pfet 16/4 at the same ratios; sigma fell to 2.4 %.
+   * - CTLE tail headroom of 44 mV at ss_hot
+     - Tail units of 2 um width.
+     - 3 um units, giving about 91 mV.
+   * - Main cursor of 183 mV at ff_cold and a negative h1 at tt (estimate from the AC response and the channel)
+     - A degeneration resistor of 805 ohm over-equalised the channel.
+     - 633 ohm and 1.34 pF; boost stays at 7.9 dB at ff_cold.
+   * - vcm at 1.115 V instead of 1.080 V
+     - The plain pd2nw diode's tiny series resistance upsets ngspice's operating point by about 7.6 uA/V on a pad.
+     - The kit's ESD diode variants, which give 1.080 V.
+   * - Series calibration switch too resistive
+     - pfet_01v8 has a threshold near 1.0 V at these sizes and barely conducts at ss_hot.
+     - pfet_01v8_lvt 40/0.35, with R_on C_in of 4.3 ps at ss_hot.
+   * - Bench parameter and resistor readout
+     - A ``.param`` named ``ln`` collides with the built-in function, and ``@r[resistance]`` reports the value before
+       its temperature coefficient.
+     - The parameter was renamed, and the bench scales R_S by the factor measured on the load resistor's body.
