@@ -1,0 +1,147 @@
+* ============================================================================
+* slicer_pair.sp  speculative StrongARM slicer pair with trim DACs
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* gates
+* ----------------------------------------------------------------------------
+.subckt slicer_pair_inv a y vdd vss params: wn=0.42 wp=0.84
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ twice the NMOS by default, mid-rail trip point
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ minimum by default
+.ends slicer_pair_inv
+
+* ----------------------------------------------------------------------------
+* StrongARM slicer with trim DAC and output latch
+* ----------------------------------------------------------------------------
+* The threshold is set by a second, smaller input pair on the same tail whose
+* gates hang on two resistors from vdd. The DAC sinks c units from trim_p and
+* 63-c units from trim_n, so code 63 pulls trim_p lowest and gives the most
+* positive threshold. The unit current comes from the constant-gm bias, whose
+* resistor is res_high_po like the trim loads, so the span moves by about 10%
+* over the corners, mostly with the CTLE's output common mode.
+.subckt slicer_pair_strongarm inp inn clk c0 c1 c2 c3 c4 c5 vbn q qb vdd vss
+
+* input pairs and tail
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ evaluation current, 3 um for integration gain
+xin_p di_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
+xin_n di_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
+xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gates at 1.4 to 1.8 V, a quarter of the input gm
+xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gates at 1.4 to 1.8 V, a quarter of the input gm
+
+* regenerative latch
+xlatch_n_n out_n out_p di_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
+xlatch_n_p out_p out_n di_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
+xlatch_p_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ restores the high side, kept small for speed
+xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ restores the high side, kept small for speed
+
+* precharge
+* A half-finished reset leaves the last decision on the integrating nodes.
+* With 0.84 um and 0.42 um devices here the threshold moved by 50 mV towards
+* the previous decision.
+xpre_di_n  di_n  clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ complete reset at ss_hot
+xpre_di_p  di_p  clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ complete reset at ss_hot
+xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ resets the output node within 150 ps
+xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ resets the output node within 150 ps
+
+* trim loads
+xload_p vdd trim_p vss sky130_fd_pr__res_high_po w=0.35 l=24                                                $ 24.5 kohm, 10 mV a unit at tt
+xload_n vdd trim_n vss sky130_fd_pr__res_high_po w=0.35 l=24                                                $ 24.5 kohm, 10 mV a unit at tt
+xhold_p trim_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
+xhold_n trim_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
+
+* code inverters
+xinv0 c0 c0b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+xinv1 c1 c1b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+xinv2 c2 c2b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+xinv3 c3 c3b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+xinv4 c4 c4b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+xinv5 c5 c5b vdd vss slicer_pair_inv                                                                        $ minimum, static code
+
+* binary-weighted sources
+xsrc0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ unit of 0.4 uA, long for matching
+xsrc1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ two units
+xsrc2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ four units
+xsrc3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ eight units
+xsrc4 s4 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ 16 units
+xsrc5 s5 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ 32 units
+
+* steering
+xsteer0_p trim_p c0  s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer0_n trim_n c0b s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer1_p trim_p c1  s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer1_n trim_n c1b s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer2_p trim_p c2  s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer2_n trim_n c2b s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer3_p trim_p c3  s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer3_n trim_n c3b s3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer4_p trim_p c4  s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer4_n trim_n c4b s4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer5_p trim_p c5  s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+xsteer5_n trim_n c5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ switch only, static code
+
+* output latch
+* The StrongARM nodes drive nothing but two equal inverters, which both start
+* each evaluation from the same state. A gate whose load depends on the stored
+* decision (a NAND input, or a PMOS with its drain on q) gave 34 to 66 mV of
+* hysteresis here.
+xbuf_n out_n set   vdd vss slicer_pair_inv wn=0.42 wp=3                                                     $ strong pull-up, small input load
+xbuf_p out_p reset vdd vss slicer_pair_inv wn=0.42 wp=3                                                     $ strong pull-up, small input load
+xinv_set   set   set_b   vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the q pull-up
+xinv_reset reset reset_b vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the qb pull-up
+xup_q    q  set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ q rising into the mux
+xup_qb   qb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ qb rising
+xdown_q  q  reset   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ q falling, one stage after out_p
+xdown_qb qb set     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ qb falling, one stage after out_n
+xkeep_q  qb q  vdd vss slicer_pair_inv wn=0.42 wp=0.42                                                      $ weak, holds q while both inputs are low
+xkeep_qb q  qb vdd vss slicer_pair_inv wn=0.42 wp=0.42                                                      $ weak, holds qb while both inputs are low
+.ends slicer_pair_strongarm
+
+* ----------------------------------------------------------------------------
+* slicer pair
+* ----------------------------------------------------------------------------
+.subckt slicer_pair inp inn clk sel force_en force_val code_p0 code_p1 code_p2 code_p3 code_p4 code_p5
++ code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac dec vdd vss
+
+* DAC reference
+xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=50 m=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 20 uA into 50 units
+xdecouple ibias_dac vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  $ 32 fF on the mirror gate
+
+* slicers
+xslicer_p inp inn clk code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 ibias_dac hi hib vdd vss slicer_pair_strongarm  $ +h1 slicer
+xslicer_m inp inn clk code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac lo lob vdd vss slicer_pair_strongarm  $ -h1 slicer
+
+* select
+xinv_force force_en force_enb vdd vss slicer_pair_inv                                                       $ static control
+xpass_sel_n sel       force_enb pick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sel path, wide for speed
+xpass_sel_p sel       force_en  pick vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sel path, wide for speed
+xpass_val_n force_val force_en  pick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static path, minimum
+xpass_val_p force_val force_enb pick vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static path, minimum
+xinv_pick  pick  pickb vdd vss slicer_pair_inv wn=1 wp=2                                                    $ drives two pass gates
+xinv_pick2 pickb pickt vdd vss slicer_pair_inv wn=1.5 wp=3                                                  $ drives two pass gates
+
+* mux
+xmux_hi_n hi pickt mux vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ passes the +h1 decision
+xmux_hi_p hi pickb mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ passes the +h1 decision
+xmux_lo_n lo pickb mux vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ passes the -h1 decision
+xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ passes the -h1 decision
+
+* decision latch, transparent while clk is high
+* The mux output only drives the gates of a clocked inverter, so the slicer
+* latch does not have to charge the storage node through two pass gates.
+xinv_clk clk clkb vdd vss slicer_pair_inv wn=0.84 wp=1.68                                                   $ local clkb for the latch only
+xlatch_p1 latch_p mux   vdd    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ stacked, twice the NMOS
+xlatch_p2 hold_b  clkb  latch_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ stacked, twice the NMOS
+xlatch_n2 hold_b  clk   latch_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ hold_b falling within 60 ps at ss_hot
+xlatch_n1 latch_n mux   vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ hold_b falling within 60 ps at ss_hot
+xkeep_p1 keep_p dec  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
+xkeep_p2 hold_b clk  keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
+xkeep_n2 hold_b clkb keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
+xkeep_n1 keep_n dec  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
+xdrv hold_b dec vdd vss slicer_pair_inv wn=3 wp=6                                                           $ 50 fF of route and pins
+
+* wire loads
+xwire_clk  clk  vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                  $ 5 fF, clock spine over both slicers
+xwire_hi   hi   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
+xwire_lo   lo   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
+xwire_pick pick vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, select to mux
+.ends slicer_pair
