@@ -67,3 +67,48 @@ the specification is numbered as an attempt at that limit.
      - A ``.param`` named ``ln`` collides with the built-in function, and ``@r[resistance]`` reports the value before
        its temperature coefficient.
      - The parameter was renamed, and the bench scales R_S by the factor measured on the load resistor's body.
+
+3. Slicer pair
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 34 mV of hysteresis
+     - A NAND latch driven directly by the StrongARM outputs loads them by the stored state.
+     - Each StrongARM output drives one of two equal inverters, which drive the set/reset latch.
+   * - 66 mV of hysteresis
+     - A PMOS pull-up on q gated by a StrongARM node.
+     - The same isolation, with the pull-up driven through a second inverter.
+   * - Threshold pulled 50 mV towards the last decision
+     - Precharge devices of 0.84/0.42 um left the reset unfinished.
+     - Precharge devices of 1.5 um and 1 um.
+   * - DAC offset of about 40 mV that moved with code, and toggling decisions
+     - A DAC steered or clock-gated at the integrating nodes adds code-dependent capacitance, and bottom-switched
+       arrays starved the precharge.
+     - A static DAC into resistor loads driving a second, small input pair on the same tail.
+   * - DAC span of 91 mV at ff_cold
+     - The span had been measured at a fixed 1.4 V input common mode, but the CTLE gives 1.60 V at ff_cold.
+     - The table deck takes its common mode from an idle front end, and the DAC loads went up to 24.5 kohm.
+   * - dec after the clock fell at ss_hot
+     - A pass-gate decision latch with a weak driver.
+     - A clocked-inverter latch and a 3/6 um driver.
+   * - Low gain and dithering decisions at ff_cold
+     - A 6 um tail shortened integration to about 60 ps.
+     - A 3 um tail.
+   * - Threshold moved 2 to 5 mV with the time step
+     - Steps of 20 ps at ff_cold flipped decisions at 7 mV of overdrive; trapezoidal integration at 20 ps stopped
+       with "timestep too small".
+     - A coarse pass in gear at 20 ps, then a fine pass in trap at 5 ps at most.
+   * - Ramp started above the threshold after the jump from code 0 to 63
+     - The trim nodes settle with a time constant of about 5 ns at ss_hot.
+     - 40 settling clocks after that jump and 16 after the others.
+   * - Raw offset sigma of about 14 mV, against the plan's 8 mV (12 seeded samples, tt, exploration deck)
+     - The input pair runs at about 1 V of overdrive, so integration gain is low and latch mismatch passes through.
+     - Attempt 1 at the plan's figure: larger latch devices gave 13.2 mV and slowed the StrongARM to 360 ps, and were
+       taken back. The offset is trimmed by the DAC, whose span covers h1 of 60 mV plus three sigma; the slicer
+       bench that measures the specification's trimmed row is not built yet.
