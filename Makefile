@@ -9,7 +9,7 @@ PROGRAMS := $(patsubst %.cpp,build/bin/%,$(notdir $(wildcard meas/*.cpp model/*.
 TESTS    := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 HEADERS  := $(wildcard meas/*.hpp model/*.hpp gen/*.hpp tests/*.hpp)
 
-.PHONY: all tools test test-channel channel check signoff lane lock plots clean
+.PHONY: all tools test test-channel channel stimulus check signoff lane lock plots clean
 
 all: tools
 
@@ -30,6 +30,10 @@ build/bin build/tests:
 # unit tests of the measurements, the model and the generators
 test: tools $(TESTS)
 	@status=0; for t in $(TESTS); do $$t || status=1; done; exit $$status
+
+# interpolator bench stimulus, regenerated into the committed deck include
+stimulus: build/bin/pi_stimulus
+	build/bin/pi_stimulus benches/pi_stimulus.sp
 
 # channel model, regenerated into the committed netlist
 channel: build/bin/channel

@@ -1,0 +1,127 @@
+* pi testbench
+* ============================================================================
+* pi.sp  interpolator code sweep and quadrant boundary steps
+* ============================================================================
+
+* ---------------------------------------------------------------- supplies
+* The mixer, the two buffers, the bias and the loads have supplies of their
+* own, so that each power figure holds one block.
+vdd      vdd      0 {vdd}
+vdd_clk  vdd_clk  0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
+vdd_ctl  vdd_ctl  0 {vdd}
+vdd_load vdd_load 0 {vdd}
+
+* ---------------------------------------------------------------- bench clocks
+* 1 GHz, 0.6 V swing about 1.2 V, 40 ps edges, 50 ohm per side. ck_ip rises
+* through 1.2 V at every whole ns from 1 ns on, and qp follows 250 ps later.
+vclock_ip source_ip 0 pulse(0.9 1.5 980p 40p 40p 460p 1n)
+vclock_in source_in 0 pulse(1.5 0.9 980p 40p 40p 460p 1n)
+vclock_qp source_qp 0 pulse(0.9 1.5 1230p 40p 40p 460p 1n)
+vclock_qn source_qn 0 pulse(1.5 0.9 1230p 40p 40p 460p 1n)
+rclock_ip source_ip ck_ip 50
+rclock_in source_in ck_in 50
+rclock_qp source_qp ck_qp 50
+rclock_qn source_qn ck_qn 50
+xwire_ck_ip ck_ip 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7   $ 30 fF, route to two mixers as in the lane
+xwire_ck_in ck_in 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xwire_ck_qp ck_qp 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+xwire_ck_qn ck_qn 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+
+* ---------------------------------------------------------------- bias
+xbias ibias_ctle ibias_pi ibias_pi_spare ibias_dac_clk ibias_dac_clkb ibias_dac_spare2 ibias_dac_spare3
++ vdd_bias 0 bias_gen
+xload_ctle   ibias_ctle       ibias_ctle       0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ diode on an unused output
+xload_pi     ibias_pi_spare   ibias_pi_spare   0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_dac2   ibias_dac_spare2 ibias_dac_spare2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xload_dac3   ibias_dac_spare3 ibias_dac_spare3 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xwire_ibias_pi ibias_pi 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7                                                $ 30 fF, bias route as in the lane
+
+* ---------------------------------------------------------------- controls
+* Each control pin is driven by an inverter from a 30 ps PWL edge, as from a
+* register of the logic.
+.subckt pi_driver a y vdd vss
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends pi_driver
+
+.include $ROOT/benches/pi_stimulus.sp
+
+xdrive_cell0  cell0_b  cell0  vdd_ctl 0 pi_driver
+xdrive_cell1  cell1_b  cell1  vdd_ctl 0 pi_driver
+xdrive_cell2  cell2_b  cell2  vdd_ctl 0 pi_driver
+xdrive_cell3  cell3_b  cell3  vdd_ctl 0 pi_driver
+xdrive_cell4  cell4_b  cell4  vdd_ctl 0 pi_driver
+xdrive_cell5  cell5_b  cell5  vdd_ctl 0 pi_driver
+xdrive_cell6  cell6_b  cell6  vdd_ctl 0 pi_driver
+xdrive_cell7  cell7_b  cell7  vdd_ctl 0 pi_driver
+xdrive_cell8  cell8_b  cell8  vdd_ctl 0 pi_driver
+xdrive_cell9  cell9_b  cell9  vdd_ctl 0 pi_driver
+xdrive_cell10 cell10_b cell10 vdd_ctl 0 pi_driver
+xdrive_cell11 cell11_b cell11 vdd_ctl 0 pi_driver
+xdrive_cell12 cell12_b cell12 vdd_ctl 0 pi_driver
+xdrive_cell13 cell13_b cell13 vdd_ctl 0 pi_driver
+xdrive_cell14 cell14_b cell14 vdd_ctl 0 pi_driver
+xdrive_cell15 cell15_b cell15 vdd_ctl 0 pi_driver
+xdrive_sign_i sign_i_b sign_i vdd_ctl 0 pi_driver
+xdrive_sign_q sign_q_b sign_q vdd_ctl 0 pi_driver
+
+* ---------------------------------------------------------------- interpolator and buffers
+xmix ck_ip ck_in ck_qp ck_qn cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7
++ cell8 cell9 cell10 cell11 cell12 cell13 cell14 cell15 sign_i sign_q ibias_pi
++ mix_p mix_n vdd 0 pi_mixer
+xwire_mix_p mix_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 10 fF, route to two buffers as in the lane
+xwire_mix_n mix_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+
+* clock and its complement, as clk0 and clk180 of the lane
+xbuf_clk  mix_p mix_n clk  clk_deser  vdd_clk 0 cml2cmos
+xbuf_clkb mix_n mix_p clkb clkb_deser vdd_clk 0 cml2cmos
+
+* ---------------------------------------------------------------- loads
+* Each slicer clock is one slicer pair's clk pin, deciding a steady +10 mV
+* with its slicers at codes 32 and 31.
+vslice_p slice_p 0 {vdd - 0.4 + 0.005}
+vslice_n slice_n 0 {vdd - 0.4 - 0.005}
+xpair_clk  slice_p slice_n clk  vdd_load 0 0
++ 0 0 0 0 0 vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load 0
++ ibias_dac_clk dec_clk vdd_load 0 slicer_pair
+xpair_clkb slice_p slice_n clkb vdd_load 0 0
++ 0 0 0 0 0 vdd_load vdd_load vdd_load vdd_load vdd_load vdd_load 0
++ ibias_dac_clkb dec_clkb vdd_load 0 slicer_pair
+xwire_clk  clk  0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6      $ 15 fF, buffer to pair as in the lane
+xwire_clkb clkb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+xwire_dec_clk  dec_clk  0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+xwire_dec_clkb dec_clkb 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+
+* deserialiser and divider clocks: route and pins as estimated in the lane
+xwire_clk_deser  clk_deser  0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   $ 62 fF
+xwire_clkb_deser clkb_deser 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   $ 62 fF
+
+* ---------------------------------------------------------------- run
+* A 20 ps step moves the measured edges by less than 1 ps against 10 ps and
+* takes 40% less time.
+.tran 20p {pi_stop}
+
+.control
+run
+
+* power over the code sweep
+meas tran mixer_current avg i(vdd) from=13n to=140n
+meas tran buffer_current avg i(vdd_clk) from=13n to=140n
+let mixer_power_mw  = -1000*mixer_current*v(vdd)[0]
+let buffer_power_mw = -500*buffer_current*v(vdd)[0]
+print mixer_power_mw
+print buffer_power_mw
+
+* waveforms for pi_meas
+let ck_ref = v(ck_ip)
+let out_p  = v(clk)
+let out_n  = v(clkb)
+let state  = v(mark_state)
+let code   = v(mark_code)
+set wr_singlescale
+set wr_vecnames
+wrdata pi.dat ck_ref out_p out_n state code
+.endc
+
+.end
