@@ -112,3 +112,37 @@ the specification is numbered as an attempt at that limit.
      - Attempt 1 at the plan's figure: larger latch devices gave 13.2 mV and slowed the StrongARM to 360 ps, and were
        taken back. The offset is trimmed by the DAC, whose span covers h1 of 60 mV plus three sigma; the slicer
        bench that measures the specification's trimmed row is not built yet.
+
+4. Interpolator and clock buffers
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - CML-to-CMOS output stuck high
+     - A self-biased differential amplifier ran at about 5 uA in weak inversion, and the mixer's 1.6 V common mode
+       lay outside its input range.
+     - AC coupling into inverter stages.
+   * - Buffer delay moving 60 ps with the code
+     - Inverters biased by shunt feedback resistors had a Miller-reduced input impedance, so the coupling acted as a
+       differentiator.
+     - Both inputs biased from a replica inverter through 20 kohm.
+   * - Buffer outputs stopped switching
+     - Cross-coupled keepers on the AC-coupled inverter pair latched.
+     - Keepers removed and a dummy inverter load added.
+   * - Large duty-cycle error
+     - A half-width replica sat 120 mV off the real threshold because of narrow-width effects.
+     - The replica uses exactly the input inverter's widths.
+   * - INL of 9.7 degrees at tt
+     - Unit pairs of 1/0.3 um and a 133 fF rounding capacitor left edges too square and pairs compressive.
+     - Pairs of 2/0.6 um and 206 fF, about 3.5 degrees static and 3.8 degrees in bench pi.
+   * - False glitches of 0.9 codes in bench pi
+     - A settle of 1 ns after each jump to a boundary read the coupling's recovery as a glitch.
+     - 5 ns of settling after each jump.
+   * - False duty error of 15 ps in pi_meas
+     - The duty measurement took the next falling edge even after the next code update.
+     - Only edge pairs inside one sweep window count.
