@@ -146,3 +146,33 @@ the specification is numbered as an attempt at that limit.
    * - False duty error of 15 ps in pi_meas
      - The duty measurement took the next falling edge even after the next code update.
      - Only edge pairs inside one sweep window count.
+
+5. Deserialisers and divider
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - 24 errors at tt and 47 at ss_hot with a 400 ps decision delay (benches/deser.sp)
+     - Capture on clk0 falling raced the slicer pair's own decision latch, which also closes on its clock's fall.
+     - Each stream is captured by a latch open while its own slicer clock is low, so the two latches form a
+       master-slave pair.
+   * - 12 of 44 odd data bits wrong at tt
+     - A transparent latch ahead of the odd data capture ate its setup time.
+     - The capture latch is always first in the chain.
+   * - 1:2 stage sampling about 150 ps from the retimed data's transitions at tt (estimate from the measured delay)
+     - The divider ran from clk0, 450 ps ahead of clk250.
+     - The divider runs from clk180.
+   * - 68 errors at ss_hot with the edge phase moved by +250 ps
+     - Edge streams retimed on clk0 alone had a window that depended on decision delay and edge phase.
+     - Edge streams are captured on their own deserialiser clocks (clk90 and clk270 buffer outputs), then retimed.
+   * - 5 to 44 odd edge errors at +270 ps edge phase
+     - The 1:2 stage sampled before the stream left the last clk0 latch.
+     - A short delay line in the divider's drivers and a single inverter pair before the capture.
+   * - Divider power of 0.53 mW
+     - It drove every latch clock as a true and complement pair.
+     - Each deserialiser buffers its own clk500 and clk250; the divider draws 0.28 mW at tt.
