@@ -1,0 +1,62 @@
+meander-eye lane: front end di-bit run
+* ============================================================================
+* frontend.sp  PRBS7 through the channel into the front end
+* ============================================================================
+* The front end is loaded by its four slicer pairs with their clocks held
+* low, so the slicer inputs sit in precharge and no kickback is seen. The
+* lane run shows what the kickback costs.
+.include header.spice
+.include cells.spice
+.include tx.sp
+.include channel.sp
+.include stimulus.spice
+
+* ---------------------------------------------------------------------------
+* supply and stimulus
+* ---------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+xtx tx_p tx_n tx_source
+xchannel tx_p tx_n pad_p pad_n channel
+
+* ---------------------------------------------------------------------------
+* front end
+* ---------------------------------------------------------------------------
+xterm pad_p pad_n inp inn vcm vdd 0 rx_term
+xctle inp inn vcm 0 ibias_ctle vin_p vin_n vdd 0 ctle
+xbias ibias_ctle ibias_pi_data ibias_pi_edge ibias_dac_data_even ibias_dac_data_odd
++ ibias_dac_edge_even ibias_dac_edge_odd vdd 0 bias_gen
+
+* mixer bias inputs
+xload_pi_data ibias_pi_data ibias_pi_data 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode as at a mixer's bias port
+xload_pi_edge ibias_pi_edge ibias_pi_edge 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode as at a mixer's bias port
+
+* slicer pairs at code 32, clocks low
+xpair_data_even vin_p vin_n 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd ibias_dac_data_even dec_data_even vdd 0 slicer_pair
+xpair_data_odd  vin_p vin_n 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd ibias_dac_data_odd  dec_data_odd  vdd 0 slicer_pair
+xpair_edge_even vin_p vin_n 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd ibias_dac_edge_even dec_edge_even vdd 0 slicer_pair
+xpair_edge_odd  vin_p vin_n 0 0 0 0 0 0 0 0 0 vdd 0 0 0 0 0 vdd ibias_dac_edge_odd  dec_edge_odd  vdd 0 slicer_pair
+
+* wire loads as in the lane
+xwire_inp   inp   0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um of route
+xwire_inn   inn   0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um of route
+xwire_vin_p vin_p 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, about 250 um spine past four pairs
+xwire_vin_n vin_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, about 250 um spine past four pairs
+
+* ---------------------------------------------------------------------------
+* run
+* ---------------------------------------------------------------------------
+* The transmitter's file source sets no breakpoints. A 5 ps step moves the
+* slicer input by at most 1.3 mV against a 2 ps step at tt, since the channel
+* has long since rounded the 30 ps edges, and takes 40% of the time.
+.save v(vin_p) v(vin_n)
+.options method=gear klu
+.tran 1p {frontend_stop} 0 5p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vin = v(vin_p) - v(vin_n)
+wrdata frontend.dat vin
+.endc
+.end
