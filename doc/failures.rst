@@ -176,3 +176,39 @@ the specification is numbered as an attempt at that limit.
    * - Divider power of 0.53 mW
      - It drove every latch clock as a true and complement pair.
      - Each deserialiser buffers its own clk500 and clk250; the divider draws 0.28 mW at tt.
+
+6. Lane
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every block ran from a floating supply at 0.88 V, with the slicer clocks at 0.2 V
+     - ngspice replaced the node ``vdd``, at the 112th place of the rx_lane instance line, with the parameter
+       ``{vdd}``; it does this from the 100th node on.
+     - The decks name the supply net ``supply``, and rx_lane.sp notes the hazard beside its port list.
+   * - Front-end run ten times slower than expected
+     - The plain kit diodes in rx_term took 14 Newton iterations a step.
+     - The kit's ESD diode variants, which take two.
+   * - Lane deck at 16 s of CPU a nanosecond and 1.2 GB
+     - Every vector saved, the sparse solver and a 2 ps step.
+     - Only the written vectors are saved, KLU is used (matrix factoring 16.7 s down to 4.6 s on a 14 ns run), and the
+       step is held to 5 ps, which moves the slicer input by at most 1.3 mV at tt.
+   * - "Too many parameters for deser_1to4"
+     - The deserialiser's port list changed during integration.
+     - rx_lane follows the table at the deserialiser's subcircuit line.
+   * - Row clock_alignment at 8.88 ps at ss_hot (attempt 1; bench lane, schematic)
+     - The clock-network run sweeps the codes upward, and the interpolator and buffers settle slowly after each
+       step, so the swept table lies later than the steady state. Holding code 42 for 14 ns with the pads at rest put
+       clk0 7.2 ps earlier than the swept table.
+     - Not fixed yet. A settle of 2750 ps instead of 750 ps halved the bias in a short sweep, but doubles the clock
+       run's CPU time. The row stands in the pending list.
+   * - Row edge_errors at 4, 29 and 4 edge bits at tt, ss_hot and ff_cold (attempt 1; bench lane, schematic)
+     - Every wrong edge bit is consistent with the slicer resolving 7 to 29 ps after its clock-pin crossing, while
+       the measurement takes the slicer input at the crossing itself and leaves out the aperture delay.
+     - Not fixed yet. The slicers' aperture delay must be measured at each corner and used by the edge check and the
+       model alike. The row stands in the pending list.
