@@ -51,7 +51,8 @@ it while its part is not built.
      - One clk0 phase cannot retime both edge streams, so half the votes became noise at tt and ss_hot.
      - CDR votes silently wrong
      - Capture on the slot's own edge, then align on clk0 rising; word order d0 e0 d1 e1 fixed.
-     - Design deck benches/deser.sp; row edge_errors (bench lane).
+     - Design deck benches/deser.sp, with ideal decision waveforms; row edge_errors (bench lane), not met yet; the
+       deck with the real slicer pairs is pending (retiming_dr5_deck).
    * - DR6
      - An offset of +120 mV ends the bounded search at code 63 with no time-out firing; an idle transmitter winds the
        integrator up; constant data passes a vote-balance test.
@@ -105,7 +106,8 @@ them when it is built.
    * - R2.2
      - With one capture edge for even data and odd edge, e1 leaves in the slot of d2 and half the votes are random.
      - Even data gets one more clk0 period of delay than odd edge; all four streams leave at one common latency.
-     - Design deck benches/deser.sp checks every bit at one latency; row edge_errors in the lane.
+     - Design deck benches/deser.sp checks every bit of all four streams at one latency at three corners; the lane's
+       bit compare and row edge_errors use the same word order.
    * - R2.3
      - An eye wider than the scan's 0.75 UI has an edge outside the range, and "edge not found" stops bring-up on a
        good link.
@@ -122,3 +124,46 @@ them when it is built.
      - The loops are exchanged: at a few fixed phase offsets all four data thresholds are bisected at once, on the
        checker's counters for each path and previous bit.
      - Pending (review2_scan_order).
+
+3. Review of the retiming change
+--------------------------------
+
+During design the deserialisers' capture was changed from the plan's two clk0 edges to a latch on each stream that
+is open while that stream's own slicer clock is low, with an extra half-period latch on the even streams and the
+divider on clk180. That change was reviewed by reading and hand calculation, by a pass that had no part in it. The
+slot order d0 e0 d1 e1 and the latency of clk0 rising edges N-7 to N-4 were worked through for all four streams,
+as were the hold of each capture latch against the decision latch's opening, the 1:2 and 1:4 stages, the divider's
+logic and reset, and the loads and skew of the four deserialiser clock nets, with no fault found. The findings
+below remain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RT1
+     - At ss_hot with the edge clock 270.5 ps late (data offset -12 codes with 83 ps of interpolator mismatch), the
+       odd edge decision settles 533.5 ps after the next clk0 rising edge, and two latch delays plus the align
+       latch's setup must fit in 367.5 ps. The hand estimate runs from 56 ps of margin to a failure, and the
+       deserialiser deck's decision delay of at most 400 ps cannot show it.
+     - Low, since the CDR's votes are frozen at such offsets
+     - Rerun the deserialiser deck at ss_hot with a 513 ps decision delay and the lane's clock loads; if short, drop
+       the transparent second latch from the odd streams.
+     - Pending (retiming_odd_edge_ss_hot).
+   * - RT2
+     - The deck of DR5 with the real slicer pairs at three phase offsets does not exist; benches/deser.sp uses
+       ideal decision waveforms and is not a sign-off bench, and the glitch when the decision latch opens is not
+       measured.
+     - Low to medium (coverage)
+     - Compare q_edge with the slicers' own dec in the lane at ss_hot, and measure the glitch in the slicer timing
+       deck.
+     - Pending (retiming_dr5_deck).
+   * - RT3
+     - The plan's text still gives the old capture edges, the divider on clk0 and the old port lists.
+     - Low
+     - The datasheet (section 5) gives the design as built.
+     - Datasheet.
