@@ -9,7 +9,7 @@ PROGRAMS := $(patsubst %.cpp,build/bin/%,$(notdir $(wildcard meas/*.cpp model/*.
 TESTS    := $(patsubst tests/%.cpp,build/tests/%,$(wildcard tests/test_*.cpp))
 HEADERS  := $(wildcard meas/*.hpp model/*.hpp gen/*.hpp tests/*.hpp)
 
-.PHONY: all tools test test-channel channel stimulus check signoff lane lock plots clean
+.PHONY: all tools test test-channel channel stimulus check signoff lane lock plots eye clean
 
 all: tools
 
@@ -64,6 +64,11 @@ lock:
 
 PYTHON ?= python3
 plots: doc/img/channel_loss.png
+
+# eye of the last typical lane run (make lane first)
+LANE_RUN := build/signoff/meander_eye.sim.lane/spec/lane/tt
+eye: $(LANE_RUN)/lane.dat
+	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane.dat doc/img/lane_eye_tt.png
 doc/img/channel_loss.png: scripts/plot_channel.py benches/lib/channel.sp benches/lib/channel_test.sp
 	$(MAKE) test-channel
 	$(PYTHON) scripts/plot_channel.py build/channel/channel_ac.dat $@
