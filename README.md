@@ -62,7 +62,7 @@ The tests, as CI runs them (unit tests, the channel check, then the whole sign-o
 ## Tools
 
 The project needs ngspice 45, g++ with C++17, GNU make, rsync, patch, python3 and the SKY130 kit under $PDK_ROOT.
-The plots need python3 with numpy and matplotlib (`make plots`).
+The plots need python3 with numpy and matplotlib (`make plots`, and `make eye` after `make lane`).
 
 Sign-off is judged by `signoff`, a tool the project needs and does not contain. `signoff run
 signoff/meander_eye.toml` runs every bench at the corners of the specification and holds each figure to its limit.
