@@ -41,37 +41,14 @@ struct Sweep {
 // ---------------------------------------------------------------------------
 // AC sweep
 // ---------------------------------------------------------------------------
-// wave::read takes time as its scale, so the frequency sweep is read here
-// with the same rules.
 Sweep read_sweep(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error(path + ": cannot open");
-    std::string line;
-    if (!std::getline(in, line)) throw std::runtime_error(path + ": empty");
-    std::istringstream header(line);
-    std::vector<std::string> names;
-    for (std::string name; header >> name;) names.push_back(name);
-    if (names != std::vector<std::string>{"frequency", "s21_re", "s21_im"})
+    auto table = wave::read(path, "frequency");
+    if (table.names != std::vector<std::string>{"frequency", "s21_re", "s21_im"})
         throw std::runtime_error(path + ": header is not 'frequency s21_re s21_im'");
 
     Sweep sweep;
-    size_t number = 1;
-    while (std::getline(in, line)) {
-        ++number;
-        std::istringstream row(line);
-        std::vector<double> values;
-        for (std::string field; row >> field;) {
-            char* end = nullptr;
-            double value = std::strtod(field.c_str(), &end);
-            if (end == field.c_str() || *end != '\0' || !std::isfinite(value))
-                throw std::runtime_error(path + ":" + std::to_string(number) + ": bad number '" + field + "'");
-            values.push_back(value);
-        }
-        if (values.empty()) continue;
-        if (values.size() != 3) throw std::runtime_error(path + ":" + std::to_string(number) + ": not 3 fields");
-        sweep.frequency.push_back(values[0]);
-        sweep.s21.emplace_back(values[1], values[2]);
-    }
+    sweep.frequency = table["frequency"];
+    for (size_t k = 0; k < table.rows(); ++k) sweep.s21.emplace_back(table["s21_re"][k], table["s21_im"][k]);
 
     // uniform grid from DC
     size_t count = sweep.frequency.size();

@@ -33,7 +33,8 @@ struct Table {
     size_t rows() const { return columns.empty() ? 0 : columns[0].size(); }
 };
 
-inline Table read(const std::string& path) {
+// The first column is the scale (time, or frequency for an AC sweep) and must not fall.
+inline Table read(const std::string& path, const std::string& scale = "time") {
     std::ifstream in(path);
     if (!in) throw std::runtime_error(path + ": cannot open");
 
@@ -42,8 +43,8 @@ inline Table read(const std::string& path) {
     if (!std::getline(in, line)) throw std::runtime_error(path + ": empty");
     std::istringstream header(line);
     for (std::string name; header >> name;) table.names.push_back(name);
-    if (table.names.empty() || table.names[0] != "time")
-        throw std::runtime_error(path + ": header does not start with time");
+    if (table.names.empty() || table.names[0] != scale)
+        throw std::runtime_error(path + ": header does not start with " + scale);
     table.columns.resize(table.names.size());
 
     size_t number = 1;
@@ -68,7 +69,7 @@ inline Table read(const std::string& path) {
 
     const auto& time = table.columns[0];
     for (size_t i = 1; i < time.size(); ++i)
-        if (!(time[i] >= time[i - 1])) throw std::runtime_error(path + ": time goes backwards");
+        if (!(time[i] >= time[i - 1])) throw std::runtime_error(path + ": " + scale + " goes backwards");
     return table;
 }
 

@@ -32,6 +32,11 @@ int main() {
     CHECK_NEAR(falling[0], 1.75, 1e-12);
     CHECK(wave::crossings(time, v, 0.25, wave::Edge::either).size() == 4);
 
+    // another scale
+    auto sweep = wave::read(write("wave_sweep.dat", "frequency re\n0 1\n1e9 0.5\n"), "frequency");
+    CHECK_NEAR(sweep["re"][1], 0.5, 1e-12);
+    CHECK_THROWS(wave::read(write("wave_sweep_time.dat", "frequency re\n0 1\n1e9 0.5\n")));
+
     // garbled and missing input
     CHECK_THROWS(wave::read("build/tests/no_such_file.dat"));
     CHECK_THROWS(wave::read(write("wave_empty.dat", "")));
