@@ -26,7 +26,8 @@ Release 1 carries the whole lane on transistors. The codes of the lane (phase an
 calculation on the di-bit responses of the transistor front end, the DAC tables and the code-to-time tables, all
 simulated at the same corner inside the lane bench. The table gives the figures of the CI sign-off run of
 20 December 2026 (`signoff run signoff/meander_eye.toml` on a clean clone); its last column names the bench. Every
-figure comes from the schematic (no layout exists yet), with estimated wire loads.
+figure comes from the schematic (no layout exists yet), with estimated wire loads, except the two rows that name
+the model and the bench's channel.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|
@@ -35,7 +36,7 @@ figure comes from the schematic (no layout exists yet), with estimated wire load
 | Energy, whole lane with clock buffers (pJ/bit) | 8.56 | 7.81 | 9.08 | at most 30 at tt | lane |
 | Clock-pin crossings against the code-to-time tables (ps) | 7.7 | 8.9 (not met) | 5.5 | at most 8 | lane |
 | Edge bits against the slicer input (bits) | 4 of 99 (not met) | 29 of 99 (not met) | 4 of 87 (not met) | 0 | lane |
-| Di-bit model eye height at the lane's codes (mVppd) | 430.3 | 500.0 | 324.2 | (model agreement not built) | lane |
+| Di-bit model eye height at the lane's codes (mVppd), from the model on the schematic's block runs | 430.3 | 500.0 | 324.2 | (model agreement not built) | lane |
 | CTLE boost at 1 GHz over DC (dB) | 8.64 | 8.62 | 7.92 | at least 6 | ctle |
 | CTLE output offset, sigma over 30 samples (mV) | 4.04 | | | reported | ctle |
 | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
@@ -43,7 +44,7 @@ figure comes from the schematic (no layout exists yet), with estimated wire load
 | Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
 | Largest edge move across a quadrant step (codes) | 0.49 | 0.68 | 0.55 | at most 1.5 | pi |
 | Extra or missing clock edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| Channel SDD21 at 1 GHz (dB) | -14.00 | | | 14 within 0.3 | make test-channel |
+| Channel SDD21 at 1 GHz (dB), bench channel model | -14.00 | | | 14 within 0.3 | make test-channel |
 
 Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
 reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
