@@ -27,6 +27,9 @@ build/tests/%: tests/%.cpp $(HEADERS) | build/tests
 build/bin build/tests:
 	mkdir -p $@
 
+# rules of the logic, the model and the benches
+include $(sort $(wildcard mk/*.mk))
+
 # unit tests of the measurements, the model and the generators
 test: tools $(TESTS)
 	@status=0; for t in $(TESTS); do $$t || status=1; done; exit $$status
