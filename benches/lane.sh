@@ -1,11 +1,17 @@
 #!/usr/bin/env bash
 # ============================================================================
-# lane.sh  transistor lane at one corner, from block runs to bit compare
+# lane.sh  block runs, the model and the transistor lane
 # ============================================================================
 set -euo pipefail
 
+# Bench model runs the block runs and the model. Bench lane goes on to the
+# whole transistor lane on the codes that the logic found on the model.
+mode=${1:-}
+[[ $mode == model || $mode == lane ]] || { echo "usage: lane.sh model|lane" >&2; exit 2; }
+
 root=$PWD
 bin=$root/build/bin
+model=${LANE_MODEL:-$bin/model}
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
@@ -16,9 +22,10 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 delay_ps=1000            # bench bit clock to transmitter, shared with the model
 preamble=80
 frontend_tail_ps=14000   # channel delay plus the 16 UI that the di-bit fit reads
-lane_tail_ps=20000       # channel delay plus deserialiser latency
-settle_ps=750            # after each interpolator step
+lane_tail_ps=14000       # channel delay 4.8 ns, CTLE and slicer 1 ns, 8 ns to the word read
+settle_ps=2500           # after each move of the interpolator
 window_ps=1000
+stride=2                 # clock table measured on every second code
 
 # ---------------------------------------------------------------------------
 # helpers
@@ -67,22 +74,21 @@ spice() {
 # ---------------------------------------------------------------------------
 # run folder
 # ---------------------------------------------------------------------------
-for tool in txgen dac_table clock_schedule clock_table codes lane_check; do
+tools=(txgen dac_table clock_schedule clock_table aperture_input aperture noise_figures)
+[[ $mode == lane ]] && tools+=(lane_check agreement)
+for tool in "${tools[@]}"; do
     [[ -x $bin/$tool ]] || fail "$bin/$tool is missing, run make tools first"
 done
+[[ -x $model ]] || fail "$model is missing, run make model first"
 
 cd "$run"
-cat > .spiceinit <<'EOF'
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set norefvalue
-EOF
+printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' 'set norefvalue' > .spiceinit
 
 [[ $SIGNOFF_HEADER -ef header.spice ]] || cp "$SIGNOFF_HEADER" header.spice
 [[ $SIGNOFF_NETLIST -ef cells.spice ]] || cp "$SIGNOFF_NETLIST" cells.spice
 cp "$root/spice/rx_lane.sp" "$root"/benches/lib/{tx,channel,clock_source}.sp .
-cp "$root"/benches/lane/{frontend,dac_table,clock_table,lane}.sp .
+cp "$root"/benches/lane/{frontend,dac_table,clock_table,aperture,noise,lane,logic_load}.sp .
+awk -f "$root/benches/lane/rx_clock.awk" rx_lane.sp > rx_clock.sp || fail "rx_lane.sp does not fit rx_clock.awk"
 
 # ---------------------------------------------------------------------------
 # transmitter bits and run lengths
@@ -104,20 +110,58 @@ step frontend spice frontend frontend.dat
 step dac_table_run spice dac_table dac_table.dat
 step dac_table "$bin/dac_table"
 
-step clock_schedule "$bin/clock_schedule" clock_schedule.sp clock_windows.txt "$settle_ps" "$window_ps"
+step clock_schedule "$bin/clock_schedule" --sources clock_schedule.sp --windows clock_windows.txt \
+    --stride "$stride" --settle-ps "$settle_ps" --window-ps "$window_ps"
 step clock_run spice clock_table clock.dat
 step clock_table "$bin/clock_table" --wave clock.dat --schedule clock_windows.txt --out clock_table.txt --vdd "$vdd"
 
+step aperture_input "$bin/aperture_input" --clocks clock_table.txt --out aperture_input.sp
+step aperture_run spice aperture aperture.dat
+from=$(awk -F= '$1 == ".param aperture_from" { sub(/p$/, "", $2); print $2 }' aperture_input.sp)
+step aperture "$bin/aperture" --wave aperture.dat --vdd "$vdd" --from-ps "$from"
+aperture_ps=$(awk '$1 == "aperture_ps" { print $3 }' aperture.out)
+[[ -n $aperture_ps ]] || fail "aperture.out holds no aperture_ps"
+
+step noise_run spice noise slicer_noise.dat
+step noise "$bin/noise_figures" --ctle ctle_noise.dat --slicer slicer_noise.dat --aperture-ps "$aperture_ps"
+
 # ---------------------------------------------------------------------------
-# codes and the whole lane
+# block data for the model
 # ---------------------------------------------------------------------------
-step codes "$bin/codes" --frontend frontend.dat --bits bits.txt --tx tx.txt --dac dac_table.txt \
-    --clocks clock_table.txt --out codes.txt --spice codes.sp
-step lane spice lane lane.dat
-step lane_check "$bin/lane_check" --lane lane.dat --bits bits.txt --tx tx.txt --codes codes.txt --vdd "$vdd"
+mkdir -p blocks
+cp frontend.dat bits.txt tx.txt dac_table.txt clock_table.txt blocks/
+awk -v aperture="$aperture_ps" '
+    $1 == "noise_ctle_mv_rms"   { ctle = $3 }
+    $1 == "noise_slicer_mv_rms" { slicer = $3 }
+    END {
+        if (ctle == "" || slicer == "") exit 1
+        print "# written by benches/lane.sh from the aperture and noise runs"
+        printf "aperture_ps         = %s\n", aperture
+        printf "noise_ctle_mv       = %s\n", ctle
+        printf "noise_slicer_mv     = %s\n", slicer
+        print  "noise_slicer_method = 1"
+    }' noise.out > blocks/blocks.txt || fail "noise.out lacks a noise figure"
+
+# ---------------------------------------------------------------------------
+# model
+# ---------------------------------------------------------------------------
+step model "$model" --blocks blocks --codes-out codes.txt --spice-out codes.sp
+outputs=(aperture.out noise.out model.out)
+
+# ---------------------------------------------------------------------------
+# whole lane on the logic's codes, and the model at the same codes
+# ---------------------------------------------------------------------------
+if [[ $mode == lane ]]; then
+    step lane spice lane lane.dat
+    step lane_check "$bin/lane_check" --lane lane.dat --bits bits.txt --tx tx.txt --codes codes.txt \
+        --dac dac_table.txt --clocks clock_table.txt --aperture-ps "$aperture_ps" --vdd "$vdd"
+    step model_eye "$model" --blocks blocks --eye-at codes.txt
+    step agreement "$bin/agreement" --lane lane_check.out --model model_eye.out
+    outputs+=(lane_check.out agreement.out)
+fi
 
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
-grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' codes.out lane_check.out --no-filename || fail "no figures printed"
+grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "${outputs[@]}" --no-filename || fail "no figures printed"
 printf '%s\n' "${figures[@]}"

@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <exception>
 #include <fstream>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -13,12 +14,22 @@
 
 namespace {
 
+const char* const usage =
+    "usage: clock_schedule --sources SOURCES.sp --windows WINDOWS.txt [options]\n"
+    "  --stride N        measure every Nth code, 1, 2 or 4 (2)\n"
+    "  --start-ps PS     code 0 held from power-up (8000)\n"
+    "  --update-ps PS    between two register updates (125)\n"
+    "  --settle-ps PS    after the last update of a move (2500)\n"
+    "  --window-ps PS    measurement window, whole clock periods (1000)\n"
+    "  --edge-ps PS      control source edge (30)\n";
+
 struct Timing {
-    double start_ps = 6000;   // code 0 held while the buffers' input coupling settles
-    double update_ps = 250;   // between the two updates of one step
-    double settle_ps = 750;   // after the last update of a step
-    double window_ps = 1000;  // one period of the 1 GHz clock
-    double edge_ps = 50;
+    int stride = 2;
+    double start_ps = 8000;
+    double update_ps = 125;
+    double settle_ps = 2500;
+    double window_ps = 1000;
+    double edge_ps = 30;
 };
 
 struct Pin {
@@ -28,10 +39,11 @@ struct Pin {
     std::vector<std::pair<double, bool>> changes;  // time, new level
 };
 
-double number(const char* text, const char* what) {
+double number(const std::string& option, const std::string& text) {
     char* end = nullptr;
-    double value = std::strtod(text, &end);
-    if (end == text || *end != '\0' || !(value > 0)) throw std::invalid_argument(std::string("bad ") + what + ": " + text);
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !(value > 0) || value > 1e7)
+        throw std::invalid_argument(option + ": '" + text + "' is not a positive number");
     return value;
 }
 
@@ -68,63 +80,87 @@ std::vector<Pin> make_pins() {
     return pins;
 }
 
-std::string level_text(bool level) { return level ? "{vdd}" : "0"; }
+// The deck drives each pin through an inverter, so the source carries the
+// complement.
+std::string source_level(bool pin_level) { return pin_level ? "0" : "{vdd}"; }
 
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
-        if (argc != 3 && argc != 5)
-            throw std::invalid_argument("usage: clock_schedule SOURCES.sp WINDOWS.txt [settle_ps window_ps]");
-        Timing timing;
-        if (argc == 5) {
-            timing.settle_ps = number(argv[3], "settle_ps");
-            timing.window_ps = number(argv[4], "window_ps");
+        // options
+        std::map<std::string, std::string> option;
+        for (int i = 1; i < argc; i += 2) {
+            std::string key = argv[i];
+            if (i + 1 >= argc) throw std::invalid_argument(key + " needs a value");
+            if (option.count(key)) throw std::invalid_argument(key + " given twice");
+            option[key] = argv[i + 1];
         }
+        Timing timing;
+        for (const auto& [key, value] : option) {
+            if (key == "--sources" || key == "--windows") continue;
+            double x = number(key, value);
+            if (key == "--stride") {
+                if (x != 1 && x != 2 && x != 4) throw std::invalid_argument("--stride must be 1, 2 or 4");
+                timing.stride = static_cast<int>(x);
+            } else if (key == "--start-ps") timing.start_ps = x;
+            else if (key == "--update-ps") timing.update_ps = x;
+            else if (key == "--settle-ps") timing.settle_ps = x;
+            else if (key == "--window-ps") timing.window_ps = x;
+            else if (key == "--edge-ps") timing.edge_ps = x;
+            else throw std::invalid_argument("unknown option " + key);
+        }
+        if (!option.count("--sources") || !option.count("--windows"))
+            throw std::invalid_argument("--sources and --windows are required");
+        if (timing.edge_ps >= timing.update_ps) throw std::invalid_argument("--edge-ps must be below --update-ps");
 
-        // controls of both mixers
+        // controls of both mixers, each move one register update at a time
         std::vector<Pin> pins = make_pins();
         std::vector<bool> start = levels(pi_code::controls(0));
         for (size_t k = 0; k < pins.size(); ++k) pins[k].initial = pins[k].level = start[k % start.size()];
-        std::vector<std::pair<double, double>> windows;
+        std::vector<std::pair<double, int>> windows;  // start, code
         double settled = timing.start_ps;
-        for (int code = 0; code < pi_code::codes; ++code) {
+        for (int code = 0; code < pi_code::codes; code += timing.stride) {
             if (code > 0) {
-                auto steps = pi_code::step(code - 1, code);
-                double time = windows.back().second;
-                apply(pins, steps[0], time);
-                apply(pins, steps[1], time + timing.update_ps);
-                settled = time + timing.update_ps + timing.settle_ps;
+                double time = settled + timing.window_ps;
+                for (int c = code - timing.stride; c < code; ++c)
+                    for (const auto& update : pi_code::step(c, c + 1)) {
+                        apply(pins, update, time);
+                        time += timing.update_ps;
+                    }
+                settled = time - timing.update_ps + timing.settle_ps;
             }
-            windows.push_back({settled, settled + timing.window_ps});
+            windows.push_back({settled, code});
         }
+        double stop = windows.back().first + timing.window_ps;
 
         // sources
-        std::ofstream sources(argv[1]);
-        if (!sources) throw std::runtime_error(std::string(argv[1]) + ": cannot write");
-        sources << "* interpolator controls stepped through codes 0 to 63\n";
-        sources << ".param schedule_stop=" << windows.back().second << "p\n";
+        std::ofstream sources(option["--sources"]);
+        if (!sources) throw std::runtime_error(option["--sources"] + ": cannot write");
+        sources << "* interpolator control sources written by clock_schedule, inverted by the deck's drivers\n";
+        sources << ".param schedule_stop=" << stop << "p\n";
         for (const Pin& pin : pins) {
             bool level = pin.initial;
-            sources << "v" << pin.name << " " << pin.name << " 0 pwl(0 " << level_text(level);
+            sources << "v" << pin.name << " " << pin.name << "_b 0 pwl(0 " << source_level(level);
             for (const auto& [time, next] : pin.changes) {
-                sources << "\n+ " << time << "p " << level_text(level) << " " << time + timing.edge_ps << "p "
-                        << level_text(next);
+                sources << "\n+ " << time << "p " << source_level(level) << " " << time + timing.edge_ps << "p "
+                        << source_level(next);
                 level = next;
             }
             sources << ")\n";
         }
-        if (!sources) throw std::runtime_error(std::string(argv[1]) + ": write failed");
+        sources.close();
+        if (!sources) throw std::runtime_error(option["--sources"] + ": write failed");
 
         // measurement windows
-        std::ofstream table(argv[2]);
-        if (!table) throw std::runtime_error(std::string(argv[2]) + ": cannot write");
+        std::ofstream table(option["--windows"]);
+        if (!table) throw std::runtime_error(option["--windows"] + ": cannot write");
         table << "start_ps stop_ps code\n";
-        for (size_t code = 0; code < windows.size(); ++code)
-            table << windows[code].first << " " << windows[code].second << " " << code << "\n";
-        if (!table) throw std::runtime_error(std::string(argv[2]) + ": write failed");
+        for (const auto& [begin, code] : windows) table << begin << " " << begin + timing.window_ps << " " << code << "\n";
+        table.close();
+        if (!table) throw std::runtime_error(option["--windows"] + ": write failed");
     } catch (const std::exception& error) {
-        std::fprintf(stderr, "clock_schedule: %s\n", error.what());
+        std::fprintf(stderr, "clock_schedule: %s\n%s", error.what(), usage);
         return 1;
     }
     return 0;

@@ -171,6 +171,27 @@ void write_pwl(const std::string& path, const std::vector<int>& bits, const std:
     if (!out) throw std::runtime_error(path + ": write failed");
 }
 
+// Inline PWL sources for the decks. ngspice sets a breakpoint at every point,
+// so the step can grow between edges, which the file source does not allow.
+std::string pwl_source(const std::string& name, const std::string& node, const std::vector<int>& bits,
+                       const std::vector<double>& starts, const Options& options, int sign) {
+    double amplitude = options.swing_mvppd / 2 * 1e-3;
+    auto level = [&](int bit) { return options.vcm + sign * (bit ? amplitude : -amplitude); };
+    std::ostringstream text;
+    char point[64];
+    text << name << " " << node << " 0 pwl(";
+    std::snprintf(point, sizeof point, "0 %.6f", level(bits[0]));
+    text << point;
+    for (size_t n = 1; n < bits.size(); ++n) {
+        if (bits[n] == bits[n - 1]) continue;
+        std::snprintf(point, sizeof point, "\n+ %.3fp %.6f %.3fp %.6f", starts[n] - options.edge_ps / 2,
+                      level(bits[n - 1]), starts[n] + options.edge_ps / 2, level(bits[n]));
+        text << point;
+    }
+    text << ")\n";
+    return text.str();
+}
+
 void write_text(const std::string& path, const std::string& text) {
     std::ofstream out(path);
     if (!out) throw std::runtime_error(path + ": cannot write");
@@ -216,6 +237,11 @@ int main(int argc, char** argv) {
 
         write_pwl(options.dir + "/tx_p.pwl", bits, starts, options, +1);
         write_pwl(options.dir + "/tx_n.pwl", bits, starts, options, -1);
+        write_text(options.dir + "/tx_pwl.sp",
+                   "* transmitter sources written by txgen\n"
+                   ".subckt tx_pwl srcp srcn\n" +
+                       pwl_source("vp", "srcp", bits, starts, options, +1) +
+                       pwl_source("vn", "srcn", bits, starts, options, -1) + ".ends tx_pwl\n");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "txgen: %s\n%s", error.what(), usage);
         return 1;

@@ -249,10 +249,14 @@ struct Figures {
     double start_ps = 0;
 };
 
+// Every slicer samples aperture_ps after its clock-pin crossing, so the eye
+// and the edge check read vin there.
 inline Figures check(const wave::Table& record, const std::vector<int>& bits, const Transmit& tx,
-                     const std::map<std::string, double>& codes_in, double vdd, const std::string& codes_path = "codes") {
+                     const std::map<std::string, double>& codes_in, double vdd, const std::string& codes_path = "codes",
+                     double aperture_ps = 0) {
     // arguments
     if (!(vdd > 0)) throw std::runtime_error("vdd must be positive");
+    if (!(aperture_ps >= 0 && aperture_ps < 200)) throw std::runtime_error("aperture outside 0 to 200 ps");
     if (static_cast<int>(bits.size()) != tx.bits)
         throw std::runtime_error(std::to_string(bits.size()) + " bits given, tx says " + std::to_string(tx.bits));
     if (tx.preamble < align_bits)
@@ -295,8 +299,10 @@ inline Figures check(const wave::Table& record, const std::vector<int>& bits, co
         int path;
     };
     std::vector<Sample> samples;
-    for (double t : wave::crossings(time, *clocks[0], half, wave::Edge::rising)) samples.push_back({t, 0});
-    for (double t : wave::crossings(time, *clocks[2], half, wave::Edge::rising)) samples.push_back({t, 1});
+    for (double t : wave::crossings(time, *clocks[0], half, wave::Edge::rising))
+        if (t + aperture_ps < time.back()) samples.push_back({t + aperture_ps, 0});
+    for (double t : wave::crossings(time, *clocks[2], half, wave::Edge::rising))
+        if (t + aperture_ps < time.back()) samples.push_back({t + aperture_ps, 1});
     std::sort(samples.begin(), samples.end(), [](const Sample& a, const Sample& b) { return a.t < b.t; });
 
     // samples to sent bits by the sign of vin
@@ -424,7 +430,7 @@ inline Figures check(const wave::Table& record, const std::vector<int>& bits, co
             throw std::runtime_error("no " + phases[path == 0 ? 1 : 3] + " crossing within one UI after bit " +
                                      std::to_string(n));
         long m = static_cast<long>(n) + f.stream.shift;
-        double v = wave::at(time, vin, *it);
+        double v = wave::at(time, vin, *it + aperture_ps);
         double threshold = received[m] ? threshold_p[path] : threshold_m[path];
         if (std::fabs(v - threshold) <= edge_band_v) continue;
         ++f.edge_bits_checked;
@@ -436,17 +442,78 @@ inline Figures check(const wave::Table& record, const std::vector<int>& bits, co
     return f;
 }
 
+// ---------------------------------------------------------------- codes to levels
+// Columns of a 64-row table under a header line, by code; '#' lines are notes.
+inline std::map<std::string, std::array<double, codes>> read_code_table(const std::string& path,
+                                                                        const std::vector<std::string>& wanted) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error(path + ": cannot open");
+    std::vector<std::string> header;
+    std::map<std::string, std::array<double, codes>> result;
+    std::vector<bool> seen(codes, false);
+    std::string line;
+    for (size_t row = 1; std::getline(in, line); ++row) {
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;) words.push_back(word);
+        if (words.empty() || words[0][0] == '#') continue;
+        std::string where = path + ":" + std::to_string(row);
+        if (header.empty()) {
+            header = words;
+            if (header[0] != "code") throw std::runtime_error(where + ": first column must be code");
+            for (const auto& name : wanted)
+                if (std::find(header.begin(), header.end(), name) == header.end())
+                    throw std::runtime_error(where + ": column " + name + " missing");
+            continue;
+        }
+        if (words.size() != header.size()) throw std::runtime_error(where + ": field count differs from the header");
+        int code = whole(number(words[0], where), where + ": code");
+        if (code >= codes || seen[code]) throw std::runtime_error(where + ": code out of range or repeated");
+        seen[code] = true;
+        for (size_t i = 1; i < words.size(); ++i) result[header[i]][code] = number(words[i], where);
+    }
+    for (int code = 0; code < codes; ++code)
+        if (!seen[code]) throw std::runtime_error(path + ": code " + std::to_string(code) + " missing");
+    return result;
+}
+
+// Edge thresholds and expected clock-pin delays at the codes in use, in the
+// keys that check() reads.
+inline std::map<std::string, double> resolve(const std::map<std::string, double>& codes_in,
+                                             const std::map<std::string, std::array<double, codes>>& dac,
+                                             const std::map<std::string, std::array<double, codes>>& clocks,
+                                             const std::string& codes_path) {
+    auto code_of = [&](const std::string& key) {
+        int code = whole(need(codes_in, key, codes_path), codes_path + ": " + key);
+        if (code >= codes) throw std::runtime_error(codes_path + ": " + key + " outside 0..63");
+        return code;
+    };
+    std::map<std::string, double> result = codes_in;
+    for (std::string stream : {"edge_even", "edge_odd"}) {
+        result["threshold_p_" + stream + "_mv"] = dac.at("threshold_p_mv")[code_of("code_p_" + stream)];
+        result["threshold_m_" + stream + "_mv"] = dac.at("threshold_m_mv")[code_of("code_m_" + stream)];
+    }
+    int data = code_of("data_code"), edge = code_of("edge_code");
+    result["expected_clk0_ps"] = wrap(clocks.at("clk0_ps")[data], clock_period_ps);
+    result["expected_clk180_ps"] = wrap(clocks.at("clk180_ps")[data], clock_period_ps);
+    result["expected_clk90_ps"] = wrap(clocks.at("clk90_ps")[edge], clock_period_ps);
+    result["expected_clk270_ps"] = wrap(clocks.at("clk270_ps")[edge], clock_period_ps);
+    return result;
+}
+
 // ---------------------------------------------------------------- clock table
 struct Window {
     double start_ps = 0;
     double stop_ps = 0;
+    int code = 0;
 };
 
-// one window per code, indexed by code
+// One window for each measured code, in code order. The measured codes are
+// 0, s, 2s ... for a stride s of 1, 2 or 4.
 inline std::vector<Window> read_schedule(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error(path + ": cannot open");
-    std::vector<Window> windows(codes);
+    std::vector<Window> windows;
     std::vector<bool> seen(codes, false);
     bool header = false;
     std::string line;
@@ -469,22 +536,32 @@ inline std::vector<Window> read_schedule(const std::string& path) {
         if (seen[code]) throw std::runtime_error(where + ": code " + std::to_string(code) + " given twice");
         if (!(stop > start)) throw std::runtime_error(where + ": window ends before it starts");
         seen[code] = true;
-        windows[code] = {start, stop};
+        windows.push_back({start, stop, code});
     }
     if (!header) throw std::runtime_error(path + ": no header");
-    for (int code = 0; code < codes; ++code)
+    if (windows.empty()) throw std::runtime_error(path + ": no windows");
+    int stride = codes / static_cast<int>(windows.size());
+    if ((stride != 1 && stride != 2 && stride != 4) || stride * static_cast<int>(windows.size()) != codes)
+        throw std::runtime_error(path + ": " + std::to_string(windows.size()) + " windows, expected 64, 32 or 16");
+    for (int code = 0; code < codes; code += stride)
         if (!seen[code]) throw std::runtime_error(path + ": code " + std::to_string(code) + " missing");
+    std::sort(windows.begin(), windows.end(), [](const Window& a, const Window& b) { return a.code < b.code; });
     return windows;
 }
 
 struct ClockTable {
     std::array<std::array<double, 4>, codes> ps{};  // [code][phase], phases in clock order
+    std::vector<int> measured;                      // codes measured, the others interpolated
     std::vector<std::string> notes;
 };
 
 inline ClockTable measure_clock_table(const wave::Table& record, const std::vector<Window>& windows, double vdd) {
     if (!(vdd > 0)) throw std::runtime_error("vdd must be positive");
-    if (windows.size() != static_cast<size_t>(codes)) throw std::runtime_error("schedule must hold 64 windows");
+    const int count = static_cast<int>(windows.size());
+    if (count == 0 || codes % count != 0) throw std::runtime_error("schedule must hold 64, 32 or 16 windows");
+    const int stride = codes / count;
+    for (int i = 0; i < count; ++i)
+        if (windows[i].code != i * stride) throw std::runtime_error("schedule codes are not 0, stride, 2 stride ...");
     std::vector<double> time;
     for (double t : record["time"]) time.push_back(t * 1e12);
     double from = windows[0].start_ps, to = windows[0].stop_ps;
@@ -499,19 +576,21 @@ inline ClockTable measure_clock_table(const wave::Table& record, const std::vect
     check_period(reference, from, to, clock_period_ps, "ck_ref");
 
     ClockTable table;
+    for (const auto& w : windows) table.measured.push_back(w.code);
     char text[160];
     for (int p = 0; p < 4; ++p) {
         auto rising = wave::crossings(time, record[phases[p]], vdd / 2, wave::Edge::rising);
 
-        // mean delay in each code's window
-        std::array<double, codes> raw{};
-        for (int code = 0; code < codes; ++code) {
-            auto pins = within(rising, windows[code].start_ps, windows[code].stop_ps);
+        // mean delay in each measured code's window
+        std::vector<double> raw(count);
+        for (int i = 0; i < count; ++i) {
+            int code = windows[i].code;
+            auto pins = within(rising, windows[i].start_ps, windows[i].stop_ps);
             if (pins.empty())
                 throw std::runtime_error("code " + std::to_string(code) + ": no " + phases[p] +
                                          " crossing in its window");
             auto delays = delays_after(reference, pins);
-            raw[code] = circular_mean(delays, clock_period_ps);
+            raw[i] = circular_mean(delays, clock_period_ps);
             double width = spread(delays, clock_period_ps);
             if (width > clock_period_ps / codes) {
                 std::snprintf(text, sizeof text, "code %d %s crossings spread over %.1f ps", code, phases[p].c_str(),
@@ -521,27 +600,33 @@ inline ClockTable measure_clock_table(const wave::Table& record, const std::vect
         }
 
         // unwrap so that the column rises with the code
-        table.ps[0][p] = raw[0];
-        for (int code = 1; code <= codes; ++code) {
-            double step = wrap_signed(raw[code % codes] - raw[code - 1], clock_period_ps);
-            if (std::fabs(step) > max_step_ps) {
+        std::vector<double> unwrapped(count + 1);
+        unwrapped[0] = raw[0];
+        for (int i = 1; i <= count; ++i) {
+            int a = (i - 1) * stride, b = (i * stride) % codes;
+            double step = wrap_signed(raw[i % count] - raw[i - 1], clock_period_ps);
+            if (std::fabs(step) > max_step_ps * stride) {
                 std::snprintf(text, sizeof text, "%s steps by %.1f ps from code %d to %d, more than %.0f ps",
-                              phases[p].c_str(), step, code - 1, code % codes, max_step_ps);
+                              phases[p].c_str(), step, a, b, max_step_ps * stride);
                 throw std::runtime_error(text);
             }
             if (step <= 0) {
                 std::snprintf(text, sizeof text, "%s does not advance from code %d to %d (%.1f ps)", phases[p].c_str(),
-                              code - 1, code % codes, step);
+                              a, b, step);
                 table.notes.push_back(text);
             }
-            if (code < codes) {
-                table.ps[code][p] = table.ps[code - 1][p] + step;
-            } else {
-                double turns = (table.ps[codes - 1][p] + step - table.ps[0][p]) / clock_period_ps;
-                if (std::lround(turns) != 1)
-                    throw std::runtime_error(phases[p] + " turns " + std::to_string(std::lround(turns)) +
-                                             " periods over the 64 codes, expected one");
-            }
+            unwrapped[i] = unwrapped[i - 1] + step;
+        }
+        double turns = (unwrapped[count] - unwrapped[0]) / clock_period_ps;
+        if (std::lround(turns) != 1)
+            throw std::runtime_error(phases[p] + " turns " + std::to_string(std::lround(turns)) +
+                                     " periods over the 64 codes, expected one");
+
+        // codes between the measured ones on a straight line
+        for (int code = 0; code < codes; ++code) {
+            int i = code / stride;
+            double fraction = double(code - i * stride) / stride;
+            table.ps[code][p] = unwrapped[i] + fraction * (unwrapped[i + 1] - unwrapped[i]);
         }
     }
     return table;
@@ -560,6 +645,8 @@ inline void write_clock_table(const std::string& path, const ClockTable& table) 
                       row[file_order[1]], row[file_order[2]], row[file_order[3]]);
         out << text;
     }
+    if (!table.measured.empty() && table.measured.size() != static_cast<size_t>(codes))
+        out << "# codes measured every " << codes / table.measured.size() << ", the others interpolated\n";
     for (const auto& note : table.notes) out << "# note: " << note << "\n";
     if (!out) throw std::runtime_error(path + ": write failed");
 }

@@ -8,14 +8,18 @@
 
 int main(int argc, char** argv) {
     try {
-        auto options = lane::parse_options(argc, argv, {"--lane", "--bits", "--tx", "--codes", "--vdd"});
+        auto options = lane::parse_options(
+            argc, argv, {"--lane", "--bits", "--tx", "--codes", "--dac", "--clocks", "--aperture-ps", "--vdd"});
         double vdd = lane::number(options["--vdd"], "--vdd");
-        auto record = wave::read(options["--lane"]);
+        double aperture = lane::number(options["--aperture-ps"], "--aperture-ps");
         auto bits = lane::read_bits(options["--bits"]);
         auto tx = lane::read_transmit(options["--tx"]);
-        auto codes = wave::read_values(options["--codes"]);
+        auto dac = lane::read_code_table(options["--dac"], {"threshold_p_mv", "threshold_m_mv"});
+        auto clocks = lane::read_code_table(options["--clocks"], {"clk0_ps", "clk90_ps", "clk180_ps", "clk270_ps"});
+        auto codes = lane::resolve(wave::read_values(options["--codes"]), dac, clocks, options["--codes"]);
+        auto record = wave::read(options["--lane"]);
 
-        auto f = lane::check(record, bits, tx, codes, vdd, options["--codes"]);
+        auto f = lane::check(record, bits, tx, codes, vdd, options["--codes"], aperture);
 
         std::printf("errors = %d\n", f.errors);
         std::printf("bits_checked = %d\n", f.bits_checked);

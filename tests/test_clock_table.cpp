@@ -83,10 +83,10 @@ wave::Table record(const Run& run) {
     return table;
 }
 
-std::vector<lane::Window> windows() {
+std::vector<lane::Window> windows(int stride = 1) {
     std::vector<lane::Window> result;
-    for (int code = 0; code < lane::codes; ++code)
-        result.push_back({segment_start(code) + 1000, segment_start(code) + 3000});
+    for (int code = 0; code < lane::codes; code += stride)
+        result.push_back({segment_start(code) + 1000, segment_start(code) + 3000, code});
     return result;
 }
 
@@ -100,10 +100,10 @@ std::string write(const std::string& name, const std::string& text) {
     return path;
 }
 
-std::string schedule_text(const std::string& header, int skip = -1, int twice = -1) {
+std::string schedule_text(const std::string& header, int skip = -1, int twice = -1, int stride = 1) {
     std::string text = header + "\n";
     char line[80];
-    for (int code = 0; code < lane::codes; ++code) {
+    for (int code = 0; code < lane::codes; code += stride) {
         if (code == skip) continue;
         for (int copy = 0; copy < (code == twice ? 2 : 1); ++copy) {
             std::snprintf(line, sizeof line, "%.1f %.1f %d\n", segment_start(code) + 1000, segment_start(code) + 3000,
@@ -183,6 +183,23 @@ int main() {
     CHECK(notes == 1);
     CHECK(error < 1e-3);
 
+    // every second code measured, the others on straight lines
+    Run bent = run;
+    bent.clk90 = [](int c) { return 349 + 15.625 * c; };
+    bent.clk0 = [](int c) { return 100 + 15.625 * c + (c % 2 ? 6 : 0); };
+    auto half = lane::measure_clock_table(record(bent), windows(2), vdd);
+    CHECK(half.measured.size() == 32 && half.notes.empty());
+    CHECK_NEAR(half.ps[20][0], 100 + 15.625 * 20, 1e-6);
+    CHECK_NEAR(half.ps[21][0], 100 + 15.625 * 21, 1e-6);
+    CHECK_NEAR(half.ps[63][0], 100 + 15.625 * 63, 1e-6);
+    CHECK_NEAR(half.ps[63][2], 602 + 15.625 * 63, 1e-6);
+    CHECK_NEAR(half.ps[1][1], 349 + 15.625, 1e-6);
+    auto quarter = lane::measure_clock_table(record(bent), windows(4), vdd);
+    CHECK_NEAR(quarter.ps[6][3], 998 + 15.625 * 6, 1e-6);
+    auto uneven = windows(2);
+    std::swap(uneven[3].code, uneven[4].code);
+    CHECK_THROWS(lane::measure_clock_table(record(bent), uneven, vdd));
+
     // rising edges of both clocks, not falling
     Run inverted = run;
     inverted.invert_clk0 = true;
@@ -238,6 +255,10 @@ int main() {
     CHECK_THROWS(lane::read_schedule(write("range.txt", "start_ps stop_ps code\n1000 3000 64\n")));
     CHECK_THROWS(lane::read_schedule(write("empty.txt", "")));
     CHECK_THROWS(lane::read_schedule(scratch + "no_such_file.txt"));
+    auto every_second = lane::read_schedule(write("second.txt", schedule_text("start_ps stop_ps code", -1, -1, 2)));
+    CHECK(every_second.size() == 32 && every_second[31].code == 62);
+    CHECK_THROWS(lane::read_schedule(write("second_skip.txt", schedule_text("start_ps stop_ps code", 18, -1, 2))));
+    CHECK_THROWS(lane::read_schedule(write("odd.txt", "start_ps stop_ps code\n1000 3000 1\n")));
 
     // ---------------------------------------------------------------- command line
     {

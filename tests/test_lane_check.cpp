@@ -367,8 +367,9 @@ int main() {
         std::fprintf(file, "time vin clk0\n0 0.1 0\n1e-12 0.1 0.2x\n2e-12 0.1 0.4\n");
         std::fclose(file);
     }
+    std::string tables = " --dac " + cases + "dac_table.txt --clocks " + cases + "clock_table.txt --aperture-ps 0";
     std::string good = "--lane " + scratch + "lane.dat --bits " + scratch + "bits.txt --tx " + cases +
-                       "tx.txt --codes " + cases + "codes.txt --vdd 1.8";
+                       "tx.txt --codes " + cases + "codes.txt --vdd 1.8" + tables;
     CHECK(tool(good, scratch + "figures.txt") == 0);
     auto figures = wave::read_values(scratch + "figures.txt");
     CHECK(figures.count("errors") && figures["errors"] == 0);
@@ -380,16 +381,45 @@ int main() {
     CHECK(figures.count("clock_table_error_ps") && std::fabs(figures["clock_table_error_ps"] - 7.0) < 0.1);
     CHECK(figures.count("edge_errors") && figures["edge_errors"] == 0);
 
-    std::string rest = " --bits " + scratch + "bits.txt --tx " + cases + "tx.txt --codes " + cases + "codes.txt";
+    std::string rest = " --bits " + scratch + "bits.txt --tx " + cases + "tx.txt --codes " + cases + "codes.txt" + tables;
     CHECK(tool("--lane " + scratch + "garbled.dat" + rest + " --vdd 1.8") != 0);
     CHECK(tool("--lane " + scratch + "missing.dat" + rest + " --vdd 1.8") != 0);
     CHECK(tool("--lane " + scratch + "lane.dat" + rest) != 0);
     CHECK(tool("--lane " + scratch + "lane.dat" + rest + " --vdd 1.8V") != 0);
     CHECK(tool(good + " --extra 1") != 0);
     CHECK(tool("--lane " + scratch + "lane.dat --bits " + cases + "bits_garbled.txt --tx " + cases +
-               "tx.txt --codes " + cases + "codes.txt --vdd 1.8") != 0);
+               "tx.txt --codes " + cases + "codes.txt --vdd 1.8" + tables) != 0);
     CHECK(tool("--lane " + scratch + "lane.dat --bits " + scratch + "bits.txt --tx " + cases +
-               "tx_no_preamble.txt --codes " + cases + "codes.txt --vdd 1.8") != 0);
+               "tx_no_preamble.txt --codes " + cases + "codes.txt --vdd 1.8" + tables) != 0);
+    CHECK(tool(good.substr(0, good.size() - 1) + "600") != 0);
+    CHECK(tool("--lane " + scratch + "lane.dat --bits " + scratch + "bits.txt --tx " + cases + "tx.txt --codes " +
+               cases + "codes.txt --vdd 1.8 --dac " + cases + "clock_table.txt --clocks " + cases +
+               "clock_table.txt --aperture-ps 0") != 0);
+
+    // ---------------------------------------------------------------- codes to levels
+    auto dac = lane::read_code_table(cases + "dac_table.txt", {"threshold_p_mv", "threshold_m_mv"});
+    auto clocks = lane::read_code_table(cases + "clock_table.txt", {"clk0_ps", "clk90_ps", "clk180_ps", "clk270_ps"});
+    auto bare = codes();
+    for (auto key : {"threshold_p_edge_even_mv", "threshold_m_edge_odd_mv", "expected_clk180_ps"}) bare.erase(key);
+    auto resolved = lane::resolve(bare, dac, clocks, "codes");
+    CHECK_NEAR(resolved["threshold_p_edge_even_mv"], 20, 1e-6);
+    CHECK_NEAR(resolved["threshold_m_edge_even_mv"], -20, 1e-6);
+    CHECK_NEAR(resolved["threshold_p_edge_odd_mv"], 30, 1e-6);
+    CHECK_NEAR(resolved["threshold_m_edge_odd_mv"], -10, 1e-6);
+    CHECK_NEAR(resolved["expected_clk180_ps"], 997, 1e-6);
+    CHECK_NEAR(resolved["expected_clk90_ps"], 759, 1e-6);
+    auto high_code = bare;
+    high_code["edge_code"] = 64;
+    CHECK_THROWS(lane::resolve(high_code, dac, clocks, "codes"));
+    high_code = bare;
+    high_code.erase("code_m_edge_odd");
+    CHECK_THROWS(lane::resolve(high_code, dac, clocks, "codes"));
+    CHECK_THROWS(lane::read_code_table(cases + "codes.txt", {"clk0_ps"}));
+    CHECK_THROWS(lane::read_code_table(cases + "dac_table.txt", {"clk0_ps"}));
+
+    // sampling instant moved by the aperture
+    CHECK(run(clean).errors == 0);
+    CHECK_THROWS(lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", 250));
 
     return check::summary("lane_check");
 }

@@ -8,6 +8,8 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
+#include <sstream>
 #include <string>
 #include <sys/wait.h>
 #include <vector>
@@ -42,6 +44,28 @@ Pwl read_pwl(const std::string& folder, const std::string& name) {
     for (double t, v; in >> t >> v;) {
         pwl.time.push_back(t * 1e12);
         pwl.value.push_back(v);
+    }
+    return pwl;
+}
+
+// points of one inline source in tx_pwl.sp, times in ps
+Pwl read_inline(const std::string& folder, const std::string& source) {
+    std::ifstream in("build/tests/" + folder + "/tx_pwl.sp");
+    std::string text((std::istreambuf_iterator<char>(in)), std::istreambuf_iterator<char>());
+    Pwl pwl;
+    auto start = text.find(source + " ");
+    if (start == std::string::npos) return pwl;
+    start = text.find("pwl(", start);
+    auto stop = text.find(')', start);
+    std::string body = text.substr(start + 4, stop - start - 4);
+    for (char& c : body)
+        if (c == '+' || c == '\n') c = ' ';
+    std::istringstream fields(body);
+    for (std::string t, v; fields >> t >> v;) {
+        double scale = t.back() == 'p' ? 1 : 1e12;
+        if (t.back() == 'p') t.pop_back();
+        pwl.time.push_back(std::stod(t) * scale);
+        pwl.value.push_back(std::stod(v));
     }
     return pwl;
 }
@@ -121,6 +145,15 @@ int main() {
     bool balanced = true;
     for (double t = 0; t < 2500; t += 1) balanced = balanced && std::fabs(at(p, t) + at(n, t) - 2.16) < 1e-9;
     CHECK(balanced);
+
+    // inline sources for the decks hold the same points, the last level held on
+    Pwl inline_p = read_inline("txgen_levels", "vp"), inline_n = read_inline("txgen_levels", "vn");
+    CHECK(inline_p.time.size() == 5 && inline_n.time.size() == 5);
+    bool same = inline_p.time.size() == 5;
+    for (size_t i = 0; same && i < 5; ++i)
+        same = std::fabs(inline_p.time[i] - p.time[i]) < 1e-6 && std::fabs(inline_p.value[i] - p.value[i]) < 1e-9 &&
+               std::fabs(inline_n.value[i] - n.value[i]) < 1e-9;
+    CHECK(same);
 
     // swing and common mode options
     CHECK(run("txgen_swing", "--delay-ps 100 --swing-mvppd 400 --vcm 0.9 --pattern " + pattern) == 0);

@@ -45,12 +45,11 @@ xwire_vin_n vin_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, about 250 um
 * ---------------------------------------------------------------------------
 * run
 * ---------------------------------------------------------------------------
-* The transmitter's file source sets no breakpoints. A 5 ps step moves the
-* slicer input by at most 1.3 mV against a 2 ps step at tt, since the channel
-* has long since rounded the 30 ps edges, and takes 40% of the time.
+* The step may grow to 20 ps between the transmitter's PWL points, since the
+* channel has long since rounded the 30 ps edges.
 .save v(vin_p) v(vin_n)
 .options method=gear klu
-.tran 1p {frontend_stop} 0 5p
+.tran 5p {frontend_stop} 0 20p
 
 .control
 run

@@ -10,6 +10,7 @@ meander-eye lane: PRBS7 through the channel into the transistor lane
 .include clock_source.sp
 .include codes.sp
 .include stimulus.spice
+.include logic_load.sp
 
 * ---------------------------------------------------------------------------
 * supply and stimulus
@@ -48,11 +49,31 @@ xlane pad_p pad_n ck_ip ck_in ck_qp ck_qn rst_div cal_short force_en force_val
 + q_edge_odd_0 q_edge_odd_1 q_edge_odd_2 q_edge_odd_3
 + clk250 supply 0 rx_lane
 
+* logic inputs
+xload_clk250 clk250 supply 0 logic_clk_load
+xload_q_data_even_0 q_data_even_0 supply 0 logic_d_load
+xload_q_data_even_1 q_data_even_1 supply 0 logic_d_load
+xload_q_data_even_2 q_data_even_2 supply 0 logic_d_load
+xload_q_data_even_3 q_data_even_3 supply 0 logic_d_load
+xload_q_data_odd_0  q_data_odd_0  supply 0 logic_d_load
+xload_q_data_odd_1  q_data_odd_1  supply 0 logic_d_load
+xload_q_data_odd_2  q_data_odd_2  supply 0 logic_d_load
+xload_q_data_odd_3  q_data_odd_3  supply 0 logic_d_load
+xload_q_edge_even_0 q_edge_even_0 supply 0 logic_d_load
+xload_q_edge_even_1 q_edge_even_1 supply 0 logic_d_load
+xload_q_edge_even_2 q_edge_even_2 supply 0 logic_d_load
+xload_q_edge_even_3 q_edge_even_3 supply 0 logic_d_load
+xload_q_edge_odd_0  q_edge_odd_0  supply 0 logic_d_load
+xload_q_edge_odd_1  q_edge_odd_1  supply 0 logic_d_load
+xload_q_edge_odd_2  q_edge_odd_2  supply 0 logic_d_load
+xload_q_edge_odd_3  q_edge_odd_3  supply 0 logic_d_load
+
 * ---------------------------------------------------------------------------
 * run
 * ---------------------------------------------------------------------------
-* The step is held to 5 ps as in the front-end run, for the transmitter's
-* file source.
+* The step may grow to 20 ps between the transmitter's PWL points. Clock-pin
+* crossings move by up to 2 ps against a 5 ps step, inside the clock row's
+* 8 ps.
 .save v(xlane.vin_p) v(xlane.vin_n) v(xlane.clk0) v(xlane.clk90) v(xlane.clk180) v(xlane.clk270)
 .save v(ck_ip) v(clk250) i(vsupply)
 .save v(q_data_even_0) v(q_data_even_1) v(q_data_even_2) v(q_data_even_3)
@@ -60,7 +81,7 @@ xlane pad_p pad_n ck_ip ck_in ck_qp ck_qn rst_div cal_short force_en force_val
 .save v(q_edge_even_0) v(q_edge_even_1) v(q_edge_even_2) v(q_edge_even_3)
 .save v(q_edge_odd_0) v(q_edge_odd_1) v(q_edge_odd_2) v(q_edge_odd_3)
 .options method=gear klu
-.tran 1p {lane_stop} 0 5p
+.tran 5p {lane_stop} 0 20p
 
 .control
 run
