@@ -23,7 +23,7 @@ delay_ps=1000            # bench bit clock to transmitter, shared with the model
 preamble=80
 frontend_tail_ps=14000   # channel delay plus the 16 UI that the di-bit fit reads
 lane_tail_ps=14000       # channel delay 4.8 ns, CTLE and slicer 1 ns, 8 ns to the word read
-settle_ps=2500           # after each move of the interpolator
+settle_ps=1000           # after each move of the interpolator, lag taken off by a long hold
 window_ps=1000
 stride=2                 # clock table measured on every second code
 
@@ -43,6 +43,7 @@ children_seconds() {
 }
 
 figures=()
+total_seconds=0
 step() {
     local name=$1
     shift
@@ -57,6 +58,7 @@ step() {
     local after
     after=$(children_seconds)
     figures+=("$(awk -v name="$name" -v a="$after" -v b="$before" 'BEGIN { printf "cpu_%s_s = %.1f", name, a - b }')")
+    total_seconds=$(awk -v t="$total_seconds" -v a="$after" -v b="$before" 'BEGIN { printf "%.1f", t + a - b }')
 }
 
 # ngspice exits 0 after many failures, so its log is searched as well.
@@ -71,6 +73,9 @@ spice() {
     [[ -s $output ]] || { echo "$deck: $output not written" >&2; return 1; }
 }
 
+# The whole run is a function, read before it starts, so that an edit of
+# this file cannot change a run in progress.
+main() {
 # ---------------------------------------------------------------------------
 # run folder
 # ---------------------------------------------------------------------------
@@ -88,7 +93,14 @@ printf '%s\n' 'set ngbehavior=hsa' 'set ng_nomodcheck' 'set num_threads=1' 'set 
 [[ $SIGNOFF_NETLIST -ef cells.spice ]] || cp "$SIGNOFF_NETLIST" cells.spice
 cp "$root/spice/rx_lane.sp" "$root"/benches/lib/{tx,channel,clock_source}.sp .
 cp "$root"/benches/lane/{frontend,dac_table,clock_table,aperture,noise,lane,logic_load}.sp .
-awk -f "$root/benches/lane/rx_clock.awk" rx_lane.sp > rx_clock.sp || fail "rx_lane.sp does not fit rx_clock.awk"
+# clock network alone, and the data clocks with their two pairs
+awk -v name=rx_clock -v drop="xterm xwire_inp xwire_inn" -f "$root/benches/lane/rx_clock.awk" \
+    rx_lane.sp > rx_clock.sp || fail "rx_lane.sp does not fit rx_clock.awk"
+awk -v name=rx_aperture -v drop="xterm xwire_inp xwire_inn xpair_edge_even xpair_edge_odd xmix_edge
+    xbuf_clk90 xbuf_clk270 xdes_data_even xdes_data_odd xdes_edge_even xdes_edge_odd xdiv xwire_clk90 xwire_clk270
+    xwire_mix_edge_p xwire_mix_edge_n xwire_clk90_deser xwire_clk270_deser xwire_clk500 xwire_clk250
+    xwire_dec_edge_even xwire_dec_edge_odd" -f "$root/benches/lane/rx_clock.awk" \
+    rx_lane.sp > rx_aperture.sp || fail "rx_lane.sp does not fit rx_clock.awk"
 
 # ---------------------------------------------------------------------------
 # transmitter bits and run lengths
@@ -111,9 +123,10 @@ step dac_table_run spice dac_table dac_table.dat
 step dac_table "$bin/dac_table"
 
 step clock_schedule "$bin/clock_schedule" --sources clock_schedule.sp --windows clock_windows.txt \
-    --stride "$stride" --settle-ps "$settle_ps" --window-ps "$window_ps"
+    --hold clock_hold.txt --stride "$stride" --settle-ps "$settle_ps" --window-ps "$window_ps"
 step clock_run spice clock_table clock.dat
-step clock_table "$bin/clock_table" --wave clock.dat --schedule clock_windows.txt --out clock_table.txt --vdd "$vdd"
+step clock_table "$bin/clock_table" --wave clock.dat --schedule clock_windows.txt --hold clock_hold.txt \
+    --out clock_table.txt --vdd "$vdd"
 
 step aperture_input "$bin/aperture_input" --clocks clock_table.txt --out aperture_input.sp
 step aperture_run spice aperture aperture.dat
@@ -146,7 +159,7 @@ awk -v aperture="$aperture_ps" '
 # model
 # ---------------------------------------------------------------------------
 step model "$model" --blocks blocks --codes-out codes.txt --spice-out codes.sp
-outputs=(aperture.out noise.out model.out)
+outputs=(clock_table.out aperture.out noise.out model.out)
 
 # ---------------------------------------------------------------------------
 # whole lane on the logic's codes, and the model at the same codes
@@ -164,4 +177,7 @@ fi
 # figures
 # ---------------------------------------------------------------------------
 grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "${outputs[@]}" --no-filename || fail "no figures printed"
-printf '%s\n' "${figures[@]}"
+printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds"
+}
+
+main

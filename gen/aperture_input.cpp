@@ -11,10 +11,10 @@
 namespace {
 
 struct Sweep {
-    double start_ps = 12000;  // the clock buffers' coupling settles first
-    int count = 40;           // ramps for each data pair
-    double from_ps = -50;     // ramp midpoint against the pin crossing
-    double to_ps = 70;
+    double start_ps = 8000;   // the clock buffers' coupling settles first
+    int count = 30;           // ramps for each data pair, 4 ps apart
+    double from_ps = -45;     // ramp midpoint against the pin crossing
+    double to_ps = 71;
     double ramp_ps = 150;
     double swing_mv = 300;    // differential, from one level to the other
 };

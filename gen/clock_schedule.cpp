@@ -15,20 +15,20 @@
 namespace {
 
 const char* const usage =
-    "usage: clock_schedule --sources SOURCES.sp --windows WINDOWS.txt [options]\n"
+    "usage: clock_schedule --sources SOURCES.sp --windows WINDOWS.txt --hold HOLD.txt [options]\n"
     "  --stride N        measure every Nth code, 1, 2 or 4 (2)\n"
-    "  --start-ps PS     code 0 held from power-up (8000)\n"
-    "  --update-ps PS    between two register updates (125)\n"
-    "  --settle-ps PS    after the last update of a move (2500)\n"
+    "  --start-ps PS     last code held from power-up (8000)\n"
+    "  --settle-ps PS    after each move (1000)\n"
     "  --window-ps PS    measurement window, whole clock periods (1000)\n"
+    "  --hold-ps PS      last code held after the sweep before its second window (5000)\n"
     "  --edge-ps PS      control source edge (30)\n";
 
 struct Timing {
     int stride = 2;
     double start_ps = 8000;
-    double update_ps = 125;
-    double settle_ps = 2500;
+    double settle_ps = 1000;
     double window_ps = 1000;
+    double hold_ps = 5000;
     double edge_ps = 30;
 };
 
@@ -98,41 +98,40 @@ int main(int argc, char** argv) {
         }
         Timing timing;
         for (const auto& [key, value] : option) {
-            if (key == "--sources" || key == "--windows") continue;
+            if (key == "--sources" || key == "--windows" || key == "--hold") continue;
             double x = number(key, value);
             if (key == "--stride") {
                 if (x != 1 && x != 2 && x != 4) throw std::invalid_argument("--stride must be 1, 2 or 4");
                 timing.stride = static_cast<int>(x);
             } else if (key == "--start-ps") timing.start_ps = x;
-            else if (key == "--update-ps") timing.update_ps = x;
             else if (key == "--settle-ps") timing.settle_ps = x;
+            else if (key == "--hold-ps") timing.hold_ps = x;
             else if (key == "--window-ps") timing.window_ps = x;
             else if (key == "--edge-ps") timing.edge_ps = x;
             else throw std::invalid_argument("unknown option " + key);
         }
-        if (!option.count("--sources") || !option.count("--windows"))
-            throw std::invalid_argument("--sources and --windows are required");
-        if (timing.edge_ps >= timing.update_ps) throw std::invalid_argument("--edge-ps must be below --update-ps");
+        if (!option.count("--sources") || !option.count("--windows") || !option.count("--hold"))
+            throw std::invalid_argument("--sources, --windows and --hold are required");
+        if (timing.edge_ps >= timing.settle_ps) throw std::invalid_argument("--edge-ps must be below --settle-ps");
 
-        // controls of both mixers, each move one register update at a time
+        // Both mixers start at the last code, so that every measured code is
+        // reached by the same move of stride codes, in one update. The
+        // network settles slowly after a move, so each window lies late by
+        // about the same amount; the second window of the last code, after a
+        // long hold, gives that lag to the table.
+        const int last = pi_code::codes - timing.stride;
         std::vector<Pin> pins = make_pins();
-        std::vector<bool> start = levels(pi_code::controls(0));
+        std::vector<bool> start = levels(pi_code::controls(last));
         for (size_t k = 0; k < pins.size(); ++k) pins[k].initial = pins[k].level = start[k % start.size()];
         std::vector<std::pair<double, int>> windows;  // start, code
-        double settled = timing.start_ps;
+        double time = timing.start_ps;
         for (int code = 0; code < pi_code::codes; code += timing.stride) {
-            if (code > 0) {
-                double time = settled + timing.window_ps;
-                for (int c = code - timing.stride; c < code; ++c)
-                    for (const auto& update : pi_code::step(c, c + 1)) {
-                        apply(pins, update, time);
-                        time += timing.update_ps;
-                    }
-                settled = time - timing.update_ps + timing.settle_ps;
-            }
-            windows.push_back({settled, code});
+            apply(pins, pi_code::controls(code), time);
+            windows.push_back({time + timing.settle_ps, code});
+            time += timing.settle_ps + timing.window_ps;
         }
-        double stop = windows.back().first + timing.window_ps;
+        double hold = time + timing.hold_ps;
+        double stop = hold + timing.window_ps;
 
         // sources
         std::ofstream sources(option["--sources"]);
@@ -159,6 +158,12 @@ int main(int argc, char** argv) {
         for (const auto& [begin, code] : windows) table << begin << " " << begin + timing.window_ps << " " << code << "\n";
         table.close();
         if (!table) throw std::runtime_error(option["--windows"] + ": write failed");
+
+        std::ofstream held(option["--hold"]);
+        if (!held) throw std::runtime_error(option["--hold"] + ": cannot write");
+        held << "start_ps stop_ps code\n" << hold << " " << stop << " " << last << "\n";
+        held.close();
+        if (!held) throw std::runtime_error(option["--hold"] + ": write failed");
     } catch (const std::exception& error) {
         std::fprintf(stderr, "clock_schedule: %s\n%s", error.what(), usage);
         return 1;

@@ -508,9 +508,8 @@ struct Window {
     int code = 0;
 };
 
-// One window for each measured code, in code order. The measured codes are
-// 0, s, 2s ... for a stride s of 1, 2 or 4.
-inline std::vector<Window> read_schedule(const std::string& path) {
+// Rows of start_ps stop_ps code under that header; '#' lines are notes.
+inline std::vector<Window> read_windows(const std::string& path) {
     std::ifstream in(path);
     if (!in) throw std::runtime_error(path + ": cannot open");
     std::vector<Window> windows;
@@ -540,22 +539,42 @@ inline std::vector<Window> read_schedule(const std::string& path) {
     }
     if (!header) throw std::runtime_error(path + ": no header");
     if (windows.empty()) throw std::runtime_error(path + ": no windows");
+    return windows;
+}
+
+// One window for each measured code, in code order. The measured codes are
+// 0, s, 2s ... for a stride s of 1, 2 or 4.
+inline std::vector<Window> read_schedule(const std::string& path) {
+    auto windows = read_windows(path);
     int stride = codes / static_cast<int>(windows.size());
     if ((stride != 1 && stride != 2 && stride != 4) || stride * static_cast<int>(windows.size()) != codes)
         throw std::runtime_error(path + ": " + std::to_string(windows.size()) + " windows, expected 64, 32 or 16");
-    for (int code = 0; code < codes; code += stride)
-        if (!seen[code]) throw std::runtime_error(path + ": code " + std::to_string(code) + " missing");
     std::sort(windows.begin(), windows.end(), [](const Window& a, const Window& b) { return a.code < b.code; });
+    for (int i = 0; i < static_cast<int>(windows.size()); ++i)
+        if (windows[i].code != i * stride)
+            throw std::runtime_error(path + ": code " + std::to_string(i * stride) + " missing");
     return windows;
+}
+
+// the single window of the last code after its hold
+inline Window read_hold(const std::string& path) {
+    auto windows = read_windows(path);
+    if (windows.size() != 1) throw std::runtime_error(path + ": expected one window");
+    return windows[0];
 }
 
 struct ClockTable {
     std::array<std::array<double, 4>, codes> ps{};  // [code][phase], phases in clock order
     std::vector<int> measured;                      // codes measured, the others interpolated
+    std::array<double, 4> lag_ps{};                 // taken off every measured code
     std::vector<std::string> notes;
 };
 
-inline ClockTable measure_clock_table(const wave::Table& record, const std::vector<Window>& windows, double vdd) {
+// With a hold window, the last measured code is measured again after a long
+// hold, and the difference, the lag of a window that follows a move, is
+// taken off every measured code of that phase.
+inline ClockTable measure_clock_table(const wave::Table& record, const std::vector<Window>& windows, double vdd,
+                                      const Window* hold = nullptr) {
     if (!(vdd > 0)) throw std::runtime_error("vdd must be positive");
     const int count = static_cast<int>(windows.size());
     if (count == 0 || codes % count != 0) throw std::runtime_error("schedule must hold 64, 32 or 16 windows");
@@ -568,6 +587,13 @@ inline ClockTable measure_clock_table(const wave::Table& record, const std::vect
     for (const auto& w : windows) {
         from = std::min(from, w.start_ps);
         to = std::max(to, w.stop_ps);
+    }
+    if (hold) {
+        if (hold->code != windows.back().code)
+            throw std::runtime_error("the hold window must hold the last measured code");
+        if (!(hold->start_ps >= windows.back().stop_ps && hold->stop_ps > hold->start_ps))
+            throw std::runtime_error("the hold window must follow the sweep");
+        to = std::max(to, hold->stop_ps);
     }
     if (from < time.front() || to > time.back()) throw std::runtime_error("schedule reaches outside the record");
 
@@ -582,21 +608,28 @@ inline ClockTable measure_clock_table(const wave::Table& record, const std::vect
         auto rising = wave::crossings(time, record[phases[p]], vdd / 2, wave::Edge::rising);
 
         // mean delay in each measured code's window
-        std::vector<double> raw(count);
-        for (int i = 0; i < count; ++i) {
-            int code = windows[i].code;
-            auto pins = within(rising, windows[i].start_ps, windows[i].stop_ps);
+        auto mean_delay = [&](const Window& window) {
+            auto pins = within(rising, window.start_ps, window.stop_ps);
             if (pins.empty())
-                throw std::runtime_error("code " + std::to_string(code) + ": no " + phases[p] +
+                throw std::runtime_error("code " + std::to_string(window.code) + ": no " + phases[p] +
                                          " crossing in its window");
             auto delays = delays_after(reference, pins);
-            raw[i] = circular_mean(delays, clock_period_ps);
             double width = spread(delays, clock_period_ps);
             if (width > clock_period_ps / codes) {
-                std::snprintf(text, sizeof text, "code %d %s crossings spread over %.1f ps", code, phases[p].c_str(),
-                              width);
+                std::snprintf(text, sizeof text, "code %d %s crossings spread over %.1f ps", window.code,
+                              phases[p].c_str(), width);
                 table.notes.push_back(text);
             }
+            return circular_mean(delays, clock_period_ps);
+        };
+        std::vector<double> raw(count);
+        for (int i = 0; i < count; ++i) raw[i] = mean_delay(windows[i]);
+        if (hold) {
+            table.lag_ps[p] = wrap_signed(raw[count - 1] - mean_delay(*hold), clock_period_ps);
+            if (std::fabs(table.lag_ps[p]) > clock_period_ps / codes)
+                throw std::runtime_error(phases[p] + " lags its held value by " + std::to_string(table.lag_ps[p]) +
+                                         " ps, more than a code");
+            for (double& value : raw) value -= table.lag_ps[p];
         }
 
         // unwrap so that the column rises with the code
@@ -647,6 +680,9 @@ inline void write_clock_table(const std::string& path, const ClockTable& table) 
     }
     if (!table.measured.empty() && table.measured.size() != static_cast<size_t>(codes))
         out << "# codes measured every " << codes / table.measured.size() << ", the others interpolated\n";
+    std::snprintf(text, sizeof text, "# lag taken off: clk0 %.3f clk90 %.3f clk180 %.3f clk270 %.3f ps\n",
+                  table.lag_ps[0], table.lag_ps[1], table.lag_ps[2], table.lag_ps[3]);
+    out << text;
     for (const auto& note : table.notes) out << "# note: " << note << "\n";
     if (!out) throw std::runtime_error(path + ": write failed");
 }

@@ -56,6 +56,8 @@ struct Run {
     bool invert_clk0 = false;
     bool invert_ck_ref = false;
     double ck_ref_period = 1000;
+    double lag = 0;          // added at every code but the held one
+    bool hold_last = false;  // the code 63 segment holds code 62 instead
 };
 
 wave::Table record(const Run& run) {
@@ -65,13 +67,18 @@ wave::Table record(const Run& run) {
     reference.low = 0.8;
     reference.high = 1.2;
     for (int k = 0; k < 197; ++k) reference.rises.push_back(48 + run.ck_ref_period * k);
-    std::array<Clock, 4> clocks = {pin(run.clk0), pin(run.clk90), pin(run.clk180, 0, run.silent_code),
-                                   pin(run.clk270, 4)};
+    auto late = [&run](const std::function<double(int)>& delay) {
+        return std::function<double(int)>([delay, run](int c) {
+            return run.hold_last && c == 63 ? delay(62) : delay(c) + run.lag;
+        });
+    };
+    std::array<Clock, 4> clocks = {pin(late(run.clk0)), pin(late(run.clk90)),
+                                   pin(late(run.clk180), 0, run.silent_code), pin(late(run.clk270), 4)};
 
     wave::Table table;
     table.names = {"time", "ck_ref", "clk0", "clk90", "clk180", "clk270"};
     table.columns.resize(table.names.size());
-    for (double t = 0; t <= 195000; t += 10) {
+    for (double t = 0; t <= 197000; t += 10) {
         table.columns[0].push_back(t * 1e-12);
         double r = reference(t);
         table.columns[1].push_back(run.invert_ck_ref ? 2.0 - r : r);
@@ -140,6 +147,7 @@ int table_rows(const std::string& path, const Run& run, int& notes, double& erro
             ++notes;
             continue;
         }
+        if (line.rfind("#", 0) == 0) continue;
         std::istringstream fields(line);
         int code = -1;
         double clk0 = 0, clk180 = 0, clk90 = 0, clk270 = 0;
@@ -199,6 +207,30 @@ int main() {
     auto uneven = windows(2);
     std::swap(uneven[3].code, uneven[4].code);
     CHECK_THROWS(lane::measure_clock_table(record(bent), uneven, vdd));
+
+    // lag after each move taken off by the held window
+    Run lagging = bent;
+    lagging.lag = 3;
+    lagging.hold_last = true;
+    lane::Window held{segment_start(63) + 1000, segment_start(63) + 3000, 62};
+    auto corrected = lane::measure_clock_table(record(lagging), windows(2), vdd, &held);
+    CHECK_NEAR(corrected.lag_ps[0], 3, 1e-6);
+    CHECK_NEAR(corrected.lag_ps[3], 3, 1e-6);
+    CHECK_NEAR(corrected.ps[20][0], 100 + 15.625 * 20, 1e-6);
+    CHECK_NEAR(corrected.ps[33][2], 602 + 15.625 * 33, 1e-6);
+    auto uncorrected = lane::measure_clock_table(record(lagging), windows(2), vdd);
+    CHECK_NEAR(uncorrected.ps[20][0], 103 + 15.625 * 20, 1e-6);
+    lagging.lag = -3;
+    corrected = lane::measure_clock_table(record(lagging), windows(2), vdd, &held);
+    CHECK_NEAR(corrected.lag_ps[1], -3, 1e-6);
+    CHECK_NEAR(corrected.ps[40][1], 349 + 15.625 * 40, 1e-6);
+    lagging.lag = 40;
+    CHECK_THROWS(lane::measure_clock_table(record(lagging), windows(2), vdd, &held));
+    lane::Window wrong_code = held;
+    wrong_code.code = 60;
+    CHECK_THROWS(lane::measure_clock_table(record(lagging), windows(2), vdd, &wrong_code));
+    lane::Window early_hold{segment_start(10), segment_start(10) + 2000, 62};
+    CHECK_THROWS(lane::measure_clock_table(record(lagging), windows(2), vdd, &early_hold));
 
     // rising edges of both clocks, not falling
     Run inverted = run;
@@ -272,8 +304,10 @@ int main() {
         }
         std::fclose(file);
     }
+    write("hold.txt", "start_ps stop_ps code\n194000 196000 63\n");
+    write("hold_two.txt", "start_ps stop_ps code\n193000 194000 63\n190000 191000 62\n");
     std::string tool = "build/bin/clock_table --wave " + scratch + "clock.dat --schedule " + scratch +
-                       "schedule.txt --out " + scratch + "clock_table.txt";
+                       "schedule.txt --hold " + scratch + "hold.txt --out " + scratch + "clock_table.txt";
     std::string quiet = " 2> " + scratch + "stderr.txt";
     std::remove((scratch + "clock_table.txt").c_str());
     CHECK(std::system((tool + " --vdd 1.8" + quiet).c_str()) == 0);
@@ -285,8 +319,11 @@ int main() {
     CHECK(std::system((tool + quiet).c_str()) != 0);
     CHECK(std::system((tool + " --vdd" + quiet).c_str()) != 0);
     std::string bad = "build/bin/clock_table --wave " + scratch + "clock.dat --schedule " + scratch +
-                      "bad_header.txt --out " + scratch + "bad_table.txt --vdd 1.8";
+                      "bad_header.txt --hold " + scratch + "hold.txt --out " + scratch + "bad_table.txt --vdd 1.8";
     CHECK(std::system((bad + quiet).c_str()) != 0);
+    std::string two = "build/bin/clock_table --wave " + scratch + "clock.dat --schedule " + scratch +
+                      "schedule.txt --hold " + scratch + "hold_two.txt --out " + scratch + "bad_table.txt --vdd 1.8";
+    CHECK(std::system((two + quiet).c_str()) != 0);
 
     return check::summary("clock_table");
 }

@@ -4,10 +4,9 @@ meander-eye lane: slicer aperture delay run
 * ============================================================================
 .include header.spice
 .include cells.spice
-.include rx_clock.sp
+.include rx_aperture.sp
 .include clock_source.sp
 .include aperture_input.sp
-.include logic_load.sp
 
 * ---------------------------------------------------------------------------
 * supply and bench clocks
@@ -104,10 +103,12 @@ vforce force_b 0 0
 xdrive_force force_b force supply 0 clock_driver
 
 * ---------------------------------------------------------------------------
-* clock network and slicers as in the lane
+* data clocks and slicers as in the lane
 * ---------------------------------------------------------------------------
-* rx_clock is rx_lane with the termination dropped and the CTLE replaced by
-* the ramp source of aperture_input.sp (rx_clock.awk).
+* rx_aperture is rx_lane with the termination dropped, the CTLE replaced by
+* the ramp source of aperture_input.sp, and only the data mixer, its two
+* buffers and the two data pairs kept with their wires (rx_clock.awk, as
+* lane.sh calls it). The pairs and their clock pins are loaded as in the lane.
 xlane 0 0 ck_ip ck_in ck_qp ck_qn rst_div 0 force force
 + cell_data_0 cell_data_1 cell_data_2 cell_data_3 cell_data_4 cell_data_5 cell_data_6 cell_data_7
 + cell_data_8 cell_data_9 cell_data_10 cell_data_11 cell_data_12 cell_data_13 cell_data_14 cell_data_15
@@ -127,25 +128,7 @@ xlane 0 0 ck_ip ck_in ck_qp ck_qn rst_div 0 force force
 + q_data_odd_0 q_data_odd_1 q_data_odd_2 q_data_odd_3
 + q_edge_even_0 q_edge_even_1 q_edge_even_2 q_edge_even_3
 + q_edge_odd_0 q_edge_odd_1 q_edge_odd_2 q_edge_odd_3
-+ clk250 supply 0 rx_clock
-
-xload_clk250 clk250 supply 0 logic_clk_load
-xload_q_data_even_0 q_data_even_0 supply 0 logic_d_load
-xload_q_data_even_1 q_data_even_1 supply 0 logic_d_load
-xload_q_data_even_2 q_data_even_2 supply 0 logic_d_load
-xload_q_data_even_3 q_data_even_3 supply 0 logic_d_load
-xload_q_data_odd_0  q_data_odd_0  supply 0 logic_d_load
-xload_q_data_odd_1  q_data_odd_1  supply 0 logic_d_load
-xload_q_data_odd_2  q_data_odd_2  supply 0 logic_d_load
-xload_q_data_odd_3  q_data_odd_3  supply 0 logic_d_load
-xload_q_edge_even_0 q_edge_even_0 supply 0 logic_d_load
-xload_q_edge_even_1 q_edge_even_1 supply 0 logic_d_load
-xload_q_edge_even_2 q_edge_even_2 supply 0 logic_d_load
-xload_q_edge_even_3 q_edge_even_3 supply 0 logic_d_load
-xload_q_edge_odd_0  q_edge_odd_0  supply 0 logic_d_load
-xload_q_edge_odd_1  q_edge_odd_1  supply 0 logic_d_load
-xload_q_edge_odd_2  q_edge_odd_2  supply 0 logic_d_load
-xload_q_edge_odd_3  q_edge_odd_3  supply 0 logic_d_load
++ clk250 supply 0 rx_aperture
 
 * ---------------------------------------------------------------------------
 * run

@@ -127,9 +127,11 @@ xload_q_edge_odd_3  q_edge_odd_3  supply 0 logic_d_load
 * ---------------------------------------------------------------------------
 * run
 * ---------------------------------------------------------------------------
+* The step may grow to 20 ps, as in the lane, so that the table and the lane
+* place their crossings alike.
 .save v(ck_ip) v(xlane.clk0) v(xlane.clk90) v(xlane.clk180) v(xlane.clk270)
 .options method=gear klu
-.tran 5p {schedule_stop} 0 10p
+.tran 5p {schedule_stop} 0 20p
 
 .control
 run
