@@ -1,0 +1,43 @@
+# ============================================================================
+# model.mk  bit-by-bit model, statistical eye and their plots
+# ============================================================================
+VERILATOR      ?= verilator
+VERILATOR_ROOT ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+MODEL_HEADERS  := $(wildcard model/sim/*.hpp) model/dibit.hpp model/codes.hpp model/pi_code.hpp meas/wave.hpp
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel/sim -Ibuild/verilated \
+                  -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd
+MODEL_LIBS     := build/verilated/Vrx_logic__ALL.a build/verilated/libverilated.a -pthread -latomic
+MODEL_TT       := tests/cases/model_tt
+
+.PHONY: model model-tools model-run plots-model model-tt-data
+
+# ---------------------------------------------------------------- programs
+# The statistical eye and the response extraction need no logic.
+build/bin/stat_eye: model/sim/stat_eye_main.cpp $(MODEL_HEADERS) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ $<
+build/bin/model_dibit: model/sim/dibit_main.cpp $(MODEL_HEADERS) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ $<
+
+build/bin/model: model/sim/model_main.cpp $(MODEL_HEADERS) verilated | build/bin
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIBS)
+
+tools: build/bin/stat_eye build/bin/model_dibit
+model-tools: build/bin/model build/bin/stat_eye build/bin/model_dibit
+model: model-tools
+
+# tests include the model's headers
+$(TESTS): $(MODEL_HEADERS)
+
+# ---------------------------------------------------------------- typical run
+model-run: build/bin/model
+	mkdir -p build/model_tt
+	build/bin/model --blocks $(MODEL_TT) --codes-out build/model_tt/codes.txt --spice-out build/model_tt/codes.sp \
+	    --trace build/model_tt/trace.txt --bathtub build/model_tt/bathtub.txt | tee build/model_tt/model.out
+
+# ---------------------------------------------------------------- plots
+PIP ?= $(PYTHON) -m pip
+plots-model: model-run
+	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || $(PIP) install --user numpy matplotlib
+	$(PYTHON) scripts/plot_training.py build/model_tt/trace.txt doc/img/training_trace_tt.png
+	$(PYTHON) scripts/plot_bathtub.py build/model_tt/bathtub.txt doc/img/bathtub_tt.png
+plots: plots-model
