@@ -1,0 +1,70 @@
+# ============================================================================
+# logic.mk  rx_logic lint, synthesis read, Verilator build and benches
+# ============================================================================
+VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+VVP       ?= vvp
+YOSYS     ?= yosys
+
+RTL_SOURCES   := rtl/rx_defs.sv $(filter-out rtl/rx_defs.sv,$(sort $(wildcard rtl/*.sv)))
+VERILATED     := build/verilated
+LOGIC_BUILD   := build/logic
+LOGIC_CXX     := $(CXX) -std=c++17 -O2 -Wall -Wextra
+VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
+LOGIC_HEADERS := $(wildcard benches/logic/*.hpp) model/pi_code.hpp
+
+.PHONY: verilated lint yosys-read test-pi-rtl reset-test logic-bench logic-tools
+
+# every tool must be present; a missing one stops the target
+require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found on PATH" >&2; exit 1; }
+
+# ---------------------------------------------------------------- Verilator build
+verilated: $(VERILATED)/Vrx_logic__ALL.a
+
+$(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES) mk/logic.mk
+	$(call require,$(VERILATOR))
+	rm -rf $(VERILATED)
+	$(VERILATOR) --cc --build --build-jobs 2 -Wall -O2 -CFLAGS -O2 -Mdir $(VERILATED) --top-module rx_logic $(RTL_SOURCES)
+	test -f $(VERILATED)/Vrx_logic.h && test -f $(VERILATED)/libverilated.a
+
+# ---------------------------------------------------------------- static checks
+lint:
+	$(call require,$(VERILATOR))
+	$(VERILATOR) --lint-only -Wall --top-module rx_logic $(RTL_SOURCES)
+
+yosys-read: | build
+	$(call require,$(YOSYS))
+	$(YOSYS) -q -l build/logic_yosys.log -p "read_slang $(RTL_SOURCES); hierarchy -check -top rx_logic; proc; synth -top rx_logic; stat"
+	@grep -A3 "=== rx_logic ===" build/logic_yosys.log | tail -1
+
+build:
+	mkdir -p build
+
+# ---------------------------------------------------------------- programs on the Verilated logic
+LOGIC_LINK = $(VERILATED)/Vrx_logic__ALL.a $(VERILATED)/libverilated.a -lpthread -latomic
+
+$(LOGIC_BUILD)/%: benches/logic/%.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrx_logic__ALL.a
+	@mkdir -p $(LOGIC_BUILD)
+	$(LOGIC_CXX) -I$(VERILATED) -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd -o $@ $< $(LOGIC_LINK)
+
+logic-tools: $(LOGIC_BUILD)/test_pi_rtl $(LOGIC_BUILD)/logic_bench
+
+# mixer controls of the RTL against the interpolator's code table
+test-pi-rtl: $(LOGIC_BUILD)/test_pi_rtl
+	$(LOGIC_BUILD)/test_pi_rtl
+
+# unknown outputs after reset, in Icarus, with the clock running and stopped
+reset-test: $(RTL_SOURCES) benches/logic/reset_test.sv
+	$(call require,$(IVERILOG))
+	$(call require,$(VVP))
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test $(RTL_SOURCES) benches/logic/reset_test.sv
+	$(VVP) -n $(LOGIC_BUILD)/reset_test.vvp | tee $(LOGIC_BUILD)/reset_test.log
+	@grep -q "^reset_unknown_outputs = 0$$" $(LOGIC_BUILD)/reset_test.log
+
+# the logic bench around the model, as signoff runs it
+logic-bench: logic-tools
+	bash benches/logic/logic.sh
+
+# CI's unit tests take the RTL tests too
+test: test-pi-rtl reset-test

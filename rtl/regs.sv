@@ -1,0 +1,150 @@
+// ============================================================================
+// regs.sv  register block on the word clock
+// ============================================================================
+module regs
+    import rx_defs::*;
+(
+    input  logic              clk,
+    input  logic              reset_n,
+    input  logic              reg_write,
+    input  logic [5:0]        reg_addr,
+    input  logic [15:0]       reg_wdata,
+    output logic [15:0]       reg_rdata,
+
+    // ------------------------------------------------------------ settings
+    output logic              train,
+    output logic              restart,
+    output logic              override,
+    output logic              prbs_check,
+    output logic              clear_counters,
+    output logic [5:0]        h1_init,
+    output logic [3:0]        prop_shift,
+    output logic [3:0]        int_shift,
+    output logic [15:0]       scan_settings,
+    output logic signed [5:0] manual_offset,
+    output logic [7:0][5:0]   override_codes,
+    output logic [15:0]       null_timeout,
+    output logic [15:0]       acquire_timeout,
+    output logic [15:0]       scan_timeout,
+    output logic [15:0]       total_timeout,
+    output logic [11:0]       dwell_settings,
+    output logic [15:0]       window_settings,
+
+    // ------------------------------------------------------------ status
+    input  logic [3:0]        state,
+    input  logic              locked,
+    input  logic              fault,
+    input  logic [3:0]        cause,
+    input  logic [2:0]        cause_index,
+    input  logic [5:0]        p,
+    input  logic [5:0]        data_code,
+    input  logic [7:0][5:0]   codes,
+    input  logic [7:0][5:0]   null_codes,
+    input  logic [3:0][15:0]  errors,
+    input  logic [31:0]       bits,
+    input  logic [31:0]       timer,
+    input  logic [15:0]       null_words,
+    input  logic [15:0]       acquire_words,
+    input  logic [15:0]       scan_words,
+    input  logic [15:0]       lock_words,
+    input  logic [15:0]       lock_losses,
+    input  logic signed [15:0] frequency,
+    input  logic [5:0]        edge_code,
+    input  logic [3:0]        clipped,
+    input  logic [3:0][1:0]   scores,
+    input  logic [3:0][11:0]  ties,
+    input  logic [15:0]       generator_word
+);
+
+    // ------------------------------------------------------------ writes
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            train           <= 1'b1;
+            restart         <= 1'b0;
+            override        <= 1'b0;
+            prbs_check      <= 1'b1;
+            clear_counters  <= 1'b0;
+            h1_init         <= H1_INIT_DEFAULT;
+            prop_shift      <= PROP_SHIFT_DEFAULT;
+            int_shift       <= INT_SHIFT_DEFAULT;
+            scan_settings   <= SCAN_DEFAULT;
+            manual_offset   <= '0;
+            override_codes  <= {8{6'd31}};
+            null_timeout    <= NULL_TIMEOUT_DEFAULT;
+            acquire_timeout <= ACQ_TIMEOUT_DEFAULT;
+            scan_timeout    <= SCAN_TIMEOUT_DEFAULT;
+            total_timeout   <= TOTAL_TIMEOUT_DEFAULT;
+            dwell_settings  <= DWELL_DEFAULT[11:0];
+            window_settings <= WINDOW_DEFAULT;
+        end else begin
+            restart        <= 1'b0;
+            clear_counters <= 1'b0;
+            if (reg_write) begin
+                case (reg_addr)
+                    REG_CONTROL: begin
+                        train      <= reg_wdata[0];
+                        restart    <= reg_wdata[1];
+                        override   <= reg_wdata[2];
+                        prbs_check <= reg_wdata[3];
+                    end
+                    REG_H1_INIT:       h1_init         <= reg_wdata[5:0];
+                    REG_GAINS:         {int_shift, prop_shift} <= reg_wdata[7:0];
+                    REG_SCAN:          scan_settings   <= reg_wdata;
+                    REG_OFFSET:        manual_offset   <= reg_wdata[5:0];
+                    REG_COMMAND:       clear_counters  <= reg_wdata[0];
+                    REG_NULL_TIMEOUT:  null_timeout    <= reg_wdata;
+                    REG_ACQ_TIMEOUT:   acquire_timeout <= reg_wdata;
+                    REG_SCAN_TIMEOUT:  scan_timeout    <= reg_wdata;
+                    REG_TOTAL_TIMEOUT: total_timeout   <= reg_wdata;
+                    REG_DWELL:         dwell_settings  <= reg_wdata[11:0];
+                    REG_WINDOW:        window_settings <= reg_wdata;
+                    default:
+                        if (reg_addr[5:3] == 3'b011)
+                            override_codes[reg_addr[2:0]] <= reg_wdata[5:0];
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------ reads
+    always_comb begin
+        reg_rdata = '0;
+        case (reg_addr)
+            REG_CONTROL:       reg_rdata = {12'd0, prbs_check, override, 1'b0, train};
+            REG_STATUS:        reg_rdata = {3'd0, cause_index, cause, fault, locked, state};
+            REG_PHASE:         reg_rdata = {2'd0, data_code, 2'd0, p};
+            REG_H1_INIT:       reg_rdata = {10'd0, h1_init};
+            REG_GAINS:         reg_rdata = {8'd0, int_shift, prop_shift};
+            REG_SCAN:          reg_rdata = scan_settings;
+            REG_OFFSET:        reg_rdata = {10'd0, manual_offset};
+            6'h14:             reg_rdata = bits[15:0];
+            6'h15:             reg_rdata = bits[31:16];
+            6'h16:             reg_rdata = timer[15:0];
+            6'h17:             reg_rdata = timer[31:16];
+            REG_NULL_TIMEOUT:  reg_rdata = null_timeout;
+            REG_ACQ_TIMEOUT:   reg_rdata = acquire_timeout;
+            REG_SCAN_TIMEOUT:  reg_rdata = scan_timeout;
+            REG_TOTAL_TIMEOUT: reg_rdata = total_timeout;
+            REG_DWELL:         reg_rdata = {4'd0, dwell_settings};
+            REG_WINDOW:        reg_rdata = window_settings;
+            REG_NULL_WORDS:    reg_rdata = null_words;
+            REG_ACQ_WORDS:     reg_rdata = acquire_words;
+            REG_SCAN_WORDS:    reg_rdata = scan_words;
+            REG_LOCK_WORDS:    reg_rdata = lock_words;
+            REG_LOCK_LOSSES:   reg_rdata = lock_losses;
+            REG_FREQUENCY:     reg_rdata = frequency;
+            REG_EDGE_CODE:     reg_rdata = {10'd0, edge_code};
+            REG_SCAN_RESULT:   reg_rdata = {4'd0, scores, clipped};
+            REG_GENERATOR:     reg_rdata = generator_word;
+            default:
+                case (reg_addr[5:3])
+                    3'b001:  reg_rdata = {2'd0, null_codes[reg_addr[2:0]], 2'd0, codes[reg_addr[2:0]]};
+                    3'b010:  if (!reg_addr[2]) reg_rdata = errors[reg_addr[1:0]];
+                    3'b011:  reg_rdata = {10'd0, override_codes[reg_addr[2:0]]};
+                    3'b110:  if (reg_addr[2] == REG_TIE_0[2]) reg_rdata = {4'd0, ties[reg_addr[1:0]]};
+                    default: reg_rdata = '0;
+                endcase
+        endcase
+    end
+
+endmodule

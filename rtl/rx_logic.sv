@@ -1,0 +1,341 @@
+// ============================================================================
+// rx_logic.sv  receiver training logic, top level
+// ============================================================================
+module rx_logic
+    import rx_defs::*;
+(
+    input  logic        clk250,
+    input  logic        rst_n,
+    input  logic [3:0]  q_data_even,
+    input  logic [3:0]  q_data_odd,
+    input  logic [3:0]  q_edge_even,
+    input  logic [3:0]  q_edge_odd,
+    output logic        clk_word,
+    output logic [15:0] cell_data,
+    output logic        sign_i_data,
+    output logic        sign_q_data,
+    output logic [15:0] cell_edge,
+    output logic        sign_i_edge,
+    output logic        sign_q_edge,
+    output logic [5:0]  code_p_data_even,
+    output logic [5:0]  code_m_data_even,
+    output logic [5:0]  code_p_data_odd,
+    output logic [5:0]  code_m_data_odd,
+    output logic [5:0]  code_p_edge_even,
+    output logic [5:0]  code_m_edge_even,
+    output logic [5:0]  code_p_edge_odd,
+    output logic [5:0]  code_m_edge_odd,
+    output logic        cal_short,
+    output logic        force_en,
+    output logic        force_val,
+    output logic [15:0] rx_data,
+    output logic        rx_valid,
+    output logic        locked,
+    output logic        fault,
+    input  logic        reg_write,
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata
+);
+
+    // ------------------------------------------------------------ reset and word clock
+    // Reset is asserted at once and released through two flops on clk250.
+    // The word clock is a toggle flop on clk250, held low in reset.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic       word_phase;
+
+    always_ff @(posedge clk250 or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) word_phase <= 1'b0;
+        else          word_phase <= !word_phase;
+    end
+
+    assign clk_word = word_phase;
+
+    // ------------------------------------------------------------ words
+    logic [15:0] data_word, edge_word;
+
+    word_2to1 pairing (
+        .clk250      (clk250),
+        .reset_n     (reset_n),
+        .word_phase  (word_phase),
+        .q_data_even (q_data_even),
+        .q_data_odd  (q_data_odd),
+        .q_edge_even (q_edge_even),
+        .q_edge_odd  (q_edge_odd),
+        .data_word   (data_word),
+        .edge_word   (edge_word)
+    );
+
+    // ------------------------------------------------------------ registers
+    logic              train, restart, override, prbs_check, clear_counters;
+    logic [5:0]        h1_init;
+    logic [3:0]        prop_shift, int_shift;
+    logic [15:0]       scan_settings, window_settings;
+    logic [11:0]       dwell_settings;
+    logic signed [5:0] manual_offset;
+    logic [7:0][5:0]   override_codes;
+    logic [15:0]       null_timeout, acquire_timeout, scan_timeout, total_timeout;
+
+    logic [3:0]        state, cause;
+    logic [2:0]        cause_index;
+    logic [5:0]        p, code_data, code_edge;
+    logic [7:0][5:0]   engine_codes, null_codes, codes;
+    logic [3:0][15:0]  errors;
+    logic [3:0][3:0]   word_errors;
+    logic [31:0]       bits, timer;
+    logic [15:0]       null_words, acquire_words, scan_words, lock_words, lock_losses;
+    logic signed [15:0] frequency;
+    logic [3:0]        clipped;
+    logic [3:0][1:0]   scores;
+    logic [3:0][11:0]  ties;
+    logic [15:0]       generator_word;
+
+    regs registers (
+        .clk             (clk_word),
+        .reset_n         (reset_n),
+        .reg_write       (reg_write),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_rdata       (reg_rdata),
+        .train           (train),
+        .restart         (restart),
+        .override        (override),
+        .prbs_check      (prbs_check),
+        .clear_counters  (clear_counters),
+        .h1_init         (h1_init),
+        .prop_shift      (prop_shift),
+        .int_shift       (int_shift),
+        .scan_settings   (scan_settings),
+        .manual_offset   (manual_offset),
+        .override_codes  (override_codes),
+        .null_timeout    (null_timeout),
+        .acquire_timeout (acquire_timeout),
+        .scan_timeout    (scan_timeout),
+        .total_timeout   (total_timeout),
+        .dwell_settings  (dwell_settings),
+        .window_settings (window_settings),
+        .state           (state),
+        .locked          (locked),
+        .fault           (fault),
+        .cause           (cause),
+        .cause_index     (cause_index),
+        .p               (p),
+        .data_code       (code_data),
+        .codes           (codes),
+        .null_codes      (null_codes),
+        .errors          (errors),
+        .bits            (bits),
+        .timer           (timer),
+        .null_words      (null_words),
+        .acquire_words   (acquire_words),
+        .scan_words      (scan_words),
+        .lock_words      (lock_words),
+        .lock_losses     (lock_losses),
+        .frequency       (frequency),
+        .edge_code       (code_edge),
+        .clipped         (clipped),
+        .scores          (scores),
+        .ties            (ties),
+        .generator_word  (generator_word)
+    );
+
+    always_ff @(posedge clk_word or negedge reset_n) begin
+        if (!reset_n) timer <= '0;
+        else          timer <= timer + 32'd1;
+    end
+
+    // ------------------------------------------------------------ sequencer
+    logic start_null, start_scan, apply_acquire, abort, clear_frequency;
+    logic cdr_enable, checker_enable;
+    logic null_done, scan_done, engine_failed, scanning;
+    logic [3:0] engine_cause;
+    logic [2:0] engine_index;
+    logic [4:0] early_count, late_count, transition_count;
+
+    sequencer control (
+        .clk              (clk_word),
+        .reset_n          (reset_n),
+        .train            (train),
+        .restart          (restart),
+        .null_timeout     (null_timeout),
+        .acquire_timeout  (acquire_timeout),
+        .scan_timeout     (scan_timeout),
+        .total_timeout    (total_timeout),
+        .early_count      (early_count),
+        .late_count       (late_count),
+        .transition_count (transition_count),
+        .null_done        (null_done),
+        .scan_done        (scan_done),
+        .engine_failed    (engine_failed),
+        .engine_cause     (engine_cause),
+        .engine_index     (engine_index),
+        .timer            (timer[15:0]),
+        .state            (state),
+        .cause            (cause),
+        .cause_index      (cause_index),
+        .locked           (locked),
+        .fault            (fault),
+        .start_null       (start_null),
+        .start_scan       (start_scan),
+        .apply_acquire    (apply_acquire),
+        .abort            (abort),
+        .clear_frequency  (clear_frequency),
+        .cdr_enable       (cdr_enable),
+        .checker_enable   (checker_enable),
+        .null_words       (null_words),
+        .acquire_words    (acquire_words),
+        .scan_words       (scan_words),
+        .lock_words       (lock_words),
+        .lock_losses      (lock_losses)
+    );
+
+    // ------------------------------------------------------------ thresholds
+    logic signed [5:0] scan_offset, data_offset, offset;
+    logic              engine_cal_short, engine_force_en, engine_force_val;
+    logic              checker_synced;
+
+    threshold_engine thresholds (
+        .clk             (clk_word),
+        .reset_n         (reset_n),
+        .data_word       (data_word),
+        .edge_word       (edge_word),
+        .start_null      (start_null),
+        .start_scan      (start_scan),
+        .apply_acquire   (apply_acquire),
+        .abort           (abort),
+        .h1_init         (h1_init),
+        .scan_settings   (scan_settings),
+        .dwell_settings  (dwell_settings),
+        .window_settings (window_settings),
+        .checker_synced  (checker_synced),
+        .word_errors     (word_errors),
+        .data_offset     (data_offset),
+        .offset          (scan_offset),
+        .codes           (engine_codes),
+        .null_codes      (null_codes),
+        .cal_short       (engine_cal_short),
+        .force_en        (engine_force_en),
+        .force_val       (engine_force_val),
+        .scanning        (scanning),
+        .null_done       (null_done),
+        .scan_done       (scan_done),
+        .failed          (engine_failed),
+        .fail_cause      (engine_cause),
+        .fail_index      (engine_index),
+        .clipped         (clipped),
+        .scores          (scores),
+        .ties            (ties)
+    );
+
+    assign codes  = override ? override_codes : engine_codes;
+    assign offset = override ? manual_offset : scan_offset;
+
+    // ------------------------------------------------------------ CDR
+    logic [15:0] cell_data_word, cell_edge_word;
+    logic        sign_i_data_word, sign_q_data_word, sign_i_edge_word, sign_q_edge_word;
+
+    cdr_filter cdr (
+        .clk              (clk_word),
+        .reset_n          (reset_n),
+        .data_word        (data_word),
+        .edge_word        (edge_word),
+        .enable           (cdr_enable || (override && state == STATE_RESET)),
+        .clear_frequency  (clear_frequency),
+        .prop_shift       (prop_shift),
+        .int_shift        (int_shift),
+        .offset           (offset),
+        .p                (p),
+        .data_offset      (data_offset),
+        .frequency        (frequency),
+        .early_count      (early_count),
+        .late_count       (late_count),
+        .transition_count (transition_count),
+        .cell_data        (cell_data_word),
+        .sign_i_data      (sign_i_data_word),
+        .sign_q_data      (sign_q_data_word),
+        .code_data        (code_data),
+        .cell_edge        (cell_edge_word),
+        .sign_i_edge      (sign_i_edge_word),
+        .sign_q_edge      (sign_q_edge_word),
+        .code_edge        (code_edge)
+    );
+
+    // ------------------------------------------------------------ checker
+    prbs7 prbs (
+        .clk            (clk_word),
+        .reset_n        (reset_n),
+        .data_word      (data_word),
+        .enable         (prbs_check && (checker_enable || override)),
+        .allow_resync   (!scanning),
+        .first_only     (scanning),
+        .clear          (clear_counters || (state == STATE_SCAN && scan_done && !engine_failed)),
+        .synced         (checker_synced),
+        .word_errors    (word_errors),
+        .errors         (errors),
+        .bits           (bits),
+        .generator_word (generator_word)
+    );
+
+    // ------------------------------------------------------------ outputs to the macro
+    // Word-domain values are taken on the clk250 edge where clk_word falls,
+    // half a word period after they change.
+    always_ff @(posedge clk250 or negedge reset_n) begin
+        if (!reset_n) begin
+            cell_data        <= '0;
+            sign_i_data      <= 1'b0;
+            sign_q_data      <= 1'b0;
+            cell_edge        <= 16'hFFFF;
+            sign_i_edge      <= 1'b1;
+            sign_q_edge      <= 1'b0;
+            code_p_data_even <= 6'd31;
+            code_m_data_even <= 6'd31;
+            code_p_data_odd  <= 6'd31;
+            code_m_data_odd  <= 6'd31;
+            code_p_edge_even <= 6'd31;
+            code_m_edge_even <= 6'd31;
+            code_p_edge_odd  <= 6'd31;
+            code_m_edge_odd  <= 6'd31;
+            cal_short        <= 1'b0;
+            force_en         <= 1'b0;
+            force_val        <= 1'b0;
+        end else if (word_phase) begin
+            cell_data        <= cell_data_word;
+            sign_i_data      <= sign_i_data_word;
+            sign_q_data      <= sign_q_data_word;
+            cell_edge        <= cell_edge_word;
+            sign_i_edge      <= sign_i_edge_word;
+            sign_q_edge      <= sign_q_edge_word;
+            code_p_data_even <= codes[0];
+            code_m_data_even <= codes[1];
+            code_p_data_odd  <= codes[2];
+            code_m_data_odd  <= codes[3];
+            code_p_edge_even <= codes[4];
+            code_m_edge_even <= codes[5];
+            code_p_edge_odd  <= codes[6];
+            code_m_edge_odd  <= codes[7];
+            cal_short        <= engine_cal_short;
+            force_en         <= engine_force_en;
+            force_val        <= engine_force_val;
+        end
+    end
+
+    // ------------------------------------------------------------ received words
+    always_ff @(posedge clk_word or negedge reset_n) begin
+        if (!reset_n) begin
+            rx_data  <= '0;
+            rx_valid <= 1'b0;
+        end else begin
+            rx_data  <= data_word;
+            rx_valid <= locked;
+        end
+    end
+
+endmodule
