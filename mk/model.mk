@@ -18,7 +18,7 @@ build/bin/stat_eye: model/sim/stat_eye_main.cpp $(MODEL_HEADERS) | build/bin
 build/bin/model_dibit: model/sim/dibit_main.cpp $(MODEL_HEADERS) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $<
 
-build/bin/model: model/sim/model_main.cpp $(MODEL_HEADERS) verilated | build/bin
+build/bin/model: model/sim/model_main.cpp $(MODEL_HEADERS) build/verilated/Vrx_logic__ALL.a | build/bin
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIBS)
 
 tools: build/bin/stat_eye build/bin/model_dibit

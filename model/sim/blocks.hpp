@@ -46,6 +46,7 @@ struct Blocks {
     std::array<codes::Column, slicers> threshold_mv;  // by slicer index, against code
     codes::ClockTable clocks;
     double aperture_ps = 0;
+    double ctle_offset_mv = 0;                        // at rest, what the slicers see under cal_short
     Noise noise;
     std::array<double, slicers> offset_mv{};
     std::string dibit_source;
@@ -240,6 +241,7 @@ inline Blocks load_blocks(const std::string& folder) {
         throw std::runtime_error(at("blocks.txt") + ": noise_slicer_method must be 0, 1 or 2");
     b.noise.slicer_method = static_cast<int>(method);
     if (values.count("jitter_rms_ps")) b.noise.jitter_rms_ps = values["jitter_rms_ps"];
+    if (values.count("offset_ctle_mv")) b.ctle_offset_mv = values["offset_ctle_mv"];
     if (b.noise.ctle_mv < 0 || b.noise.slicer_mv < 0 || b.noise.jitter_rms_ps < 0)
         throw std::runtime_error(at("blocks.txt") + ": negative noise or jitter");
     if (b.aperture_ps < -200 || b.aperture_ps > 200)
@@ -250,7 +252,7 @@ inline Blocks load_blocks(const std::string& folder) {
     }
     for (const auto& [key, value] : values) {
         bool known = key == "aperture_ps" || key == "noise_ctle_mv" || key == "noise_slicer_mv" ||
-                     key == "noise_slicer_method" || key == "jitter_rms_ps";
+                     key == "noise_slicer_method" || key == "jitter_rms_ps" || key == "offset_ctle_mv";
         for (int k = 0; k < slicers; ++k) known = known || key == "offset_" + slicer_names[k] + "_mv";
         if (!known) throw std::runtime_error(at("blocks.txt") + ": unknown key '" + key + "'");
     }

@@ -310,7 +310,7 @@ public:
         const double sigma_ctle = 1e-3 * knobs_.noise_scale * blocks_.noise.ctle_mv;
         const double sigma_slicer = 1e-3 * knobs_.noise_scale * blocks_.noise.slicer_mv;
         const double jitter = jitter_rms_ps();
-        const double shorted = mean_offset();
+        const double shorted = 1e-3 * blocks_.ctle_offset_mv;
 
         Word word;
         for (int period = 0; period < 4; ++period) {
@@ -343,9 +343,10 @@ public:
                 int position = 2 * period + slot / 2;
                 if (edge) {
                     word.edge[position] = decision;
-                    edge_record_[slot / 2] = s;
+                    edge_samples_[position] = s;
                 } else {
                     word.data[position] = decision;
+                    data_samples_[position] = s;
                     last_data_ = decision;
                     record(slot / 2, s);
                 }
@@ -379,14 +380,12 @@ public:
     long bit_errors() const { return errors_; }
     long bits_compared() const { return compared_; }
 
+    // Samples of the last word, in time order.
+    const std::array<Sample, 8>& data_samples() const { return data_samples_; }
+    const std::array<Sample, 8>& edge_samples() const { return edge_samples_; }
+
     long data_unwrapped() const { return data_turns_.unwrapped; }
     long edge_unwrapped() const { return edge_turns_.unwrapped; }
-
-    double mean_offset() const {
-        double sum = 0;
-        for (double v : blocks_.responses.offset) sum += v;
-        return blocks_.responses.offset.empty() ? 0 : sum / blocks_.responses.offset.size();
-    }
 
 private:
     void record(int path, const Sample& s) {
@@ -407,7 +406,8 @@ private:
     double peak_ = 0;
     Turns data_turns_, edge_turns_;
     int last_data_ = 0;
-    std::array<Sample, 2> edge_record_{};
+    std::array<Sample, 8> edge_samples_{};
+    std::array<Sample, 8> data_samples_{};
     Extremes eye_{};
     long errors_ = 0, compared_ = 0;
 };

@@ -53,12 +53,17 @@ public:
         logic_.reset(new Vrx_logic(context_.get()));
         auto& l = *logic_;
         l.clk250 = 0;
-        l.rst_n = 0;
+        l.rst_n = 1;
         l.reg_write = 0;
         l.reg_addr = 0;
         l.reg_wdata = 0;
         l.q_data_even = l.q_data_odd = l.q_edge_even = l.q_edge_odd = 0;
         l.eval();
+
+        // Verilator starts every flop at 0, so an internal reset released
+        // through flops would see no falling edge. The clock runs with rst_n
+        // high first, so that reset() gives the internal reset its edge.
+        for (int i = 0; i < 4; ++i) clock_logic();
         read_controls();
         for (int i = 0; i < word_latency; ++i) queue_.push_back(Word{});
     }
@@ -98,12 +103,7 @@ public:
         l.q_data_odd = due.q_data_odd();
         l.q_edge_even = due.q_edge_even();
         l.q_edge_odd = due.q_edge_odd();
-        l.clk250 = 0;
-        context_->timeInc(2);
-        l.eval();
-        l.clk250 = 1;
-        context_->timeInc(2);
-        l.eval();
+        clock_logic();
         ++cycle_;
         read_controls();
         remember();
@@ -196,6 +196,16 @@ private:
         long data_unwrapped, edge_unwrapped;
         std::array<int, slicers> code;
     };
+
+    void clock_logic() {
+        auto& l = *logic_;
+        l.clk250 = 0;
+        context_->timeInc(2);
+        l.eval();
+        l.clk250 = 1;
+        context_->timeInc(2);
+        l.eval();
+    }
 
     void read_controls() {
         auto& l = *logic_;

@@ -76,5 +76,6 @@ noise_ctle_mv       = $(figure noise_ctle noise_ctle_mv)
 noise_slicer_mv     = $(figure slicer_noise noise_slicer_mv)
 noise_slicer_method = 1
 jitter_rms_ps       = 1.0
+offset_ctle_mv      = $(figure noise_ctle ctle_output_offset_mv)
 BLOCKS
 echo "make_blocks: wrote $out"

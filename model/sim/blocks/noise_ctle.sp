@@ -45,7 +45,9 @@ xwire_vin_n vin_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, about 250 um
 .control
 op
 let vcm_out = (v(vin_p) + v(vin_n)) / 2
+let offset_out = 1000 * (v(vin_p) - v(vin_n))
 echo "ctle_output_cm_v = $&vcm_out"
+echo "ctle_output_offset_mv = $&offset_out"
 noise v(vin_p,vin_n) vsource_p dec 20 1meg 20g
 * onoise_total is already the rms over the band, in V
 setplot noise2
