@@ -45,7 +45,7 @@ LOGIC_LINK = $(VERILATED)/Vrx_logic__ALL.a $(VERILATED)/libverilated.a -lpthread
 
 $(LOGIC_BUILD)/%: benches/logic/%.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrx_logic__ALL.a
 	@mkdir -p $(LOGIC_BUILD)
-	$(LOGIC_CXX) -I$(VERILATED) -I$(VERILATOR_INC) -I$(VERILATOR_INC)/vltstd -o $@ $< $(LOGIC_LINK)
+	$(LOGIC_CXX) -I$(VERILATED) -isystem $(VERILATOR_INC) -isystem $(VERILATOR_INC)/vltstd -o $@ $< $(LOGIC_LINK)
 
 logic-tools: $(LOGIC_BUILD)/test_pi_rtl $(LOGIC_BUILD)/logic_bench
 
