@@ -40,17 +40,21 @@ module rx_logic
 
     // ------------------------------------------------------------ reset and word clock
     // Reset is asserted at once and released through two flops on clk250.
-    // The word clock is a toggle flop on clk250, held low in reset.
-    logic [1:0] reset_sync;
-    logic       reset_n;
+    // The word clock is a toggle flop on clk250, held low in reset. The word
+    // domain leaves reset two clk250 cycles later, on a falling clk_word
+    // edge, so its first rising edge still sees reset; a simulator that acts
+    // on clock and reset edges alone then resets it too.
+    logic [3:0] reset_sync;
+    logic       reset_n, word_reset_n;
     logic       word_phase;
 
     always_ff @(posedge clk250 or negedge rst_n) begin
-        if (!rst_n) reset_sync <= 2'b00;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+        if (!rst_n) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[2:0], 1'b1};
     end
 
-    assign reset_n = reset_sync[1];
+    assign reset_n      = reset_sync[1];
+    assign word_reset_n = reset_sync[3];
 
     always_ff @(posedge clk250 or negedge reset_n) begin
         if (!reset_n) word_phase <= 1'b0;
@@ -100,7 +104,7 @@ module rx_logic
 
     regs registers (
         .clk             (clk_word),
-        .reset_n         (reset_n),
+        .reset_n         (word_reset_n),
         .reg_write       (reg_write),
         .reg_addr        (reg_addr),
         .reg_wdata       (reg_wdata),
@@ -147,8 +151,8 @@ module rx_logic
         .generator_word  (generator_word)
     );
 
-    always_ff @(posedge clk_word or negedge reset_n) begin
-        if (!reset_n) timer <= '0;
+    always_ff @(posedge clk_word or negedge word_reset_n) begin
+        if (!word_reset_n) timer <= '0;
         else          timer <= timer + 32'd1;
     end
 
@@ -162,7 +166,7 @@ module rx_logic
 
     sequencer control (
         .clk              (clk_word),
-        .reset_n          (reset_n),
+        .reset_n          (word_reset_n),
         .train            (train),
         .restart          (restart),
         .null_timeout     (null_timeout),
@@ -204,7 +208,7 @@ module rx_logic
 
     threshold_engine thresholds (
         .clk             (clk_word),
-        .reset_n         (reset_n),
+        .reset_n         (word_reset_n),
         .data_word       (data_word),
         .edge_word       (edge_word),
         .start_null      (start_null),
@@ -244,7 +248,7 @@ module rx_logic
 
     cdr_filter cdr (
         .clk              (clk_word),
-        .reset_n          (reset_n),
+        .reset_n          (word_reset_n),
         .data_word        (data_word),
         .edge_word        (edge_word),
         .enable           (cdr_enable || (override && state == STATE_RESET)),
@@ -271,7 +275,7 @@ module rx_logic
     // ------------------------------------------------------------ checker
     prbs7 prbs (
         .clk            (clk_word),
-        .reset_n        (reset_n),
+        .reset_n        (word_reset_n),
         .data_word      (data_word),
         .enable         (prbs_check && (checker_enable || override)),
         .allow_resync   (!scanning),
@@ -328,8 +332,8 @@ module rx_logic
     end
 
     // ------------------------------------------------------------ received words
-    always_ff @(posedge clk_word or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge clk_word or negedge word_reset_n) begin
+        if (!word_reset_n) begin
             rx_data  <= '0;
             rx_valid <= 1'b0;
         end else begin

@@ -67,11 +67,8 @@ public:
         top_->eval();
     }
 
-    // Reset is taken high first: a simulator applies an asynchronous reset on
-    // its falling edge, and the logic's own flops start out low.
+    // Reset held low from power-up over a few periods, then released.
     void reset() {
-        top_->rst_n = 1;
-        for (int k = 0; k < 4; ++k) period(HalfWord{});
         top_->rst_n = 0;
         for (int k = 0; k < 4; ++k) period(HalfWord{});
         top_->rst_n = 1;
