@@ -2,7 +2,6 @@
 // test_model.cpp  statistical eye, codes, word order and time base
 // ============================================================================
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
 #include <string>
 #include <sys/stat.h>
@@ -292,6 +291,6 @@ int main() {
     test_decode();
     test_word_order();
     test_ppm();
-    if (std::getenv("SKIP_FILES") == nullptr) test_files();
+    test_files();
     return check::summary("test_model");
 }

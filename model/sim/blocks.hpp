@@ -184,6 +184,32 @@ inline DibitFile extract_frontend(const std::string& frontend, const std::string
 }
 
 // ---------------------------------------------------------------------------
+// Clock phases
+// ---------------------------------------------------------------------------
+
+// Each column of the clock table is unwrapped along its own codes, so two
+// columns may sit whole periods apart. Every column is moved by whole periods
+// so that, with the edge mixer 16 codes ahead, the four phases follow clk0 by
+// about 0, 250, 500 and 750 ps.
+inline void align_phases(codes::ClockTable& clocks) {
+    struct Phase {
+        codes::Column* column;
+        int code;
+        double nominal;
+    };
+    const Phase phases[3] = {{&clocks.clk90, 16, 250}, {&clocks.clk180, 0, 500}, {&clocks.clk270, 16, 750}};
+    for (const auto& p : phases) {
+        double lag = (*p.column)[p.code] - clocks.clk0[0] - p.nominal;
+        double turns = std::round(lag / clock_period_ps);
+        for (double& t : *p.column) t -= turns * clock_period_ps;
+        double left = (*p.column)[p.code] - clocks.clk0[0] - p.nominal;
+        if (std::fabs(left) > 0.25 * clock_period_ps)
+            throw std::runtime_error("clock table: a phase lies " + std::to_string(left) +
+                                     " ps from its place after clk0");
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Folder
 // ---------------------------------------------------------------------------
 
@@ -225,6 +251,7 @@ inline Blocks load_blocks(const std::string& folder) {
 
     // clocks
     b.clocks = codes::read_clock_table(at("clock_table.txt"));
+    align_phases(b.clocks);
 
     // scalars
     auto values = wave::read_values(at("blocks.txt"));

@@ -176,6 +176,30 @@ int main(int argc, char** argv) {
 
         print_noise(blocks);
 
+        // horizontal margin with 5% duty-cycle distortion
+        sim::StatEye dcd_eye(blocks, stat_settings(blocks, 0.05));
+        auto margin = dcd_eye.run();
+        figure("hmargin_ui_dcd5", margin.hmargin_ui());
+        figure("hmargin_ui_dcd5_even", margin.path[0].hmargin_ui);
+        figure("hmargin_ui_dcd5_odd", margin.path[1].hmargin_ui);
+        figure("hmargin_ber", 1e-12);
+        figure("hmargin_dcd", 0.05);
+        figure("hmargin_noise_mv_rms", blocks.noise.total_mv());
+        figure("hmargin_jitter_ps_rms", blocks.noise.jitter_rms_ps);
+        if (options.has("--bathtub")) {
+            std::FILE* out = std::fopen(options.text("--bathtub").c_str(), "w");
+            if (!out) throw std::runtime_error(options.text("--bathtub") + ": cannot write");
+            std::fprintf(out, "path offset_ui ber\n");
+            double ui = blocks.responses.ui_ps;
+            for (int p : {0, 1}) {
+                auto curve = dcd_eye.bathtub(p, margin.path[p], margin.path[p].best_tau_ps - 0.6 * ui,
+                                             margin.path[p].best_tau_ps + 0.6 * ui, 5);
+                for (const auto& [tau, ber] : curve)
+                    std::fprintf(out, "%d %.4f %.4e\n", p, (tau - margin.path[p].best_tau_ps) / ui, ber);
+            }
+            if (std::fclose(out) != 0) throw std::runtime_error("bathtub: write failed");
+        }
+
         // lock at both ppm signs
         for (double ppm : {200.0, -200.0}) {
             sim::Knobs knobs;
@@ -245,30 +269,6 @@ int main(int argc, char** argv) {
         figure("eye_noiseless_prbs_mv_odd", 1e3 * noiseless.odd.eye.height());
         figure("eye_run_mv_even", t.eye_mv[0]);
         figure("eye_run_mv_odd", t.eye_mv[1]);
-
-        // horizontal margin with 5% duty-cycle distortion
-        sim::StatEye dcd_eye(blocks, stat_settings(blocks, 0.05));
-        auto margin = dcd_eye.run();
-        figure("hmargin_ui_dcd5", margin.hmargin_ui());
-        figure("hmargin_ui_dcd5_even", margin.path[0].hmargin_ui);
-        figure("hmargin_ui_dcd5_odd", margin.path[1].hmargin_ui);
-        figure("hmargin_ber", 1e-12);
-        figure("hmargin_dcd", 0.05);
-        figure("hmargin_noise_mv_rms", blocks.noise.total_mv());
-        figure("hmargin_jitter_ps_rms", blocks.noise.jitter_rms_ps);
-        if (options.has("--bathtub")) {
-            std::FILE* out = std::fopen(options.text("--bathtub").c_str(), "w");
-            if (!out) throw std::runtime_error(options.text("--bathtub") + ": cannot write");
-            std::fprintf(out, "path offset_ui ber\n");
-            double ui = blocks.responses.ui_ps;
-            for (int p : {0, 1}) {
-                auto curve = dcd_eye.bathtub(p, margin.path[p], margin.path[p].best_tau_ps - 0.6 * ui,
-                                             margin.path[p].best_tau_ps + 0.6 * ui, 5);
-                for (const auto& [tau, ber] : curve)
-                    std::fprintf(out, "%d %.4f %.4e\n", p, (tau - margin.path[p].best_tau_ps) / ui, ber);
-            }
-            if (std::fclose(out) != 0) throw std::runtime_error("bathtub: write failed");
-        }
 
         // codes for the lane, release-1 format
         if (options.has("--codes-out") || options.has("--spice-out")) {
