@@ -11,7 +11,7 @@ mode=${1:-}
 
 root=$PWD
 bin=$root/build/bin
-model=${LANE_MODEL:-$bin/model}
+model=$bin/model
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
@@ -44,21 +44,30 @@ children_seconds() {
 
 figures=()
 total_seconds=0
-step() {
-    local name=$1
+
+# Runs a step with its output in NAME.out and NAME.log, and records its CPU
+# seconds; a failure is returned to the caller.
+step_may_fail() {
+    local name=$1 status=0
     shift
     times > times.txt
     local before
     before=$(children_seconds)
-    if ! "$@" > "$name.out" 2> "$name.log"; then
-        tail -n 20 "$name.log" >&2
-        fail "step $name failed, see $name.log"
-    fi
+    "$@" > "$name.out" 2> "$name.log" || status=$?
     times > times.txt
     local after
     after=$(children_seconds)
     figures+=("$(awk -v name="$name" -v a="$after" -v b="$before" 'BEGIN { printf "cpu_%s_s = %.1f", name, a - b }')")
     total_seconds=$(awk -v t="$total_seconds" -v a="$after" -v b="$before" 'BEGIN { printf "%.1f", t + a - b }')
+    return "$status"
+}
+
+step() {
+    local name=$1
+    if ! step_may_fail "$@"; then
+        tail -n 20 "$name.log" >&2
+        fail "step $name failed, see $name.log"
+    fi
 }
 
 # ngspice exits 0 after many failures, so its log is searched as well.
@@ -158,8 +167,18 @@ awk -v aperture="$aperture_ps" '
 # ---------------------------------------------------------------------------
 # model
 # ---------------------------------------------------------------------------
-step model "$model" --blocks blocks --codes-out codes.txt --spice-out codes.sp
+# The model exits non-zero when the logic does not lock. On the model bench
+# that is a result, given by the lock figures it printed, and the run goes on.
 outputs=(clock_table.out aperture.out noise.out model.out)
+if [[ $mode == model ]]; then
+    if ! step_may_fail model "$model" --blocks blocks; then
+        awk '$1 ~ /^locked_(p|m)200$/ && $3 == 0 { found = 1 } END { exit !found }' model.out ||
+            fail "the model failed without a lock failure, see model.log"
+        echo "lane: the model reports no lock, see model.log" >&2
+    fi
+else
+    step model "$model" --blocks blocks --codes-out codes.txt --spice-out codes.sp
+fi
 
 # ---------------------------------------------------------------------------
 # whole lane on the logic's codes, and the model at the same codes
@@ -176,8 +195,10 @@ fi
 # ---------------------------------------------------------------------------
 # figures
 # ---------------------------------------------------------------------------
-grep -E '^[A-Za-z_][A-Za-z0-9_]* = ' "${outputs[@]}" --no-filename || fail "no figures printed"
+# One line per name, the first kept: the model repeats the block figures.
+awk '$2 == "=" && $1 ~ /^[A-Za-z_][A-Za-z0-9_]*$/ && !seen[$1]++ { print $1 " = " $3; printed++ }
+     END { exit !printed }' "${outputs[@]}" || fail "no figures printed"
 printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds"
 }
 
-main
+main "$@"; exit

@@ -14,8 +14,9 @@ int main(int argc, char** argv) {
         auto model_figures = wave::read_values(options["--model"]);
         agreement::Eyes lane_eye{lane::need(lane_figures, "eye_height_even_mv", options["--lane"]),
                                  lane::need(lane_figures, "eye_height_odd_mv", options["--lane"])};
-        agreement::Eyes model_eye{lane::need(model_figures, "eye_height_even_mv", options["--model"]),
-                                  lane::need(model_figures, "eye_height_odd_mv", options["--model"])};
+        // the model's eye at the sampling instants, where the lane reads its own
+        agreement::Eyes model_eye{lane::need(model_figures, "model_eye_aperture_even_mv", options["--model"]),
+                                  lane::need(model_figures, "model_eye_aperture_odd_mv", options["--model"])};
         auto r = agreement::compare(lane_eye, model_eye);
         std::printf("model_eye_even_mv = %.3f\n", model_eye.even_mv);
         std::printf("model_eye_odd_mv = %.3f\n", model_eye.odd_mv);
