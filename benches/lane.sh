@@ -105,11 +105,11 @@ cp "$root"/benches/lane/{frontend,dac_table,clock_table,aperture,noise,lane,logi
 # clock network alone, and the data clocks with their two pairs
 awk -v name=rx_clock -v drop="xterm xwire_inp xwire_inn" -f "$root/benches/lane/rx_clock.awk" \
     rx_lane.sp > rx_clock.sp || fail "rx_lane.sp does not fit rx_clock.awk"
-awk -v name=rx_aperture -v drop="xterm xwire_inp xwire_inn xpair_edge_even xpair_edge_odd xmix_edge
-    xbuf_clk90 xbuf_clk270 xdes_data_even xdes_data_odd xdes_edge_even xdes_edge_odd xdiv xwire_clk90 xwire_clk270
-    xwire_mix_edge_p xwire_mix_edge_n xwire_clk90_deser xwire_clk270_deser xwire_clk500 xwire_clk250
-    xwire_dec_edge_even xwire_dec_edge_odd" -f "$root/benches/lane/rx_clock.awk" \
-    rx_lane.sp > rx_aperture.sp || fail "rx_lane.sp does not fit rx_clock.awk"
+awk -v name=rx_aperture \
+    -v drop="xterm xwire_inp xwire_inn xpair_edge_even xpair_edge_odd xmix_edge xdes_data_even xdes_data_odd
+        xdes_edge_even xdes_edge_odd xdiv" \
+    -v nets="mix_edge_p mix_edge_n clk90 clk270 clk90_deser clk270_deser clk500 clk250 dec_edge_even dec_edge_odd" \
+    -f "$root/benches/lane/rx_clock.awk" rx_lane.sp > rx_aperture.sp || fail "rx_lane.sp does not fit rx_clock.awk"
 
 # ---------------------------------------------------------------------------
 # transmitter bits and run lengths
