@@ -122,7 +122,7 @@ public:
             }
             auto s_at = [&](double tau) {
                 double x = (tau - first_) / step_;
-                if (x <= 0) return 0.0;
+                if (x < 0) return 0.0;
                 size_t i = static_cast<size_t>(x);
                 if (i + 1 >= s.size()) return s.back();
                 double f = x - i;

@@ -15,7 +15,7 @@ namespace {
 const char* usage =
     "usage: model --blocks DIR [--codes-out codes.txt --spice-out codes.sp] [--seed N]\n"
     "             [--limit-us 100] [--trace trace.txt] [--bathtub bathtub.txt]\n"
-    "       model --blocks DIR --eye-at codes.txt\n";
+    "       model --blocks DIR --eye-at codes.txt [--lane-bits bits.txt --lane-tx tx.txt]\n";
 
 const char* state_names[16] = {"reset", "null", "acquire", "scan", "run", nullptr, nullptr, nullptr,
                                nullptr, nullptr, nullptr, nullptr, nullptr, nullptr, nullptr, "fault"};
@@ -35,6 +35,7 @@ struct Training {
     std::array<int, sim::slicers> code{};
     double eye_mv[2] = {0, 0};
     long errors = 0, compared = 0;
+    int clk0_parity = 0;  // of the transmitter bits that clk0 samples
 };
 
 Training train(const sim::Blocks& blocks, const sim::Knobs& knobs, double limit_us, long after_words,
@@ -79,6 +80,7 @@ Training train(const sim::Blocks& blocks, const sim::Knobs& knobs, double limit_
         result.eye_mv[0] = model.link().eye_mv(0);
         result.eye_mv[1] = model.link().eye_mv(1);
         result.mean = model.mean_codes(1000);
+        result.clk0_parity = static_cast<int>(model.link().data_samples()[0].bit & 1);
     }
     result.status = model.status();
     for (int k = 0; k < sim::slicers; ++k) result.code[k] = model.controls().code[k];
@@ -99,14 +101,15 @@ dibit::Pattern prbs_pattern(const sim::Blocks& blocks, uint64_t seed) {
 }
 
 // Noiseless PRBS7 eye conditioned on the previous bit, at the clock-pin
-// crossings (aperture 0, as the lane measures) or at the sampling instants.
-codes::Evaluation prbs_eye(const sim::Blocks& blocks, const dibit::Pattern& pattern, int data_code,
-                           bool aperture) {
+// crossings (aperture 0, as the lane measures) or at the sampling instants,
+// over one compared window after a preamble.
+codes::Evaluation prbs_eye(const sim::Blocks& blocks, const dibit::Pattern& pattern, int data_code, bool aperture,
+                           long preamble = dibit::prbs_period) {
     codes::Timing timing;
     timing.ui_ps = blocks.responses.ui_ps;
     timing.delay_ps = blocks.delay_ps;
     timing.clock_ps = aperture ? blocks.aperture_ps : 0;
-    return codes::evaluate(blocks.responses, pattern, blocks.clocks, timing, dibit::prbs_period, data_code);
+    return codes::evaluate(blocks.responses, pattern, blocks.clocks, timing, preamble, data_code);
 }
 
 sim::StatSettings stat_settings(const sim::Blocks& blocks, double dcd) {
@@ -141,15 +144,31 @@ void print_noise(const sim::Blocks& blocks) {
                  sim::noise_methods[blocks.noise.slicer_method], blocks.noise.jitter_rms_ps);
 }
 
-int eye_at(const sim::Blocks& blocks, const std::string& path, uint64_t seed) {
+// With the lane's bits and transmitter record the window is the lane's own.
+int eye_at(const sim::Blocks& blocks, const sim::Options& options, uint64_t seed) {
+    std::string path = options.text("--eye-at");
     auto values = wave::read_values(path);
-    int data_code = static_cast<int>(wave::need(values, "data_code"));
-    if (data_code < 0 || data_code > 63 || data_code != wave::need(values, "data_code"))
-        throw std::runtime_error(path + ": data_code outside 0..63");
+    double code = wave::need(values, "data_code");
+    if (code < 0 || code > 63 || code != std::floor(code)) throw std::runtime_error(path + ": data_code outside 0..63");
+    int data_code = static_cast<int>(code);
+
+    dibit::Pattern pattern = prbs_pattern(blocks, seed);
+    long preamble = dibit::prbs_period;
+    if (options.has("--lane-bits") != options.has("--lane-tx"))
+        throw std::runtime_error("--lane-bits and --lane-tx go together");
+    if (options.has("--lane-bits")) {
+        auto tx = codes::read_tx(options.text("--lane-tx"));
+        auto bits = codes::read_bits(options.text("--lane-bits"));
+        if (static_cast<long>(bits.size()) != tx.bits) throw std::runtime_error("lane bits and tx record disagree");
+        if (std::fabs(tx.delay_ps - blocks.delay_ps) > 1e-6)
+            throw std::runtime_error("lane delay_ps differs from the front-end run's");
+        pattern = dibit::Pattern(bits);
+        preamble = tx.preamble;
+    }
+
     print_noise(blocks);
-    auto pattern = prbs_pattern(blocks, seed);
-    auto crossing = prbs_eye(blocks, pattern, data_code, false);
-    auto sampled = prbs_eye(blocks, pattern, data_code, true);
+    auto crossing = prbs_eye(blocks, pattern, data_code, false, preamble);
+    auto sampled = prbs_eye(blocks, pattern, data_code, true, preamble);
     auto stat = stat_at(blocks, 0, data_code);
     figure("model_eye_even_mv", 1e3 * crossing.even.eye.height());
     figure("model_eye_odd_mv", 1e3 * crossing.odd.eye.height());
@@ -167,11 +186,11 @@ int main(int argc, char** argv) {
     try {
         sim::Options options(argc, argv,
                              {"--blocks", "--codes-out", "--spice-out", "--seed", "--limit-us", "--trace",
-                              "--bathtub", "--eye-at"});
+                              "--bathtub", "--eye-at", "--lane-bits", "--lane-tx"});
         std::clock_t started = std::clock();
         sim::Blocks blocks = sim::load_blocks(options.text("--blocks"));
         uint64_t seed = static_cast<uint64_t>(options.number("--seed", 1));
-        if (options.has("--eye-at")) return eye_at(blocks, options.text("--eye-at"), seed);
+        if (options.has("--eye-at")) return eye_at(blocks, options, seed);
         double limit_us = options.number("--limit-us", 100);
 
         print_noise(blocks);
@@ -234,10 +253,15 @@ int main(int argc, char** argv) {
         figure("bits_checked_0ppm", t.compared);
         figure("bit_errors_0ppm", t.errors);
 
-        int data_code = pi_code::wrap(static_cast<int>(std::lround(t.mean.data)));
-        int edge_code = pi_code::wrap(static_cast<int>(std::lround(t.mean.edge)));
+        // The lane takes even bits on clk0. Where the loop locked with clk0 on
+        // odd bits, the codes move by one UI, which keeps the sampling point
+        // within the bit.
+        int shift = 32 * t.clk0_parity;
+        int data_code = pi_code::wrap(static_cast<int>(std::lround(t.mean.data)) + shift);
+        int edge_code = pi_code::wrap(static_cast<int>(std::lround(t.mean.edge)) + shift);
         figure("data_code_mean", t.mean.data);
         figure("edge_code_mean", t.mean.edge);
+        figure("clk0_odd_bits", t.clk0_parity);
 
         // thresholds found beside h1
         auto stat = stat_at(blocks, 0, data_code);
