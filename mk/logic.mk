@@ -47,6 +47,13 @@ $(LOGIC_BUILD)/%: benches/logic/%.cpp $(LOGIC_HEADERS) $(VERILATED)/Vrx_logic__A
 	@mkdir -p $(LOGIC_BUILD)
 	$(LOGIC_CXX) -I$(VERILATED) -isystem $(VERILATOR_INC) -isystem $(VERILATOR_INC)/vltstd -o $@ $< $(LOGIC_LINK)
 
+# the bench links the model's headers
+$(LOGIC_BUILD)/logic_bench: benches/logic/logic_bench.cpp $(LOGIC_HEADERS) $(wildcard model/sim/*.hpp) \
+                            $(VERILATED)/Vrx_logic__ALL.a
+	@mkdir -p $(LOGIC_BUILD)
+	$(LOGIC_CXX) -Imodel/sim -I$(VERILATED) -isystem $(VERILATOR_INC) -isystem $(VERILATOR_INC)/vltstd \
+	    -o $@ $< $(LOGIC_LINK)
+
 logic-tools: $(LOGIC_BUILD)/test_pi_rtl $(LOGIC_BUILD)/logic_bench
 
 # mixer controls of the RTL against the interpolator's code table

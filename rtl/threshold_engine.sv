@@ -282,8 +282,8 @@ module threshold_engine
     localparam int         OFFSETS       = 7;
 
     logic [3:0][2:0] phase, phase_next;
-    logic [3:0][5:0] cap_low, cap_high, good_up, good_up_next, bad_up, bad_up_next;
-    logic [3:0][5:0] good_down, good_down_next, bad_down, bad_down_next;
+    logic [3:0][5:0] cap_low, cap_high, good_up, good_up_next, good_down, good_down_next;
+    logic [3:0][6:0] bad_up, bad_up_next, bad_down, bad_down_next;
     logic [3:0][5:0] end_high, end_high_next, end_low, end_low_next, probe, safe, safe_next;
     logic [3:0]      high_found, high_found_next, low_found, low_found_next;
     logic [3:0]      band_found, band_found_next, errorless;
@@ -305,8 +305,8 @@ module threshold_engine
                 SEARCH_TOP:    probe[d] = cap_high[d];
                 SEARCH_BOTTOM: probe[d] = cap_low[d];
                 SEARCH_CENTER: probe[d] = 6'((7'(cap_low[d]) + 7'(cap_high[d])) >> 1);
-                SEARCH_UP:     probe[d] = 6'((7'(good_up[d]) + 7'(bad_up[d])) >> 1);
-                SEARCH_DOWN:   probe[d] = 6'((7'(bad_down[d]) + 7'(good_down[d])) >> 1);
+                SEARCH_UP:     probe[d] = 6'((7'(good_up[d]) + bad_up[d]) >> 1);
+                SEARCH_DOWN:   probe[d] = 6'((bad_down[d] + 7'(good_down[d])) >> 1);
                 default:       probe[d] = safe[d];
             endcase
         end
@@ -336,7 +336,7 @@ module threshold_engine
                         end_high_next[d]   = cap_high[d];
                         good_down_next[d]  = cap_high[d];
                     end
-                    bad_up_next[d] = cap_high[d];
+                    bad_up_next[d] = 7'(cap_high[d]);
                 end
                 SEARCH_BOTTOM: begin
                     if (errorless[d]) begin
@@ -344,7 +344,7 @@ module threshold_engine
                         end_low_next[d]   = cap_low[d];
                         good_up_next[d]   = cap_low[d];
                     end
-                    bad_down_next[d] = cap_low[d];
+                    bad_down_next[d] = 7'(cap_low[d]);
                 end
                 SEARCH_CENTER:
                     if (errorless[d]) begin
@@ -353,10 +353,10 @@ module threshold_engine
                     end
                 SEARCH_UP:
                     if (errorless[d]) good_up_next[d] = probe[d];
-                    else              bad_up_next[d]  = probe[d];
+                    else              bad_up_next[d]  = 7'(probe[d]);
                 SEARCH_DOWN:
                     if (errorless[d]) good_down_next[d] = probe[d];
-                    else              bad_down_next[d]  = probe[d];
+                    else              bad_down_next[d]  = 7'(probe[d]);
                 default: ;
             endcase
 
@@ -381,16 +381,17 @@ module threshold_engine
             endcase
 
             // bisect the open ends, upper first
-            if (phase[d] != SEARCH_DONE && phase_next[d] != SEARCH_DONE && phase_next[d] != SEARCH_CENTER &&
-                !(phase[d] == SEARCH_TOP)) begin
-                if (!high_found_next[d] && 7'(bad_up_next[d]) > 7'(good_up_next[d]) + 7'd1)
+            if ((phase[d] == SEARCH_BOTTOM && (high_found_next[d] || low_found_next[d])) ||
+                (phase[d] == SEARCH_CENTER && errorless[d]) ||
+                phase[d] == SEARCH_UP || phase[d] == SEARCH_DOWN) begin
+                if (!high_found_next[d] && bad_up_next[d] > 7'(good_up_next[d]) + 7'd1)
                     phase_next[d] = SEARCH_UP;
                 else begin
                     if (!high_found_next[d]) begin
                         high_found_next[d] = 1'b1;
                         end_high_next[d]   = good_up_next[d];
                     end
-                    if (!low_found_next[d] && 7'(good_down_next[d]) > 7'(bad_down_next[d]) + 7'd1)
+                    if (!low_found_next[d] && $signed(7'(good_down_next[d])) > $signed(bad_down_next[d]) + 7'sd1)
                         phase_next[d] = SEARCH_DOWN;
                     else begin
                         if (!low_found_next[d]) begin
@@ -407,6 +408,7 @@ module threshold_engine
 
     // ------------------------------------------------------------ grid and results
     logic [2:0]      offset_index;
+    logic [3:0][5:0] cap_low_next, cap_high_next;
     logic [5:0]      grid [OFFSETS];
     logic [2:0]      cap_source [OFFSETS];
 
@@ -425,6 +427,21 @@ module threshold_engine
         cap_source[4] = 3'd2;
         cap_source[5] = 3'd3;
         cap_source[6] = 3'd4;
+    end
+
+    // The band found at the previous offset on the same side bounds the
+    // search, because the eye narrows outward. Its ends are probed first at
+    // offset 0 and the inner offsets, where they are often beyond reach.
+    always_comb begin
+        for (int d = 0; d < 4; d++) begin
+            if (offset_index == 3'd0) begin
+                cap_low_next[d]  = 6'd0;
+                cap_high_next[d] = 6'd63;
+            end else begin
+                cap_low_next[d]  = band_low[4*cap_source[offset_index] + d];
+                cap_high_next[d] = band_high[4*cap_source[offset_index] + d];
+            end
+        end
     end
 
     // A threshold scores the smaller of its two phase margins, so the codes
@@ -690,15 +707,14 @@ module threshold_engine
 
                     RUN_BEGIN: begin
                         for (int d = 0; d < 4; d++) begin
-                            if (offset_index == 3'd0) begin
-                                cap_low[d]  <= 6'd0;
-                                cap_high[d] <= 6'd63;
-                                phase[d]    <= SEARCH_TOP;
-                            end else begin
-                                cap_low[d]  <= band_low[4*cap_source[offset_index] + d];
-                                cap_high[d] <= band_high[4*cap_source[offset_index] + d];
-                                phase[d]    <= band_valid[4*cap_source[offset_index] + d] ? SEARCH_TOP : SEARCH_DONE;
-                            end
+                            cap_low[d]  <= cap_low_next[d];
+                            cap_high[d] <= cap_high_next[d];
+                            bad_up[d]   <= 7'(cap_high_next[d]) + 7'd1;
+                            bad_down[d] <= 7'(cap_low_next[d]) - 7'd1;
+                            if (offset_index != 3'd0 && !band_valid[4*cap_source[offset_index] + d])
+                                phase[d] <= SEARCH_DONE;
+                            else
+                                phase[d] <= offset_index <= 3'd2 ? SEARCH_TOP : SEARCH_CENTER;
                         end
                         high_found <= '0;
                         low_found  <= '0;

@@ -1,0 +1,426 @@
+// ============================================================================
+// logic_bench.cpp  training logic closed around the bit-by-bit model
+// ============================================================================
+#include "model.hpp"
+#include "registers.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <string>
+#include <vector>
+
+namespace {
+
+using logic::Cause;
+
+// ---------------------------------------------------------------- settings
+constexpr double word_us = 8e-3;          // one clk_word cycle
+constexpr double lock_limit_us = 40;      // the specification's lock row
+constexpr double scan_budget_us = 20;     // scan budget of the architecture
+constexpr double null_timeout_us = 6;
+constexpr double acquire_timeout_us = 8;
+constexpr int grid[] = {0, 6, -6, 12, -12, 14, -14};
+
+struct Outcome {
+    bool pass = false;
+    std::string figure;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+sim::Knobs knobs_with_seed(uint64_t seed) {
+    sim::Knobs k;
+    k.seed = seed;
+    return k;
+}
+
+// clk250 cycles, two to a word
+void run_words(sim::Model& m, long words) { m.run(2 * words); }
+
+bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us) {
+    double start = m.time_us();
+    while (m.time_us() - start < limit_us) {
+        m.step();
+        if (done()) return true;
+    }
+    return false;
+}
+
+// ---------------------------------------------------------------- the model's eye at the scan offsets
+// The noiseless slicer input of the model's transmitter is taken at each
+// path's sampling instant for the present data code plus each grid offset,
+// over two PRBS7 periods. Each sample keeps the bit it has at offset 0, so
+// the bit nearest the response peak there. A data slicer's errorless band
+// is every code whose threshold lies between the highest zero and the
+// lowest one of its path and previous bit.
+struct Band {
+    bool valid = false;
+    int low = 0, high = 0;
+};
+
+Band meet(const Band& a, const Band& b) {
+    Band c;
+    c.low = std::max(a.low, b.low);
+    c.high = std::min(a.high, b.high);
+    c.valid = a.valid && b.valid && c.low <= c.high;
+    return c;
+}
+
+bool in_reach(const Band& b) { return b.valid && b.low > 0 && b.high < 63; }
+
+// The threshold rule of the scan, applied to known bands: the best score is
+// the widest grid level whose bands all overlap, the middle of that tie is
+// taken when both ends are in reach, else of its overlap with the extension.
+int rule_threshold(const std::vector<Band>& bands) {
+    Band inner = meet(meet(bands[0], bands[1]), bands[2]);
+    Band outer = meet(meet(inner, bands[3]), bands[4]);
+    Band tie = outer.valid ? outer : inner.valid ? inner : bands[0];
+    if (tie.valid && !in_reach(tie)) {
+        Band narrowed = meet(meet(tie, bands[5]), bands[6]);
+        if (in_reach(narrowed)) tie = narrowed;
+    }
+    return (tie.low + tie.high) / 2;
+}
+
+struct EyeRule {
+    std::array<int, 4> expected{};
+    std::array<std::vector<Band>, 4> bands;
+};
+
+EyeRule model_eye_rule(sim::Model& m) {
+    EyeRule rule;
+    auto& link = m.link();
+    auto& tx = link.transmitter();
+    const auto& responses = link.blocks().responses;
+    double peak = 0.5 * (responses.peak_tau(0) + responses.peak_tau(1));
+    long data = link.data_unwrapped();
+    long first_period = 4 * (m.cycle() + 8);
+    for (int offset : grid) {
+        double lowest_one[2][2], highest_zero[2][2];
+        for (int p = 0; p < 2; ++p)
+            for (int b = 0; b < 2; ++b) {
+                lowest_one[p][b] = 1e9;
+                highest_zero[p][b] = -1e9;
+            }
+        for (long period = first_period; period < first_period + 254; ++period)
+            for (int path = 0; path < 2; ++path) {
+                double base = period * sim::clock_period_ps;
+                double t0 = base + link.instant(2 * path, data);
+                long bit = tx.bit_at(t0 - peak + 0.5 * tx.ui_ps());
+                double v = 1e3 * tx.vin(base + link.instant(2 * path, data + offset));
+                int one = tx.sent(bit), previous = tx.sent(bit - 1);
+                if (one) lowest_one[path][previous] = std::min(lowest_one[path][previous], v);
+                else highest_zero[path][previous] = std::max(highest_zero[path][previous], v);
+            }
+        for (int d = 0; d < 4; ++d) {
+            int path = d / 2, previous = d % 2 == 0 ? 1 : 0;
+            Band b;
+            for (int c = 0; c < 64; ++c) {
+                double t = link.threshold_mv(d, c);
+                bool errorless = t > highest_zero[path][previous] && t < lowest_one[path][previous];
+                if (errorless && !b.valid) {
+                    b.valid = true;
+                    b.low = c;
+                }
+                if (errorless) b.high = c;
+            }
+            rule.bands[d].push_back(b);
+        }
+    }
+    for (int d = 0; d < 4; ++d) rule.expected[d] = rule_threshold(rule.bands[d]);
+    return rule;
+}
+
+int found_code(sim::Model& m, int slicer) { return m.read(logic::CODE_0 + slicer) & 0x3F; }
+
+long error_sum(sim::Model& m) {
+    long sum = 0;
+    for (int j = 0; j < 4; ++j) sum += m.read(logic::ERRORS_0 + j);
+    return sum;
+}
+
+long bits_checked(sim::Model& m) { return long(m.read(logic::BITS_LO)) | (long(m.read(logic::BITS_HI)) << 16); }
+
+// ---------------------------------------------------------------- cases
+struct LockRun {
+    bool locked = false;
+    double lock_us = 0, scan_us = 0;
+    long errors = 0, bits = 0;
+    bool stayed = false;
+};
+
+LockRun bring_up(sim::Model& m) {
+    LockRun r;
+    m.reset();
+    r.locked = m.run_until_locked(lock_limit_us);
+    r.lock_us = m.time_since_reset_us();
+    r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
+    return r;
+}
+
+Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
+    sim::Knobs k = knobs_with_seed(ppm > 0 ? 11 : 12);
+    k.ppm = ppm;
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    run_words(m, 2000);
+    r.stayed = m.locked();
+    r.errors = error_sum(m);
+    r.bits = bits_checked(m);
+    *out = r;
+    Outcome o;
+    o.pass = r.locked && r.lock_us <= lock_limit_us && r.stayed && r.errors == 0 && r.bits > 20000;
+    o.figure = format("lock_us = %.2f, errors = %.0f over %.0f bits after lock", r.lock_us, double(r.errors),
+                      double(r.bits));
+    if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
+    return o;
+}
+
+Outcome scan_time_case(const LockRun& r) {
+    Outcome o;
+    o.pass = r.locked && r.scan_us <= scan_budget_us;
+    o.figure = format("scan_us = %.2f (budget %.0f)", r.scan_us, scan_budget_us);
+    return o;
+}
+
+// Thresholds against the rule applied to the model's own eye, one step.
+Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const char* what) {
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    Outcome o;
+    if (!r.locked) {
+        o.figure = format("no lock: state %.0f cause %.0f", m.state(), m.fault_cause());
+        return o;
+    }
+    std::array<int, 4> found{};
+    for (int d = 0; d < 4; ++d) found[d] = found_code(m, d);
+    EyeRule rule = model_eye_rule(m);
+    int worst = 0;
+    for (int d = 0; d < 4; ++d) worst = std::max(worst, std::abs(found[d] - rule.expected[d]));
+    o.pass = worst <= tolerance;
+    o.figure = std::string(what) + format(": worst %.0f steps; found/model", worst);
+    for (int d = 0; d < 4; ++d) o.figure += format(" %.0f/%.0f", found[d], rule.expected[d]);
+    return o;
+}
+
+// Bring-up that must stop in the fault state with a given cause.
+Outcome fault_case(const sim::Blocks& blocks, sim::Knobs k, const std::vector<int>& causes, int index,
+                   double limit_us) {
+    sim::Model m(blocks, k);
+    m.reset();
+    bool stopped = run_until(m, [&] { return m.fault(); }, limit_us + 1);
+    double t = m.time_since_reset_us();
+    int cause = m.fault_cause(), slicer = m.fault_slicer();
+    Outcome o;
+    o.pass = stopped && t <= limit_us && std::find(causes.begin(), causes.end(), cause) != causes.end() &&
+             (index < 0 || slicer == index);
+    o.figure = format("fault %.0f at %.2f us, cause %.0f, slicer %.0f", stopped, t, cause, slicer);
+    return o;
+}
+
+Outcome relock_case(const sim::Blocks& blocks) {
+    sim::Model m(blocks, knobs_with_seed(21));
+    LockRun r = bring_up(m);
+    Outcome o;
+    if (!r.locked) {
+        o.figure = "no first lock";
+        return o;
+    }
+    run_words(m, 500);
+    sim::Knobs k = m.knobs();
+    k.pattern = sim::Pattern::idle;
+    m.set_knobs(k);
+    bool lost = run_until(m, [&] { return !m.locked(); }, 3);
+    double lost_at = m.time_us();
+    run_until(m, [&] { return false; }, 1.5);
+    k.pattern = sim::Pattern::prbs7;
+    m.set_knobs(k);
+    bool again = run_until(m, [&] { return m.locked(); }, acquire_timeout_us + 2);
+    double relock_us = m.time_us() - lost_at;
+    int losses = m.read(logic::LOCK_LOSSES);
+    o.pass = lost && again && relock_us <= acquire_timeout_us && losses >= 1;
+    o.figure = format("lost %.0f, relocked %.0f after %.2f us (timeout %.0f)", lost, again, relock_us,
+                      acquire_timeout_us);
+    return o;
+}
+
+Outcome direction_case(const sim::Blocks& blocks) {
+    // the CDR runs in override with training off, fed forced edges
+    sim::Model m(blocks, knobs_with_seed(31));
+    m.reset();
+    m.write(logic::CONTROL, 0x4);
+    m.write(logic::GAINS, 0xF6);
+    auto moved = [&](sim::EdgeForce force) {
+        sim::Knobs k = m.knobs();
+        k.edge_force = force;
+        m.set_knobs(k);
+        long total = 0;
+        int before = m.read(logic::PHASE) & 0x3F;
+        for (int n = 0; n < 200; ++n) {
+            run_words(m, 1);
+            int now = m.read(logic::PHASE) & 0x3F;
+            int step = ((now - before) % 64 + 64) % 64;
+            total += step == 0 ? 0 : step < 32 ? step : step - 64;
+            before = now;
+        }
+        return total;
+    };
+    long up = moved(sim::EdgeForce::early);
+    long down = moved(sim::EdgeForce::late);
+    Outcome o;
+    o.pass = up > 10 && down < -10;
+    o.figure = format("early moved p by %+.0f codes, late by %+.0f over 200 words", double(up), double(down));
+    return o;
+}
+
+Outcome null_band_case(const sim::Blocks& blocks) {
+    // every slicer's switching point halfway between two codes
+    sim::Knobs k = knobs_with_seed(41);
+    const int low_code[8] = {20, 25, 31, 36, 40, 28, 33, 45};
+    for (int s = 0; s < 8; ++s) {
+        double between = 0.5 * (blocks.threshold_mv[s][low_code[s]] + blocks.threshold_mv[s][low_code[s] + 1]);
+        k.extra_offset_mv[s] = -between - blocks.offset_mv[s];
+    }
+    sim::Model m(blocks, k);
+    m.reset();
+    run_until(m, [&] { return m.state() != logic::NULL_STATE && m.state() != logic::RESET; }, null_timeout_us + 1);
+    int worst = 0;
+    bool fault = m.fault();
+    for (int s = 0; s < 8; ++s) {
+        int null_code = (m.read(logic::CODE_0 + s) >> 8) & 0x3F;
+        bool beside = null_code == low_code[s] || null_code == low_code[s] + 1;
+        if (!beside) worst = std::max(worst, std::abs(null_code - low_code[s]));
+    }
+    Outcome o;
+    o.pass = !fault && worst == 0;
+    o.figure = format("noise %.2f mV rms, fault %.0f, codes off the pair %.0f", blocks.noise.total_mv(), fault,
+                      worst);
+    return o;
+}
+
+Outcome wide_eye_case(const sim::Blocks& blocks) {
+    sim::Model m(blocks, knobs_with_seed(51));
+    LockRun r = bring_up(m);
+    int result = m.read(logic::SCAN_RESULT);
+    int top = 0;
+    for (int d = 0; d < 4; ++d) top += ((result >> (4 + 2 * d)) & 3) == 2;
+    Outcome o;
+    o.pass = r.locked && top == 4;
+    o.figure = format("locked %.0f, slicers scored at the scan limit %.0f of 4", r.locked, top);
+    return o;
+}
+
+Outcome h1_case(const sim::Blocks& blocks, double h1_mv, int null_code, int slicer, double tolerance) {
+    sim::Knobs k = knobs_with_seed(61);
+    k.h1_mv = h1_mv;
+    if (null_code >= 0) k.null_code[slicer] = null_code;
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    Outcome o;
+    if (!r.locked) {
+        o.figure = format("no lock: state %.0f cause %.0f", m.state(), m.fault_cause());
+        return o;
+    }
+    double worst = 0;
+    std::string found;
+    for (int d = 0; d < 4; ++d) {
+        if (slicer >= 0 && d != slicer) continue;
+        int code = found_code(m, d), null = (m.read(logic::CODE_0 + d) >> 8) & 0x3F;
+        double lift = m.link().threshold_mv(d, code) - m.link().threshold_mv(d, null);
+        double want = d % 2 == 0 ? h1_mv : -h1_mv;
+        double steps = std::fabs(lift - want) / (m.link().threshold_mv(d, 33) - m.link().threshold_mv(d, 32));
+        worst = std::max(worst, steps);
+        found += format(" %.1f", lift);
+    }
+    o.pass = worst <= tolerance;
+    o.figure = format("h1 %.0f mV, worst %.1f steps; lifts mV", h1_mv, worst) + found;
+    return o;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string folder = "tests/cases/model_tt";
+    for (int i = 1; i + 1 < argc; ++i)
+        if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
+
+    sim::Blocks blocks;
+    try {
+        blocks = sim::load_blocks(folder);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "logic_bench: %s\n", e.what());
+        return 2;
+    }
+
+    struct Case {
+        std::string name;
+        std::function<Outcome()> run;
+    };
+    LockRun plus, minus;
+    std::vector<Case> cases = {
+        {"lock_plus_200ppm", [&] { return lock_case(blocks, +200, &plus); }},
+        {"lock_minus_200ppm", [&] { return lock_case(blocks, -200, &minus); }},
+        {"scan_time_plus_200ppm", [&] { return scan_time_case(plus); }},
+        {"scan_time_minus_200ppm", [&] { return scan_time_case(minus); }},
+        {"dcd_5pct_thresholds", [&] {
+             sim::Knobs k = knobs_with_seed(71);
+             k.dcd = 0.05;
+             return eye_case(blocks, k, 1, "dcd 5%");
+         }},
+        {"offset_out_of_reach", [&] {
+             sim::Knobs k = knobs_with_seed(81);
+             k.extra_offset_mv[5] = 135;
+             return fault_case(blocks, k, {Cause::OFFSET_RANGE}, 5, null_timeout_us);
+         }},
+        {"idle_transmitter", [&] {
+             sim::Knobs k = knobs_with_seed(82);
+             k.pattern = sim::Pattern::idle;
+             return fault_case(blocks, k, {Cause::VOTES_UNBALANCED}, -1, null_timeout_us + acquire_timeout_us);
+         }},
+        {"constant_data", [&] {
+             sim::Knobs k = knobs_with_seed(83);
+             k.pattern = sim::Pattern::ones;
+             return fault_case(blocks, k, {Cause::NO_TRANSITIONS}, -1, null_timeout_us + acquire_timeout_us);
+         }},
+        {"closed_eye", [&] {
+             sim::Knobs k = knobs_with_seed(84);
+             k.amplitude = 0.05;
+             return fault_case(blocks, k, {Cause::FEW_ERRORLESS, Cause::NO_SYNC}, -1, 38);
+         }},
+        {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
+        {"vote_direction", [&] { return direction_case(blocks); }},
+        {"r2_1_null_band", [&] { return null_band_case(blocks); }},
+        {"r2_3_wide_eye", [&] { return wide_eye_case(blocks); }},
+        {"r2_4_threshold_score", [&] { return h1_case(blocks, 40, -1, -1, 3); }},
+        {"r2_5_scan_order", [&] { return eye_case(blocks, knobs_with_seed(91), 1, "typical"); }},
+        {"p1_tall_eye", [&] {
+             sim::Knobs k = knobs_with_seed(92);
+             k.amplitude = 1.6;
+             return eye_case(blocks, k, 1, "amplitude 1.6");
+         }},
+        {"p1_null_41_h1_60", [&] { return h1_case(blocks, 60, 41, 0, 3); }},
+    };
+
+    int failures = 0;
+    for (auto& c : cases) {
+        Outcome o;
+        try {
+            o = c.run();
+        } catch (const std::exception& e) {
+            o.pass = false;
+            o.figure = std::string("exception: ") + e.what();
+        }
+        failures += !o.pass;
+        std::printf("%-24s %s  %s\n", c.name.c_str(), o.pass ? "PASS" : "FAIL", o.figure.c_str());
+        std::fflush(stdout);
+    }
+    std::printf("cases = %d\n", int(cases.size()));
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
