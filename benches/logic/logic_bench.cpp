@@ -147,6 +147,13 @@ long error_sum(sim::Model& m) {
 
 long bits_checked(sim::Model& m) { return long(m.read(logic::BITS_LO)) | (long(m.read(logic::BITS_HI)) << 16); }
 
+// The word domain leaves reset four clk250 cycles after rst_n rises, so
+// register writes wait that long.
+void start(sim::Model& m) {
+    m.reset();
+    m.run(8);
+}
+
 // ---------------------------------------------------------------- cases
 struct LockRun {
     bool locked = false;
@@ -253,7 +260,7 @@ Outcome relock_case(const sim::Blocks& blocks) {
 Outcome direction_case(const sim::Blocks& blocks) {
     // the CDR runs in override with training off, fed forced edges
     sim::Model m(blocks, knobs_with_seed(31));
-    m.reset();
+    start(m);
     m.write(logic::CONTROL, 0x4);
     m.write(logic::GAINS, 0xF6);
     auto moved = [&](sim::EdgeForce force) {
