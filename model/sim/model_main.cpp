@@ -36,6 +36,7 @@ struct Training {
     double eye_mv[2] = {0, 0};
     long errors = 0, compared = 0;
     int clk0_parity = 0;  // of the transmitter bits that clk0 samples
+    bool held = false;    // locked through every word after lock
 };
 
 Training train(const sim::Blocks& blocks, const sim::Knobs& knobs, double limit_us, long after_words,
@@ -68,13 +69,20 @@ Training train(const sim::Blocks& blocks, const sim::Knobs& knobs, double limit_
 
     // settled codes and the eye seen over the last words
     if (result.locked && after_words > 0) {
-        model.run(after_words / 2);
+        long lost = 0;
+        for (long i = 0; i < after_words / 2; ++i) {
+            model.step();
+            record();
+            lost += !model.locked();
+        }
         model.link().clear_eye();
         long errors = model.link().bit_errors(), compared = model.link().bits_compared();
         for (long i = 0; i < after_words - after_words / 2; ++i) {
             model.step();
             record();
+            lost += !model.locked();
         }
+        result.held = lost == 0;
         result.errors = model.link().bit_errors() - errors;
         result.compared = model.link().bits_compared() - compared;
         result.eye_mv[0] = model.link().eye_mv(0);
@@ -224,7 +232,7 @@ int main(int argc, char** argv) {
             sim::Knobs knobs;
             knobs.ppm = ppm;
             knobs.seed = seed;
-            Training t = train(blocks, knobs, limit_us, 0, nullptr);
+            Training t = train(blocks, knobs, limit_us, 2500, nullptr);
             std::string tag = ppm > 0 ? "p200" : "m200";
             for (int s = 0; s < 16; ++s)
                 if (state_names[s] && (t.state_us[s] > 0 || s <= 4))
@@ -232,6 +240,9 @@ int main(int argc, char** argv) {
             figure("locked_" + tag, t.locked);
             figure("lock_us_" + tag, t.lock_us);
             figure("status_" + tag, t.status);
+            figure("held_10us_" + tag, t.held);
+            figure("bits_checked_after_lock_" + tag, t.compared);
+            figure("bit_errors_after_lock_" + tag, t.errors);
             if (!t.locked)
                 std::fprintf(stderr, "model: no lock within %.1f us at %+.0f ppm, state %d, cause %d, slicer %d\n",
                              limit_us, ppm, t.status & 0xf, (t.status >> 6) & 0xf, (t.status >> 10) & 7);
@@ -250,6 +261,7 @@ int main(int argc, char** argv) {
         figure("locked_0ppm", t.locked);
         figure("lock_us_0ppm", t.lock_us);
         if (!t.locked) throw std::runtime_error("no lock at 0 ppm, so no codes for the lane");
+        figure("held_0ppm", t.held);
         figure("bits_checked_0ppm", t.compared);
         figure("bit_errors_0ppm", t.errors);
 
