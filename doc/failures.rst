@@ -212,3 +212,43 @@ the specification is numbered as an attempt at that limit.
        the measurement takes the slicer input at the crossing itself and leaves out the aperture delay.
      - Not fixed yet. The slicers' aperture delay must be measured at each corner and used by the edge check and the
        model alike. The row stands in the pending list.
+
+7. Bit-by-bit model
+-------------------
+
+The following failures were met while building the model (model/sim/) and its block data at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The Verilated logic never left its reset state, and CONTROL read 0
+     - Verilator starts every flop at 0, so the internal reset, released through two flops on clk250, never saw a
+       falling edge and the registers kept their zero start instead of their reset values.
+     - The model runs clk250 for four cycles with rst_n high before it asserts reset, so the internal reset falls.
+   * - Odd data samples were taken 500 ps before the even ones of the same clock period
+     - The clock table unwraps each column along its own codes, and at tt clk180 starts at 21 ps while clk0 starts
+       at 523 ps, so the columns sit a whole period apart.
+     - Each column is moved by whole periods so that the four phases follow clk0 by about 0, 250, 500 and 750 ps,
+       with the edge mixer 16 codes ahead. A phase more than 250 ps from its place stops the model.
+   * - The offset null settled three to four DAC steps low
+     - The slicer input under cal_short was the fitted offset of the bit responses, -12.6 mV at tt. That offset is
+       the front end's slow settling from the idle start of the front-end run (the mean over one PRBS period drifts
+       from -29 to -7 mV along the record), not the CTLE's offset at rest, which the operating point gives as 0.
+     - The CTLE's rest offset comes from its .noise deck's operating point (offset_ctle_mv) and is used while
+       cal_short is high. The fitted offset stays on the signal, as the lane sees it in its compared window.
+   * - The model's codes put odd bits on clk0, which the lane check refuses
+     - The CDR locks at whichever sampling point it meets first, and at tt that was code 6 with clk0 on odd bits.
+     - The codes for the lane are moved by 32 codes (one UI) when clk0 samples odd bits, which keeps the sampling
+       point within the bit. The model prints clk0_odd_bits.
+   * - CTLE noise of 26.8 mV rms at tt
+     - ngspice's onoise_total is already the rms over the band, and the deck took its square root again.
+     - The deck uses onoise_total as it is: 0.72 mV rms.
+   * - The middle of the slicer's integration lay above the supply
+     - The clock edge kicks the integrating nodes up by about 0.2 V, so half of T_int after the clock they sit at
+       1.99 V.
+     - T_int ends when the integrating nodes have fallen 0.45 V (a latch NMOS threshold) below the supply, and the
+       replica's drains are held halfway down at vdd - 0.225 V.
