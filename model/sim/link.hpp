@@ -220,8 +220,10 @@ public:
 
     // Noiseless slicer input at time t (ps).
     double vin(double t) {
+        // An idle transmitter leaves the front end at rest, without the
+        // settling that the fitted offset holds.
+        if (knobs_.pattern == Pattern::idle) return 1e-3 * blocks_.ctle_offset_mv;
         double v = blocks_.responses.offset_at(t - blocks_.delay_ps);
-        if (knobs_.pattern == Pattern::idle) return v;
         for (long n = bit_at(t - first_);; --n) {
             double tau = t - start(n);
             if (tau > span_) break;
