@@ -240,6 +240,45 @@ void test_ppm() {
 }
 
 // ---------------------------------------------------------------------------
+// Knobs
+// ---------------------------------------------------------------------------
+
+void test_knobs() {
+    auto blocks = make_blocks({{0, 0.2, ui}, {1, 0.03, ui}});
+    sim::Knobs knobs;
+
+    // h1 override at peak + 1 UI, main cursor kept
+    knobs.h1_mv = 60;
+    sim::Transmitter tx(blocks, knobs);
+    CHECK_NEAR(tx.response(0, peak_ps + ui), 0.060, 1e-9);
+    CHECK_NEAR(tx.response(1, peak_ps), 0.2, 1e-9);
+    knobs.h1_mv = -20;
+    tx.configure(knobs);
+    CHECK_NEAR(tx.response(1, peak_ps + ui), -0.020, 1e-9);
+
+    // amplitude scales the slicer input, idle leaves it at rest
+    sim::Knobs plain;
+    sim::Transmitter full(blocks, plain);
+    plain.amplitude = 0.25;
+    sim::Transmitter quarter(blocks, plain);
+    double t = full.start(301) + peak_ps + 40;
+    CHECK_NEAR(quarter.vin(t), 0.25 * full.vin(t), 1e-12);
+    blocks.ctle_offset_mv = 3;
+    plain.pattern = sim::Pattern::idle;
+    sim::Transmitter idle(blocks, plain);
+    CHECK_NEAR(idle.vin(t), 0.003, 1e-12);
+
+    // offsets: extra adds, a forced null code puts the threshold at 0 there
+    sim::Knobs offsets;
+    offsets.extra_offset_mv[3] = 50;
+    offsets.null_code[5] = 41;
+    sim::Link link(blocks, offsets);
+    CHECK_NEAR(link.threshold_mv(3, 20) - link.threshold_mv(2, 20), 50, 1e-9);
+    CHECK_NEAR(link.threshold_mv(5, 41), 0, 1e-9);
+    CHECK(link.threshold_mv(5, 63) < 100 && link.threshold_mv(5, 0) < -140);
+}
+
+// ---------------------------------------------------------------------------
 // Files
 // ---------------------------------------------------------------------------
 
@@ -291,6 +330,7 @@ int main() {
     test_decode();
     test_word_order();
     test_ppm();
+    test_knobs();
     test_files();
     return check::summary("test_model");
 }

@@ -104,6 +104,7 @@ public:
     // duty-cycle distortion reshape the response instead of shifting it.
     void configure(const Knobs& knobs) {
         const auto& r = blocks_.responses;
+        bool restart = bits_.empty() || knobs.seed != knobs_.seed;
         knobs_ = knobs;
         if (!(std::fabs(knobs.dcd) < 0.4)) throw std::invalid_argument("dcd outside +-0.4");
         if (!(std::fabs(knobs.ppm) <= 1e4)) throw std::invalid_argument("ppm outside +-10000");
@@ -152,9 +153,11 @@ public:
             }
         span_ = first_ + (points - 1) * step_;
 
-        // pattern
-        bits_.clear();
-        state_ = static_cast<unsigned>(knobs.seed % 127) + 1;
+        // a new seed restarts the pattern, other changes keep it running
+        if (restart) {
+            bits_.clear();
+            state_ = static_cast<unsigned>(knobs.seed % 127) + 1;
+        }
     }
 
     // Pattern and forces change without restarting the sequence.
