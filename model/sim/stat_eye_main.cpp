@@ -11,7 +11,8 @@
 namespace {
 
 const char* usage =
-    "usage: stat_eye --dibit dibit.txt [--noise-mv 1.5] [--jitter-ps 1] [--dcd 0] [--ber 1e-12]\n";
+    "usage: stat_eye --dibit dibit.txt [--noise-mv 1.5] [--jitter-ps 1] [--dcd 0] [--ber 1e-12]\n"
+    "       stat_eye --frontend frontend.dat --bits bits.txt --tx tx.txt [same options]\n";
 
 void figure(const char* name, double value) { std::printf("%-28s = %.4g\n", name, value); }
 
@@ -19,9 +20,14 @@ void figure(const char* name, double value) { std::printf("%-28s = %.4g\n", name
 
 int main(int argc, char** argv) {
     try {
-        sim::Options options(argc, argv, {"--dibit", "--noise-mv", "--jitter-ps", "--dcd", "--ber"});
+        sim::Options options(argc, argv,
+                             {"--dibit", "--frontend", "--bits", "--tx", "--noise-mv", "--jitter-ps", "--dcd", "--ber"});
         sim::Blocks blocks;
-        auto file = sim::read_dibit(options.text("--dibit"));
+        if (options.has("--dibit") == options.has("--frontend"))
+            throw std::runtime_error("give either --dibit or --frontend with --bits and --tx");
+        auto file = options.has("--dibit")
+                        ? sim::read_dibit(options.text("--dibit"))
+                        : sim::extract_frontend(options.text("--frontend"), options.text("--bits"), options.text("--tx"));
         blocks.responses = file.responses;
         blocks.delay_ps = file.delay_ps;
 
