@@ -111,7 +111,49 @@ and off.
 5. Model results at tt
 ----------------------
 
-RESULTS_TT
+The figures below come from one run of ``build/bin/model --blocks tests/cases/model_tt`` (seed 1), the model on
+block data from schematic runs at tt. The noise is 0.72 mV rms from the CTLE and 0.61 mV rms from each slicer (static
+replica at 1.12 mA, integrated to 11.9 GHz with T_int = 42 ps), 0.94 mV rms together. The jitter is an assumed
+1 ps rms, and the aperture delay is 36.5 ps. The whole run takes about 0.5 s of CPU.
+
+The following table gives the bring-up at both frequency offsets.
+
+======================================  ===========  ===========
+Figure                                  +200 ppm     -200 ppm
+======================================  ===========  ===========
+Offset null (us)                        2.37         2.37
+CDR acquisition (us)                    2.05         3.07
+Threshold scan (us)                     9.56         9.58
+Reset to locked (us), limit 40          14.0         15.0
+Locked through the next 10 us           yes          yes
+Bit errors over 10,000 bits after lock  0            0
+======================================  ===========  ===========
+
+At 0 ppm the loop locked in 15.3 us with clk0 on the odd bits, so the lane's codes are moved by one UI: data
+code 38, edge code 54. The found thresholds and eyes at those codes are given in the following table. The found h1
+is half the difference of a path's two thresholds, and the DAC step is 3.7 mV.
+
+==========================================================  ===========  ===========
+Figure                                                      Even path    Odd path
+==========================================================  ===========  ===========
+Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9 -10.2, -25.0
+Found h1 (mV)                                               1.9          7.4
+h1 of the responses at the sampling instant (mV)            11.7         10.0
+Difference (DAC steps)                                      -2.6         -0.7
+Conditioned eye, statistical at 1e-12 (mV)                  354          371
+Conditioned eye, noiseless over the PRBS7 period (mV)       421          411
+Conditioned eye over the last 1250 words of the run (mV)    404          392
+==========================================================  ===========  ===========
+
+The horizontal margin at 1e-12 with 5% duty-cycle distortion is 0.87 UI on the even path and 0.79 UI on the odd
+path, so the estimate is 0.79 UI against the specification's stretch goal of 0.35 UI. Its bathtub is
+doc/img/bathtub_tt.png, and the training trace at 0 ppm is doc/img/training_trace_tt.png.
+
+The lane bench at tt (``signoff sim signoff/meander_eye.toml lane --corner tt``, schematic) measured the eye at
+its own codes, data code 42, as 431.7 mV on the even path and 420.8 mV on the odd path. At the same codes and over
+the lane's compared bits, the model gives 430.3 and 430.8 mV at the clock-pin crossings, which is -0.3% and +2.4%.
+Note that one PRBS7 period of 127 bits holds only half of the patterns on each path, so the eye over a long run is
+lower than over the lane's window (404 against 421 mV on the even path above).
 
 6. Limits of the model
 ----------------------
