@@ -133,17 +133,17 @@ At 0 ppm the loop locked in 15.3 us with clk0 on the odd bits, so the lane's cod
 code 38, edge code 54. The found thresholds and eyes at those codes are given in the following table. The found h1
 is half the difference of a path's two thresholds, and the DAC step is 3.7 mV.
 
-==========================================================  ===========  ===========
-Figure                                                      Even path    Odd path
-==========================================================  ===========  ===========
-Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9 -10.2, -25.0
-Found h1 (mV)                                               1.9          7.4
-h1 of the responses at the sampling instant (mV)            11.7         10.0
-Difference (DAC steps)                                      -2.6         -0.7
-Conditioned eye, statistical at 1e-12 (mV)                  354          371
-Conditioned eye, noiseless over the PRBS7 period (mV)       421          411
-Conditioned eye over the last 1250 words of the run (mV)    404          392
-==========================================================  ===========  ===========
+==========================================================  =============  =============
+Figure                                                      Even path      Odd path
+==========================================================  =============  =============
+Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9   -10.2, -25.0
+Found h1 (mV)                                               1.9            7.4
+h1 of the responses at the sampling instant (mV)            11.7           10.0
+Difference (DAC steps)                                      -2.6           -0.7
+Conditioned eye, statistical at 1e-12 (mV)                  354            371
+Conditioned eye, noiseless over the PRBS7 period (mV)       421            411
+Conditioned eye over the last 1250 words of the run (mV)    404            392
+==========================================================  =============  =============
 
 The horizontal margin at 1e-12 with 5% duty-cycle distortion is 0.87 UI on the even path and 0.79 UI on the odd
 path, so the estimate is 0.79 UI against the specification's stretch goal of 0.35 UI. Its bathtub is
