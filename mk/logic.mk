@@ -13,7 +13,7 @@ LOGIC_CXX     := $(CXX) -std=c++17 -O2 -Wall -Wextra
 VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 LOGIC_HEADERS := $(wildcard benches/logic/*.hpp) model/pi_code.hpp
 
-.PHONY: verilated lint yosys-read test-pi-rtl reset-test logic-bench logic-tools
+.PHONY: verilated lint yosys-read test-pi-rtl reset-test reset-test-run logic-bench logic-tools
 
 # every tool must be present; a missing one stops the target
 require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found on PATH" >&2; exit 1; }
@@ -61,13 +61,16 @@ test-pi-rtl: $(LOGIC_BUILD)/test_pi_rtl
 	$(LOGIC_BUILD)/test_pi_rtl
 
 # unknown outputs after reset, in Icarus, with the clock running and stopped
-reset-test: $(RTL_SOURCES) benches/logic/reset_test.sv
+reset-test: reset-test-run
+	@grep -q "^reset_unknown_outputs = 0$$" $(LOGIC_BUILD)/reset_test.log
+
+reset-test-run: $(RTL_SOURCES) benches/logic/reset_test.sv
 	$(call require,$(IVERILOG))
 	$(call require,$(VVP))
 	@mkdir -p $(LOGIC_BUILD)
-	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test $(RTL_SOURCES) benches/logic/reset_test.sv
+	$(IVERILOG) -g2012 -o $(LOGIC_BUILD)/reset_test.vvp -s reset_test $(RTL_SOURCES) benches/logic/reset_test.sv \
+	    2>$(LOGIC_BUILD)/reset_test_compile.log || { grep -v "sorry: constant selects" $(LOGIC_BUILD)/reset_test_compile.log; exit 1; }
 	$(VVP) -n $(LOGIC_BUILD)/reset_test.vvp | tee $(LOGIC_BUILD)/reset_test.log
-	@grep -q "^reset_unknown_outputs = 0$$" $(LOGIC_BUILD)/reset_test.log
 
 # the logic bench around the model, as signoff runs it
 logic-bench: logic-tools

@@ -107,6 +107,10 @@ module regs
     end
 
     // ------------------------------------------------------------ reads
+    logic [11:0] tie_read;
+
+    assign tie_read = ties[reg_addr[1:0]];
+
     always_comb begin
         reg_rdata = '0;
         case (reg_addr)
@@ -141,7 +145,7 @@ module regs
                     3'b001:  reg_rdata = {2'd0, null_codes[reg_addr[2:0]], 2'd0, codes[reg_addr[2:0]]};
                     3'b010:  if (!reg_addr[2]) reg_rdata = errors[reg_addr[1:0]];
                     3'b011:  reg_rdata = {10'd0, override_codes[reg_addr[2:0]]};
-                    3'b110:  if (reg_addr[2] == REG_TIE_0[2]) reg_rdata = {2'd0, ties[reg_addr[1:0]][11:6], 2'd0, ties[reg_addr[1:0]][5:0]};
+                    3'b110:  if (reg_addr[2] == REG_TIE_0[2]) reg_rdata = {2'd0, tie_read[11:6], 2'd0, tie_read[5:0]};
                     default: reg_rdata = '0;
                 endcase
         endcase

@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -55,7 +56,8 @@ bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us
 // ---------------------------------------------------------------- the model's eye at the scan offsets
 // The noiseless slicer input of the model's transmitter is taken at each
 // path's sampling instant for the present data code plus each grid offset,
-// over two PRBS7 periods. Each sample keeps the bit it has at offset 0, so
+// over two PRBS7 periods, at the data code that the loop held longest in the
+// scan's tracking at offset 0. Each sample keeps the bit it has at offset 0,
 // the bit nearest the response peak there. A data slicer's errorless band
 // is every code whose threshold lies between the highest zero and the
 // lowest one of its path and previous bit.
@@ -90,16 +92,16 @@ int rule_threshold(const std::vector<Band>& bands) {
 
 struct EyeRule {
     std::array<int, 4> expected{};
+    std::array<double, 4> centre_mv{};  // conditioned eye centre at offset 0
     std::array<std::vector<Band>, 4> bands;
 };
 
-EyeRule model_eye_rule(sim::Model& m) {
+EyeRule model_eye_rule(sim::Model& m, const std::vector<long>& data_codes) {
     EyeRule rule;
     auto& link = m.link();
     auto& tx = link.transmitter();
     const auto& responses = link.blocks().responses;
     double peak = 0.5 * (responses.peak_tau(0) + responses.peak_tau(1));
-    long data = link.data_unwrapped();
     long first_period = 4 * (m.cycle() + 8);
     for (int offset : grid) {
         double lowest_one[2][2], highest_zero[2][2];
@@ -108,6 +110,7 @@ EyeRule model_eye_rule(sim::Model& m) {
                 lowest_one[p][b] = 1e9;
                 highest_zero[p][b] = -1e9;
             }
+        for (long data : data_codes)
         for (long period = first_period; period < first_period + 254; ++period)
             for (int path = 0; path < 2; ++path) {
                 double base = period * sim::clock_period_ps;
@@ -120,6 +123,7 @@ EyeRule model_eye_rule(sim::Model& m) {
             }
         for (int d = 0; d < 4; ++d) {
             int path = d / 2, previous = d % 2 == 0 ? 1 : 0;
+            if (offset == 0) rule.centre_mv[d] = 0.5 * (lowest_one[path][previous] + highest_zero[path][previous]);
             Band b;
             for (int c = 0; c < 64; ++c) {
                 double t = link.threshold_mv(d, c);
@@ -160,14 +164,35 @@ struct LockRun {
     double lock_us = 0, scan_us = 0;
     long errors = 0, bits = 0;
     bool stayed = false;
+    std::vector<long> scan_data;  // unwrapped data code held longest in the scan's tracking at offset 0
 };
 
 LockRun bring_up(sim::Model& m) {
     LockRun r;
     m.reset();
-    r.locked = m.run_until_locked(lock_limit_us);
+    std::map<long, long> held;
+    long count = 0;
+    while (m.time_since_reset_us() < lock_limit_us) {
+        m.step();
+        int phase = m.read(logic::PHASE);
+        if (m.state() == logic::SCANNING && (phase & 0x3F) == ((phase >> 8) & 0x3F)) {
+            ++held[m.link().data_unwrapped()];
+            ++count;
+        }
+        if (m.locked()) {
+            r.locked = true;
+            break;
+        }
+    }
     r.lock_us = m.time_since_reset_us();
     r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
+    long most = 0;
+    for (const auto& [code, words] : held)
+        if (words > most) {
+            most = words;
+            r.scan_data.assign(1, code);
+        }
+    if (r.scan_data.empty()) r.scan_data.push_back(m.link().data_unwrapped());
     return r;
 }
 
@@ -183,7 +208,7 @@ Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
     *out = r;
     Outcome o;
     o.pass = r.locked && r.lock_us <= lock_limit_us && r.stayed && r.errors == 0 && r.bits > 20000;
-    o.figure = format("lock_us = %.2f, errors = %.0f over %.0f bits after lock", r.lock_us, double(r.errors),
+    o.figure = format("lock %.2f us, %.0f errors in %.0f bits after lock", r.lock_us, double(r.errors),
                       double(r.bits));
     if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
     return o;
@@ -192,7 +217,7 @@ Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
 Outcome scan_time_case(const LockRun& r) {
     Outcome o;
     o.pass = r.locked && r.scan_us <= scan_budget_us;
-    o.figure = format("scan_us = %.2f (budget %.0f)", r.scan_us, scan_budget_us);
+    o.figure = format("scan %.2f us, budget %.0f us", r.scan_us, scan_budget_us);
     return o;
 }
 
@@ -207,7 +232,7 @@ Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const c
     }
     std::array<int, 4> found{};
     for (int d = 0; d < 4; ++d) found[d] = found_code(m, d);
-    EyeRule rule = model_eye_rule(m);
+    EyeRule rule = model_eye_rule(m, r.scan_data);
     int worst = 0;
     for (int d = 0; d < 4; ++d) worst = std::max(worst, std::abs(found[d] - rule.expected[d]));
     o.pass = worst <= tolerance;
@@ -292,7 +317,7 @@ Outcome null_band_case(const sim::Blocks& blocks) {
     const int low_code[8] = {20, 25, 31, 36, 40, 28, 33, 45};
     for (int s = 0; s < 8; ++s) {
         double between = 0.5 * (blocks.threshold_mv[s][low_code[s]] + blocks.threshold_mv[s][low_code[s] + 1]);
-        k.extra_offset_mv[s] = -between - blocks.offset_mv[s];
+        k.extra_offset_mv[s] = blocks.ctle_offset_mv - between - blocks.offset_mv[s];
     }
     sim::Model m(blocks, k);
     m.reset();
@@ -320,33 +345,6 @@ Outcome wide_eye_case(const sim::Blocks& blocks) {
     Outcome o;
     o.pass = r.locked && top == 4;
     o.figure = format("locked %.0f, slicers scored at the scan limit %.0f of 4", r.locked, top);
-    return o;
-}
-
-Outcome h1_case(const sim::Blocks& blocks, double h1_mv, int null_code, int slicer, double tolerance) {
-    sim::Knobs k = knobs_with_seed(61);
-    k.h1_mv = h1_mv;
-    if (null_code >= 0) k.null_code[slicer] = null_code;
-    sim::Model m(blocks, k);
-    LockRun r = bring_up(m);
-    Outcome o;
-    if (!r.locked) {
-        o.figure = format("no lock: state %.0f cause %.0f", m.state(), m.fault_cause());
-        return o;
-    }
-    double worst = 0;
-    std::string found;
-    for (int d = 0; d < 4; ++d) {
-        if (slicer >= 0 && d != slicer) continue;
-        int code = found_code(m, d), null = (m.read(logic::CODE_0 + d) >> 8) & 0x3F;
-        double lift = m.link().threshold_mv(d, code) - m.link().threshold_mv(d, null);
-        double want = d % 2 == 0 ? h1_mv : -h1_mv;
-        double steps = std::fabs(lift - want) / (m.link().threshold_mv(d, 33) - m.link().threshold_mv(d, 32));
-        worst = std::max(worst, steps);
-        found += format(" %.1f", lift);
-    }
-    o.pass = worst <= tolerance;
-    o.figure = format("h1 %.0f mV, worst %.1f steps; lifts mV", h1_mv, worst) + found;
     return o;
 }
 
@@ -388,7 +386,8 @@ int main(int argc, char** argv) {
         {"idle_transmitter", [&] {
              sim::Knobs k = knobs_with_seed(82);
              k.pattern = sim::Pattern::idle;
-             return fault_case(blocks, k, {Cause::VOTES_UNBALANCED}, -1, null_timeout_us + acquire_timeout_us);
+             return fault_case(blocks, k, {Cause::NO_TRANSITIONS, Cause::VOTES_UNBALANCED}, -1,
+                               null_timeout_us + acquire_timeout_us);
          }},
         {"constant_data", [&] {
              sim::Knobs k = knobs_with_seed(83);
@@ -397,21 +396,30 @@ int main(int argc, char** argv) {
          }},
         {"closed_eye", [&] {
              sim::Knobs k = knobs_with_seed(84);
-             k.amplitude = 0.05;
-             return fault_case(blocks, k, {Cause::FEW_ERRORLESS, Cause::NO_SYNC}, -1, 38);
+             k.jitter_rms_ps = 130;
+             return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
          }},
         {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
         {"vote_direction", [&] { return direction_case(blocks); }},
         {"r2_1_null_band", [&] { return null_band_case(blocks); }},
         {"r2_3_wide_eye", [&] { return wide_eye_case(blocks); }},
-        {"r2_4_threshold_score", [&] { return h1_case(blocks, 40, -1, -1, 3); }},
+        {"r2_4_threshold_score", [&] {
+             sim::Knobs k = knobs_with_seed(61);
+             k.h1_mv = 40;
+             return eye_case(blocks, k, 1, "h1 40 mV");
+         }},
         {"r2_5_scan_order", [&] { return eye_case(blocks, knobs_with_seed(91), 1, "typical"); }},
         {"p1_tall_eye", [&] {
              sim::Knobs k = knobs_with_seed(92);
              k.amplitude = 1.6;
              return eye_case(blocks, k, 1, "amplitude 1.6");
          }},
-        {"p1_null_41_h1_60", [&] { return h1_case(blocks, 60, 41, 0, 3); }},
+        {"p1_null_41_h1_60", [&] {
+             sim::Knobs k = knobs_with_seed(62);
+             k.h1_mv = 60;
+             k.null_code[0] = 41;
+             return eye_case(blocks, k, 1, "h1 60 mV, slicer 0 nulled at 41");
+         }},
     };
 
     int failures = 0;

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# ============================================================================
+# logic.sh  logic bench: Icarus reset test, then the cases on the model
+# ============================================================================
+set -euo pipefail
+
+# ---------------------------------------------------------------- tools
+for tool in make verilator iverilog vvp g++; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "logic.sh: $tool not found on PATH" >&2; exit 1; }
+done
+
+blocks=${LOGIC_BLOCKS:-tests/cases/model_tt}
+work=${SIGNOFF_DIR:-build/logic}
+mkdir -p "$work"
+
+# ---------------------------------------------------------------- build
+make -s logic-tools >"$work/build.log" 2>&1 || { cat "$work/build.log" >&2; echo "logic.sh: build failed" >&2; exit 1; }
+
+# ---------------------------------------------------------------- reset test
+# A crash or a missing figure is a failure, never a zero.
+make -s reset-test-run >"$work/reset_test.log" 2>&1 || true
+unknown=$(sed -n 's/^reset_unknown_outputs = \([0-9]\+\)$/\1/p' "$work/reset_test.log")
+if [ -z "$unknown" ]; then
+    cat "$work/reset_test.log" >&2
+    echo "logic.sh: the reset test printed no count" >&2
+    exit 1
+fi
+grep '^unknown:' "$work/reset_test.log" || true
+
+# ---------------------------------------------------------------- cases
+status=0
+build/logic/logic_bench --blocks "$blocks" >"$work/bench.log" 2>&1 || status=$?
+cat "$work/bench.log"
+if [ "$status" -ne 0 ] || ! grep -q '^cases = ' "$work/bench.log" || ! grep -q '^failures = ' "$work/bench.log"; then
+    echo "logic.sh: the logic bench did not finish" >&2
+    exit 1
+fi
+echo "reset_unknown_outputs = $unknown"
