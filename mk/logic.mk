@@ -35,7 +35,7 @@ lint:
 yosys-read: | build
 	$(call require,$(YOSYS))
 	$(YOSYS) -q -l build/logic_yosys.log -p "read_slang $(RTL_SOURCES); hierarchy -check -top rx_logic; proc; synth -top rx_logic; stat"
-	@grep -A3 "=== rx_logic ===" build/logic_yosys.log | tail -1
+	@grep -m1 -E "^ +[0-9]+ cells$$" build/logic_yosys.log
 
 build:
 	mkdir -p build
