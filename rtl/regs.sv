@@ -19,6 +19,7 @@ module regs
     output logic              clear_counters,
     output logic [5:0]        h1_init,
     output logic [3:0]        prop_shift,
+    output logic [3:0]        scan_prop_shift,
     output logic [3:0]        int_shift,
     output logic [15:0]       scan_settings,
     output logic signed [5:0] manual_offset,
@@ -53,7 +54,9 @@ module regs
     input  logic [3:0]        clipped,
     input  logic [3:0][1:0]   scores,
     input  logic [3:0][11:0]  ties,
-    input  logic [15:0]       generator_word
+    input  logic [15:0]       generator_word,
+    output logic [4:0]        band_select,
+    input  logic [12:0]       band_read
 );
 
     // ------------------------------------------------------------ writes
@@ -66,6 +69,7 @@ module regs
             clear_counters  <= 1'b0;
             h1_init         <= H1_INIT_DEFAULT;
             prop_shift      <= PROP_SHIFT_DEFAULT;
+            scan_prop_shift <= SCAN_PROP_SHIFT_DEFAULT;
             int_shift       <= INT_SHIFT_DEFAULT;
             scan_settings   <= SCAN_DEFAULT;
             manual_offset   <= '0;
@@ -76,6 +80,7 @@ module regs
             total_timeout   <= TOTAL_TIMEOUT_DEFAULT;
             dwell_settings  <= DWELL_DEFAULT[11:0];
             window_settings <= WINDOW_DEFAULT;
+            band_select     <= '0;
         end else begin
             restart        <= 1'b0;
             clear_counters <= 1'b0;
@@ -88,7 +93,7 @@ module regs
                         prbs_check <= reg_wdata[3];
                     end
                     REG_H1_INIT:       h1_init         <= reg_wdata[5:0];
-                    REG_GAINS:         {int_shift, prop_shift} <= reg_wdata[7:0];
+                    REG_GAINS:         {scan_prop_shift, int_shift, prop_shift} <= reg_wdata[11:0];
                     REG_SCAN:          scan_settings   <= reg_wdata;
                     REG_OFFSET:        manual_offset   <= reg_wdata[5:0];
                     REG_COMMAND:       clear_counters  <= reg_wdata[0];
@@ -98,6 +103,7 @@ module regs
                     REG_TOTAL_TIMEOUT: total_timeout   <= reg_wdata;
                     REG_DWELL:         dwell_settings  <= reg_wdata[11:0];
                     REG_WINDOW:        window_settings <= reg_wdata;
+                    REG_BAND_SELECT:   band_select     <= reg_wdata[4:0];
                     default:
                         if (reg_addr[5:3] == 3'b011)
                             override_codes[reg_addr[2:0]] <= reg_wdata[5:0];
@@ -118,7 +124,7 @@ module regs
             REG_STATUS:        reg_rdata = {3'd0, cause_index, cause, fault, locked, state};
             REG_PHASE:         reg_rdata = {2'd0, data_code, 2'd0, p};
             REG_H1_INIT:       reg_rdata = {10'd0, h1_init};
-            REG_GAINS:         reg_rdata = {8'd0, int_shift, prop_shift};
+            REG_GAINS:         reg_rdata = {4'd0, scan_prop_shift, int_shift, prop_shift};
             REG_SCAN:          reg_rdata = scan_settings;
             REG_OFFSET:        reg_rdata = {10'd0, manual_offset};
             6'h14:             reg_rdata = bits[15:0];
@@ -140,6 +146,8 @@ module regs
             REG_EDGE_CODE:     reg_rdata = {10'd0, edge_code};
             REG_SCAN_RESULT:   reg_rdata = {4'd0, scores, clipped};
             REG_GENERATOR:     reg_rdata = generator_word;
+            REG_BAND_SELECT:   reg_rdata = {11'd0, band_select};
+            REG_BAND:          reg_rdata = {band_read[12], 1'b0, band_read[11:6], 2'd0, band_read[5:0]};
             default:
                 case (reg_addr[5:3])
                     3'b001:  reg_rdata = {2'd0, null_codes[reg_addr[2:0]], 2'd0, codes[reg_addr[2:0]]};

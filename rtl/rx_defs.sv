@@ -47,11 +47,14 @@ package rx_defs;
     localparam logic [5:0] REG_GENERATOR     = 6'h2E;
     localparam logic [5:0] REG_EDGE_CODE     = 6'h2F;
     localparam logic [5:0] REG_TIE_0         = 6'h30;
+    localparam logic [5:0] REG_BAND_SELECT   = 6'h34;
+    localparam logic [5:0] REG_BAND          = 6'h35;
 
     // ------------------------------------------------------------ reset values
     localparam logic [5:0]  H1_INIT_DEFAULT       = 6'd2;
     localparam logic [3:0]  PROP_SHIFT_DEFAULT    = 4'd4;
     localparam logic [3:0]  INT_SHIFT_DEFAULT     = 4'd12;
+    localparam logic [3:0]  SCAN_PROP_SHIFT_DEFAULT = 4'd6;
     localparam logic [15:0] SCAN_DEFAULT          = 16'h3EC6;
     localparam logic [15:0] NULL_TIMEOUT_DEFAULT  = 16'd750;
     localparam logic [15:0] ACQ_TIMEOUT_DEFAULT   = 16'd1000;

@@ -81,7 +81,7 @@ module rx_logic
     // ------------------------------------------------------------ registers
     logic              train, restart, override, prbs_check, clear_counters;
     logic [5:0]        h1_init;
-    logic [3:0]        prop_shift, int_shift;
+    logic [3:0]        prop_shift, scan_prop_shift, int_shift;
     logic [15:0]       scan_settings, window_settings;
     logic [11:0]       dwell_settings;
     logic signed [5:0] manual_offset;
@@ -100,6 +100,8 @@ module rx_logic
     logic [3:0]        clipped;
     logic [3:0][1:0]   scores;
     logic [3:0][11:0]  ties;
+    logic [4:0]        band_select;
+    logic [12:0]       band_read;
     logic [15:0]       generator_word;
 
     regs registers (
@@ -116,6 +118,7 @@ module rx_logic
         .clear_counters  (clear_counters),
         .h1_init         (h1_init),
         .prop_shift      (prop_shift),
+        .scan_prop_shift (scan_prop_shift),
         .int_shift       (int_shift),
         .scan_settings   (scan_settings),
         .manual_offset   (manual_offset),
@@ -148,7 +151,9 @@ module rx_logic
         .clipped         (clipped),
         .scores          (scores),
         .ties            (ties),
-        .generator_word  (generator_word)
+        .generator_word  (generator_word),
+        .band_select     (band_select),
+        .band_read       (band_read)
     );
 
     always_ff @(posedge clk_word or negedge word_reset_n) begin
@@ -236,7 +241,9 @@ module rx_logic
         .fail_index      (engine_index),
         .clipped         (clipped),
         .scores          (scores),
-        .ties            (ties)
+        .ties            (ties),
+        .band_select     (band_select),
+        .band_read       (band_read)
     );
 
     assign codes  = override ? override_codes : engine_codes;
@@ -253,7 +260,7 @@ module rx_logic
         .edge_word        (edge_word),
         .enable           (cdr_enable || (override && state == STATE_RESET)),
         .clear_frequency  (clear_frequency),
-        .prop_shift       (prop_shift),
+        .prop_shift       (scanning ? scan_prop_shift : prop_shift),
         .int_shift        (int_shift),
         .offset           (offset),
         .p                (p),

@@ -43,7 +43,9 @@ module sequencer
     // ------------------------------------------------------------ 64-word windows
     // Acquisition passes on two windows in a row, after the first, with at
     // least 20 % transitions and votes balanced within 1/8. In run, more than
-    // 90 % one-sided votes over a window of at least 16 votes is a loss of lock.
+    // 90 % one-sided votes over a window of at least 16 votes is a loss of
+    // lock, and so is a window under 20 % transitions: an idle line that the
+    // slicers read as constant gives no votes at all.
     localparam logic [10:0] MIN_TRANSITIONS = 11'd205;
     localparam logic [10:0] MIN_RUN_VOTES   = 11'd16;
 
@@ -227,7 +229,7 @@ module sequencer
 
                     STATE_RUN: begin
                         in_bringup <= 1'b0;
-                        if (window_end && window_one_sided) begin
+                        if (window_end && (window_one_sided || !window_dense)) begin
                             state           <= STATE_ACQUIRE;
                             clear_frequency <= 1'b1;
                             state_words     <= '0;

@@ -33,7 +33,9 @@ module threshold_engine
     output logic [2:0]        fail_index,
     output logic [3:0]        clipped,
     output logic [3:0][1:0]   scores,
-    output logic [3:0][11:0]  ties
+    output logic [3:0][11:0]  ties,
+    input  logic [4:0]        band_select,
+    output logic [12:0]       band_read
 );
 
     // ------------------------------------------------------------ settings
@@ -470,6 +472,13 @@ module threshold_engine
     band_t [3:0] tie, tie_extended, chosen;
     logic  [3:0] needs_extension, too_narrow;
     logic  [3:0][5:0] data_threshold;
+
+    // readout of one band, entry 4 * offset index + data slicer
+    always_comb begin
+        band_read = '0;
+        if (int'(band_select) < 4 * OFFSETS)
+            band_read = {band_valid[band_select], band_high[band_select], band_low[band_select]};
+    end
 
     function automatic band_t band_at(input int i, input int d);
         band_t found;

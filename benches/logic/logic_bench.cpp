@@ -55,12 +55,20 @@ bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us
 
 // ---------------------------------------------------------------- the model's eye at the scan offsets
 // The noiseless slicer input of the model's transmitter is taken at each
-// path's sampling instant for the present data code plus each grid offset,
-// over two PRBS7 periods, at the data code that the loop held longest in the
-// scan's tracking at offset 0. Each sample keeps the bit it has at offset 0,
-// the bit nearest the response peak there. A data slicer's errorless band
-// is every code whose threshold lies between the highest zero and the
-// lowest one of its path and previous bit.
+// path's sampling instant over two PRBS7 periods, for every data code that
+// the scan held for at least 8 words at each grid offset. Each sample keeps
+// the bit it has at the same code less the offset, the bit nearest the
+// response peak there. A data slicer's errorless band at one code is every
+// code whose threshold lies between the highest zero and the lowest one of
+// its path and previous bit, each widened by two sigma of the model's noise
+// and jitter, which a probe of 16 words meets.
+//
+// The loop's phase moves by a code or so during a scan, and each probe sees
+// its own phase, so the bands that the scan can have found lie between those
+// of the held codes. The scan's rule is applied to the lowest and to the
+// highest of them, which bound the threshold that it can find.
+using Visits = std::map<int, std::map<long, long>>;  // offset, unwrapped data code, words
+
 struct Band {
     bool valid = false;
     int low = 0, high = 0;
@@ -91,53 +99,83 @@ int rule_threshold(const std::vector<Band>& bands) {
 }
 
 struct EyeRule {
-    std::array<int, 4> expected{};
-    std::array<double, 4> centre_mv{};  // conditioned eye centre at offset 0
-    std::array<std::vector<Band>, 4> bands;
+    std::array<int, 4> lowest{}, highest{};
+    std::array<std::vector<Band>, 4> low_bands, high_bands;
 };
 
-EyeRule model_eye_rule(sim::Model& m, const std::vector<long>& data_codes) {
+EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
     EyeRule rule;
     auto& link = m.link();
     auto& tx = link.transmitter();
     const auto& responses = link.blocks().responses;
     double peak = 0.5 * (responses.peak_tau(0) + responses.peak_tau(1));
     long first_period = 4 * (m.cycle() + 8);
+    const double spread_mv = 2 * link.blocks().noise.total_mv() * link.knobs().noise_scale;
+    const double spread_ps = 2 * link.jitter_rms_ps();
     for (int offset : grid) {
-        double lowest_one[2][2], highest_zero[2][2];
-        for (int p = 0; p < 2; ++p)
-            for (int b = 0; b < 2; ++b) {
-                lowest_one[p][b] = 1e9;
-                highest_zero[p][b] = -1e9;
-            }
-        for (long data : data_codes)
-        for (long period = first_period; period < first_period + 254; ++period)
-            for (int path = 0; path < 2; ++path) {
-                double base = period * sim::clock_period_ps;
-                double t0 = base + link.instant(2 * path, data);
-                long bit = tx.bit_at(t0 - peak + 0.5 * tx.ui_ps());
-                double v = 1e3 * tx.vin(base + link.instant(2 * path, data + offset));
-                int one = tx.sent(bit), previous = tx.sent(bit - 1);
-                if (one) lowest_one[path][previous] = std::min(lowest_one[path][previous], v);
-                else highest_zero[path][previous] = std::max(highest_zero[path][previous], v);
-            }
-        for (int d = 0; d < 4; ++d) {
-            int path = d / 2, previous = d % 2 == 0 ? 1 : 0;
-            if (offset == 0) rule.centre_mv[d] = 0.5 * (lowest_one[path][previous] + highest_zero[path][previous]);
-            Band b;
-            for (int c = 0; c < 64; ++c) {
-                double t = link.threshold_mv(d, c);
-                bool errorless = t > highest_zero[path][previous] && t < lowest_one[path][previous];
-                if (errorless && !b.valid) {
-                    b.valid = true;
-                    b.low = c;
+        std::vector<long> codes;
+        auto held = visits.find(offset);
+        if (held != visits.end())
+            for (const auto& [code, words] : held->second)
+                if (words >= 8) codes.push_back(code);
+        if (codes.empty()) codes.push_back(link.data_unwrapped() + offset);
+
+        std::array<Band, 4> low, high;
+        bool first = true;
+        for (long code : codes) {
+            double lowest_one[2][2], highest_zero[2][2];
+            for (int p = 0; p < 2; ++p)
+                for (int b = 0; b < 2; ++b) {
+                    lowest_one[p][b] = 1e9;
+                    highest_zero[p][b] = -1e9;
                 }
-                if (errorless) b.high = c;
+            for (long period = first_period; period < first_period + 254; ++period)
+                for (int path = 0; path < 2; ++path) {
+                    double base = period * sim::clock_period_ps;
+                    double t0 = base + link.instant(2 * path, code - offset);
+                    long bit = tx.bit_at(t0 - peak + 0.5 * tx.ui_ps());
+                    double t = base + link.instant(2 * path, code);
+                    int one = tx.sent(bit), previous = tx.sent(bit - 1);
+                    for (double shift : {-spread_ps, 0.0, spread_ps}) {
+                        double v = 1e3 * tx.vin(t + shift);
+                        if (one) lowest_one[path][previous] = std::min(lowest_one[path][previous], v - spread_mv);
+                        else highest_zero[path][previous] = std::max(highest_zero[path][previous], v + spread_mv);
+                    }
+                }
+            for (int d = 0; d < 4; ++d) {
+                int path = d / 2, previous = d % 2 == 0 ? 1 : 0;
+                Band b;
+                for (int c = 0; c < 64; ++c) {
+                    double t = link.threshold_mv(d, c);
+                    bool errorless = t > highest_zero[path][previous] && t < lowest_one[path][previous];
+                    if (errorless && !b.valid) {
+                        b.valid = true;
+                        b.low = c;
+                    }
+                    if (errorless) b.high = c;
+                }
+                if (first) {
+                    low[d] = high[d] = b;
+                } else if (b.valid) {
+                    if (!low[d].valid) low[d] = high[d] = b;
+                    low[d].low = std::min(low[d].low, b.low);
+                    low[d].high = std::min(low[d].high, b.high);
+                    high[d].low = std::max(high[d].low, b.low);
+                    high[d].high = std::max(high[d].high, b.high);
+                }
             }
-            rule.bands[d].push_back(b);
+            first = false;
+        }
+        for (int d = 0; d < 4; ++d) {
+            rule.low_bands[d].push_back(low[d]);
+            rule.high_bands[d].push_back(high[d]);
         }
     }
-    for (int d = 0; d < 4; ++d) rule.expected[d] = rule_threshold(rule.bands[d]);
+    for (int d = 0; d < 4; ++d) {
+        int a = rule_threshold(rule.low_bands[d]), b = rule_threshold(rule.high_bands[d]);
+        rule.lowest[d] = std::min(a, b);
+        rule.highest[d] = std::max(a, b);
+    }
     return rule;
 }
 
@@ -164,20 +202,19 @@ struct LockRun {
     double lock_us = 0, scan_us = 0;
     long errors = 0, bits = 0;
     bool stayed = false;
-    std::vector<long> scan_data;  // unwrapped data code held longest in the scan's tracking at offset 0
+    Visits visits;  // data codes that the scan held at each offset
 };
 
 LockRun bring_up(sim::Model& m) {
     LockRun r;
     m.reset();
-    std::map<long, long> held;
-    long count = 0;
     while (m.time_since_reset_us() < lock_limit_us) {
         m.step();
-        int phase = m.read(logic::PHASE);
-        if (m.state() == logic::SCANNING && (phase & 0x3F) == ((phase >> 8) & 0x3F)) {
-            ++held[m.link().data_unwrapped()];
-            ++count;
+        if (m.state() == logic::SCANNING) {
+            int phase = m.read(logic::PHASE);
+            int offset = (((phase >> 8) - phase) & 0x3F);
+            if (offset >= 32) offset -= 64;
+            ++r.visits[offset][m.link().data_unwrapped()];
         }
         if (m.locked()) {
             r.locked = true;
@@ -186,13 +223,6 @@ LockRun bring_up(sim::Model& m) {
     }
     r.lock_us = m.time_since_reset_us();
     r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
-    long most = 0;
-    for (const auto& [code, words] : held)
-        if (words > most) {
-            most = words;
-            r.scan_data.assign(1, code);
-        }
-    if (r.scan_data.empty()) r.scan_data.push_back(m.link().data_unwrapped());
     return r;
 }
 
@@ -232,12 +262,16 @@ Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const c
     }
     std::array<int, 4> found{};
     for (int d = 0; d < 4; ++d) found[d] = found_code(m, d);
-    EyeRule rule = model_eye_rule(m, r.scan_data);
+    EyeRule rule = model_eye_rule(m, r.visits);
     int worst = 0;
-    for (int d = 0; d < 4; ++d) worst = std::max(worst, std::abs(found[d] - rule.expected[d]));
+    for (int d = 0; d < 4; ++d)
+        worst = std::max({worst, rule.lowest[d] - found[d], found[d] - rule.highest[d]});
     o.pass = worst <= tolerance;
-    o.figure = std::string(what) + format(": worst %.0f steps; found/model", worst);
-    for (int d = 0; d < 4; ++d) o.figure += format(" %.0f/%.0f", found[d], rule.expected[d]);
+    o.figure = std::string(what) + format(": worst %.0f steps outside; found/model", worst);
+    for (int d = 0; d < 4; ++d)
+        o.figure += rule.lowest[d] == rule.highest[d] ? format(" %.0f/%.0f", found[d], rule.lowest[d])
+                                                      : format(" %.0f/%.0f-%.0f", found[d], rule.lowest[d],
+                                                               rule.highest[d]);
     return o;
 }
 
