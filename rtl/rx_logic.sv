@@ -168,6 +168,7 @@ module rx_logic
     logic [3:0] engine_cause;
     logic [2:0] engine_index;
     logic [4:0] early_count, late_count, transition_count;
+    logic       checker_synced;
 
     sequencer control (
         .clk              (clk_word),
@@ -184,6 +185,8 @@ module rx_logic
         .null_done        (null_done),
         .scan_done        (scan_done),
         .engine_failed    (engine_failed),
+        .checking         (prbs_check),
+        .checker_synced   (checker_synced),
         .engine_cause     (engine_cause),
         .engine_index     (engine_index),
         .timer            (timer[15:0]),
@@ -209,7 +212,6 @@ module rx_logic
     // ------------------------------------------------------------ thresholds
     logic signed [5:0] scan_offset, data_offset, offset;
     logic              engine_cal_short, engine_force_en, engine_force_val;
-    logic              checker_synced;
 
     threshold_engine thresholds (
         .clk             (clk_word),

@@ -18,6 +18,8 @@ module sequencer
     input  logic        null_done,
     input  logic        scan_done,
     input  logic        engine_failed,
+    input  logic        checking,
+    input  logic        checker_synced,
     input  logic [3:0]  engine_cause,
     input  logic [2:0]  engine_index,
     input  logic [15:0] timer,
@@ -44,8 +46,9 @@ module sequencer
     // Acquisition passes on two windows in a row, after the first, with at
     // least 20 % transitions and votes balanced within 1/8. In run, more than
     // 90 % one-sided votes over a window of at least 16 votes is a loss of
-    // lock, and so is a window under 20 % transitions: an idle line that the
-    // slicers read as constant gives no votes at all.
+    // lock, and so is a window under 20 % transitions or with the checker out
+    // of step: an idle line gives the slicers a constant level or noise, and
+    // neither need give one-sided votes.
     localparam logic [10:0] MIN_TRANSITIONS = 11'd205;
     localparam logic [10:0] MIN_RUN_VOTES   = 11'd16;
 
@@ -229,7 +232,7 @@ module sequencer
 
                     STATE_RUN: begin
                         in_bringup <= 1'b0;
-                        if (window_end && (window_one_sided || !window_dense)) begin
+                        if (window_end && (window_one_sided || !window_dense || (checking && !checker_synced))) begin
                             state           <= STATE_ACQUIRE;
                             clear_frequency <= 1'b1;
                             state_words     <= '0;

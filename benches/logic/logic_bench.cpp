@@ -35,9 +35,12 @@ std::string format(const char* pattern, double a = 0, double b = 0, double c = 0
     return text;
 }
 
+// --seed-offset moves every case to other seeds, for a spread of runs
+uint64_t seed_offset = 0;
+
 sim::Knobs knobs_with_seed(uint64_t seed) {
     sim::Knobs k;
-    k.seed = seed;
+    k.seed = seed + seed_offset;
     return k;
 }
 
@@ -65,8 +68,7 @@ bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us
 //
 // The loop's phase moves by a code or so during a scan, and each probe sees
 // its own phase, so the bands that the scan can have found lie between those
-// of the held codes. The scan's rule is applied to the lowest and to the
-// highest of them, which bound the threshold that it can find.
+// of the held codes.
 using Visits = std::map<int, std::map<long, long>>;  // offset, unwrapped data code, words
 
 struct Band {
@@ -102,6 +104,43 @@ struct EyeRule {
     std::array<int, 4> lowest{}, highest{};
     std::array<std::vector<Band>, 4> low_bands, high_bands;
 };
+
+// Each probe of a search sees its own phase, so each end of a band found by
+// the scan can lie anywhere between its ends at the held codes. The rule is
+// monotonic in every end except where a tie touches code 0 or 63, so the
+// ends of those spans, and codes 1 and 62 where a span crosses them, bound
+// what it can give.
+std::vector<Band> band_choices(const Band& low, const Band& high) {
+    std::vector<Band> choices;
+    if (!low.valid && !high.valid) return {Band{}};
+    if (!low.valid || !high.valid) choices.push_back(Band{});
+    const Band& any = low.valid ? low : high;
+    int low_min = std::min(low.valid ? low.low : any.low, high.valid ? high.low : any.low);
+    int low_max = std::max(low.valid ? low.low : any.low, high.valid ? high.low : any.low);
+    int high_min = std::min(low.valid ? low.high : any.high, high.valid ? high.high : any.high);
+    int high_max = std::max(low.valid ? low.high : any.high, high.valid ? high.high : any.high);
+    std::vector<int> lows = {low_min, low_max}, highs = {high_min, high_max};
+    if (low_min == 0 && low_max >= 1) lows.push_back(1);
+    if (high_max == 63 && high_min <= 62) highs.push_back(62);
+    for (int a : lows)
+        for (int b : highs)
+            if (a <= b) choices.push_back(Band{true, a, b});
+    return choices;
+}
+
+void rule_span(const std::vector<std::vector<Band>>& choices, std::vector<Band>& bands, size_t index, int& lowest,
+               int& highest) {
+    if (index == choices.size()) {
+        int t = rule_threshold(bands);
+        lowest = std::min(lowest, t);
+        highest = std::max(highest, t);
+        return;
+    }
+    for (const Band& b : choices[index]) {
+        bands[index] = b;
+        rule_span(choices, bands, index + 1, lowest, highest);
+    }
+}
 
 EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
     EyeRule rule;
@@ -172,9 +211,13 @@ EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
         }
     }
     for (int d = 0; d < 4; ++d) {
-        int a = rule_threshold(rule.low_bands[d]), b = rule_threshold(rule.high_bands[d]);
-        rule.lowest[d] = std::min(a, b);
-        rule.highest[d] = std::max(a, b);
+        std::vector<std::vector<Band>> choices;
+        for (size_t i = 0; i < rule.low_bands[d].size(); ++i)
+            choices.push_back(band_choices(rule.low_bands[d][i], rule.high_bands[d][i]));
+        std::vector<Band> bands(choices.size());
+        rule.lowest[d] = 64;
+        rule.highest[d] = -1;
+        rule_span(choices, bands, 0, rule.lowest[d], rule.highest[d]);
     }
     return rule;
 }
@@ -386,8 +429,10 @@ Outcome wide_eye_case(const sim::Blocks& blocks) {
 
 int main(int argc, char** argv) {
     std::string folder = "tests/cases/model_tt";
-    for (int i = 1; i + 1 < argc; ++i)
+    for (int i = 1; i + 1 < argc; ++i) {
         if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
+        if (std::string(argv[i]) == "--seed-offset") seed_offset = std::strtoull(argv[i + 1], nullptr, 10);
+    }
 
     sim::Blocks blocks;
     try {
