@@ -78,3 +78,6 @@ logic-bench: logic-tools
 
 # CI's unit tests take the RTL tests too
 test: test-pi-rtl reset-test
+
+# the unit test of the scan rule follows its header
+build/tests/test_scan_rule: benches/logic/scan_rule.hpp

@@ -3,6 +3,7 @@
 // ============================================================================
 #include "model.hpp"
 #include "registers.hpp"
+#include "scan_rule.hpp"
 
 #include <algorithm>
 #include <cstdio>
@@ -10,6 +11,7 @@
 #include <functional>
 #include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 namespace {
@@ -70,77 +72,12 @@ bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us
 // its own phase, so the bands that the scan can have found lie between those
 // of the held codes.
 using Visits = std::map<int, std::map<long, long>>;  // offset, unwrapped data code, words
-
-struct Band {
-    bool valid = false;
-    int low = 0, high = 0;
-};
-
-Band meet(const Band& a, const Band& b) {
-    Band c;
-    c.low = std::max(a.low, b.low);
-    c.high = std::min(a.high, b.high);
-    c.valid = a.valid && b.valid && c.low <= c.high;
-    return c;
-}
-
-bool in_reach(const Band& b) { return b.valid && b.low > 0 && b.high < 63; }
-
-// The threshold rule of the scan, applied to known bands: the best score is
-// the widest grid level whose bands all overlap, the middle of that tie is
-// taken when both ends are in reach, else of its overlap with the extension.
-int rule_threshold(const std::vector<Band>& bands) {
-    Band inner = meet(meet(bands[0], bands[1]), bands[2]);
-    Band outer = meet(meet(inner, bands[3]), bands[4]);
-    Band tie = outer.valid ? outer : inner.valid ? inner : bands[0];
-    if (tie.valid && !in_reach(tie)) {
-        Band narrowed = meet(meet(tie, bands[5]), bands[6]);
-        if (in_reach(narrowed)) tie = narrowed;
-    }
-    return (tie.low + tie.high) / 2;
-}
+using scan_rule::Band;
 
 struct EyeRule {
     std::array<int, 4> lowest{}, highest{};
-    std::array<std::vector<Band>, 4> low_bands, high_bands;
+    std::array<std::vector<scan_rule::Span>, 4> spans;
 };
-
-// Each probe of a search sees its own phase, so each end of a band found by
-// the scan can lie anywhere between its ends at the held codes. The rule is
-// monotonic in every end except where a tie touches code 0 or 63, so the
-// ends of those spans, and codes 1 and 62 where a span crosses them, bound
-// what it can give.
-std::vector<Band> band_choices(const Band& low, const Band& high) {
-    std::vector<Band> choices;
-    if (!low.valid && !high.valid) return {Band{}};
-    if (!low.valid || !high.valid) choices.push_back(Band{});
-    const Band& any = low.valid ? low : high;
-    int low_min = std::min(low.valid ? low.low : any.low, high.valid ? high.low : any.low);
-    int low_max = std::max(low.valid ? low.low : any.low, high.valid ? high.low : any.low);
-    int high_min = std::min(low.valid ? low.high : any.high, high.valid ? high.high : any.high);
-    int high_max = std::max(low.valid ? low.high : any.high, high.valid ? high.high : any.high);
-    std::vector<int> lows = {low_min, low_max}, highs = {high_min, high_max};
-    if (low_min == 0 && low_max >= 1) lows.push_back(1);
-    if (high_max == 63 && high_min <= 62) highs.push_back(62);
-    for (int a : lows)
-        for (int b : highs)
-            if (a <= b) choices.push_back(Band{true, a, b});
-    return choices;
-}
-
-void rule_span(const std::vector<std::vector<Band>>& choices, std::vector<Band>& bands, size_t index, int& lowest,
-               int& highest) {
-    if (index == choices.size()) {
-        int t = rule_threshold(bands);
-        lowest = std::min(lowest, t);
-        highest = std::max(highest, t);
-        return;
-    }
-    for (const Band& b : choices[index]) {
-        bands[index] = b;
-        rule_span(choices, bands, index + 1, lowest, highest);
-    }
-}
 
 EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
     EyeRule rule;
@@ -159,8 +96,7 @@ EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
                 if (words >= 8) codes.push_back(code);
         if (codes.empty()) codes.push_back(link.data_unwrapped() + offset);
 
-        std::array<Band, 4> low, high;
-        bool first = true;
+        std::array<scan_rule::Span, 4> spans;
         for (long code : codes) {
             double lowest_one[2][2], highest_zero[2][2];
             for (int p = 0; p < 2; ++p)
@@ -193,32 +129,13 @@ EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
                     }
                     if (errorless) b.high = c;
                 }
-                if (first) {
-                    low[d] = high[d] = b;
-                } else if (b.valid) {
-                    if (!low[d].valid) low[d] = high[d] = b;
-                    low[d].low = std::min(low[d].low, b.low);
-                    low[d].high = std::min(low[d].high, b.high);
-                    high[d].low = std::max(high[d].low, b.low);
-                    high[d].high = std::max(high[d].high, b.high);
-                }
+                spans[d].add(b);
             }
-            first = false;
         }
-        for (int d = 0; d < 4; ++d) {
-            rule.low_bands[d].push_back(low[d]);
-            rule.high_bands[d].push_back(high[d]);
-        }
+        for (int d = 0; d < 4; ++d) rule.spans[d].push_back(spans[d]);
     }
-    for (int d = 0; d < 4; ++d) {
-        std::vector<std::vector<Band>> choices;
-        for (size_t i = 0; i < rule.low_bands[d].size(); ++i)
-            choices.push_back(band_choices(rule.low_bands[d][i], rule.high_bands[d][i]));
-        std::vector<Band> bands(choices.size());
-        rule.lowest[d] = 64;
-        rule.highest[d] = -1;
-        rule_span(choices, bands, 0, rule.lowest[d], rule.highest[d]);
-    }
+    for (int d = 0; d < 4; ++d)
+        std::tie(rule.lowest[d], rule.highest[d]) = scan_rule::threshold_span(rule.spans[d]);
     return rule;
 }
 
