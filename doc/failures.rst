@@ -252,3 +252,53 @@ The following failures were met while building the model (model/sim/) and its bl
        1.99 V.
      - T_int ends when the integrating nodes have fallen 0.45 V (a latch NMOS threshold) below the supply, and the
        replica's drains are held halfway down at vdd - 0.225 V.
+
+8. Training logic
+-----------------
+
+The following failures were met while building rx_logic and its bench around the model at tt. Runs named "model"
+use the bit-by-bit model with the typical block data of tests/cases/model_tt (schematic block runs); earlier runs
+used a stand-in folder of release-1 test tables, which is not in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The threshold scan timed out (cause 6) at every phase offset after offset 0
+     - After an errorless middle probe a data slicer stayed in its middle-probe state instead of bisecting its
+       band ends, so the offset never finished and the scan went back and forth to it until the time-out.
+     - The middle probe's pass leads into the bisection of the open ends, as the end probes' do.
+   * - A word domain that kept its zero start with rst_n held low from power-up
+     - Verilator applies an asynchronous reset only on its falling edge, and the word clock was held in reset, so
+       the word domain saw neither a reset edge nor a clock edge.
+     - The word domain's reset is released two clk250 cycles after the word clock starts, so its first clock edge
+       still finds it in reset. The same holds in silicon, where it gives the word domain a clean recovery edge.
+   * - A register write right after reset was lost
+     - The word domain leaves reset four clk250 cycles after rst_n rises.
+     - The bench waits eight cycles. The datasheet material gives the fifth cycle as the first that takes a write.
+   * - TIE_d read its high end at bits [11:6] instead of [13:8]
+     - The tie was returned as one 12-bit field.
+     - The read splits the field into [5:0] and [13:8].
+   * - An idle line in run was not taken as a loss of lock
+     - With the model's idle line at rest, the slicers give a constant level or noise. A constant level gives no
+       votes, and noise gives balanced ones, so the one-sided vote test never fired.
+     - A run window with under 20 % transitions, or with the checker out of step while prbs_check is set, is also a
+       loss of lock.
+   * - logic_bench, attempt 1: 5 failures of 17 (model). The thresholds lay 3 to 6 DAC steps from the rule applied
+       to the model's eye at one phase (5 % DCD, h1 of 40 mV, 1.6 times the swing, h1 of 60 mV at code 41), and the
+       idle-line relock case found no loss of lock
+     - At plus and minus 12 codes a band end moves about 6 DAC steps for one interpolator code, and the loop's code
+       took two values during the scan, so the scan's probes saw two phases while the comparison took one. The
+       integrator (shift 10) also wandered by up to 0.015 code a word, which moved the phase of long dwells. The
+       relock case is the failure above.
+     - The integrator shift is 12, the proportional shift rises from 4 to 6 while scanning, and the bench bounds the
+       threshold by the rule over the model's eye at every code that the scan held at each offset.
+   * - logic_bench, attempt 2: 1 failure of 17 (model): h1 of 40 mV, data_odd_m 2 steps below the bound
+     - The bound took each offset's band at the lowest and at the highest held phase. The scan's bisection mixes
+       the two, so a band end can land at code 1, in reach, where one phase gives 0, and the rule then skips the
+       extension offsets.
+     - The bound takes every end between its two phases, with codes 1 and 62 where a span crosses them
+       (benches/logic/scan_rule.hpp, tests/test_scan_rule.cpp). logic_bench then met 0 failures of 17 (model).

@@ -85,7 +85,8 @@ Address  Name             Mode  Fields                                          
 0x01     STATUS           r     [3:0] state, [4] locked, [5] fault, [9:6] cause, [12:10] slicer index
 0x02     PHASE            r     [5:0] p, [13:8] data interpolator code
 0x03     H1_INIT          rw    [5:0] h1_init in DAC steps from a slicer's null code                        2
-0x04     GAINS            rw    [3:0] proportional shift, [7:4] integral shift                              0xC4
+0x04     GAINS            rw    [3:0] proportional shift, [7:4] integral shift, [11:8] proportional shift   0x6C4
+                                while scanning
 0x05     SCAN             rw    [3:0] inner offset, [7:4] outer offset, [11:8] extension offset (0: none),  0x3EC6
                                 [15:12] least errorless codes at offset 0
 0x06     OFFSET           rw    [5:0] data-phase offset in override, two's complement                       0
@@ -112,6 +113,9 @@ Address  Name             Mode  Fields                                          
 0x2E     GENERATOR        r     Present word of the PRBS7 generator
 0x2F     EDGE_CODE        r     [5:0] edge interpolator code
 0x30-33  TIE_d            r     [5:0] low and [13:8] high end of the tie chosen for data slicer d
+0x34     BAND_SELECT      rw    [4:0] band to read: 4 i + d, offset index i (0, +inner, -inner, +outer,      0
+                                -outer, +extension, -extension) and data slicer d
+0x35     BAND             r     [5:0] low and [13:8] high end of the selected band, [15] found
 =======  ===============  ====  ==========================================================================  ========
 
 In override the eight trim codes come from OVERRIDE_k and the data phase from OFFSET, the loop keeps tracking, and
@@ -132,8 +136,9 @@ Code   State     Test that ends it                                              
 2      acquire   Two 64-word windows in a row, after the first, each with at least 20 % transitions      8 us
                  and early and late votes balanced within 1/8 of their sum
 3      scan      Every data slicer has at least SCAN[15:12] errorless codes at offset 0 (section 7)     24 us
-4      run       More than 90 % one-sided votes over a 64-word window of at least 16 votes is a loss
-                 of lock, which returns to acquire with the thresholds kept, and from there to run
+4      run       A 64-word window with more than 90 % one-sided votes (of at least 16), under 20 %
+                 transitions, or the checker out of step while prbs_check is set is a loss of lock,
+                 which returns to acquire with the thresholds kept, and from there to run
 15     fault     Stays until restart or train low
 =====  ========  =====================================================================================  =========
 
@@ -182,7 +187,8 @@ Every transition between two data bits gives a vote from the edge bit between th
 edge bit equals the bit before the transition, which raises p by one step of the loop, and late when it equals the
 bit after, which lowers it. The word's last edge is voted in the next word, against that word's d0. The vote sum v
 of a word (-16 to 16) drives a proportional path of v 2^(16-Kp) and an integrator of v 2^(16-Ki) a word, in units of
-2^-16 code, with Kp = 4 and Ki = 12 by default. The integrator is clamped at 500 ppm (16777 units, 0.256 code a
+2^-16 code, with Kp = 4 and Ki = 12 by default. While the scan runs, Kp is 6 (GAINS[11:8]), so the code dithers
+less. At plus and minus 12 codes a band end moves by about 6 DAC steps for one code of phase. The integrator is clamped at 500 ppm (16777 units, 0.256 code a
 word). The phase accumulator's step is limited below one code, so p moves by at most one code a word.
 
 The data interpolator follows p plus the scan offset, the edge interpolator p + 16. Each interpolator chases its
@@ -237,7 +243,8 @@ The typical column is an eye taller than the DAC's reach out to plus and minus 6
 reaches a code limit, so the extension is visited. The longest search is an eye inside the reach at every offset,
 which needs no extension. At plus or minus 200 ppm the stored frequency moves p by about one code every ten words,
 and those steps merge with the scan's own, so the budget holds. Both stay inside the 20 us budget and the 24 us
-time-out.
+time-out. On the model at tt the ties at 12 codes lay in reach, the extension was not visited, and the scan took
+9.6 us at both signs of 200 ppm (section 9).
 
 8. Checker
 ----------
@@ -299,11 +306,45 @@ p1_tall_eye                Swing of 1.6 times typical, eye taller than the reach
 p1_null_41_h1_60           h1 of 60 mV and data_even_p nulled at code 41: thresholds within one step
 =========================  ==================================================================================
 
-The model's eye in these cases is the model transmitter's noiseless slicer input at each path's sampling instant
-for the data code that the loop held longest during the scan, plus each grid offset, over two PRBS7 periods, with
-each sample kept on the bit it has at offset 0. A data slicer's band is every code whose threshold lies between
-the highest zero and the lowest one of its path and previous bit, and the scan's rule (section 7) is applied to
-those bands in the bench's own code.
+The model's eye in these cases is the model transmitter's slicer input at each path's sampling instant, over two
+PRBS7 periods, at every data code that the scan held for at least 8 words at each grid offset. Each sample keeps
+the bit that it has at the same code less the offset. A data slicer's band at one code is every code whose
+threshold lies between the highest zero and the lowest one of its path and previous bit, each widened by two sigma
+of the model's noise and jitter. The loop's code takes one or two values at each offset during a scan and each
+probe sees its own, so each band end found by the scan can lie anywhere between its ends at those codes. The bench
+applies the scan's rule (benches/logic/scan_rule.hpp, tested by tests/test_scan_rule.cpp) to the ends of those
+spans, and to codes 1 and 62 where a span crosses them, and a threshold passes within one step of the lowest and
+highest result. That span is 5 to 10 codes wide at tt, so the check bounds the scan's thresholds by the phase
+precision of the loop, not by one DAC step of a single phase.
+
+The results of the logic bench below were printed by ``signoff sim signoff/meander_eye.toml logic`` on the model
+with the typical block data of tests/cases/model_tt (schematic block runs at tt). Each figure is from the model.
+
+=========================  ======  ======================================================================
+Case                       Result  Figure
+=========================  ======  ======================================================================
+lock_plus_200ppm           PASS    Locked at 14.60 us, 0 errors in 32000 bits after lock
+lock_minus_200ppm          PASS    Locked at 17.61 us, 0 errors in 32000 bits after lock
+scan_time_plus_200ppm      PASS    Scan 9.64 us against 20 us
+scan_time_minus_200ppm     PASS    Scan 9.58 us against 20 us
+dcd_5pct_thresholds        PASS    Found (span): 30 (26-33), 27 (23-29), 34 (29-34), 25 (21-27)
+offset_out_of_reach        PASS    Fault at 2.39 us, cause 1, slicer 5
+idle_transmitter           PASS    Fault at 10.40 us, cause 4
+constant_data              PASS    Fault at 10.40 us, cause 3
+closed_eye                 PASS    Fault at 11.35 us, cause 5
+loss_of_lock_relock        PASS    Lock lost and found again 2.56 us after the loss
+vote_direction             PASS    Early votes moved p by +25 codes, late votes by -16, over 200 words
+r2_1_null_band             PASS    No fault at 0.94 mV rms of noise, every null code one of its pair
+r2_3_wide_eye              PASS    All four data slicers at the top score
+r2_4_threshold_score       PASS    Found (span): 33 (31-39), 23 (20-27), 33 (31-40), 19 (18-25)
+r2_5_scan_order            PASS    Found (span): 29 (29-34), 28 (21-27), 29 (29-35), 26 (19-25)
+p1_tall_eye                PASS    Found (span): 34 (26-37), 20 (20-30), 34 (26-37), 19 (17-28)
+p1_null_41_h1_60           PASS    Found (span): 45 (40-49), 23 (17-27), 37 (31-42), 20 (15-25)
+=========================  ======  ======================================================================
+
+The reset test printed 0 unknown outputs of 516 checked. The whole bench, with the Verilator build from a clean
+copy, took 32 s of wall time.
 
 The planted fault tests/faults/cdr_vote_sign.patch takes the vote sum as late minus early, so the loop locks its
-edge clock in the eye centre. It must fail the logic bench.
+edge clock in the eye centre. The acquisition test still passes, because the votes balance there, and the scan's
+checker then finds no clean PRBS7. On a patched copy the logic bench missed 10 of 17 cases.
