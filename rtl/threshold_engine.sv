@@ -535,6 +535,7 @@ module threshold_engine
     logic [8:0] sync_words;
 
     assign step_start = (run_state == RUN_NULL && !step_busy) ||
+                        (run_state == RUN_MOVE && !step_busy && data_offset == offset) ||
                         (run_state == RUN_PROBE && !step_busy &&
                          !(offset != 6'sd0 && 9'(away_words) + 9'(flush_words) + 9'(count_words) + 9'd1 >
                            9'(window_words)));
@@ -732,10 +733,13 @@ module threshold_engine
                         run_state  <= RUN_MOVE;
                     end
 
+                    // the first probe starts in the word of arrival
                     RUN_MOVE:
-                        if (data_offset == offset) begin
-                            away_words <= '0;
-                            run_state  <= RUN_PROBE;
+                        if (step_start) begin
+                            for (int d = 0; d < 4; d++)
+                                codes[d] <= probe[d];
+                            away_words <= offset != 6'sd0 ? 8'd1 : 8'd0;
+                            run_state  <= RUN_STEP;
                         end
 
                     RUN_PROBE: begin

@@ -61,7 +61,7 @@ bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us
 // ---------------------------------------------------------------- the model's eye at the scan offsets
 // The noiseless slicer input of the model's transmitter is taken at each
 // path's sampling instant over two PRBS7 periods, for every data code that
-// the scan held for at least 8 words at each grid offset. Each sample keeps
+// the scan held for at least 4 words at each grid offset. Each sample keeps
 // the bit it has at the same code less the offset, the bit nearest the
 // response peak there. A data slicer's errorless band at one code is every
 // code whose threshold lies between the highest zero and the lowest one of
@@ -93,7 +93,7 @@ EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
         auto held = visits.find(offset);
         if (held != visits.end())
             for (const auto& [code, words] : held->second)
-                if (words >= 8) codes.push_back(code);
+                if (words >= 4) codes.push_back(code);
         if (codes.empty()) codes.push_back(link.data_unwrapped() + offset);
 
         std::array<scan_rule::Span, 4> spans;
@@ -162,19 +162,50 @@ struct LockRun {
     double lock_us = 0, scan_us = 0;
     long errors = 0, bits = 0;
     bool stayed = false;
-    Visits visits;  // data codes that the scan held at each offset
+    Visits visits;                 // data codes that the scan held at each offset, words
+    long longest_away = 0;         // words at two codes or more from offset 0, in one stay
+    long shortest_tracking = 1L << 30;  // words near offset 0 between two stays
+    long frequency_moves = 0;      // words away in which the integrator changed
 };
 
+// During the scan every word's data-phase offset is taken from PHASE. A
+// word at two codes or more from offset 0 is away, one at most a code off is
+// tracking. The data interpolator follows p a word or two late when p moves,
+// so a tracking run under 4 words counts as part of the stay around it.
 LockRun bring_up(sim::Model& m) {
     LockRun r;
     m.reset();
+    long away = 0, tracking = 0;
+    bool been_away = false;
+    int frequency_out = 0;
     while (m.time_since_reset_us() < lock_limit_us) {
         m.step();
-        if (m.state() == logic::SCANNING) {
+        if (m.cycle() % 2 == 0 && m.state() == logic::SCANNING) {
             int phase = m.read(logic::PHASE);
             int offset = (((phase >> 8) - phase) & 0x3F);
             if (offset >= 32) offset -= 64;
             ++r.visits[offset][m.link().data_unwrapped()];
+            int frequency = int16_t(m.read(logic::FREQUENCY));
+            if (std::abs(offset) >= 2) {
+                if (away == 0 || tracking > 0) {
+                    if (tracking >= 4) {
+                        if (been_away) r.shortest_tracking = std::min(r.shortest_tracking, tracking);
+                        frequency_out = frequency;
+                        away = 0;
+                    } else {
+                        away += tracking;
+                    }
+                }
+                if (away == 0) frequency_out = frequency;
+                ++away;
+                tracking = 0;
+                been_away = true;
+                r.frequency_moves += frequency != frequency_out;
+                frequency_out = frequency;
+            } else {
+                ++tracking;
+                if (tracking == 4 && away > 0) r.longest_away = std::max(r.longest_away, away);
+            }
         }
         if (m.locked()) {
             r.locked = true;
@@ -204,10 +235,17 @@ Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
     return o;
 }
 
+// A stay away from offset 0 holds at most 64 words from the arrival, plus
+// the transit between two codes and the outer offset both ways.
 Outcome scan_time_case(const LockRun& r) {
+    const long longest_allowed = 64 + 2 * (grid[5] - 2) + 2;
     Outcome o;
-    o.pass = r.locked && r.scan_us <= scan_budget_us;
-    o.figure = format("scan %.2f us, budget %.0f us", r.scan_us, scan_budget_us);
+    o.pass = r.locked && r.scan_us <= scan_budget_us && r.longest_away <= longest_allowed &&
+             r.shortest_tracking >= 32 && r.frequency_moves == 0;
+    o.figure = format("scan %.2f us, budget %.0f us; longest stay away %.0f words (at most %.0f)", r.scan_us,
+                      scan_budget_us, double(r.longest_away), double(longest_allowed)) +
+               format(", shortest tracking %.0f words, integrator moves away %.0f", double(r.shortest_tracking),
+                      double(r.frequency_moves));
     return o;
 }
 
