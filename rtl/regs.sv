@@ -20,6 +20,7 @@ module regs
     output logic [5:0]        h1_init,
     output logic [3:0]        prop_shift,
     output logic [3:0]        scan_prop_shift,
+    output logic [3:0]        scan_int_shift,
     output logic [3:0]        int_shift,
     output logic [15:0]       scan_settings,
     output logic signed [5:0] manual_offset,
@@ -70,6 +71,7 @@ module regs
             h1_init         <= H1_INIT_DEFAULT;
             prop_shift      <= PROP_SHIFT_DEFAULT;
             scan_prop_shift <= SCAN_PROP_SHIFT_DEFAULT;
+            scan_int_shift  <= SCAN_INT_SHIFT_DEFAULT;
             int_shift       <= INT_SHIFT_DEFAULT;
             scan_settings   <= SCAN_DEFAULT;
             manual_offset   <= '0;
@@ -93,7 +95,7 @@ module regs
                         prbs_check <= reg_wdata[3];
                     end
                     REG_H1_INIT:       h1_init         <= reg_wdata[5:0];
-                    REG_GAINS:         {scan_prop_shift, int_shift, prop_shift} <= reg_wdata[11:0];
+                    REG_GAINS:         {scan_int_shift, scan_prop_shift, int_shift, prop_shift} <= reg_wdata;
                     REG_SCAN:          scan_settings   <= reg_wdata;
                     REG_OFFSET:        manual_offset   <= reg_wdata[5:0];
                     REG_COMMAND:       clear_counters  <= reg_wdata[0];
@@ -124,7 +126,7 @@ module regs
             REG_STATUS:        reg_rdata = {3'd0, cause_index, cause, fault, locked, state};
             REG_PHASE:         reg_rdata = {2'd0, data_code, 2'd0, p};
             REG_H1_INIT:       reg_rdata = {10'd0, h1_init};
-            REG_GAINS:         reg_rdata = {4'd0, scan_prop_shift, int_shift, prop_shift};
+            REG_GAINS:         reg_rdata = {scan_int_shift, scan_prop_shift, int_shift, prop_shift};
             REG_SCAN:          reg_rdata = scan_settings;
             REG_OFFSET:        reg_rdata = {10'd0, manual_offset};
             6'h14:             reg_rdata = bits[15:0];

@@ -53,8 +53,9 @@ package rx_defs;
     // ------------------------------------------------------------ reset values
     localparam logic [5:0]  H1_INIT_DEFAULT       = 6'd2;
     localparam logic [3:0]  PROP_SHIFT_DEFAULT    = 4'd4;
-    localparam logic [3:0]  INT_SHIFT_DEFAULT     = 4'd12;
+    localparam logic [3:0]  INT_SHIFT_DEFAULT     = 4'd10;
     localparam logic [3:0]  SCAN_PROP_SHIFT_DEFAULT = 4'd6;
+    localparam logic [3:0]  SCAN_INT_SHIFT_DEFAULT  = 4'd12;
     localparam logic [15:0] SCAN_DEFAULT          = 16'h3EC6;
     localparam logic [15:0] NULL_TIMEOUT_DEFAULT  = 16'd750;
     localparam logic [15:0] ACQ_TIMEOUT_DEFAULT   = 16'd1000;

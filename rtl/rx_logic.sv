@@ -81,7 +81,7 @@ module rx_logic
     // ------------------------------------------------------------ registers
     logic              train, restart, override, prbs_check, clear_counters;
     logic [5:0]        h1_init;
-    logic [3:0]        prop_shift, scan_prop_shift, int_shift;
+    logic [3:0]        prop_shift, scan_prop_shift, int_shift, scan_int_shift;
     logic [15:0]       scan_settings, window_settings;
     logic [11:0]       dwell_settings;
     logic signed [5:0] manual_offset;
@@ -119,6 +119,7 @@ module rx_logic
         .h1_init         (h1_init),
         .prop_shift      (prop_shift),
         .scan_prop_shift (scan_prop_shift),
+        .scan_int_shift  (scan_int_shift),
         .int_shift       (int_shift),
         .scan_settings   (scan_settings),
         .manual_offset   (manual_offset),
@@ -263,7 +264,7 @@ module rx_logic
         .enable           (cdr_enable || (override && state == STATE_RESET)),
         .clear_frequency  (clear_frequency),
         .prop_shift       (scanning ? scan_prop_shift : prop_shift),
-        .int_shift        (int_shift),
+        .int_shift        (scanning ? scan_int_shift : int_shift),
         .offset           (offset),
         .p                (p),
         .data_offset      (data_offset),

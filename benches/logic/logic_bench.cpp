@@ -229,8 +229,9 @@ Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
     *out = r;
     Outcome o;
     o.pass = r.locked && r.lock_us <= lock_limit_us && r.stayed && r.errors == 0 && r.bits > 20000;
-    o.figure = format("lock %.2f us, %.0f errors in %.0f bits after lock", r.lock_us, double(r.errors),
-                      double(r.bits));
+    o.figure = format("lock %.2f us (null %.2f, acquire %.2f, scan %.2f)", r.lock_us,
+                      m.read(logic::NULL_WORDS) * word_us, m.read(logic::ACQ_WORDS) * word_us, r.scan_us) +
+               format(", %.0f errors in %.0f bits after lock", double(r.errors), double(r.bits));
     if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
     return o;
 }
