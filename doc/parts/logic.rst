@@ -85,8 +85,8 @@ Address  Name             Mode  Fields                                          
 0x01     STATUS           r     [3:0] state, [4] locked, [5] fault, [9:6] cause, [12:10] slicer index
 0x02     PHASE            r     [5:0] p, [13:8] data interpolator code
 0x03     H1_INIT          rw    [5:0] h1_init in DAC steps from a slicer's null code                        2
-0x04     GAINS            rw    [3:0] proportional shift, [7:4] integral shift, [11:8] proportional shift   0x6C4
-                                while scanning
+0x04     GAINS            rw    [3:0] proportional shift, [7:4] integral shift, [11:8] and [15:12] the      0xC6A4
+                                same while scanning
 0x05     SCAN             rw    [3:0] inner offset, [7:4] outer offset, [11:8] extension offset (0: none),  0x3EC6
                                 [15:12] least errorless codes at offset 0
 0x06     OFFSET           rw    [5:0] data-phase offset in override, two's complement                       0
@@ -187,8 +187,9 @@ Every transition between two data bits gives a vote from the edge bit between th
 edge bit equals the bit before the transition, which raises p by one step of the loop, and late when it equals the
 bit after, which lowers it. The word's last edge is voted in the next word, against that word's d0. The vote sum v
 of a word (-16 to 16) drives a proportional path of v 2^(16-Kp) and an integrator of v 2^(16-Ki) a word, in units of
-2^-16 code, with Kp = 4 and Ki = 12 by default. While the scan runs, Kp is 6 (GAINS[11:8]), so the code dithers
-less. At plus and minus 12 codes a band end moves by about 6 DAC steps for one code of phase. The integrator is clamped at 500 ppm (16777 units, 0.256 code a
+2^-16 code, with Kp = 4 and Ki = 10 by default. While the scan runs, Kp is 6 and Ki is 12 (GAINS[15:8]), so the
+code dithers less and the stored frequency wanders less. At plus and minus 12 codes a band end moves by about 6 DAC
+steps for one code of phase. The integrator is clamped at 500 ppm (16777 units, 0.256 code a
 word). The phase accumulator's step is limited below one code, so p moves by at most one code a word.
 
 The data interpolator follows p plus the scan offset, the edge interpolator p + 16. Each interpolator chases its
@@ -282,9 +283,12 @@ reset_unknowns.
 =========================  ==================================================================================
 Case                       Check
 =========================  ==================================================================================
-lock_plus_200ppm           Locked within 40 us at +200 ppm, then no checker error over 2000 words
+lock_plus_200ppm           Locked within 40 us at +200 ppm, then no checker error over 2000 words; the time in
+                           each state is printed
 lock_minus_200ppm          The same at -200 ppm
-scan_time_plus_200ppm      SCAN_WORDS of the +200 ppm run within the 20 us budget
+scan_time_plus_200ppm      SCAN_WORDS of the +200 ppm run within the 20 us budget; during the scan no stay
+                           away from offset 0 longer than 64 words plus the transit, at least 32 words of
+                           tracking between stays, and the integrator unchanged while away
 scan_time_minus_200ppm     The same at -200 ppm
 dcd_5pct_thresholds        With 5 % duty-cycle distortion, each data threshold within one step of the same
                            rule applied to the model's noiseless conditioned eye of its path and previous bit
@@ -323,24 +327,31 @@ with the typical block data of tests/cases/model_tt (schematic block runs at tt)
 =========================  ======  ======================================================================
 Case                       Result  Figure
 =========================  ======  ======================================================================
-lock_plus_200ppm           PASS    Locked at 14.60 us, 0 errors in 32000 bits after lock
-lock_minus_200ppm          PASS    Locked at 17.61 us, 0 errors in 32000 bits after lock
-scan_time_plus_200ppm      PASS    Scan 9.64 us against 20 us
-scan_time_minus_200ppm     PASS    Scan 9.58 us against 20 us
-dcd_5pct_thresholds        PASS    Found (span): 30 (26-33), 27 (23-29), 34 (29-34), 25 (21-27)
+lock_plus_200ppm           PASS    Locked at 15.20 us (null 2.36, acquisition 1.53, scan 11.27 us), 0
+                                   errors in 32000 bits after lock
+lock_minus_200ppm          PASS    Locked at 13.96 us (null 2.36, acquisition 2.04, scan 9.52 us), 0
+                                   errors in 32000 bits after lock
+scan_time_plus_200ppm      PASS    Scan 11.27 us against 20 us, longest stay 88 words, shortest tracking
+                                   35 words, integrator still while away
+scan_time_minus_200ppm     PASS    Scan 9.52 us against 20 us, longest stay 89 words, shortest tracking
+                                   36 words, integrator still while away
+dcd_5pct_thresholds        PASS    Found (span): 30 (26-33), 25 (23-29), 33 (29-34), 23 (21-27)
 offset_out_of_reach        PASS    Fault at 2.39 us, cause 1, slicer 5
 idle_transmitter           PASS    Fault at 10.40 us, cause 4
 constant_data              PASS    Fault at 10.40 us, cause 3
-closed_eye                 PASS    Fault at 11.35 us, cause 5
+closed_eye                 PASS    Fault at 7.86 us, cause 5
 loss_of_lock_relock        PASS    Lock lost and found again 2.56 us after the loss
 vote_direction             PASS    Early votes moved p by +25 codes, late votes by -16, over 200 words
 r2_1_null_band             PASS    No fault at 0.94 mV rms of noise, every null code one of its pair
 r2_3_wide_eye              PASS    All four data slicers at the top score
-r2_4_threshold_score       PASS    Found (span): 33 (31-39), 23 (20-27), 33 (31-40), 19 (18-25)
-r2_5_scan_order            PASS    Found (span): 29 (29-34), 28 (21-27), 29 (29-35), 26 (19-25)
-p1_tall_eye                PASS    Found (span): 34 (26-37), 20 (20-30), 34 (26-37), 19 (17-28)
-p1_null_41_h1_60           PASS    Found (span): 45 (40-49), 23 (17-27), 37 (31-42), 20 (15-25)
+r2_4_threshold_score       PASS    Found (span): 34 (34-39), 20 (20-23), 35 (35-40), 19 (18-21)
+r2_5_scan_order            PASS    Found (span): 34 (29-34), 27 (21-27), 33 (29-35), 25 (19-25)
+p1_tall_eye                PASS    Found (span): 32 (26-37), 27 (20-30), 32 (26-37), 25 (17-28)
+p1_null_41_h1_60           PASS    Found (span): 45 (43-48), 21 (17-22), 36 (36-42), 17 (16-20)
 =========================  ======  ======================================================================
+
+The found codes are in slicer order (data_even_p, data_even_m, data_odd_p, data_odd_m). The same cases on nine
+other sets of seeds (option --seed-offset 100 to 900) also gave 0 failures.
 
 The reset test printed 0 unknown outputs of 516 checked. The whole bench, with the Verilator build from a clean
 copy, took 32 s of wall time.
