@@ -302,3 +302,8 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        extension offsets.
      - The bound takes every end between its two phases, with codes 1 and 62 where a span crosses them
        (benches/logic/scan_rule.hpp, tests/test_scan_rule.cpp). logic_bench then met 0 failures of 17 (model).
+   * - Acquisition took 5.6 us at -200 ppm against its 4 us budget (model)
+     - With the integral shift at 12, chosen so that the stored frequency wandered less during the scan's dwells,
+       the integrator needed about 260 words to absorb 200 ppm before the vote balance could pass.
+     - The integral shift is 10 in acquisition and run and 12 while scanning (GAINS[15:12]); acquisition then took
+       1.5 and 2.0 us at +200 and -200 ppm.
