@@ -251,7 +251,16 @@ Outcome scan_time_case(const LockRun& r) {
 }
 
 // Thresholds against the rule applied to the model's own eye, one step.
-Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const char* what) {
+// Band found by the scan for data slicer d at offset index i.
+Band scan_band(sim::Model& m, int i, int d) {
+    m.write(logic::BAND_SELECT, uint16_t(4 * i + d));
+    int v = m.read(logic::BAND);
+    return Band{((v >> 15) & 1) != 0, v & 0x3F, (v >> 8) & 0x3F};
+}
+
+// beyond_reach: the case's premise, every band at offset 0 from code 0 to 63
+Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const char* what,
+                 bool beyond_reach = false) {
     sim::Model m(blocks, k);
     LockRun r = bring_up(m);
     Outcome o;
@@ -261,16 +270,23 @@ Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const c
     }
     std::array<int, 4> found{};
     for (int d = 0; d < 4; ++d) found[d] = found_code(m, d);
+    int open = 0, extended = 0;
+    for (int d = 0; d < 4; ++d) {
+        Band zero = scan_band(m, 0, d);
+        open += zero.valid && zero.low == 0 && zero.high == 63;
+        extended += scan_band(m, 5, d).valid || scan_band(m, 6, d).valid;
+    }
     EyeRule rule = model_eye_rule(m, r.visits);
     int worst = 0;
     for (int d = 0; d < 4; ++d)
         worst = std::max({worst, rule.lowest[d] - found[d], found[d] - rule.highest[d]});
-    o.pass = worst <= tolerance;
+    o.pass = worst <= tolerance && (!beyond_reach || open == 4);
     o.figure = std::string(what) + format(": worst %.0f steps outside; found/model", worst);
     for (int d = 0; d < 4; ++d)
         o.figure += rule.lowest[d] == rule.highest[d] ? format(" %.0f/%.0f", found[d], rule.lowest[d])
                                                       : format(" %.0f/%.0f-%.0f", found[d], rule.lowest[d],
                                                                rule.highest[d]);
+    o.figure += format("; offset 0 beyond reach %.0f of 4, extension searched %.0f of 4", open, extended);
     return o;
 }
 
@@ -447,7 +463,7 @@ int main(int argc, char** argv) {
         {"p1_tall_eye", [&] {
              sim::Knobs k = knobs_with_seed(92);
              k.amplitude = 1.6;
-             return eye_case(blocks, k, 1, "amplitude 1.6");
+             return eye_case(blocks, k, 1, "amplitude 1.6", true);
          }},
         {"p1_null_41_h1_60", [&] {
              sim::Knobs k = knobs_with_seed(62);

@@ -306,7 +306,8 @@ r2_3_wide_eye              Eye open beyond the outer offset: every data slicer s
 r2_4_threshold_score       h1 of 40 mV: thresholds within one step of the rule on the model's eye
 r2_5_scan_order            Typical eye: all four thresholds, found at once, within one step of the rule on the
                            model's eye
-p1_tall_eye                Swing of 1.6 times typical, eye taller than the reach: thresholds within one step
+p1_tall_eye                Swing of 1.6 times typical: every band at offset 0 must run from code 0 to 63
+                           (beyond reach, no fault), and thresholds within one step
 p1_null_41_h1_60           h1 of 60 mV and data_even_p nulled at code 41: thresholds within one step
 =========================  ==================================================================================
 
@@ -350,7 +351,10 @@ p1_tall_eye                PASS    Found (span): 32 (26-37), 27 (20-30), 32 (26-
 p1_null_41_h1_60           PASS    Found (span): 45 (43-48), 21 (17-22), 36 (36-42), 17 (16-20)
 =========================  ======  ======================================================================
 
-The found codes are in slicer order (data_even_p, data_even_m, data_odd_p, data_odd_m). The same cases on nine
+The found codes are in slicer order (data_even_p, data_even_m, data_odd_p, data_odd_m). In every case that
+locked, the four bands at offset 0 ran from code 0 to 63, so the typical eye is itself taller than the DAC's reach
+at offset 0. Only p1_tall_eye visited the extension offsets. In p1_null_41_h1_60 the band of data_even_p at
++12 codes ended at code 62, in reach, so that case did not need the extension. The same cases on nine
 other sets of seeds (option --seed-offset 100 to 900) also gave 0 failures.
 
 The reset test printed 0 unknown outputs of 516 checked. The whole bench, with the Verilator build from a clean
