@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# logic.sh  logic bench: Icarus reset test, then the cases on the model
+# logic.sh  logic bench: reset test in Icarus, cases on the model
 # ============================================================================
 set -euo pipefail
 

@@ -142,9 +142,9 @@ Code   State     Test that ends it                                              
 15     fault     Stays until restart or train low
 =====  ========  =====================================================================================  =========
 
-The bring-up as a whole, from the start of the null to run, has a time-out of 38 us. The budgets of the
-architecture are 3, 4 and 20 us for the null, the acquisition and the scan, 27 us in all. The fault causes are
-listed below.
+The bring-up as a whole, from the start of the null to run, has a time-out of 38 us. The budgets in "meander-eye
+architecture" (section 5) are 3, 4 and 20 us for the null, the acquisition and the scan, 27 us in all. The fault
+causes are listed below.
 
 =====  ============================  =========================================================================
 Cause  Name                          Meaning
