@@ -81,7 +81,7 @@ module rx_logic
     // ------------------------------------------------------------ registers
     logic              train, restart, override, prbs_check, clear_counters;
     logic [5:0]        h1_init;
-    logic [3:0]        prop_shift, int_shift;
+    logic [3:0]        prop_shift, scan_prop_shift, int_shift, scan_int_shift;
     logic [15:0]       scan_settings, window_settings;
     logic [11:0]       dwell_settings;
     logic signed [5:0] manual_offset;
@@ -100,6 +100,8 @@ module rx_logic
     logic [3:0]        clipped;
     logic [3:0][1:0]   scores;
     logic [3:0][11:0]  ties;
+    logic [4:0]        band_select;
+    logic [12:0]       band_read;
     logic [15:0]       generator_word;
 
     regs registers (
@@ -116,6 +118,8 @@ module rx_logic
         .clear_counters  (clear_counters),
         .h1_init         (h1_init),
         .prop_shift      (prop_shift),
+        .scan_prop_shift (scan_prop_shift),
+        .scan_int_shift  (scan_int_shift),
         .int_shift       (int_shift),
         .scan_settings   (scan_settings),
         .manual_offset   (manual_offset),
@@ -148,7 +152,9 @@ module rx_logic
         .clipped         (clipped),
         .scores          (scores),
         .ties            (ties),
-        .generator_word  (generator_word)
+        .generator_word  (generator_word),
+        .band_select     (band_select),
+        .band_read       (band_read)
     );
 
     always_ff @(posedge clk_word or negedge word_reset_n) begin
@@ -163,6 +169,7 @@ module rx_logic
     logic [3:0] engine_cause;
     logic [2:0] engine_index;
     logic [4:0] early_count, late_count, transition_count;
+    logic       checker_synced;
 
     sequencer control (
         .clk              (clk_word),
@@ -179,6 +186,8 @@ module rx_logic
         .null_done        (null_done),
         .scan_done        (scan_done),
         .engine_failed    (engine_failed),
+        .checking         (prbs_check),
+        .checker_synced   (checker_synced),
         .engine_cause     (engine_cause),
         .engine_index     (engine_index),
         .timer            (timer[15:0]),
@@ -204,7 +213,6 @@ module rx_logic
     // ------------------------------------------------------------ thresholds
     logic signed [5:0] scan_offset, data_offset, offset;
     logic              engine_cal_short, engine_force_en, engine_force_val;
-    logic              checker_synced;
 
     threshold_engine thresholds (
         .clk             (clk_word),
@@ -236,7 +244,9 @@ module rx_logic
         .fail_index      (engine_index),
         .clipped         (clipped),
         .scores          (scores),
-        .ties            (ties)
+        .ties            (ties),
+        .band_select     (band_select),
+        .band_read       (band_read)
     );
 
     assign codes  = override ? override_codes : engine_codes;
@@ -253,8 +263,8 @@ module rx_logic
         .edge_word        (edge_word),
         .enable           (cdr_enable || (override && state == STATE_RESET)),
         .clear_frequency  (clear_frequency),
-        .prop_shift       (prop_shift),
-        .int_shift        (int_shift),
+        .prop_shift       (scanning ? scan_prop_shift : prop_shift),
+        .int_shift        (scanning ? scan_int_shift : int_shift),
         .offset           (offset),
         .p                (p),
         .data_offset      (data_offset),

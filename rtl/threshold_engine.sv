@@ -33,7 +33,9 @@ module threshold_engine
     output logic [2:0]        fail_index,
     output logic [3:0]        clipped,
     output logic [3:0][1:0]   scores,
-    output logic [3:0][11:0]  ties
+    output logic [3:0][11:0]  ties,
+    input  logic [4:0]        band_select,
+    output logic [12:0]       band_read
 );
 
     // ------------------------------------------------------------ settings
@@ -471,6 +473,13 @@ module threshold_engine
     logic  [3:0] needs_extension, too_narrow;
     logic  [3:0][5:0] data_threshold;
 
+    // readout of one band, entry 4 * offset index + data slicer
+    always_comb begin
+        band_read = '0;
+        if (int'(band_select) < 4 * OFFSETS)
+            band_read = {band_valid[band_select], band_high[band_select], band_low[band_select]};
+    end
+
     function automatic band_t band_at(input int i, input int d);
         band_t found;
         found.valid = band_valid[4*i + d];
@@ -526,6 +535,7 @@ module threshold_engine
     logic [8:0] sync_words;
 
     assign step_start = (run_state == RUN_NULL && !step_busy) ||
+                        (run_state == RUN_MOVE && !step_busy && data_offset == offset) ||
                         (run_state == RUN_PROBE && !step_busy &&
                          !(offset != 6'sd0 && 9'(away_words) + 9'(flush_words) + 9'(count_words) + 9'd1 >
                            9'(window_words)));
@@ -723,10 +733,13 @@ module threshold_engine
                         run_state  <= RUN_MOVE;
                     end
 
+                    // the first probe starts in the word of arrival
                     RUN_MOVE:
-                        if (data_offset == offset) begin
-                            away_words <= '0;
-                            run_state  <= RUN_PROBE;
+                        if (step_start) begin
+                            for (int d = 0; d < 4; d++)
+                                codes[d] <= probe[d];
+                            away_words <= offset != 6'sd0 ? 8'd1 : 8'd0;
+                            run_state  <= RUN_STEP;
                         end
 
                     RUN_PROBE: begin
