@@ -13,7 +13,7 @@ LOGIC_CXX     := $(CXX) -std=c++17 -O2 -Wall -Wextra
 VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 LOGIC_HEADERS := $(wildcard benches/logic/*.hpp) model/pi_code.hpp
 
-.PHONY: verilated lint yosys-read test-pi-rtl reset-test reset-test-run logic-bench logic-tools
+.PHONY: verilated lint yosys-read test-pi-rtl reset-test reset-test-run logic-bench logic-tools logic-scan-sweep
 
 # every tool must be present; a missing one stops the target
 require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found on PATH" >&2; exit 1; }
@@ -75,6 +75,10 @@ reset-test-run: $(RTL_SOURCES) benches/logic/reset_test.sv
 # the logic bench around the model, as signoff runs it
 logic-bench: logic-tools
 	bash benches/logic/logic.sh
+
+# scan time over swings, ppm and duty-cycle distortion at tt (model)
+logic-scan-sweep: $(LOGIC_BUILD)/logic_bench
+	$(LOGIC_BUILD)/logic_bench --scan-sweep
 
 # CI's unit tests take the RTL tests too
 test: test-pi-rtl reset-test

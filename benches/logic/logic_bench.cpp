@@ -397,10 +397,36 @@ Outcome wide_eye_case(const sim::Blocks& blocks) {
     return o;
 }
 
+// Scan time over swings, frequency offsets and duty-cycle distortion, for
+// the budget in the datasheet material; not a case of the bench.
+int scan_sweep(const sim::Blocks& blocks) {
+    double worst = 0;
+    int failed = 0;
+    for (double amplitude : {0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0})
+        for (double ppm : {-200.0, 200.0})
+            for (double dcd : {0.0, 0.05}) {
+                sim::Knobs k = knobs_with_seed(7);
+                k.amplitude = amplitude;
+                k.ppm = ppm;
+                k.dcd = dcd;
+                sim::Model m(blocks, k);
+                LockRun r = bring_up(m);
+                failed += !r.locked;
+                worst = std::max(worst, r.scan_us);
+                std::printf("swing %.1f, %+.0f ppm, dcd %.2f: %s, scan %.2f us\n", amplitude, ppm, dcd,
+                            r.locked ? "locked" : "not locked", r.scan_us);
+            }
+    std::printf("sweep: longest scan %.2f us, %d runs not locked\n", worst, failed);
+    return failed == 0 ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string folder = "tests/cases/model_tt";
+    bool sweep = false;
+    for (int i = 1; i < argc; ++i)
+        if (std::string(argv[i]) == "--scan-sweep") sweep = true;
     for (int i = 1; i + 1 < argc; ++i) {
         if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
         if (std::string(argv[i]) == "--seed-offset") seed_offset = std::strtoull(argv[i + 1], nullptr, 10);
@@ -413,6 +439,7 @@ int main(int argc, char** argv) {
         std::fprintf(stderr, "logic_bench: %s\n", e.what());
         return 2;
     }
+    if (sweep) return scan_sweep(blocks);
 
     struct Case {
         std::string name;

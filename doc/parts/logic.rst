@@ -244,8 +244,10 @@ The typical column is an eye taller than the DAC's reach out to plus and minus 6
 reaches a code limit, so the extension is visited. The longest search is an eye inside the reach at every offset,
 which needs no extension. At plus or minus 200 ppm the stored frequency moves p by about one code every ten words,
 and those steps merge with the scan's own, so the budget holds. Both stay inside the 20 us budget and the 24 us
-time-out. On the model at tt the ties at 12 codes lay in reach, the extension was not visited, and the scan took
-9.6 us at both signs of 200 ppm (section 9).
+time-out. On the model at tt with the typical swing the ties at 12 codes lay in reach, the extension was not
+visited, and the scan took 9.5 to 11.3 us at the two signs of 200 ppm (section 9). The sweep of make
+logic-scan-sweep (model, tt: swings of 0.3 to 2 times typical, plus and minus 200 ppm, 0 and 5 % duty-cycle
+distortion, 36 runs) locked in every run, and its longest scan took 17.78 us.
 
 8. Checker
 ----------
