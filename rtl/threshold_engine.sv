@@ -271,10 +271,10 @@ module threshold_engine
     // Threshold scan
     // ==================================================================
     // At each offset of the grid every data slicer looks for the ends of its
-    // errorless band, all four at once: the band ends found at the previous
-    // offset on the same side are probed first, then, if neither is
-    // errorless, their middle, then each open end is bisected. Codes 0 and
-    // 63 found errorless are beyond reach.
+    // errorless band, all four at once, each on its own error counter. A
+    // search starts from the band found at the previous offset on the same
+    // side (its ends, or its middle when neither end is errorless) and
+    // bisects each open end. Codes 0 and 63 found errorless are beyond reach.
     localparam logic [2:0] SEARCH_TOP    = 3'd0;
     localparam logic [2:0] SEARCH_BOTTOM = 3'd1;
     localparam logic [2:0] SEARCH_CENTER = 3'd2;
