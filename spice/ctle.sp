@@ -32,8 +32,10 @@ xload_p vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=5.8                     
 xload_n vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=5.8                                                         $ 400 ohm, wide for matching
 
 * ---------------------------------------------------------------- degeneration
-xdegen_r sp sn vss sky130_fd_pr__res_high_po w=2.85 l=4.3                                                          $ 633 ohm, DC gain -1.7 dB
-xdegen_c sp sn sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7                                                            $ 1.34 pF, zero at 188 MHz
+* The zero sits near 100 MHz so that 1 GHz lies on the boost plateau. With the
+* zero at 190 MHz, low R and C at ss and 105 C left 5.7 dB of boost.
+xdegen_r sp sn vss sky130_fd_pr__res_high_po w=2.85 l=3.1                                                          $ 497 ohm, leaves h1 near 15% of the main cursor
+xdegen_c sp sn sky130_fd_pr__cap_mim_m3_1 w=40 l=40                                                                $ 3.22 pF, zero at 99 MHz
 
 * ---------------------------------------------------------------- tails
 xtail_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58                    $ unit of the tails
