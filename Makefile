@@ -65,16 +65,27 @@ lane: tools
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-PYTHON ?= python3
+# plots run in a virtual environment of their own under build/, because the
+# system Python refuses user installs and a fresh machine has no matplotlib
+PYTHON      ?= python3
+PLOT_VENV   := build/venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+$(PLOT_VENV)/ready: scripts/plot_requirements.txt
+	rm -rf $(PLOT_VENV)
+	$(PYTHON) -m venv $(PLOT_VENV)
+	$(PLOT_PYTHON) -m pip install --quiet -r scripts/plot_requirements.txt
+	$(PLOT_PYTHON) -c 'import numpy, matplotlib'
+	touch $@
+
 plots: doc/img/channel_loss.png
 
 # eye of the last typical lane run (make lane first)
 LANE_RUN := build/signoff/meander_eye.sim.lane/spec/lane/tt
-eye: $(LANE_RUN)/lane.dat
-	$(PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane.dat doc/img/lane_eye_tt.png
-doc/img/channel_loss.png: scripts/plot_channel.py benches/lib/channel.sp benches/lib/channel_test.sp
+eye: $(LANE_RUN)/lane.dat $(PLOT_VENV)/ready
+	$(PLOT_PYTHON) scripts/plot_eye.py $(LANE_RUN)/lane.dat doc/img/lane_eye_tt.png
+doc/img/channel_loss.png: scripts/plot_channel.py benches/lib/channel.sp benches/lib/channel_test.sp $(PLOT_VENV)/ready
 	$(MAKE) test-channel
-	$(PYTHON) scripts/plot_channel.py build/channel/channel_ac.dat $@
+	$(PLOT_PYTHON) scripts/plot_channel.py build/channel/channel_ac.dat $@
 
 clean:
 	rm -rf build spec
