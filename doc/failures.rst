@@ -307,3 +307,47 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        the integrator needed about 260 words to absorb 200 ppm before the vote balance could pass.
      - The integral shift is 10 in acquisition and run and 12 while scanning (GAINS[15:12]); acquisition then took
        1.5 and 2.0 us at +200 and -200 ppm.
+
+7. Model and lane benches
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A lane bench run stopped after its clock-network run with "command not found" at line 112
+     - The script was edited while it ran, and bash reads a script as it goes.
+     - The whole run is one function, called on the last line, and the script is replaced by a rename.
+   * - Clock-network run alone took 592 CPU-s at tt, as long as the release-1 table on the whole lane (571)
+     - The idle front end was not where the time went. The clock network with its slicer pairs, deserialisers and
+       divider costs about 4.5 CPU-s a simulated nanosecond, and the run still spent 3.9 ns on each code.
+     - Both mixers move two codes in one update, then 1 ns of settling and one period of reading; the step may grow
+       to 20 ps as in the lane. 78 ns, 313 CPU-s at tt and 262 at ss_hot.
+   * - Slicer noise of 10.2 mV rms from the static replica
+     - The 1 ohm drain sensors added their own thermal noise, which the pair's small transconductance into 1 ohm
+       referred back to the input.
+     - The sensors are noiseless (noisy=0); the replica then gives 0.52 mV rms at tt.
+   * - clock_alignment at 9.7 ps at tt and 7.6 ps at ss_hot (attempt 2; bench lane, schematic, release-1 codes)
+     - The clock network was run alone on every second code, with its real loads, the logic's flop inputs and
+       controls through inverters, and the lag after each move was taken from one window read again after a 5 ns
+       hold (2.2 ps at code 62, tt). A separate run of the same network held at the lane's codes (data 40, edge 56,
+       tt) put clk0 at 157.7 ps, within 0.1 ps of the lane, against 167.3 ps in the table. After every move the
+       crossings lie late by up to 12 ps and recover with a time constant of about 3.4 ns, and that lag differs
+       from code to code, so one held window cannot correct it.
+     - Not fixed. A table settled to 1 ps needs about 8 ns at each code, about 1300 CPU-s a corner. The row stands
+       in the pending list.
+   * - clock_alignment, attempt 3: sweep up and then down over the even codes, mean of the two (clock network
+       alone, tt, one run of 137 ns)
+     - The lag has the same sign in both directions: at code 40, clk0 read 169.5 ps going up and 161.3 ps going
+       down against 158.3 ps held, clk180 663.0 and 668.5 ps against 658.4 ps. A move kicks the network the same
+       way whichever way the cells go, so the mean keeps most of the lag.
+     - Not taken. The interpolator's settling after a step belongs to the clock network; the table run keeps the
+       single sweep of attempt 2.
+   * - edge_errors at 4, 29 and 4 wrong edge bits (attempt 1, release 1)
+     - See section 6.
+     - Attempt 2: the slicers' aperture delay is measured at each corner (29.9 ps at tt, 44.0 ps at ss_hot) and the
+       edge check, the eye and the model all sample at the clock-pin crossing plus that delay. The lane then gave
+       0 of 100 edge bits wrong at tt and 0 of 122 at ss_hot (bench lane, schematic, release-1 codes).

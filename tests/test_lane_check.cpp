@@ -417,9 +417,17 @@ int main() {
     CHECK_THROWS(lane::read_code_table(cases + "codes.txt", {"clk0_ps"}));
     CHECK_THROWS(lane::read_code_table(cases + "dac_table.txt", {"clk0_ps"}));
 
-    // sampling instant moved by the aperture
-    CHECK(run(clean).errors == 0);
+    // sampling instant moved by the aperture: vin is flat 150 ps either side of
+    // a data sample and ramps over the next 200 ps, and each edge clock rises
+    // 250 ps after its data clock, at the middle of the ramp
+    auto at_pins = lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", 0);
+    auto late = lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", 100);
+    CHECK(at_pins.edge_errors == 0 && late.edge_errors > 10);
+    CHECK_NEAR(late.eye_mv, at_pins.eye_mv, 1e-6);
+    auto later = lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", 190);
+    CHECK(later.eye_mv < at_pins.eye_mv - 10);
     CHECK_THROWS(lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", 250));
+    CHECK_THROWS(lane::check(table, clean.bits, transmit(clean), codes(), vdd, "codes", -5));
 
     return check::summary("lane_check");
 }

@@ -1,0 +1,103 @@
+.. ============================================================================
+.. lanebench.rst  model and lane benches, datasheet material
+.. ============================================================================
+
+Model and lane benches
+======================
+
+1. Design
+---------
+
+One script, benches/lane.sh, serves two command benches of the sign-off configuration. Both list every block of
+the lane in their cell lists and include the corner's header and netlists. Bench model runs the block runs that
+the model takes at the corner, writes them into a block folder and runs the model around the Verilated logic.
+Bench lane repeats that work, since benches share no results, and goes on to the whole transistor lane on the
+codes that the logic found on the model (the model's mean codes over its last 1000 words), then measures the lane
+and compares the model's eye at the same codes with the lane's.
+
+The transmitter of every run is an inline PWL in an included file (tx_pwl.sp, written by build/bin/txgen), so
+ngspice sets a breakpoint at each edge and the step may grow to 20 ps between edges. A run sends an 80-bit
+preamble and one 127-bit PRBS7 period. The lane's tail ends 14 ns after the last bit leaves the transmitter,
+which covers the channel delay (4.8 ns), the CTLE and slicer, and the eight clock periods to the word read.
+
+2. Block runs
+-------------
+
+The block runs are listed below with their figures.
+
+=============  ==========================================================================  ======================
+Run            Contents                                                                    Figures
+=============  ==========================================================================  ======================
+frontend       Termination, CTLE and bias, loaded by four slicer pairs with their clocks   frontend.dat, di-bit
+               held low, PRBS7 through the channel                                         responses in the model
+dac_table      One slicer pair behind an idle front end, ramps through 16 mV windows at   dac_table.txt
+               codes 0, 16, 32, 48 and 63, the others on straight lines
+clock_table    The lane's clock network alone (rx_clock, see below), both mixers on every  clock_table.txt,
+               second code, controls and rst_div driven through inverters, logic inputs   clock_lag_PHASE_ps
+               on the q outputs and clk250
+aperture       Data mixer at code 0, its buffer and the two data pairs with the lane's     aperture_ps
+               wires (rx_aperture), input ramps stepped in 4 ps across the clock edges
+noise          .noise of the front end loaded as in the front-end run, and of a static     noise_ctle_mv_rms,
+               replica of the slicer input pair                                            noise_slicer_mv_rms
+=============  ==========================================================================  ======================
+
+The clock-network and aperture netlists are made from spice/rx_lane.sp by benches/lane/rx_clock.awk, which drops
+the termination, the listed instances and every instance on the listed nets, and gives the CTLE instance the
+deck's own stand-in with the CTLE's ports. Every other line passes through, so these runs follow any change to the
+lane's clock network and loads. In the clock-network run the stand-in holds the slicer inputs near 0.8 vdd behind
+about 400 ohm, 34 mV apart, so that every slicer decides firmly.
+
+The clock table is measured on codes 0, 2, ... 62. Both mixers start at code 62 for 8 ns, then move two codes in
+one update, settle for 1 ns and are read over one clock period. The odd codes are interpolated on straight lines,
+and row clock_alignment checks the interpolation wherever the lane's code is odd. The network settles slowly after
+a move, so the last code is read again after a 5 ns hold, and that phase's difference is taken off the column
+(clock_lag_PHASE_ps).
+
+The aperture delay is the time from a slicer's clock-pin crossing to its effective sampling instant. The even
+pair sees rising ramps at clk0 and the odd pair falling ones at clk180, each through 30 offsets, and each boundary
+lies halfway between the last decision that took the new level and the first that did not (meas/aperture.hpp).
+A threshold off zero moves the two boundaries in opposite directions, so their mean is the figure. The model, the
+edge check and the eye all sample at the clock-pin crossing plus this delay.
+
+The noise follows the architecture, section 6. The CTLE's output noise at the slicer input is integrated from
+1 MHz to 20 GHz. The StrongARM has no operating point with gain, so its input pair is held at the middle of
+integration (tail on, gates at 0.8 vdd, drains 0.25 V below vdd, trim pair at its code-32 level), and its
+input-referred density is integrated up to 1/(2 T_int). T_int is taken as twice the aperture delay, because the
+sampling instant lies near the middle of a window that opens at the clock edge. The model prints the method
+(noise_slicer_method = 1) and the figures.
+
+3. Lane and measurements
+------------------------
+
+The lane deck (benches/lane/lane.sp) is rx_lane with the transmitter, the channel and the bench clocks. The q
+outputs and clk250 are loaded by the input stages of the logic's flops, with the devices and sizes of
+sky130_fd_sc_hd__dfxtp_1 from the kit's standard-cell netlist (benches/lane/logic_load.sp). build/bin/lane_check
+reads the words at clk250 falling and gives the following figures.
+
+========================  =================================================================================
+Figure                    Definition
+========================  =================================================================================
+errors, bits_checked      Received bits against the sent ones over the 127 bits after the preamble
+eye_height_mv             Eye at the slicer input conditioned on the previous bit, each path at the clock-pin
+                          crossing plus the aperture delay, the smaller path taken
+energy_pj_per_bit         Supply energy over the compared bits divided by 127
+clock_table_error_ps      Largest difference of the four clock-pin crossings from the table at the codes in use
+edge_errors               Edge bits that disagree with the slicer input at the edge clock's crossing plus the
+                          aperture delay, where that input lies more than 10 mV from the edge slicer's threshold
+model_eye_error_pct       The model's eye at the lane's codes and sampling instants against the lane's, even
+                          and odd paths apart, the worse taken (build/bin/agreement)
+========================  =================================================================================
+
+4. Cost
+-------
+
+Each step prints its CPU seconds (cpu_STEP_s), and scripts/cpu_report.py adds them up for every bench and fault
+of a sign-off run. The table gives the steps of the run named in its heading. CPU seconds on this machine move by
+up to a third with the load of other runs.
+
+@COST_TABLE@
+
+5. Coverage
+-----------
+
+@COVERAGE@
