@@ -7,63 +7,78 @@
 int main() {
     const std::string bin = "build/bin/clock_schedule";
     const std::string folder = generated::scratch("clock_schedule");
-    const std::string sources = folder + "/sources.sp", windows = folder + "/windows.txt";
+    const std::string sources = folder + "/sources.sp", windows = folder + "/windows.txt", hold = folder + "/hold.txt";
+    const std::string files = " --sources " + sources + " --windows " + windows + " --hold " + hold;
 
-    // default timing: a code every 2000 ps after 6000 ps of code 0
+    // default timing: code 62 from power-up, code 0 at 8000 ps, then every second code each 2000 ps
     {
-        auto result = generated::run(bin + " " + sources + " " + windows);
+        auto result = generated::run(bin + files);
         CHECK(result.status == 0);
         std::string table = generated::text(windows);
-        CHECK(table.rfind("start_ps stop_ps code\n6000 7000 0\n8000 9000 1\n10000 11000 2\n", 0) == 0);
-        CHECK(table.find("\n132000 133000 63\n") != std::string::npos);
+        CHECK(table.rfind("start_ps stop_ps code\n9000 10000 0\n11000 12000 2\n13000 14000 4\n", 0) == 0);
+        CHECK(table.find("\n71000 72000 62\n") != std::string::npos);
+        CHECK(table.find(" 1\n") == std::string::npos);
+        CHECK(generated::text(hold) == "start_ps stop_ps code\n77000 78000 62\n");
         std::string deck = generated::text(sources);
-        CHECK(deck.find(".param schedule_stop=133000p") != std::string::npos);
+        CHECK(deck.find(".param schedule_stop=78000p") != std::string::npos);
 
-        // the first cell moves to Q on the step to code 1 and back on the step to code 17
+        // Sources are the complements of the pins, which inverters drive. The
+        // first cell is on I at code 62, moves to Q with code 2 and back with
+        // code 18.
         auto cell = generated::pwl(deck, "vcell_data_0");
         CHECK(cell.size() >= 5);
         if (cell.size() >= 5) {
-            CHECK(cell[0].second == "0");
-            CHECK_NEAR(cell[1].first, 7000, 1e-9);
-            CHECK(cell[2].second == "{vdd}");
-            CHECK_NEAR(cell[3].first, 39000, 1e-9);
-            CHECK(cell[4].second == "0");
+            CHECK(cell[0].second == "{vdd}");
+            CHECK_NEAR(cell[1].first, 10000, 1e-9);
+            CHECK(cell[2].second == "0");
+            CHECK_NEAR(cell[3].first, 26000, 1e-9);
+            CHECK(cell[4].second == "{vdd}");
         }
 
-        // sign_i turns over at code 16, one update after the last cell reaches Q
+        // sign_i set over quadrants 1 and 2, sign_q over 2 and 3
         auto sign_i = generated::pwl(deck, "vsign_i_data");
         auto sign_q = generated::pwl(deck, "vsign_q_data");
         CHECK(sign_i.size() == 5);
         if (sign_i.size() == 5) {
-            CHECK_NEAR(sign_i[1].first, 37250, 1e-9);
-            CHECK(sign_i[2].second == "{vdd}");
-            CHECK_NEAR(sign_i[3].first, 101250, 1e-9);
+            CHECK(sign_i[0].second == "{vdd}");
+            CHECK_NEAR(sign_i[1].first, 24000, 1e-9);
+            CHECK(sign_i[2].second == "0");
+            CHECK_NEAR(sign_i[3].first, 56000, 1e-9);
         }
-        CHECK(sign_q.size() >= 2);
-        if (sign_q.size() >= 2) CHECK_NEAR(sign_q[1].first, 69250, 1e-9);
+        CHECK(sign_q.size() == 5);
+        if (sign_q.size() == 5) {
+            CHECK(sign_q[0].second == "0");
+            CHECK_NEAR(sign_q[1].first, 8000, 1e-9);
+            CHECK(sign_q[2].second == "{vdd}");
+            CHECK_NEAR(sign_q[3].first, 40000, 1e-9);
+        }
 
         // both mixers take the same setting
         auto edge = generated::pwl(deck, "vcell_edge_0");
         CHECK(edge == cell);
     }
 
-    // settle and window given: a code every 1500 ps
+    // every code, longer settle and window, shorter hold
     {
-        auto result = generated::run(bin + " " + sources + " " + windows + " 250 1000");
+        auto result = generated::run(bin + files + " --stride 1 --settle-ps 1500 --window-ps 2000 --hold-ps 3000");
         CHECK(result.status == 0);
         std::string table = generated::text(windows);
-        CHECK(table.find("\n7500 8500 1\n") != std::string::npos);
-        CHECK(table.find("\n100500 101500 63\n") != std::string::npos);
+        CHECK(table.rfind("start_ps stop_ps code\n9500 11500 0\n13000 15000 1\n", 0) == 0);
+        CHECK(table.find("\n230000 232000 63\n") != std::string::npos);
+        CHECK(generated::text(hold) == "start_ps stop_ps code\n235000 237000 63\n");
     }
 
     // bad arguments
     CHECK(generated::run(bin).status != 0);
-    CHECK(generated::run(bin + " " + sources).status != 0);
-    CHECK(generated::run(bin + " " + sources + " " + windows + " 750").status != 0);
-    CHECK(generated::run(bin + " " + sources + " " + windows + " 750 1000x").status != 0);
-    CHECK(generated::run(bin + " " + sources + " " + windows + " -750 1000").status != 0);
-    CHECK(generated::run(bin + " " + sources + " " + windows + " 750 abc").status != 0);
-    CHECK(generated::run(bin + " /nonexistent/sources.sp " + windows).status != 0);
+    CHECK(generated::run(bin + " --sources " + sources + " --windows " + windows).status != 0);
+    CHECK(generated::run(bin + files + " --stride 3").status != 0);
+    CHECK(generated::run(bin + files + " --settle-ps 1000x").status != 0);
+    CHECK(generated::run(bin + files + " --settle-ps -750").status != 0);
+    CHECK(generated::run(bin + files + " --settle-ps 20").status != 0);
+    CHECK(generated::run(bin + files + " --window-ps").status != 0);
+    CHECK(generated::run(bin + files + " --speed 2").status != 0);
+    CHECK(generated::run(bin + " --sources /nonexistent/sources.sp --windows " + windows + " --hold " + hold).status !=
+          0);
 
     return check::summary("clock_schedule");
 }
