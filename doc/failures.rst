@@ -325,12 +325,13 @@ used a stand-in folder of release-1 test tables, which is not in the project.
      - The idle front end was not where the time went. The clock network with its slicer pairs, deserialisers and
        divider costs about 4.5 CPU-s a simulated nanosecond, and the run still spent 3.9 ns on each code.
      - Both mixers move two codes in one update, then 1 ns of settling and one period of reading; the step may grow
-       to 20 ps as in the lane. 78 ns, 313 CPU-s at tt and 262 at ss_hot.
+       to 20 ps as in the lane. 78 ns, 262 to 415 CPU-s over the corners and runs.
    * - Slicer noise of 10.2 mV rms from the static replica
      - The 1 ohm drain sensors added their own thermal noise, which the pair's small transconductance into 1 ohm
        referred back to the input.
      - The sensors are noiseless (noisy=0); the replica then gives 0.52 mV rms at tt.
-   * - clock_alignment at 9.7 ps at tt and 7.6 ps at ss_hot (attempt 2; bench lane, schematic, release-1 codes)
+   * - clock_alignment at 9.8 ps at tt, 7.5 ps at ss_hot and 3.8 ps at ff_cold (attempt 2; bench lane, schematic,
+       the logic's codes)
      - The clock network was run alone on every second code, with its real loads, the logic's flop inputs and
        controls through inverters, and the lag after each move was taken from one window read again after a 5 ns
        hold (2.2 ps at code 62, tt). A separate run of the same network held at the lane's codes (data 40, edge 56,
@@ -346,8 +347,11 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        way whichever way the cells go, so the mean keeps most of the lag.
      - Not taken. The interpolator's settling after a step belongs to the clock network; the table run keeps the
        single sweep of attempt 2.
-   * - edge_errors at 4, 29 and 4 wrong edge bits (attempt 1, release 1)
-     - See section 6.
-     - Attempt 2: the slicers' aperture delay is measured at each corner (29.9 ps at tt, 44.0 ps at ss_hot) and the
-       edge check, the eye and the model all sample at the clock-pin crossing plus that delay. The lane then gave
-       0 of 100 edge bits wrong at tt and 0 of 122 at ss_hot (bench lane, schematic, release-1 codes).
+   * - edge_errors, attempt 2, against 4, 29 and 4 wrong edge bits at tt, ss_hot and ff_cold in attempt 1
+       (section 6)
+     - The check took the slicer input at the clock-pin crossing, while a StrongARM samples later, and the 29 wrong
+       bits at ss_hot were also suspected of the odd edge stream's retiming.
+     - The slicers' aperture delay is measured at each corner (29.9, 44.0 and 21.6 ps at tt, ss_hot and ff_cold),
+       and the edge check, the eye and the model all sample at the clock-pin crossing plus that delay. The lane then
+       gave no wrong edge bit at any corner, 0 of 122 at ss_hot and 0 of 99 at ff_cold (bench lane, schematic, the
+       logic's codes), so the odd edge stream at ss_hot shows no error in these runs.
