@@ -122,27 +122,27 @@ The following table gives the bring-up at both frequency offsets.
 Figure                                  +200 ppm     -200 ppm
 ======================================  ===========  ===========
 Offset null (us)                        2.37         2.37
-CDR acquisition (us)                    2.05         3.07
-Threshold scan (us)                     9.56         9.58
-Reset to locked (us), limit 40          14.0         15.0
+CDR acquisition (us)                    1.54         2.05
+Threshold scan (us)                     11.26        9.46
+Reset to locked (us), limit 40          15.2         13.9
 Locked through the next 10 us           yes          yes
 Bit errors over 10,000 bits after lock  0            0
 ======================================  ===========  ===========
 
-At 0 ppm the loop locked in 15.3 us with clk0 on the odd bits, so the lane's codes are moved by one UI: data
+At 0 ppm the loop locked in 15.2 us with clk0 on the odd bits, so the lane's codes are moved by one UI: data
 code 38, edge code 54. The found thresholds and eyes at those codes are given in the following table. The found h1
 is half the difference of a path's two thresholds, and the DAC step is 3.7 mV.
 
 ==========================================================  =============  =============
 Figure                                                      Even path      Odd path
 ==========================================================  =============  =============
-Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9   -10.2, -25.0
-Found h1 (mV)                                               1.9            7.4
+Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9   -10.2, -21.3
+Found h1 (mV)                                               1.9            5.6
 h1 of the responses at the sampling instant (mV)            11.7           10.0
-Difference (DAC steps)                                      -2.6           -0.7
+Difference (DAC steps)                                      -2.6           -1.2
 Conditioned eye, statistical at 1e-12 (mV)                  354            371
 Conditioned eye, noiseless over the PRBS7 period (mV)       421            411
-Conditioned eye over the last 1250 words of the run (mV)    404            392
+Conditioned eye over the last 1000 words of the run (mV)    404            392
 ==========================================================  =============  =============
 
 The horizontal margin at 1e-12 with 5% duty-cycle distortion is 0.87 UI on the even path and 0.79 UI on the odd
