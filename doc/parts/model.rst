@@ -149,11 +149,22 @@ The horizontal margin at 1e-12 with 5% duty-cycle distortion is 0.87 UI on the e
 path, so the estimate is 0.79 UI against the specification's stretch goal of 0.35 UI. Its bathtub is
 doc/img/bathtub_tt.png, and the training trace at 0 ppm is doc/img/training_trace_tt.png.
 
-The lane bench at tt (``signoff sim signoff/meander_eye.toml lane --corner tt``, schematic) measured the eye at
-its own codes, data code 42, as 431.7 mV on the even path and 420.8 mV on the odd path. At the same codes and over
-the lane's compared bits, the model gives 430.3 and 430.8 mV at the clock-pin crossings, which is -0.3% and +2.4%.
-Note that one PRBS7 period of 127 bits holds only half of the patterns on each path, so the eye over a long run is
-lower than over the lane's window (404 against 421 mV on the even path above).
+The model's eye is compared with the transistor lane's in the following table, at the same codes and over the
+lane's 127 compared bits, both taken at the clock-pin crossings. The first column is the lane bench at tt at its
+release-1 codes (``signoff sim signoff/meander_eye.toml lane --corner tt``, schematic). The second is the same
+lane deck run by hand with the codes written by this model run (codes.sp), which gave 0 errors over 127 bits and
+0 wrong edge bits out of 127.
+
+==========================================  ====================  ====================
+Figure                                      Data code 42          Data code 38 (model)
+==========================================  ====================  ====================
+Lane eye, even and odd path (mV)            431.7, 420.8          400.8, 394.3
+Model eye, even and odd path (mV)           430.3, 430.8          419.0, 411.5
+Model against lane, even and odd path       -0.3%, +2.4%          +4.5%, +4.4%
+==========================================  ====================  ====================
+
+Note that one PRBS7 period of 127 bits holds only half of the patterns on each path, so the eye over a long run
+is lower than over the lane's window (404 against 421 mV on the even path above).
 
 6. Limits of the model
 ----------------------
