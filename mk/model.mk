@@ -34,6 +34,11 @@ model-run: build/bin/model
 	build/bin/model --blocks $(MODEL_TT) --codes-out build/model_tt/codes.txt --spice-out build/model_tt/codes.sp \
 	    --trace build/model_tt/trace.txt --bathtub build/model_tt/bathtub.txt | tee build/model_tt/model.out
 
+# ---------------------------------------------------------------- typical block data
+# from the last typical lane run (make lane first)
+model-tt-data: build/bin/model_dibit
+	bash model/sim/blocks/make_blocks.sh $(LANE_RUN) $(MODEL_TT)
+
 # ---------------------------------------------------------------- plots
 PIP ?= $(PYTHON) -m pip
 plots-model: model-run
