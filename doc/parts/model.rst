@@ -182,3 +182,27 @@ The following effects are left out or simplified.
 - The mixer controls take effect one word after the logic drives them, and the sampled bits reach the logic two
   words after they are taken. The interpolator's settling after a step is not modelled.
 - The statistical eye treats the symbols as independent, which is more pessimistic than the PRBS7 period.
+
+7. Interface for other programs
+-------------------------------
+
+Programs that run the model include model/sim/model.hpp and link the Verilated logic with the flags of
+mk/model.mk (MODEL_CXXFLAGS, MODEL_LIBS). A ``sim::Model`` is built on a ``sim::Blocks`` from
+``sim::load_blocks`` and a ``sim::Knobs``, and offers reset, a step of one clk250 cycle, register reads and writes
+through the logic's register port, the time since reset and the mean codes over the last words. The knobs are
+listed in the following table, and they may be changed between steps.
+
+=================  ==========================================================================================
+Knob               Effect
+=================  ==========================================================================================
+ppm, dcd           Transmitter bit period (positive ppm is slower) and duty-cycle distortion
+seed               Noise, jitter and the PRBS7 start state
+extra_offset_mv    Added to each slicer's offset, for example to push one beyond the DAC's reach
+null_code          Sets a slicer's offset so that its threshold is 0 at the given code
+h1_mv              Sets h1 of both bit responses at one UI after their peak
+pattern            PRBS7, idle (front end at rest), constant ones or zeros
+amplitude          Scale of the transmitted swing, for a closed eye
+edge_force         Every edge sample equal to the bit before it (early) or after it (late)
+noise_scale        Factor on both noise figures
+jitter_rms_ps      Replaces the assumed jitter
+=================  ==========================================================================================
