@@ -103,8 +103,8 @@ the time spent in each sequencer state and the time to the locked bit of the STA
 again, runs 2000 more words and takes the mean codes over the last 1000, which it writes for the lane in the
 release-1 format (codes.txt and codes.sp). It prints each data path's found thresholds beside the h1 of its
 responses at the found phase, the conditioned eye at the found codes (statistical at 1e-12, and noiseless over the
-PRBS7 period), and the horizontal margin at 1e-12 with 5% duty-cycle distortion, each with the noise and jitter it
-assumes. With --eye-at it prints the eye at the lane's codes, even and odd paths apart, at the clock-pin crossings
+PRBS7 period), and the horizontal margin at 1e-12 with 5% duty-cycle distortion (d = 0.05, even bits of 525 ps and odd bits of
+475 ps), each with the noise and jitter it assumes. With --eye-at it prints the eye at the lane's codes, even and odd paths apart, at the clock-pin crossings
 as the lane measures it. build/bin/stat_eye prints the statistical eye and margin of a dibit.txt with the tap on
 and off.
 
