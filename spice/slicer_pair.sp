@@ -13,20 +13,19 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 * ----------------------------------------------------------------------------
 * StrongARM slicer with trim DAC and output latch
 * ----------------------------------------------------------------------------
-* The threshold is set by a second, smaller input pair on the same tail whose
-* gates hang on two resistors from vdd. The DAC sinks c units from trim_p and
-* 63-c units from trim_n, so code 63 pulls trim_p lowest and gives the most
-* positive threshold. The unit current comes from the constant-gm bias, whose
-* resistor is res_high_po like the trim loads, so the span moves by about 10%
-* over the corners, mostly with the CTLE's output common mode.
-.subckt slicer_pair_strongarm inp inn clk c0 c1 c2 c3 c4 c5 vbn q qb vdd vss
+* The threshold is set by a second, smaller input pair on the same tail. Its
+* gates hang on two resistors from the node top, which the pair's servo holds
+* so that the mean of the two gates sits on the input common mode. The DAC
+* sinks c units from trim_p and 63-c units from trim_n, so code 63 pulls
+* trim_p lowest and gives the most positive threshold.
+.subckt slicer_pair_strongarm inp inn clk c0 c1 c2 c3 c4 c5 vbn top q qb vdd vss
 
 * input pairs and tail
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ evaluation current, 3 um for integration gain
 xin_p di_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
 xin_n di_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
-xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gates at 1.4 to 1.8 V, a quarter of the input gm
-xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ gates at 1.4 to 1.8 V, a quarter of the input gm
+xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
+xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
 
 * regenerative latch
 xlatch_n_n out_n out_p di_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
@@ -44,10 +43,12 @@ xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ resets the output node within 150 ps
 
 * trim loads
-xload_p vdd trim_p vss sky130_fd_pr__res_high_po w=0.35 l=24                                                $ 24.5 kohm, 10 mV a unit at tt
-xload_n vdd trim_n vss sky130_fd_pr__res_high_po w=0.35 l=24                                                $ 24.5 kohm, 10 mV a unit at tt
-xhold_p trim_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
-xhold_n trim_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
+* The hold capacitors return to top, so the gates follow it above the
+* servo's bandwidth as well.
+xload_p top trim_p vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5 mV a unit at tt
+xload_n top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5 mV a unit at tt
+xhold_p trim_p top sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
+xhold_n trim_n top sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
 
 * code inverters
 xinv0 c0 c0b vdd vss slicer_pair_inv                                                                        $ minimum, static code
@@ -107,8 +108,38 @@ xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=50 m=50
 xdecouple ibias_dac vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  $ 32 fF on the mirror gate
 
 * slicers
-xslicer_p inp inn clk code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 ibias_dac hi hib vdd vss slicer_pair_strongarm  $ +h1 slicer
-xslicer_m inp inn clk code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac lo lob vdd vss slicer_pair_strongarm  $ -h1 slicer
+xslicer_p inp inn clk code_p0 code_p1 code_p2 code_p3 code_p4 code_p5 ibias_dac top hi hib vdd vss slicer_pair_strongarm  $ +h1 slicer
+xslicer_m inp inn clk code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac top lo lob vdd vss slicer_pair_strongarm  $ -h1 slicer
+
+* trim reference servo
+* The replica carries the mean load current of one trim gate plus its own
+* divider's, so replica equals the mean of the trim gates when the servo
+* balances the two dividers. Both dividers are alike, so their ratio drops
+* out. The dividers bring both inputs of the amplifier down to 0.67 of the
+* common mode, inside its input range at ss_hot.
+xsense_p  inp       cm_tap    vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ 200 kohm, 2.4 uA from the CTLE
+xsense_n  inn       cm_tap    vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ 200 kohm, 2.4 uA from the CTLE
+xsense_lo cm_tap    vss       vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ ratio 2/3
+xrep_a    replica   rep_tap   vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_p
+xrep_b    replica   rep_tap   vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_n
+xrep_lo   rep_tap   vss       vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_lo
+xrep_load_a top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
+xrep_load_b top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
+xrep_src  replica   ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=51 m=51 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 63 units less the divider's 4.9 uA
+
+* amplifier, output low when the replica sits above the common mode
+xamp_tail amp_s     ibias_dac vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 uA
+xamp_in_r amp_d     rep_tap   amp_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2 um2 for about 5 mV of servo offset
+xamp_in_c amp_out   cm_tap    amp_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2 um2 for about 5 mV of servo offset
+xamp_ld_r amp_d     amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror, long for gain
+xamp_ld_c amp_out   amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror, long for gain
+
+* pass device and compensation
+* At ff_cold with the common mode 50 mV high, top sits within about 70 mV
+* of vdd, so the pass device is wide enough to carry 76 uA there in triode.
+xpass     top       amp_out   vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 76 uA at 70 mV
+xmiller   top       amp_out   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                          $ 0.45 pF, dominant pole at the amplifier
+xdecouple_top top   vdd       sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF to vdd, so top follows the supply as the CTLE does
 
 * select
 xinv_force force_en force_enb vdd vss slicer_pair_inv                                                       $ static control
@@ -144,4 +175,5 @@ xwire_clk  clk  vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                      
 xwire_hi   hi   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
 xwire_lo   lo   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
 xwire_pick pick vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, select to mux
+xwire_top  top  vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                  $ 5 fF, servo to both slicers' loads
 .ends slicer_pair
