@@ -21,12 +21,16 @@ xdiode_dac2 ibias_dac2 ibias_dac2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 
 xdiode_dac3 ibias_dac3 ibias_dac3 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---------------------------------------------------------------- input source
-* A copy of one CTLE output leg (its 400 ohm load and one 0.9 mA tail) sets
-* the idle common mode of the corner. The shift and the differential input
-* are added in series, and each side reaches the pair through 400 ohm, as
-* from the CTLE's outputs.
+* A copy of one CTLE leg (its 400 ohm load, one input device with its gate at
+* 0.6 vdd as the termination sets it, and one 0.9 mA tail) gives the idle
+* common mode of the corner. The shift and the differential input are added
+* in series, and each side reaches the pair through 400 ohm, as from the
+* CTLE's outputs.
+xcm_top  vdd      cm_gate 0 sky130_fd_pr__res_high_po w=1.41 l=54
+xcm_bot  cm_gate  0       0 sky130_fd_pr__res_high_po w=1.41 l=81
 xcm_load vdd cm_idle 0 sky130_fd_pr__res_high_po w=5.73 l=5.8
-xcm_tail cm_idle ibias_ctle 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=45 m=45
+xcm_in   cm_idle cm_gate cm_tail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=4 m=4
+xcm_sink cm_tail ibias_ctle 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=45 m=45
 xcm_hold cm_idle 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 vshift cm_src cm_idle 0
 vsig_p sig_p cm_src 0
