@@ -27,6 +27,15 @@ xin_n di_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd
 xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
 xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
 
+* kickback neutralisation
+* A falling drain pulls its input device's gate through Cgd, and the other
+* slicer of the pair shares that input, so one slicer's decision moved the
+* other's threshold by up to 10 mV. Each drain also pulls the opposite input
+* through a device with source and drain tied, whose capacitance follows
+* Cgd from saturation into triode, so the kick reaches both inputs alike.
+xneut_p di_n inn di_n vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=5.02 ps=5.02        $ width from bench runs, leaves 1.2 mV of cross kick
+xneut_n di_p inp di_p vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=5.02 ps=5.02        $ width from bench runs, leaves 1.2 mV of cross kick
+
 * regenerative latch
 xlatch_n_n out_n out_p di_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
 xlatch_n_p out_p out_n di_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
