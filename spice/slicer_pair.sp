@@ -54,8 +54,8 @@ xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * trim loads
 * The hold capacitors return to top, so the gates follow it above the
 * servo's bandwidth as well.
-xload_p top trim_p vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5 mV a unit at tt
-xload_n top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5 mV a unit at tt
+xload_p top trim_p vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5.6 mV a unit at tt
+xload_n top trim_n vss sky130_fd_pr__res_high_po w=0.35 l=12                                                $ 12.3 kohm, 5.6 mV a unit at tt
 xhold_p trim_p top sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
 xhold_n trim_n top sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                     $ 200 fF against kickback
 
@@ -68,7 +68,7 @@ xinv4 c4 c4b vdd vss slicer_pair_inv                                            
 xinv5 c5 c5b vdd vss slicer_pair_inv                                                                        $ minimum, static code
 
 * binary-weighted sources
-xsrc0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ unit of 0.4 uA, long for matching
+xsrc0 s0 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                 $ unit of 0.45 uA, long for matching
 xsrc1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ two units
 xsrc2 s2 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ four units
 xsrc3 s3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ eight units
@@ -113,7 +113,7 @@ xkeep_qb q  qb vdd vss slicer_pair_inv wn=0.42 wp=0.42                          
 + code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac dec vdd vss
 
 * DAC reference
-xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=50 m=50 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 20 uA into 50 units
+xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=44 m=44 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 20 uA into 44 units, span +-119 mV at ff_cold
 xdecouple ibias_dac vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  $ 32 fF on the mirror gate
 
 * slicers
@@ -134,7 +134,7 @@ xrep_b    replica   rep_tap   vss sky130_fd_pr__res_high_po w=0.35 l=196        
 xrep_lo   rep_tap   vss       vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_lo
 xrep_load_a top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
 xrep_load_b top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
-xrep_src  replica   ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=51 m=51 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 63 units less the divider's 4.9 uA
+xrep_src  replica   ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=52 m=52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 63 units less the divider's 4.9 uA
 
 * amplifier, output low when the replica sits above the common mode
 xamp_tail amp_s     ibias_dac vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 uA
@@ -145,8 +145,8 @@ xamp_ld_c amp_out   amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 
 
 * pass device and compensation
 * At ff_cold with the common mode 50 mV high, top sits within about 70 mV
-* of vdd, so the pass device is wide enough to carry 76 uA there in triode.
-xpass     top       amp_out   vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 76 uA at 70 mV
+* of vdd, so the pass device is wide enough to carry 86 uA there in triode.
+xpass     top       amp_out   vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 86 uA at 70 mV
 xmiller   top       amp_out   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                          $ 0.45 pF, dominant pole at the amplifier
 xdecouple_top top   vdd       sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF to vdd, so top follows the supply as the CTLE does
 
