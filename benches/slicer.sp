@@ -135,7 +135,7 @@ set null_m = "$code_m"
 
 * ---------------------------------------------------------------- thresholds
 * job 1 at the null codes, 2 and 3 at codes 0 and 63, 4 at code 32
-let step = 0.004
+let step = 0.0043
 foreach job 1 2 3 4
   if $job eq 1
     set code_p = "$null_p"
@@ -149,12 +149,12 @@ foreach job 1 2 3 4
   if $job eq 2
     set code_p = 0
     set code_m = 0
-    let low = $thr_p_1 - ($null_p * step * 1.2) - 0.01
-    let high = $thr_p_1 - ($null_p * step * 0.85) + 0.01
+    let low = $thr_p_1 - ($null_p * step * 1.25) - 0.01
+    let high = $thr_p_1 - ($null_p * step * 0.8) + 0.01
     set low_p = "$&low"
     set high_p = "$&high"
-    let low = $thr_m_1 - ($null_m * step * 1.2) - 0.01
-    let high = $thr_m_1 - ($null_m * step * 0.85) + 0.01
+    let low = $thr_m_1 - ($null_m * step * 1.25) - 0.01
+    let high = $thr_m_1 - ($null_m * step * 0.8) + 0.01
     set low_m = "$&low"
     set high_m = "$&high"
     let resolution = 1e-3
@@ -162,12 +162,12 @@ foreach job 1 2 3 4
   if $job eq 3
     set code_p = 63
     set code_m = 63
-    let low = $thr_p_1 + ((63 - $null_p) * step * 0.85) - 0.01
-    let high = $thr_p_1 + ((63 - $null_p) * step * 1.2) + 0.01
+    let low = $thr_p_1 + ((63 - $null_p) * step * 0.8) - 0.01
+    let high = $thr_p_1 + ((63 - $null_p) * step * 1.25) + 0.01
     set low_p = "$&low"
     set high_p = "$&high"
-    let low = $thr_m_1 + ((63 - $null_m) * step * 0.85) - 0.01
-    let high = $thr_m_1 + ((63 - $null_m) * step * 1.2) + 0.01
+    let low = $thr_m_1 + ((63 - $null_m) * step * 0.8) - 0.01
+    let high = $thr_m_1 + ((63 - $null_m) * step * 1.25) + 0.01
     set low_m = "$&low"
     set high_m = "$&high"
     let resolution = 1e-3
@@ -207,6 +207,8 @@ foreach job 1 2 3 4
     set start_high_m = "$high_m"
     let width_p = $high_p - $low_p
     let width_m = $high_m - $low_m
+    let open_p = width_p gt resolution
+    let open_m = width_m gt resolution
     while (width_p gt resolution) or (width_m gt resolution)
       if width_p gt resolution
         let middle = ($low_p + $high_p) / 2
@@ -242,15 +244,15 @@ foreach job 1 2 3 4
       let runs = runs + 1
     end
 
-    * An end of the interval that never moved was never tried.
+    * An end of an open interval that never moved was never tried.
     let again = 0
     let passes = passes + 1
-    if ($low_p eq $start_low_p) or ($high_p eq $start_high_p)
+    if open_p and (($low_p eq $start_low_p) or ($high_p eq $start_high_p))
       set low_p = -0.3
       set high_p = 0.3
       let again = 1
     end
-    if ($low_m eq $start_low_m) or ($high_m eq $start_high_m)
+    if open_m and (($low_m eq $start_low_m) or ($high_m eq $start_high_m))
       set low_m = -0.3
       set high_m = 0.3
       let again = 1
