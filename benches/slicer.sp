@@ -79,11 +79,12 @@ xdeser_load dec deser_in vdd 0 slicer_bench_inv wn=0.42 wp=0.84
 * ---------------------------------------------------------------- search
 * The sources are altered between runs, so the circuit is never reloaded and
 * the sample keeps its mismatch. A run is the operating point with the clock
-* low and one evaluation, and the decision is read at its end. The null
-* searches both slicers' codes at once with the inputs shorted, as the
-* logic does. Each threshold is then bisected on the input, both slicers
-* sharing every run whose input lies inside the other's interval. An
-* interval whose end was never tried is searched again from +-0.3 V.
+* low and one evaluation, and the decision is read at its end. The null is
+* a binary search of each code with the inputs shorted, as the logic's, run
+* for both slicers at once. Each threshold is then bisected on the input,
+* both slicers sharing every run whose input lies inside the other's
+* interval. An interval whose end was never tried is searched again from
+* +-0.3 V.
 .control
 * noopiter skips the plain Newton attempt, which never converges here
 * and cost a third of each operating point.
