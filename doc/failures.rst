@@ -212,3 +212,46 @@ the specification is numbered as an attempt at that limit.
        the measurement takes the slicer input at the crossing itself and leaves out the aperture delay.
      - Not fixed yet. The slicers' aperture delay must be measured at each corner and used by the edge check and the
        model alike. The row stands in the pending list.
+
+7. Slicer pair, trim reference and benches
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row threshold_common_mode at 7.46 mV at tt (attempt 1, the first release's pair; bench dac, schematic)
+     - The trim gates hung on 24.5 kohm loads from vdd, so as the input common mode moved the input pair's
+       overdrive moved and the trim pair's did not. Code 48 fell from 74.5 to 59.8 mV over 100 mV of common mode.
+     - Attempt 2: the loads hang from a node that a servo holds so that the mean of the trim gates sits on the
+       input common mode (replica of 63 units, 2/3 sense dividers, amplifier, PMOS pass device), and the hold
+       capacitors return to that node. The shift is 0.04, 0.43 and 0.35 mV at tt, ss_hot and ff_cold.
+   * - No headroom for the servo at ff_cold (hand calculation)
+     - With the 1 um trim pair and 24.5 kohm loads, the node above the loads would have to sit 310 mV above the
+       common mode, 1.96 V at ff_cold with the common mode 50 mV high.
+     - A 2/0.3 um trim pair and 12.3 kohm loads halve the swing; that node sits 55 mV under vdd there.
+   * - Trimmed offsets up to 7.8 mV at tt with the residual above one DAC step (bench slicer, 30 samples, before
+       the neutralisers)
+     - One slicer's decision kicks the shared inputs during the other's integration. The +h1 threshold at code 32
+       went from +6.1 to -4.0 mV as the -h1 slicer went from code 0 to 63, so a null step and the residual
+       measurement saw the other slicer in different states.
+     - Neutralisers of 2.2/0.3 um (source and drain on each integrating node, gate on the opposite input) leave
+       0.6, 1.2 and 0.1 mV at tt, ss_hot and ff_cold. They cost 11 ps of slicer delay at ss_hot.
+   * - DAC span down 7% with the neutralisers (bench dac, 117 to 108 mV at ff_cold)
+     - Not separated further. The neutralisers couple the inputs into the integrating nodes, and nothing couples
+       the trim gates in the same way.
+     - Unit current from 0.40 to 0.45 uA (44 units on the 20 uA reference); 122.5 mV at ff_cold.
+   * - Bench comparisons always false
+     - In an ngspice ``let``, ``>`` returned its left operand instead of a comparison.
+     - ``gt`` and ``lt`` in every test.
+   * - Bench at 0.75 CPU-s a run
+     - ``alterparam`` with ``reset`` reloads the circuit (about 0.3 s), and the plain Newton attempt at each
+       operating point never converged, so every run paid 100 iterations before gmin stepping.
+     - Inputs and codes are DC sources changed by ``alter``, and ``noopiter`` goes straight to gmin stepping.
+   * - Bench common mode 43 mV under the CTLE's idle output at tt
+     - The copy of the CTLE leg had no input device, so its tail mirror saw 1.4 V of drain voltage and carried
+       more current.
+     - The copy holds the input device with its gate at 0.6 vdd, which gives 1.46, 1.33 and 1.60 V.
