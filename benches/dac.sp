@@ -78,7 +78,7 @@ xdeser_load dec deser_in vdd 0 dac_bench_inv wn=0.42 wp=0.84
 * ---------------------------------------------------------------- search
 * Each threshold is bisected on the input to 0.1 mV. A run is the operating
 * point with the clock low and two evaluations, and the decision is read at
-* the end of the second. Both slicers share the runs: a run whose input lies
+* the end of the second high phase. Both slicers share the runs: a run whose input lies
 * inside the other slicer's interval narrows that one too. The sources are
 * altered between runs, so the circuit is never reloaded. A threshold that
 * leaves its starting interval stops the bench.
@@ -183,7 +183,7 @@ foreach job 1 2 3 4 5 6 7 8
     let half = middle / 2
     alter vsig_p dc = $&half
     alter vsig_n dc = $&half
-    tran 5p 1.55n 1.5n 5p
+    tran 5p 1.58n 1.55n 5p
     let one_p = mean(v(xpair.hi)) gt $supply / 2
     let one_m = mean(v(xpair.lo)) gt $supply / 2
     set decision_p = "$&one_p"

@@ -24,8 +24,8 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ evaluation current, 3 um for integration gain
 xin_p di_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
 xin_n di_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58             $ 1.8 um2 for 5.8 mV pair sigma
-xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
-xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the gates swing half as far under vdd
+xtrim_p di_n trim_p tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the trim gates need half the swing
+xtrim_n di_p trim_n tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ a third of the input width, so the trim gates need half the swing
 
 * kickback neutralisation
 * A falling drain pulls its input device's gate through Cgd, and the other
@@ -113,7 +113,7 @@ xkeep_qb q  qb vdd vss slicer_pair_inv wn=0.42 wp=0.42                          
 + code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac dec vdd vss
 
 * DAC reference
-xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=44 m=44 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 20 uA into 44 units, span +-119 mV at ff_cold
+xref ibias_dac ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=44 m=44 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 20 uA into 44 units, span +-122 mV at ff_cold
 xdecouple ibias_dac vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                  $ 32 fF on the mirror gate
 
 * slicers
@@ -144,9 +144,9 @@ xamp_ld_r amp_d     amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 
 xamp_ld_c amp_out   amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror, long for gain
 
 * pass device and compensation
-* At ff_cold with the common mode 50 mV high, top sits within about 70 mV
+* At ff_cold with the common mode 50 mV high, top sits within about 55 mV
 * of vdd, so the pass device is wide enough to carry 86 uA there in triode.
-xpass     top       amp_out   vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 86 uA at 70 mV
+xpass     top       amp_out   vdd   vdd sky130_fd_pr__pfet_01v8 w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ 86 uA at 55 mV
 xmiller   top       amp_out   sky130_fd_pr__cap_mim_m3_1 w=15 l=15                                          $ 0.45 pF, dominant pole at the amplifier
 xdecouple_top top   vdd       sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                          $ 1 pF to vdd, so top follows the supply as the CTLE does
 
