@@ -223,12 +223,12 @@ the specification is numbered as an attempt at that limit.
    * - Failure
      - Cause
      - Fix
-   * - Row threshold_common_mode at 7.46 mV at tt (attempt 1, the first release's pair; bench dac, schematic)
+   * - Row threshold_common_mode at 7.30 mV at tt (attempt 1, the first release's pair; bench dac, schematic)
      - The trim gates hung on 24.5 kohm loads from vdd, so as the input common mode moved the input pair's
-       overdrive moved and the trim pair's did not. Code 48 fell from 74.5 to 59.8 mV over 100 mV of common mode.
+       overdrive moved and the trim pair's did not. Code 48 fell from 67.9 to 53.6 mV over 100 mV of common mode.
      - Attempt 2: the loads hang from a node that a servo holds so that the mean of the trim gates sits on the
        input common mode (replica of 63 units, 2/3 sense dividers, amplifier, PMOS pass device), and the hold
-       capacitors return to that node. The shift is 0.04, 0.43 and 0.35 mV at tt, ss_hot and ff_cold.
+       capacitors return to that node. The shift is 0.04, 0.35 and 0.35 mV at tt, ss_hot and ff_cold.
    * - No headroom for the servo at ff_cold (hand calculation)
      - With the 1 um trim pair and 24.5 kohm loads, the node above the loads would have to sit 310 mV above the
        common mode, 1.96 V at ff_cold with the common mode 50 mV high.
@@ -239,12 +239,13 @@ the specification is numbered as an attempt at that limit.
        went from +6.1 to -4.0 mV as the -h1 slicer went from code 0 to 63, so a null step and the residual
        measurement saw the other slicer in different states.
      - Neutralisers of 2.2/0.3 um (source and drain on each integrating node, gate on the opposite input) leave
-       0.6, 1.2 and 0.1 mV at tt, ss_hot and ff_cold. They cost 11 ps of slicer delay at ss_hot.
+       0.6, 1.2 and 0.1 mV at tt, ss_hot and ff_cold. They cost 11 ps of slicer delay at ss_hot. The trimmed
+       offset is at most 5.7 mV at every corner over 30 samples.
    * - DAC span down 7% with the neutralisers (bench dac, 117 to 108 mV at ff_cold)
      - Not separated further. The neutralisers couple the inputs into the integrating nodes, and nothing couples
        the trim gates in the same way.
      - Unit current from 0.40 to 0.45 uA (44 units on the 20 uA reference); 122.5 mV at ff_cold.
-   * - Bench comparisons always false
+   * - Bench comparisons wrong
      - In an ngspice ``let``, ``>`` returned its left operand instead of a comparison.
      - ``gt`` and ``lt`` in every test.
    * - Bench at 0.75 CPU-s a run
@@ -255,3 +256,6 @@ the specification is numbered as an attempt at that limit.
      - The copy of the CTLE leg had no input device, so its tail mirror saw 1.4 V of drain voltage and carried
        more current.
      - The copy holds the input device with its gate at 0.6 vdd, which gives 1.46, 1.33 and 1.60 V.
+   * - Thresholds 2.6 mV low at ss_hot in the bench runs (code 32, no mismatch)
+     - The decision was read 0.4 ns after the clock edge, and near the threshold the latch had not resolved.
+     - Both benches read the decision at the end of the clock's high phase.

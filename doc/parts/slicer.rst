@@ -70,8 +70,8 @@ mode at every corner, and top sits 55 mV under vdd at ff_cold with the common mo
 output, the least headroom found (operating-point runs of the bench dac circuit, schematic). The sense dividers
 draw about 2.4 uA from each CTLE output, so the four pairs lower its output common mode by about 4 mV.
 
-4. Threshold against common mode
---------------------------------
+4. Threshold against common mode and supply
+-------------------------------------------
 
 The bench dac measures one pair at codes 0, 16, 48 and 63 at the CTLE's idle output common mode, and at codes 16
 and 48 with the common mode 50 mV lower and higher. The following table gives the results (schematic, runs
@@ -81,16 +81,21 @@ CTLE leg in the bench, 1.46, 1.33 and 1.60 V at tt, ss_hot and ff_cold.
 =================================================  ==========  ==========  ==========  ===================
 Figure                                             tt          ss_hot      ff_cold     Limit
 =================================================  ==========  ==========  ==========  ===================
-Threshold at code 0 (mV)                           -135.7      -146.4      -122.8
-Threshold at code 16 (mV)                          -65.5       -72.0       -59.1
-Threshold at code 48 (mV)                          +69.0       +76.5       +62.4
-Threshold at code 63 (mV)                          +135.8      +147.6      +122.8
-Largest shift, codes 16 and 48, +-50 mV (mV)       0.04        0.43        0.35        at most 3
-Span from code 31.5, smaller side (mV)             135.3       146.0       122.5       at least 100
+Threshold at code 0 (mV)                           -135.7      -146.0      -122.8
+Threshold at code 16 (mV)                          -65.5       -71.6       -59.1
+Threshold at code 48 (mV)                          +69.0       +75.4       +62.4
+Threshold at code 63 (mV)                          +135.8      +146.4      +122.8
+Largest shift, codes 16 and 48, +-50 mV (mV)       0.04        0.35        0.35        at most 3
+Span from code 31.5, smaller side (mV)             135.3       145.5       122.5       at least 100
 =================================================  ==========  ==========  ==========  ===================
 
-The same bench run on the first release's pair gave a shift of 7.46 mV at tt, which is the fault that the servo
+The same bench run on the first release's pair gives a shift of 7.30 mV at tt, which is the fault that the servo
 removes. Each threshold is bisected to 0.1 mV, so shifts below that are not resolved.
+
+The threshold scales with the supply through the bias and the common mode. At tt with vdd at 1.71, 1.80 and
+1.89 V the threshold at code 48 is 67.5, 69.0 and 70.6 mV, and at code 16 it is -64.0, -65.5 and -67.0 mV
+(bench dac with `--at vdd=...`). The static supply test says nothing about supply noise above the servo's
+bandwidth, where the trim gates follow top and top follows vdd through its 1 pF.
 
 5. Offset and trim
 ------------------
@@ -105,11 +110,11 @@ following table gives the results (schematic, runs `signoff sim signoff/meander_
 =================================================  ==========  ==========  ==========  ===================
 Figure                                             tt          ss_hot      ff_cold     Limit
 =================================================  ==========  ==========  ==========  ===================
-Trimmed offset, worse slicer, largest (mV)         TT_TRIM     SS_TRIM     FF_TRIM     at most 10
-Trimmed offset, worse slicer, sigma (mV)           TT_TSIG     SS_TSIG     FF_TSIG
-Raw offset sigma, +h1 slicer (mV)                  TT_RAWP     SS_RAWP     FF_RAWP     reported
-Raw offset sigma, -h1 slicer (mV)                  TT_RAWM     SS_RAWM     FF_RAWM
-DAC span, worse slicer, smallest (mV)              TT_SPAN     SS_SPAN     FF_SPAN     at least 100
+Trimmed offset, worse slicer, largest (mV)         5.72        5.72        5.34        at most 10
+Trimmed offset, worse slicer, mean (mV)            3.44        3.14        3.02
+Raw offset sigma, +h1 slicer (mV)                  10.96       10.27       11.49       reported at tt
+Raw offset sigma, -h1 slicer (mV)                  8.24        7.79        8.66
+DAC span, worse slicer, smallest (mV)              132.1       138.0       119.6       at least 100
 =================================================  ==========  ==========  ==========  ===================
 
 The raw sigma lies well above the plan's 8 mV, as in the first release, whose design failures give the cause: the
@@ -117,6 +122,11 @@ input pair runs at about 1 V of overdrive, so its integration gain is low and th
 the input. The DAC's span covers
 three sigma of raw offset plus an h1 of 60 mV, and the trimmed offset is limited by the DAC step (about 4.3 mV
 at tt) and its differential nonlinearity under mismatch.
+
+Note that the step from code 31 to code 32 is short. Without mismatch it is 1.96 mV at tt and 1.32 mV at ss_hot,
+against a mean step of 4.3 and 4.6 mV (a bisection at both codes in the circuit of the bench dac). The raw offset
+taken half a mean step below code 32 therefore reads about 1.2 mV low, which shows as the mean of -2.4 mV in the
++h1 samples at tt, and leaves the sigma unchanged. The DAC stays monotonic.
 
 6. Kickback between the slicers
 -------------------------------
@@ -141,21 +151,24 @@ and in the lane the other slicer of a pair usually decides strongly. The neutral
 -------------------
 
 The design deck benches/slicer_timing.sp gives the following figures at ss_hot (schematic, 10 mV input), against
-the first release's pair in the same deck.
+the first release's pair in the same deck. The deck gates nothing and was run with signoff sim through a local
+configuration that lists it as a bench.
 
 =================================================  ================  ================
 Figure at ss_hot                                   First release     This release
 =================================================  ================  ================
-Clock to +h1 latch output, rising (ps)             292.8             TIMING_RISE
-Clock to +h1 latch output, falling (ps)            257.8             TIMING_FALL
-Clock to dec, rising (ps)                          513.1             TIMING_DEC
-Mux output to closing clock edge, rising (ps)      173.9             TIMING_SETUP
-Power of one pair (uW)                             705               TIMING_POWER
+Clock to +h1 latch output, rising (ps)             292.8             311.1
+Clock to +h1 latch output, falling (ps)            257.8             275.2
+Clock to dec, rising (ps)                          513.1             537.8
+Mux output to closing clock edge, rising (ps)      173.9             155.5
+Power of one pair (uW)                             705               862
 =================================================  ================  ================
 
 The slicer stage was already beyond the architecture's 250 ps at ss_hot in the first release. The wider trim pair
-and the neutralisers load the integrating nodes and add TIMING_ADD ps, and the decision latch keeps more than
-150 ps of setup margin.
+and the neutralisers load the integrating nodes and add 18 ps, and the decision latch keeps more than 150 ps of
+setup margin. At tt the clock-to-dec delay is 389.7 ps and at ff_cold 287.1 ps. The servo's replica, dividers and
+amplifier draw about 33 uA, and the neutralisers add switched capacitance on the integrating nodes, which
+together raise the pair's power by 157 uW at ss_hot (919 uW at tt).
 
 8. Benches
 ----------
@@ -172,8 +185,10 @@ Bench   Contents                                                                
 ======  ======================================================================  ==============================
 dac     Eight bisections to 0.1 mV, both slicers sharing runs, about 40 CPU-s   threshold_common_mode
 slicer  Offset null, then four bisections a sample, 30 samples a corner,        slicer_offset,
-        about SAMPLE_CPU CPU-s a sample                                          slicer_raw_sigma, dac_span
+        13 to 17 CPU-s a sample                                          slicer_raw_sigma, dac_span
 ======  ======================================================================  ==============================
 
 A bisection whose starting interval turns out not to hold the threshold is repeated from plus or minus 0.3 V, and a
-second miss stops the bench with no figures, so the row fails.
+second miss stops the bench with no figures, so the row fails. At 13 to 17 CPU-s a sample, measured on a loaded
+machine, the slicer bench takes 20 to 25 CPU-min at three corners, against 15 in the architecture's budget, and
+the dac bench 40 to 65 CPU-s a corner.
