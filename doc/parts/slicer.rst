@@ -94,8 +94,14 @@ removes. Each threshold is bisected to 0.1 mV, so shifts below that are not reso
 
 The threshold scales with the supply through the bias and the common mode. At tt with vdd at 1.71, 1.80 and
 1.89 V the threshold at code 48 is 67.5, 69.0 and 70.6 mV, and at code 16 it is -64.0, -65.5 and -67.0 mV
-(bench dac with `--at vdd=...`). The static supply test says nothing about supply noise above the servo's
-bandwidth, where the trim gates follow top and top follows vdd through its 1 pF.
+(bench dac with `--at vdd=...`).
+
+The servo is slow against the common mode and fast against the supply. In a transient of the bench dac circuit
+at tt with the clock running, a 50 mV common-mode step moved the trim gates' mean with a time constant of about
+40 ns. Against common-mode changes faster than that the trim gates hold still, as all trim gates did in the
+first release. A 50 mV step of vdd, which the CTLE's output common mode follows, moved the difference
+between the trim gates' mean and the input common mode by at most 7 mV for about 5 ns, and by 1.3 mV after
+that. These transients were run once at tt and are not part of a bench.
 
 5. Offset and trim
 ------------------
