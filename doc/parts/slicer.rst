@@ -61,7 +61,7 @@ Replica                     two trim loads in parallel, 52 units, divider   mean
 Amplifier                   nfet 2/1 pair, pfet 2/1 mirror, 4 uA tail       input range at 2/3 of the common mode
 Pass device                 pfet_01v8 30/0.35 from vdd to top               86 uA, in triode at ff_cold
 Compensation                MIM 0.45 pF top to amplifier, 1 pF top to vdd   dominant pole at the amplifier
-Neutralisers                nfet_01v8_lvt 2.2/0.3, D and S tied            one on each integrating node
+Neutralisers                nfet_01v8_lvt 2.2/0.3, D and S tied             one on each integrating node
 ==========================  ==============================================  ===================================
 
 The replica carries 52 units plus its own divider's current, which together equal the 63 units that each slicer's
@@ -189,9 +189,9 @@ from the latch output at the end of the clock's high phase.
 ======  ======================================================================  ==============================
 Bench   Contents                                                                Rows
 ======  ======================================================================  ==============================
-dac     Eight bisections to 0.1 mV, both slicers sharing runs, about 40 CPU-s   threshold_common_mode
+dac     Eight bisections to 0.1 mV, both slicers sharing runs, 40 to 65 CPU-s   threshold_common_mode
 slicer  Offset null, then four bisections a sample, 30 samples a corner,        slicer_offset,
-        13 to 17 CPU-s a sample                                          slicer_raw_sigma, dac_span
+        13 to 17 CPU-s a sample                                                 slicer_raw_sigma, dac_span
 ======  ======================================================================  ==============================
 
 A bisection whose starting interval turns out not to hold the threshold is repeated from plus or minus 0.3 V, and a
