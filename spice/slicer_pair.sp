@@ -137,7 +137,7 @@ xrep_load_b top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12         
 xrep_src  replica   ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=52 m=52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 63 units less the divider's 4.9 uA
 
 * amplifier, output low when the replica sits above the common mode
-xamp_tail amp_s     ibias_dac vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 uA
+xamp_tail amp_s     ibias_dac vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=10 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4.5 uA
 xamp_in_r amp_d     rep_tap   amp_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2 um2 for about 5 mV of servo offset
 xamp_in_c amp_out   cm_tap    amp_s vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 2 um2 for about 5 mV of servo offset
 xamp_ld_r amp_d     amp_d     vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ mirror, long for gain

@@ -58,7 +58,7 @@ Hold capacitors             MIM 10 x 10 um, trim gate to top                200 
 Trim pair                   nfet_01v8_lvt 2/0.3 on the slicer's tail        a third of the input width
 Common-mode sense           res_high_po 0.35/196, inputs to tap to vss      200 kohm each, ratio 2/3
 Replica                     two trim loads in parallel, 52 units, divider   mean of the trim gates
-Amplifier                   nfet 2/1 pair, pfet 2/1 mirror, 4 uA tail       input range at 2/3 of the common mode
+Amplifier                   nfet 2/1 pair, pfet 2/1 mirror, 4.5 uA tail     input range at 2/3 of the common mode
 Pass device                 pfet_01v8 30/0.35 from vdd to top               86 uA, in triode at ff_cold
 Compensation                MIM 0.45 pF top to amplifier, 1 pF top to vdd   dominant pole at the amplifier
 Neutralisers                nfet_01v8_lvt 2.2/0.3, D and S tied             one on each integrating node
