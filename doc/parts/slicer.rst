@@ -107,8 +107,8 @@ that. These transients were run once at tt and are not part of a bench.
 ------------------
 
 The bench slicer draws 30 seeded mismatch samples at each corner. In each sample it nulls both slicers with the
-inputs shorted at the common mode, by a binary search of each code as the logic's offset null does, and then
-bisects the residual threshold and the thresholds at codes 0, 32 and 63. The raw offset is the threshold at
+inputs shorted at the common mode, by a binary search of each code as the logic's offset null does but with both
+slicers searched at once, and then bisects the residual threshold and the thresholds at codes 0, 32 and 63. The raw offset is the threshold at
 code 31.5, half a step below code 32, and the span is the smaller excursion of codes 0 and 63 from it. The
 following table gives the results (schematic, runs `signoff sim signoff/meander_eye.toml slicer --corner X
 --samples 30`).
