@@ -39,23 +39,23 @@ xwire_vin_n vin_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF as in the lan
 * The StrongArm has no operating point with gain, so its input pair is held
 * at the middle of integration instead: tail on, gates at the CTLE's idle
 * output, drains held 0.25 V below vdd (half the drop that starts the latch),
-* trim pair at the code 32 level of its gates. The devices are those of
-* slicer_pair_strongarm. Noiseless 1 ohm drain sensors turn the current into
+* trim pair at the input common mode, where its servo holds the mean of the
+* trim gates. The devices are those of slicer_pair_strongarm. Noiseless 1 ohm drain sensors turn the current into
 * a voltage for .noise.
 .param replica_cm  = {0.8*vdd}
 .param replica_mid = {vdd - 0.25}
-.param replica_trim = {vdd - 0.31}
 vrep_cm   rep_cm   0 {replica_cm}
 vrep_in   rep_gp   rep_cm dc 0 ac 1
 vrep_mid  rep_mid  0 {replica_mid}
-vrep_trim rep_trim 0 {replica_trim}
 rsense_p  rep_mid rep_dn 1 noisy=0
 rsense_n  rep_mid rep_dp 1 noisy=0
 xrep_tail   rep_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrep_in_p   rep_dn rep_gp   rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrep_in_n   rep_dp rep_cm   rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrep_trim_p rep_dn rep_trim rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep_trim_n rep_dp rep_trim rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_trim_p rep_dn rep_cm   rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_trim_n rep_dp rep_cm   rep_tail 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_neut_p rep_dn rep_cm   rep_dn   0 sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=5.02 ps=5.02
+xrep_neut_n rep_dp rep_gp   rep_dp   0 sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=5.02 ps=5.02
 
 * ---------------------------------------------------------------------------
 * runs

@@ -103,8 +103,8 @@ the time spent in each sequencer state and the time to the locked bit of the STA
 again, runs 2000 more words and takes the mean codes over the last 1000, which it writes for the lane in the
 release-1 format (codes.txt and codes.sp). It prints each data path's found thresholds beside the h1 of its
 responses at the found phase, the conditioned eye at the found codes (statistical at 1e-12, and noiseless over the
-PRBS7 period), and the horizontal margin at 1e-12 with 5% duty-cycle distortion, each with the noise and jitter it
-assumes. With --eye-at it prints the eye at the lane's codes, even and odd paths apart, at the clock-pin crossings
+PRBS7 period), and the horizontal margin at 1e-12 with 5% duty-cycle distortion (d = 0.05, even bits of 525 ps and odd bits of
+475 ps), each with the noise and jitter it assumes. With --eye-at it prints the eye at the lane's codes, even and odd paths apart, at the clock-pin crossings
 as the lane measures it. build/bin/stat_eye prints the statistical eye and margin of a dibit.txt with the tap on
 and off.
 
@@ -122,38 +122,49 @@ The following table gives the bring-up at both frequency offsets.
 Figure                                  +200 ppm     -200 ppm
 ======================================  ===========  ===========
 Offset null (us)                        2.37         2.37
-CDR acquisition (us)                    2.05         3.07
-Threshold scan (us)                     9.56         9.58
-Reset to locked (us), limit 40          14.0         15.0
+CDR acquisition (us)                    1.54         2.05
+Threshold scan (us)                     11.26        9.46
+Reset to locked (us), limit 40          15.2         13.9
 Locked through the next 10 us           yes          yes
 Bit errors over 10,000 bits after lock  0            0
 ======================================  ===========  ===========
 
-At 0 ppm the loop locked in 15.3 us with clk0 on the odd bits, so the lane's codes are moved by one UI: data
+At 0 ppm the loop locked in 15.2 us with clk0 on the odd bits, so the lane's codes are moved by one UI: data
 code 38, edge code 54. The found thresholds and eyes at those codes are given in the following table. The found h1
 is half the difference of a path's two thresholds, and the DAC step is 3.7 mV.
 
 ==========================================================  =============  =============
 Figure                                                      Even path      Odd path
 ==========================================================  =============  =============
-Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9   -10.2, -25.0
-Found h1 (mV)                                               1.9            7.4
+Thresholds found, +h1 and -h1 slicers (mV)                  -10.2, -13.9   -10.2, -21.3
+Found h1 (mV)                                               1.9            5.6
 h1 of the responses at the sampling instant (mV)            11.7           10.0
-Difference (DAC steps)                                      -2.6           -0.7
+Difference (DAC steps)                                      -2.6           -1.2
 Conditioned eye, statistical at 1e-12 (mV)                  354            371
 Conditioned eye, noiseless over the PRBS7 period (mV)       421            411
-Conditioned eye over the last 1250 words of the run (mV)    404            392
+Conditioned eye over the last 1000 words of the run (mV)    404            392
 ==========================================================  =============  =============
 
 The horizontal margin at 1e-12 with 5% duty-cycle distortion is 0.87 UI on the even path and 0.79 UI on the odd
 path, so the estimate is 0.79 UI against the specification's stretch goal of 0.35 UI. Its bathtub is
 doc/img/bathtub_tt.png, and the training trace at 0 ppm is doc/img/training_trace_tt.png.
 
-The lane bench at tt (``signoff sim signoff/meander_eye.toml lane --corner tt``, schematic) measured the eye at
-its own codes, data code 42, as 431.7 mV on the even path and 420.8 mV on the odd path. At the same codes and over
-the lane's compared bits, the model gives 430.3 and 430.8 mV at the clock-pin crossings, which is -0.3% and +2.4%.
-Note that one PRBS7 period of 127 bits holds only half of the patterns on each path, so the eye over a long run is
-lower than over the lane's window (404 against 421 mV on the even path above).
+The model's eye is compared with the transistor lane's in the following table, at the same codes and over the
+lane's 127 compared bits, both taken at the clock-pin crossings. The first column is the lane bench at tt at its
+release-1 codes (``signoff sim signoff/meander_eye.toml lane --corner tt``, schematic). The second is the same
+lane deck run by hand with the codes written by this model run (codes.sp), which gave 0 errors over 127 bits and
+0 wrong edge bits out of 127.
+
+==========================================  ====================  ====================
+Figure                                      Data code 42          Data code 38 (model)
+==========================================  ====================  ====================
+Lane eye, even and odd path (mV)            431.7, 420.8          400.8, 394.3
+Model eye, even and odd path (mV)           430.3, 430.8          419.0, 411.5
+Model against lane, even and odd path       -0.3%, +2.4%          +4.5%, +4.4%
+==========================================  ====================  ====================
+
+Note that one PRBS7 period of 127 bits holds only half of the patterns on each path, so the eye over a long run
+is lower than over the lane's window (404 against 421 mV on the even path above).
 
 6. Limits of the model
 ----------------------
@@ -171,3 +182,27 @@ The following effects are left out or simplified.
 - The mixer controls take effect one word after the logic drives them, and the sampled bits reach the logic two
   words after they are taken. The interpolator's settling after a step is not modelled.
 - The statistical eye treats the symbols as independent, which is more pessimistic than the PRBS7 period.
+
+7. Interface for other programs
+-------------------------------
+
+Programs that run the model include model/sim/model.hpp and link the Verilated logic with the flags of
+mk/model.mk (MODEL_CXXFLAGS, MODEL_LIBS). A ``sim::Model`` is built on a ``sim::Blocks`` from
+``sim::load_blocks`` and a ``sim::Knobs``, and offers reset, a step of one clk250 cycle, register reads and writes
+through the logic's register port, the time since reset and the mean codes over the last words. The knobs are
+listed in the following table, and they may be changed between steps.
+
+=================  ==========================================================================================
+Knob               Effect
+=================  ==========================================================================================
+ppm, dcd           Transmitter bit period (positive ppm is slower) and duty-cycle distortion
+seed               Noise, jitter and the PRBS7 start state
+extra_offset_mv    Added to each slicer's offset, for example to push one beyond the DAC's reach
+null_code          Sets a slicer's offset so that its threshold is 0 at the given code
+h1_mv              Sets h1 of both bit responses at one UI after their peak
+pattern            PRBS7, idle (front end at rest), constant ones or zeros
+amplitude          Scale of the transmitted swing, for a closed eye
+edge_force         Every edge sample equal to the bit before it (early) or after it (late)
+noise_scale        Factor on both noise figures
+jitter_rms_ps      Replaces the assumed jitter
+=================  ==========================================================================================
