@@ -143,7 +143,20 @@ CPU-s at ss_hot and 1632 at ff_cold (lane step 964), against 20 CPU-min, and abo
 Both overruns stand in the pending list, and the model-row fault, which reruns the model bench at three corners,
 adds about 30 CPU-min.
 
-6. Coverage
+6. Planted fault and generated data
+------------------------------------
+
+The planted fault term_p_to_ground (tests/faults/term_p_to_ground.patch) ties the positive input's termination to
+vss instead of vcm. The front-end run then puts the slicer input's eye about 450 mV off zero at tt, beyond the trim
+DACs' reach, and the logic does not lock, so row lock_plus_200ppm on bench model must fail. A hand run of the
+model on the faulty front-end run at tt and the clean block data gave no lock at either ppm sign (fault state,
+cause 3). The fault reruns the model bench at the three corners.
+
+The typical block data for the model's tests and the logic bench (tests/cases/model_tt/) are written by
+make model-cases-run (mk/lanebench.mk), which runs bench model at tt and copies its block folder, with the di-bit
+responses extracted by build/bin/model_dibit.
+
+7. Coverage
 -----------
 
 The benches cover the following at every corner, on the schematic netlists with estimated wire loads:
