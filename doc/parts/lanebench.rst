@@ -92,23 +92,24 @@ model_eye_error_pct       The model's eye at the lane's codes and sampling insta
 ----------
 
 The following figures come from the schematic, with the logic's codes found on the model at each corner, in lane
-bench runs (signoff sim signoff/meander_eye.toml lane --corner CORNER) and, for the model at tt, the model bench
-run named in section 5. The model's figures are estimates.
+bench runs (signoff sim signoff/meander_eye.toml lane --corner CORNER). The tt run has the slicer pair with its
+servoed trim reference and neutralisers; the ss_hot and ff_cold runs were made on the pair before that change, and
+on the same CTLE. The model's figures are estimates.
 
 ============================================  ============  ============  ============  ================
 Figure                                        tt            ss_hot        ff_cold       Limit
 ============================================  ============  ============  ============  ================
 PRBS7 errors over compared bits               0 of 127      0 of 127      0 of 127      0, at least 127
-Eye height, conditioned (mVppd)               448.7         505.3         388.1         at least 70
-Energy (pJ/bit)                               8.60          7.85          9.13          at most 30 at tt
-Model eye against the lane's (%)              12.9          10.0          11.1          at most 20
-Clock-pin crossings against the table (ps)    9.8           7.5           3.8           at most 8
-Wrong edge bits (bits checked)                0             0 (122)       0 (99)        0
+Eye height, conditioned (mVppd)               457.8         505.3         388.1         at least 70
+Energy (pJ/bit)                               8.96          7.85          9.13          at most 30 at tt
+Model eye against the lane's (%)              8.9           10.0          11.1          at most 20
+Clock-pin crossings against the table (ps)    9.7           7.5           3.8           at most 8
+Wrong edge bits (bits checked)                0 (123)       0 (122)       0 (99)        0
 Data and edge codes                           40, 56        33, 49        48, 0
-Aperture delay (ps)                           29.9          44.0          21.6
-Noise, CTLE and slicer (mV rms)               0.72, 0.52    0.83, 0.58    0.59, 0.49
-Model lock, +200 and -200 ppm (us)            13.5, 13.9    20.9, 13.4    15.7, 15.7    at most 40
-Model margin, 5% DCD, 1e-12 (UI)              0.785         0.772         0.807         stretch, 0.35
+Aperture delay (ps)                           39.5          44.0          21.6
+Noise, CTLE and slicer (mV rms)               0.66, 0.49    0.83, 0.58    0.59, 0.49
+Model lock, +200 and -200 ppm (us)            16.9, 15.7    20.9, 13.4    15.7, 15.7    at most 40
+Model margin, 5% DCD, 1e-12 (UI)              0.783         0.772         0.807         stretch, 0.35
 ============================================  ============  ============  ============  ================
 
 Row clock_alignment is not met at tt. After every move of the interpolator the crossings lie late by up to 12 ps
@@ -121,25 +122,25 @@ at tt, as the design failures record. The same network held at the lane's codes 
 Each step prints its CPU seconds (cpu_STEP_s), and scripts/cpu_report.py adds them up for every bench and fault
 of a sign-off run, with the total against the 200 CPU-min of the whole sign-off. CPU seconds on this machine move
 by up to a third with the load of other runs. The following table gives the steps at tt from the model bench run
-(signoff sim signoff/meander_eye.toml model --corner tt) and at ss_hot from the lane bench run (signoff sim
-signoff/meander_eye.toml lane --corner ss_hot), both on the schematic.
+(signoff sim signoff/meander_eye.toml model --corner tt), with the lane step from the lane bench run at tt, and at
+ss_hot from the lane bench run (signoff sim signoff/meander_eye.toml lane --corner ss_hot), all on the schematic.
 
 =====================  ==========  ==========
 Step                   tt          ss_hot
 =====================  ==========  ==========
-frontend               88.8        100.3
-dac_table_run          78.8        105.5
-clock_run              349.2       286.2
-aperture_run           91.3        98.0
-noise_run              4.8         6.4
-model                  0.7         0.8
-lane                               677.6
-Bench total            613.7       1275.3
+frontend               101.4       100.3
+dac_table_run          76.2        105.5
+clock_run              316.9       286.2
+aperture_run           75.6        98.0
+noise_run              3.5         6.4
+model                  0.5         0.8
+lane                   771.1       677.6
+Bench total            574.2       1275.3
 =====================  ==========  ==========
 
-The model bench takes about 10 CPU-min at tt against its budget of 8, and the clock-network run is most of it: the
+The model bench takes about 9.6 CPU-min at tt against its budget of 8, and the clock-network run is most of it: the
 network costs about 4.5 CPU-s a simulated nanosecond, and the run needs 78 ns for 32 codes. The lane bench took 1275
-CPU-s at ss_hot and 1632 at ff_cold (lane step 964), against 20 CPU-min, and about 1330 at tt, where the lane step took about 720.
+CPU-s at ss_hot and 1632 at ff_cold (lane step 964), against 20 CPU-min, and 1324 at tt.
 Both overruns stand in the pending list, and the model-row fault, which reruns the model bench at three corners,
 adds about 30 CPU-min.
 
