@@ -148,10 +148,10 @@ adds about 30 CPU-min.
 ------------------------------------
 
 The planted fault term_p_to_ground (tests/faults/term_p_to_ground.patch) ties the positive input's termination to
-vss instead of vcm. The front-end run then puts the slicer input's eye about 450 mV off zero at tt, beyond the trim
-DACs' reach, and the logic does not lock, so row lock_plus_200ppm on bench model must fail. A hand run of the
-model on the faulty front-end run at tt and the clean block data gave no lock at either ppm sign (fault state,
-cause 3). The fault reruns the model bench at the three corners.
+vss instead of vcm. The front-end run then puts the slicer input's eye several hundred millivolts off zero, beyond
+the trim DACs' reach, and the logic does not lock, so row lock_plus_200ppm on bench model must fail. A hand run on
+the design before the present CTLE put the eye about 450 mV off zero at tt, and the model on that front-end run
+with clean block data did not lock at either ppm sign (fault state, cause 3). The fault reruns the model bench at the three corners.
 
 The typical block data for the model's tests and the logic bench (tests/cases/model_tt/) are written by
 make model-cases-run (mk/lanebench.mk), which runs bench model at tt and copies its block folder, with the di-bit
