@@ -140,7 +140,7 @@ xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                 $ 4
 .ic v(xbuf_edge.mean_p)={vdd/2} v(xbuf_edge.mean_n)={vdd/2}
 .save v(vdd) v(ck_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_clk)
 .options method=gear klu
-.tran 5p 12n
+.tran 20p 12n
 
 .control
 run
