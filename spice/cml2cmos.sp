@@ -45,6 +45,29 @@ xtrim_tail trim  ibias  vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.4
 xtrim_p   drain_n gate_p trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gates, the amplifier's pole stays near 500 MHz
 xtrim_n   drain_p gate_n trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xtrim_p
 
+* The second loop corrects an error common to out and outb, where both are
+* high for too long. Their summed mean levels are held against vdd/2, and
+* the amplified difference sets a current into both stage nodes, so that
+* they rise earlier and fall later. A static sink on each stage node takes
+* the nominal part of that current.
+xhalf_top  vdd  half vss sky130_fd_pr__res_high_po w=0.35 l=40                                           $ about 40 kohm
+xhalf_bot  half vss  vss sky130_fd_pr__res_high_po w=0.35 l=40                                           $ as xhalf_top, half at vdd/2
+xhalf_cap  half vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                    $ 53 fF, quiet reference
+xcamp_tail camp_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 40 uA
+xcamp_p    cgate_n mean_p camp_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xcamp_ref
+xcamp_n    cgate_n mean_n camp_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of xcamp_ref
+xcamp_ref  cgate_p half   camp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the reference side
+xcload_p   vdd cgate_p vss sky130_fd_pr__res_high_po w=0.35 l=25                                          $ about 25 kohm, 0.5 V below vdd
+xcload_n   vdd cgate_n vss sky130_fd_pr__res_high_po w=0.35 l=25                                          $ as xcload_p
+xctrim_tail ctrim ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58         $ 60 uA
+xctrim_p   common  cgate_p ctrim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long high phases raise this side
+xctrim_n   vdd     cgate_n ctrim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xctrim_p
+xcommon    common  common  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 30 uA nominal
+xcsrc_p    stage_p common  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ copy of xcommon
+xcsrc_n    stage_n common  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ copy of xcommon
+xcsink_p   stage_p ibias   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ static 25 uA, a little under xcommon to centre the duty cycle at tt
+xcsink_n   stage_n ibias   vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58      $ as xcsink_p
+
 * ---------------------------------------------------------------- restoring inverters
 xrest_pp rest_p stage_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ P/N 2.5 puts the threshold near mid-rail
 xrest_pn rest_p stage_p vss vss sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ light on the stage node
