@@ -24,19 +24,28 @@ xsink_p  stage_p sink_p  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.
 xsink_n  stage_n sink_n  vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58     $ copy of xmirror_n
 
 * ---------------------------------------------------------------- duty-cycle loop
-* The mean levels of out and outb steer a small pair on the stage's diode
-* nodes. A long high phase of out draws more current from the inn side,
-* which shortens it, so mismatch of the mixer and of this buffer is taken
-* out of the difference between the two duty cycles. The 8 ns filter is the
-* loop's dominant pole, and a deck that measures within 50 ns should start
-* mean_p and mean_n at vdd/2 with .ic.
-xsense_p  out    mean_p vss sky130_fd_pr__res_high_po w=0.35 l=40                                         $ about 40 kohm
-xsense_n  outb   mean_n vss sky130_fd_pr__res_high_po w=0.35 l=40                                         $ as xsense_p
-xhold_p   mean_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 $ 206 fF, 8 ns with xsense_p
+* The mean levels of out and outb, amplified, steer a small pair on the
+* stage's diode nodes. A long high phase of out draws more current from the
+* inn side, which shortens it, so mismatch of the mixer and of this buffer is
+* taken out of the difference between the two duty cycles. The 20 ns filter
+* is the loop's dominant pole, and a deck that measures within 100 ns should
+* start mean_p and mean_n at vdd/2 with .ic.
+xsense_p  out    mean_p vss sky130_fd_pr__res_high_po w=0.35 l=100                                        $ about 100 kohm
+xsense_n  outb   mean_n vss sky130_fd_pr__res_high_po w=0.35 l=100                                        $ as xsense_p
+xhold_p   mean_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 $ 206 fF, 20 ns with xsense_p
 xhold_n   mean_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                                 $ as xhold_p
+
+* amplifier, gain of about 8
+xamp_tail amp_tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ 40 uA
+xamp_p    gate_n  mean_p amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ low threshold, the mean levels sit at vdd/2
+xamp_n    gate_p  mean_n amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xamp_p
+xload_p   vdd gate_p vss sky130_fd_pr__res_high_po w=0.35 l=25                                              $ about 25 kohm, 0.5 V below vdd
+xload_n   vdd gate_n vss sky130_fd_pr__res_high_po w=0.35 l=25                                              $ as xload_p
+
+* trim pair
 xtrim_tail trim  ibias  vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ 120 uA
-xtrim_p   drain_n mean_p trim vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, the mean levels sit at vdd/2
-xtrim_n   drain_p mean_n trim vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xtrim_p
+xtrim_p   drain_n gate_p trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gates, the amplifier's pole stays near 500 MHz
+xtrim_n   drain_p gate_n trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xtrim_p
 
 * ---------------------------------------------------------------- restoring inverters
 xrest_pp rest_p stage_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ P/N 2.5 puts the threshold near mid-rail
