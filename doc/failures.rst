@@ -212,3 +212,68 @@ the specification is numbered as an attempt at that limit.
        the measurement takes the slicer input at the crossing itself and leaves out the aperture delay.
      - Not fixed yet. The slicers' aperture delay must be measured at each corner and used by the edge check and the
        model alike. The row stands in the pending list.
+
+7. Clock buffers and mixer bias
+-------------------------------
+
+The attempts at rows clock_half_period and clock_duty are numbered below. The exploration figures come from a deck
+of one data mixer at code 8 into one buffer with capacitor loads (8 seeded samples at tt, controls tied to the
+rails), which became benches/clock_buffer.sp. The bench clocks figures are from signoff sim at tt with its 30
+seeded samples, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Duty error of 118 ps at tt without mismatch (exploration deck)
+     - The differential stage's diode loads were pfet_01v8, whose threshold near 1 V left the pair's drains at
+       0.46 V, so the pair ran in triode and the stage nodes swung only from 0.82 to 1.19 V.
+     - pfet_01v8_lvt diodes and mirrors, which put the drains near 1.1 V and let the stage nodes swing from 0.13 to
+       1.66 V.
+   * - Clock half-period and duty error, attempt 1 (exploration deck)
+     - A differential stage with complementary mirror outputs into restoring inverters with a weak cross-coupled
+       pair, and no correction. clk0's high time lay between 446 and 520 ps (sigma 25 ps) and clk180 rose 457 to
+       524 ps after clk0. The mixer's own output already had a duty sigma of 8 ps from its load and cell mismatch,
+       and the stage's mirrors added about 15 ps.
+     - A duty-cycle loop, since no buffer sizing can take out the mixer's offset.
+   * - Clocks stopped in 6 of 8 samples (exploration deck)
+     - The cross-coupled pair at the full strength of the restoring inverters latched.
+     - A third of their strength.
+   * - Clock half-period and duty error, attempt 2 (exploration deck, then bench pi)
+     - One loop from the mean levels of out and outb (40 kohm and 206 fF) straight to a 120 uA trim pair on the
+       stage's diode nodes. In the exploration deck clk0's high time lay between 492 and 513 ps and the half period
+       between 491 and 505 ps. On bench pi at ss_hot the buffer gave a rising edge only every 3 ns, and pi_meas
+       stopped with "no rising edge in a window". The filter's 1 GHz ripple, fed back at full strength, held the
+       slow stage at ss_hot.
+     - An amplifier ahead of a smaller trim pair and a slower filter (attempt 3).
+   * - Clocks stopped in 6 of 8 samples with the amplified loop (exploration deck)
+     - An amplifier of gain 8 with a 20 ns filter and a large trim pair, whose gates put the amplifier's pole near
+       130 MHz, oscillated with a period of about 4 ns.
+     - A trim pair of 2/0.5 um, which moves the amplifier's pole near 300 MHz.
+   * - Clock half-period and duty error, attempt 3 (exploration deck, then bench clocks)
+     - The amplified loop, which is the buffer as built. In the exploration deck clk0's high time lay between 495
+       and 515 ps and the half period between 496 and 508 ps. On bench clocks the first six samples gave
+       half-period errors of 4.2 to 6.4 ps but duty errors up to 29.0 ps, with clk0 high for 472 ps and clk180 for
+       484 ps in one sample. The loop only sees the difference between out and outb, and an error common to both,
+       from the mismatch of each stage node's NMOS sink against its PMOS source, is left.
+     - A second loop for the common error (attempt 4).
+   * - The common-mode loop made the common error worse (exploration deck)
+     - Its trim pair was wired with the wrong sign.
+     - The trim device on the stage side takes the amplifier output that rises with the mean levels.
+   * - Clock half-period and duty error, attempt 4 (bench clocks, 19 of 30 samples, then bench pi)
+     - A second loop that holds the sum of the two mean levels at vdd and sets a current into both stage nodes.
+       The 19 samples run gave half-period errors up to 11.47 ps and duty errors up to 17.98 ps, with the loops
+       still settling at the end of the window. On bench pi at ss_hot the clocks then stopped for 2 to 4 ns after
+       every jump between quadrant boundaries and at start-up, because the saturated loops held the stage, and
+       pi_meas stopped with "no settled edge in a window".
+     - Withdrawn. The buffer is that of attempt 3, and the rows stay in the pending list. A common-mode correction
+       with a limited range, so that a saturated loop cannot hold the stage, is the next step.
+   * - Replica amplifier 43 mV off its 0.27 V reference at tt (exploration deck of the bias, the precursor of
+       benches/mixer_bias.sp)
+     - The amplifier's output sat far from its mirror's diode voltage, and its gain was low.
+     - A 0.35 V reference and a source follower of 20/0.5 um in weak inversion, which left about 17 mV. The product
+       of current and load resistance still moves by several percent over the corners, because the replica and the
+       mixer loads differ in width and the reference follows vdd.
