@@ -255,10 +255,11 @@ seeded samples, schematic.
      - A trim pair of 2/0.5 um, which moves the amplifier's pole near 300 MHz.
    * - Clock half-period and duty error, attempt 3 (exploration deck, then bench clocks)
      - The amplified loop, which is the buffer as built. In the exploration deck clk0's high time lay between 495
-       and 515 ps and the half period between 496 and 508 ps. On bench clocks the first six samples gave
-       half-period errors of 4.2 to 6.4 ps but duty errors up to 29.0 ps, with clk0 high for 472 ps and clk180 for
-       484 ps in one sample. The loop only sees the difference between out and outb, and an error common to both,
-       from the mismatch of each stage node's NMOS sink against its PMOS source, is left.
+       and 515 ps and the half period between 496 and 508 ps. On bench clocks, 30 samples, the half-period error
+       was at most 12.49 ps, which meets clock_half_period, and the duty error reached 29.0 ps, with 8 samples above
+       15 ps (clk0 high for 472 ps and clk180 for 484 ps in sample 1). The loop only sees the difference between out
+       and outb, and an error common to both, from the mismatch of each stage node's NMOS sink against its PMOS
+       source, is left.
      - A second loop for the common error (attempt 4).
    * - The common-mode loop made the common error worse (exploration deck)
      - Its trim pair was wired with the wrong sign.

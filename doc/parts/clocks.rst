@@ -24,9 +24,14 @@ A duty-cycle loop takes out the offset of the mixer and of the buffer. The mean 
 over about 20 ns, amplified by a resistor-loaded pair with a gain of about 8, and applied to a 120 uA trim pair on
 the stage's diode nodes. A long high phase of out draws more current from the inn side, which shortens it. The loop
 corrects the difference between the duty cycles of out and outb. An error common to both outputs (both high for too
-long, or both too short) is not corrected, and it is what leaves rows clock_half_period and clock_duty unmet. The
+long, or both too short) is not corrected, and it is what leaves row clock_duty unmet. The
 tails of the stage, the amplifier and the trim pair copy the mixer's reference device through its bias line, so
 the buffer follows the mixer's bias.
+
+At tt one buffer draws 3.23 mW with its loads on bench pi. The two buffers therefore add about 3.4 mW to the first
+lane's four buffers of 0.76 mW each, or about 1.7 pJ/bit, which puts the lane near 10.3 pJ/bit against the
+specification's 30 pJ/bit. This is an estimate from the block figures, because the lane bench was not rerun with
+the new buffers.
 
 The buffer's pins are listed in the following table.
 
@@ -80,7 +85,35 @@ reference.
 3. Clock figures with mismatch
 ------------------------------
 
-CLOCKS_TEXT
+Bench clocks (benches/clocks.sp) holds both mixers, the bias and both buffers with the lane's loads: a slicer pair
+on each slicer clock, the four deserialisers and the divider on the deserialiser clocks, and the lane's wire
+capacitors. The data mixer sits at code 8 and the edge mixer at code 24, every control through an inverter, and the
+bench clocks come from benches/lib/clock_source.sp behind 50 ohm. The run starts the loops' mean nodes at vdd/2,
+lasts 12 ns with a 20 ps step, and clocks_meas measures the rising and falling mid-level crossings from 6 ns on.
+The half-period error is the largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the
+duty error the largest departure from 500 ps of the high time of any of the four slicer clocks.
+
+The figures below come from signoff sim at tt with the row's 30 seeded mismatch samples (schematic).
+
+==============================  ==================  ==================  ==================
+Figure                          Least               Greatest            Limit
+==============================  ==================  ==================  ==================
+Half-period error (ps)          1.42                12.49               at most 15
+Duty error (ps)                 1.67                29.00               at most 15
+clk180 after clk0 (ps)          1.28                10.34
+clk270 after clk90 (ps)         0.52                12.49
+clk0 high time error (ps)       0.50                29.00
+clk90 high time error (ps)      1.28                24.70
+clk180 high time error (ps)     0.65                16.97
+clk270 high time error (ps)     0.72                28.74
+clk90 after clk0 (ps)           233.63              268.48
+Buffer power, each (mW)         3.20                3.34
+==============================  ==================  ==================  ==================
+
+Row clock_half_period is met and row clock_duty is not, with 8 of the 30 samples above 15 ps. In the worst
+samples both outputs of one buffer are short (or both long) by similar amounts, which is the error common to the
+two outputs that the loop does not see. Without mismatch the same bench gives 1.49 ps and 3.30 ps at the 20 ps step
+and 1.39 ps and 2.71 ps at a 5 ps step. The 30 samples took 33.5 CPU-min, against about 5 planned.
 
 4. Interpolator figures
 -----------------------
