@@ -44,7 +44,7 @@ xload_n   vdd gate_n vss sky130_fd_pr__res_high_po w=0.35 l=25                  
 
 * trim pair
 xtrim_tail trim  ibias  vss  vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58      $ 120 uA
-xtrim_p   drain_n gate_p trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gates, the amplifier's pole stays near 500 MHz
+xtrim_p   drain_n gate_p trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ small gates, the amplifier's pole stays near 300 MHz
 xtrim_n   drain_p gate_n trim vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ as xtrim_p
 
 * ---------------------------------------------------------------- restoring inverters
