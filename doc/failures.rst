@@ -212,3 +212,33 @@ the specification is numbered as an attempt at that limit.
        the measurement takes the slicer input at the crossing itself and leaves out the aperture delay.
      - Not fixed yet. The slicers' aperture delay must be measured at each corner and used by the edge check and the
        model alike. The row stands in the pending list.
+
+7. Equalisation split and crossed corners
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Speculative tap idle: h1 of 7.2 and 5.3 mV (even and odd) against a main cursor of 235 mV at tt, with 46 to
+       61 mV of ISI beyond h1 at the three corners (CI run of the first lane, schematic)
+     - R_S of 633 ohm with the zero at 188 MHz cancelled the first post-cursor and left the long tail of the
+       channel's skin loss.
+     - R_S 497 ohm and C_S 3.22 pF, zero at 99 MHz. h1 rises to about 15% of the main cursor at tt, and the model's
+       worst-corner eye with the tap on rises from 251.6 to 361.4 mV (equalisation study, make eq-study, model eyes on schematic runs).
+   * - Row ctle_boost at 5.68 dB at ss, 1.71 V, 105 C with low R and C (attempt 1; bench ctle in the crossed
+       configuration, schematic)
+     - Low C and R move the zero to 240 MHz, and the bias current rises to 33 uA, where the short input pair's
+       gm R_L falls from 3.37 to 2.89, so 1 GHz lies low on the rising slope of a lower plateau.
+     - See attempt 3.
+   * - Row ctle_boost at 5.27 dB at the same crossing with R_S of 490 ohm and the zero kept at 190 MHz
+       (attempt 2; bench ctle in the crossed configuration, schematic)
+     - Less degeneration lowers the plateau, and the zero still lies too close to 1 GHz.
+     - See attempt 3.
+   * - Row ctle_boost at 6.14 dB at the same crossing (attempt 3, met)
+     - The zero moved to 99 MHz with C_S of 3.22 pF, so 1 GHz lies on the plateau at every corner. A zero at 75 MHz
+       (C_S of 4.2 pF) gave only 6.33 dB, because the plateau itself falls with gm R_S.
+     - Kept. Boost is 8.33, 8.01 and 8.08 dB at tt, ss_hot and ff_cold.
