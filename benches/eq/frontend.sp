@@ -45,11 +45,20 @@ xwire_vin_n vin_n 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF, about 250 um
 * ---------------------------------------------------------------------------
 * run
 * ---------------------------------------------------------------------------
-.save v(vin_p) v(vin_n)
+* The AC sweep gives the CTLE's boost in this loading. The transmitter's PWL
+* sources carry the AC drive, and the transient needs no small step, since
+* every PWL corner is a breakpoint.
+.save v(vin_p) v(vin_n) v(inp) v(inn)
 .options method=gear klu
 .tran 5p {frontend_stop} 0 20p
 
 .control
+ac dec 20 1e3 2e9
+let gain_db = db((v(vin_p)-v(vin_n))/(v(inp)-v(inn)))
+meas ac dc_gain_db find gain_db at=1e3
+meas ac gain_1g_db find gain_db at=1e9
+let boost_db = gain_1g_db-dc_gain_db
+print boost_db
 run
 set wr_singlescale
 set wr_vecnames

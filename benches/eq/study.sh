@@ -73,7 +73,7 @@ while read -r name rs_l cs_side rs_w; do
     [[ -z $name || $name == \#* ]] && continue
     count=$((count + 1))
     mkdir -p "$name"
-    cp header.spice channel.sp tx_inline.sp stimulus.spice .spiceinit "$name/"
+    cp header.spice channel.sp tx_inline.sp stimulus.spice frontend.sp .spiceinit "$name/"
     awk -v l="$rs_l" -v side="$cs_side" -v w="${rs_w:-2.85}" '
         /^\.subckt ctle / { inside = 1 }
         inside && $1 == "xdegen_r" { sub(/ w=[0-9.]+ l=[0-9.]+/, " w=" w " l=" l); seen_r = 1 }
@@ -82,26 +82,6 @@ while read -r name rs_l cs_side rs_w; do
         { print }
         END { if (!seen_r || !seen_c) exit 1 }' "$SIGNOFF_NETLIST" > "$name/cells.spice" ||
         fail "$name: degeneration devices not found in the netlist"
-    {
-        sed '/^\.control/,$d' frontend.sp
-        cat <<'CONTROL'
-.save v(vin_p) v(vin_n) v(inp) v(inn)
-.control
-ac dec 20 1e3 2e9
-let gain_db = db((v(vin_p)-v(vin_n))/(v(inp)-v(inn)))
-meas ac dc_gain_db find gain_db at=1e3
-meas ac gain_1g_db find gain_db at=1e9
-let boost_db = gain_1g_db-dc_gain_db
-print boost_db
-run
-set wr_singlescale
-set wr_vecnames
-let vin = v(vin_p) - v(vin_n)
-wrdata frontend.dat vin
-.endc
-.end
-CONTROL
-    } > "$name/frontend.sp"
     (cd "$name" && spice frontend.sp frontend.dat) || fail "$name: front-end run failed"
     "$bin/eq_eye" --frontend "$name/frontend.dat" --bits bits.txt --tx tx.txt > "$name/eq_eye.out" ||
         fail "$name: eq_eye failed"
