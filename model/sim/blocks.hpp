@@ -46,6 +46,7 @@ struct Blocks {
     std::array<codes::Column, slicers> threshold_mv;  // by slicer index, against code
     codes::ClockTable clocks;
     double aperture_ps = 0;
+    double ctle_offset_mv = 0;                        // at rest, what the slicers see under cal_short
     Noise noise;
     std::array<double, slicers> offset_mv{};
     std::string dibit_source;
@@ -183,6 +184,32 @@ inline DibitFile extract_frontend(const std::string& frontend, const std::string
 }
 
 // ---------------------------------------------------------------------------
+// Clock phases
+// ---------------------------------------------------------------------------
+
+// Each column of the clock table is unwrapped along its own codes, so two
+// columns may sit whole periods apart. Every column is moved by whole periods
+// so that, with the edge mixer 16 codes ahead, the four phases follow clk0 by
+// about 0, 250, 500 and 750 ps.
+inline void align_phases(codes::ClockTable& clocks) {
+    struct Phase {
+        codes::Column* column;
+        int code;
+        double nominal;
+    };
+    const Phase phases[3] = {{&clocks.clk90, 16, 250}, {&clocks.clk180, 0, 500}, {&clocks.clk270, 16, 750}};
+    for (const auto& p : phases) {
+        double lag = (*p.column)[p.code] - clocks.clk0[0] - p.nominal;
+        double turns = std::round(lag / clock_period_ps);
+        for (double& t : *p.column) t -= turns * clock_period_ps;
+        double left = (*p.column)[p.code] - clocks.clk0[0] - p.nominal;
+        if (std::fabs(left) > 0.25 * clock_period_ps)
+            throw std::runtime_error("clock table: a phase lies " + std::to_string(left) +
+                                     " ps from its place after clk0");
+    }
+}
+
+// ---------------------------------------------------------------------------
 // Folder
 // ---------------------------------------------------------------------------
 
@@ -224,6 +251,7 @@ inline Blocks load_blocks(const std::string& folder) {
 
     // clocks
     b.clocks = codes::read_clock_table(at("clock_table.txt"));
+    align_phases(b.clocks);
 
     // scalars
     auto values = wave::read_values(at("blocks.txt"));
@@ -240,6 +268,7 @@ inline Blocks load_blocks(const std::string& folder) {
         throw std::runtime_error(at("blocks.txt") + ": noise_slicer_method must be 0, 1 or 2");
     b.noise.slicer_method = static_cast<int>(method);
     if (values.count("jitter_rms_ps")) b.noise.jitter_rms_ps = values["jitter_rms_ps"];
+    if (values.count("offset_ctle_mv")) b.ctle_offset_mv = values["offset_ctle_mv"];
     if (b.noise.ctle_mv < 0 || b.noise.slicer_mv < 0 || b.noise.jitter_rms_ps < 0)
         throw std::runtime_error(at("blocks.txt") + ": negative noise or jitter");
     if (b.aperture_ps < -200 || b.aperture_ps > 200)
@@ -250,7 +279,7 @@ inline Blocks load_blocks(const std::string& folder) {
     }
     for (const auto& [key, value] : values) {
         bool known = key == "aperture_ps" || key == "noise_ctle_mv" || key == "noise_slicer_mv" ||
-                     key == "noise_slicer_method" || key == "jitter_rms_ps";
+                     key == "noise_slicer_method" || key == "jitter_rms_ps" || key == "offset_ctle_mv";
         for (int k = 0; k < slicers; ++k) known = known || key == "offset_" + slicer_names[k] + "_mv";
         if (!known) throw std::runtime_error(at("blocks.txt") + ": unknown key '" + key + "'");
     }

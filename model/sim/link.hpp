@@ -104,6 +104,7 @@ public:
     // duty-cycle distortion reshape the response instead of shifting it.
     void configure(const Knobs& knobs) {
         const auto& r = blocks_.responses;
+        bool restart = bits_.empty() || knobs.seed != knobs_.seed;
         knobs_ = knobs;
         if (!(std::fabs(knobs.dcd) < 0.4)) throw std::invalid_argument("dcd outside +-0.4");
         if (!(std::fabs(knobs.ppm) <= 1e4)) throw std::invalid_argument("ppm outside +-10000");
@@ -122,7 +123,7 @@ public:
             }
             auto s_at = [&](double tau) {
                 double x = (tau - first_) / step_;
-                if (x <= 0) return 0.0;
+                if (x < 0) return 0.0;
                 size_t i = static_cast<size_t>(x);
                 if (i + 1 >= s.size()) return s.back();
                 double f = x - i;
@@ -152,9 +153,11 @@ public:
             }
         span_ = first_ + (points - 1) * step_;
 
-        // pattern
-        bits_.clear();
-        state_ = static_cast<unsigned>(knobs.seed % 127) + 1;
+        // a new seed restarts the pattern, other changes keep it running
+        if (restart) {
+            bits_.clear();
+            state_ = static_cast<unsigned>(knobs.seed % 127) + 1;
+        }
     }
 
     // Pattern and forces change without restarting the sequence.
@@ -220,8 +223,10 @@ public:
 
     // Noiseless slicer input at time t (ps).
     double vin(double t) {
+        // An idle transmitter leaves the front end at rest, without the
+        // settling that the fitted offset holds.
+        if (knobs_.pattern == Pattern::idle) return 1e-3 * blocks_.ctle_offset_mv;
         double v = blocks_.responses.offset_at(t - blocks_.delay_ps);
-        if (knobs_.pattern == Pattern::idle) return v;
         for (long n = bit_at(t - first_);; --n) {
             double tau = t - start(n);
             if (tau > span_) break;
@@ -310,7 +315,7 @@ public:
         const double sigma_ctle = 1e-3 * knobs_.noise_scale * blocks_.noise.ctle_mv;
         const double sigma_slicer = 1e-3 * knobs_.noise_scale * blocks_.noise.slicer_mv;
         const double jitter = jitter_rms_ps();
-        const double shorted = mean_offset();
+        const double shorted = 1e-3 * blocks_.ctle_offset_mv;
 
         Word word;
         for (int period = 0; period < 4; ++period) {
@@ -343,9 +348,10 @@ public:
                 int position = 2 * period + slot / 2;
                 if (edge) {
                     word.edge[position] = decision;
-                    edge_record_[slot / 2] = s;
+                    edge_samples_[position] = s;
                 } else {
                     word.data[position] = decision;
+                    data_samples_[position] = s;
                     last_data_ = decision;
                     record(slot / 2, s);
                 }
@@ -379,14 +385,12 @@ public:
     long bit_errors() const { return errors_; }
     long bits_compared() const { return compared_; }
 
+    // Samples of the last word, in time order.
+    const std::array<Sample, 8>& data_samples() const { return data_samples_; }
+    const std::array<Sample, 8>& edge_samples() const { return edge_samples_; }
+
     long data_unwrapped() const { return data_turns_.unwrapped; }
     long edge_unwrapped() const { return edge_turns_.unwrapped; }
-
-    double mean_offset() const {
-        double sum = 0;
-        for (double v : blocks_.responses.offset) sum += v;
-        return blocks_.responses.offset.empty() ? 0 : sum / blocks_.responses.offset.size();
-    }
 
 private:
     void record(int path, const Sample& s) {
@@ -407,7 +411,8 @@ private:
     double peak_ = 0;
     Turns data_turns_, edge_turns_;
     int last_data_ = 0;
-    std::array<Sample, 2> edge_record_{};
+    std::array<Sample, 8> edge_samples_{};
+    std::array<Sample, 8> data_samples_{};
     Extremes eye_{};
     long errors_ = 0, compared_ = 0;
 };

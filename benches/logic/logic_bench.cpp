@@ -1,0 +1,519 @@
+// ============================================================================
+// logic_bench.cpp  training logic closed around the bit-by-bit model
+// ============================================================================
+#include "model.hpp"
+#include "registers.hpp"
+#include "scan_rule.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+namespace {
+
+using logic::Cause;
+
+// ---------------------------------------------------------------- settings
+constexpr double word_us = 8e-3;          // one clk_word cycle
+constexpr double lock_limit_us = 40;      // the specification's lock row
+constexpr double scan_budget_us = 20;     // meander-eye architecture, section 5
+constexpr double null_timeout_us = 6;
+constexpr double acquire_timeout_us = 8;
+constexpr int grid[] = {0, 6, -6, 12, -12, 14, -14};
+
+struct Outcome {
+    bool pass = false;
+    std::string figure;
+};
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
+    return text;
+}
+
+// --seed-offset moves every case to other seeds, for a spread of runs
+uint64_t seed_offset = 0;
+
+sim::Knobs knobs_with_seed(uint64_t seed) {
+    sim::Knobs k;
+    k.seed = seed + seed_offset;
+    return k;
+}
+
+// clk250 cycles, two to a word
+void run_words(sim::Model& m, long words) { m.run(2 * words); }
+
+bool run_until(sim::Model& m, const std::function<bool()>& done, double limit_us) {
+    double start = m.time_us();
+    while (m.time_us() - start < limit_us) {
+        m.step();
+        if (done()) return true;
+    }
+    return false;
+}
+
+// ---------------------------------------------------------------- the model's eye at the scan offsets
+// The noiseless slicer input of the model's transmitter is taken at each
+// path's sampling instant over two PRBS7 periods, for every data code that
+// the scan held for at least 4 words at each grid offset. Each sample keeps
+// the bit it has at the same code less the offset, the bit nearest the
+// response peak there. A data slicer's errorless band at one code is every
+// code whose threshold lies between the highest zero and the lowest one of
+// its path and previous bit, each widened by two sigma of the model's noise
+// and jitter, which a probe of 16 words meets.
+//
+// The loop's phase moves by a code or so during a scan, and each probe sees
+// its own phase, so the bands that the scan can have found lie between those
+// of the held codes.
+using Visits = std::map<int, std::map<long, long>>;  // offset, unwrapped data code, words
+using scan_rule::Band;
+
+struct EyeRule {
+    std::array<int, 4> lowest{}, highest{};
+    std::array<std::vector<scan_rule::Span>, 4> spans;
+};
+
+EyeRule model_eye_rule(sim::Model& m, const Visits& visits) {
+    EyeRule rule;
+    auto& link = m.link();
+    auto& tx = link.transmitter();
+    const auto& responses = link.blocks().responses;
+    double peak = 0.5 * (responses.peak_tau(0) + responses.peak_tau(1));
+    long first_period = 4 * (m.cycle() + 8);
+    const double spread_mv = 2 * link.blocks().noise.total_mv() * link.knobs().noise_scale;
+    const double spread_ps = 2 * link.jitter_rms_ps();
+    for (int offset : grid) {
+        std::vector<long> codes;
+        auto held = visits.find(offset);
+        if (held != visits.end())
+            for (const auto& [code, words] : held->second)
+                if (words >= 4) codes.push_back(code);
+        if (codes.empty()) codes.push_back(link.data_unwrapped() + offset);
+
+        std::array<scan_rule::Span, 4> spans;
+        for (long code : codes) {
+            double lowest_one[2][2], highest_zero[2][2];
+            for (int p = 0; p < 2; ++p)
+                for (int b = 0; b < 2; ++b) {
+                    lowest_one[p][b] = 1e9;
+                    highest_zero[p][b] = -1e9;
+                }
+            for (long period = first_period; period < first_period + 254; ++period)
+                for (int path = 0; path < 2; ++path) {
+                    double base = period * sim::clock_period_ps;
+                    double t0 = base + link.instant(2 * path, code - offset);
+                    long bit = tx.bit_at(t0 - peak + 0.5 * tx.ui_ps());
+                    double t = base + link.instant(2 * path, code);
+                    int one = tx.sent(bit), previous = tx.sent(bit - 1);
+                    for (double shift : {-spread_ps, 0.0, spread_ps}) {
+                        double v = 1e3 * tx.vin(t + shift);
+                        if (one) lowest_one[path][previous] = std::min(lowest_one[path][previous], v - spread_mv);
+                        else highest_zero[path][previous] = std::max(highest_zero[path][previous], v + spread_mv);
+                    }
+                }
+            for (int d = 0; d < 4; ++d) {
+                int path = d / 2, previous = d % 2 == 0 ? 1 : 0;
+                Band b;
+                for (int c = 0; c < 64; ++c) {
+                    double t = link.threshold_mv(d, c);
+                    bool errorless = t > highest_zero[path][previous] && t < lowest_one[path][previous];
+                    if (errorless && !b.valid) {
+                        b.valid = true;
+                        b.low = c;
+                    }
+                    if (errorless) b.high = c;
+                }
+                spans[d].add(b);
+            }
+        }
+        for (int d = 0; d < 4; ++d) rule.spans[d].push_back(spans[d]);
+    }
+    for (int d = 0; d < 4; ++d)
+        std::tie(rule.lowest[d], rule.highest[d]) = scan_rule::threshold_span(rule.spans[d]);
+    return rule;
+}
+
+int found_code(sim::Model& m, int slicer) { return m.read(logic::CODE_0 + slicer) & 0x3F; }
+
+long error_sum(sim::Model& m) {
+    long sum = 0;
+    for (int j = 0; j < 4; ++j) sum += m.read(logic::ERRORS_0 + j);
+    return sum;
+}
+
+long bits_checked(sim::Model& m) { return long(m.read(logic::BITS_LO)) | (long(m.read(logic::BITS_HI)) << 16); }
+
+// The word domain leaves reset four clk250 cycles after rst_n rises, so
+// register writes wait that long.
+void start(sim::Model& m) {
+    m.reset();
+    m.run(8);
+}
+
+// ---------------------------------------------------------------- cases
+struct LockRun {
+    bool locked = false;
+    double lock_us = 0, scan_us = 0;
+    long errors = 0, bits = 0;
+    bool stayed = false;
+    Visits visits;                 // data codes that the scan held at each offset, words
+    long longest_away = 0;         // words at two codes or more from offset 0, in one stay
+    long shortest_tracking = 1L << 30;  // words near offset 0 between two stays
+    long frequency_moves = 0;      // words away in which the integrator changed
+};
+
+// During the scan every word's data-phase offset is taken from PHASE. A
+// word at two codes or more from offset 0 is away, one at most a code off is
+// tracking. The data interpolator follows p a word or two late when p moves,
+// so a tracking run under 4 words counts as part of the stay around it.
+LockRun bring_up(sim::Model& m) {
+    LockRun r;
+    m.reset();
+    long away = 0, tracking = 0;
+    bool been_away = false;
+    int frequency_out = 0;
+    while (m.time_since_reset_us() < lock_limit_us) {
+        m.step();
+        if (m.cycle() % 2 == 0 && m.state() == logic::SCANNING) {
+            int phase = m.read(logic::PHASE);
+            int offset = (((phase >> 8) - phase) & 0x3F);
+            if (offset >= 32) offset -= 64;
+            ++r.visits[offset][m.link().data_unwrapped()];
+            int frequency = int16_t(m.read(logic::FREQUENCY));
+            if (std::abs(offset) >= 2) {
+                if (away == 0 || tracking > 0) {
+                    if (tracking >= 4) {
+                        if (been_away) r.shortest_tracking = std::min(r.shortest_tracking, tracking);
+                        frequency_out = frequency;
+                        away = 0;
+                    } else {
+                        away += tracking;
+                    }
+                }
+                if (away == 0) frequency_out = frequency;
+                ++away;
+                tracking = 0;
+                been_away = true;
+                r.frequency_moves += frequency != frequency_out;
+                frequency_out = frequency;
+            } else {
+                ++tracking;
+                if (tracking == 4 && away > 0) r.longest_away = std::max(r.longest_away, away);
+            }
+        }
+        if (m.locked()) {
+            r.locked = true;
+            break;
+        }
+    }
+    r.lock_us = m.time_since_reset_us();
+    r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
+    return r;
+}
+
+Outcome lock_case(const sim::Blocks& blocks, double ppm, LockRun* out) {
+    sim::Knobs k = knobs_with_seed(ppm > 0 ? 11 : 12);
+    k.ppm = ppm;
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    run_words(m, 2000);
+    r.stayed = m.locked();
+    r.errors = error_sum(m);
+    r.bits = bits_checked(m);
+    *out = r;
+    Outcome o;
+    o.pass = r.locked && r.lock_us <= lock_limit_us && r.stayed && r.errors == 0 && r.bits > 20000;
+    o.figure = format("lock %.2f us (null %.2f, acquire %.2f, scan %.2f)", r.lock_us,
+                      m.read(logic::NULL_WORDS) * word_us, m.read(logic::ACQ_WORDS) * word_us, r.scan_us) +
+               format(", %.0f errors in %.0f bits after lock", double(r.errors), double(r.bits));
+    if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
+    return o;
+}
+
+// A stay away from offset 0 holds at most 64 words from the arrival, plus
+// the transit between two codes and the outer offset both ways.
+Outcome scan_time_case(const LockRun& r) {
+    const long longest_allowed = 64 + 2 * (grid[5] - 2) + 2;
+    Outcome o;
+    o.pass = r.locked && r.scan_us <= scan_budget_us && r.longest_away <= longest_allowed &&
+             r.shortest_tracking >= 32 && r.frequency_moves == 0;
+    o.figure = format("scan %.2f us, budget %.0f us; longest stay away %.0f words (at most %.0f)", r.scan_us,
+                      scan_budget_us, double(r.longest_away), double(longest_allowed)) +
+               format(", shortest tracking %.0f words, integrator moves away %.0f", double(r.shortest_tracking),
+                      double(r.frequency_moves));
+    return o;
+}
+
+// Thresholds against the rule applied to the model's own eye, one step.
+// Band found by the scan for data slicer d at offset index i.
+Band scan_band(sim::Model& m, int i, int d) {
+    m.write(logic::BAND_SELECT, uint16_t(4 * i + d));
+    int v = m.read(logic::BAND);
+    return Band{((v >> 15) & 1) != 0, v & 0x3F, (v >> 8) & 0x3F};
+}
+
+// beyond_reach: the case's premise, every band at offset 0 from code 0 to 63
+Outcome eye_case(const sim::Blocks& blocks, sim::Knobs k, int tolerance, const char* what,
+                 bool beyond_reach = false) {
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    Outcome o;
+    if (!r.locked) {
+        o.figure = format("no lock: state %.0f cause %.0f", m.state(), m.fault_cause());
+        return o;
+    }
+    std::array<int, 4> found{};
+    for (int d = 0; d < 4; ++d) found[d] = found_code(m, d);
+    int open = 0, extended = 0;
+    for (int d = 0; d < 4; ++d) {
+        Band zero = scan_band(m, 0, d);
+        open += zero.valid && zero.low == 0 && zero.high == 63;
+        extended += scan_band(m, 5, d).valid || scan_band(m, 6, d).valid;
+    }
+    EyeRule rule = model_eye_rule(m, r.visits);
+    int worst = 0;
+    for (int d = 0; d < 4; ++d)
+        worst = std::max({worst, rule.lowest[d] - found[d], found[d] - rule.highest[d]});
+    o.pass = worst <= tolerance && (!beyond_reach || open == 4);
+    o.figure = std::string(what) + format(": worst %.0f steps outside; found/model", worst);
+    for (int d = 0; d < 4; ++d)
+        o.figure += rule.lowest[d] == rule.highest[d] ? format(" %.0f/%.0f", found[d], rule.lowest[d])
+                                                      : format(" %.0f/%.0f-%.0f", found[d], rule.lowest[d],
+                                                               rule.highest[d]);
+    o.figure += format("; offset 0 beyond reach %.0f of 4, extension searched %.0f of 4", open, extended);
+    return o;
+}
+
+// Bring-up that must stop in the fault state with a given cause.
+Outcome fault_case(const sim::Blocks& blocks, sim::Knobs k, const std::vector<int>& causes, int index,
+                   double limit_us) {
+    sim::Model m(blocks, k);
+    m.reset();
+    bool stopped = run_until(m, [&] { return m.fault(); }, limit_us + 1);
+    double t = m.time_since_reset_us();
+    int cause = m.fault_cause(), slicer = m.fault_slicer();
+    Outcome o;
+    o.pass = stopped && t <= limit_us && std::find(causes.begin(), causes.end(), cause) != causes.end() &&
+             (index < 0 || slicer == index);
+    o.figure = format("fault %.0f at %.2f us, cause %.0f, slicer %.0f", stopped, t, cause, slicer);
+    return o;
+}
+
+Outcome relock_case(const sim::Blocks& blocks) {
+    sim::Model m(blocks, knobs_with_seed(21));
+    LockRun r = bring_up(m);
+    Outcome o;
+    if (!r.locked) {
+        o.figure = "no first lock";
+        return o;
+    }
+    run_words(m, 500);
+    sim::Knobs k = m.knobs();
+    k.pattern = sim::Pattern::idle;
+    m.set_knobs(k);
+    bool lost = run_until(m, [&] { return !m.locked(); }, 3);
+    double lost_at = m.time_us();
+    run_until(m, [&] { return false; }, 1.5);
+    k.pattern = sim::Pattern::prbs7;
+    m.set_knobs(k);
+    bool again = run_until(m, [&] { return m.locked(); }, acquire_timeout_us + 2);
+    double relock_us = m.time_us() - lost_at;
+    int losses = m.read(logic::LOCK_LOSSES);
+    o.pass = lost && again && relock_us <= acquire_timeout_us && losses >= 1;
+    o.figure = format("lost %.0f, relocked %.0f after %.2f us (timeout %.0f)", lost, again, relock_us,
+                      acquire_timeout_us);
+    return o;
+}
+
+Outcome direction_case(const sim::Blocks& blocks) {
+    // the CDR runs in override with training off, fed forced edges
+    sim::Model m(blocks, knobs_with_seed(31));
+    start(m);
+    m.write(logic::CONTROL, 0x4);
+    m.write(logic::GAINS, 0xF6);
+    auto moved = [&](sim::EdgeForce force) {
+        sim::Knobs k = m.knobs();
+        k.edge_force = force;
+        m.set_knobs(k);
+        long total = 0;
+        int before = m.read(logic::PHASE) & 0x3F;
+        for (int n = 0; n < 200; ++n) {
+            run_words(m, 1);
+            int now = m.read(logic::PHASE) & 0x3F;
+            int step = ((now - before) % 64 + 64) % 64;
+            total += step == 0 ? 0 : step < 32 ? step : step - 64;
+            before = now;
+        }
+        return total;
+    };
+    long up = moved(sim::EdgeForce::early);
+    long down = moved(sim::EdgeForce::late);
+    Outcome o;
+    o.pass = up > 10 && down < -10;
+    o.figure = format("early moved p by %+.0f codes, late by %+.0f over 200 words", double(up), double(down));
+    return o;
+}
+
+Outcome null_band_case(const sim::Blocks& blocks) {
+    // every slicer's switching point halfway between two codes
+    sim::Knobs k = knobs_with_seed(41);
+    const int low_code[8] = {20, 25, 31, 36, 40, 28, 33, 45};
+    for (int s = 0; s < 8; ++s) {
+        double between = 0.5 * (blocks.threshold_mv[s][low_code[s]] + blocks.threshold_mv[s][low_code[s] + 1]);
+        k.extra_offset_mv[s] = blocks.ctle_offset_mv - between - blocks.offset_mv[s];
+    }
+    sim::Model m(blocks, k);
+    m.reset();
+    run_until(m, [&] { return m.state() != logic::NULL_STATE && m.state() != logic::RESET; }, null_timeout_us + 1);
+    int worst = 0;
+    bool fault = m.fault();
+    for (int s = 0; s < 8; ++s) {
+        int null_code = (m.read(logic::CODE_0 + s) >> 8) & 0x3F;
+        bool beside = null_code == low_code[s] || null_code == low_code[s] + 1;
+        if (!beside) worst = std::max(worst, std::abs(null_code - low_code[s]));
+    }
+    Outcome o;
+    o.pass = !fault && worst == 0;
+    o.figure = format("noise %.2f mV rms, fault %.0f, codes off the pair %.0f", blocks.noise.total_mv(), fault,
+                      worst);
+    return o;
+}
+
+Outcome wide_eye_case(const sim::Blocks& blocks) {
+    sim::Model m(blocks, knobs_with_seed(51));
+    LockRun r = bring_up(m);
+    int result = m.read(logic::SCAN_RESULT);
+    int top = 0;
+    for (int d = 0; d < 4; ++d) top += ((result >> (4 + 2 * d)) & 3) == 2;
+    Outcome o;
+    o.pass = r.locked && top == 4;
+    o.figure = format("locked %.0f, slicers scored at the scan limit %.0f of 4", r.locked, top);
+    return o;
+}
+
+// Scan time over swings, frequency offsets and duty-cycle distortion, for
+// the budget in the datasheet material; not a case of the bench.
+int scan_sweep(const sim::Blocks& blocks) {
+    double worst = 0;
+    int failed = 0;
+    for (double amplitude : {0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.3, 1.6, 2.0})
+        for (double ppm : {-200.0, 200.0})
+            for (double dcd : {0.0, 0.05}) {
+                sim::Knobs k = knobs_with_seed(7);
+                k.amplitude = amplitude;
+                k.ppm = ppm;
+                k.dcd = dcd;
+                sim::Model m(blocks, k);
+                LockRun r = bring_up(m);
+                failed += !r.locked;
+                worst = std::max(worst, r.scan_us);
+                std::printf("swing %.1f, %+.0f ppm, dcd %.2f: %s, scan %.2f us\n", amplitude, ppm, dcd,
+                            r.locked ? "locked" : "not locked", r.scan_us);
+            }
+    std::printf("sweep: longest scan %.2f us, %d runs not locked\n", worst, failed);
+    return failed == 0 ? 0 : 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string folder = "tests/cases/model_tt";
+    bool sweep = false;
+    for (int i = 1; i < argc; ++i)
+        if (std::string(argv[i]) == "--scan-sweep") sweep = true;
+    for (int i = 1; i + 1 < argc; ++i) {
+        if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
+        if (std::string(argv[i]) == "--seed-offset") seed_offset = std::strtoull(argv[i + 1], nullptr, 10);
+    }
+
+    sim::Blocks blocks;
+    try {
+        blocks = sim::load_blocks(folder);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "logic_bench: %s\n", e.what());
+        return 2;
+    }
+    if (sweep) return scan_sweep(blocks);
+
+    struct Case {
+        std::string name;
+        std::function<Outcome()> run;
+    };
+    LockRun plus, minus;
+    std::vector<Case> cases = {
+        {"lock_plus_200ppm", [&] { return lock_case(blocks, +200, &plus); }},
+        {"lock_minus_200ppm", [&] { return lock_case(blocks, -200, &minus); }},
+        {"scan_time_plus_200ppm", [&] { return scan_time_case(plus); }},
+        {"scan_time_minus_200ppm", [&] { return scan_time_case(minus); }},
+        {"dcd_5pct_thresholds", [&] {
+             sim::Knobs k = knobs_with_seed(71);
+             k.dcd = 0.05;
+             return eye_case(blocks, k, 1, "dcd 5%");
+         }},
+        {"offset_out_of_reach", [&] {
+             sim::Knobs k = knobs_with_seed(81);
+             k.extra_offset_mv[5] = 135;
+             return fault_case(blocks, k, {Cause::OFFSET_RANGE}, 5, null_timeout_us);
+         }},
+        {"idle_transmitter", [&] {
+             sim::Knobs k = knobs_with_seed(82);
+             k.pattern = sim::Pattern::idle;
+             return fault_case(blocks, k, {Cause::NO_TRANSITIONS, Cause::VOTES_UNBALANCED}, -1,
+                               null_timeout_us + acquire_timeout_us);
+         }},
+        {"constant_data", [&] {
+             sim::Knobs k = knobs_with_seed(83);
+             k.pattern = sim::Pattern::ones;
+             return fault_case(blocks, k, {Cause::NO_TRANSITIONS}, -1, null_timeout_us + acquire_timeout_us);
+         }},
+        {"closed_eye", [&] {
+             sim::Knobs k = knobs_with_seed(84);
+             k.jitter_rms_ps = 130;
+             return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
+         }},
+        {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
+        {"vote_direction", [&] { return direction_case(blocks); }},
+        {"r2_1_null_band", [&] { return null_band_case(blocks); }},
+        {"r2_3_wide_eye", [&] { return wide_eye_case(blocks); }},
+        {"r2_4_threshold_score", [&] {
+             sim::Knobs k = knobs_with_seed(61);
+             k.h1_mv = 40;
+             return eye_case(blocks, k, 1, "h1 40 mV");
+         }},
+        {"r2_5_scan_order", [&] { return eye_case(blocks, knobs_with_seed(91), 1, "typical"); }},
+        {"p1_tall_eye", [&] {
+             sim::Knobs k = knobs_with_seed(92);
+             k.amplitude = 1.6;
+             return eye_case(blocks, k, 1, "amplitude 1.6", true);
+         }},
+        {"p1_null_41_h1_60", [&] {
+             sim::Knobs k = knobs_with_seed(62);
+             k.h1_mv = 60;
+             k.null_code[0] = 41;
+             return eye_case(blocks, k, 1, "h1 60 mV, slicer 0 nulled at 41");
+         }},
+    };
+
+    int failures = 0;
+    for (auto& c : cases) {
+        Outcome o;
+        try {
+            o = c.run();
+        } catch (const std::exception& e) {
+            o.pass = false;
+            o.figure = std::string("exception: ") + e.what();
+        }
+        failures += !o.pass;
+        std::printf("%-24s %s  %s\n", c.name.c_str(), o.pass ? "PASS" : "FAIL", o.figure.c_str());
+        std::fflush(stdout);
+    }
+    std::printf("cases = %d\n", int(cases.size()));
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
