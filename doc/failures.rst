@@ -385,3 +385,14 @@ used a stand-in folder of release-1 test tables, which is not in the project.
      - The zero moved to 99 MHz with C_S of 3.22 pF, so 1 GHz lies on the plateau at every corner. A zero at 75 MHz
        (C_S of 4.2 pF) gave only 6.33 dB, because the plateau itself falls with gm R_S.
      - Kept. Boost is 8.33, 8.01 and 8.08 dB at tt, ss_hot and ff_cold.
+   * - Bench pi at ss, 1.71 V, -40 C lost clock edges: "fewer than two edges in a sweep window" (make crossed,
+       schematic, first lane's buffers)
+     - The constant-gm bias gives 12.9 uA there, so the mixers' swing into the single-ended AC-coupled buffers falls
+       by about a third.
+     - The differential clock buffers and the resistor-replica mixer bias of the clocking work. Every pi row is met
+       there (INL 6.95 degrees), and rows pi_extra_edges_ss_cold and pi_inl_ss_cold hold the crossing.
+   * - With the differential buffers, bench pi stops on "no settled edge in a window" at ff, 1.71 V, 105 C, bench
+       clocks loses clk0 edges at ss with low R and C, and clock_duty reaches 62.5 ps at ss, 1.71 V, -40 C (make
+       crossed, schematic)
+     - Not analysed in this work. The first lane's buffers met every pi row at ff, 1.71 V, 105 C.
+     - Open, in the pending list with the figures.

@@ -45,7 +45,7 @@ Idle output (V)               1.47      1.23        1.25       1.64
 ============================  ========  ==========  =========  ==========  ===========
 
 The first lane's boost at ss_cold and ff_hot_low is from the review of the first lane. The boost at ss_rc_low was
-mended by moving the zero to 99 MHz (design failures, section 9).
+mended by moving the zero to 99 MHz (design failures, section 10).
 
 The following table gives bench pi, with the first lane's buffers and with the differential buffers.
 
