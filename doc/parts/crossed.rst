@@ -76,7 +76,19 @@ clock_duty (ps)                62.5        no result   no result   20.0        a
 Samples with lost clk0 edges   0 of 3      1 of 3      3 of 3      0 of 3
 =============================  ==========  ==========  ==========  ==========  ===========
 
-RERUN_RESULTS
+After a later revision of the differential buffer (an amplified duty-cycle loop with a 20 ns filter), bench pi was
+run again at the two crossings where it had failed. Every row is met, as the following table gives. Bench clocks and
+the passive crossings were not run again with that revision.
+
+=========================  ==========  ==========  ==============
+Row                        ss_cold     ff_hot_low  Limit
+=========================  ==========  ==========  ==============
+pi_monotonic (steps)       0           0           0
+pi_extra_edges (edges)     0           0           0
+pi_inl (deg)               6.25        4.17        at most 15
+pi_quarter_delay (ps)      248.3       250.9       234 to 266
+pi_step_glitch (codes)     0.64        0.33        at most 1.5
+=========================  ==========  ==========  ==============
 
 3. Open items
 -------------
