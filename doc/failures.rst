@@ -395,4 +395,6 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        clocks loses clk0 edges at ss with low R and C, and clock_duty reaches 62.5 ps at ss, 1.71 V, -40 C (make
        crossed, schematic)
      - Not analysed in this work. The first lane's buffers met every pi row at ff, 1.71 V, 105 C.
-     - Open, in the pending list with the figures.
+     - A later buffer revision (amplified duty-cycle loop, 20 ns filter) meets every pi row at ff, 1.71 V, 105 C
+       and at ss, 1.71 V, -40 C. Bench clocks and the passive crossings were not run with it, and stay in the
+       pending list with the figures above.
