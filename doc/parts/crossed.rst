@@ -90,12 +90,21 @@ pi_quarter_delay (ps)      248.3       250.9       234 to 266
 pi_step_glitch (codes)     0.64        0.33        at most 1.5
 =========================  ==========  ==========  ==============
 
+The following table gives bench dac (one slicer pair loaded as in the lane, no mismatch). The span is printed by
+the testbench beside its row, and the row dac_span itself is judged by bench slicer with mismatch.
+
+==============================  ==========  ==========  ==========  ==========  ===========
+Figure                          ss_cold     ff_hot_low  ss_rc_low   ff_rc_high  Limit
+==============================  ==========  ==========  ==========  ==========  ===========
+threshold_common_mode (mV)      0.51        0.51        0.74        0.43        at most 3
+Smaller span, codes 0, 63 (mV)  92.5        189.3       174.3       105.4
+==============================  ==========  ==========  ==========  ==========  ===========
+
 3. Open items
 -------------
 
 The CTLE meets its row at every crossing. The interpolator at ss_cold is held by the project's rows
 pi_extra_edges_ss_cold and pi_inl_ss_cold, run by signoff at ss_hot with the temperature moved to -40 C. The passive
 crossings cannot be held by a row, because the ``at`` key does not move R and C, and they stay with ``make crossed``.
-The clock buffers' failures at the crossings are in the pending list with their figures. The slicer pair's
-testbenches (slicer and dac) were not in the project's configuration when these runs were made, so the slicer pair
-was not run at the crossings.
+The clock buffers' failures at the crossings are in the pending list with their figures. The DAC span without
+mismatch falls to 92.5 mV at ss_cold, below the 100 mV of row dac_span, and is in the pending list.
