@@ -50,8 +50,9 @@ test-channel: build/bin/channel_check
 	cd build/channel && ngspice -b ../../benches/lib/channel_test.sp > channel_test.log 2>&1
 	build/bin/channel_check build/channel/channel_ac.dat build/channel/channel_pulse.dat
 
-# everything CI runs: unit tests, the channel, then the whole sign-off
-check: test test-channel
+# everything CI runs: unit tests, lint and synthesis read of the logic, the
+# channel, then the whole sign-off
+check: test lint yosys-read test-channel model-tools logic-tools
 	signoff run $(CONFIG)
 
 signoff: tools

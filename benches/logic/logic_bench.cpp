@@ -457,8 +457,11 @@ int main(int argc, char** argv) {
              return eye_case(blocks, k, 1, "dcd 5%");
          }},
         {"offset_out_of_reach", [&] {
+             // 20 mV beyond the farther end of this slicer's DAC table, so the case
+             // follows the block data it runs on
              sim::Knobs k = knobs_with_seed(81);
-             k.extra_offset_mv[5] = 135;
+             const auto& table = blocks.threshold_mv[5];
+             k.extra_offset_mv[5] = std::max(std::abs(table.front()), std::abs(table.back())) + 20;
              return fault_case(blocks, k, {Cause::OFFSET_RANGE}, 5, null_timeout_us);
          }},
         {"idle_transmitter", [&] {
