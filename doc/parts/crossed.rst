@@ -8,8 +8,8 @@ Crossed corners
 1. Crossings
 ------------
 
-The locked corners put slow process with high supply loss, heat and high R and C together, and fast process with
-cold and low R and C. The specification's ranges also allow the crossings below, and ``make crossed`` runs each
+The locked corners put slow process with the low supply, heat and high R and C together, and fast process with the
+high supply, cold and low R and C. The specification's ranges also allow the crossings below, and ``make crossed`` runs each
 block's testbench once at each of them. Rows with mismatch samples take three samples there.
 
 ==============  =======  ========  ========  ====================  ===========================================
