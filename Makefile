@@ -27,8 +27,6 @@ build/tests/%: tests/%.cpp $(HEADERS) | build/tests
 build/bin build/tests:
 	mkdir -p $@
 
-# rules of the logic, the model and the benches
-include $(sort $(wildcard mk/*.mk))
 
 # unit tests of the measurements, the model and the generators
 test: tools $(TESTS)
@@ -90,3 +88,6 @@ doc/img/channel_loss.png: scripts/plot_channel.py benches/lib/channel.sp benches
 
 clean:
 	rm -rf build spec
+
+# rules of the logic, the model and the benches
+include $(sort $(wildcard mk/*.mk))

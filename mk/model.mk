@@ -40,9 +40,7 @@ model-tt-data: build/bin/model_dibit
 	bash model/sim/blocks/make_blocks.sh $(LANE_RUN) $(MODEL_TT)
 
 # ---------------------------------------------------------------- plots
-PIP ?= $(PYTHON) -m pip
-plots-model: model-run
-	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || $(PIP) install --user numpy matplotlib
-	$(PYTHON) scripts/plot_training.py build/model_tt/trace.txt doc/img/training_trace_tt.png
-	$(PYTHON) scripts/plot_bathtub.py build/model_tt/bathtub.txt doc/img/bathtub_tt.png
+plots-model: model-run $(PLOT_VENV)/ready
+	$(PLOT_PYTHON) scripts/plot_training.py build/model_tt/trace.txt doc/img/training_trace_tt.png
+	$(PLOT_PYTHON) scripts/plot_bathtub.py build/model_tt/bathtub.txt doc/img/bathtub_tt.png
 plots: plots-model
