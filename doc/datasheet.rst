@@ -10,23 +10,46 @@ meander-eye 2 Gb/s NRZ receiver slice
 
 meander-eye receives 2 Gb/s NRZ over a lossy board trace on SKY130 at 1.8 V. The pads carry ESD diodes and a
 100 ohm res_high_po termination to a common mode of 0.6 vdd. A one-stage source-degenerated CTLE with an LVT input
-pair and a constant-gm bias restores the high frequencies. The equalised signal is sampled at half rate by four
-slicer pairs, two for data and two for edges. Each pair holds a +h1 and a -h1 StrongARM slicer, and a mux steered by
-the other path's latched decision picks one, so the first DFE tap is taken speculatively and its loop never has to
-close within one UI. Each slicer has a 6-bit current DAC that sets offset trim and threshold together. Even and odd
-paths keep separate thresholds, so transmitter duty-cycle distortion is not averaged away.
+pair and a constant-gm bias restores the high frequencies and leaves the first post-cursor h1 near 15 % of the main
+cursor at tt. The equalised signal is sampled at half rate by four slicer pairs, two for data and two for edges.
+Each pair holds a +h1 and a -h1 StrongARM slicer, and a mux steered by the other path's latched decision picks one,
+so the first DFE tap is taken speculatively and its loop never has to close within one UI. Each slicer has a 6-bit
+current DAC that sets offset trim and threshold together, referred to the input common mode by a servo. Even and
+odd paths keep separate thresholds, so transmitter duty-cycle distortion is not averaged away.
 
 Two current-mode phase interpolators, one for data and one for edges, place the four sampling phases from the
-bench's 1 GHz quadrature clocks. CML-to-CMOS buffers drive the slicers, and a separate output of each buffer drives
-the deserialisers and divider, so the four slicer phases carry equal loads. Four 1:4 latch deserialisers
-bring the streams to 250 MHz, where each word holds eight data and eight edge bits in time order.
+bench's 1 GHz quadrature clocks. Each drives one differential CML-to-CMOS buffer, whose complementary outputs give
+clk0 and clk180 (data) or clk90 and clk270 (edges). Separate outputs of the same buffers drive the deserialisers and
+the divider, so the four slicer clocks carry equal loads. Four 1:4 latch deserialisers bring the streams to
+250 MHz, where each word holds eight data and eight edge bits in time order.
 
-The training logic, the bit-by-bit model around it and the layout of the slicer pair come in later releases. This
-release carries the whole lane on transistors, with its codes from a calculation on the di-bit responses of the
-transistor front end.
+The training logic rx_logic (SystemVerilog) pairs the 250 MHz words into 16-bit words on a 125 MHz word clock,
+nulls the offset of every slicer, recovers the clock with an Alexander phase detector and a second-order loop, sets
+the four data thresholds from a margin scan on a PRBS7 checker, and drives every control of the macro. A C++
+bit-by-bit model of the analog lane runs around the Verilated logic, and the lane's codes for the transistor runs
+come from the logic trained on that model.
+
+The block diagram is shown below.
+
+::
+
+    pad_p/n  +---------+   +------+ vin_p/n +-----------------+  dec  +------------+  q_*[3:0]  +----------+
+    --ESD--->| rx_term |-->| ctle |-------->| slicer_pair x4  |------>| deser_1to4 |----------->| rx_logic |--> rx_data
+             | 100 ohm |   | CTLE |         | +h1/-h1 and mux |       | x4         |  clk250    | (RTL)    |    locked
+             +---------+   +------+         +-----------------+       +------------+  +-------->|          |    fault
+                              ^                ^ clk0 clk90 clk180 clk270  ^ *_deser  |         +----------+
+                        +----------+  +-------------+  +----------+       +---------+ |              |
+    ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x2 |  | bias_gen |       | clk_div |-+              |
+                        | x2       |  | diff. + DCC |  | gm + I*R |       +---------+                |
+                        +----------+  +-------------+  +----------+                                  |
+                              ^ cell and sign controls, trim codes, cal_short, force_en/val          |
+                              +----------------------------------------------------------------------+
 
 2. Pins
 -------
+
+2.1 Analog macro
+~~~~~~~~~~~~~~~~
 
 The macro (spice/rx_lane.sp) has the following pins.
 
@@ -50,137 +73,842 @@ vdd, vss                          supply     1.8 V supply and ground
 ================================  =========  ===================================================================
 
 Note that ngspice replaces a node named vdd from the 100th place of an instance line onward with the parameter
-{vdd}, so the decks connect the supply pin of rx_lane to a net of another name (supply).
+{vdd}, so the decks connect the supply pin of rx_lane to a net of another name.
 
 Each 250 MHz word is d0 e0 d1 e1 ... d7 e7 in time order, with d(2k) = q_data_even_k, e(2k) = q_edge_even_k,
 d(2k+1) = q_data_odd_k and e(2k+1) = q_edge_odd_k. The edge bit e_k lies between d_k and d_(k+1).
 
-3. Interpolator code
---------------------
+2.2 Training logic
+~~~~~~~~~~~~~~~~~~
+
+The pins of rx_logic are listed below. Bit k of each q stream is the k-th sample of that stream in the half-word.
+
+=================================  =========  ===================================================================
+Pin                                Direction  Function
+=================================  =========  ===================================================================
+clk250                             in         250 MHz word clock from the macro's divider
+rst_n                              in         Asynchronous reset, active low
+q_data_even, q_data_odd [3:0]      in         Data bits of the even and odd paths, valid at clk250 falling
+q_edge_even, q_edge_odd [3:0]      in         Edge bits after the even and odd data bits
+clk_word                           out        125 MHz word clock, clk250 divided by two
+cell_data [15:0]                   out        Data interpolator cell controls, high puts a cell on Q
+sign_i_data, sign_q_data           out        Data interpolator phasor signs
+cell_edge [15:0]                   out        Edge interpolator cell controls
+sign_i_edge, sign_q_edge           out        Edge interpolator phasor signs
+code_p_*, code_m_* [5:0]           out        Trim DAC codes of the eight slicers, offset binary, 63 the most
+                                              positive threshold
+cal_short                          out        Ties the CTLE inputs together for the offset null
+force_en, force_val                out        Force every mux to one slicer, force_val high takes the +h1 slicer
+rx_data [15:0]                     out        Received data word on clk_word, bit 0 the earliest
+rx_valid                           out        High while the logic is locked
+locked, fault                      out        Status
+reg_write, reg_addr [5:0],         in         Register write port, sampled on clk_word rising
+reg_wdata [15:0]
+reg_rdata [15:0]                   out        Combinational read of reg_addr
+=================================  =========  ===================================================================
+
+The slicer index k (0 to 7) runs data_even_p, data_even_m, data_odd_p, data_odd_m, edge_even_p, edge_even_m,
+edge_odd_p, edge_odd_m. Every output to the macro leaves from a flop on clk250.
+
+3. Registers
+------------
+
+The registers below are on the word clock. Addresses 0x00 to 0x1F hold the fixed map, and time-outs, scan settings
+and results follow from 0x20. A word is one clk_word cycle of 8 ns.
+
+=======  ===============  ====  ==========================================================================  ========
+Address  Name             Mode  Fields                                                                      Reset
+=======  ===============  ====  ==========================================================================  ========
+0x00     CONTROL          rw    [0] train, [1] restart (self-clearing), [2] override, [3] prbs_check        0x0009
+0x01     STATUS           r     [3:0] state, [4] locked, [5] fault, [9:6] cause, [12:10] slicer index
+0x02     PHASE            r     [5:0] p, [13:8] data interpolator code
+0x03     H1_INIT          rw    [5:0] h1_init in DAC steps from a slicer's null code                        2
+0x04     GAINS            rw    [3:0] proportional shift, [7:4] integral shift, [11:8] and [15:12] the      0xC6A4
+                                same while scanning
+0x05     SCAN             rw    [3:0] inner offset, [7:4] outer offset, [11:8] extension offset (0: none),  0x3EC6
+                                [15:12] least errorless codes at offset 0
+0x06     OFFSET           rw    [5:0] data-phase offset in override, two's complement                       0
+0x08-0F  CODE_k           r     [5:0] present code of slicer k, [13:8] its null code
+0x10-13  ERRORS_j         r     Checker errors, j = 2 path + previous bit, saturating
+0x14-15  BITS_LO, _HI     r     Bits checked, 32 bits
+0x16-17  TIMER_LO, _HI    r     Words since reset, 32 bits
+0x18-1F  OVERRIDE_k       rw    [5:0] code of slicer k in override                                          31
+0x20     COMMAND          w     [0] clear the checker's counters
+0x21     NULL_TIMEOUT     rw    Offset null time-out, words                                                 750
+0x22     ACQ_TIMEOUT      rw    Acquisition time-out, words                                                 1000
+0x23     SCAN_TIMEOUT     rw    Threshold scan time-out, words                                              3000
+0x24     TOTAL_TIMEOUT    rw    Bring-up time-out from the start of the null to run, words                  4750
+0x25     DWELL            rw    [7:0] words counted a step, [11:8] flush words before them                  0x410
+0x26     WINDOW           rw    [7:0] words away from offset 0, [15:8] tracking words at offset 0           0x2040
+0x27     NULL_WORDS       r     Words spent in the last offset null
+0x28     ACQ_WORDS        r     Words spent in the last acquisition
+0x29     SCAN_WORDS       r     Words spent in the last threshold scan
+0x2A     LOCK_WORDS       r     TIMER_LO at the last entry to run
+0x2B     LOCK_LOSSES      r     Losses of lock in run, saturating
+0x2C     FREQUENCY        r     Integrator, two's complement, 2^-16 code a word
+0x2D     SCAN_RESULT      r     [3:0] data slicers whose tie stayed beyond reach, [11:4] score level of
+                                data slicer d at [5+2d:4+2d] (0 offset 0, 1 inner, 2 outer)
+0x2E     GENERATOR        r     Present word of the PRBS7 generator
+0x2F     EDGE_CODE        r     [5:0] edge interpolator code
+0x30-33  TIE_d            r     [5:0] low and [13:8] high end of the tie chosen for data slicer d
+0x34     BAND_SELECT      rw    [4:0] band to read: 4 i + d, offset index i (0, +inner, -inner, +outer,      0
+                                -outer, +extension, -extension) and data slicer d
+0x35     BAND             r     [5:0] low and [13:8] high end of the selected band, [15] found
+=======  ===============  ====  ==========================================================================  ========
+
+In override the eight trim codes come from OVERRIDE_k and the data phase from OFFSET, the loop keeps tracking, and
+the checker runs when prbs_check is set. With train low the sequencer stays in its reset state.
+
+4. Clocking and retiming
+------------------------
+
+4.1 Interpolator code
+~~~~~~~~~~~~~~~~~~~~~
 
 One code is 15.625 ps, 1/32 UI. A higher code gives a later clock, code 0 puts a mixer's output on I and code 16
 on Q. For code c, with quadrant q = c / 16 and k = c mod 16, cells 0 to k-1 are high (on Q) in quadrants 0 and 2,
 and cells k to 15 in quadrants 1 and 3. sign_i is high in quadrants 1 and 2 and sign_q in quadrants 2 and 3. A sign
 changes in an update of its own while its phasor carries no cell, so every update toggles one control. The data
-mixer runs at code p and the edge mixer at p + 16.
+mixer runs at code p plus the scan offset and the edge mixer at p + 16.
 
-4. Blocks
----------
+4.2 Clock buffers and mixer bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The blocks and their design points at the typical corner are listed below.
+Each buffer (spice/cml2cmos.sp) takes its mixer's output on an NMOS pair of 8/0.5 um with a 200 uA tail. PMOS and
+NMOS mirrors of the two side currents swing two stage nodes nearly rail to rail in opposite directions from the one
+crossing of the mixer output. Restoring inverters, joined by a cross-coupled pair of a third of their strength,
+drive separate slicer and deserialiser outputs. A duty-cycle loop filters the mean levels of out and outb over about
+20 ns, amplifies their difference by about 8 and steers a 120 uA trim pair on the stage's diode nodes. The loop
+corrects the difference between the duty cycles of the two outputs. An error common to both is not corrected.
 
-=============  ====  ===========================================================================  ==========
-Block          Inst  Design point                                                                 Power (tt)
-=============  ====  ===========================================================================  ==========
-rx_term        1     200 fF MIM pads, ESD diodes, 2 x 50 ohm res_high_po, vcm 1.08 V, 2 pF        0.10 mW
-ctle           1     LVT pair 4 x 6/0.15, 2 x 0.9 mA, R_L 400 ohm, R_S 633 ohm, C_S 1.34 pF       3.0 mW
-bias_gen       1     Constant-gm reference on res_high_po with start-up, 20 uA outputs            0.29 mW
-slicer_pair    4     StrongARM with LVT pair 6/0.3, resistor-loaded trim pair, 6-bit DAC          0.75 mW
-pi_mixer       2     Rounding input buffers, 16 unit cells of 70 uA, 360 ohm load                 3.6 mW
-cml2cmos       4     AC-coupled inverter stages biased from a replica, separate deserialiser out   0.76 mW
-deser_1to4     4     Capture latch on the slot's edge, extra latch on even streams, 1:2, 1:2      0.17 mW
-clk_div        1     Synchronous 2-bit counter on clk180_deser, reset by rst_div                 0.28 mW
-=============  ====  ===========================================================================  ==========
+The buffer's pins are listed below.
 
-5. Clocking and retiming
-------------------------
+===========  =========  ==============================================================================
+Pin          Direction  Function
+===========  =========  ==============================================================================
+inp, inn     in         Mixer output, CML, common mode near vdd - 0.2 V
+ibias        in         Gate line of the mixer's 20 uA reference device
+out, outb    out        Slicer clocks in phase with inp and inn (clk0 and clk180, or clk90 and clk270)
+outd, outdb  out        Deserialiser clocks in phase with out and outb
+vdd, vss     supply     1.8 V supply and ground
+===========  =========  ==============================================================================
+
+Note that the loop starts from the mean levels of its operating point. With static clocks at time zero the
+cross-coupled pair can hold out and outb at opposite rails, and the saturated loop then keeps the clocks static. A
+deck that measures the clocks early must set the mean nodes (xbuf_data.mean_p, xbuf_data.mean_n and those of the
+edge buffer) to vdd/2 with .ic, as benches clocks and pi do. The lane's decks do not yet.
+
+The mixers' swing is their tail current times a res_high_po load. Their two bias outputs of bias_gen now copy a
+current set by a fixed share of vdd across a res_high_po replica, while the CTLE and the DACs keep the constant-gm
+core. The following table gives the reference current and one mixer load from benches/mixer_bias.sp
+(``make mixer-bias``, schematic). The swing is 56 times the product.
+
+================================  ===============  ================  ================
+Condition                         Reference (uA)   Load (ohm)        Product (mV)
+================================  ===============  ================  ================
+tt, 1.8 V, 27 C                   20.17            362.9             7.32
+ss_hot, 1.71 V, 105 C             16.08            419.6             6.75
+ff_cold, 1.89 V, -40 C            25.46            309.7             7.89
+ss, 1.71 V, -40 C, high R and C   17.22            402.3             6.93
+ff, 1.71 V, 105 C, low R and C    20.28            322.8             6.55
+================================  ===============  ================  ================
+
+The product still moves by about 10 % from tt, because the reference follows vdd and the replica and the loads
+differ in width and head resistance.
+
+4.3 Retiming
+~~~~~~~~~~~~
 
 One UI is 500 ps and every half-rate clock is 1 GHz. Even data is sampled on clk0 rising, the edge after it on
-clk90, odd data on clk180 and the edge after the odd bit on clk270. The slicer clocks carry one slicer pair each and
-equal wire loads. The outd outputs of the four buffers drive the deserialiser clocks (clk0_deser, clk90_deser,
-clk180_deser, clk270_deser), and the edge nets carry balancing capacitance for the latches they lack.
+clk90, odd data on clk180 and the edge after the odd bit on clk270. The deserialiser clocks (clk0_deser to
+clk270_deser) come from the buffers' outd and outdb outputs, and the edge nets carry balancing capacitance for the
+latches they lack.
 
 Each stream is captured by a latch that is open while its own slicer clock is low, so it forms a master-slave pair
 with the slicer pair's decision latch. Even streams then pass an extra half-period latch, and all four are aligned
 on clk0 before the 1:2 stages on clk500 and clk250. The divider runs from clk180_deser and is reset from rst_div.
 The word read at the clk250 falling edge that follows clk0 falling edge N holds the samples of clk0 rising edges
-N-7 to N-4. The retiming holds over plus or minus 270 ps of edge phase at all three corners in the deserialiser
-deck, which covers the margin scan's plus or minus 12 codes with 83 ps of interpolator mismatch. A scan of plus or
-minus 16 codes is not supported.
+N-7 to N-4.
 
-Note that this capture scheme differs from the plan's first text, which captured even data and odd edge on clk0
-falling. That scheme raced the slicer pair's own decision latch, as recorded in the design failures.
+The retiming of the odd edge stream at the far end of the margin scan is not met at ss_hot. The deserialiser deck
+(benches/deser.sp, ``make rt1``, schematic) was run at ss_hot with the edge clocks and both edge streams 270.5 ps
+late, which is an offset of -12 codes with 83 ps of interpolator mismatch, on the new buffers' deserialiser drivers
+and the lane's 57 fF on the clk90 and clk270 deserialiser nets. The following table gives the wrong bits of each
+stream.
 
-6. Performance
---------------
+=========================  ==============  ==============  ==============  ==============
+Decision delay (ps)        Data even       Edge even       Data odd        Edge odd
+=========================  ==============  ==============  ==============  ==============
+513                        0 of 44         0 of 44         0 of 44         12 of 44
+543                        0 of 44         0 of 44         0 of 44         24 of 44
+573                        0 of 44         0 of 44         0 of 44         24 of 44
+=========================  ==============  ==============  ==============  ==============
 
-The figures below come from the schematic at each corner, with estimated wire loads, in the CI sign-off run of
-20 December 2026. The CTLE's DC gain, zero and power come from single-corner runs of the
-ctle bench (signoff sim), and the DAC spans from the DAC table deck run under the kit's corner headers, both on the
-same design. The corners are tt (1.8 V,
-27 C), ss_hot (ss, 1.71 V, 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C).
+The CDR's votes are frozen at non-zero scan offsets, so wrong odd edge bits there do not move the loop. Dropping the
+transparent second latch from the odd streams needs a deserialiser cell without it, because deser_1to4 has no port
+that bypasses the latch. The deck at other corners, and a scan of plus or minus 16 codes, are not run.
 
-=====================================================  ==========  ==========  ==========  ===================
-Figure                                                 tt          ss_hot      ff_cold     Limit
-=====================================================  ==========  ==========  ==========  ===================
-PRBS7 errors over compared bits                        0 of 127    0 of 127    0 of 127    0, at least 127 bits
-Eye height, conditioned on the previous bit (mVppd)    420.8       491.3       323.2       at least 70
-Energy of the lane with clock buffers (pJ/bit)         8.56        7.81        9.08        at most 30 at tt
-Clock-pin crossings against the tables (ps)            7.7         8.9         5.5         at most 8
-Edge bits against the slicer input                     4 of 99     29 of 99    4 of 87     0
-Chosen data code                                       42          35          48
-h1, even / odd path (mV)                               7.2 / 5.3   16.2 / 14.9 10.5 / 8.6
-Di-bit model eye height at those codes (mVppd)         430.3       500.0       324.2
-CTLE boost at 1 GHz over DC (dB)                       8.64        8.62        7.92        at least 6
-CTLE DC gain (dB)                                      -1.72       -1.34       -2.16
-CTLE zero (MHz)                                        188         143         254
-Front-end power, rx_term, ctle, bias_gen (mW)          3.45        3.14        3.67
-Interpolator INL (degrees)                             3.79        3.77        4.14        at most 15
-Interpolator non-monotonic steps                       0           0           0           0
-Code 16 after code 0 (ps)                              252.6       252.4       250.7       234 to 266
-Edge move across a quadrant step (codes)               0.49        0.68        0.55        at most 1.5
-Extra or missing edges across quadrant steps           0           0           0           0
-Slicer DAC span, code 0 and 63 (mV)                    -121, +121  -126, +128  -108, +108  at least 100 each way
-=====================================================  ==========  ==========  ==========  ===================
+5. Blocks
+---------
 
-The CTLE's output offset sigma over 30 mismatch samples at tt is 4.0 mV. The slicer's raw offset sigma is about
-14 mV in an exploration deck of 12 samples at tt, against the plan's 8 mV, and the slicer bench of the
-specification's trimmed-offset row is not built. The DAC spans above come from the lane's DAC table run without
-mismatch. Two rows are not met. The clock-pin crossings of the lane sit up to 8.9 ps from the clock-network run's
-table at ss_hot, because the table run sweeps the codes and the clock network settles slowly after each step. The
-edge check takes the slicer input at the clock-pin crossing and leaves out the slicers' aperture delay, and wrong
-edge bits are consistent with decisions resolved 7 to 29 ps after the crossing.
+The blocks and their design points at tt are listed below. The power column gives a figure only where a run in the
+project measured the block alone.
 
-The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
-rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only.
+=============  ====  ============================================================================  ==========  ==============================
+Block          Inst  Design point                                                                  Power (tt)  Run
+=============  ====  ============================================================================  ==========  ==============================
+rx_term        1     200 fF MIM pads, ESD diodes, 2 x 50 ohm res_high_po, vcm 1.08 V, 2 pF
+ctle           1     LVT pair 4 x 6/0.15, 2 x 0.9 mA, R_L 400 ohm, R_S 497 ohm, C_S 3.22 pF
+bias_gen       1     Constant-gm core for CTLE and DACs, resistor-replica reference for mixers
+slicer_pair    4     StrongARM, LVT pair 6/0.3, trim pair 2/0.3, 6-bit DAC, servo, neutralisers    0.92 mW     benches/slicer_timing.sp
+pi_mixer       2     Rounding input buffers, 16 unit cells, res_high_po load                       3.62 mW     bench pi
+cml2cmos       2     Differential stage, duty-cycle loop, separate deserialiser outputs            3.23 mW     bench pi
+deser_1to4     4     Capture latch on the slot's edge, extra latch on even streams, 1:2, 1:2
+clk_div        1     Synchronous 2-bit counter on clk180_deser, reset by rst_div
+=============  ====  ============================================================================  ==========  ==============================
 
-7. Verification
+Every power figure is from the schematic. Bench clocks gives 3.20 to 3.34 mW for each buffer over 30 mismatch
+samples at tt. The slicer pair's figure comes from the design deck benches/slicer_timing.sp, which gates nothing.
+The whole lane's energy is in section 10, from a lane run on the first lane's four single-ended buffers of 0.76 mW
+each. The two differential buffers add about 3.4 mW, about 1.7 pJ/bit, which is an estimate from the block figures
+and not a lane run.
+
+5.1 Slicer pair
+~~~~~~~~~~~~~~~
+
+A 6-bit current DAC pulls the trim pair's gates apart, and the input that balances the trim pair's current
+difference is the slicer's threshold. The DAC sinks c units from trim_p and 63 - c from trim_n, so code 63 gives
+the most positive threshold. The trim loads (res_high_po, 12.3 kohm) hang from an internal node, which a servo
+holds so that the mean of the two trim gates sits on the input common mode. The servo senses the common mode by a
+200 kohm divider from the two inputs, compares it with a replica of the trim gates' mean, and sets the node through
+a PMOS pass device. The hold capacitors return to that node, so above the servo's bandwidth the trim gates follow
+the supply as the CTLE's outputs do. A device with source and drain on each integrating node and its gate on the
+opposite input returns the kick of one slicer to the other input, which leaves the disturbance common to both.
+
+The pair's thresholds in bench dac (one pair at the CTLE's idle output common mode, no mismatch, schematic,
+``signoff sim signoff/meander_eye.toml dac --corner X``) are given below.
+
+=================================================  ==========  ==========  ==========
+Figure                                             tt          ss_hot      ff_cold
+=================================================  ==========  ==========  ==========
+Threshold at code 0 (mV)                           -135.7      -146.0      -122.8
+Threshold at code 16 (mV)                          -65.5       -71.6       -59.1
+Threshold at code 48 (mV)                          +69.0       +75.4       +62.4
+Threshold at code 63 (mV)                          +135.8      +146.4      +122.8
+=================================================  ==========  ==========  ==========
+
+At tt the threshold at code 48 is 67.5, 69.0 and 70.6 mV with vdd at 1.71, 1.80 and 1.89 V (bench dac with
+``--at vdd``). The step from code 31 to 32 is short (1.96 mV at tt against a mean step of 4.3 mV), so the raw offset,
+taken half a mean step below code 32, reads about 1.2 mV low. The DAC stays monotonic. With the neutralisers the
++h1 slicer's threshold at code 32 moves by 0.6 mV at most with the -h1 slicer's decision at tt, against about
+plus or minus 5 mV without them (operating-point bisections in the circuit of bench dac).
+
+The design deck benches/slicer_timing.sp gives a clock-to-dec delay of 389.7 ps at tt, 537.8 ps at ss_hot and
+287.1 ps at ff_cold for a 10 mV input (schematic), and the decision latch keeps more than 150 ps of setup margin at
+ss_hot.
+
+6. Training
+-----------
+
+6.1 Sequencer
+~~~~~~~~~~~~~
+
+After reset, with train set, the sequencer runs the offset null, the acquisition, the threshold scan and then stays
+in run. Each state ends with a test of its own result. A failed test or a time-out stops it in the fault state,
+with its cause in STATUS, until restart is written or train is cleared. The states are listed below.
+
+=====  ========  =====================================================================================  =========
+Code   State     Test that ends it                                                                      Time-out
+=====  ========  =====================================================================================  =========
+0      reset     Leaves at once while train is set
+1      null      Every slicer finds two adjacent codes of opposite ones majority                        6 us
+2      acquire   Two 64-word windows in a row, after the first, each with at least 20 % transitions     8 us
+                 and early and late votes balanced within 1/8 of their sum
+3      scan      Every data slicer has at least SCAN[15:12] errorless codes at offset 0                 24 us
+4      run       A 64-word window with more than 90 % one-sided votes (of at least 16), under 20 %
+                 transitions, or the checker out of step while prbs_check is set is a loss of lock,
+                 which returns to acquire with the thresholds kept
+15     fault     Stays until restart or train low
+=====  ========  =====================================================================================  =========
+
+The bring-up as a whole, from the start of the null to run, has a time-out of 38 us. The budgets are 3, 4 and
+20 us for the null, the acquisition and the scan. The fault causes are listed below.
+
+=====  ============================  =========================================================================
+Cause  Name                          Meaning
+=====  ============================  =========================================================================
+0      none
+1      offset out of range           A slicer found no pair of adjacent codes with opposite majorities, its
+                                     index in STATUS[12:10]
+2      null time-out                 The null did not end within NULL_TIMEOUT
+3      no transitions                Acquisition timed out with fewer than 20 % transitions in its last window
+4      votes unbalanced              Acquisition timed out with transitions but votes out of balance
+5      too few errorless codes       A data slicer's errorless band at offset 0 is narrower than SCAN[15:12]
+                                     codes or missing, its index in STATUS[12:10]
+6      scan time-out                 The scan did not end within SCAN_TIMEOUT
+7      bring-up time-out             Run not reached within TOTAL_TIMEOUT
+8      checker not synchronised      No clean PRBS7 within 256 words at the start of the scan
+=====  ============================  =========================================================================
+
+Reset is asserted asynchronously and released through two flops on clk250. The word clock is held low during reset
+and starts from the release, and the word domain leaves reset two clk250 cycles later on a falling edge of clk_word.
+The clk250 side changes the words that the word domain reads, and takes the values that it drives, only on the
+clk250 edge where clk_word falls.
+
+6.2 Offset null
+~~~~~~~~~~~~~~~
+
+The null sets cal_short and force_en. The four +h1 slicers are searched at once with force_val high, then the four
+-h1 slicers. Each slicer runs a binary search of its DAC in six steps and then measures the unseen neighbour of the
+result. A step holds its code for 4 flush words and counts ones over 16 words (128 samples). The null passes where
+two adjacent codes give a ones and a zeros majority, and keeps the one whose count lies nearer to half. A noisy pair
+is followed by at most two walks of one code each, and a slicer with no such pair is out of range. A pass takes
+seven to nine steps of 21 words, so the null takes 294 to 378 words (2.4 to 3.0 us). The data slicers then start at
+their null codes plus and minus h1_init, and the edge slicers at half of it.
+
+6.3 Clock recovery
+~~~~~~~~~~~~~~~~~~
+
+Every transition between two data bits gives a vote from the edge bit between them. The vote is early when the edge
+bit equals the bit before the transition, which raises p, and late when it equals the bit after. The word's last
+edge is voted in the next word against its d0. The vote sum v of a word drives a proportional path of
+v 2^(16-Kp) and an integrator of v 2^(16-Ki) a word, in units of 2^-16 code, with Kp = 4 and Ki = 10 (6 and 12
+while scanning). The integrator is clamped at 500 ppm (0.256 code a word), and p moves by at most one code a word.
+Each interpolator chases its target by one code an update, and a step that moves a cell and a sign takes two
+updates. While the data interpolator is away from offset 0, the proportional path and the integrator update stop,
+and the stored frequency keeps moving p.
+
+6.4 Threshold scan
+~~~~~~~~~~~~~~~~~~
+
+At each offset of a grid of data-phase offsets (0, plus and minus 6, plus and minus 12 codes) all four data slicers
+search their errorless band at once, each on the checker's counter of its own path and previous bit. A probe holds
+its codes for 4 flush words and counts 16 words, 21 words in all. At a non-zero offset at most 64 words are spent
+from the arrival, and 32 words of tracking at offset 0 follow before the next visit. The band found at one offset
+bounds the search at the next offset out.
+
+A threshold is scored by the smaller of its two phase margins about offset 0, and an errorless outer offset counts
+as the top score. The codes of the best score are the overlap of the bands out to that offset, and the middle of
+that tie is taken when both of its ends are in reach. A band end at code 0 or 63 is beyond reach and errorless,
+never a fault. When a tie reaches code 0 or 63, the scan visits the extension offset (plus and minus 14 codes),
+where the eye has narrowed inside the reach. Each edge slicer pair then takes half the lift of the data pair that
+is steered by the same bit, relative to its own null code.
+
+A visit at offset o costs 2|o| words of transit, up to 63 words of probes, 32 words of tracking and about three
+words of state changes. The scan's budget for the default settings is given below in words.
+
+=================  ===================================================  ==============  ==================
+Offset             Probes                                               Typical eye     Longest search
+=================  ===================================================  ==============  ==================
+0                  both ends beyond reach: 2, else up to 13             42              273
++6 and -6          both ends beyond reach: 2 each, else up to 13 each   2 x 89          2 x 508
++12 and -12        middle, then bisection of both ends, up to 12 each   2 x 488         2 x 488
++14 and -14        only when a tie reaches code 0 or 63, up to 9 each   2 x 378         not visited
+Total                                                                   1952 (15.6 us)  2265 (18.1 us)
+=================  ===================================================  ==============  ==================
+
+The typical column is an eye taller than the DAC's reach out to plus and minus 6 codes, whose tie at 12 codes still
+reaches a code limit. The longest search is an eye inside the reach at every offset. Both fit the 20 us budget. At
+200 ppm the stored frequency moves p by about one code every ten words, and those steps merge with the scan's own.
+
+6.5 Checker
+~~~~~~~~~~~
+
+The checker predicts each bit from the received bits until two clean words in a row (not all zero) are seen, then
+runs free from its own state, so a wrong bit is counted once, against its path and its previous bit. It
+resynchronises after four words in a row with six or more errors, except during the scan, where it counts only the
+first wrong bit of a burst. The polynomial is x^7 + x^6 + 1.
+
+6.6 Training times on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following times come from the logic bench (``signoff sim signoff/meander_eye.toml logic``), which runs the
+Verilated logic on the model with the typical block data. Every figure is from the model. That run used the typical
+block data of the first lane's CTLE, and the bench now runs on block data of the present CTLE, which were not used
+for these figures.
+
+=====================================  ===========  ===========
+Figure                                 +200 ppm     -200 ppm
+=====================================  ===========  ===========
+Offset null (us)                       2.36         2.36
+CDR acquisition (us)                   1.53         2.04
+Threshold scan (us)                    11.27        9.52
+Reset to locked (us)                   15.20        13.96
+Errors in 32000 bits after lock        0            0
+=====================================  ===========  ===========
+
+The sweep of ``make logic-scan-sweep`` (model, the same block data, swings of 0.3 to 2 times typical, plus and
+minus 200 ppm, 0 and 5 % duty-cycle distortion, 36 runs) locked in every run, and its longest scan took 17.78 us.
+The times to lock on the present design at each corner are in section 10.
+
+7. Model
+--------
+
+7.1 Equations
+~~~~~~~~~~~~~
+
+The model (model/sim/) runs the Verilated rx_logic against a bit-by-bit picture of the analog lane. For every
+250 MHz word it places the sixteen sampling instants from the interpolator codes that the logic drives, builds the
+slicer input at each, adds noise and jitter, decides every slicer against its DAC threshold and offset, applies the
+speculative muxes and hands the bits to the logic. All random numbers come from one seeded generator.
+
+The bit responses are fitted to the front-end run's PRBS record as in "Half-Rate Decision-Feedback Equalization
+Di-Bit Response Analysis and Evaluation" (section 3), with one response for even and one for odd bits. Bit n of the
+transmitter starts at
+
+.. math::
+
+   t_n = t_d + \lfloor n/2 \rfloor \, 2 T + (n \bmod 2)\,T(1 + d), \qquad T = T_0 (1 + 10^{-6}\,\mathrm{ppm})
+
+where :math:`t_d` is the bench's delay from bit clock to transmitter (shared with the lane deck), :math:`T_0` is
+500 ps and :math:`d` the duty-cycle distortion. With :math:`s_p` the step response built from the fitted bit
+response :math:`h_p` of parity :math:`p`, the slicer input is
+
+.. math::
+
+   v(t) = v_{os}(t - t_d) + \sum_n a_n \left[ s_{p(n)}(t - t_n) - s_{p(n)}(t - t_{n+1}) \right] + n_{ctle}
+
+with symbols :math:`a_n = \pm 1` and :math:`v_{os}` the fitted offset over one 2-UI period. Frequency offset and
+duty-cycle distortion therefore reshape the responses rather than shift them. A slicer of phase :math:`\phi`
+samples at :math:`t = 1000\,\mathrm{ps}\,(4j + i) + C_\phi(c) + t_{ap} + \epsilon`, where :math:`C_\phi` is that
+phase's code-to-time table, :math:`t_{ap}` the aperture delay and :math:`\epsilon` Gaussian jitter. Slicer
+:math:`k` decides 1 when :math:`v + n_k > V_k(\mathrm{code}_k) + v_{os,k}`, with :math:`V_k` its DAC table and
+:math:`n_k` its own noise. The CTLE noise is common to the two slicers of an instant.
+
+The statistical eye follows section 4 of the same paper. The cursors other than the main one and h1 (and h1 too
+without the tap) are convolved as independent equiprobable symbols on a 0.2 mV grid, the noise is added as a
+Gaussian, and the jitter as a Gaussian mixture on a 0.5 ps grid. The eye height is the smaller, over the two values
+of the previous bit, of the lowest one level less the highest zero level at the target rate. The horizontal margin
+is the span of instants around the best one in which the mean error rate stays at or below the target, at the
+thresholds of the best instant.
+
+7.2 Inputs
+~~~~~~~~~~
+
+Every input comes from block runs at the corner being modelled, which benches model and lane make (section 9).
+
+==================  ===========================================================================================
+File                Content and source
+==================  ===========================================================================================
+dibit.txt           Even and odd bit responses on a 5 ps grid and the offset over one 2-UI period, fitted to the
+                    front-end run (build/bin/model_dibit)
+dac_table.txt       Threshold of the +h1 and -h1 slicers against code, from the DAC table run
+clock_table.txt     Time from the bench clock's rising crossing to each slicer clock pin against its mixer's code
+blocks.txt          Aperture delay, CTLE and slicer noise, the noise method, the assumed jitter, the CTLE's rest
+                    offset and optional slicer offsets, as name = value lines
+==================  ===========================================================================================
+
+A missing file, key or column, an unknown key, a bad number, a wrong row count, a table that does not rise with the
+code and a response table off its grid all stop the model.
+
+The CTLE's noise is a .noise run of the front end loaded by the four slicer pairs in precharge, integrated from
+1 MHz to 20 GHz. The StrongARM has no operating point with gain, so its input pair is held at the middle of
+integration (tail on, gates at 0.8 vdd, drains 0.25 V below vdd, trim pair at its code-32 level), and its
+input-referred density is integrated up to 1/(2 T_int), with T_int taken as twice the aperture delay. The jitter is
+an assumed 1 ps rms on every instant, because ngspice's devices are silent in transient and no jitter run exists.
+
+7.3 Outputs
+~~~~~~~~~~~
+
+build/bin/model prints name = number lines. At +200 and -200 ppm it trains from reset and prints the time in each
+sequencer state and the time to the locked bit. At 0 ppm it trains again, runs 2000 more words and writes the mean
+codes over the last 1000 for the lane (codes.txt, codes.sp). It prints each path's found thresholds beside the h1 of
+its responses, the conditioned eye at the found codes, and the horizontal margin at 1e-12 with 5 % duty-cycle
+distortion (even bits of 525 ps, odd bits of 475 ps), each with the noise and jitter it assumes. build/bin/stat_eye
+prints the statistical eye and margin of a dibit.txt with the tap on and off.
+
+Programs that run the model include model/sim/model.hpp and link the Verilated logic with the flags of mk/model.mk.
+A ``sim::Model`` is built on block data and a set of knobs (ppm, duty-cycle distortion, seed, extra slicer offsets,
+null codes, h1, pattern, amplitude, forced edge votes, noise scale and jitter), which may be changed between steps.
+
+7.4 What the model leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Slicer kickback on the CTLE output. The front-end run holds the slicers in precharge, and row model_agreement
+  shows the cost.
+- Settling beyond 3 UI before and 16 UI after the response peak, which ends up in the fitted offset.
+- Mismatch in the block runs, so the slicer offsets are zero and one DAC table serves all eight slicers.
+- Non-Gaussian noise, correlation between the CTLE's and the slicers' noise, and any measured jitter.
+- The interpolator's settling after a step. The controls take effect one word after the logic drives them, and the
+  bits reach the logic two words after they are taken.
+- The statistical eye treats symbols as independent, which is more pessimistic than the PRBS7 period.
+
+8. Equalisation
 ---------------
 
-The sign-off configuration (signoff/meander_eye.toml) runs the following benches at every corner.
+The CTLE is degenerated by R_S = 497 ohm in parallel with C_S = 3.22 pF, which puts its zero at 99 MHz at tt and
+leaves h1 near 15 % of the main cursor, for the speculative tap to remove. The zero lies well below 1 GHz, so that
+1 GHz sits on the boost plateau at every corner.
 
-=======  ===================================================================================  =================
-Bench    Contents                                                                             Rows
-=======  ===================================================================================  =================
-ctle     AC deck of termination, CTLE and bias loaded by four slicer pairs; output offset     ctle_boost,
-         with cal_short high, over 30 mismatch samples at tt                                  ctle_output_offset
-pi       One mixer and two buffers loaded by slicer clock pins, stepped over 64 codes and     pi_monotonic,
-         across each quadrant boundary at eight output phases; measured by pi_meas            pi_inl, pi_quarter_delay,
-                                                                                              pi_step_glitch,
-                                                                                              pi_extra_edges
-lane     Front-end di-bit run, DAC table run, clock-network run over 64 codes, code           prbs_typical,
-         calculation, then the whole lane with a PRBS7 through the channel; measured by       prbs_typical_bits,
-         lane_check                                                                           prbs, prbs_bits,
-                                                                                              eye_height, energy,
-                                                                                              clock_alignment,
-                                                                                              edge_errors
-=======  ===================================================================================  =================
+Each split of the study changes R_S and C_S alone. For each split and corner, the study's front-end testbench
+(``make eq-study``) sends 207 PRBS7 bits through the channel into the termination, the CTLE and the bias, loaded by
+the four slicer pairs with their clocks low. The model's extraction fits the bit responses, and its statistical eye
+gives the eye height and horizontal opening at 1e-12 with 1.5 mV rms of noise and 1 ps rms of jitter, with no
+duty-cycle distortion. With the tap on, each previous bit has its own threshold. With it off, one threshold serves
+each path. The lowest boost is that of the ctle testbench at tt, ss_hot and ff_cold.
 
-The planted fault ctle_cs_to_ground ties the degeneration capacitor from one source to ground instead of across
-the sources, and must fail ctle_boost. The unit tests (make test) cover the waveform reader, the interpolator code
-map, the di-bit extraction and code calculation, the DAC and clock tables, the lane measurements, the interpolator
-measurements, the transmitter and the channel check. The channel check (make test-channel) holds SDD21 at 1 GHz
-within 0.3 dB of 14 dB and compares the channel's pulse response with an inverse FFT of its S21.
+The following table gives each split's worst corner from the run of ``make eq-study`` (model eyes on schematic
+runs). The worst eye and opening are at ff_cold, except where marked.
 
-The design decks benches/deser.sp and benches/slicer_timing.sp are run by hand while designing and gate nothing.
-The slicer bench with its mismatch trim search, the bit-by-bit model, the logic and its flow, and the layout are
-not built, and their rows stand in signoff/pending.
+==========  =======  =======  ======  =======  ==========  ===========  ===========  ===========  ============
+Split       R_S      C_S      Zero    h1/main  Lowest      Eye, tap on  Eye, tap     Opening,     Opening,
+            (ohm)    (pF)     (MHz)   at tt    boost (dB)  (mV)         off (mV)     tap on (UI)  tap off (UI)
+==========  =======  =======  ======  =======  ==========  ===========  ===========  ===========  ============
+z190_h3     634      1.34     188     3.0 %    7.92        251.6        231.9        0.810        0.805
+z190_h10    497      1.70     188     10.0 %   7.09        272.3        234.7        0.801        0.777
+z190_h20    292      2.84     193     19.3 %   5.23        292.9        207.6        0.750        0.666
+z190_h30    96       7.24     229     32.4 %   1.95        234.5        60.2         0.583        0.303
+z99_h10     634      2.61     96      9.5 %    9.21        330.2        308.5        0.767 (1)    0.754 (1)
+z99_h15     497      3.22     99      14.7 %   8.01        361.4        313.4        0.811 (1)    0.771 (1)
+==========  =======  =======  ======  =======  ==========  ===========  ===========  ===========  ============
 
-8. Channel and bench
---------------------
+(1) at ss_hot. z190_h3 is the first lane's split.
+
+Split z99_h15 is kept. Its worst-corner eye with the tap on is 361.4 mV against 251.6 mV for the first lane's split,
+at the same worst opening. With the tap off it would lose 48 mV of eye and 0.04 UI of opening, so the speculative
+tap now carries part of the equalisation. With the zero at 190 MHz, h1 at 20 % and 30 % puts the boost below 6 dB,
+and at 30 % h1 reaches 127 mV at ss_hot, beyond the DACs' reach. The 10 % split at 99 MHz gives a smaller eye and
+opening than z99_h15. The kept split's h1 is 43.6, 64.7 and 27.0 mV at tt, ss_hot and ff_cold in the same run.
+
+9. Benches and the lane
+-----------------------
 
 The channel is the project's own model of an edge-coupled stripline pair, 28 inches long with 50 ohm odd-mode
-impedance, 14.0 dB SDD21 at 1 GHz (doc/img/channel_loss.png). It is written by gen/channel.cpp as 48 sections of
-a lossless coupled line and a lumped cell with skin-effect and dielectric branches. No standard is claimed. The
-transmitter gives 800 mVppd into a matched load, 30 ps edges, 50 ohm a side, at a common mode of 1.08 V. The bench
-clocks are 1 GHz quadrature sources with 40 ps edges behind 50 ohm.
+impedance and 14.0 dB SDD21 at 1 GHz (doc/img/channel_loss.png, ``make plots``). gen/channel.cpp writes it as
+48 sections of a lossless coupled line and a lumped cell with skin-effect and dielectric branches. No standard is
+claimed. The transmitter gives 800 mVppd into a matched load, 30 ps edges, 50 ohm a side, at a common mode of
+1.08 V, as an inline PWL written by build/bin/txgen. The bench clocks are 1 GHz quadrature sources with 40 ps
+edges behind 50 ohm.
+
+One script, benches/lane.sh, serves benches model and lane. Bench model makes the block runs below at the corner,
+writes their results into a block folder and runs the model around the Verilated logic. Bench lane repeats that
+work, since benches share no results, then runs the whole transistor lane on the model's mean codes, measures it,
+and compares the model's eye at the same codes with the lane's. A run sends an 80-bit preamble and one 127-bit
+PRBS7 period.
+
+=============  ==========================================================================  ======================
+Run            Contents                                                                    Figures
+=============  ==========================================================================  ======================
+frontend       Termination, CTLE and bias, loaded by four slicer pairs with their clocks   Bit responses
+               held low, PRBS7 through the channel
+dac_table      One slicer pair behind an idle front end, ramps through 16 mV windows at    dac_table.txt
+               codes 0, 16, 32, 48 and 63, the others on straight lines
+clock_table    The lane's clock network alone, both mixers on every second code, controls  clock_table.txt
+               and rst_div through inverters, logic loads on the q outputs and clk250
+aperture       Data mixer at code 0, its buffer and the two data pairs, input ramps        aperture_ps
+               stepped in 4 ps across the clock edges
+noise          .noise of the front end, and of a static replica of the slicer input pair   Noise figures
+=============  ==========================================================================  ======================
+
+The clock-network and aperture netlists are cut from spice/rx_lane.sp by benches/lane/rx_clock.awk, so they follow
+any change to the lane's clock network. The clock network settles slowly after a move, so the last code is read
+again after a 5 ns hold and that difference is taken off the column. Odd codes are interpolated, and row
+clock_alignment checks the interpolation wherever the lane's code is odd.
+
+The lane deck loads the q outputs and clk250 with the input stages of sky130_fd_sc_hd__dfxtp_1 from the kit's
+standard-cell netlist. build/bin/lane_check reads the words at clk250 falling and gives the following figures.
+
+========================  =================================================================================
+Figure                    Definition
+========================  =================================================================================
+errors, bits_checked      Received bits against the sent ones over the 127 bits after the preamble
+eye_height_mv             Eye at the slicer input conditioned on the previous bit, each path at the clock-pin
+                          crossing plus the aperture delay, the smaller path taken
+energy_pj_per_bit         Supply energy over the compared bits divided by 127
+clock_table_error_ps      Largest difference of the four clock-pin crossings from the table at the codes in use
+edge_errors               Edge bits that disagree with the slicer input at the edge clock's crossing plus the
+                          aperture delay, where that input lies more than 10 mV from the edge slicer's threshold
+model_eye_error_pct       The model's eye at the lane's codes against the lane's, even and odd paths apart, the
+                          worse taken (build/bin/agreement)
+========================  =================================================================================
+
+10. Performance
+---------------
+
+The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
+105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Each figure comes from a single-bench run
+(``signoff sim signoff/meander_eye.toml BENCH --corner CORNER``) of the bench in the Run column. Rows of benches
+lane, ctle, pi, clocks, dac and slicer are schematic figures with estimated wire loads, and no layout exists. Rows
+of benches model and logic are model figures on block data from schematic runs. The lock and margin figures of
+the model were printed by the model step of the lane bench runs, which repeats bench model's work.
+
+The lane and model figures were made on the first lane's four single-ended clock buffers, before the differential
+buffers of section 4.2 reached the lane. The tt lane run has the servoed slicer pair, and the ss_hot and ff_cold
+lane runs the pair before the servo. Every run has the kept CTLE split. An empty cell is a corner at which the row is
+not held. A blank row is not built yet.
+
+======================  ===================================================  ========  ========  ========  ================  ======
+Row                     Figure                                               tt        ss_hot    ff_cold   Limit             Run
+======================  ===================================================  ========  ========  ========  ================  ======
+prbs_typical            PRBS7 errors over the compared bits                  0                             0                 lane
+prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
+prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
+prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
+eye_height              Eye height, conditioned on the previous bit (mVppd)  457.8     505.3     388.1     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       8.96                          at most 30        lane
+model_agreement         Model eye against the lane's (%)                     8.9       10.0      11.1      at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          9.7       7.5       3.8       at most 8         lane
+edge_errors             Wrong edge bits                                      0         0         0         0                 lane
+clock_half_period       Half-period error, 30 samples (ps)                   12.49                         at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          29.00                         at most 15        clocks
+threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.35      at most 3         dac
+ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.33      8.01      8.08      at least 6        ctle
+ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.42                          reported          ctle
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.72      5.72      5.34      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, +h1 slicer, 30 samples (mV)        10.96                         reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              132.1     138.0     119.6     at least 100      slicer
+pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
+pi_inl                  Interpolator INL (degrees)                           4.14      10.06     3.56      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            249.87    250.15    250.19    234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.41      1.21      0.26      at most 1.5       pi
+pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
+pi_extra_edges_ss_cold  Extra or missing edges, ss_hot at -40 C                        0                   0                 pi
+pi_inl_ss_cold          Interpolator INL, ss_hot at -40 C (degrees)                    6.25                at most 15        pi
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     16.9      20.9      15.7      at most 40        model
+lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.7      13.4      15.7      at most 40        model
+hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.772     0.807     at least 0.35     model
+logic_bench             Failed checks of the logic bench                     0                             0                 logic
+logic_cases             Cases run by the logic bench                         17                            at least 5        logic
+reset_unknowns          Unknown outputs after reset, in Icarus               0                             0                 logic
+flow_setup_slow         Setup slack, routed logic, slow corner (ns)                                        at least 0        flow
+flow_hold_slow          Hold slack, routed logic, slow corner (ns)                                         at least 0        flow
+flow_setup_fast         Setup slack, routed logic, fast corner (ns)                                        at least 0        flow
+flow_hold_fast          Hold slack, routed logic, fast corner (ns)                                         at least 0        flow
+flow_derate             Derate applied to the routed logic (%)                                             at least 5        flow
+flow_route              Detailed-route violations of the logic                                             0                 flow
+======================  ===================================================  ========  ========  ========  ================  ======
+
+Two rows are not met, clock_alignment at tt and clock_duty, and the six flow rows are not built. The lane's
+edge check covered 123, 122 and 99 edge bits at tt, ss_hot and ff_cold. The raw offset sigma of the -h1 slicer is
+8.24 mV at tt, and the +h1 slicer's is 10.27 and 11.49 mV at ss_hot and ff_cold. At tt and ff_cold the pi figures
+were read with pi_meas from the run's waveforms, because the run's second condition (the project rows at -40 C)
+was stopped.
+
+The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
+rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only. The model's
+error rates are estimates at its printed noise and an assumed 1 ps rms of jitter. The following table gives the
+lane bench's codes and block figures from the same runs.
+
+============================================  ============  ============  ============
+Figure                                        tt            ss_hot        ff_cold
+============================================  ============  ============  ============
+Data and edge codes                           40, 56        33, 49        48, 0
+Aperture delay (ps)                           39.5          44.0          21.6
+Noise, CTLE and slicer (mV rms)               0.66, 0.49    0.83, 0.58    0.59, 0.49
+============================================  ============  ============  ============
+
+The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
+design, ``make eye``). The training trace at 0 ppm and the bathtub at tt are doc/img/training_trace_tt.png and
+doc/img/bathtub_tt.png (``make model-run`` and ``make plots``, model on the typical block data of the first lane's
+CTLE). None of the three plots has been made again on the present design.
+
+Clock figures with mismatch come from bench clocks (both mixers, the bias and both buffers with the lane's loads,
+data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
+largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
+departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
+(or both long) by similar amounts, which the duty-cycle loop does not see. Without mismatch the bench gives 1.49 ps
+and 3.30 ps.
+
+11. Crossed corners
+-------------------
+
+The locked corners put slow process with the low supply, heat and high R and C together, and fast process with the
+high supply, cold and low R and C. ``make crossed`` runs each block's testbench once at the crossings below, with
+three samples where a row takes mismatch samples. Temperature and supply are moved with signoff's ``at`` key at a
+locked corner. That key does not move the kit's R and C settings, so the two passive crossings are corners of their
+own in a copy of the configuration (benches/crossed/corners.toml) that CI never runs.
+
+==============  =======  ========  ========  ====================  ===========================================
+Crossing        Process  Supply    Temp.     R and C               Run as
+==============  =======  ========  ========  ====================  ===========================================
+ss_cold         ss       1.71 V    -40 C     high                  corner ss_hot, temperature moved to -40 C
+ff_hot_low      ff       1.71 V    105 C     low                   corner ff_cold, supply and temperature moved
+ss_rc_low       ss       1.71 V    105 C     low                   corner of its own
+ff_rc_high      ff       1.89 V    -40 C     high                  corner of its own
+==============  =======  ========  ========  ====================  ===========================================
+
+The following table gives the figures of ``make crossed`` and of single ``signoff sim`` runs with the same
+settings (schematic). The pi and clocks figures named "8 ns loop" are from a buffer revision with one duty-cycle
+loop and an 8 ns filter. Bench pi was run again at ss_cold and ff_hot_low with the buffer as built (amplified loop,
+20 ns filter). Bench clocks and the passive crossings were not run again with it.
+
+==================================  ==========  ==========  ==========  ==========  ===========
+Figure                              ss_cold     ff_hot_low  ss_rc_low   ff_rc_high  Limit
+==================================  ==========  ==========  ==========  ==========  ===========
+ctle_boost (dB)                     8.49        7.48        6.14        8.62        at least 6
+CTLE bias current (uA)              12.9        31.6        33.1        12.8
+CTLE idle output (V)                1.47        1.23        1.25        1.64
+pi_monotonic, as built (steps)      0           0                                   0
+pi_extra_edges, as built (edges)    0           0                                   0
+pi_inl, as built (deg)              6.25        4.17                                at most 15
+pi_quarter_delay, as built (ps)     248.3       250.9                               234 to 266
+pi_step_glitch, as built (codes)    0.64        0.33                                at most 1.5
+pi_extra_edges, 8 ns loop (edges)   0           no result   0           0           0
+pi_inl, 8 ns loop (deg)             6.95        no result   12.59       3.41        at most 15
+pi_quarter_delay, 8 ns loop (ps)    246.7       no result   245.2       250.1       234 to 266
+pi_step_glitch, 8 ns loop (codes)   0.53        no result   1.61        0.16        at most 1.5
+clock_half_period, 8 ns loop (ps)   10.48       no result   no result   9.59        at most 15
+clock_duty, 8 ns loop (ps)          62.5        no result   no result   20.0        at most 15
+Samples with lost clk0 edges        0 of 3      1 of 3      3 of 3      0 of 3      none
+threshold_common_mode (mV)          0.51        0.51        0.74        0.43        at most 3
+DAC span, codes 0 and 63 (mV)       92.5        189.3       174.3       105.4
+==================================  ==========  ==========  ==========  ==========  ===========
+
+With the 8 ns loop at ff_hot_low, pi_meas stopped on "no settled edge in a window". The DAC span is from bench dac
+without mismatch and is printed beside its row, while row dac_span is judged by bench slicer. The interpolator at
+ss_cold is held in sign-off by the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold. The passive crossings
+cannot be held by a row, and stay with ``make crossed``.
+
+12. Verification
+----------------
+
+12.1 Benches
+~~~~~~~~~~~~
+
+The sign-off configuration (signoff/meander_eye.toml) runs the following benches.
+
+=======  ===================================================================================  ======================
+Bench    Contents                                                                             Rows
+=======  ===================================================================================  ======================
+ctle     AC deck of termination, CTLE and bias loaded by four slicer pairs, output offset     ctle_boost,
+         with cal_short high over 30 mismatch samples at tt                                   ctle_output_offset
+pi       One mixer and its buffer with two slicer pairs on the slicer clocks and the four     pi_monotonic, pi_inl,
+         deserialisers and divider on the deserialiser clocks, controls through inverters,    pi_quarter_delay,
+         stepped over 64 codes and across each quadrant boundary at eight output phases;      pi_step_glitch,
+         also at ss_hot with -40 C                                                            pi_extra_edges, and
+                                                                                              the two ss_cold rows
+clocks   Both mixers, the bias and both buffers with the lane's loads, 30 mismatch samples    clock_half_period,
+         at tt, measured by clocks_meas                                                       clock_duty
+dac      One slicer pair loaded as in the lane, thresholds at codes 0, 16, 48 and 63 by       threshold_common_mode
+         bisection to 0.1 mV, codes 16 and 48 at plus and minus 50 mV of common mode
+slicer   30 mismatch samples a corner, offset null of both slicers, then the residual         slicer_offset,
+         threshold and the thresholds at codes 0, 32 and 63                                   slicer_raw_sigma,
+                                                                                              dac_span
+model    Block runs at the corner, then the model around the Verilated logic                  lock_plus_200ppm,
+                                                                                              lock_minus_200ppm,
+                                                                                              hmargin_dcd
+lane     The block runs again, then the whole transistor lane on the model's codes            prbs_typical, prbs,
+                                                                                              prbs_typical_bits,
+                                                                                              prbs_bits,
+                                                                                              eye_height, energy,
+                                                                                              model_agreement,
+                                                                                              clock_alignment,
+                                                                                              edge_errors
+logic    Icarus reset test, then 17 cases on the model with the typical block data            logic_bench,
+         (tests/cases/model_tt), at tt only                                                   logic_cases,
+                                                                                              reset_unknowns
+=======  ===================================================================================  ======================
+
+The logic bench's cases are listed below.
+
+=========================  ==================================================================================
+Case                       Check
+=========================  ==================================================================================
+lock_plus_200ppm           Locked within 40 us at +200 ppm, then no checker error over 2000 words
+lock_minus_200ppm          The same at -200 ppm
+scan_time_plus_200ppm      Scan within 20 us, no stay away from offset 0 longer than 64 words plus the transit,
+                           at least 32 words of tracking between stays, integrator still while away
+scan_time_minus_200ppm     The same at -200 ppm
+dcd_5pct_thresholds        With 5 % duty-cycle distortion, each data threshold within one step of the scan's
+                           rule applied to the model's noiseless conditioned eye
+offset_out_of_reach        Slicer edge_even_m offset 20 mV beyond the far end of its DAC table: fault, cause 1,
+                           slicer 5, within 6 us
+idle_transmitter           No swing: fault in acquisition, cause 3 or 4, within 14 us
+constant_data              All ones: fault, cause 3, within 14 us
+closed_eye                 130 ps rms of jitter: fault, cause 5
+loss_of_lock_relock        1.5 us of idle line in run: lock lost, and found again within the 8 us acquisition
+                           time-out after the data returns
+vote_direction             Forced early votes raise p, forced late votes lower it
+r2_1_null_band             Every switching point halfway between two codes: no fault, each null code one of
+                           its pair
+r2_3_wide_eye              Eye open beyond the outer offset: every data slicer at the top score, no fault
+r2_4_threshold_score       h1 of 40 mV: thresholds within one step of the rule on the model's eye
+r2_5_scan_order            Typical eye: all four thresholds within one step of the rule on the model's eye
+p1_tall_eye                Swing of 1.6 times typical: every band at offset 0 from code 0 to 63, no fault,
+                           thresholds within one step
+p1_null_41_h1_60           h1 of 60 mV and data_even_p nulled at code 41: thresholds within one step
+=========================  ==================================================================================
+
+The rule is applied (benches/logic/scan_rule.hpp) to the ends of the band spans that the codes held by the loop
+during the scan allow, so the check bounds the thresholds by the loop's phase precision. In the logic bench run of
+section 6.6 every case passed, and the same cases on nine other sets of seeds gave no failure. The reset test found
+0 unknown outputs of 516 checked. That run injected a fixed 135 mV in offset_out_of_reach (fault at 2.39 us,
+cause 1, slicer 5). The bench now injects 20 mV beyond the DAC table's far end, because on the servoed pair's
+block data 135 mV lies within reach, and it has not been run in that form for this datasheet.
+
+The make targets lint (Verilator --lint-only -Wall, clean), yosys-read (read_slang, hierarchy, proc and synth of
+rx_logic), test-pi-rtl (the RTL's interpolator controls against model/pi_code.hpp over all 64 codes and every
+one-code step) and reset-test (Icarus, reset with the clock running and stopped) run in CI through ``make check``.
+
+12.2 Planted faults
+~~~~~~~~~~~~~~~~~~~
+
+Each planted fault is a patch applied by signoff to a copy of the project. The following table gives the four
+faults of the specification.
+
+===================  ================================================================  ===================  =========
+Fault                Patch                                                             Row that must fail   State
+===================  ================================================================  ===================  =========
+ctle_cs_to_ground    The degeneration capacitor from one source to ground               ctle_boost           Built
+term_p_to_ground     The positive input's termination to vss instead of vcm            lock_plus_200ppm     Built
+cdr_vote_sign        The vote sum taken as late minus early                            logic_bench          Built
+fault_layout         A layout fault of the drawn slicer pair                           (its configuration)  Not built
+===================  ================================================================  ===================  =========
+
+With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
+balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 10 of 17 cases.
+With term_p_to_ground a hand run on the design before the present CTLE put the slicer input's eye about 450 mV off
+zero at tt, and the model on that front-end run did not lock at either sign of ppm (fault, cause 3). The fault
+reruns bench model at three corners and was not run on the present CTLE for this datasheet. The layout fault is not
+planted, because no layout exists.
+
+12.3 Unit tests
+~~~~~~~~~~~~~~~
+
+``make test`` runs the unit tests (tests/test_*.cpp) of the waveform reader, the interpolator code map, its stimulus
+and measurement, the di-bit extraction and code calculation, the DAC and clock tables and clock schedule, the
+aperture and noise figures, the clocks measurement, the lane check, the agreement figure, the eye and margin, the
+scan rule, the model's file reading, the transmitter and the channel generator and check. It also runs test-pi-rtl
+and reset-test. ``make test-channel`` holds SDD21 at 1 GHz within 0.3 dB of 14 dB and compares the channel's pulse
+response with an inverse FFT of its S21.
+
+12.4 Not covered
+~~~~~~~~~~~~~~~~
+
+- No lane or model run has been made on the lane as now netlisted, with the differential clock buffers and the
+  resistor-replica mixer bias.
+- The block runs of benches model and lane have no mismatch, and the noise run leaves out the channel. The edge
+  slicers' aperture delay is taken equal to the data slicers'.
+- The supply is ideal. The logic's inputs are modelled by the first stages of its flops, and clk250 by one flop
+  clock pin.
+- The logic is not synthesised to a routed netlist, so no timing of it exists (the flow rows).
+- The design decks benches/deser.sp, benches/slicer_timing.sp, benches/clock_buffer.sp and benches/mixer_bias.sp
+  gate nothing. The DR5 deck with the real slicer pairs is not built.
+- The servo's transient response to a common-mode or supply step was run once at tt in the circuit of bench dac and
+  is not part of a bench.
+
+13. Limits and open items
+-------------------------
+
+The open items stand in signoff/pending, and are summarised below.
+
+- The clock-pin crossings lie 9.7 ps from the tables at tt against 8 ps. After each move the clock network's
+  crossings lie late by up to 12 ps and recover over about 3.4 ns, so the table run reads them late, and a settled
+  table would cost about 1300 CPU-s a corner.
+- The clock duty error is 29.0 ps at tt with mismatch against 15 ps, with 8 of 30 samples above the limit, because
+  the duty-cycle loop does not correct an error common to both outputs of a buffer.
+- Bench model took 574 CPU-s at tt against its 8 CPU-min, and bench lane 1324, 1275 and 1632 CPU-s at the three
+  corners against 20 CPU-min. Bench clocks took 33.5 CPU-min for its 30 samples against about 5 planned, and bench
+  pi about 11 CPU-min a condition.
+- The logic's OpenROAD flow script is not written, so its six flow rows have no figures.
+- The slicer pair is not laid out, so its own configuration (DRC, LVS, extraction) and the layout fault are not
+  built.
+- The odd edge retiming fails at ss_hot at the far end of the scan (section 4.3), and the DR5 deck with the real
+  slicer pairs is not built.
+- The lane's decks do not start the buffers' duty-cycle loops at vdd/2, and the start-up of the buffer as built is
+  not run.
+- At the crossings, bench clocks lost clk0 edges at ss_rc_low and ff_hot_low and gave a duty error of 62.5 and
+  20.0 ps at ss_cold and ff_rc_high, and pi_step_glitch was 1.61 codes at ss_rc_low, all with the 8 ns loop and not
+  run again with the buffer as built. The DAC span without mismatch falls to 92.5 mV at ss_cold.
+- signoff's ``at`` key does not move the kit's R and C, so the passive crossings are held by ``make crossed`` and
+  not by a sign-off row.
