@@ -3,67 +3,120 @@
 meander-eye is a 2 Gb/s NRZ receiver slice for board-level links between accelerators, on SKY130 at 1.8 V. It takes
 a differential signal from its pads, through ESD and a 100 ohm termination, equalises it in a one-stage CTLE and
 samples it at half rate with speculative (partial-response) slicer pairs that take the first DFE tap. Each slicer
-carries a 6-bit current DAC that sets both its offset trim and its threshold. Latch deserialisers bring the two data
-and two edge streams to 250 MHz words, and a current-mode phase interpolator places the sampling clocks from the
-bench's 1 GHz quadrature clocks. Every block of the data path is a hand-written SPICE subcircuit on the kit's
-devices. The datasheet is doc/datasheet.rst.
+carries a 6-bit current DAC, referred to the input common mode by a servo, that sets both its offset trim and its
+threshold. Latch deserialisers bring the two data and two edge streams to 250 MHz words, and two current-mode phase
+interpolators with differential CML-to-CMOS buffers place the sampling clocks from the bench's 1 GHz quadrature
+clocks. Every block of the analog lane is a hand-written SPICE subcircuit on the kit's devices. The training logic
+rx_logic (SystemVerilog) nulls the slicers' offsets, recovers the clock and sets the thresholds by a margin scan, and
+a C++ bit-by-bit model of the lane runs around the Verilated logic. The datasheet is doc/datasheet.rst.
 
 ```
- pad_p/n  +---------+   +------+ vin_p/n +-----------------+  dec  +------------+
- --ESD--->| rx_term |-->| ctle |-------->| slicer_pair x4  |------>| deser_1to4 |--> 16-bit words
-          | 100 ohm |   | CTLE |         | +h1/-h1 and mux |       | x4         |    at 250 MHz
-          +---------+   +------+         +-----------------+       +------------+
-                           ^                 ^ clk0 clk90 clk180 clk270  ^ own clock buffers
-                     +----------+  +-----------+  +----------+      +---------+
- ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos  |  | bias_gen |      | clk_div |--> clk250
-                     | x2       |  | x4        |  | const-gm |      +---------+
-                     +----------+  +-----------+  +----------+
+ pad_p/n  +---------+   +------+ vin_p/n +-----------------+  dec  +------------+  q, clk250  +----------+
+ --ESD--->| rx_term |-->| ctle |-------->| slicer_pair x4  |------>| deser_1to4 |------------>| rx_logic |--> rx_data
+          | 100 ohm |   | CTLE |         | +h1/-h1 and mux |       | x4         |             | (RTL)    |    locked
+          +---------+   +------+         +-----------------+       +------------+             +----------+
+                           ^                 ^ clk0 clk90 clk180 clk270  ^ *_deser                  |
+                     +----------+  +-------------+  +----------+    +---------+                    |
+ ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x2 |  | bias_gen |    | clk_div |--> clk250          |
+                     | x2       |  | differential|  | gm, I*R  |    +---------+                    |
+                     +----------+  +-------------+  +----------+                                   |
+                           ^ cell and sign controls, trim codes, cal_short, force_en/val            |
+                           +------------------------------------------------------------------------+
 ```
 
 ## Results
 
-Release 1 carries the whole lane on transistors. The codes of the lane (phase and thresholds) come from a
-calculation on the di-bit responses of the transistor front end, the DAC tables and the code-to-time tables, all
-simulated at the same corner inside the lane bench. The table gives the figures of the CI sign-off run of
-20 December 2026 (`signoff run signoff/meander_eye.toml` on a clean clone); its last column names the bench. Every
-figure comes from the schematic (no layout exists yet), with estimated wire loads, except the two rows that name
-the model and the bench's channel.
+Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, the differential clock
+buffers and a new CTLE split. The figures below come from the designers' single-bench runs
+(`signoff sim signoff/meander_eye.toml BENCH --corner CORNER`), each named by its bench in the last column, and will
+be replaced by those of the CI sign-off run. Rows of benches lane, ctle, pi, clocks, dac and slicer are schematic
+figures with estimated wire loads (no layout exists yet). Rows of benches model and logic are model figures on block
+data from schematic runs. The lane and model runs were made with the first lane's four single-ended clock buffers,
+before the differential buffers reached the lane, and the ss_hot and ff_cold lane runs on the slicer pair before its
+servo. An empty cell is a corner at which the row is not held.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run |
-|---|---|---|---|---|---|
-| PRBS7 errors over compared bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 over at least 127 | lane |
-| Eye height at the slicer input, conditioned on the previous bit (mVppd) | 420.8 | 491.3 | 323.2 | at least 70 | lane |
-| Energy, whole lane with clock buffers (pJ/bit) | 8.56 | 7.81 | 9.08 | at most 30 at tt | lane |
-| Clock-pin crossings against the code-to-time tables (ps) | 7.7 | 8.9 (not met) | 5.5 | at most 8 | lane |
-| Edge bits against the slicer input (bits) | 4 of 99 (not met) | 29 of 99 (not met) | 4 of 87 (not met) | 0 | lane |
-| Di-bit model eye height at the lane's codes (mVppd), from the model on the schematic's block runs | 430.3 | 500.0 | 324.2 | (model agreement not built) | lane |
-| CTLE boost at 1 GHz over DC (dB) | 8.64 | 8.62 | 7.92 | at least 6 | ctle |
-| CTLE output offset, sigma over 30 samples (mV) | 4.04 | | | reported | ctle |
-| Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
-| Interpolator INL (degrees) | 3.79 | 3.77 | 4.14 | at most 15 | pi |
-| Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
-| Largest edge move across a quadrant step (codes) | 0.49 | 0.68 | 0.55 | at most 1.5 | pi |
-| Extra or missing clock edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| Channel SDD21 at 1 GHz (dB), bench channel model | -14.00 | | | 14 within 0.3 | make test-channel |
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|---|
+| prbs_typical | PRBS7 errors over the compared bits | 0 | | | 0 | lane |
+| prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane |
+| prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane |
+| prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.8 | 505.3 | 388.1 | at least 70 | lane |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 8.96 | | | at most 30 | lane |
+| model_agreement | Model eye against the lane's (%) | 8.9 | 10.0 | 11.1 | at most 20 | lane |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 9.7 (not met) | 7.5 | 3.8 | at most 8 | lane |
+| edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
+| clock_half_period | Half-period error, 30 samples (ps) | 12.49 | | | at most 15 | clocks |
+| clock_duty | Duty error, 30 samples (ps) | 29.00 (not met) | | | at most 15 | clocks |
+| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.35 | at most 3 | dac |
+| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.33 | 8.01 | 8.08 | at least 6 | ctle |
+| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.42 | | | reported | ctle |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 5.72 | 5.72 | 5.34 | at most 10 | slicer |
+| slicer_raw_sigma | Raw offset sigma, +h1 slicer, 30 samples (mV) | 10.96 | | | reported | slicer |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 132.1 | 138.0 | 119.6 | at least 100 | slicer |
+| pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
+| pi_inl | Interpolator INL (degrees) | 4.14 | 10.06 | 3.56 | at most 15 | pi |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 249.87 | 250.15 | 250.19 | 234 to 266 | pi |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.41 | 1.21 | 0.26 | at most 1.5 | pi |
+| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
+| pi_extra_edges_ss_cold | Extra or missing edges, ss_hot at -40 C | | 0 | | 0 | pi |
+| pi_inl_ss_cold | Interpolator INL, ss_hot at -40 C (degrees) | | 6.25 | | at most 15 | pi |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 20.9 | 15.7 | at most 40 | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 13.4 | 15.7 | at most 40 | model |
+| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.772 | 0.807 | at least 0.35 | model |
+| logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic |
+| logic_cases | Cases run by the logic bench | 17 | | | at least 5 | logic |
+| reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic |
+| flow_setup_slow | Setup slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
+| flow_hold_slow | Hold slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
+| flow_setup_fast | Setup slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow |
+| flow_hold_fast | Hold slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow |
+| flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow |
+| flow_route | Detailed-route violations of the logic | not built | | | 0 | flow |
 
+The lock and margin figures of the model were printed by the model step of the lane bench runs, which repeats bench
+model's work. The logic bench's figures come from a run on the typical block data of the first lane's CTLE.
 Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
 reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
 devices are silent in transient.
 
 ## Use
 
-The lane at the typical corner (about 40 CPU-minutes):
-
-    make lane
-
-The tests, as CI runs them (unit tests, the channel check, then the whole sign-off):
+Everything CI runs (unit tests, lint and synthesis read of the logic, the channel check, then the whole sign-off):
 
     make check
 
+CI takes CI_WALL_MIN minutes of wall time and CI_CPU_MIN CPU-minutes on a clean clone.
+
+The transistor lane at the typical corner:
+
+    make lane
+
+The logic bench, as sign-off runs it:
+
+    make logic-bench
+
+The model at the typical corner on the committed block data, writing its codes, training trace and bathtub into
+build/model_tt:
+
+    make model-run
+
+The block benches at the crossings of the specified ranges, and the equalisation study of the CTLE splits (neither
+is part of CI):
+
+    make crossed
+    make eq-study
+
+The plots in doc/img (the channel's loss, the model's training trace and bathtub):
+
+    make plots
+
 ## Tools
 
-The project needs ngspice 45, g++ with C++17, GNU make, rsync, patch, python3 and the SKY130 kit under $PDK_ROOT.
-The plots need python3 with numpy and matplotlib (`make plots`, and `make eye` after `make lane`).
+The project needs ngspice 45, g++ with C++17, GNU make, rsync, patch, Verilator 5.046, Icarus Verilog 13, Yosys with
+read_slang built in, and the SKY130 kit under $PDK_ROOT. The plots need python3 with numpy and matplotlib. The
+channel plot installs them into a virtual environment under build/, and the model's plots install them with
+`pip install --user` when the system python3 lacks them.
 
 Sign-off is judged by `signoff`, a tool the project needs and does not contain. `signoff run
 signoff/meander_eye.toml` runs every bench at the corners of the specification and holds each figure to its limit.
@@ -75,10 +128,13 @@ on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and rx_lane.sp, which joins them |
-| benches/ | Sign-off decks (ctle, pi), the lane bench script and its decks, bench-side sources and channel |
-| model/ | Di-bit extraction, code calculation and the interpolator code map (C++) |
+| rtl/ | The training logic rx_logic, one SystemVerilog module a file |
+| benches/ | Sign-off decks, the lane and model bench script and its decks, the logic bench, design decks, the crossed-corner and equalisation runs, bench-side sources and channel |
+| model/ | Di-bit extraction, code calculation, the interpolator code map, and the bit-by-bit model around the Verilated logic (model/sim) |
 | meas/ | Measurements of the benches (C++) |
 | gen/ | Generators of the channel, the transmitter pattern and the stimuli (C++) |
-| tests/ | Unit tests, test inputs (tests/cases) and planted faults (tests/faults) |
+| tests/ | Unit tests, test inputs and typical block data (tests/cases) and planted faults (tests/faults) |
+| scripts/ | Plots and the CPU report of a sign-off run |
+| mk/ | Make rules of the logic, the model, the benches, the clocks, the crossed corners and the study |
 | doc/ | Datasheet, design review, design failures, plots |
 | signoff/ | Sign-off configuration, the locked limits and the pending list |
