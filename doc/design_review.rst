@@ -9,9 +9,9 @@ Design review
 -------------------------------
 
 The plan was reviewed before design work by passes that had no part in it, working by hand calculation from the
-requirements and the plan. Each finding below was shown with a failing case. The fixes are part of the
-architecture, and the last column names the run or row that shows the finding gone, or the pending key that holds
-it while its part is not built.
+requirements and the plan. Each finding below was shown with a failing case. The fixes are built into the design,
+and the last column names the row, bench case or run that shows the finding gone, or the pending key that holds it
+while its part is not built or not met.
 
 .. list-table::
    :header-rows: 1
@@ -27,67 +27,76 @@ it while its part is not built.
        fell on the wrong transition and the Alexander votes had no restoring sign.
      - Blocks lock and PRBS rows
      - Higher code is a later clock, edge code = p + 16, early vote raises p, one step an update.
-     - Row pi_quarter_delay (bench pi); row clock_alignment (bench lane, edge clock through its own table);
-       the logic-bench direction case and model lock from four start codes wait in pending (rx_logic, model).
+     - Row pi_quarter_delay (bench pi); row clock_alignment (bench lane, edge clock through its own table); logic-bench
+       case vote_direction; rows lock_plus_200ppm and lock_minus_200ppm (bench model). Lock from start codes 0, 16,
+       32 and 48 is not run.
    * - DR2
      - clk0 also drove the deserialisers and divider, so at ss_hot it arrived 70 to 80 ps later than the single
        code-to-time table assumed.
      - Blocks model_agreement at ss_hot
      - Equal loads on the four phases, a separate buffer output (cml2cmos outd) for the deserialisers and divider,
        a code-to-time table for each phase from the lane's own clock network, one shared transmitter delay.
-     - Row clock_alignment (bench lane); model_agreement by path waits in pending (model).
+     - Row model_agreement (bench lane), even and odd paths apart, met at three corners; row clock_alignment
+       (bench lane), not met at tt (meander_eye:spec:clock_alignment); the aperture run of benches model and lane.
    * - DR3
      - A threshold at the middle of a clipped range put +h1 at 8 to 15 mV instead of 60 to 70 mV.
      - Costs 35 to 48 % of margin
      - Threshold chosen by the widest horizontal opening within the DAC's reach, edge thresholds at half.
-     - Pending (rx_logic, model). Release 1 sets thresholds from the di-bit responses in the code calculation.
+     - The rule was replaced by that of R2.4 and P1. Logic-bench cases dcd_5pct_thresholds, r2_4_threshold_score,
+       r2_5_scan_order, p1_tall_eye and p1_null_41_h1_60; the model prints each path's found thresholds beside the
+       h1 of its responses (benches model and lane).
    * - DR4
      - With a fixed reference the DAC step falls to 2.5 mV at ff_cold and the span to 78 mV, short of h1 plus
        three sigma of offset.
      - Costs margin
      - Constant-gm bias for the DAC unit current and the CTLE; h1 held to 60 mV at ff_cold.
-     - Rows dac_span and ctle_output_offset; dac_span waits in pending (slicer bench).
+     - Rows dac_span (bench slicer, 30 samples at three corners) and ctle_output_offset (bench ctle). The span
+       without mismatch at ss, 1.71 V, -40 C is short (crossed_dac_span).
    * - DR5
      - One clk0 phase cannot retime both edge streams, so half the votes became noise at tt and ss_hot.
      - CDR votes silently wrong
      - Capture on the slot's own edge, then align on clk0 rising; word order d0 e0 d1 e1 fixed.
-     - Design deck benches/deser.sp, with ideal decision waveforms; row edge_errors (bench lane), not met yet; the
-       deck with the real slicer pairs is pending (retiming_dr5_deck).
+     - Design deck benches/deser.sp, with ideal decision waveforms; row edge_errors (bench lane), met at three
+       corners; the deck with the real slicer pairs is pending (retiming_dr5_deck).
    * - DR6
      - An offset of +120 mV ends the bounded search at code 63 with no time-out firing; an idle transmitter winds the
        integrator up; constant data passes a vote-balance test.
      - Blocks the failing-calibration case
      - Each sequencer state ends with a test of its own result and a cause code; integrator clamped at 500 ppm.
-     - Pending (rx_logic, logic_bench).
+     - Logic-bench cases offset_out_of_reach, idle_transmitter, constant_data, closed_eye and
+       loss_of_lock_relock.
    * - DR7
      - At the outer scan columns false transitions push the edge clock outward with no lock point beyond 13 codes.
      - Risk to the margin scan
      - Proportional path and integrator frozen at non-zero offsets; 64 words out, 32 words tracking.
-     - Pending (rx_logic, model).
+     - Logic-bench cases scan_time_plus_200ppm and scan_time_minus_200ppm (stays away from offset 0, tracking
+       between them, integrator still while away).
    * - DR8
      - Stepping every code of four slicers takes 35 to 41 us; a self-synchronising checker charges one wrong bit
        three times.
      - Blocks the lock rows
      - Bounded searches with budgets of 3, 4 and 20 us; a free-running checker counting each error once.
-     - Pending (lock_plus_200ppm, lock_minus_200ppm, rx_logic).
+     - Rows lock_plus_200ppm and lock_minus_200ppm (bench model, three corners); logic-bench cases
+       scan_time_plus_200ppm, scan_time_minus_200ppm and dcd_5pct_thresholds.
    * - DR9
      - A ripple Gray decoder in the mixer passes through codes 63, 47, 39, 35 and 33 on the step from 31 to 32.
      - Phase glitches in silicon
      - The mixers take 16 registered cell controls and two signs; one control toggles an update, a sign only while
        its phasor is empty.
-     - Rows pi_step_glitch and pi_extra_edges (bench pi); tests/test_pi_code.cpp.
+     - Rows pi_step_glitch and pi_extra_edges (bench pi); tests/test_pi_code.cpp; make test-pi-rtl, the RTL's
+       controls against the code map over every one-code step.
    * - DR10
      - Mismatch samples, repeated block runs and faults were left out of the CI time.
      - Risk to the CI time
      - A CPU budget for each bench and fault, under 200 CPU-min.
-     - CI prints the CPU time of each bench from the run's report.
+     - CI prints the CPU time of each bench and fault from the run's report. The overruns are pending
+       (cost_model_bench, cost_lane_bench, cpu_clock_benches).
 
 2. Cases of the second review
 -----------------------------
 
 A second reading of the plan raised five cases. Each was worked by hand against the plan's figures, and each held
-except where the table says otherwise. The rules below are part of the logic's description, and the logic keeps
-them when it is built.
+except where the table says otherwise. The logic keeps the rules below, as the datasheet describes in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +111,7 @@ them when it is built.
        than the 3.65 mV step, so some well-trimmed slicers have no passing code.
      - The null passes where two adjacent codes give opposite majorities and keeps the one nearer to half; out of
        range only when no such pair exists.
-     - Pending (review2_null_band).
+     - Logic-bench case r2_1_null_band, at the model's noise.
    * - R2.2
      - With one capture edge for even data and odd edge, e1 leaves in the slot of d2 and half the votes are random.
      - Even data gets one more clk0 period of delay than odd edge; all four streams leave at one common latency.
@@ -112,18 +121,18 @@ them when it is built.
      - An eye wider than the scan's 0.75 UI has an edge outside the range, and "edge not found" stops bring-up on a
        good link.
      - An errorless scan limit counts as a margin of at least 12 codes; the fault stays for too few errorless steps.
-     - Pending (review2_wide_eye).
+     - Logic-bench case r2_3_wide_eye.
    * - R2.4
      - Above about h1/2 both crossings move together, so the widest opening ties over 25 to 100 mV and does not find
        h1.
      - Each threshold is scored by the smaller of its two phase margins about offset 0, and the middle of tied
        thresholds is taken.
-     - Pending (review2_threshold_score).
+     - Logic-bench case r2_4_threshold_score.
    * - R2.5
      - Bisecting phase for each threshold needs about 80 us against the 24 us time-out.
      - The loops are exchanged: at a few fixed phase offsets all four data thresholds are bisected at once, on the
        checker's counters for each path and previous bit.
-     - Pending (review2_scan_order).
+     - Logic-bench case r2_5_scan_order.
 
 3. Review of the retiming change
 --------------------------------
@@ -153,7 +162,10 @@ below remain.
      - Low, since the CDR's votes are frozen at such offsets
      - Rerun the deserialiser deck at ss_hot with a 513 ps decision delay and the lane's clock loads; if short, drop
        the transparent second latch from the odd streams.
-     - Pending (retiming_odd_edge_ss_hot).
+     - The deserialiser deck at ss_hot with a 513 ps decision delay, the edge clocks 270.5 ps late and the
+       lane's clock loads (make rt1, schematic) got 12 of 44 odd edge bits wrong, and 24 of 44 at 543 and 573 ps.
+       The other streams had none. The latch cannot be bypassed in the lane's wiring, so the item is pending
+       (retiming_odd_edge_ss_hot).
    * - RT2
      - The deck of DR5 with the real slicer pairs at three phase offsets does not exist; benches/deser.sp uses
        ideal decision waveforms and is not a sign-off bench, and the glitch when the decision latch opens is not
@@ -165,5 +177,150 @@ below remain.
    * - RT3
      - The plan's text still gives the old capture edges, the divider on clk0 and the old port lists.
      - Low
-     - The datasheet (section 5) gives the design as built.
+     - The datasheet, section 4.3, gives the design as built.
      - Datasheet.
+
+4. Review of the first lane
+---------------------------
+
+The first lane was read at review from its netlists, its waveforms in a clean-clone CI run, block decks at the
+three corners, and its pending list and documents. Each finding is listed below with its failing case, the fix as
+built and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Two single-ended AC-coupled buffers, each biased by its own replica, made clk0 and clk180. One data mixer at
+       code 8, tt, five mismatch samples: clk180 rose -35 to +71 ps from 500 ps after clk0, and clk0 was high for
+       435 to 633 ps.
+     - Blocks margin and the latch budget
+     - One differential buffer a mixer (cml2cmos), whose complementary outputs give clk0 and clk180 (clk90 and
+       clk270) from one stage, with a duty-cycle loop on the difference of the two outputs' duty cycles.
+     - Row clock_half_period (bench clocks, 30 samples at tt), met at 12.49 ps. Row clock_duty, not met at
+       29.0 ps, because the loop leaves the error common to both outputs (meander_eye:spec:clock_duty).
+   * - L2
+     - The trim pair's gates hung on 24.5 kohm loads from vdd. At tt with a 400 ohm source, code 48 gave +86.0,
+       +70.0 and +54.0 mV at an input common mode of 1.36, 1.46 and 1.56 V.
+     - Costs trimmed offset over drift
+     - The trim loads hang from a node that a servo holds so that the trim gates' mean sits on the input common
+       mode, sensed by a divider from the inputs against a replica of the loads. The hold capacitors return to
+       that node.
+     - Row threshold_common_mode (bench dac), 0.04, 0.35 and 0.35 mV at tt, ss_hot and ff_cold, and 0.43 to
+       0.74 mV at the crossings (make crossed).
+   * - L3
+     - The CTLE left h1 at 7.2 and 5.3 mV at tt against a 235 mV main cursor, with 46 to 61 mV of residual ISI
+       beyond h1, so the speculative tap removed almost nothing.
+     - The technique shows nothing
+     - Six CTLE splits compared on the model with the tap on and off. The kept split (R_S 497 ohm, C_S 3.22 pF,
+       zero at 99 MHz) leaves h1 near 15 % of the main cursor at tt, and the tap adds 48 mV of worst-corner eye.
+     - The study table of make eq-study (model on schematic runs, datasheet section 8); rows eye_height
+       (bench lane) and hmargin_dcd (bench model); row ctle_boost (bench ctle) at the kept split.
+   * - L4
+     - The lane bench took 2185 CPU-s at tt, and the sign-off would pass 240 CPU-min with the model bench, slicer
+       samples and faults.
+     - Risk to CI on two cores
+     - Budgets of 8 CPU-min a corner for bench model, 20 for bench lane and 200 for the sign-off. Every step of
+       benches model and lane prints its CPU seconds, and scripts/cpu_report.py adds them up for each bench and
+       fault.
+     - The CPU report in CI. Bench model took 574 CPU-s at tt and bench lane 1275 to 1632 CPU-s a corner, both
+       over budget (cost_model_bench, cost_lane_bench); bench clocks and bench pi also overrun
+       (cpu_clock_benches).
+   * - L5
+     - The q outputs and clk250 drove only wire capacitors, bench pi loaded the deserialiser clocks with 62 fF, and
+       the clock-table run drove the interpolator controls from sources.
+     - Figures optimistic
+     - The lane's q outputs and clk250 are loaded by the input stages of the kit's dfxtp_1 flop. Bench pi loads the
+       deserialiser clocks with the four deserialisers and the divider. The clock-table run drives the controls
+       and rst_div through inverters.
+     - The rows of benches lane and pi on the loaded decks.
+   * - L6
+     - The datasheet claimed the retiming over plus or minus 270 ps at all three corners while RT1 was open, and
+       quoted a raw offset sigma and block powers from runs that are not in the project.
+     - Documents claimed more than was run
+     - The retiming claim is removed, and the datasheet gives the RT1 run's figures. The raw offset sigma comes
+       from bench slicer. A block power is given only where a run in the project measured it. The lane's edge
+       check and eye sample at the clock-pin crossing plus the aperture delay from the lane's own aperture run.
+     - The datasheet, sections 4.3, 5 and 10; row slicer_raw_sigma (bench slicer); the aperture run of benches
+       model and lane; row edge_errors, met at three corners; retiming_odd_edge_ss_hot.
+   * - L7
+     - Bench pi at ss_hot with temp = -40 gave 2 to 10 rising edges in 10 ns windows where 10 were due, because the
+       constant-gm bias fell to 12.9 uA and the mixers' swing with it.
+     - Clocks stop at a crossing of the specified ranges
+     - The differential buffer of L1, and a mixer bias set by a share of vdd across a res_high_po replica, so the
+       swing follows I times R (6.55 to 7.89 mV of product over five conditions).
+     - Rows pi_extra_edges_ss_cold and pi_inl_ss_cold (bench pi at ss_hot, -40 C), 0 edges and 6.25 degrees;
+       make crossed. Bench clocks at the crossings with an earlier buffer revision lost edges or missed the duty
+       limit (crossed_clocks_edges, crossed_clocks_duty).
+
+5. Review of the plan for release 2
+-----------------------------------
+
+The plan for release 2 was read against the first lane's measured figures, by hand calculation. Five faults were
+shown, and each is listed below with the fix as built and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - At tt every code of every data slicer was errorless within plus or minus 8 codes of phase, so both band ends
+       landed on codes 0 and 63 and a threshold at a DAC limit stopped bring-up. Accepting clipped bands instead put
+       a slicer nulled at code 41 six steps below h1 = 60 mV.
+     - Blocks the lock rows
+     - A band end at code 0 or 63 is beyond reach and errorless, never a fault. The middle of a tie is taken only
+       when both of its ends are in reach, and otherwise the scan visits an extension offset of plus or minus
+       14 codes, where the eye has narrowed inside the reach.
+     - Logic-bench cases p1_tall_eye and p1_null_41_h1_60.
+   * - P2
+     - Block runs of 229, 81 and 571 CPU-s and a 1304 CPU-s lane transient at each corner put the model bench at
+       14.7 and the lane bench at 36.4 CPU-min, about 245 CPU-min in all.
+     - Risk to CI on two cores
+     - The transmitter is an inline PWL, so the step grows between edges. The lane's tail ends 14 ns after the
+       last bit. The clock table runs on the clock network alone, cut from rx_lane by an awk script, on every
+       second code, with the odd codes interpolated and checked by clock_alignment.
+     - The CPU report in CI; the overruns stand in cost_model_bench and cost_lane_bench. The interpolated table
+       misses clock_alignment at tt (meander_eye:spec:clock_alignment).
+   * - P3
+     - Hanging the trim loads from the CTLE's common mode drops both trim gates by 290 to 389 mV, so code 48 falls
+       from about 70 to 16 mV and the span to about plus or minus 28 mV.
+     - Blocks dac_span
+     - The trim gates' mean is servoed to the input common mode through a replica of the loads (52 units and its
+       divider's current, equal to the 63 units of a pair of loads), with the hold capacitors on the servoed node.
+     - Bench dac prints the span beside row threshold_common_mode; row dac_span (bench slicer), 132.1, 138.0 and
+       119.6 mV. Without mismatch at ss, 1.71 V, -40 C the span is 92.5 mV (crossed_dac_span).
+   * - P4
+     - With one mixer step a word and 32 tracking words after each window, a step at 4, 8 and 12 codes costs 40, 44
+       and 48 words, and a grid of plus or minus 4, 8 and 12 codes needs 24.4 us against the 24 us time-out.
+     - Blocks the lock rows
+     - A grid of 0, plus and minus 6 and plus and minus 12 codes, the 64-word limit counted from the arrival at an
+       offset, and a budget with transit and tracking of 1952 words typical and 2265 words longest (15.6 and
+       18.1 us).
+     - Logic-bench cases scan_time_plus_200ppm and scan_time_minus_200ppm; make logic-scan-sweep (36 runs, longest
+       scan 17.78 us); the model's time in each state at three corners (benches model and lane).
+   * - P5
+     - The StrongARM has no operating point with gain, so a .noise run on it gives no input-referred noise.
+     - The stated noise is wrong
+     - .noise on the CTLE; for the slicer, .noise on a static replica of the input pair at the middle of
+       integration, integrated to 1/(2 T_int) with T_int twice the aperture delay. The model prints the method and
+       the figures.
+     - The noise run of benches model and lane (0.49 to 0.58 mV rms of slicer noise over three corners);
+       logic-bench case r2_1_null_band at the model's noise.
+
+6. Review of the changes of release 2
+-------------------------------------
+
+The findings of the review of the changes of release 2 are given in the following table.
+
+REVIEW_ROWS
