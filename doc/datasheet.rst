@@ -232,9 +232,9 @@ N-7 to N-4.
 
 The retiming of the odd edge stream at the far end of the margin scan is not met at ss_hot. The deserialiser deck
 (benches/deser.sp, ``make rt1``, schematic) was run at ss_hot with the edge clocks and both edge streams 270.5 ps
-late, which is an offset of -12 codes with 83 ps of interpolator mismatch, on the new buffers' deserialiser drivers
-and the lane's 57 fF on the clk90 and clk270 deserialiser nets. The following table gives the wrong bits of each
-stream.
+late, which is an offset of -12 codes with 83 ps of interpolator mismatch. Its clock drivers are the deserialiser
+drivers of the differential buffer, and the clk90 and clk270 deserialiser nets carry the lane's 57 fF. The
+following table gives the wrong bits of each stream.
 
 =========================  ==============  ==============  ==============  ==============
 Decision delay (ps)        Data even       Edge even       Data odd        Edge odd
