@@ -27,7 +27,7 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 ## Results
 
 Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, the differential clock
-buffers and a new CTLE split. The figures below come from the designers' single-bench runs
+buffers and a new CTLE split. The figures below come from single-bench runs
 (`signoff sim signoff/meander_eye.toml BENCH --corner CORNER`), each named by its bench in the last column, and will
 be replaced by those of the CI sign-off run. Rows of benches lane, ctle, pi, clocks, dac and slicer are schematic
 figures with estimated wire loads (no layout exists yet). Rows of benches model and logic are model figures on block
