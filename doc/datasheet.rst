@@ -300,8 +300,8 @@ Threshold at code 63 (mV)                          +135.8      +146.4      +122.
 At tt the threshold at code 48 is 67.5, 69.0 and 70.6 mV with vdd at 1.71, 1.80 and 1.89 V (bench dac with
 ``--at vdd``). The step from code 31 to 32 is short (1.96 mV at tt against a mean step of 4.3 mV), so the raw offset,
 taken half a mean step below code 32, reads about 1.2 mV low. The DAC stays monotonic. With the neutralisers the
-+h1 slicer's threshold at code 32 moves by 0.6 mV at most with the -h1 slicer's decision at tt, against about
-plus or minus 5 mV without them (operating-point bisections in the circuit of bench dac).
++h1 slicer's threshold at code 32 moves by about 0.6 mV at tt and 1.2 mV at ss_hot with the -h1 slicer's decision,
+against about plus or minus 5 mV without them (operating-point bisections in the circuit of bench dac).
 
 The design deck benches/slicer_timing.sp gives a clock-to-dec delay of 389.7 ps at tt, 537.8 ps at ss_hot and
 287.1 ps at ff_cold for a 10 mV input (schematic), and the decision latch keeps more than 150 ps of setup margin at
