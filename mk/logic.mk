@@ -21,7 +21,7 @@ require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found on P
 # ---------------------------------------------------------------- Verilator build
 verilated: $(VERILATED)/Vrx_logic__ALL.a
 
-$(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES) mk/logic.mk
+$(VERILATED)/Vrx_logic__ALL.a: $(RTL_SOURCES) mk/logic.mk | build
 	$(call require,$(VERILATOR))
 	rm -rf $(VERILATED)
 	$(VERILATOR) --cc --build --build-jobs 2 -Wall -O2 -CFLAGS -O2 -Mdir $(VERILATED) --top-module rx_logic $(RTL_SOURCES)

@@ -281,6 +281,8 @@ module threshold_engine
     localparam logic [2:0] SEARCH_UP     = 3'd3;
     localparam logic [2:0] SEARCH_DOWN   = 3'd4;
     localparam logic [2:0] SEARCH_DONE   = 3'd5;
+    localparam logic [2:0] SEARCH_UPPER  = 3'd6;
+    localparam logic [2:0] SEARCH_LOWER  = 3'd7;
     localparam int         OFFSETS       = 7;
 
     logic [3:0][2:0] phase, phase_next;
@@ -289,6 +291,7 @@ module threshold_engine
     logic [3:0][5:0] end_high, end_high_next, end_low, end_low_next, probe, safe, safe_next;
     logic [3:0]      high_found, high_found_next, low_found, low_found_next;
     logic [3:0]      band_found, band_found_next, errorless;
+    logic [3:0][5:0] center, upper, lower;
 
     // bands of data slicer d at offset index i, entry 4 * i + d
     logic       band_valid [4*OFFSETS];
@@ -303,10 +306,15 @@ module threshold_engine
     always_comb begin
         for (int d = 0; d < 4; d++) begin
             errorless[d] = !lost_sync && !dirty[counter_of(d)];
+            center[d]    = 6'((7'(cap_low[d]) + 7'(cap_high[d])) >> 1);
+            upper[d]     = 6'((7'(center[d]) + 7'(cap_high[d]) + 7'd1) >> 1);
+            lower[d]     = 6'((7'(cap_low[d]) + 7'(center[d])) >> 1);
             case (phase[d])
                 SEARCH_TOP:    probe[d] = cap_high[d];
                 SEARCH_BOTTOM: probe[d] = cap_low[d];
-                SEARCH_CENTER: probe[d] = 6'((7'(cap_low[d]) + 7'(cap_high[d])) >> 1);
+                SEARCH_CENTER: probe[d] = center[d];
+                SEARCH_UPPER:  probe[d] = upper[d];
+                SEARCH_LOWER:  probe[d] = lower[d];
                 SEARCH_UP:     probe[d] = 6'((7'(good_up[d]) + bad_up[d]) >> 1);
                 SEARCH_DOWN:   probe[d] = 6'((bad_down[d] + 7'(good_down[d])) >> 1);
                 default:       probe[d] = safe[d];
@@ -353,6 +361,18 @@ module threshold_engine
                         good_up_next[d]   = probe[d];
                         good_down_next[d] = probe[d];
                     end
+                SEARCH_UPPER:
+                    if (errorless[d]) begin
+                        good_up_next[d]   = probe[d];
+                        good_down_next[d] = probe[d];
+                        bad_down_next[d]  = 7'(center[d]);
+                    end
+                SEARCH_LOWER:
+                    if (errorless[d]) begin
+                        good_up_next[d]   = probe[d];
+                        good_down_next[d] = probe[d];
+                        bad_up_next[d]    = 7'(center[d]);
+                    end
                 SEARCH_UP:
                     if (errorless[d]) good_up_next[d] = probe[d];
                     else              bad_up_next[d]  = 7'(probe[d]);
@@ -374,7 +394,31 @@ module threshold_engine
                 SEARCH_BOTTOM:
                     if (!high_found_next[d] && !low_found_next[d])
                         phase_next[d] = SEARCH_CENTER;
+                // A narrow band can lie off the middle, so a missed middle
+                // is followed by the quarter points before the band is
+                // given up. The bisection after a quarter point is short
+                // enough that the offset's probe count does not grow.
                 SEARCH_CENTER:
+                    if (!errorless[d]) begin
+                        if (upper[d] != center[d])
+                            phase_next[d] = SEARCH_UPPER;
+                        else if (lower[d] != center[d])
+                            phase_next[d] = SEARCH_LOWER;
+                        else begin
+                            phase_next[d]      = SEARCH_DONE;
+                            band_found_next[d] = 1'b0;
+                        end
+                    end
+                SEARCH_UPPER:
+                    if (!errorless[d]) begin
+                        if (lower[d] != center[d])
+                            phase_next[d] = SEARCH_LOWER;
+                        else begin
+                            phase_next[d]      = SEARCH_DONE;
+                            band_found_next[d] = 1'b0;
+                        end
+                    end
+                SEARCH_LOWER:
                     if (!errorless[d]) begin
                         phase_next[d]      = SEARCH_DONE;
                         band_found_next[d] = 1'b0;
@@ -384,7 +428,8 @@ module threshold_engine
 
             // bisect the open ends, upper first
             if ((phase[d] == SEARCH_BOTTOM && (high_found_next[d] || low_found_next[d])) ||
-                (phase[d] == SEARCH_CENTER && errorless[d]) ||
+                ((phase[d] == SEARCH_CENTER || phase[d] == SEARCH_UPPER || phase[d] == SEARCH_LOWER) &&
+                 errorless[d]) ||
                 phase[d] == SEARCH_UP || phase[d] == SEARCH_DOWN) begin
                 if (!high_found_next[d] && bad_up_next[d] > 7'(good_up_next[d]) + 7'd1)
                     phase_next[d] = SEARCH_UP;
@@ -431,26 +476,13 @@ module threshold_engine
         cap_source[6] = 3'd4;
     end
 
-    // The band found at the previous offset on the same side bounds the
-    // search, because the eye narrows outward. Its ends are probed first at
-    // offset 0 and the inner offsets, where they are often beyond reach.
-    always_comb begin
-        for (int d = 0; d < 4; d++) begin
-            if (offset_index == 3'd0) begin
-                cap_low_next[d]  = 6'd0;
-                cap_high_next[d] = 6'd63;
-            end else begin
-                cap_low_next[d]  = band_low[4*cap_source[offset_index] + d];
-                cap_high_next[d] = band_high[4*cap_source[offset_index] + d];
-            end
-        end
-    end
-
     // A threshold scores the smaller of its two phase margins, so the codes
     // of the best score are the intersection of the bands out to it; an
     // errorless outer offset counts as the top score. The middle of that tie
     // is taken when both ends are in reach, else the tie is narrowed by the
-    // extension offsets.
+    // extension offsets. Only the slicers whose tie reaches code 0 or 63
+    // search there, inside their tie, and only when the scan is early enough
+    // to afford the extension's longest search within its time budget.
     typedef struct packed {
         logic       valid;
         logic [5:0] low;
@@ -469,8 +501,13 @@ module threshold_engine
         return a.valid && a.low != 6'd0 && a.high != 6'd63;
     endfunction
 
-    band_t [3:0] tie, tie_extended, chosen;
+    band_t [3:0] tie, chosen;
+    band_t [3:0] tie_extended;
     logic  [3:0] needs_extension, too_narrow;
+    logic [11:0] scan_count;
+
+    // the extension's longest search (1008 words) still ends by word 2350
+    localparam logic [11:0] EXTENSION_LAST_WORD = 12'd1342;
     logic  [3:0][5:0] data_threshold;
 
     // readout of one band, entry 4 * offset index + data slicer
@@ -512,6 +549,29 @@ module threshold_engine
             too_narrow[d]      = !band_valid[d] || 7'(band_high[d]) - 7'(band_low[d]) + 7'd1 < min_codes;
             data_threshold[d]  = 6'((7'(chosen[d].low) + 7'(chosen[d].high)) >> 1);
             ties[d]            = {chosen[d].high, chosen[d].low};
+        end
+    end
+
+    // The band found at the previous offset on the same side bounds the
+    // search, because the eye narrows outward. Its ends are probed first at
+    // offset 0 and the inner offsets, where they are often beyond reach.
+    // Only the overlap with the tie counts further out, so the inner tie
+    // bounds the search at the outer offsets and the tie at the extension.
+    always_comb begin
+        for (int d = 0; d < 4; d++) begin
+            if (offset_index == 3'd0) begin
+                cap_low_next[d]  = 6'd0;
+                cap_high_next[d] = 6'd63;
+            end else if (offset_index >= 3'd5) begin
+                cap_low_next[d]  = tie[d].low;
+                cap_high_next[d] = tie[d].high;
+            end else if (offset_index >= 3'd3) begin
+                cap_low_next[d]  = level_inner[d].low;
+                cap_high_next[d] = level_inner[d].high;
+            end else begin
+                cap_low_next[d]  = band_low[4*cap_source[offset_index] + d];
+                cap_high_next[d] = band_high[4*cap_source[offset_index] + d];
+            end
         end
     end
 
@@ -595,6 +655,7 @@ module threshold_engine
             walks        <= '0;
             offset       <= '0;
             offset_index <= '0;
+            scan_count   <= '0;
             phase        <= {4{SEARCH_DONE}};
             cap_low      <= '0;
             cap_high     <= '0;
@@ -625,6 +686,8 @@ module threshold_engine
         end else begin
             null_done <= 1'b0;
             scan_done <= 1'b0;
+            if (scanning && scan_count != 12'hFFF)
+                scan_count <= scan_count + 12'd1;
 
             if (abort) begin
                 run_state   <= RUN_IDLE;
@@ -652,6 +715,7 @@ module threshold_engine
                 sync_words <= '0;
                 for (int n = 0; n < 4 * OFFSETS; n++)
                     band_valid[n] <= 1'b0;
+                scan_count <= '0;
                 failed     <= 1'b0;
                 fail_cause <= CAUSE_NONE;
                 for (int d = 0; d < 4; d++)
@@ -722,6 +786,10 @@ module threshold_engine
                             bad_up[d]   <= 7'(cap_high_next[d]) + 7'd1;
                             bad_down[d] <= 7'(cap_low_next[d]) - 7'd1;
                             if (offset_index != 3'd0 && !band_valid[4*cap_source[offset_index] + d])
+                                phase[d] <= SEARCH_DONE;
+                            else if (offset_index >= 3'd3 && !level_inner[d].valid)
+                                phase[d] <= SEARCH_DONE;
+                            else if (offset_index >= 3'd5 && !needs_extension[d])
                                 phase[d] <= SEARCH_DONE;
                             else
                                 phase[d] <= offset_index <= 3'd2 ? SEARCH_TOP : SEARCH_CENTER;
@@ -802,7 +870,8 @@ module threshold_engine
                             if (!offset_finished) begin
                                 offset    <= grid[offset_index];
                                 run_state <= RUN_MOVE;
-                            end else if (offset_index == 3'd4 && needs_extension != '0 && extension_offset != '0) begin
+                            end else if (offset_index == 3'd4 && needs_extension != '0 && extension_offset != '0 &&
+                                         scan_count <= EXTENSION_LAST_WORD) begin
                                 offset_index <= 3'd5;
                                 run_state    <= RUN_BEGIN;
                             end else if (offset_index == 3'd4 || offset_index == 3'd6)

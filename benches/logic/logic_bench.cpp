@@ -6,6 +6,7 @@
 #include "scan_rule.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <functional>
@@ -305,6 +306,33 @@ Outcome fault_case(const sim::Blocks& blocks, sim::Knobs k, const std::vector<in
     return o;
 }
 
+// Main cursor and h1 of the transmitted pulse, parity 0, mV.
+std::pair<double, double> pulse_cursors(const sim::Blocks& blocks, const sim::Knobs& k) {
+    sim::Model m(blocks, k);
+    auto& tx = m.link().transmitter();
+    const auto& pulse = tx.pulse(0);
+    size_t peak = std::max_element(pulse.begin(), pulse.end()) - pulse.begin();
+    size_t next = peak + size_t(std::lround(tx.ui_ps() / tx.step_ps()));
+    return {1e3 * pulse[peak], next < pulse.size() ? 1e3 * pulse[next] : 0};
+}
+
+// Bring-up on a strong h1 against the scan budget and lock: every grid
+// offset can need bisection while another slicer's tie reaches a code limit.
+Outcome budget_case(const sim::Blocks& blocks, sim::Knobs k) {
+    auto [main_mv, h1_mv] = pulse_cursors(blocks, k);
+    sim::Model m(blocks, k);
+    LockRun r = bring_up(m);
+    run_words(m, 2000);
+    long errors = error_sum(m), bits = bits_checked(m);
+    Outcome o = scan_time_case(r);
+    o.pass = o.pass && r.lock_us <= lock_limit_us && m.locked() && errors == 0 && bits > 20000;
+    o.figure = format("h1 %.1f of %.1f mV (%.1f%%); ", h1_mv, main_mv, 100 * h1_mv / main_mv) +
+               format("lock %.2f us, %.0f errors in %.0f bits; ", r.lock_us, double(errors), double(bits)) +
+               o.figure;
+    if (!r.locked) o.figure += format("; state %.0f cause %.0f", m.state(), m.fault_cause());
+    return o;
+}
+
 Outcome relock_case(const sim::Blocks& blocks) {
     sim::Model m(blocks, knobs_with_seed(21));
     LockRun r = bring_up(m);
@@ -494,6 +522,25 @@ int main(int argc, char** argv) {
              sim::Knobs k = knobs_with_seed(92);
              k.amplitude = 1.6;
              return eye_case(blocks, k, 1, "amplitude 1.6", true);
+         }},
+        {"p4_budget_null_54_44", [&] {
+             sim::Knobs k = knobs_with_seed(62);
+             k.amplitude = 0.55;
+             k.h1_mv = 40;
+             k.null_code[0] = 54;
+             k.null_code[3] = 44;
+             k.ppm = 200;
+             k.dcd = 0.05;
+             return budget_case(blocks, k);
+         }},
+        {"p4_budget_h1_15pct", [&] {
+             sim::Knobs k = knobs_with_seed(203);
+             k.amplitude = 0.8;
+             k.null_code = {35, 26, 37, 33, -1, -1, -1, -1};
+             k.ppm = 200;
+             k.dcd = 0.05;
+             k.h1_mv = 0.15 * pulse_cursors(blocks, k).first;
+             return budget_case(blocks, k);
          }},
         {"p1_null_41_h1_60", [&] {
              sim::Knobs k = knobs_with_seed(62);
