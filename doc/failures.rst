@@ -307,6 +307,21 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        the integrator needed about 260 words to absorb 200 ppm before the vote balance could pass.
      - The integral shift is 10 in acquisition and run and 12 while scanning (GAINS[15:12]); acquisition then took
        1.5 and 2.0 us at +200 and -200 ppm.
+   * - Threshold scan budget, attempt 1: 21.50 us against the 20 us budget with h1 at 14 % of the main cursor
+       (swing 0.8, null codes 35, 26, 37 and 33, +200 ppm, 5 % DCD, seed 203), and the 24 us time-out (cause 6, no
+       lock at 40 us) with h1 at 28 %, data_even_p nulled at code 54 and data_odd_m at 44 (swing 0.55, seed 62).
+       Model at tt, with the earlier version of the lane bench's tt block data
+     - One slicer's tie could reach code 63, so that all four slicers visited the extension offsets in full, while
+       another slicer still bisected its band at 0, 6 and 12 codes. The slicers share every visit, so the longest
+       scan was 273 + 2 x 508 + 2 x 488 + 2 x 378 = 3021 words (24.2 us). The block data of the logic bench had too
+       little h1 to show it.
+     - Only the slicers whose tie reaches a code limit search at plus and minus 14 codes, inside that tie, and only
+       when the scan has used at most 1342 words, so the longest scan is 1342 + 2 x 504 = 2350 words (18.8 us at
+       -200 ppm). A failed middle probe is followed by the quarter points. The two runs then took 13.86 and
+       17.03 us and locked with 0 errors in 32000 bits. Over 440 seeded runs of the same two kinds the longest
+       scan was 17.89 us and every run locked, but 214 runs ended with a tie at a code limit because the extension
+       could no longer start. The logic_bench cases p4_budget_h1_15pct and p4_budget_null_54_44 (model,
+       tests/cases/model_tt) took 13.02 and 15.46 us, and logic_bench met 0 failures of 19.
 
 9. Slicer pair, trim reference and benches
 ------------------------------------------
