@@ -315,6 +315,18 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        another slicer still bisected its band at 0, 6 and 12 codes. The slicers share every visit, so the longest
        scan was 273 + 2 x 508 + 2 x 488 + 2 x 378 = 3021 words (24.2 us). The block data of the logic bench had too
        little h1 to show it.
+     - See attempts 2 and 3.
+   * - Threshold scan budget, attempt 2: the outer level moved to plus and minus 14 codes, in place of 12, whenever a
+       tie of the inner level reached code 0 or 63 (model, tests/cases/model_tt). The two runs above took 14.10
+       and 17.29 us, but logic_bench met 5 failures of 19
+     - On this block data the eye is taller than the DAC's reach out to 6 codes in nearly every run, so the outer
+       level moved to 14 codes every time. The odd path had no band at +14 codes in the wide-eye case (2 of 4
+       slicers scored at the scan limit), and stays at 14 codes lasted 91 to 93 words, beyond the bench's 90 (four
+       cases). A return to 12 codes for the slicers left without a band at 14 codes, when the scan was early
+       enough, gave 7 failures of 19, among them three threshold cases 3 to 5 steps from the rule.
+     - Not kept. See attempt 3.
+   * - Threshold scan budget, attempt 3 (met)
+     - The extension offsets must stay after the outer ones, and the scan cannot afford both in full.
      - Only the slicers whose tie reaches a code limit search at plus and minus 14 codes, inside that tie, and only
        when the scan has used at most 1342 words, so the longest scan is 1342 + 2 x 504 = 2350 words (18.8 us at
        -200 ppm). A failed middle probe is followed by the quarter points. The two runs then took 13.86 and
