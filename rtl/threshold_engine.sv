@@ -525,17 +525,27 @@ module threshold_engine
         return found;
     endfunction
 
-    band_t [3:0] level_inner, level_outer;
+    band_t [3:0] level_inner, level_outer, one_side;
+
+    // Codes tied at the inner score are told apart by the larger of their
+    // two phase margins: where only one outer band meets the inner tie, the
+    // tie shrinks to that overlap. The bands are measured already, so the
+    // scan takes no longer.
+    band_t [3:0] outer_plus, outer_minus;
 
     always_comb begin
         for (int d = 0; d < 4; d++) begin
             level_inner[d] = meet(meet(band_at(0, d), band_at(1, d)), band_at(2, d));
             level_outer[d] = meet(meet(level_inner[d], band_at(3, d)), band_at(4, d));
+            outer_plus[d]  = meet(level_inner[d], band_at(3, d));
+            outer_minus[d] = meet(level_inner[d], band_at(4, d));
+            one_side[d]    = outer_plus[d].valid && !outer_minus[d].valid ? outer_plus[d]
+                             : outer_minus[d].valid && !outer_plus[d].valid ? outer_minus[d] : level_inner[d];
             if (level_outer[d].valid) begin
                 tie[d]    = level_outer[d];
                 scores[d] = 2'd2;
             end else if (level_inner[d].valid) begin
-                tie[d]    = level_inner[d];
+                tie[d]    = one_side[d];
                 scores[d] = 2'd1;
             end else begin
                 tie[d]    = band_at(0, d);

@@ -22,9 +22,16 @@ int main() {
     CHECK(threshold(grid(b0, p6, m6, p12, m12)) == 31);
     CHECK(threshold(grid(b0, m6, p6, m12, p12)) == 31);
 
-    // an outer side without a band scores the inner level
-    CHECK(threshold(grid(b0, p6, m6, Band{}, m12)) == 30);
-    CHECK(threshold(grid(b0, p6, m6, m12, Band{})) == 30);
+    // an outer side without a band scores the inner level, and the other
+    // outer band picks the codes of that score
+    CHECK(threshold(grid(b0, p6, m6, Band{}, m12)) == 33);
+    CHECK(threshold(grid(b0, p6, m6, m12, Band{})) == 33);
+    CHECK(threshold(grid(b0, p6, m6, Band{}, Band{true, 14, 20})) == 17);
+    CHECK(threshold(grid(b0, p6, m6, Band{true, 14, 20}, Band{})) == 17);
+    // an even path late in the eye (model, tests/cases/model_tt)
+    Band full{true, 0, 63};
+    CHECK(threshold(grid(full, Band{true, 2, 57}, full, Band{}, Band{true, 25, 57})) == 41);
+    CHECK(threshold(grid(full, full, Band{true, 2, 57}, Band{true, 25, 57}, Band{})) == 41);
 
     // outer bands that miss each other score the inner level too
     CHECK(threshold(grid(b0, p6, m6, Band{true, 10, 20}, Band{true, 30, 40})) == 30);

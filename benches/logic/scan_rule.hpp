@@ -29,9 +29,10 @@ inline Band meet(const Band& a, const Band& b) {
 
 inline bool in_reach(const Band& b) { return b.valid && b.low > 0 && b.high < 63; }
 
-// The best score is the widest grid level whose bands all overlap. The
-// middle of that tie is taken when both ends are in reach, else of its
-// overlap with the extension bands when that is in reach.
+// The best score is the widest grid level whose bands all overlap. An inner
+// tie that meets only one outer band shrinks to that overlap. The middle of
+// the tie is taken when both ends are in reach, else of its overlap with the
+// extension bands when that is in reach.
 inline int threshold(const std::vector<Band>& bands) {
     if (bands.size() != offsets) throw std::invalid_argument("scan_rule: seven bands expected");
     for (const Band& b : bands)
@@ -40,6 +41,10 @@ inline int threshold(const std::vector<Band>& bands) {
     Band inner = meet(meet(bands[0], bands[1]), bands[2]);
     Band outer = meet(meet(inner, bands[3]), bands[4]);
     Band tie = outer.valid ? outer : inner.valid ? inner : bands[0];
+    if (!outer.valid && inner.valid) {
+        Band plus = meet(inner, bands[3]), minus = meet(inner, bands[4]);
+        if (plus.valid != minus.valid) tie = plus.valid ? plus : minus;
+    }
     if (tie.valid && !in_reach(tie)) {
         Band narrowed = meet(meet(tie, bands[5]), bands[6]);
         if (in_reach(narrowed)) tie = narrowed;
