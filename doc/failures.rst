@@ -334,6 +334,37 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        scan was 17.89 us and every run locked, but 214 runs ended with a tie at a code limit because the extension
        could no longer start. The logic_bench cases p4_budget_h1_15pct and p4_budget_null_54_44 (model,
        tests/cases/model_tt) took 13.02 and 15.46 us, and logic_bench met 0 failures of 19.
+   * - Even path's h1, attempt 1: with the typical block data made again on the present design (h1 about 15 % of
+       the main cursor, trim DAC from about -135 to +142 mV), the model found 2.2 mV against the even path's di-bit
+       h1 of 40.2 mV (an error of -9.4 DAC steps), and 46.5 against 38.4 mV on the odd path. logic_bench met 2
+       failures of 19 (model, tests/cases/model_tt)
+     - The even eye is closed at +12 codes at the held phases but still open at -14 codes, so the even slicers
+       scored the inner level. Their bands at 0 and -6 codes ran from code 0 to 63, so the inner tie was the +6
+       band alone, 2 to 57 for data_even_p and 3 to 54 for data_even_m (typical case, seed 91). At +6 codes the two
+       conditioned eyes are centred within four codes of the null code 32, so both thresholds came to codes 29 and
+       28. The band at -12 codes, 25 to 57 and 3 to 37, was measured but not used. Neither a tie clipped at plus
+       and minus 12 codes nor a band made errorless by too few counts was found: every band of the scan was
+       no wider than the model's bands at its held phases.
+     - Codes tied at the inner level are told apart by the larger of their two phase margins, so an inner tie that
+       meets only one outer band shrinks to that overlap (rtl/threshold_engine.sv, benches/logic/scan_rule.hpp,
+       tests/test_scan_rule.cpp). No probe is added. The model then found 37.7 mV against the run's di-bit h1 of
+       44.5 mV on the even path (-1.5 steps) and 46.5 against 42.6 mV on the odd path (+0.9 steps). Over 108
+       seeded runs (9 swings, plus and minus 200 ppm, 0 and 5 % DCD, seed offsets 0 to 2) the longest scan was
+       17.86 us before and after, and every run locked. logic_bench still met 2 failures of 19, listed below.
+   * - dcd_5pct_thresholds: data_odd_m at code 18 against 15 from the rule, 3 steps outside (model,
+       tests/cases/model_tt, after the fix above)
+     - The odd -h1 slicer's tie at the outer level runs from code 0 to 37, and the extension offsets were not
+       searched because the scan had used more than 1342 words by then (1822 words in all). The rule on the
+       model's eye takes the extension bands, 6 to 48 and 0 to 24.
+     - Not fixed. With the extension allowed up to word 2000 the case passed, but the scan took 2669 words
+       (21.4 us) and a stay away from offset 0 lasted 92 words at -200 ppm, beyond the 20 us budget and the 90 words of
+       the bench. The row scan_extension of the pending list covers it.
+   * - r2_3_wide_eye: 2 of 4 data slicers scored at the scan limit (model, tests/cases/model_tt)
+     - data_even_p and data_even_m have no band at +12 codes, in the scan and in the model's eye at every held
+       phase, while the odd path is open at plus and minus 14 codes. The even eye is centred at negative offsets, so
+       no threshold of the even path has 12 codes of margin on both sides.
+     - Not fixed in the logic. The one data interpolator places both paths, so the offset between the even and
+       odd eyes must be removed in the clocks or the slicers' timing.
 
 9. Slicer pair, trim reference and benches
 ------------------------------------------
