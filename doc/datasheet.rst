@@ -381,35 +381,82 @@ and the stored frequency keeps moving p.
 6.4 Threshold scan
 ~~~~~~~~~~~~~~~~~~
 
-At each offset of a grid of data-phase offsets (0, plus and minus 6, plus and minus 12 codes) all four data slicers
-search their errorless band at once, each on the checker's counter of its own path and previous bit. A probe holds
-its codes for 4 flush words and counts 16 words, 21 words in all. At a non-zero offset at most 64 words are spent
-from the arrival, and 32 words of tracking at offset 0 follow before the next visit. The band found at one offset
-bounds the search at the next offset out.
+The scan sets the four data thresholds from the checker's error counters. At each offset of a grid of data-phase
+offsets (0, plus and minus 6, plus and minus 12 codes) all four data slicers search their errorless band at once,
+each on the counter of its own path and previous bit. At offset 0 and plus and minus 6 a search probes first the
+ends of the band found at the previous offset on the same side (codes 0 and 63 at offset 0), because there they are
+often beyond reach. At the outer offsets the search is bounded by the slicer's tie of the inner level, because only
+its overlap with that tie counts, and the middle is probed first. When the middle probe fails, the upper and then the
+lower quarter point are probed before the band is given up, because a narrow band can lie off the middle. An open end
+is then bisected. The band found at an offset bounds the search at the next offset out, because the eye narrows
+outward.
 
-A threshold is scored by the smaller of its two phase margins about offset 0, and an errorless outer offset counts
-as the top score. The codes of the best score are the overlap of the bands out to that offset, and the middle of
-that tie is taken when both of its ends are in reach. A band end at code 0 or 63 is beyond reach and errorless,
-never a fault. When a tie reaches code 0 or 63, the scan visits the extension offset (plus and minus 14 codes),
-where the eye has narrowed inside the reach. Each edge slicer pair then takes half the lift of the data pair that
-is steered by the same bit, relative to its own null code.
+A probe holds its codes for 4 flush words and counts 16 words, one word more for its update, 21 words in all. At a
+non-zero offset at most 64 words are spent from the arrival at the offset, so three probes fit, and 32 words of
+tracking at offset 0 follow before the next visit. The interpolator moves one code a word, so each visit also pays
+the transit out and back. During the scan the checker counts only the first wrong bit of a burst and does not
+resynchronise.
 
-A visit at offset o costs 2|o| words of transit, up to 63 words of probes, 32 words of tracking and about three
-words of state changes. The scan's budget for the default settings is given below in words.
+A threshold is scored by the smaller of its two phase margins about offset 0, on the grid, so an errorless outer
+offset counts as the top score, at least 12 codes. The codes of the best score are the overlap of the bands out to
+that offset, and the middle of that tie is taken when both of its ends are in reach. A band end at code 0 or 63 is
+beyond reach and errorless, never a fault. When the tie of a slicer reaches code 0 or 63, the scan visits the
+extension offset (plus and minus 14 codes), where the eye has narrowed inside the reach, and takes the middle of the
+tie's overlap with those bands if that lies in reach. Only the slicers with such a tie search there, inside their
+tie. The extension starts only when the scan has used at most 1342 words, so that its longest search (1008 words)
+still ends by word 2350. A later scan keeps the tie at the code limit, whose every code is errorless out to plus and
+minus 12 codes, and flags the slicer in SCAN_RESULT. A slicer whose band at offset 0 is missing or narrower than
+three codes is a fault (cause 5).
+
+Each edge slicer pair then takes half the lift of the data pair that is steered by the same bit: the even edge
+pair follows the odd data pair, the odd edge pair the even data pair, each relative to its own null code.
+
+The scan's budget is given below in words for the default settings. A visit at offset o costs 2|o| words of
+transit, up to 63 words of probes and 32 words of tracking, with about three words of state changes. The quarter
+probes keep every offset within the probe counts given, because the bisection that follows a quarter point spans a
+quarter of the band.
 
 =================  ===================================================  ==============  ==================
 Offset             Probes                                               Typical eye     Longest search
 =================  ===================================================  ==============  ==================
-0                  both ends beyond reach: 2, else up to 13             42              273
-+6 and -6          both ends beyond reach: 2 each, else up to 13 each   2 x 89          2 x 508
+0                  both ends beyond reach: 2; else up to 13             42              273
++6 and -6          both ends beyond reach: 2 each; else up to 13 each   2 x 89          2 x 508
 +12 and -12        middle, then bisection of both ends, up to 12 each   2 x 488         2 x 488
-+14 and -14        only when a tie reaches code 0 or 63, up to 9 each   2 x 378         not visited
-Total                                                                   1952 (15.6 us)  2265 (18.1 us)
++14 and -14        tie at code 0 or 63, by word 1342: up to 12 each     2 x 378         2 x 504
+Total                                                                   1952 (15.6 us)  2350 (18.8 us)
 =================  ===================================================  ==============  ==================
 
-The typical column is an eye taller than the DAC's reach out to plus and minus 6 codes, whose tie at 12 codes still
-reaches a code limit. The longest search is an eye inside the reach at every offset. Both fit the 20 us budget. At
-200 ppm the stored frequency moves p by about one code every ten words, and those steps merge with the scan's own.
+The typical column is an eye taller than the DAC's reach out to plus and minus 6 codes whose tie at 12 codes still
+reaches a code limit, so the extension is visited. Without the extension the longest search is 2265 words, an eye
+inside the reach at every offset. With it, the scan has used at most 1342 words when the extension starts, so the
+longest scan is 1342 + 2 x 504 = 2350 words, 18.80 us at -200 ppm, against the 20 us budget and the 24 us time-out
+(3000 words). The wait for the checker at the start of the scan is not counted, because the checker is normally in
+step when acquisition passes. At plus or minus 200 ppm the stored frequency moves p by about one code every ten
+words, and those steps merge with the scan's own, so the budget holds.
+
+The scan times below were measured on the model at tt, and every run locked with 0 errors in 32000 bits after lock.
+The first two rows are logic_bench cases on tests/cases/model_tt. The sweeps used the typical block data of the lane
+bench's tt runs in their earlier version, with seeded swings, plus and minus 200 ppm, 0 and 5 % duty-cycle
+distortion and null codes.
+
+==========================================================================  ====  ============  ============
+Run (model, tt)                                                             Runs  Longest scan  Extension
+==========================================================================  ====  ============  ============
+p4_budget_h1_15pct: h1 14.5 % of main, null codes 35, 26, 37, 33            1     13.02 us      not needed
+p4_budget_null_54_44: h1 22.6 %, data_even_p at code 54, data_odd_m at 44   1     15.46 us      not needed
+h1 15 to 19 % of main, null codes 17 to 46, swing 0.4 to 0.8                240   17.89 us      not started
+h1 of 20 to 50 mV, data_even_p nulled at 54 to 60, swing 0.45 to 0.55       200   17.89 us      not started
+==========================================================================  ====  ============  ============
+
+In 214 of the 440 sweep runs a slicer's tie still reached a code limit at the end, because the scan had used more
+than 1342 words before the extension could start.
+
+Thresholds tied at the inner level are told apart by the larger of their two phase margins, and when only one of the
+outer bands overlaps the inner tie, the tie shrinks to that overlap. This uses bands already measured and adds no
+probe. It was added when the even path's eye on the present typical block data closed at +12 codes while it stayed
+open at -14, so both even slicers scored only the inner level and the tie of the +6 band alone put the found h1 near
+0 mV (model at tt, build/bin/model on tests/cases/model_tt). The even path's found h1 is now 37.7 mV against 44.5 mV
+in its di-bit responses, and the odd path's 46.5 against 42.6 mV.
 
 6.5 Checker
 ~~~~~~~~~~~
