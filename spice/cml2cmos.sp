@@ -3,13 +3,25 @@
 * ============================================================================
 .subckt cml2cmos inp inn ibias out outb outd outdb vdd vss
 
+* ---------------------------------------------------------------- gain stage
+* The mixer's swing is smallest between the quadrants at ss_hot (0.28 Vppd at
+* code 8), too little to switch the differential stage, so a resistor-loaded
+* pair doubles it first. Its tail comes from the mixer reference, so its swing
+* holds over the corners as the mixer's does, and its output sits near the
+* mixer's common mode.
+xgain_tail  gain_tail ibias vss       vss sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 200 uA, as xtail
+xgain_p     gain_n    inp   gain_tail vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ short for gm, gain near 2.5
+xgain_n     gain_p    inn   gain_tail vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xgain_p
+xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=1 l=5                                                    $ 2 kohm with its head, 0.4 V swing
+xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=1 l=5                                                    $ as xgain_load_p
+
 * ---------------------------------------------------------------- differential stage
 * One pair steers the tail, and each stage node is sourced by a PMOS copy of
 * one side's current and sunk by an NMOS copy of the other's, so stage_p and
 * stage_n swing rail to rail in opposite directions from the same crossing.
 xtail   tail    ibias   vss  vss sky130_fd_pr__nfet_01v8 w=20 l=1   ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 200 uA, 10x the mixer's reference device
-xpair_p drain_p inp     tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ large for matching, the crossing sets the duty cycle
-xpair_n drain_n inn     tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xpair_p
+xpair_p drain_p gain_p  tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ large for matching, the crossing sets the duty cycle
+xpair_n drain_n gain_n  tail vss sky130_fd_pr__nfet_01v8 w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ as xpair_p
 
 * side currents
 xdiode_p drain_p drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ wide, keeps the pair's drains high at ss
