@@ -468,6 +468,21 @@ seeded samples, schematic.
      - A 0.35 V reference and a source follower of 20/0.5 um in weak inversion, which left about 17 mV. The product
        of current and load resistance still moves by several percent over the corners, because the replica and the
        mixer loads differ in width and the reference follows vdd.
+   * - Clocks lost about half their edges at ss_hot with the mixers held between quadrants, row
+       clock_edges_held, attempt 1 (benches/clock_buffer.sp run to 100 ns, and bench clocks run to 60 ns,
+       schematic)
+     - At code 8 the mixer gave only 0.280 Vppd at the buffer's input at ss_hot (0.434 Vppd at tt), because the
+       phasors' rounding slows there and the sum of I and Q is smallest halfway between the quadrants. The
+       differential stage, whose tail follows the mixer reference down to about 161 uA, then swung its nodes only
+       from 0.35 to 1.37 V, and the cross-coupled pair with the duty-cycle loop held the restoring stage. clk0 gave
+       50 rising edges in 100 ns, in a repeated pattern of a 0.8 ns and a 3.2 ns period from 11 ns on. Bench pi
+       did not see it, because it settles only 5 ns a step and the stall builds after 6 to 11 ns.
+     - A pair with 2 kohm res_high_po loads and a 200 uA tail from the mixer reference ahead of the differential
+       stage, so its swing holds over the corners as the mixer's does and its output sits near the mixer's common
+       mode. Bench clock_edges holds both mixers at codes 8 and 24 for 100 ns and counts rising edges from 20 to
+       100 ns. With the old buffer at ss_hot it counted 16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270).
+       With the gain stage it counts 80 of 80 on every clock at tt, ss_hot, ss at -40 C and ff_cold (signoff sim,
+       schematic), and row clock_edges_held is met.
 
 12. Equalisation split and crossed corners
 -------------------------------------------
