@@ -1,4 +1,4 @@
-clock_edges: both mixers held between quadrants into their clock buffers, edges counted over 100 ns
+clock_edges: both mixers held between quadrants into their clock buffers, edges counted over 80 ns
 * ============================================================================
 * clock_edges.sp  missing or extra buffer edges at held mid-quadrant codes
 * ============================================================================
@@ -65,30 +65,42 @@ xload_d270   clk270_deser 0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 .ic v(xbuf_data.mean_p)={vdd/2} v(xbuf_data.mean_n)={vdd/2}
 .ic v(xbuf_edge.mean_p)={vdd/2} v(xbuf_edge.mean_n)={vdd/2}
 .save v(vdd) v(clk0) v(clk90) v(clk180) v(clk270)
-.tran 5p 100n
+.tran 5p 101n
 
 .control
 run
 
-* rising crossings of each slicer clock from 20 to 100 ns, where a clean
-* 1 GHz clock gives exactly 80
+* Rising crossings of each slicer clock from 20.5 to 100.5 ns, where a clean
+* 1 GHz clock gives exactly 80. Each crossing is interpolated between its two
+* points, so an edge near a window end is not moved across it by the step.
 let half_vdd = v(vdd)[0]/2
 let points = length(time)
-let after = time[1,points-1]
-let window = after ge 20n
+let t0 = time[0,points-2]
+let t1 = time[1,points-1]
 let expected = 80
 
-let high = v(clk0) gt half_vdd
-let rises = (high[1,points-1] gt high[0,points-2]) and window
+let v0 = v(clk0)[0,points-2]
+let v1 = v(clk0)[1,points-1]
+let crossing = t0 + (half_vdd - v0)*(t1 - t0)/(v1 - v0 + (v1 eq v0))
+let rises = (v0 le half_vdd) and (v1 gt half_vdd) and (crossing ge 20.5n) and (crossing lt 100.5n)
 let clk0_rises = floor(mean(rises)*length(rises) + 0.5)
-let high = v(clk90) gt half_vdd
-let rises = (high[1,points-1] gt high[0,points-2]) and window
+
+let v0 = v(clk90)[0,points-2]
+let v1 = v(clk90)[1,points-1]
+let crossing = t0 + (half_vdd - v0)*(t1 - t0)/(v1 - v0 + (v1 eq v0))
+let rises = (v0 le half_vdd) and (v1 gt half_vdd) and (crossing ge 20.5n) and (crossing lt 100.5n)
 let clk90_rises = floor(mean(rises)*length(rises) + 0.5)
-let high = v(clk180) gt half_vdd
-let rises = (high[1,points-1] gt high[0,points-2]) and window
+
+let v0 = v(clk180)[0,points-2]
+let v1 = v(clk180)[1,points-1]
+let crossing = t0 + (half_vdd - v0)*(t1 - t0)/(v1 - v0 + (v1 eq v0))
+let rises = (v0 le half_vdd) and (v1 gt half_vdd) and (crossing ge 20.5n) and (crossing lt 100.5n)
 let clk180_rises = floor(mean(rises)*length(rises) + 0.5)
-let high = v(clk270) gt half_vdd
-let rises = (high[1,points-1] gt high[0,points-2]) and window
+
+let v0 = v(clk270)[0,points-2]
+let v1 = v(clk270)[1,points-1]
+let crossing = t0 + (half_vdd - v0)*(t1 - t0)/(v1 - v0 + (v1 eq v0))
+let rises = (v0 le half_vdd) and (v1 gt half_vdd) and (crossing ge 20.5n) and (crossing lt 100.5n)
 let clk270_rises = floor(mean(rises)*length(rises) + 0.5)
 
 let edge_errors = abs(clk0_rises - expected) + abs(clk90_rises - expected) + abs(clk180_rises - expected) + abs(clk270_rises - expected)

@@ -479,10 +479,23 @@ seeded samples, schematic.
        did not see it, because it settles only 5 ns a step and the stall builds after 6 to 11 ns.
      - A pair with 2 kohm res_high_po loads and a 200 uA tail from the mixer reference ahead of the differential
        stage, so its swing holds over the corners as the mixer's does and its output sits near the mixer's common
-       mode. Bench clock_edges holds both mixers at codes 8 and 24 for 100 ns and counts rising edges from 20 to
-       100 ns. With the old buffer at ss_hot it counted 16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270).
-       With the gain stage it counts 80 of 80 on every clock at tt, ss_hot, ss at -40 C and ff_cold (signoff sim,
-       schematic), and row clock_edges_held is met.
+       mode. Its input devices are 2/0.15 um (see the next entry). Bench clock_edges holds both mixers at codes 8
+       and 24 for 100 ns and counts rising edges from 20.5 to 100.5 ns. With the old buffer at ss_hot it counted
+       16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270). Figures with the gain stage are in the report of
+       the clocking work and in the pending list where a row is open.
+   * - Half-period error of 15.6 to 24.5 ps at tt with a gain stage of 6/0.15 um pairs (bench clocks, 5 seeded
+       samples, schematic)
+     - The larger swing steepens the differential stage's crossings, so the duty-cycle loop's trim current moves
+       the edges less, and the edge buffer at code 24 was left with about 20 ps between clk90 and clk270. clk0
+       and clk180 stayed within 13 ps.
+     - Input devices of 2/0.15 um. Over the first 4 seeded samples at tt the half-period error was 6.6 to 11.8 ps
+       and the duty error 8.5 to 20.0 ps, against 4.3 to 5.7 ps and 6.1 to 29.1 ps for the buffer without the
+       gain stage (bench clocks, schematic, drain areas of the wider device in that run).
+   * - Bench clock_edges counted 81 rising edges of clk0 at ss at -40 C
+     - The window ran from 20 to 100 ns on the sample after each crossing, and clk0 crossed 2.5 ps after each
+       whole nanosecond, so the edge at 100 ns was counted as well as the one at 20 ns.
+     - Each crossing is interpolated between its two points and counted in a half-open window from 20.5 to
+       100.5 ns, with the run taken to 101 ns.
 
 12. Equalisation split and crossed corners
 -------------------------------------------

@@ -6,12 +6,12 @@
 * ---------------------------------------------------------------- gain stage
 * The mixer's swing is smallest between the quadrants at ss_hot (0.28 Vppd at
 * code 8), too little to switch the differential stage, so a resistor-loaded
-* pair doubles it first. Its tail comes from the mixer reference, so its swing
+* pair amplifies it first. Its tail comes from the mixer reference, so its swing
 * holds over the corners as the mixer's does, and its output sits near the
 * mixer's common mode.
 xgain_tail  gain_tail ibias vss       vss sky130_fd_pr__nfet_01v8 w=20 l=1    ad=5.8  as=5.8  pd=40.58 ps=40.58  $ 200 uA, as xtail
-xgain_p     gain_n    inp   gain_tail vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ short for gm, gain near 2.5
-xgain_n     gain_p    inn   gain_tail vss sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as xgain_p
+xgain_p     gain_n    inp   gain_tail vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ low gain, more leaves the duty-cycle loop short of range
+xgain_n     gain_p    inn   gain_tail vss sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ as xgain_p
 xgain_load_p vdd gain_p vss sky130_fd_pr__res_high_po w=1 l=5                                                    $ 2 kohm with its head, 0.4 V swing
 xgain_load_n vdd gain_n vss sky130_fd_pr__res_high_po w=1 l=5                                                    $ as xgain_load_p
 
