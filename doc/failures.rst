@@ -481,8 +481,8 @@ seeded samples, schematic.
        stage, so its swing holds over the corners as the mixer's does and its output sits near the mixer's common
        mode. Its input devices are 2/0.15 um (see the next entry). Bench clock_edges holds both mixers at codes 8
        and 24 for 100 ns and counts rising edges from 20.5 to 100.5 ns. With the old buffer at ss_hot it counted
-       16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270). Figures with the gain stage are in the report of
-       the clocking work and in the pending list where a row is open.
+       16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270). With the gain stage it counts 80 of 80 on every
+       clock at tt, ss_hot, ss at -40 C and ff_cold (signoff sim, schematic), and row clock_edges_held is met.
    * - Half-period error of 15.6 to 24.5 ps at tt with a gain stage of 6/0.15 um pairs (bench clocks, 5 seeded
        samples, schematic)
      - The larger swing steepens the differential stage's crossings, so the duty-cycle loop's trim current moves
