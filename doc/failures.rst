@@ -483,6 +483,9 @@ seeded samples, schematic.
        and 24 for 100 ns and counts rising edges from 20.5 to 100.5 ns. With the old buffer at ss_hot it counted
        16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270). With the gain stage it counts 80 of 80 on every
        clock at tt, ss_hot, ss at -40 C and ff_cold (signoff sim, schematic), and row clock_edges_held is met.
+       Bench pi at ss_hot meets every row (signoff sim, schematic): INL 9.00 degrees, step glitch 1.09 codes,
+       quarter delay 249.5 ps and no extra edges, and at ss at -40 C INL 4.19 degrees and no extra edges. With
+       the 6/0.15 um pairs of the next entry the same run gave 5.09 degrees and 0.49 codes at ss_hot.
    * - Half-period error of 15.6 to 24.5 ps at tt with a gain stage of 6/0.15 um pairs (bench clocks, 5 seeded
        samples, schematic)
      - The larger swing steepens the differential stage's crossings, so the duty-cycle loop's trim current moves
