@@ -491,9 +491,9 @@ seeded samples, schematic.
      - The larger swing steepens the differential stage's crossings, so the duty-cycle loop's trim current moves
        the edges less, and the edge buffer at code 24 was left with about 20 ps between clk90 and clk270. clk0
        and clk180 stayed within 13 ps.
-     - Input devices of 2/0.15 um. Over the first 4 seeded samples at tt the half-period error was 6.6 to 11.8 ps
-       and the duty error 8.5 to 20.0 ps, against 4.3 to 5.7 ps and 6.1 to 29.1 ps for the buffer without the
-       gain stage (bench clocks, schematic, drain areas of the wider device in that run).
+     - Input devices of 2/0.15 um. Over the first 5 seeded samples at tt the half-period error was 6.61 to
+       12.28 ps and the duty error 8.15 to 19.85 ps (bench clocks, signoff sim --samples 5, schematic). The buffer
+       without the gain stage gave 4.3 to 5.7 ps and 6.1 to 29.1 ps over the first 4 samples.
    * - Bench clock_edges counted 81 rising edges of clk0 at ss at -40 C
      - The window ran from 20 to 100 ns on the sample after each crossing, and clk0 crossed 2.5 ps after each
        whole nanosecond, so the edge at 100 ns was counted as well as the one at 20 ns.
