@@ -526,6 +526,37 @@ seeded samples, schematic.
      - A 0.35 V reference and a source follower of 20/0.5 um in weak inversion, which left about 17 mV. The product
        of current and load resistance still moves by several percent over the corners, because the replica and the
        mixer loads differ in width and the reference follows vdd.
+   * - Clocks lost about half their edges at ss_hot with the mixers held between quadrants, row
+       clock_edges_held, attempt 1 (benches/clock_buffer.sp run to 100 ns, and bench clocks run to 60 ns,
+       schematic)
+     - At code 8 the mixer gave only 0.280 Vppd at the buffer's input at ss_hot (0.434 Vppd at tt), because the
+       phasors' rounding slows there and the sum of I and Q is smallest halfway between the quadrants. The
+       differential stage, whose tail follows the mixer reference down to about 161 uA, then swung its nodes only
+       from 0.35 to 1.37 V, and the cross-coupled pair with the duty-cycle loop held the restoring stage. clk0 gave
+       50 rising edges in 100 ns, in a repeated pattern of a 0.8 ns and a 3.2 ns period from 11 ns on. Bench pi
+       did not see it, because it settles only 5 ns a step and the stall builds after 6 to 11 ns.
+     - A pair with 2 kohm res_high_po loads and a 200 uA tail from the mixer reference ahead of the differential
+       stage, so its swing holds over the corners as the mixer's does and its output sits near the mixer's common
+       mode. Its input devices are 2/0.15 um (see the next entry). Bench clock_edges holds both mixers at codes 8
+       and 24 for 100 ns and counts rising edges from 20.5 to 100.5 ns. With the old buffer at ss_hot it counted
+       16, 40, 16 and 40 of 80 (clk0, clk90, clk180, clk270). With the gain stage it counts 80 of 80 on every
+       clock at tt, ss_hot, ss at -40 C and ff_cold (signoff sim, schematic), and row clock_edges_held is met.
+       Bench pi at ss_hot meets every row (signoff sim, schematic): INL 9.00 degrees, step glitch 1.09 codes,
+       quarter delay 249.5 ps and no extra edges, and at ss at -40 C INL 4.19 degrees and no extra edges. With
+       the 6/0.15 um pairs of the next entry the same run gave 5.09 degrees and 0.49 codes at ss_hot.
+   * - Half-period error of 15.6 to 24.5 ps at tt with a gain stage of 6/0.15 um pairs (bench clocks, 5 seeded
+       samples, schematic)
+     - The larger swing steepens the differential stage's crossings, so the duty-cycle loop's trim current moves
+       the edges less, and the edge buffer at code 24 was left with about 20 ps between clk90 and clk270. clk0
+       and clk180 stayed within 13 ps.
+     - Input devices of 2/0.15 um. Over the first 5 seeded samples at tt the half-period error was 6.61 to
+       12.28 ps and the duty error 8.15 to 19.85 ps (bench clocks, signoff sim --samples 5, schematic). The buffer
+       without the gain stage gave 4.3 to 5.7 ps and 6.1 to 29.1 ps over the first 4 samples.
+   * - Bench clock_edges counted 81 rising edges of clk0 at ss at -40 C
+     - The window ran from 20 to 100 ns on the sample after each crossing, and clk0 crossed 2.5 ps after each
+       whole nanosecond, so the edge at 100 ns was counted as well as the one at 20 ns.
+     - Each crossing is interpolated between its two points and counted in a half-open window from 20.5 to
+       100.5 ns, with the run taken to 101 ns.
 
 12. Equalisation split and crossed corners
 -------------------------------------------
