@@ -321,6 +321,64 @@ shown, and each is listed below with the fix as built and its cover.
 6. Review of the changes of release 2
 -------------------------------------
 
-The findings of the review of the changes of release 2 are given in the following table.
+The changes of release 2 to the architecture (the differential clock buffer and the mixer bias, the trim
+reference, the equalisation split and the logic's search order) were read by one reviewer who had no part in them,
+given the specification and the changed design. The reviewer worked concrete cases by hand and with decks and model
+runs of their own, and reported only faults shown with a failing case. The cases that held are listed after the
+table.
 
-REVIEW_ROWS
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The clock buffer lost about half its edges at ss_hot at mid-quadrant codes. Bench clocks run to 60 ns at
+       ss_hot gave 24 to 27 rising edges of 48 after 12 ns, and benches/clock_buffer.sp at code 8 gave 50 of 100 in
+       100 ns. The mixer's output at the buffer fell to 0.28 Vppd at code 8 (0.43 at tt), the buffer's tail current
+       fell with the mixer's bias, and the cross-coupled pair and the loop then held the restoring stage.
+     - Blocks ss_hot
+     - A resistor-loaded gain stage (2/0.15 um pair, about 2 kohm loads, 200 uA tail from the buffer's bias) ahead of the
+       differential stage, so mid-quadrant codes switch it at ss_hot.
+     - Project row clock_edges_held (bench clock_edges, both mixers held at codes 8 and 24 for 101 ns, every corner):
+       80 of 80 edges on each clock at tt, ss_hot, ss_hot at -40 C and ff_cold, against 16 and 40 of 80 with the
+       buffer before the fix.
+   * - C2
+     - The duty-cycle loop senses only the difference of the two outputs' mean levels, so an error common to both
+       stays: eight samples of benches/clock_buffer.sp at tt, read at 90 ns, gave up to 21.4 ps of duty error, and
+       23.1 ps without mismatch at ss, 1.71 V and -40 C. Bench clocks reads its window at 6 to 12 ns, under one
+       time constant of the 20 ns filter.
+     - Blocks clock_duty
+     - None yet. A common-mode correction of limited range, and a reading after the loop has settled, are the
+       next steps.
+     - Row clock_duty, in the pending list with 29.0 ps.
+   * - C3
+     - The scan's worst sequence (273, 2 x 508, 2 x 488 and 2 x 378 words at offsets 0, 6, 12 and 14) came to 3021
+       words, 24.2 us, past the 24 us time-out. On the model, a 14 % h1 with null codes within 2.7 sigma scanned for
+       21.5 us at +200 ppm with 5 % duty-cycle distortion, and a 28 % h1 with one slicer nulled at code 54 reached
+       the time-out in 13 of 200 runs.
+     - Blocks the lock rows
+     - The extension to plus and minus 14 codes searches only inside the clipped tie of the slicers that need it,
+       and starts only when the scan has used at most 1342 words, so the longest scan is 2350 words (18.8 us).
+     - Logic-bench cases p4_budget_null_54_44 (16.1 us) and p4_budget_h1_15pct (13.9 us); the extension that no
+       longer fits is pending (scan_extension), with the case dcd_5pct_thresholds that it costs.
+   * - C4
+     - Bench ctle holds every slicer clock low, while in operation one data pair and one edge pair evaluate at any
+       time. With two pairs' clocks held high the boost at ss, 1.71 V and 105 C with low R and C fell from 6.05 to
+       5.77 dB (5.42 with all four), against 6 dB. The locked corners keep more than 7.3 dB.
+     - At a crossing of the specified ranges
+     - None yet. About 0.3 dB more boost, and a bench loaded with two evaluating pairs.
+     - Pending (crossed_ctle_boost_clocked).
+
+The following cases held: the trim servo's threshold shift at ff_cold with vdd at 1.89 V and the common mode 50 mV
+high (0.35 mV, and 0.74 mV at ss with low R and C); the DAC span at every corner and crossing without mismatch and
+over 30 samples at ff with high R and C (at least 104.4 mV); the offset null with switching points at codes 0 and 63;
+h1 against the trim reach at ss_hot (64.7 mV against 107 mV) and ff_cold; the clock buffer's start from a saturated
+loop at ss, 1.71 V and -40 C (clocks after about 18 ns); a tall eye at plus and minus 200 ppm; the integrator frozen
+away from offset 0 at -200 ppm; and the loss-of-lock test in run against PRBS7's transition density. Not covered:
+the bias start-up against the reset release, duty and half-period with mismatch at ss_hot, CTLE boost with mismatch,
+the energy, and any lane run on transistors.
