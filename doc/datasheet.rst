@@ -745,9 +745,9 @@ Noise, CTLE and slicer (mV rms)               0.66, 0.49    0.83, 0.58    0.59, 
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
-design, ``make eye``). The training trace at 0 ppm and the bathtub at tt are doc/img/training_trace_tt.png and
-doc/img/bathtub_tt.png (``make model-run`` and ``make plots``, model on the typical block data of the first lane's
-CTLE). None of the three plots has been made again on the present design.
+design, ``make eye``). The training trace at 0 ppm and the bathtub at tt with 5 % duty-cycle distortion are
+doc/img/training_trace_tt.png and doc/img/bathtub_tt.png (``make plots-model``, model on tests/cases/model_tt, the
+typical block data of the present design before the clock buffer's gain stage).
 
 Clock figures with mismatch come from bench clocks (both mixers, the bias and both buffers with the lane's loads,
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
