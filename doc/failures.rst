@@ -460,6 +460,14 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        and the edge check, the eye and the model all sample at the clock-pin crossing plus that delay. The lane then
        gave no wrong edge bit at any corner, 0 of 122 at ss_hot and 0 of 99 at ff_cold (bench lane, schematic, the
        logic's codes), so the odd edge stream at ss_hot shows no error in these runs.
+   * - Clock-network run at ss_hot stopped with "code 32: no clk180 crossing in its window" (bench lane and bench
+       model, schematic, with the differential clock buffer)
+     - Both mixers moved two codes in one update, so the step from 30 to 32 flipped sign_q while two cells were
+       still on Q, and the settling move stretched clk180's period to 1041 ps, so its edges at 40962 and 42003 ps
+       fell either side of the 1 ns window from 41000 ps.
+     - A move passes through the registers' one-toggle settings 100 ps apart, as the logic steps them, and each
+       window is 1250 ps long, one period and the stretch of a settling move. The run of the same deck at ss_hot
+       then read every window.
 
 11. Clock buffers and mixer bias
 --------------------------------
