@@ -39,7 +39,7 @@ The block diagram is shown below.
              +---------+   +------+         +-----------------+       +------------+  +-------->|          |    fault
                               ^                ^ clk0 clk90 clk180 clk270  ^ *_deser  |         +----------+
                         +----------+  +-------------+  +----------+       +---------+ |              |
-    ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x2 |  | bias_gen |       | clk_div |-+              |
+    ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x4 |  | bias_gen |       | clk_div |-+              |
                         | x2       |  | diff. + DCC |  | gm + I*R |       +---------+                |
                         +----------+  +-------------+  +----------+                                  |
                               ^ cell and sign controls, trim codes, cal_short, force_en/val          |
@@ -173,6 +173,15 @@ mixer runs at code p plus the scan offset and the edge mixer at p + 16.
 
 4.2 Clock buffers and mixer bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane as signed off carries the first lane's clock buffers: four single-ended, AC-coupled inverter chains, each
+biased by its own replica, on the two outputs of each mixer, with the constant-gm mixer bias (spice/cml2cmos.sp and
+spice/bias_gen.sp). The differential buffer and the mixer bias described below were built and measured on their own
+benches, and then taken back out, because the CI sign-off run with them found the lane without a fitting
+deserialiser latency at tt (27 of 64 preamble bits wrong), the clock-network run at ss_hot without a clk180 edge in
+the window of code 32, and bench pi at ff_cold without a settled edge. Their figures below describe that design,
+which is not the one in the netlist, and rows clock_half_period and clock_duty stand in the pending list.
+
 
 Each buffer (spice/cml2cmos.sp) takes its mixer's output on an NMOS pair of 8/0.5 um with a 200 uA tail. PMOS and
 NMOS mirrors of the two side currents swing two stage nodes nearly rail to rail in opposite directions from the one
@@ -696,8 +705,8 @@ energy                  Energy of the lane with clock buffers (pJ/bit)       8.9
 model_agreement         Model eye against the lane's (%)                     8.9       10.0      11.1      at most 20        lane
 clock_alignment         Clock-pin crossings against the tables (ps)          9.7       7.5       3.8       at most 8         lane
 edge_errors             Wrong edge bits                                      0         0         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   12.49                         at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          29.00                         at most 15        clocks
+clock_half_period       Half-period error, 30 samples (ps)                   pending                       at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          pending                       at most 15        clocks
 threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.35      at most 3         dac
 ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.33      8.01      8.08      at least 6        ctle
 ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.42                          reported          ctle
@@ -705,12 +714,10 @@ slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.7
 slicer_raw_sigma        Raw offset sigma, +h1 slicer, 30 samples (mV)        10.96                         reported          slicer
 dac_span                DAC span, worse slicer, 30 samples (mV)              132.1     138.0     119.6     at least 100      slicer
 pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           4.14      10.06     3.56      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            249.87    250.15    250.19    234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.41      1.21      0.26      at most 1.5       pi
+pi_inl                  Interpolator INL (degrees)                           3.79      3.77      4.14      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            252.6     252.4     250.7     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.49      0.68      0.55      at most 1.5       pi
 pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
-pi_extra_edges_ss_cold  Extra or missing edges, ss_hot at -40 C                        0                   0                 pi
-pi_inl_ss_cold          Interpolator INL, ss_hot at -40 C (degrees)                    6.25                at most 15        pi
 lock_plus_200ppm        Reset to locked at +200 ppm (us)                     16.9      20.9      15.7      at most 40        model
 lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.7      13.4      15.7      at most 40        model
 hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.772     0.807     at least 0.35     model

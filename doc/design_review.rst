@@ -201,8 +201,9 @@ built and the row or run that covers it.
        code 8, tt, five mismatch samples: clk180 rose -35 to +71 ps from 500 ps after clk0, and clk0 was high for
        435 to 633 ps.
      - Blocks margin and the latch budget
-     - One differential buffer a mixer (cml2cmos), whose complementary outputs give clk0 and clk180 (clk90 and
-       clk270) from one stage, with a duty-cycle loop on the difference of the two outputs' duty cycles.
+     - A differential buffer a mixer, whose complementary outputs gave clk0 and clk180 from one stage, with a
+       duty-cycle loop, was built and then taken back out, because the lane failed with it at tt and ss_hot and bench
+       pi at ff_cold. The lane keeps the single-ended buffers.
      - Row clock_half_period (bench clocks, 30 samples at tt), met at 12.49 ps. Row clock_duty, not met at
        29.0 ps, because the loop leaves the error common to both outputs (meander_eye:spec:clock_duty).
    * - L2
@@ -230,8 +231,8 @@ built and the row or run that covers it.
        benches model and lane prints its CPU seconds, and scripts/cpu_report.py adds them up for each bench and
        fault.
      - The CPU report in CI. Bench model took 574 CPU-s at tt and bench lane 1275 to 1632 CPU-s a corner, both
-       over budget (cost_model_bench, cost_lane_bench); bench clocks and bench pi also overrun
-       (cpu_clock_benches).
+       over budget (cost_model_bench, cost_lane_bench); bench slicer also overruns
+       (cost_slicer_bench).
    * - L5
      - The q outputs and clk250 drove only wire capacitors, bench pi loaded the deserialiser clocks with 62 fF, and
        the clock-table run drove the interpolator controls from sources.
@@ -239,7 +240,8 @@ built and the row or run that covers it.
      - The lane's q outputs and clk250 are loaded by the input stages of the kit's dfxtp_1 flop. Bench pi loads the
        deserialiser clocks with the four deserialisers and the divider. The clock-table run drives the controls
        and rst_div through inverters.
-     - The rows of benches lane and pi on the loaded decks.
+     - The rows of bench lane on the loaded deck. Bench pi is back on the first lane's deck with the
+       single-ended buffers, whose deserialiser clocks carry a capacitor.
    * - L6
      - The datasheet claimed the retiming over plus or minus 270 ps at all three corners while RT1 was open, and
        quoted a raw offset sigma and block powers from runs that are not in the project.
@@ -253,11 +255,9 @@ built and the row or run that covers it.
      - Bench pi at ss_hot with temp = -40 gave 2 to 10 rising edges in 10 ns windows where 10 were due, because the
        constant-gm bias fell to 12.9 uA and the mixers' swing with it.
      - Clocks stop at a crossing of the specified ranges
-     - The differential buffer of L1, and a mixer bias set by a share of vdd across a res_high_po replica, so the
-       swing follows I times R (6.55 to 7.89 mV of product over five conditions).
-     - Rows pi_extra_edges_ss_cold and pi_inl_ss_cold (bench pi at ss_hot, -40 C), 0 edges and 6.25 degrees;
-       make crossed. Bench clocks at the crossings with an earlier buffer revision lost edges or missed the duty
-       limit (crossed_clocks_edges, crossed_clocks_duty).
+     - The differential buffer of L1 with a mixer bias set by a share of vdd across a res_high_po replica met every
+       pi row at ss, 1.71 V and -40 C (0 extra edges, 6.25 degrees), but was taken back out with the buffer of L1.
+     - Not covered. The crossing stands in the pending list (crossed_pi_ss_cold).
 
 5. Review of the plan for release 2
 -----------------------------------
@@ -342,11 +342,11 @@ table.
        100 ns. The mixer's output at the buffer fell to 0.28 Vppd at code 8 (0.43 at tt), the buffer's tail current
        fell with the mixer's bias, and the cross-coupled pair and the loop then held the restoring stage.
      - Blocks ss_hot
-     - A resistor-loaded gain stage (2/0.15 um pair, about 2 kohm loads, 200 uA tail from the buffer's bias) ahead of the
-       differential stage, so mid-quadrant codes switch it at ss_hot.
-     - Project row clock_edges_held (bench clock_edges, both mixers held at codes 8 and 24 for 101 ns, every corner):
-       80 of 80 edges on each clock at tt, ss_hot, ss_hot at -40 C and ff_cold, against 16 and 40 of 80 with the
-       buffer before the fix.
+     - A resistor-loaded gain stage ahead of the differential stage gave 80 of 80 edges on each clock with both
+       mixers held at codes 8 and 24 at every corner (bench clock_edges), but the lane then failed at tt and ss_hot,
+       and the differential buffer was taken back out.
+     - Not covered: the lane keeps the single-ended buffers, and rows clock_half_period and clock_duty stand in the
+       pending list.
    * - C2
      - The duty-cycle loop senses only the difference of the two outputs' mean levels, so an error common to both
        stays: eight samples of benches/clock_buffer.sp at tt, read at 90 ns, gave up to 21.4 ps of duty error, and

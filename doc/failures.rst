@@ -565,6 +565,15 @@ seeded samples, schematic.
        whole nanosecond, so the edge at 100 ns was counted as well as the one at 20 ns.
      - Each crossing is interpolated between its two points and counted in a half-open window from 20.5 to
        100.5 ns, with the run taken to 101 ns.
+   * - The lane with the differential buffer and its gain stage (CI sign-off run on a clean clone, schematic)
+     - At tt the lane check found no deserialiser latency that fits the preamble (27 of 64 bits wrong), at ss_hot
+       the clock-network run lost clk180 in the window of code 32, and bench pi at ff_cold stopped with "no settled
+       edge in a window". None of the buffer's own benches held the lane's loads and codes for the length of a lane
+       run, and no lane run had been made with it.
+     - Taken back out. The lane, bench pi and the deserialiser deck keep the first lane's single-ended buffers and
+       the constant-gm mixer bias, rows clock_half_period and clock_duty stand in the pending list, and so does the
+       crossing at ss, 1.71 V and -40 C (design review L1 and L7). The differential buffer, its benches (clocks,
+       clock_edges, clock_buffer, mixer_bias) and their measurement are kept in the history of the design sources.
 
 12. Equalisation split and crossed corners
 -------------------------------------------

@@ -5,7 +5,7 @@ a differential signal from its pads, through ESD and a 100 ohm termination, equa
 samples it at half rate with speculative (partial-response) slicer pairs that take the first DFE tap. Each slicer
 carries a 6-bit current DAC, referred to the input common mode by a servo, that sets both its offset trim and its
 threshold. Latch deserialisers bring the two data and two edge streams to 250 MHz words, and two current-mode phase
-interpolators with differential CML-to-CMOS buffers place the sampling clocks from the bench's 1 GHz quadrature
+interpolators with single-ended CML-to-CMOS buffers place the sampling clocks from the bench's 1 GHz quadrature
 clocks. Every block of the analog lane is a hand-written SPICE subcircuit on the kit's devices. The training logic
 rx_logic (SystemVerilog) nulls the slicers' offsets, recovers the clock and sets the thresholds by a margin scan, and
 a C++ bit-by-bit model of the lane runs around the Verilated logic. The datasheet is doc/datasheet.rst.
@@ -17,8 +17,8 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
           +---------+   +------+         +-----------------+       +------------+             +----------+
                            ^                 ^ clk0 clk90 clk180 clk270  ^ *_deser                  |
                      +----------+  +-------------+  +----------+    +---------+                    |
- ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x2 |  | bias_gen |    | clk_div |--> clk250          |
-                     | x2       |  | differential|  | gm, I*R  |    +---------+                    |
+ ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x4 |  | bias_gen |    | clk_div |--> clk250          |
+                     | x2       |  | single-ended|  | const-gm |    +---------+                    |
                      +----------+  +-------------+  +----------+                                   |
                            ^ cell and sign controls, trim codes, cal_short, force_en/val            |
                            +------------------------------------------------------------------------+
@@ -46,8 +46,8 @@ servo. An empty cell is a corner at which the row is not held.
 | model_agreement | Model eye against the lane's (%) | 8.9 | 10.0 | 11.1 | at most 20 | lane |
 | clock_alignment | Clock-pin crossings against the tables (ps) | 9.7 (not met) | 7.5 | 3.8 | at most 8 | lane |
 | edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
-| clock_half_period | Half-period error, 30 samples (ps) | 12.49 | | | at most 15 | clocks |
-| clock_duty | Duty error, 30 samples (ps) | 29.00 (not met) | | | at most 15 | clocks |
+| clock_half_period | Half-period error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
+| clock_duty | Duty error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
 | threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.35 | at most 3 | dac |
 | ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.33 | 8.01 | 8.08 | at least 6 | ctle |
 | ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.42 | | | reported | ctle |
@@ -55,12 +55,10 @@ servo. An empty cell is a corner at which the row is not held.
 | slicer_raw_sigma | Raw offset sigma, +h1 slicer, 30 samples (mV) | 10.96 | | | reported | slicer |
 | dac_span | DAC span, worse slicer, 30 samples (mV) | 132.1 | 138.0 | 119.6 | at least 100 | slicer |
 | pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
-| pi_inl | Interpolator INL (degrees) | 4.14 | 10.06 | 3.56 | at most 15 | pi |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 249.87 | 250.15 | 250.19 | 234 to 266 | pi |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.41 | 1.21 | 0.26 | at most 1.5 | pi |
+| pi_inl | Interpolator INL (degrees) | 3.79 | 3.77 | 4.14 | at most 15 | pi |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.49 | 0.68 | 0.55 | at most 1.5 | pi |
 | pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| pi_extra_edges_ss_cold | Extra or missing edges, ss_hot at -40 C | | 0 | | 0 | pi |
-| pi_inl_ss_cold | Interpolator INL, ss_hot at -40 C (degrees) | | 6.25 | | at most 15 | pi |
 | lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 20.9 | 15.7 | at most 40 | model |
 | lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 13.4 | 15.7 | at most 40 | model |
 | hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.772 | 0.807 | at least 0.35 | model |
