@@ -682,16 +682,14 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 ---------------
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
-105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Each figure comes from a single-bench run
-(``signoff sim signoff/meander_eye.toml BENCH --corner CORNER``) of the bench in the Run column. Rows of benches
-lane, ctle, pi, clocks, dac and slicer are schematic figures with estimated wire loads, and no layout exists. Rows
-of benches model and logic are model figures on block data from schematic runs. The lock and margin figures of
-the model were printed by the model step of the lane bench runs, which repeats bench model's work.
-
-The lane and model figures were made on the first lane's four single-ended clock buffers, before the differential
-buffers of section 4.2 reached the lane. The tt lane run has the servoed slicer pair, and the ss_hot and ff_cold
-lane runs the pair before the servo. Every run has the kept CTLE split. An empty cell is a corner at which the row is
-not held. A blank row is not built yet.
+105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The figures come from three runs. The lane and
+model rows come from ``signoff sim signoff/meander_eye.toml lane --corner CORNER`` on the final netlist (schematic,
+with estimated wire loads, on the logic's codes found on the model). The slicer, dac, ctle and logic rows come from
+the CI sign-off run on a clean clone of the commit before the clock buffers were taken back to the first lane's,
+whose slicer pair, CTLE, logic and benches are the present ones. The pi rows come from the first release's CI
+sign-off run, whose interpolator, clock buffers, bias and bench the lane carries again. Rows of benches model and
+logic are model figures on block data from schematic runs. No layout exists. An empty cell is a corner at which the
+row is not held.
 
 ======================  ===================================================  ========  ========  ========  ================  ======
 Row                     Figure                                               tt        ss_hot    ff_cold   Limit             Run
@@ -708,11 +706,11 @@ edge_errors             Wrong edge bits                                      0  
 clock_half_period       Half-period error, 30 samples (ps)                   pending                       at most 15        clocks
 clock_duty              Duty error, 30 samples (ps)                          pending                       at most 15        clocks
 threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.35      at most 3         dac
-ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.33      8.01      8.08      at least 6        ctle
-ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.42                          reported          ctle
-slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.72      5.72      5.34      at most 10        slicer
-slicer_raw_sigma        Raw offset sigma, +h1 slicer, 30 samples (mV)        10.96                         reported          slicer
-dac_span                DAC span, worse slicer, 30 samples (mV)              132.1     138.0     119.6     at least 100      slicer
+ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.21      7.81      8.01      at least 6        ctle
+ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.39                          reported          ctle
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.16      6.09      5.16      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.86                         reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              134.3     140.2     120.0     at least 100      slicer
 pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
 pi_inl                  Interpolator INL (degrees)                           3.79      3.77      4.14      at most 15        pi
 pi_quarter_delay        Code 16 after code 0 (ps)                            252.6     252.4     250.7     234 to 266        pi
@@ -721,8 +719,8 @@ pi_extra_edges          Extra or missing edges across quadrant steps         0  
 lock_plus_200ppm        Reset to locked at +200 ppm (us)                     16.9      20.9      15.7      at most 40        model
 lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.7      13.4      15.7      at most 40        model
 hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.772     0.807     at least 0.35     model
-logic_bench             Failed checks of the logic bench                     0                             0                 logic
-logic_cases             Cases run by the logic bench                         17                            at least 5        logic
+logic_bench             Failed checks of the logic bench                     2                             0                 logic
+logic_cases             Cases run by the logic bench                         19                            at least 5        logic
 reset_unknowns          Unknown outputs after reset, in Icarus               0                             0                 logic
 flow_setup_slow         Setup slack, routed logic, slow corner (ns)                                        at least 0        flow
 flow_hold_slow          Hold slack, routed logic, slow corner (ns)                                         at least 0        flow
@@ -732,7 +730,8 @@ flow_derate             Derate applied to the routed logic (%)                  
 flow_route              Detailed-route violations of the logic                                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Two rows are not met, clock_alignment at tt and clock_duty, and the six flow rows are not built. The lane's
+Rows clock_alignment at tt and logic_bench are not met, rows clock_half_period and clock_duty have no bench in the
+sign-off, and the six flow rows are not built. The lane's
 edge check covered 123, 122 and 99 edge bits at tt, ss_hot and ff_cold. The raw offset sigma of the -h1 slicer is
 8.24 mV at tt, and the +h1 slicer's is 10.27 and 11.49 mV at ss_hot and ff_cold. At tt and ff_cold the pi figures
 were read with pi_meas from the run's waveforms, because the run's second condition (the project rows at -40 C)

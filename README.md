@@ -26,14 +26,14 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 ## Results
 
-Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, the differential clock
-buffers and a new CTLE split. The figures below come from single-bench runs
-(`signoff sim signoff/meander_eye.toml BENCH --corner CORNER`), each named by its bench in the last column, and will
-be replaced by those of the CI sign-off run. Rows of benches lane, ctle, pi, clocks, dac and slicer are schematic
-figures with estimated wire loads (no layout exists yet). Rows of benches model and logic are model figures on block
-data from schematic runs. The lane and model runs were made with the first lane's four single-ended clock buffers,
-before the differential buffers reached the lane, and the ss_hot and ff_cold lane runs on the slicer pair before its
-servo. An empty cell is a corner at which the row is not held.
+Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo and a new CTLE split. The
+figures come from three sources, each named here. The lane and model rows come from `signoff sim
+signoff/meander_eye.toml lane --corner CORNER` on the final netlist at each corner (schematic, the logic's codes
+found on the model). The slicer, dac, ctle and logic rows come from the CI sign-off run on a clean clone of the
+commit before the clock buffers were taken back to the first lane's, whose slicer pair, CTLE, logic and benches are
+the present ones (schematic, and model for the logic). The pi rows come from the first release's CI sign-off run,
+whose interpolator, clock buffers, bias and bench the lane carries again. An empty cell is a corner at which the row
+is not held.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -49,11 +49,11 @@ servo. An empty cell is a corner at which the row is not held.
 | clock_half_period | Half-period error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
 | clock_duty | Duty error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
 | threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.35 | at most 3 | dac |
-| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.33 | 8.01 | 8.08 | at least 6 | ctle |
-| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.42 | | | reported | ctle |
-| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 5.72 | 5.72 | 5.34 | at most 10 | slicer |
-| slicer_raw_sigma | Raw offset sigma, +h1 slicer, 30 samples (mV) | 10.96 | | | reported | slicer |
-| dac_span | DAC span, worse slicer, 30 samples (mV) | 132.1 | 138.0 | 119.6 | at least 100 | slicer |
+| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle |
+| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.39 | | | reported | ctle |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 5.16 | 6.09 | 5.16 | at most 10 | slicer |
+| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.86 | | | reported | slicer |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.3 | 140.2 | 120.0 | at least 100 | slicer |
 | pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
 | pi_inl | Interpolator INL (degrees) | 3.79 | 3.77 | 4.14 | at most 15 | pi |
 | pi_quarter_delay | Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
@@ -62,8 +62,8 @@ servo. An empty cell is a corner at which the row is not held.
 | lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 20.9 | 15.7 | at most 40 | model |
 | lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 13.4 | 15.7 | at most 40 | model |
 | hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.772 | 0.807 | at least 0.35 | model |
-| logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic |
-| logic_cases | Cases run by the logic bench | 17 | | | at least 5 | logic |
+| logic_bench | Failed checks of the logic bench | 2 (not met) | | | 0 | logic |
+| logic_cases | Cases run by the logic bench | 19 | | | at least 5 | logic |
 | reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic |
 | flow_setup_slow | Setup slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
 | flow_hold_slow | Hold slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
@@ -73,7 +73,8 @@ servo. An empty cell is a corner at which the row is not held.
 | flow_route | Detailed-route violations of the logic | not built | | | 0 | flow |
 
 The lock and margin figures of the model were printed by the model step of the lane bench runs, which repeats bench
-model's work. The logic bench's figures come from a run on the typical block data of the first lane's CTLE.
+model's work. The logic bench runs on tests/cases/model_tt, typical block data made from the model bench on the
+present design before the clock buffers were taken back.
 Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
 reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
 devices are silent in transient.
@@ -84,7 +85,9 @@ Everything CI runs (unit tests, lint and synthesis read of the logic, the channe
 
     make check
 
-CI takes CI_WALL_MIN minutes of wall time and CI_CPU_MIN CPU-minutes on a clean clone.
+The last whole CI run on a clean clone took about 52 minutes of wall time on 8 cores and failed in the lane with the
+differential clock buffers, before it printed its CPU record, so the sign-off's CPU total on the final netlist is
+not measured yet (the budget is 200 CPU-min, and benches model, lane and slicer each run over their own budgets).
 
 The transistor lane at the typical corner:
 
