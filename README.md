@@ -41,10 +41,10 @@ is not held.
 | prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane |
 | prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane |
 | prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.8 | 505.3 | 388.1 | at least 70 | lane |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.8 | 508.7 | 388.1 | at least 70 | lane |
 | energy | Energy of the lane with clock buffers (pJ/bit) | 8.96 | | | at most 30 | lane |
-| model_agreement | Model eye against the lane's (%) | 8.9 | 10.0 | 11.1 | at most 20 | lane |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 9.7 (not met) | 7.5 | 3.8 | at most 8 | lane |
+| model_agreement | Model eye against the lane's (%) | 8.9 | 6.8 | 11.1 | at most 20 | lane |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 9.7 (not met) | 7.6 | 3.8 | at most 8 | lane |
 | edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
 | clock_half_period | Half-period error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
 | clock_duty | Duty error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
@@ -59,9 +59,9 @@ is not held.
 | pi_quarter_delay | Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
 | pi_step_glitch | Edge move across a quadrant step (codes) | 0.49 | 0.68 | 0.55 | at most 1.5 | pi |
 | pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 20.9 | 15.7 | at most 40 | model |
-| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 13.4 | 15.7 | at most 40 | model |
-| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.772 | 0.807 | at least 0.35 | model |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 15.2 | 15.7 | at most 40 | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 15.2 | 15.7 | at most 40 | model |
+| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model |
 | logic_bench | Failed checks of the logic bench | 2 (not met) | | | 0 | logic |
 | logic_cases | Cases run by the logic bench | 19 | | | at least 5 | logic |
 | reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic |
