@@ -365,6 +365,16 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        no threshold of the even path has 12 codes of margin on both sides.
      - Not fixed in the logic. The one data interpolator places both paths, so the offset between the even and
        odd eyes must be removed in the clocks or the slicers' timing.
+   * - The two cases above were run on typical block data that was not the lane's
+     - tests/cases/model_tt had been made on the differential clock buffer before its gain stage, which the lane no
+       longer has. Its clock table put clk180 up to 149 ps early against clk0 at codes 0 to 12 and 63 (the buffer's
+       start-up in the clock-network run) and 13 to 24 ps early at codes 35 to 45, which shifted the even eye
+       against the odd one.
+     - The block data was made again by make model-cases-run on the lane as it stands (single-ended clock buffers,
+       clk180 within 11 ps of half a period at every code, model bench at tt, schematic). logic_bench then met 0
+       failures of 19 (model, tests/cases/model_tt): dcd_5pct_thresholds 0 steps outside with no extension
+       searched, and 4 of 4 data slicers scored at the scan limit in r2_3_wide_eye. Row scan_extension stays in
+       the pending list, because the extension still cannot start late in a long scan.
 
 9. Slicer pair, trim reference and benches
 ------------------------------------------

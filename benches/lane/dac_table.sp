@@ -15,6 +15,10 @@ meander-eye lane: slicer DAC code-to-threshold run
 .param offset  = -0.125
 .param slope   = {0.25/63}
 .param half    = 0.06
+* The windows are placed on the slicers' input, so the idle front end's own
+* differential output, found by an operating point first, is taken off the
+* ramp. A front end far off balance then still gives a table of the slicers.
+.param idle    = 0
 .param center0 = {offset}
 .param center1 = {offset + 63*slope}
 .param center2 = {offset + 48*slope}
@@ -45,20 +49,20 @@ xwire_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * the next one. The ramp is added in series with the outputs of an idle front
 * end, so the slicers see the CTLE's own common mode and output resistance.
 vsig_p inp outp pwl(
-+ 0 {(center0 - half)/2}  2.7n {(center0 - half)/2}  18.7n {(center0 - half)/2}
-+ 38.7n {(center0 + half)/2}  38.8n {(center1 - half)/2}  78.7n {(center1 - half)/2}
-+ 98.7n {(center1 + half)/2}  98.8n {(center2 - half)/2}  114.7n {(center2 - half)/2}
-+ 134.7n {(center2 + half)/2}  134.8n {(center3 - half)/2}  150.7n {(center3 - half)/2}
-+ 170.7n {(center3 + half)/2}  170.8n {(center4 - half)/2}  186.7n {(center4 - half)/2}
-+ 206.7n {(center4 + half)/2}
++ 0 {(center0 - idle - half)/2}  2.7n {(center0 - idle - half)/2}  18.7n {(center0 - idle - half)/2}
++ 38.7n {(center0 - idle + half)/2}  38.8n {(center1 - idle - half)/2}  78.7n {(center1 - idle - half)/2}
++ 98.7n {(center1 - idle + half)/2}  98.8n {(center2 - idle - half)/2}  114.7n {(center2 - idle - half)/2}
++ 134.7n {(center2 - idle + half)/2}  134.8n {(center3 - idle - half)/2}  150.7n {(center3 - idle - half)/2}
++ 170.7n {(center3 - idle + half)/2}  170.8n {(center4 - idle - half)/2}  186.7n {(center4 - idle - half)/2}
++ 206.7n {(center4 - idle + half)/2}
 + )
 vsig_n inn outn pwl(
-+ 0 {-(center0 - half)/2}  2.7n {-(center0 - half)/2}  18.7n {-(center0 - half)/2}
-+ 38.7n {-(center0 + half)/2}  38.8n {-(center1 - half)/2}  78.7n {-(center1 - half)/2}
-+ 98.7n {-(center1 + half)/2}  98.8n {-(center2 - half)/2}  114.7n {-(center2 - half)/2}
-+ 134.7n {-(center2 + half)/2}  134.8n {-(center3 - half)/2}  150.7n {-(center3 - half)/2}
-+ 170.7n {-(center3 + half)/2}  170.8n {-(center4 - half)/2}  186.7n {-(center4 - half)/2}
-+ 206.7n {-(center4 + half)/2}
++ 0 {-(center0 - idle - half)/2}  2.7n {-(center0 - idle - half)/2}  18.7n {-(center0 - idle - half)/2}
++ 38.7n {-(center0 - idle + half)/2}  38.8n {-(center1 - idle - half)/2}  78.7n {-(center1 - idle - half)/2}
++ 98.7n {-(center1 - idle + half)/2}  98.8n {-(center2 - idle - half)/2}  114.7n {-(center2 - idle - half)/2}
++ 134.7n {-(center2 - idle + half)/2}  134.8n {-(center3 - idle - half)/2}  150.7n {-(center3 - idle - half)/2}
++ 170.7n {-(center3 - idle + half)/2}  170.8n {-(center4 - idle - half)/2}  186.7n {-(center4 - idle - half)/2}
++ 206.7n {-(center4 - idle + half)/2}
 + )
 xwire_inp inp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xwire_inn inn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
@@ -101,6 +105,13 @@ xdiode_dac3 ibias_dac3 ibias_dac3 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* the idle front end's differential output, with the ramp at zero
+op
+let idle_out = v(outp) - v(outn)
+echo dac_table: idle front end $&idle_out V
+alterparam idle = $&idle_out
+reset
 
 * coarse pass, codes 0 and 63, 120 mV windows about -125 and +125 mV
 * Gear with 20 ps steps is good to a few millivolts here, enough to place
