@@ -178,11 +178,4 @@ xkeep_p2 hold_b clk  keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xkeep_n2 hold_b clkb keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
 xkeep_n1 keep_n dec  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
 xdrv hold_b dec vdd vss slicer_pair_inv wn=3 wp=6                                                           $ 50 fF of route and pins
-
-* wire loads
-xwire_clk  clk  vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                  $ 5 fF, clock spine over both slicers
-xwire_hi   hi   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
-xwire_lo   lo   vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, slicer to mux
-xwire_pick pick vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2                                                  $ 3 fF, select to mux
-xwire_top  top  vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                  $ 5 fF, servo to both slicers' loads
 .ends slicer_pair

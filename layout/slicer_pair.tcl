@@ -1,0 +1,878 @@
+# ============================================================================
+# slicer_pair.tcl  drawn slicer pair, Magic batch script
+# ============================================================================
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#     layout/slicer_pair.tcl OUTDIR
+# Writes OUTDIR/slicer_pair.gds and the device cells' .mag files beside it.
+
+set outdir [lindex $argv end]
+file mkdir $outdir/cells
+addpath $outdir/cells
+drc off
+snap internal
+crashbackups stop
+
+# ---------------------------------------------------------------- units
+# Coordinates are in um, Magic's internal grid is 5 nm.
+proc iu {v} { return [expr {int(round($v * 200.0))}] }
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    paint $layer
+}
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+proc vwire {layer x y1 y2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+proc hwire {layer y x1 x2 width} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+# ---------------------------------------------------------------- vias
+proc mcon {x y} { square m1 $x $y 0.36; square mcon $x $y 0.17 }
+proc via1 {x y} { square m1 $x $y 0.36; square m2 $x $y 0.36; square via1 $x $y 0.26 }
+proc via2 {x y} { square m2 $x $y 0.38; square m3 $x $y 0.38; square via2 $x $y 0.28 }
+proc via3 {x y} { square m3 $x $y 0.42; square m4 $x $y 0.42; square via3 $x $y 0.32 }
+
+# ---------------------------------------------------------------- device cells
+# Each distinct device is drawn once by the PDK's own generator into a cell
+# of its own; the geometry read back from that cell gives its terminals.
+array set geometry {}
+
+proc read_mag {path} {
+    set f [open $path]
+    set layer ""
+    set rects {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend rects [list $layer [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $f
+    return $rects
+}
+
+proc bbox_of {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r layer a b c d
+        if {$a < $x1} { set x1 $a }
+        if {$b < $y1} { set y1 $b }
+        if {$c > $x2} { set x2 $c }
+        if {$d > $y2} { set y2 $d }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc touches {a b} {
+    lassign $a l1 ax1 ay1 ax2 ay2
+    lassign $b l2 bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+# groups of touching rectangles, as bounding boxes
+proc groups {rects} {
+    set left $rects
+    set out {}
+    while {[llength $left]} {
+        set group [list [lindex $left 0]]
+        set left [lrange $left 1 end]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            set rest {}
+            foreach r $left {
+                set hit 0
+                foreach g $group { if {[touches $r $g]} { set hit 1; break } }
+                if {$hit} { lappend group $r; set grown 1 } else { lappend rest $r }
+            }
+            set left $rest
+        }
+        lappend out [bbox_of $group]
+    }
+    return $out
+}
+
+proc pick {rects layers} {
+    set out {}
+    foreach r $rects { if {[lsearch $layers [lindex $r 0]] >= 0} { lappend out $r } }
+    return $out
+}
+
+proc make_mos {cell kind w l nf} {
+    global outdir geometry
+    set gen [dict get {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
+                       p sky130_fd_pr__pfet_01v8} $kind]
+    load $cell -silent
+    box values 0 0 0 0
+    set params [dict merge [sky130::${gen}_defaults] \
+        [list w $w l $l nf $nf topc 0 botc 1 guard 1]]
+    sky130::${gen}_draw $params
+    save $outdir/cells/$cell
+    set rects [read_mag $outdir/cells/$cell.mag]
+    set metal [groups [pick $rects {metal1 viali}]]
+    set top -1e9
+    foreach g $metal { if {[lindex $g 3] > $top} { set top [lindex $g 3] } }
+    set strips {}; set gates {}
+    foreach g $metal {
+        if {abs([lindex $g 3] - $top) < 0.01} { lappend strips $g } else { lappend gates $g }
+    }
+    set strips [lsort -real -index 0 $strips]
+    set gates [lsort -real -index 0 $gates]
+    set drains {}; set sources {}
+    set i 0
+    foreach s $strips {
+        if {$i % 2 == 0} { lappend drains $s } else { lappend sources $s }
+        incr i
+    }
+    set ring [bbox_of [pick $rects {psubdiff psubdiffcont nsubdiff nsubdiffcont}]]
+    set geometry($cell) [list mos $ring $drains $sources $gates $kind]
+}
+
+proc make_res {cell l} {
+    global outdir geometry
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
+        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w 0.35 l $l]]
+    save $outdir/cells/$cell
+    set rects [read_mag $outdir/cells/$cell.mag]
+    set metal [lsort -real -index 1 [groups [pick $rects {metal1 viali}]]]
+    set ring [bbox_of [pick $rects {psubdiff psubdiffcont}]]
+    set geometry($cell) [list res $ring [lindex $metal 0] [lindex $metal end]]
+}
+
+proc make_cap {cell size} {
+    global outdir geometry
+    load $cell -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge \
+        [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
+    save $outdir/cells/$cell
+    set rects [read_mag $outdir/cells/$cell.mag]
+    set plate [bbox_of [pick $rects {metal3 via3}]]
+    set contact [bbox_of [pick $rects {mimcapcontact}]]
+    set geometry($cell) [list cap $plate $contact]
+}
+
+# ---------------------------------------------------------------- device list
+# name, cell, D G S nets (resistors: two ends; capacitors: top plate, bottom plate)
+# Nets of one slicer carry no suffix here: the left copy is the +h1 slicer,
+# the mirrored right copy the -h1 slicer.
+set devices {
+    tail        {n 3    0.15 1}  {tail  clk   vss}
+    in_p_a      {nl 3   0.3  1}  {di_n  inp   tail}
+    in_p_b      {nl 3   0.3  1}  {di_n  inp   tail}
+    in_n_a      {nl 3   0.3  1}  {di_p  inn   tail}
+    in_n_b      {nl 3   0.3  1}  {di_p  inn   tail}
+    in_dummy_a  {nl 3   0.3  1}  {vss   vss   vss}
+    in_dummy_b  {nl 3   0.3  1}  {vss   vss   vss}
+    trim_p      {nl 2   0.3  1}  {di_n  trim_p tail}
+    trim_n      {nl 2   0.3  1}  {di_p  trim_n tail}
+    neut_p      {nl 2.2 0.3  1}  {di_n  inn   di_n}
+    neut_n      {nl 2.2 0.3  1}  {di_p  inp   di_p}
+    latch_n_n_a {n 1    0.15 1}  {out_n out_p di_n}
+    latch_n_n_b {n 1    0.15 1}  {out_n out_p di_n}
+    latch_n_p_a {n 1    0.15 1}  {out_p out_n di_p}
+    latch_n_p_b {n 1    0.15 1}  {out_p out_n di_p}
+    latch_dummy_a {n 1  0.15 1}  {vss   vss   vss}
+    latch_dummy_b {n 1  0.15 1}  {vss   vss   vss}
+    latch_p_n_a {p 0.75 0.15 1}  {out_n out_p vdd}
+    latch_p_n_b {p 0.75 0.15 1}  {out_n out_p vdd}
+    latch_p_p_a {p 0.75 0.15 1}  {out_p out_n vdd}
+    latch_p_p_b {p 0.75 0.15 1}  {out_p out_n vdd}
+    pre_di_n    {p 1.5  0.15 1}  {di_n  clk   vdd}
+    pre_di_p    {p 1.5  0.15 1}  {di_p  clk   vdd}
+    pre_out_n   {p 1    0.15 1}  {out_n clk   vdd}
+    pre_out_p   {p 1    0.15 1}  {out_p clk   vdd}
+    load_p      {res 12 1}       {top   trim_p}
+    load_n      {res 12 1}       {top   trim_n}
+    hold_p      {cap 10}         {trim_p top}
+    hold_n      {cap 10}         {trim_n top}
+    inv0_p      {p 0.84 0.15 1}  {c0b   c0    vdd}
+    inv0_n      {n 0.42 0.15 1}  {c0b   c0    vss}
+    inv1_p      {p 0.84 0.15 1}  {c1b   c1    vdd}
+    inv1_n      {n 0.42 0.15 1}  {c1b   c1    vss}
+    inv2_p      {p 0.84 0.15 1}  {c2b   c2    vdd}
+    inv2_n      {n 0.42 0.15 1}  {c2b   c2    vss}
+    inv3_p      {p 0.84 0.15 1}  {c3b   c3    vdd}
+    inv3_n      {n 0.42 0.15 1}  {c3b   c3    vss}
+    inv4_p      {p 0.84 0.15 1}  {c4b   c4    vdd}
+    inv4_n      {n 0.42 0.15 1}  {c4b   c4    vss}
+    inv5_p      {p 0.84 0.15 1}  {c5b   c5    vdd}
+    inv5_n      {n 0.42 0.15 1}  {c5b   c5    vss}
+    src0        {n 0.42 2 1}     {s0    vbn   vss}
+    src1        {n 0.42 2 2}     {s1    vbn   vss}
+    src2        {n 0.42 2 4}     {s2    vbn   vss}
+    src3        {n 0.42 2 8}     {s3    vbn   vss}
+    src4_a      {n 0.42 2 8}     {s4    vbn   vss}
+    src4_b      {n 0.42 2 8}     {s4    vbn   vss}
+    src5_a      {n 0.42 2 8}     {s5    vbn   vss}
+    src5_b      {n 0.42 2 8}     {s5    vbn   vss}
+    src5_c      {n 0.42 2 8}     {s5    vbn   vss}
+    src5_d      {n 0.42 2 8}     {s5    vbn   vss}
+    unit_dummy_a {n 0.42 2 1}    {vss   vss   vss}
+    unit_dummy_b {n 0.42 2 1}    {vss   vss   vss}
+    unit_dummy_c {n 0.42 2 1}    {vss   vss   vss}
+    unit_dummy_d {n 0.42 2 1}    {vss   vss   vss}
+    unit_dummy_e {n 0.42 2 1}    {vss   vss   vss}
+    unit_dummy_f {n 0.42 2 1}    {vss   vss   vss}
+    steer0_p    {n 0.42 0.15 1}  {trim_p c0   s0}
+    steer0_n    {n 0.42 0.15 1}  {trim_n c0b  s0}
+    steer1_p    {n 0.42 0.15 1}  {trim_p c1   s1}
+    steer1_n    {n 0.42 0.15 1}  {trim_n c1b  s1}
+    steer2_p    {n 0.42 0.15 1}  {trim_p c2   s2}
+    steer2_n    {n 0.42 0.15 1}  {trim_n c2b  s2}
+    steer3_p    {n 0.42 0.15 1}  {trim_p c3   s3}
+    steer3_n    {n 0.42 0.15 1}  {trim_n c3b  s3}
+    steer4_p    {n 0.42 0.15 1}  {trim_p c4   s4}
+    steer4_n    {n 0.42 0.15 1}  {trim_n c4b  s4}
+    steer5_p    {n 0.42 0.15 1}  {trim_p c5   s5}
+    steer5_n    {n 0.42 0.15 1}  {trim_n c5b  s5}
+    buf_n_p     {p 3    0.15 1}  {set   out_n vdd}
+    buf_n_n     {n 0.42 0.15 1}  {set   out_n vss}
+    buf_p_p     {p 3    0.15 1}  {reset out_p vdd}
+    buf_p_n     {n 0.42 0.15 1}  {reset out_p vss}
+    inv_set_p   {p 1.68 0.15 1}  {set_b set   vdd}
+    inv_set_n   {n 1.5  0.15 1}  {set_b set   vss}
+    inv_reset_p {p 1.68 0.15 1}  {reset_b reset vdd}
+    inv_reset_n {n 1.5  0.15 1}  {reset_b reset vss}
+    up_q        {p 3    0.15 1}  {q     set_b vdd}
+    up_qb       {p 3    0.15 1}  {qb    reset_b vdd}
+    down_q      {n 2    0.15 1}  {q     reset vss}
+    down_qb     {n 2    0.15 1}  {qb    set   vss}
+    keep_q_p    {p 0.42 0.15 1}  {q     qb    vdd}
+    keep_q_n    {n 0.42 0.15 1}  {q     qb    vss}
+    keep_qb_p   {p 0.42 0.15 1}  {qb    q     vdd}
+    keep_qb_n   {n 0.42 0.15 1}  {qb    q     vss}
+}
+
+set center_devices {
+    ref_a       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
+    ref_b       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
+    ref_c       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
+    ref_d       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
+    rep_src_a   {n 0.42 2 13}    {replica ibias_dac vss}
+    rep_src_b   {n 0.42 2 13}    {replica ibias_dac vss}
+    rep_src_c   {n 0.42 2 13}    {replica ibias_dac vss}
+    rep_src_d   {n 0.42 2 13}    {replica ibias_dac vss}
+    amp_tail    {n 0.42 2 10}    {amp_s ibias_dac vss}
+    center_dummy_a {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_b {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_c {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_d {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_e {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_f {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_g {n 0.42 2 1}  {vss   vss   vss}
+    center_dummy_h {n 0.42 2 1}  {vss   vss   vss}
+    amp_in_r    {n 2    1    1}  {amp_d   rep_tap amp_s}
+    amp_in_c    {n 2    1    1}  {amp_out cm_tap  amp_s}
+    amp_ld_r    {p 2    1    1}  {amp_d   amp_d   vdd}
+    amp_ld_c    {p 2    1    1}  {amp_out amp_d   vdd}
+    pass        {p 7.5  0.35 4}  {top     amp_out vdd}
+    decouple    {cap 4}          {ibias_dac vss}
+    miller      {cap 15}         {top amp_out}
+    decouple_top {cap 22}        {top vdd}
+    sense_p     {res 49 4}       {inp     cm_tap}
+    sense_n     {res 49 4}       {inn     cm_tap}
+    sense_lo    {res 49 4}       {cm_tap  vss}
+    rep_a       {res 49 4}       {replica rep_tap}
+    rep_b       {res 49 4}       {replica rep_tap}
+    rep_lo      {res 49 4}       {rep_tap vss}
+    rep_load_a  {res 12 1}       {top     replica}
+    rep_load_b  {res 12 1}       {top     replica}
+    inv_force_p {p 0.84 0.15 1}  {force_enb force_en vdd}
+    inv_force_n {n 0.42 0.15 1}  {force_enb force_en vss}
+    pass_sel_n  {n 2    0.15 1}  {sel       force_enb pick}
+    pass_sel_p  {p 3    0.15 1}  {sel       force_en  pick}
+    pass_val_n  {n 0.42 0.15 1}  {force_val force_en  pick}
+    pass_val_p  {p 0.42 0.15 1}  {force_val force_enb pick}
+    inv_pick_p  {p 2    0.15 1}  {pickb pick  vdd}
+    inv_pick_n  {n 1    0.15 1}  {pickb pick  vss}
+    inv_pick2_p {p 3    0.15 1}  {pickt pickb vdd}
+    inv_pick2_n {n 1.5  0.15 1}  {pickt pickb vss}
+    mux_hi_n    {n 1.5  0.15 1}  {hi    pickt mux}
+    mux_hi_p    {p 2    0.15 1}  {hi    pickb mux}
+    mux_lo_n    {n 1.5  0.15 1}  {lo    pickb mux}
+    mux_lo_p    {p 2    0.15 1}  {lo    pickt mux}
+    inv_clk_p   {p 1.68 0.15 1}  {clkb  clk   vdd}
+    inv_clk_n   {n 0.84 0.15 1}  {clkb  clk   vss}
+    latch_p1    {p 4    0.15 1}  {latch_p mux  vdd}
+    latch_p2    {p 4    0.15 1}  {hold_b  clkb latch_p}
+    latch_n2    {n 2    0.15 1}  {hold_b  clk  latch_n}
+    latch_n1    {n 2    0.15 1}  {latch_n mux  vss}
+    keep_p1     {p 0.42 0.15 1}  {keep_p  dec  vdd}
+    keep_p2     {p 0.42 0.15 1}  {hold_b  clk  keep_p}
+    keep_n2     {n 0.42 0.15 1}  {hold_b  clkb keep_n}
+    keep_n1     {n 0.42 0.15 1}  {keep_n  dec  vss}
+    drv_p       {p 6    0.15 1}  {dec   hold_b vdd}
+    drv_n       {n 3    0.15 1}  {dec   hold_b vss}
+}
+
+# nets that both slicers share, and the ports that each slicer's own nets become
+set shared {inp inn clk vbn top vdd vss}
+set side_names(p) {c0 code_p0 c1 code_p1 c2 code_p2 c3 code_p3 c4 code_p4 c5 code_p5 q hi qb hib vbn ibias_dac}
+set side_names(m) {c0 code_m0 c1 code_m1 c2 code_m2 c3 code_m3 c4 code_m4 c5 code_m5 q lo qb lob vbn ibias_dac}
+
+# ---------------------------------------------------------------- floorplan
+# Rows from the bottom. Slicer rows are listed from the centre line outwards
+# and drawn twice, the -h1 copy mirrored about x = 0.
+set rows {
+    units_a {unit_dummy_a src5_a src4_a src5_b unit_dummy_b}
+            {center_dummy_a ref_a ref_b center_dummy_b}
+    units_b {unit_dummy_c src5_c src3 src5_d unit_dummy_d}
+            {center_dummy_c ref_c ref_d center_dummy_d}
+    units_c {1.0 unit_dummy_e src0 src1 src2 src4_b unit_dummy_f}
+            {center_dummy_e rep_src_a rep_src_b center_dummy_f}
+    steering {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
+              steer4_p steer4_n steer5_p steer5_n}
+            {center_dummy_g rep_src_c rep_src_d center_dummy_h}
+    input   {tail trim_p in_dummy_a in_p_a in_n_a in_n_b in_p_b in_dummy_b trim_n neut_p neut_n}
+            {amp_in_r amp_tail amp_in_c}
+    nmos    {latch_dummy_a latch_n_n_a latch_n_p_a latch_n_p_b latch_n_n_b latch_dummy_b
+             buf_n_n buf_p_n inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
+             inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
+            {inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n mux_hi_n mux_lo_n
+             inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+    pmos    {1.0 latch_p_n_a latch_p_p_a latch_p_p_b latch_p_n_b pre_di_n pre_di_p pre_out_n pre_out_p
+             inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
+            {amp_ld_r amp_ld_c pass}
+    pmos_out {1.0 buf_n_p buf_p_p inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p}
+            {inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p mux_hi_p mux_lo_p
+             inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+    resistors {load_p load_n}
+            {sense_p sense_n sense_lo rep_a rep_b rep_lo rep_load_a rep_load_b}
+    capacitors {hold_p hold_n}
+            {decouple miller decouple_top}
+}
+
+set device_gap 1.5
+set resistor_pitch 3.2
+set track_pitch 0.8
+set center_gap 4.0
+
+# ---------------------------------------------------------------- cells
+proc cell_of {spec} {
+    set kind [lindex $spec 0]
+    switch $kind {
+        res { set name "res_l[string map {. p} [lindex $spec 1]]" }
+        cap { set name "cap_[lindex $spec 1]" }
+        default {
+            lassign $spec kind w l nf
+            set name "${kind}_w[string map {. p} $w]_l[string map {. p} $l]_f$nf"
+        }
+    }
+    global geometry
+    if {![info exists geometry($name)]} {
+        switch $kind {
+            res { make_res $name [lindex $spec 1] }
+            cap { make_cap $name [lindex $spec 1] }
+            default { make_mos $name $kind $w $l $nf }
+        }
+    }
+    return $name
+}
+
+array set spec {}
+array set nets {}
+foreach {name s n} $devices { set spec($name) $s; set nets($name) $n }
+foreach {name s n} $center_devices { set spec($name) $s; set nets($name) $n }
+
+# local extent of a device: x1 x2 (um), reference y, extent below and above it
+proc extent {name} {
+    global spec geometry resistor_pitch
+    set s $spec($name)
+    set cell [cell_of $s]
+    set g $geometry($cell)
+    switch [lindex $g 0] {
+        mos {
+            lassign [lindex $g 1] x1 y1 x2 y2
+            return [list $x1 $x2 $y1 -0.3 [expr {$y2 - $y1 + 0.75}]]
+        }
+        res {
+            lassign [lindex $g 1] x1 y1 x2 y2
+            set n [lindex $s 2]
+            return [list $x1 [expr {$x2 + ($n - 1) * $resistor_pitch}] $y1 -0.7 [expr {$y2 - $y1 + 0.7}]]
+        }
+        cap {
+            lassign [lindex $g 1] x1 y1 x2 y2
+            return [list $x1 $x2 $y1 -1.9 [expr {$y2 - $y1}]]
+        }
+    }
+}
+
+# ---------------------------------------------------------------- drawing
+set dry 1
+set exits {}
+set X0 0
+set S 1
+set Y0 0
+
+proc tx {x} { global X0 S; return [expr {$X0 + $S * $x}] }
+proc ty {y} { global Y0; return [expr {$Y0 + $y}] }
+proc paint_if {args} { global dry; if {!$dry} { {*}$args } }
+proc exit_to {net row x y dir} {
+    global exits
+    if {$dir eq "up"} { incr row }
+    lappend exits [list $net $row $x $y $dir]
+}
+proc place {cell} {
+    global dry X0 S Y0
+    if {$dry} { return }
+    box values [iu $X0] [iu $Y0] [iu $X0] [iu $Y0]
+    if {$S < 0} {
+        getcell $cell h child 0 0 parent [iu $X0] [iu $Y0]
+    } else {
+        getcell $cell child 0 0 parent [iu $X0] [iu $Y0]
+    }
+}
+
+# one n-well under each PMOS row, so the wells of neighbours never sit
+# closer than the well spacing
+array set well {}
+proc well_union {row x1 y1 x2 y2} {
+    global well
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {![info exists well($row)]} { set well($row) [list $x1 $y1 $x2 $y2]; return }
+    lassign $well($row) a b c d
+    set well($row) [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+}
+
+proc draw_mos {cell d g s row} {
+    global geometry
+    lassign $geometry($cell) type ring drains sources gates kind
+    lassign $ring rx1 ry1 rx2 ry2
+    place $cell
+    set body [expr {$kind eq "p" ? "vdd" : "vss"}]
+    if {$kind eq "p" && !$::dry} { well_union $row [tx $rx1] [ty $ry1] [tx $rx2] [ty $ry2] }
+
+    # drains: vias on every strip, an m2 bar, one exit up
+    set xs {}
+    foreach r $drains {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set yv [expr {$y2 - 0.13}]
+        paint_if via1 [tx $xc] [ty $yv]
+        lappend xs $xc
+    }
+    if {[llength $xs] > 1} {
+        paint_if hwire m2 [ty $yv] [tx [lindex $xs 0]] [tx [lindex $xs end]] 0.36
+    }
+    exit_to $d $row [tx [lindex $xs 0]] [ty $yv] up
+
+    # sources: m1 stubs over the ring to an m1 bar, one exit up at its end
+    set ys [expr {$ry2 + 0.45}]
+    set xmax [lindex $xs end]
+    foreach r $sources {
+        lassign $r x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2.0}]
+        paint_if vwire m1 [tx $xc] [ty [expr {$y2 - 0.1}]] [ty [expr {$ys + 0.115}]] 0.23
+        if {$xc > $xmax} { set xmax $xc }
+    }
+    set xe [expr {$xmax + 0.6}]
+    set xfirst [expr {([lindex $sources 0 0] + [lindex $sources 0 2]) / 2.0 - 0.115}]
+    paint_if hwire m1 [ty $ys] [tx $xfirst] [tx $xe] 0.23
+    paint_if via1 [tx $xe] [ty $ys]
+    exit_to $s $row [tx $xe] [ty $ys] up
+
+    # gates: m1 bar along the bottom contacts, one exit down
+    lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+    if {[llength $gates] > 1} {
+        paint_if rect m1 [tx $gx1] [ty $gy1] [tx [lindex $gates end 2]] [ty $gy2]
+    }
+    set gx [expr {($gx1 + $gx2) / 2.0}]
+    set gy [expr {$gy1 - 0.05}]
+    paint_if via1 [tx $gx] [ty $gy]
+    exit_to $g $row [tx $gx] [ty $gy] down
+
+    # ring tap at its lower outer corner, one exit down
+    set bx [expr {$rx2 - 0.085}]
+    set by [expr {$ry1 + 0.085}]
+    paint_if mcon [tx $bx] [ty $by]
+    paint_if via1 [tx $bx] [ty $by]
+    exit_to $body $row [tx $bx] [ty $by] down
+}
+
+proc draw_res {cell nseg a b row} {
+    global geometry resistor_pitch X0 S
+    lassign $geometry($cell) type ring bottom top
+    lassign $ring rx1 ry1 rx2 ry2
+    set base $X0
+    set ybottom [expr {[lindex $bottom 1] + 0.2}]
+    set ytop [expr {[lindex $top 3] - 0.2}]
+    set xseg {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set X0 [expr {$base + $S * $i * $resistor_pitch}]
+        place $cell
+        lappend xseg [tx 0]
+        set bx [expr {$rx2 - 0.085}]
+        set by [expr {$ry1 + 0.085}]
+        paint_if mcon [tx $bx] [ty $by]
+        paint_if via1 [tx $bx] [ty $by]
+        exit_to vss $row [tx $bx] [ty $by] down
+    }
+    set X0 $base
+
+    # series segments joined alternately above and below
+    for {set i 0} {$i < $nseg - 1} {incr i} {
+        set x1 [lindex $xseg $i]
+        set x2 [lindex $xseg [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            set yb [ty [expr {$ry2 + 0.5}]]
+            set yt [ty [expr {[lindex $top 3] - 0.1}]]
+        } else {
+            set yb [ty [expr {$ry1 - 0.5}]]
+            set yt [ty [expr {[lindex $bottom 1] + 0.1}]]
+        }
+        paint_if vwire m1 $x1 $yt $yb 0.25
+        paint_if vwire m1 $x2 $yt $yb 0.25
+        paint_if hwire m1 $yb $x1 $x2 0.25
+    }
+    paint_if via1 [lindex $xseg 0] [ty $ybottom]
+    exit_to $a $row [lindex $xseg 0] [ty $ybottom] down
+    if {$nseg % 2 == 1} {
+        paint_if via1 [lindex $xseg end] [ty $ytop]
+        exit_to $b $row [lindex $xseg end] [ty $ytop] up
+    } else {
+        paint_if via1 [lindex $xseg end] [ty $ybottom]
+        exit_to $b $row [lindex $xseg end] [ty $ybottom] down
+    }
+}
+
+proc draw_cap {cell t b row} {
+    global geometry
+    lassign $geometry($cell) type plate contact
+    lassign $plate px1 py1 px2 py2
+    lassign $contact cx1 cy1 cx2 cy2
+    place $cell
+    set yl [expr {$py1 - 1.6}]
+
+    # bottom plate: m3 tongue down
+    set xb [expr {$px1 + 0.5}]
+    paint_if vwire m3 [tx $xb] [ty [expr {$py1 + 0.3}]] [ty $yl] 0.42
+    paint_if via2 [tx $xb] [ty $yl]
+    exit_to $b $row [tx $xb] [ty $yl] down
+
+    # top plate: m4 tongue down
+    set xt [expr {($cx1 + $cx2) / 2.0}]
+    paint_if vwire m4 [tx $xt] [ty [expr {$cy1 + 0.3}]] [ty $yl] 0.42
+    paint_if via3 [tx $xt] [ty $yl]
+    paint_if via2 [tx $xt] [ty $yl]
+    paint_if vwire m3 [tx $xt] [ty [expr {$yl - 0.31}]] [ty [expr {$yl + 0.31}]] 0.42
+    exit_to $t $row [tx $xt] [ty $yl] down
+}
+
+proc draw_device {name netlist row} {
+    global spec
+    set s $spec($name)
+    set cell [cell_of $s]
+    switch [lindex $s 0] {
+        res { draw_res $cell [lindex $s 2] {*}$netlist $row }
+        cap { draw_cap $cell {*}$netlist $row }
+        default { draw_mos $cell {*}$netlist $row }
+    }
+}
+
+proc side_net {net side} {
+    global shared side_names
+    if {[dict exists $side_names($side) $net]} { return [dict get $side_names($side) $net] }
+    if {[lsearch $shared $net] >= 0} { return $net }
+    return "$net/$side"
+}
+
+# ---------------------------------------------------------------- placement
+# One pass without paint collects the nets of every channel; the second
+# pass draws with the channel heights known.
+set row_names {}
+set row_extent {}
+set center_half 0
+foreach {row half center} $rows {
+    lappend row_names $row
+    set width 0
+    foreach name $center {
+        if {[string is double $name]} { set width [expr {$width + $name}]; continue }
+        lassign [extent $name] x1 x2
+        set width [expr {$width + $x2 - $x1 + $device_gap}]
+    }
+    set width [expr {$width - $device_gap}]
+    if {$width / 2.0 > $center_half} { set center_half [expr {$width / 2.0}] }
+}
+set center_half [expr {$center_half + $center_gap}]
+
+proc draw_rows {row_y} {
+    global rows center_half device_gap X0 S Y0 nets
+    set r 0
+    foreach {row half center} $rows {
+        set yr [lindex $row_y $r]
+
+        # slicer halves, from the centre line outwards
+        set cursor [expr {-$center_half}]
+        foreach name $half {
+            if {[string is double $name]} { set cursor [expr {$cursor - $name}]; continue }
+            lassign [extent $name] x1 x2 yref
+            set Y0 [expr {$yr - $yref}]
+            foreach side {p m} sign {1 -1} {
+                set X0 [expr {$sign * ($cursor - $x2)}]
+                set S $sign
+                set local {}
+                foreach n $nets($name) { lappend local [side_net $n $side] }
+                draw_device $name $local $r
+            }
+            set cursor [expr {$cursor - ($x2 - $x1) - $device_gap}]
+        }
+
+        # centre column
+        set width 0
+        foreach name $center {
+            if {[string is double $name]} { set width [expr {$width + $name}]; continue }
+            lassign [extent $name] x1 x2
+            set width [expr {$width + $x2 - $x1 + $device_gap}]
+        }
+        set cursor [expr {-($width - $device_gap) / 2.0}]
+        foreach name $center {
+            if {[string is double $name]} { set cursor [expr {$cursor + $name}]; continue }
+            lassign [extent $name] x1 x2 yref
+            set Y0 [expr {$yr - $yref}]
+            set X0 [expr {$cursor - $x1}]
+            set S 1
+            draw_device $name $nets($name) $r
+            set cursor [expr {$cursor + ($x2 - $x1) + $device_gap}]
+        }
+        incr r
+    }
+}
+
+set nrows [llength $row_names]
+set provisional {}
+for {set r 0} {$r < $nrows} {incr r} { lappend provisional [expr {$r * 100.0}] }
+draw_rows $provisional
+
+# ---------------------------------------------------------------- channels
+# Channel c lies under row c. Nets that only leave the row above take the
+# upper tracks and nets that only leave the row below the lower ones, so
+# their m2 drops never cross.
+array set from_above {}
+array set from_below {}
+array set channel_nets {}
+foreach e $exits {
+    lassign $e net c x y dir
+    if {$dir eq "down"} { set from_above($c,$net) 1 } else { set from_below($c,$net) 1 }
+    if {![info exists channel_nets($c)] || [lsearch $channel_nets($c) $net] < 0} {
+        lappend channel_nets($c) $net
+    }
+}
+
+array set track_index {}
+array set track_count {}
+for {set c 0} {$c <= $nrows} {incr c} {
+    set lower {}; set middle {}; set upper {}
+    if {[info exists channel_nets($c)]} {
+        foreach net [lsort $channel_nets($c)] {
+            set a [info exists from_above($c,$net)]
+            set b [info exists from_below($c,$net)]
+            if {$a && $b} { lappend middle $net } elseif {$a} { lappend upper $net } else { lappend lower $net }
+        }
+    }
+    # a net of one slicer and its mirror image share a track index
+    set ordered {}
+    foreach group [list $lower $middle $upper] {
+        foreach net $group {
+            if {[regexp {^(.*)/m$} $net -> base] && [lsearch $group "$base/p"] >= 0} { continue }
+            lappend ordered $net
+        }
+    }
+    set i 0
+    foreach net $ordered {
+        set track_index($c,$net) $i
+        if {[regexp {^(.*)/p$} $net -> base]} { set track_index($c,$base/m) $i }
+        foreach {pn mn} {hi lo hib lob code_p0 code_m0 code_p1 code_m1 code_p2 code_m2
+                         code_p3 code_m3 code_p4 code_m4 code_p5 code_m5} {
+            if {$net eq $pn && [info exists channel_nets($c)] && [lsearch $channel_nets($c) $mn] >= 0} {
+                set track_index($c,$mn) $i
+            }
+        }
+        incr i
+    }
+    # mirrored ports whose left twin is absent here get their own track
+    if {[info exists channel_nets($c)]} {
+        foreach net $channel_nets($c) {
+            if {![info exists track_index($c,$net)]} { set track_index($c,$net) $i; incr i }
+        }
+    }
+    set track_count($c) $i
+}
+
+# ---------------------------------------------------------------- heights
+set margin 0.7
+set row_y {}
+set track_y0 {}
+set y 0.0
+set r 0
+foreach {row half center} $rows {
+    lappend track_y0 [expr {$y + $margin}]
+    set top [expr {$y + 2 * $margin + $track_count($r) * $track_pitch}]
+    set below 0; set above 0
+    foreach name [concat $half $center] {
+        if {[string is double $name]} { continue }
+        lassign [extent $name] x1 x2 yref lo hi
+        if {$lo < $below} { set below $lo }
+        if {$hi > $above} { set above $hi }
+    }
+    set yr [expr {$top - $below}]
+    lappend row_y $yr
+    set y [expr {$yr + $above}]
+    incr r
+}
+lappend track_y0 [expr {$y + $margin}]
+set height [expr {$y + 2 * $margin + $track_count($nrows) * $track_pitch}]
+
+proc track_y {c net} {
+    global track_y0 track_index track_pitch
+    return [expr {[lindex $track_y0 $c] + ($track_index($c,$net) + 0.5) * $track_pitch}]
+}
+
+# ---------------------------------------------------------------- spines
+# Nets on more than one channel get an m4 spine near the middle of their
+# drops; a mirrored net takes the mirror image of its twin's spine.
+array set spine {}
+array set net_x {}
+array set net_channels {}
+foreach e $exits {
+    lassign $e net c x
+    lappend net_x($net) $x
+    if {![info exists net_channels($net)] || [lsearch $net_channels($net) $c] < 0} {
+        lappend net_channels($net) $c
+    }
+}
+set taken {}
+proc free {x} {
+    global taken
+    foreach t $taken { if {abs($t - $x) < 0.79} { return 0 } }
+    return 1
+}
+proc twin {net} {
+    if {[regexp {^(.*)/p$} $net -> base]} { return "$base/m" }
+    foreach {pn mn} {hi lo hib lob code_p0 code_m0 code_p1 code_m1 code_p2 code_m2
+                     code_p3 code_m3 code_p4 code_m4 code_p5 code_m5} {
+        if {$net eq $pn} { return $mn }
+    }
+    return ""
+}
+foreach net [lsort [array names net_x]] {
+    if {[llength $net_channels($net)] < 2} { continue }
+    if {[info exists spine($net)]} { continue }
+    set sum 0
+    foreach x $net_x($net) { set sum [expr {$sum + $x}] }
+    set mean [expr {round($sum / [llength $net_x($net)] / 0.8) * 0.8}]
+    set mate [twin $net]
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$mean + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.8}]
+        if {$mate ne ""} {
+            if {abs($x) > 0.5 && [free $x] && [free [expr {-$x}]]} { break }
+        } elseif {[free $x]} { break }
+    }
+    set spine($net) $x
+    lappend taken $x
+    if {$mate ne ""} { set spine($mate) [expr {-$x}]; lappend taken [expr {-$x}] }
+}
+
+# ---------------------------------------------------------------- drawing pass
+set dry 0
+set exits {}
+load slicer_pair -silent
+draw_rows $row_y
+
+array set span {}
+proc widen {key x} {
+    global span
+    if {![info exists span($key)]} { set span($key) [list $x $x]; return }
+    lassign $span($key) a b
+    if {$x < $a} { set a $x }
+    if {$x > $b} { set b $x }
+    set span($key) [list $a $b]
+}
+
+set drops {}
+foreach e $exits {
+    lassign $e net c x y dir
+    set yt [track_y $c $net]
+    vwire m2 $x $y $yt 0.36
+    via2 $x $yt
+    widen $c,$net $x
+    lappend drops [list $c $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
+}
+foreach net [array names spine] {
+    set lo 1e9; set hi -1e9
+    foreach c $net_channels($net) {
+        set yt [track_y $c $net]
+        via3 $spine($net) $yt
+        widen $c,$net $spine($net)
+        if {$yt < $lo} { set lo $yt }
+        if {$yt > $hi} { set hi $yt }
+    }
+    vwire m4 $spine($net) $lo $hi 0.42
+}
+foreach key [array names span] {
+    lassign [split $key ,] c net
+    lassign $span($key) a b
+    if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
+    hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.42
+}
+
+# wells of the PMOS rows
+foreach row [array names well] {
+    lassign $well($row) x1 y1 x2 y2
+    rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+}
+
+# m2 drops of different nets that come too close
+set clashes 0
+foreach a $drops {
+    lassign $a c1 n1 x1 lo1 hi1
+    foreach b $drops {
+        lassign $b c2 n2 x2 lo2 hi2
+        if {$c1 != $c2} { continue }
+        if {$n1 eq $n2 && $x1 < $x2 && $x2 - $x1 < 0.56} {
+            # drops of one net side by side are filled into one shape
+            rect m2 [expr {$x1 - 0.18}] [expr {max($lo1, $lo2) - 0.19}] \
+                [expr {$x2 + 0.18}] [expr {min($hi1, $hi2) + 0.19}]
+            continue
+        }
+        if {$n1 >= $n2} { continue }
+        if {abs($x1 - $x2) < 0.56 && $lo1 < $hi2 + 0.52 && $lo2 < $hi1 + 0.52} {
+            puts "clash: channel $c1 $n1 at $x1 ($lo1 $hi1) and $n2 at $x2 ($lo2 $hi2)"
+            incr clashes
+        }
+    }
+}
+
+# ---------------------------------------------------------------- ports
+set ports {inp inn clk sel force_en force_val code_p0 code_p1 code_p2 code_p3 code_p4 code_p5
+           code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac dec vdd vss}
+foreach port $ports {
+    set best ""
+    foreach key [lsort [array names span]] {
+        lassign [split $key ,] c net
+        if {$net eq $port} { set best $key; break }
+    }
+    if {$best eq ""} { puts "port $port has no track"; continue }
+    lassign [split $best ,] c net
+    lassign $span($best) a b
+    set yt [track_y $c $net]
+    box values [iu [expr {$a - 0.2}]] [iu [expr {$yt - 0.15}]] [iu [expr {$a - 0.1}]] [iu [expr {$yt + 0.15}]]
+    label $port c metal3
+}
+
+puts "size: [format %.1f [expr {2 * $center_half}]] um centre, height [format %.1f $height] um, clashes $clashes"
+select top cell
+puts "bbox: [box values]"
+gds write $outdir/slicer_pair.gds
+quit -noprompt
