@@ -175,6 +175,8 @@ set devices {
     in_n_b      {nl 3   0.3  1}  {di_p  inn   tail}
     in_dummy_a  {nl 3   0.3  1}  {vss   vss   vss}
     in_dummy_b  {nl 3   0.3  1}  {vss   vss   vss}
+    in_dummy_c  {nl 3   0.3  1}  {vss   vss   vss}
+    in_dummy_d  {nl 3   0.3  1}  {vss   vss   vss}
     trim_p      {nl 2   0.3  1}  {di_n  trim_p tail}
     trim_n      {nl 2   0.3  1}  {di_p  trim_n tail}
     neut_p      {nl 2.2 0.3  1}  {di_n  inn   di_n}
@@ -330,24 +332,27 @@ set rows {
             {center_dummy_a ref_a ref_b center_dummy_b}
     units_b {unit_dummy_c src5_c src3 src5_d unit_dummy_d}
             {center_dummy_c ref_c ref_d center_dummy_d}
-    units_c {1.0 unit_dummy_e src0 src1 src2 src4_b unit_dummy_f}
+    units_c {2.0 unit_dummy_e src0 src1 src2 src4_b unit_dummy_f}
             {center_dummy_e rep_src_a rep_src_b center_dummy_f}
     steering {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
               steer4_p steer4_n steer5_p steer5_n}
             {center_dummy_g rep_src_c rep_src_d center_dummy_h}
-    input   {tail trim_p in_dummy_a in_p_a in_n_a in_n_b in_p_b in_dummy_b trim_n neut_p neut_n}
-            {amp_in_r amp_tail amp_in_c}
-    nmos    {latch_dummy_a latch_n_n_a latch_n_p_a latch_n_p_b latch_n_n_b latch_dummy_b
-             buf_n_n buf_p_n inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
+    input_n {1.6 neut_n in_dummy_c in_n_a trim_n in_n_b in_dummy_d pre_di_p tail}
+            {}
+    latch   {1.3 latch_dummy_a latch_n_n_a ^latch_n_p_a ^latch_n_p_b latch_n_n_b latch_dummy_b
+             buf_p_n ^buf_n_n latch_p_n_a ^latch_p_p_a ^latch_p_p_b latch_p_n_b
+             pre_out_n ^pre_out_p buf_p_p ^buf_n_p}
+            {}
+    input_p {2.0 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n}
+            {}
+    nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
-            {inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n mux_hi_n mux_lo_n
-             inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
-    pmos    {1.0 latch_p_n_a latch_p_p_a latch_p_p_b latch_p_n_b pre_di_n pre_di_p pre_out_n pre_out_p
+            {amp_in_r amp_tail amp_in_c inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n
+             mux_hi_n mux_lo_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+    pmos    {1.0 inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p
              inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
-            {amp_ld_r amp_ld_c pass}
-    pmos_out {1.0 buf_n_p buf_p_p inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p}
-            {inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p mux_hi_p mux_lo_p
-             inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+            {2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p
+             mux_hi_p mux_lo_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     resistors {load_p load_n}
             {sense_p sense_n sense_lo rep_a rep_b rep_lo rep_load_a rep_load_b}
     capacitors {hold_p hold_n}
@@ -355,6 +360,7 @@ set rows {
 }
 
 set device_gap 1.5
+set mos_gap 0.6
 set resistor_pitch 3.2
 set track_pitch 0.8
 set center_gap 4.0
@@ -387,14 +393,18 @@ foreach {name s n} $devices { set spec($name) $s; set nets($name) $n }
 foreach {name s n} $center_devices { set spec($name) $s; set nets($name) $n }
 
 # local extent of a device: x1 x2 (um), reference y, extent below and above it
-proc extent {name} {
+proc extent {entry} {
     global spec geometry resistor_pitch
+    set name [string trimleft $entry ^]
     set s $spec($name)
     set cell [cell_of $s]
     set g $geometry($cell)
     switch [lindex $g 0] {
         mos {
             lassign [lindex $g 1] x1 y1 x2 y2
+            if {[string index $entry 0] eq "^"} {
+                return [list $x1 $x2 [expr {-$y2}] -0.75 [expr {$y2 - $y1 + 0.3}]]
+            }
             return [list $x1 $x2 $y1 -0.3 [expr {$y2 - $y1 + 0.75}]]
         }
         res {
@@ -409,30 +419,36 @@ proc extent {name} {
     }
 }
 
+# MOS rings sit close, because each PMOS row shares one well
+proc gap_of {name} {
+    global spec device_gap mos_gap
+    if {[lsearch {res cap} [lindex $spec([string trimleft $name ^]) 0]] >= 0} { return $device_gap }
+    return $mos_gap
+}
+
 # ---------------------------------------------------------------- drawing
 set dry 1
 set exits {}
 set X0 0
 set S 1
+set SY 1
 set Y0 0
 
 proc tx {x} { global X0 S; return [expr {$X0 + $S * $x}] }
-proc ty {y} { global Y0; return [expr {$Y0 + $y}] }
+proc ty {y} { global Y0 SY; return [expr {$Y0 + $SY * $y}] }
 proc paint_if {args} { global dry; if {!$dry} { {*}$args } }
 proc exit_to {net row x y dir} {
-    global exits
+    global exits SY
+    if {$SY < 0} { set dir [expr {$dir eq "up" ? "down" : "up"}] }
     if {$dir eq "up"} { incr row }
     lappend exits [list $net $row $x $y $dir]
 }
 proc place {cell} {
-    global dry X0 S Y0
+    global dry X0 S Y0 SY
     if {$dry} { return }
     box values [iu $X0] [iu $Y0] [iu $X0] [iu $Y0]
-    if {$S < 0} {
-        getcell $cell h child 0 0 parent [iu $X0] [iu $Y0]
-    } else {
-        getcell $cell child 0 0 parent [iu $X0] [iu $Y0]
-    }
+    set orient [dict get {1,1 0 -1,1 h 1,-1 v -1,-1 180} $S,$SY]
+    getcell $cell $orient child 0 0 parent [iu $X0] [iu $Y0]
 }
 
 # one n-well under each PMOS row, so the wells of neighbours never sit
@@ -441,6 +457,7 @@ array set well {}
 proc well_union {row x1 y1 x2 y2} {
     global well
     if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
     if {![info exists well($row)]} { set well($row) [list $x1 $y1 $x2 $y2]; return }
     lassign $well($row) a b c d
     set well($row) [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
@@ -452,7 +469,10 @@ proc draw_mos {cell d g s row} {
     lassign $ring rx1 ry1 rx2 ry2
     place $cell
     set body [expr {$kind eq "p" ? "vdd" : "vss"}]
-    if {$kind eq "p" && !$::dry} { well_union $row [tx $rx1] [ty $ry1] [tx $rx2] [ty $ry2] }
+    if {$kind eq "p" && !$::dry} {
+        set side [expr {[tx 0] < -$::center_half ? "left" : ([tx 0] > $::center_half ? "right" : "centre")}]
+        well_union $row,$side [tx $rx1] [ty $ry1] [tx $rx2] [ty $ry2]
+    }
 
     # drains: vias on every strip, an m2 bar, one exit up
     set xs {}
@@ -570,8 +590,10 @@ proc draw_cap {cell t b row} {
     exit_to $t $row [tx $xt] [ty $yl] down
 }
 
-proc draw_device {name netlist row} {
-    global spec
+proc draw_device {entry netlist row} {
+    global spec SY
+    set name [string trimleft $entry ^]
+    set SY [expr {[string index $entry 0] eq "^" ? -1 : 1}]
     set s $spec($name)
     set cell [cell_of $s]
     switch [lindex $s 0] {
@@ -600,15 +622,16 @@ foreach {row half center} $rows {
     foreach name $center {
         if {[string is double $name]} { set width [expr {$width + $name}]; continue }
         lassign [extent $name] x1 x2
-        set width [expr {$width + $x2 - $x1 + $device_gap}]
+        set width [expr {$width + $x2 - $x1 + [gap_of $name]}]
+        set last [gap_of $name]
     }
-    set width [expr {$width - $device_gap}]
+    set width [expr {$width - $last}]
     if {$width / 2.0 > $center_half} { set center_half [expr {$width / 2.0}] }
 }
 set center_half [expr {$center_half + $center_gap}]
 
 proc draw_rows {row_y} {
-    global rows center_half device_gap X0 S Y0 nets
+    global rows center_half X0 S Y0 nets
     set r 0
     foreach {row half center} $rows {
         set yr [lindex $row_y $r]
@@ -623,10 +646,10 @@ proc draw_rows {row_y} {
                 set X0 [expr {$sign * ($cursor - $x2)}]
                 set S $sign
                 set local {}
-                foreach n $nets($name) { lappend local [side_net $n $side] }
+                foreach n $nets([string trimleft $name ^]) { lappend local [side_net $n $side] }
                 draw_device $name $local $r
             }
-            set cursor [expr {$cursor - ($x2 - $x1) - $device_gap}]
+            set cursor [expr {$cursor - ($x2 - $x1) - [gap_of $name]}]
         }
 
         # centre column
@@ -634,17 +657,18 @@ proc draw_rows {row_y} {
         foreach name $center {
             if {[string is double $name]} { set width [expr {$width + $name}]; continue }
             lassign [extent $name] x1 x2
-            set width [expr {$width + $x2 - $x1 + $device_gap}]
+            set width [expr {$width + $x2 - $x1 + [gap_of $name]}]
+            set last [gap_of $name]
         }
-        set cursor [expr {-($width - $device_gap) / 2.0}]
+        set cursor [expr {-($width - $last) / 2.0}]
         foreach name $center {
             if {[string is double $name]} { set cursor [expr {$cursor + $name}]; continue }
             lassign [extent $name] x1 x2 yref
             set Y0 [expr {$yr - $yref}]
             set X0 [expr {$cursor - $x1}]
             set S 1
-            draw_device $name $nets($name) $r
-            set cursor [expr {$cursor + ($x2 - $x1) + $device_gap}]
+            draw_device $name $nets([string trimleft $name ^]) $r
+            set cursor [expr {$cursor + ($x2 - $x1) + [gap_of $name]}]
         }
         incr r
     }
@@ -654,90 +678,6 @@ set nrows [llength $row_names]
 set provisional {}
 for {set r 0} {$r < $nrows} {incr r} { lappend provisional [expr {$r * 100.0}] }
 draw_rows $provisional
-
-# ---------------------------------------------------------------- channels
-# Channel c lies under row c. Nets that only leave the row above take the
-# upper tracks and nets that only leave the row below the lower ones, so
-# their m2 drops never cross.
-array set from_above {}
-array set from_below {}
-array set channel_nets {}
-foreach e $exits {
-    lassign $e net c x y dir
-    if {$dir eq "down"} { set from_above($c,$net) 1 } else { set from_below($c,$net) 1 }
-    if {![info exists channel_nets($c)] || [lsearch $channel_nets($c) $net] < 0} {
-        lappend channel_nets($c) $net
-    }
-}
-
-array set track_index {}
-array set track_count {}
-for {set c 0} {$c <= $nrows} {incr c} {
-    set lower {}; set middle {}; set upper {}
-    if {[info exists channel_nets($c)]} {
-        foreach net [lsort $channel_nets($c)] {
-            set a [info exists from_above($c,$net)]
-            set b [info exists from_below($c,$net)]
-            if {$a && $b} { lappend middle $net } elseif {$a} { lappend upper $net } else { lappend lower $net }
-        }
-    }
-    # a net of one slicer and its mirror image share a track index
-    set ordered {}
-    foreach group [list $lower $middle $upper] {
-        foreach net $group {
-            if {[regexp {^(.*)/m$} $net -> base] && [lsearch $group "$base/p"] >= 0} { continue }
-            lappend ordered $net
-        }
-    }
-    set i 0
-    foreach net $ordered {
-        set track_index($c,$net) $i
-        if {[regexp {^(.*)/p$} $net -> base]} { set track_index($c,$base/m) $i }
-        foreach {pn mn} {hi lo hib lob code_p0 code_m0 code_p1 code_m1 code_p2 code_m2
-                         code_p3 code_m3 code_p4 code_m4 code_p5 code_m5} {
-            if {$net eq $pn && [info exists channel_nets($c)] && [lsearch $channel_nets($c) $mn] >= 0} {
-                set track_index($c,$mn) $i
-            }
-        }
-        incr i
-    }
-    # mirrored ports whose left twin is absent here get their own track
-    if {[info exists channel_nets($c)]} {
-        foreach net $channel_nets($c) {
-            if {![info exists track_index($c,$net)]} { set track_index($c,$net) $i; incr i }
-        }
-    }
-    set track_count($c) $i
-}
-
-# ---------------------------------------------------------------- heights
-set margin 0.7
-set row_y {}
-set track_y0 {}
-set y 0.0
-set r 0
-foreach {row half center} $rows {
-    lappend track_y0 [expr {$y + $margin}]
-    set top [expr {$y + 2 * $margin + $track_count($r) * $track_pitch}]
-    set below 0; set above 0
-    foreach name [concat $half $center] {
-        if {[string is double $name]} { continue }
-        lassign [extent $name] x1 x2 yref lo hi
-        if {$lo < $below} { set below $lo }
-        if {$hi > $above} { set above $hi }
-    }
-    set yr [expr {$top - $below}]
-    lappend row_y $yr
-    set y [expr {$yr + $above}]
-    incr r
-}
-lappend track_y0 [expr {$y + $margin}]
-set height [expr {$y + 2 * $margin + $track_count($nrows) * $track_pitch}]
-
-proc track_y {c net} {
-    global track_y0 track_index track_pitch
-    return [expr {[lindex $track_y0 $c] + ($track_index($c,$net) + 0.5) * $track_pitch}]
-}
 
 # ---------------------------------------------------------------- spines
 # Nets on more than one channel get an m4 spine near the middle of their
@@ -784,6 +724,101 @@ foreach net [lsort [array names net_x]] {
     if {$mate ne ""} { set spine($mate) [expr {-$x}]; lappend taken [expr {-$x}] }
 }
 
+# ---------------------------------------------------------------- channels
+# Channel c lies under row c. Nets that only leave the row above take the
+# upper tracks and nets that only leave the row below the lower ones, so
+# their m2 drops never cross. Within each group, nets whose extents lie
+# apart share a track.
+array set from_above {}
+array set from_below {}
+array set channel_nets {}
+array set reach {}
+array set balance {}
+foreach e $exits {
+    lassign $e net c x y dir
+    if {$dir eq "down"} { set from_above($c,$net) 1 } else { set from_below($c,$net) 1 }
+    if {![info exists balance($c,$net)]} { set balance($c,$net) 0 }
+    incr balance($c,$net) [expr {$dir eq "down" ? 1 : -1}]
+    if {![info exists channel_nets($c)] || [lsearch $channel_nets($c) $net] < 0} {
+        lappend channel_nets($c) $net
+    }
+    lappend reach($c,$net) $x
+}
+foreach key [array names reach] {
+    lassign [split $key ,] c net
+    if {[info exists spine($net)]} { lappend reach($key) $spine($net) }
+    set reach($key) [list [expr {[tcl::mathfunc::min {*}$reach($key)] - 1.0}] [expr {[tcl::mathfunc::max {*}$reach($key)] + 1.0}]]
+}
+
+array set track_index {}
+array set track_count {}
+for {set c 0} {$c <= $nrows} {incr c} {
+    set groups {{} {} {}}
+    if {[info exists channel_nets($c)]} {
+        # nets fed mostly from below sit lower
+        set keyed {}
+        foreach net $channel_nets($c) { lappend keyed [list $balance($c,$net) $net] }
+        foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] {
+            set net [lindex $item 1]
+            set a [info exists from_above($c,$net)]
+            set b [info exists from_below($c,$net)]
+            set g [expr {$a && $b ? 1 : ($a ? 2 : 0)}]
+            lset groups $g [concat [lindex $groups $g] [list $net]]
+        }
+    }
+    set base 0
+    foreach group $groups {
+        set used {}
+        foreach net $group {
+            set lo [lindex $reach($c,$net) 0]
+            set hi [lindex $reach($c,$net) 1]
+            for {set i 0} {1} {incr i} {
+                set ok 1
+                foreach u $used {
+                    lassign $u ui ulo uhi
+                    if {$ui == $i && $lo < $uhi && $ulo < $hi} { set ok 0; break }
+                }
+                if {$ok} { break }
+            }
+            lappend used [list $i $lo $hi]
+            set track_index($c,$net) [expr {$base + $i}]
+        }
+        set top -1
+        foreach u $used { if {[lindex $u 0] > $top} { set top [lindex $u 0] } }
+        incr base [expr {$top + 1}]
+    }
+    set track_count($c) $base
+}
+
+# ---------------------------------------------------------------- heights
+set margin 0.7
+set row_y {}
+set track_y0 {}
+set y 0.0
+set r 0
+foreach {row half center} $rows {
+    lappend track_y0 [expr {$y + $margin}]
+    set top [expr {$y + 2 * $margin + $track_count($r) * $track_pitch}]
+    set below 0; set above 0
+    foreach name [concat $half $center] {
+        if {[string is double $name]} { continue }
+        lassign [extent $name] x1 x2 yref lo hi
+        if {$lo < $below} { set below $lo }
+        if {$hi > $above} { set above $hi }
+    }
+    set yr [expr {$top - $below}]
+    lappend row_y $yr
+    set y [expr {$yr + $above}]
+    incr r
+}
+lappend track_y0 [expr {$y + $margin}]
+set height [expr {$y + 2 * $margin + $track_count($nrows) * $track_pitch}]
+
+proc track_y {c net} {
+    global track_y0 track_index track_pitch
+    return [expr {[lindex $track_y0 $c] + ($track_index($c,$net) + 0.5) * $track_pitch}]
+}
+
 # ---------------------------------------------------------------- drawing pass
 set dry 0
 set exits {}
@@ -801,11 +836,16 @@ proc widen {key x} {
 }
 
 set drops {}
+array set via2_at {}
 foreach e $exits {
     lassign $e net c x y dir
     set yt [track_y $c $net]
     vwire m2 $x $y $yt 0.36
-    via2 $x $yt
+    set near 0
+    if {[info exists via2_at($c,$net)]} {
+        foreach v $via2_at($c,$net) { if {abs($v - $x) < 0.56} { set near 1 } }
+    }
+    if {!$near} { via2 $x $yt; lappend via2_at($c,$net) $x }
     widen $c,$net $x
     lappend drops [list $c $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
 }
@@ -826,6 +866,15 @@ foreach key [array names span] {
     if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
     hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.42
 }
+
+# track lengths, for the log
+foreach key [lsort [array names span]] {
+    lassign $span($key) a b
+    puts [format "track %-24s %7.1f um at x %7.1f" $key [expr {$b - $a}] $a]
+}
+foreach net [lsort [array names spine]] { puts [format "spine %-20s at x %7.1f" $net $spine($net)] }
+for {set c 0} {$c <= $nrows} {incr c} { puts "channel $c: $track_count($c) tracks" }
+foreach d $drops { lassign $d c net x lo hi; puts [format "drop %-16s channel %d x %7.1f length %5.1f" $net $c $x [expr {$hi - $lo}]] }
 
 # wells of the PMOS rows
 foreach row [array names well] {
