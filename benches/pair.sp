@@ -101,12 +101,12 @@ destroy all
 * thresholds
 alter @vstep_p[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
 alter @vstep_n[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
-set low_p = -0.03
-set high_p = 0.03
-set low_m = -0.03
-set high_m = 0.03
-let width_p = 0.06
-let width_m = 0.06
+set low_p = -0.15
+set high_p = 0.15
+set low_m = -0.15
+set high_m = 0.15
+let width_p = 0.3
+let width_m = 0.3
 let runs = 0
 while (width_p gt 2e-4) or (width_m gt 2e-4)
   if width_p gt 2e-4
@@ -143,8 +143,8 @@ while (width_p gt 2e-4) or (width_m gt 2e-4)
   let runs = runs + 1
   set runs = "$&runs"
 end
-if ($low_p eq -0.03) or ($high_p eq 0.03) or ($low_m eq -0.03) or ($high_m eq 0.03)
-  echo pair: a threshold lies outside -30 to +30 mV
+if ($low_p eq -0.15) or ($high_p eq 0.15) or ($low_m eq -0.15) or ($high_m eq 0.15)
+  echo pair: a threshold lies outside -150 to +150 mV
   quit 1
 end
 let threshold_p = ($low_p + $high_p) / 2

@@ -168,7 +168,8 @@ proc make_cap {cell size} {
 # Nets of one slicer carry no suffix here: the left copy is the +h1 slicer,
 # the mirrored right copy the -h1 slicer.
 set devices {
-    tail        {n 3    0.15 1}  {tail  clk   vss}
+    tail_a      {n 1.5  0.15 1}  {tail  clk   vss}
+    tail_b      {n 1.5  0.15 1}  {tail  clk   vss}
     in_p_a      {nl 3   0.3  1}  {di_n  inp   tail}
     in_p_b      {nl 3   0.3  1}  {di_n  inp   tail}
     in_n_a      {nl 3   0.3  1}  {di_p  inn   tail}
@@ -337,13 +338,13 @@ set rows {
     steering {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
               steer4_p steer4_n steer5_p steer5_n}
             {center_dummy_g rep_src_c rep_src_d center_dummy_h}
-    input_n {1.6 neut_n in_dummy_c in_n_a trim_n in_n_b in_dummy_d pre_di_p tail}
+    input_n {1.6 neut_n in_dummy_c in_n_a trim_n in_n_b in_dummy_d pre_di_p tail_a}
             {}
     latch   {1.3 latch_dummy_a latch_n_n_a ^latch_n_p_a ^latch_n_p_b latch_n_n_b latch_dummy_b
-             buf_p_n ^buf_n_n latch_p_n_a ^latch_p_p_a ^latch_p_p_b latch_p_n_b
-             pre_out_n ^pre_out_p buf_p_p ^buf_n_p}
+             buf_p_n ^buf_n_n pre_out_n latch_p_n_a ^latch_p_p_a ^latch_p_p_b latch_p_n_b
+             ^pre_out_p buf_p_p ^buf_n_p}
             {}
-    input_p {2.0 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n}
+    input_p {2.0 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n ^tail_b}
             {}
     nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
@@ -354,7 +355,7 @@ set rows {
             {2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p
              mux_hi_p mux_lo_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     resistors {load_p load_n}
-            {sense_p sense_n sense_lo rep_a rep_b rep_lo rep_load_a rep_load_b}
+            {rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b}
     capacitors {hold_p hold_n}
             {decouple miller decouple_top}
 }
@@ -692,10 +693,33 @@ foreach e $exits {
         lappend net_channels($net) $c
     }
 }
+# Switching nets keep a track or 2.4 um of spine away from the input and
+# the StrongARM's own nodes, so neither side of the slicer takes a kick of
+# its own.
+set aggressors {clk clkb set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel
+                force_en force_enb hold_b}
+set victims {inp inn out_n out_p di_n di_p tail trim_p trim_n top}
+proc net_class {net} {
+    global aggressors victims
+    set base [lindex [split $net /] 0]
+    if {[lsearch $aggressors $base] >= 0} { return aggressor }
+    if {[lsearch $victims $base] >= 0} { return victim }
+    return quiet
+}
+proc at_odds {a b} {
+    set ca [net_class $a]
+    set cb [net_class $b]
+    return [expr {($ca eq "aggressor" && $cb eq "victim") || ($ca eq "victim" && $cb eq "aggressor")}]
+}
+
 set taken {}
-proc free {x} {
+proc free {x {net ""}} {
     global taken
-    foreach t $taken { if {abs($t - $x) < 0.79} { return 0 } }
+    foreach t $taken {
+        lassign $t tx tnet
+        set room [expr {$net ne "" && [at_odds $net $tnet] ? 2.39 : 0.79}]
+        if {abs($tx - $x) < $room} { return 0 }
+    }
     return 1
 }
 proc twin {net} {
@@ -705,6 +729,11 @@ proc twin {net} {
         if {$net eq $pn} { return $mn }
     }
     return ""
+}
+# the clock on the centre line, the inputs mirrored about it
+foreach {net x} {clk 0.0 inp -2.4 inn 2.4} {
+    set spine($net) $x
+    lappend taken [list $x $net]
 }
 foreach net [lsort [array names net_x]] {
     if {[llength $net_channels($net)] < 2} { continue }
@@ -716,12 +745,12 @@ foreach net [lsort [array names net_x]] {
     for {set k 0} {$k < 400} {incr k} {
         set x [expr {$mean + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.8}]
         if {$mate ne ""} {
-            if {abs($x) > 0.5 && [free $x] && [free [expr {-$x}]]} { break }
-        } elseif {[free $x]} { break }
+            if {abs($x) > 0.5 && [free $x $net] && [free [expr {-$x}] $mate]} { break }
+        } elseif {[free $x $net]} { break }
     }
     set spine($net) $x
-    lappend taken $x
-    if {$mate ne ""} { set spine($mate) [expr {-$x}]; lappend taken [expr {-$x}] }
+    lappend taken [list $x $net]
+    if {$mate ne ""} { set spine($mate) [expr {-$x}]; lappend taken [list [expr {-$x}] $mate] }
 }
 
 # ---------------------------------------------------------------- channels
@@ -775,12 +804,15 @@ for {set c 0} {$c <= $nrows} {incr c} {
             for {set i 0} {1} {incr i} {
                 set ok 1
                 foreach u $used {
-                    lassign $u ui ulo uhi
-                    if {$ui == $i && $lo < $uhi && $ulo < $hi} { set ok 0; break }
+                    lassign $u ui ulo uhi unet
+                    if {$lo < $uhi && $ulo < $hi} {
+                        if {$ui == $i} { set ok 0; break }
+                        if {abs($ui - $i) == 1 && [at_odds $net $unet]} { set ok 0; break }
+                    }
                 }
                 if {$ok} { break }
             }
-            lappend used [list $i $lo $hi]
+            lappend used [list $i $lo $hi $net]
             set track_index($c,$net) [expr {$base + $i}]
         }
         set top -1
