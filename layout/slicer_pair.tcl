@@ -182,16 +182,10 @@ set devices {
     trim_n      {nl 2   0.3  1}  {di_p  trim_n tail}
     neut_p      {nl 2.2 0.3  1}  {di_n  inn   di_n}
     neut_n      {nl 2.2 0.3  1}  {di_p  inp   di_p}
-    latch_n_n_a {n 1    0.15 1}  {out_n out_p di_n}
-    latch_n_n_b {n 1    0.15 1}  {out_n out_p di_n}
-    latch_n_p_a {n 1    0.15 1}  {out_p out_n di_p}
-    latch_n_p_b {n 1    0.15 1}  {out_p out_n di_p}
-    latch_dummy_a {n 1  0.15 1}  {vss   vss   vss}
-    latch_dummy_b {n 1  0.15 1}  {vss   vss   vss}
-    latch_p_n_a {p 0.75 0.15 1}  {out_n out_p vdd}
-    latch_p_n_b {p 0.75 0.15 1}  {out_n out_p vdd}
-    latch_p_p_a {p 0.75 0.15 1}  {out_p out_n vdd}
-    latch_p_p_b {p 0.75 0.15 1}  {out_p out_n vdd}
+    latch_n_n   {n 2    0.15 1}  {out_n out_p di_n}
+    latch_n_p   {n 2    0.15 1}  {out_p out_n di_p}
+    latch_p_n   {p 1.5  0.15 1}  {out_n out_p vdd}
+    latch_p_p   {p 1.5  0.15 1}  {out_p out_n vdd}
     pre_di_n    {p 1.5  0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 1.5  0.15 1}  {di_p  clk   vdd}
     pre_out_n   {p 1    0.15 1}  {out_n clk   vdd}
@@ -340,11 +334,10 @@ set rows {
             {center_dummy_g rep_src_c rep_src_d center_dummy_h}
     input_n {1.6 neut_n in_dummy_c in_n_a trim_n in_n_b in_dummy_d pre_di_p tail_a}
             {}
-    latch   {1.3 latch_dummy_a latch_n_n_a ^latch_n_p_a ^latch_n_p_b latch_n_n_b latch_dummy_b
-             buf_p_n ^buf_n_n pre_out_n latch_p_n_a ^latch_p_p_a ^latch_p_p_b latch_p_n_b
-             ^pre_out_p buf_p_p ^buf_n_p}
+    latch   {1.3 buf_p_n ^buf_n_n latch_n_n ^latch_n_p pre_out_n latch_p_n ^latch_p_p ^pre_out_p
+             buf_p_p ^buf_n_p}
             {}
-    input_p {2.0 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n ^tail_b}
+    input_p {1.7 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n ^tail_b}
             {}
     nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
@@ -693,7 +686,7 @@ foreach e $exits {
         lappend net_channels($net) $c
     }
 }
-# Switching nets keep a track or 2.4 um of spine away from the input and
+# Switching nets keep two tracks or 2.4 um of spine away from the input and
 # the StrongARM's own nodes, so neither side of the slicer takes a kick of
 # its own.
 set aggressors {clk clkb set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel
@@ -734,6 +727,25 @@ proc twin {net} {
 foreach {net x} {clk 0.0 inp -2.4 inn 2.4} {
     set spine($net) $x
     lappend taken [list $x $net]
+}
+
+# The clock crosses the centre in the channels where the centre column
+# takes it, and each slicer's other clock tracks end at a spine of its own
+# beside the centre column.
+set clock_side [expr {$center_half + 2.0}]
+lappend taken [list [expr {-$clock_side}] clk] [list $clock_side clk]
+array set clock_centre {}
+array set clock_half {}
+foreach e $exits {
+    lassign $e net c x
+    if {$net ne "clk"} { continue }
+    if {abs($x) < $center_half} { set clock_centre($c) 1 } else { set clock_half($c) 1 }
+}
+proc span_key {c net x} {
+    global clock_centre
+    if {$net ne "clk"} { return $c,$net }
+    if {[info exists clock_centre($c)]} { return $c,clk,all }
+    return [expr {$x < 0 ? "$c,clk,left" : "$c,clk,right"}]
 }
 foreach net [lsort [array names net_x]] {
     if {[llength $net_channels($net)] < 2} { continue }
@@ -783,12 +795,21 @@ array set track_index {}
 array set track_count {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set groups {{} {} {}}
+    set sorted {}
     if {[info exists channel_nets($c)]} {
         # nets fed mostly from below sit lower
         set keyed {}
         foreach net $channel_nets($c) { lappend keyed [list $balance($c,$net) $net] }
         foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] {
             set net [lindex $item 1]
+            lappend sorted $net
+        }
+        # the slicer's own nodes take the tracks nearest their rows
+        set ordered {}
+        foreach net $sorted { if {[net_class $net] eq "victim" && ![info exists from_above($c,$net)]} { lappend ordered $net } }
+        foreach net $sorted { if {[lsearch $ordered $net] < 0 && !([net_class $net] eq "victim" && ![info exists from_below($c,$net)])} { lappend ordered $net } }
+        foreach net $sorted { if {[lsearch $ordered $net] < 0} { lappend ordered $net } }
+        foreach net $ordered {
             set a [info exists from_above($c,$net)]
             set b [info exists from_below($c,$net)]
             set g [expr {$a && $b ? 1 : ($a ? 2 : 0)}]
@@ -807,7 +828,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
                     lassign $u ui ulo uhi unet
                     if {$lo < $uhi && $ulo < $hi} {
                         if {$ui == $i} { set ok 0; break }
-                        if {abs($ui - $i) == 1 && [at_odds $net $unet]} { set ok 0; break }
+                        if {abs($ui - $i) <= 2 && [at_odds $net $unet]} { set ok 0; break }
                     }
                 }
                 if {$ok} { break }
@@ -873,15 +894,28 @@ foreach e $exits {
     lassign $e net c x y dir
     set yt [track_y $c $net]
     vwire m2 $x $y $yt 0.36
+    puts "shape m2 $net $x $y $x $yt"
     set near 0
     if {[info exists via2_at($c,$net)]} {
         foreach v $via2_at($c,$net) { if {abs($v - $x) < 0.56} { set near 1 } }
     }
     if {!$near} { via2 $x $yt; lappend via2_at($c,$net) $x }
-    widen $c,$net $x
+    widen [span_key $c $net $x] $x
     lappend drops [list $c $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}]]
 }
+foreach {x which} [list 0.0 clock_centre [expr {-$clock_side}] clock_half $clock_side clock_half] {
+    set lo 1e9; set hi -1e9
+    foreach c [array names $which] {
+        set yt [track_y $c clk]
+        via3 $x $yt
+        widen [span_key $c clk $x] $x
+        if {$yt < $lo} { set lo $yt }
+        if {$yt > $hi} { set hi $yt }
+    }
+    if {$lo < $hi} { vwire m4 $x $lo $hi 0.42 }
+}
 foreach net [array names spine] {
+    if {$net eq "clk"} { continue }
     set lo 1e9; set hi -1e9
     foreach c $net_channels($net) {
         set yt [track_y $c $net]
@@ -891,12 +925,14 @@ foreach net [array names spine] {
         if {$yt > $hi} { set hi $yt }
     }
     vwire m4 $spine($net) $lo $hi 0.42
+    puts "shape m4 $net $spine($net) $lo $spine($net) $hi"
 }
 foreach key [array names span] {
     lassign [split $key ,] c net
     lassign $span($key) a b
     if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
     hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.42
+    puts "shape m3 $net [expr {$a - 0.25}] [track_y $c $net] [expr {$b + 0.25}] [track_y $c $net]"
 }
 
 # track lengths, for the log
