@@ -19,7 +19,7 @@ xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 * stands in for the constant-gm bias, so the current follows the resistor
 * corner and the supply.
 vbias_meter vdd bias_top 0
-xbias_res bias_top ibias_dac 0 sky130_fd_pr__res_high_po w=0.35 l=64
+xbias_res bias_top ibias_dac 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xwire_ibias ibias_dac 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * ---------------------------------------------------------------- input
@@ -45,9 +45,9 @@ xclock2 clock_b   clk     vdd 0 pair_bench_inv wn=4 wp=10
 xwire_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * ---------------------------------------------------------------- select and codes
-* sel comes from the other pair's output driver; the search below sets it.
-* Code 32 on the +h1 slicer and 31 on the -h1 slicer put both thresholds
-* near zero.
+* sel comes from the other pair's output driver and is set by the timing
+* runs below. Codes 32 and 31 leave the +h1 and -h1 thresholds within about
+* 1 mV of zero on the schematic.
 vselect select_src 0 0
 xselect select_src sel vdd 0 pair_bench_inv wn=3 wp=6
 xwire_sel sel 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
@@ -67,20 +67,20 @@ vcode_m5 code_m5 0 0
 
 * ---------------------------------------------------------------- pair and its loads
 * dec drives its route, the other data pair's select pass gates and pick
-* inverter, and a deserialiser's capture latch.
+* inverter, and a deserialiser's capture latch, open while clk is low.
 xpair inp inn clk sel force force code_p0 code_p1 code_p2 code_p3 code_p4 code_p5
 + code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac dec vdd 0 slicer_pair
 xwire_dec dec 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 xsel_n dec vdd pick_load 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsel_p dec 0 pick_load vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpick_load pick_load pick_out vdd 0 pair_bench_inv wn=1 wp=2
-xcapture_n dec clk deser_x 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcapture_p dec clock_b deser_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcapture_n dec clock_b deser_x 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcapture_p dec clk deser_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcapture_inv deser_x deser_xb vdd 0 pair_bench_inv wn=0.42 wp=0.84
 
 * ---------------------------------------------------------------- figures
-* First each threshold is bisected to 0.2 mV with the square wave off, as
-* the DAC bench does: a run is the operating point with the clock low and two
+* First each threshold is bisected to 0.2 mV within +-150 mV, with the square
+* wave off, as the DAC bench does: a run is the operating point with the clock low and two
 * evaluations, read at the end of the second high phase. Then each slicer
 * in turn is selected and fed its threshold +-10 mV for five periods.
 * The decisions of the fourth and fifth rising edges are timed: the mux
@@ -94,7 +94,7 @@ save v(xpair.hi) v(xpair.lo) v(xpair.mux) v(clk) v(vdd) i(vbias_meter)
 op
 let supply = v(vdd)
 set supply = "$&supply"
-let bias_ua = -1e6 * i(vbias_meter)
+let bias_ua = 1e6 * i(vbias_meter)
 echo ibias_dac_ua = $&bias_ua
 destroy all
 

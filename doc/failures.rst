@@ -628,3 +628,73 @@ seeded samples, schematic.
      - A later buffer revision (amplified duty-cycle loop, 20 ns filter) meets every pi row at ff, 1.71 V, 105 C
        and at ss, 1.71 V, -40 C. Bench clocks and the passive crossings were not run with it, and stay in the
        pending list with the figures above.
+
+13. Slicer pair layout
+----------------------
+
+Every figure in this section comes from the drawn slicer pair: DRC, LVS and extraction by signoff run
+signoff/slicer_pair.toml --only drc,lvs,pex and signoff extract, and the setup bench by signoff sim
+signoff/slicer_pair.toml pair --corner tt on the extracted netlist, unless a line says schematic. The attempts at
+row decision_setup are numbered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - signoff extract: "build/layout/slicer_pair.gds has no cell slicer_pair with shapes; its top cells are
+       build/layout/slicer_pair"
+     - Magic renames a cell to the path it is saved under, and the script saved the top cell into build/layout
+       before writing the GDS.
+     - The script writes the GDS without saving the top cell.
+   * - DRC nwell.2a (KLayout 54, Magic 64): N-well spacing under 1.27 um between PMOS devices
+     - Each generated PMOS has its own well 0.18 um beyond its ring, and the rings stood 1.5 um apart.
+     - One well is drawn under every group of PMOS devices in a row, so neighbouring devices share it.
+   * - DRC capm.2b_a and capm.11: metal 3 within 1.2 um (1.34 um in Magic) of a MIM bottom plate
+     - The via stack that takes the top plate down to the channel sat 1.0 um below the plate.
+     - The stack moved to 1.6 um below the plate.
+   * - DRC m3.6 (KLayout 8, Magic 26): metal 3 under 0.24 um2
+     - A track of one drop and its spine, or the top-plate via stack, left a square pad of 0.42 um.
+     - Tracks are at least 0.6 um long and the stack's metal 3 is 0.62 um tall.
+   * - DRC m2.2 and via2.2: metal 2 and via 2 too close
+     - Two drops of one net side by side (0.43 um apart) landed on the same track with their own pads.
+     - Drops of one net closer than 0.56 um are filled into one shape and share one via.
+   * - DRC diff/tap.11, nwell.4, licon: 241 tap-to-well errors and a well with no tap
+     - The well of a mixed row was drawn as one box over the PMOS devices of both slicers, so it covered the
+       NMOS devices between them.
+     - The well box is kept per slicer half and per centre column.
+   * - LVS: 11 of 12 nfet_01v8_lvt and a missing gate on inp, clk and vdd
+     - Two m2 drops of different nets (di_p and vss) overlapped in one channel after a row was moved.
+     - The script lists every such pair, make layout fails on any, and the row offsets were changed until none
+       was left.
+   * - Row decision_setup not measured (attempt 1): thresholds at codes 32 and 31 at -24.2 and -21.4 mV, and the
+       mux output never crossed within a clock-high phase
+     - Every device stood in one of ten rows with channels of up to 25 tracks, and out_n, out_p, di_n and di_p
+       carried 40.5, 45.4, 28.8 and 32.5 fF of wiring. The schematic with 40 fF added on each output node and
+       30 fF on each integrating node decides the same way in every cycle.
+     - See attempt 2.
+   * - Row decision_setup not measured (attempt 2): thresholds at +119.5 and +117.6 mV, then at +70.4 and
+       +68.6 mV, and no decision follows a +-10 mV square wave about them
+     - The StrongARM core was placed in three rows mirrored about the latch row, so each node stays in one
+       channel, and nets of separate extents share tracks. The nodes fell to 13.3 to 16.6 fF, but inn took 11.3 fF
+       from clk against 0.4 fF on inp, and out_n 2.9 fF from clk against 0.2 fF on out_p. With the clock spine on
+       the centre line, the input spines 2.4 um either side of it and switching nets kept one track from the
+       slicer's nodes, the thresholds moved to +70 mV, with 5.8 fF still from clk to inn at a distance of two
+       tracks.
+     - See attempt 3.
+   * - Row decision_setup at 20.6 ps at ff_cold and not measured at tt and ss_hot (attempt 3): thresholds at +21.0
+       and +19.1 mV at tt, and at tt and ss_hot no decision follows a +-10 mV square wave about them (signoff run
+       -j 2 signoff/slicer_pair.toml)
+     - The latch pairs are no longer split, switching nets keep two tracks (2.4 um of spine) from the slicer's
+       nodes (thresholds +13.0 and +11.4 mV), and each slicer's clock tracks end at a spine of their own.
+       out_n and out_p carry 9.7 and 8.5 fF,
+       di_n and di_p 12.5 and 12.7 fF, and clk 84 fF against 121 fF. At the start of each evaluation out_n still
+       stands about 60 mV above out_p after a decision with out_p low, because the precharge of out_p through
+       di_p takes the whole 500 ps low phase, so the previous decision wins. A deck with the same extracted
+       netlist follows a +-30 mV square wave, and follows the +-10 mV wave once the four precharge devices of
+       each slicer are twice as wide (decks run by hand, not kept). The schematic still decides with 5 fF on each
+       of these nodes and no longer with 10 fF on each output and 7.5 fF on each integrating node.
+     - Open. A tighter hand-wired core, or wider precharge devices in the schematic, is needed. The row stands
+       in the pending list.
