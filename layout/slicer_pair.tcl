@@ -3,7 +3,6 @@
 # ============================================================================
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #     layout/slicer_pair.tcl OUTDIR
-# Writes OUTDIR/slicer_pair.gds and the device cells' .mag files beside it.
 
 set outdir [lindex $argv end]
 file mkdir $outdir/cells
@@ -894,7 +893,6 @@ foreach e $exits {
     lassign $e net c x y dir
     set yt [track_y $c $net]
     vwire m2 $x $y $yt 0.36
-    puts "shape m2 $net $x $y $x $yt"
     set near 0
     if {[info exists via2_at($c,$net)]} {
         foreach v $via2_at($c,$net) { if {abs($v - $x) < 0.56} { set near 1 } }
@@ -925,14 +923,12 @@ foreach net [array names spine] {
         if {$yt > $hi} { set hi $yt }
     }
     vwire m4 $spine($net) $lo $hi 0.42
-    puts "shape m4 $net $spine($net) $lo $spine($net) $hi"
 }
 foreach key [array names span] {
     lassign [split $key ,] c net
     lassign $span($key) a b
     if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
     hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.42
-    puts "shape m3 $net [expr {$a - 0.25}] [track_y $c $net] [expr {$b + 0.25}] [track_y $c $net]"
 }
 
 # track lengths, for the log
@@ -980,7 +976,7 @@ foreach port $ports {
         lassign [split $key ,] c net
         if {$net eq $port} { set best $key; break }
     }
-    if {$best eq ""} { puts "port $port has no track"; continue }
+    if {$best eq ""} { error "port $port has no track" }
     lassign [split $best ,] c net
     lassign $span($best) a b
     set yt [track_y $c $net]
