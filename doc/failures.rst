@@ -696,5 +696,12 @@ row decision_setup are numbered.
        netlist follows a +-30 mV square wave, and follows the +-10 mV wave once the four precharge devices of
        each slicer are twice as wide (decks run by hand, not kept). The schematic still decides with 5 fF on each
        of these nodes and no longer with 10 fF on each output and 7.5 fF on each integrating node.
+     - See attempt 4.
+   * - Row decision_setup at 22.3 ps at ff_cold and not measured at tt and ss_hot (attempt 4): thresholds at +18.4
+       and +16.5 mV at tt (signoff run -j 2 signoff/slicer_pair.toml)
+     - The input devices of each side now stand next to each other with the dummies at the ends of the group, and
+       the tail keeps two tracks from the slicer's nodes. di_n and di_p fell to 10.4 and 10.7 fF, about 3 fF of it
+       still to the tail inside the input devices. The schematic decides with 8 fF on each of the four nodes, so
+       the remaining margin lies in the last 2 to 3 fF and in the asymmetric kicks.
      - Open. A tighter hand-wired core, or wider precharge devices in the schematic, is needed. The row stands
        in the pending list.

@@ -331,12 +331,12 @@ set rows {
     steering {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
               steer4_p steer4_n steer5_p steer5_n}
             {center_dummy_g rep_src_c rep_src_d center_dummy_h}
-    input_n {1.6 neut_n in_dummy_c in_n_a trim_n in_n_b in_dummy_d pre_di_p tail_a}
+    input_n {1.6 in_dummy_c in_n_a neut_n pre_di_p trim_n in_n_b in_dummy_d tail_a}
             {}
     latch   {1.3 buf_p_n ^buf_n_n latch_n_n ^latch_n_p pre_out_n latch_p_n ^latch_p_p ^pre_out_p
              buf_p_p ^buf_n_p}
             {}
-    input_p {1.7 ^neut_p ^in_dummy_a ^in_p_a ^trim_p ^in_p_b ^in_dummy_b ^pre_di_n ^tail_b}
+    input_p {1.7 ^in_dummy_a ^in_p_a ^neut_p ^pre_di_n ^trim_p ^in_p_b ^in_dummy_b ^tail_b}
             {}
     nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
@@ -688,9 +688,9 @@ foreach e $exits {
 # Switching nets keep two tracks or 2.4 um of spine away from the input and
 # the StrongARM's own nodes, so neither side of the slicer takes a kick of
 # its own.
-set aggressors {clk clkb set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel
+set aggressors {clk clkb set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel tail
                 force_en force_enb hold_b}
-set victims {inp inn out_n out_p di_n di_p tail trim_p trim_n top}
+set victims {inp inn out_n out_p di_n di_p trim_p trim_n top}
 proc net_class {net} {
     global aggressors victims
     set base [lindex [split $net /] 0]

@@ -63,8 +63,8 @@ The figure below is rendered by make plots-layout (scripts/plot_layout.py) from 
 The two slicers are exact mirror images, so their clock and input routes are equal in length. The clock spine lies
 on the centre line and the two input spines 2.4 um either side of it. Each slicer's clock tracks end at a spine of
 their own beside the centre column, and only the channel that also serves the centre column carries the clock
-across. Switching nets (clocks, set and reset, outputs, select and mux) keep two empty tracks, or 2.4 um of spine,
-from the inputs and from the StrongARM's own nodes.
+across. Switching nets (clocks, the tail, set and reset, outputs, select and mux) keep two empty tracks, or 2.4 um
+of spine, from the inputs and from the StrongARM's own nodes.
 
 Within each slicer the StrongARM core is mirror-symmetric about the latch row. The devices of the inp side drain
 into the channel above the latch row and those of the inn side into the channel below it, so out_n, di_n and one
@@ -129,7 +129,7 @@ The figures below come from signoff run -j 2 signoff/slicer_pair.toml on the GDS
      - 48459 um2 (226.5 x 213.9 um)
      - lvs
    * - slicer_pair.wiring_fF
-     - 1945.6 fF
+     - 1934.6 fF
      - pex
    * - Layout fault steer_to_wrong_trim
      - caught by lvs
@@ -148,10 +148,10 @@ other net.
      - Extracted wiring
    * - clk
      - 5 fF (mim 1.6 x 1.6 um)
-     - 84.3 fF
+     - 83.6 fF
    * - hi, lo
      - 3 fF each (mim 1.2 x 1.2 um)
-     - 41.6 and 34.4 fF
+     - 41.7 and 34.5 fF
    * - pick
      - 3 fF (mim 1.2 x 1.2 um)
      - 20.9 fF
@@ -180,20 +180,20 @@ threshold. The results are listed below.
    * - tt
      - 265.8 ps
      - not measured
-     - +21.0, +19.1 mV
+     - +18.4, +16.5 mV
    * - ss_hot
      - 174.3 ps
      - not measured
-     - +17.8, +16.8 mV
+     - +15.6, +14.6 mV
    * - ff_cold
      - 326.1 ps
-     - 20.6 ps
-     - +22.0, +19.4 mV
+     - 22.3 ps
+     - +19.0, +16.5 mV
 
 At tt and ss_hot neither slicer's decision on the extracted pair follows the +-10 mV square wave, and at ff_cold
-the worst slack is 20.6 ps, so row decision_setup stays open.
-The output and integrating nodes carry 8.5 to 12.7 fF of wiring, and with it the precharge of the low side
+the worst slack is 22.3 ps, so row decision_setup stays open.
+The output and integrating nodes carry 8.5 to 10.7 fF of wiring, and with it the precharge of the low side
 through its integrating node takes the whole 500 ps low phase. The previous decision then still holds about
-60 mV on the output nodes when the next evaluation starts. The same extracted netlist follows a +-30 mV wave, and
-follows the +-10 mV wave with the four precharge devices of each slicer twice as wide (decks run by hand, not
-kept). A tighter hand-wired core or wider precharge devices will be needed.
+60 mV on the output nodes when the next evaluation starts. The extracted netlist of the previous layout (12.5 fF on the integrating nodes)
+follows a +-30 mV wave, and follows the +-10 mV wave with the four precharge devices of each slicer twice as wide
+(decks run by hand, not kept). A tighter hand-wired core or wider precharge devices will be needed.
