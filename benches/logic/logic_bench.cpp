@@ -173,13 +173,14 @@ struct LockRun {
 // word at two codes or more from offset 0 is away, one at most a code off is
 // tracking. The data interpolator follows p a word or two late when p moves,
 // so a tracking run under 4 words counts as part of the stay around it.
-LockRun bring_up(sim::Model& m) {
+LockRun bring_up(sim::Model& m, bool from_reset = true) {
     LockRun r;
-    m.reset();
+    if (from_reset) m.reset();
+    const double started = m.time_us();
     long away = 0, tracking = 0;
     bool been_away = false;
     int frequency_out = 0;
-    while (m.time_since_reset_us() < lock_limit_us) {
+    while (m.time_us() - started < lock_limit_us) {
         m.step();
         if (m.cycle() % 2 == 0 && m.state() == logic::SCANNING) {
             int phase = m.read(logic::PHASE);
@@ -213,7 +214,7 @@ LockRun bring_up(sim::Model& m) {
             break;
         }
     }
-    r.lock_us = m.time_since_reset_us();
+    r.lock_us = m.time_us() - started;
     r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
     return r;
 }
@@ -356,6 +357,60 @@ Outcome relock_case(const sim::Blocks& blocks) {
     o.pass = lost && again && relock_us <= acquire_timeout_us && losses >= 1;
     o.figure = format("lost %.0f, relocked %.0f after %.2f us (timeout %.0f)", lost, again, relock_us,
                       acquire_timeout_us);
+    return o;
+}
+
+// ---------------------------------------------------------------- start codes
+// The CDR is walked to the start code in override with training off, by
+// forced early or late edges. Override is then cleared with training still
+// off, which holds p, and training is set on a fixed word for every start
+// code, so that at one frequency offset the start codes keep their spacing
+// against the incoming data. The lock time counts from that write.
+constexpr int walk_gains = 0xF6;
+constexpr long restart_word = 800;
+
+int walk_to(sim::Model& m, int code) {
+    start(m);
+    int gains = m.read(logic::GAINS);
+    m.write(logic::CONTROL, 0x4);
+    m.write(logic::GAINS, uint16_t((gains & 0xFF00) | walk_gains));
+    sim::Knobs k = m.knobs();
+    while (2 * restart_word - m.cycle() > 8 && (m.read(logic::PHASE) & 0x3F) != code) {
+        int distance = ((code - (m.read(logic::PHASE) & 0x3F)) % 64 + 64) % 64;
+        k.edge_force = distance < 32 ? sim::EdgeForce::early : sim::EdgeForce::late;
+        m.set_knobs(k);
+        run_words(m, 1);
+    }
+    k.edge_force = sim::EdgeForce::none;
+    m.set_knobs(k);
+    m.write(logic::CONTROL, 0x8);
+    m.write(logic::GAINS, uint16_t(gains));
+    m.run(2 * restart_word - m.cycle());
+    m.write(logic::CONTROL, 0x9);
+    return m.read(logic::PHASE) & 0x3F;
+}
+
+// Lock from one start code at both frequency offsets.
+Outcome start_code_case(const sim::Blocks& blocks, int code) {
+    Outcome o;
+    o.pass = true;
+    for (double ppm : {+200.0, -200.0}) {
+        sim::Knobs k = knobs_with_seed(uint64_t(100 + code + (ppm > 0 ? 0 : 1)));
+        k.ppm = ppm;
+        sim::Model m(blocks, k);
+        int from = walk_to(m, code);
+        LockRun r = bring_up(m, false);
+        int locked_at = m.read(logic::PHASE) & 0x3F;
+        run_words(m, 2000);
+        long errors = error_sum(m), bits = bits_checked(m);
+        int off = std::abs(((from - code) % 64 + 96) % 64 - 32);
+        bool pass = off <= 1 && r.locked && r.lock_us <= lock_limit_us && m.locked() && errors == 0 && bits > 20000;
+        o.pass = o.pass && pass;
+        if (!o.figure.empty()) o.figure += "; ";
+        o.figure += format("%+.0f ppm: from p %.0f, lock %.2f us", ppm, from, r.lock_us) +
+                    format(" at p %.0f, %.0f errors in %.0f bits", locked_at, double(errors), double(bits));
+        if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
+    }
     return o;
 }
 
@@ -510,6 +565,10 @@ int main(int argc, char** argv) {
          }},
         {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
         {"vote_direction", [&] { return direction_case(blocks); }},
+        {"dr1_start_code_0", [&] { return start_code_case(blocks, 0); }},
+        {"dr1_start_code_16", [&] { return start_code_case(blocks, 16); }},
+        {"dr1_start_code_32", [&] { return start_code_case(blocks, 32); }},
+        {"dr1_start_code_48", [&] { return start_code_case(blocks, 48); }},
         {"r2_1_null_band", [&] { return null_band_case(blocks); }},
         {"r2_3_wide_eye", [&] { return wide_eye_case(blocks); }},
         {"r2_4_threshold_score", [&] {
