@@ -628,3 +628,44 @@ seeded samples, schematic.
      - A later buffer revision (amplified duty-cycle loop, 20 ns filter) meets every pi row at ff, 1.71 V, 105 C
        and at ss, 1.71 V, -40 C. Bench clocks and the passive crossings were not run with it, and stay in the
        pending list with the figures above.
+
+14. Threshold engine, second pass
+---------------------------------
+
+The runs below are model runs at tt on the typical block data of tests/cases/model_tt (schematic block runs), made
+with build/bin/model and build/logic/logic_bench. Lock from start codes 0, 16, 32 and 48 met its limits without a
+change to the logic: the logic_bench cases dr1_start_code_0 to dr1_start_code_48 walk the CDR to the start code in
+override with forced edges, start training on one fixed word and locked within 15.2 to 16.9 us at plus and minus
+200 ppm, with 0 errors in 32000 bits after lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Found h1 against the di-bit h1 (DR3), attempt 1: -4.1 and -4.8 DAC steps (even, odd) at tt, against 3
+     - The model took h1 at the rounded mean data code (8 for a mean of 8.39), on the clk0 column moved by 32 codes
+       to the other bit parity. h1 falls by about 5 mV a code there, so the figure sat up to half a step away from
+       the phase that the logic samples.
+     - Kept. The model takes h1 on each path's own clock column at the mean code, interpolated between the two codes
+       beside it, for the bit parity that the path took. The figures became -3.66 and -4.70 steps (24.4 against
+       40.9 mV and 19.8 against 41.0 mV). Over seeds 1 to 5 they are -2.8 to -4.1 and -3.9 to -6.6 steps, every run
+       locked with 0 errors (build/bin/model --blocks tests/cases/model_tt --seed N).
+   * - DR3, attempt 2: outer offset of 10 codes and extension of 12 (SCAN 0x3CA6): -3.42 and -2.45 steps at seed 1,
+       -0.12 to -3.42 and -2.07 to -2.91 over seeds 1 to 5 (build/bin/model ... --scan 3CA6)
+     - The rule of R2.4 takes the threshold whose smaller phase margin is widest. On this block data h1 falls from
+       about 126 mV at -12 codes through 75, 38 and 17 mV to 0 at +12 codes (even path, noiseless model input at the
+       lock code). The -h1 slicer's tie is then cut at the top by the ones after a zero at -12 codes (31 mV) and at
+       the bottom by the zeros after a zero at +12 codes (-69 mV), so its middle lies about 20 mV above -h1. The
+       nearer the outer offset, the nearer the tie's middle comes to h1 at offset 0. The implementation is not the
+       cause: logic_bench finds every threshold within one step of the same rule on the model's eye, which also
+       bounds the effect of the probes' counts.
+     - Not kept. The score would then stand for 10 codes of margin in place of 12 (R2.3), and seed 1 still misses.
+   * - DR3, attempt 3: outer offset of 8 codes and extension of 11 (SCAN 0x3B86): -2.35 to -4.67 and -3.37 to
+       -5.69 steps over seeds 1 to 5
+     - At 8 codes the eye is still taller than the DAC's reach (about -142 to +142 mV, against -224 to +277 mV for
+       the +h1 condition at offset 0), so the tie reaches a code limit and the extension decides.
+     - Not kept. No band in reach lies near the sampling phase at tt, so the rule cannot see h1 there. The row stays
+       in the pending list (dr3_found_h1).

@@ -3,6 +3,7 @@
 // ============================================================================
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <ctime>
 #include <exception>
 #include <string>
@@ -14,7 +15,7 @@ namespace {
 
 const char* usage =
     "usage: model --blocks DIR [--codes-out codes.txt --spice-out codes.sp] [--seed N]\n"
-    "             [--limit-us 100] [--trace trace.txt] [--bathtub bathtub.txt]\n"
+    "             [--limit-us 100] [--trace trace.txt] [--bathtub bathtub.txt] [--scan HEX]\n"
     "       model --blocks DIR --eye-at codes.txt [--lane-bits bits.txt --lane-tx tx.txt]\n";
 
 const char* state_names[16] = {"reset", "null", "acquire", "scan", "run", nullptr, nullptr, nullptr,
@@ -39,11 +40,17 @@ struct Training {
     bool held = false;    // locked through every word after lock
 };
 
+// scan: SCAN register value written during the null, or -1 for the reset value
 Training train(const sim::Blocks& blocks, const sim::Knobs& knobs, double limit_us, long after_words,
-               std::FILE* trace) {
+               std::FILE* trace, int scan) {
     Training result;
     sim::Model model(blocks, knobs);
     model.reset();
+    if (scan >= 0) {
+        // the word domain takes writes from the fifth clk250 cycle after reset
+        model.run(8);
+        model.write(sim::reg::scan, static_cast<uint16_t>(scan));
+    }
     auto record = [&]() {
         if (!trace || model.cycle() % 8 != 0) return;
         const auto& c = model.controls();
@@ -140,6 +147,24 @@ std::array<sim::PathResult, 2> stat_at(const sim::Blocks& blocks, double dcd, in
     return result;
 }
 
+// h1 where the logic sampled: each path's own clock at the mean data code,
+// interpolated between the two codes beside it, on the parity of the bits
+// that the path took. Rounding the code or moving it by one UI to the other
+// parity misses the dither and the interpolator's error between the halves.
+double h1_sampled_mv(const sim::Blocks& blocks, int path, int parity, double code) {
+    sim::CursorSource cursors(blocks, 0);
+    const codes::Column* column[2] = {&blocks.clocks.clk0, &blocks.clocks.clk180};
+    int below = static_cast<int>(std::floor(code));
+    double fraction = code - below;
+    double h1 = 0;
+    for (int k : {0, 1}) {
+        double t = (*column[path])[pi_code::wrap(below + k)] + blocks.aperture_ps;
+        double weight = k == 0 ? 1 - fraction : fraction;
+        h1 += weight * 1e3 * cursors.at(parity, cursors.tau_of(parity, t)).at(1);
+    }
+    return h1;
+}
+
 void print_noise(const sim::Blocks& blocks) {
     figure("noise_ctle_mv_rms", blocks.noise.ctle_mv);
     figure("noise_slicer_mv_rms", blocks.noise.slicer_mv);
@@ -194,12 +219,21 @@ int main(int argc, char** argv) {
     try {
         sim::Options options(argc, argv,
                              {"--blocks", "--codes-out", "--spice-out", "--seed", "--limit-us", "--trace",
-                              "--bathtub", "--eye-at", "--lane-bits", "--lane-tx"});
+                              "--bathtub", "--eye-at", "--lane-bits", "--lane-tx", "--scan"});
         std::clock_t started = std::clock();
         sim::Blocks blocks = sim::load_blocks(options.text("--blocks"));
         uint64_t seed = static_cast<uint64_t>(options.number("--seed", 1));
         if (options.has("--eye-at")) return eye_at(blocks, options, seed);
         double limit_us = options.number("--limit-us", 100);
+        int scan = -1;
+        if (options.has("--scan")) {
+            std::string text = options.text("--scan");
+            char* end = nullptr;
+            long value = std::strtol(text.c_str(), &end, 16);
+            if (text.empty() || *end != '\0' || value < 0 || value > 0xFFFF)
+                throw std::runtime_error("--scan: bad register value '" + text + "'");
+            scan = static_cast<int>(value);
+        }
 
         print_noise(blocks);
 
@@ -232,7 +266,7 @@ int main(int argc, char** argv) {
             sim::Knobs knobs;
             knobs.ppm = ppm;
             knobs.seed = seed;
-            Training t = train(blocks, knobs, limit_us, 2500, nullptr);
+            Training t = train(blocks, knobs, limit_us, 2500, nullptr, scan);
             std::string tag = ppm > 0 ? "p200" : "m200";
             for (int s = 0; s < 16; ++s)
                 if (state_names[s] && (t.state_us[s] > 0 || s <= 4))
@@ -256,7 +290,7 @@ int main(int argc, char** argv) {
         }
         sim::Knobs knobs;
         knobs.seed = seed;
-        Training t = train(blocks, knobs, limit_us, 2000, trace);
+        Training t = train(blocks, knobs, limit_us, 2000, trace, scan);
         if (trace && std::fclose(trace) != 0) throw std::runtime_error("trace: write failed");
         figure("locked_0ppm", t.locked);
         figure("lock_us_0ppm", t.lock_us);
@@ -289,8 +323,9 @@ int main(int argc, char** argv) {
             figure("threshold_p_data_" + path + "_mv", found_p);
             figure("threshold_m_data_" + path + "_mv", found_m);
             figure("found_h1_" + path + "_mv", 0.5 * (found_p - found_m));
-            figure("h1_" + path + "_mv", stat[p].h1_mv);
-            figure("found_h1_error_" + path + "_steps", (0.5 * (found_p - found_m) - stat[p].h1_mv) / step_mv);
+            double h1 = h1_sampled_mv(blocks, p, (p + t.clk0_parity) % 2, t.mean.data);
+            figure("h1_" + path + "_mv", h1);
+            figure("found_h1_error_" + path + "_steps", (0.5 * (found_p - found_m) - h1) / step_mv);
         }
 
         // eyes at the found codes
