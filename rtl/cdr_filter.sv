@@ -1,7 +1,9 @@
 // ============================================================================
 // cdr_filter.sv  Alexander votes, loop filter and mixer controls
 // ============================================================================
-module cdr_filter (
+module cdr_filter
+    import rx_defs::*;
+(
     input  logic              clk,
     input  logic              reset_n,
     input  logic [15:0]       data_word,
@@ -49,17 +51,10 @@ module cdr_filter (
         end
     end
 
-    function automatic logic [4:0] count_ones(input logic [15:0] value);
-        logic [4:0] count = '0;
-        for (int k = 0; k < 16; k++)
-            count = count + {4'd0, value[k]};
-        return count;
-    endfunction
-
     always_comb begin
-        early_count      = count_ones(early);
-        late_count       = count_ones(late);
-        transition_count = count_ones(transitions);
+        early_count      = count_ones({2'b00, early});
+        late_count       = count_ones({2'b00, late});
+        transition_count = count_ones({2'b00, transitions});
     end
 
     // ------------------------------------------------------------ loop filter

@@ -1,7 +1,9 @@
 // ============================================================================
 // pi_controls.sv  registered cell controls and signs of one mixer
 // ============================================================================
-module pi_controls #(
+module pi_controls
+    import rx_defs::*;
+#(
     parameter logic [5:0] RESET_CODE = 6'd0
 ) (
     input  logic        clk,
@@ -19,13 +21,6 @@ module pi_controls #(
         for (int k = 0; k < 16; k++)
             on_q[k] = value[4] ? (k >= int'(value[3:0])) : (k < int'(value[3:0]));
         return {value[5], value[5] ^ value[4], on_q};
-    endfunction
-
-    function automatic logic [4:0] count_ones(input logic [17:0] value);
-        logic [4:0] count = '0;
-        for (int k = 0; k < 18; k++)
-            count = count + {4'd0, value[k]};
-        return count;
     endfunction
 
     localparam logic [17:0] RESET_CONTROLS = controls(RESET_CODE);

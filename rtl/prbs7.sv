@@ -1,7 +1,9 @@
 // ============================================================================
 // prbs7.sv  PRBS7 generator and free-running checker
 // ============================================================================
-module prbs7 (
+module prbs7
+    import rx_defs::*;
+(
     input  logic             clk,
     input  logic             reset_n,
     input  logic [15:0]      data_word,
@@ -66,12 +68,13 @@ module prbs7 (
     logic [22:0] expected_next;
     logic [15:0] expected, wrong, counted;
     logic [16:0] expected_bits;
-    logic        last_wrong;
+    logic        last_wrong, many_wrong;
 
     assign expected_next = run_word(reference);
     assign expected      = expected_next[15:0];
     assign expected_bits = {expected, reference[0]};
     assign wrong         = data_word ^ expected;
+    assign many_wrong    = count_ones({2'b00, wrong}) >= 5'd6;
 
     // Only the first error of a burst counts while scanning, because a wrong
     // decision also steers the other path's mux.
@@ -89,13 +92,6 @@ module prbs7 (
                     word_errors[j] = word_errors[j] + 4'd1;
         end
     end
-
-    function automatic logic [4:0] count_ones(input logic [15:0] value);
-        logic [4:0] count = '0;
-        for (int k = 0; k < 16; k++)
-            count = count + {4'd0, value[k]};
-        return count;
-    endfunction
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -127,11 +123,11 @@ module prbs7 (
             end else begin
                 reference  <= expected_next[22:16];
                 last_wrong <= wrong[15];
-                if (count_ones(wrong) >= 5'd6)
+                if (many_wrong)
                     bad_words <= bad_words + 3'd1;
                 else
                     bad_words <= '0;
-                if (allow_resync && bad_words == 3'd3 && count_ones(wrong) >= 5'd6) begin
+                if (allow_resync && bad_words == 3'd3 && many_wrong) begin
                     synced      <= 1'b0;
                     clean_words <= '0;
                 end

@@ -64,4 +64,12 @@ package rx_defs;
     localparam logic [15:0] DWELL_DEFAULT         = 16'h0410;
     localparam logic [15:0] WINDOW_DEFAULT        = 16'h2040;
 
+    // ------------------------------------------------------------ bit count
+    function automatic logic [4:0] count_ones(input logic [17:0] value);
+        logic [4:0] count = '0;
+        for (int k = 0; k < 18; k++)
+            count = count + {4'd0, value[k]};
+        return count;
+    endfunction
+
 endpackage

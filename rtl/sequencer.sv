@@ -59,6 +59,7 @@ module sequencer
     logic [3:0]  windows_seen;
     logic [1:0]  good_windows;
     logic        last_window_dense;
+    logic        acquired, lock_lost, restart_windows;
 
     always_comb begin
         early_total      = early_sum + 11'(early_count);
@@ -71,6 +72,23 @@ module sequencer
         window_balanced  = votes_total != 11'd0 && 14'(imbalance) * 14'd8 <= 14'(votes_total);
         window_one_sided = votes_total >= MIN_RUN_VOTES &&
                            15'(early_total > late_total ? early_total : late_total) * 15'd10 > 15'(votes_total) * 15'd9;
+        acquired         = window_end && windows_seen != 4'd0 && window_dense && window_balanced &&
+                           good_windows == 2'd1;
+        lock_lost        = window_end && (window_one_sided || !window_dense || (checking && !checker_synced));
+    end
+
+    // Every move between null, acquisition, scan and run restarts the
+    // windows and the state's word count.
+    always_comb begin
+        case (state)
+            STATE_NULL:    restart_windows = null_done && !engine_failed;
+            STATE_ACQUIRE: restart_windows = acquired;
+            STATE_SCAN:    restart_windows = scan_done && !engine_failed;
+            STATE_RUN:     restart_windows = lock_lost;
+            default:       restart_windows = 1'b0;
+        endcase
+        if (restart || !train)
+            restart_windows = 1'b0;
     end
 
     // ------------------------------------------------------------ state machine
@@ -159,13 +177,6 @@ module sequencer
                                 state           <= STATE_ACQUIRE;
                                 apply_acquire   <= 1'b1;
                                 clear_frequency <= 1'b1;
-                                state_words     <= '0;
-                                window_word     <= '0;
-                                early_sum       <= '0;
-                                late_sum        <= '0;
-                                transition_sum  <= '0;
-                                windows_seen    <= '0;
-                                good_windows    <= '0;
                             end
                         end else if (state_words >= null_timeout) begin
                             state <= STATE_FAULT;
@@ -181,15 +192,8 @@ module sequencer
                             else
                                 good_windows <= '0;
                         end
-                        if (window_end && windows_seen != 4'd0 && window_dense && window_balanced &&
-                            good_windows == 2'd1) begin
+                        if (acquired) begin
                             acquire_words <= state_words;
-                            state_words   <= '0;
-                            window_word   <= '0;
-                            early_sum     <= '0;
-                            late_sum      <= '0;
-                            transition_sum <= '0;
-                            windows_seen  <= '0;
                             if (thresholds_valid) begin
                                 state      <= STATE_RUN;
                                 lock_words <= timer;
@@ -216,12 +220,6 @@ module sequencer
                                 state            <= STATE_RUN;
                                 thresholds_valid <= 1'b1;
                                 lock_words       <= timer;
-                                state_words      <= '0;
-                                window_word      <= '0;
-                                early_sum        <= '0;
-                                late_sum         <= '0;
-                                transition_sum   <= '0;
-                                windows_seen     <= '0;
                             end
                         end else if (state_words >= scan_timeout) begin
                             scan_words <= state_words;
@@ -232,16 +230,9 @@ module sequencer
 
                     STATE_RUN: begin
                         in_bringup <= 1'b0;
-                        if (window_end && (window_one_sided || !window_dense || (checking && !checker_synced))) begin
+                        if (lock_lost) begin
                             state           <= STATE_ACQUIRE;
                             clear_frequency <= 1'b1;
-                            state_words     <= '0;
-                            window_word     <= '0;
-                            early_sum       <= '0;
-                            late_sum        <= '0;
-                            transition_sum  <= '0;
-                            windows_seen    <= '0;
-                            good_windows    <= '0;
                             if (lock_losses != 16'hFFFF)
                                 lock_losses <= lock_losses + 16'd1;
                         end
@@ -252,6 +243,16 @@ module sequencer
                     default:
                         state <= STATE_FAULT;
                 endcase
+
+                if (restart_windows) begin
+                    state_words    <= '0;
+                    window_word    <= '0;
+                    early_sum      <= '0;
+                    late_sum       <= '0;
+                    transition_sum <= '0;
+                    windows_seen   <= '0;
+                    good_windows   <= '0;
+                end
 
                 if (in_bringup && bringup_words >= total_timeout && state != STATE_FAULT && state != STATE_RUN) begin
                     state <= STATE_FAULT;

@@ -356,22 +356,13 @@ module threshold_engine
                     end
                     bad_down_next[d] = 7'(cap_low[d]);
                 end
-                SEARCH_CENTER:
+                // a band found at a quarter point ends before the missed middle
+                SEARCH_CENTER, SEARCH_UPPER, SEARCH_LOWER:
                     if (errorless[d]) begin
                         good_up_next[d]   = probe[d];
                         good_down_next[d] = probe[d];
-                    end
-                SEARCH_UPPER:
-                    if (errorless[d]) begin
-                        good_up_next[d]   = probe[d];
-                        good_down_next[d] = probe[d];
-                        bad_down_next[d]  = 7'(center[d]);
-                    end
-                SEARCH_LOWER:
-                    if (errorless[d]) begin
-                        good_up_next[d]   = probe[d];
-                        good_down_next[d] = probe[d];
-                        bad_up_next[d]    = 7'(center[d]);
+                        if (phase[d] == SEARCH_UPPER) bad_down_next[d] = 7'(center[d]);
+                        if (phase[d] == SEARCH_LOWER) bad_up_next[d]   = 7'(center[d]);
                     end
                 SEARCH_UP:
                     if (errorless[d]) good_up_next[d] = probe[d];
@@ -645,15 +636,16 @@ module threshold_engine
         final_codes[7] = add_clamped(null_codes[7], half_of(lift[1]));
     end
 
+    // ------------------------------------------------------------ null streams
+    // Each pass of the null starts its four searches afresh. A pass ends on
+    // its last step; the result and the pair's counts carry on.
+    logic null_stepping, null_pass_end;
+
+    assign null_stepping = !abort && !start_null && !apply_acquire && !start_scan && run_state == RUN_NULL && step_end;
+    assign null_pass_end = null_stepping && (null_streams_finished || null_step + 4'd1 == NULL_STEPS);
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            run_state    <= RUN_IDLE;
-            codes        <= {8{6'd31}};
-            null_codes   <= {8{6'd31}};
-            null_active  <= 1'b0;
-            null_pass    <= 1'b0;
-            null_step    <= '0;
-            null_failed  <= '0;
             stream_state <= '0;
             search_bit   <= '0;
             low          <= '0;
@@ -663,6 +655,41 @@ module threshold_engine
             low_seen     <= '0;
             high_seen    <= '0;
             walks        <= '0;
+        end else if ((start_null && !abort) || null_pass_end) begin
+            stream_state <= {4{STREAM_SEARCH}};
+            search_bit   <= {4{3'd5}};
+            low          <= '0;
+            low_seen     <= '0;
+            high_seen    <= '0;
+            walks        <= '0;
+            if (null_pass_end) begin
+                result     <= result_next;
+                count_low  <= count_low_next;
+                count_high <= count_high_next;
+            end
+        end else if (null_stepping) begin
+            stream_state <= stream_state_next;
+            search_bit   <= search_bit_next;
+            low          <= low_next;
+            result       <= result_next;
+            count_low    <= count_low_next;
+            count_high   <= count_high_next;
+            low_seen     <= low_seen_next;
+            high_seen    <= high_seen_next;
+            walks        <= walks_next;
+        end
+    end
+
+    // ------------------------------------------------------------ null and scan
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            run_state    <= RUN_IDLE;
+            codes        <= {8{6'd31}};
+            null_codes   <= {8{6'd31}};
+            null_active  <= 1'b0;
+            null_pass    <= 1'b0;
+            null_step    <= '0;
+            null_failed  <= '0;
             offset       <= '0;
             offset_index <= '0;
             scan_count   <= '0;
@@ -709,12 +736,6 @@ module threshold_engine
                 null_pass    <= 1'b0;
                 null_step    <= '0;
                 null_failed  <= '0;
-                stream_state <= {4{STREAM_SEARCH}};
-                search_bit   <= {4{3'd5}};
-                low          <= '0;
-                low_seen     <= '0;
-                high_seen    <= '0;
-                walks        <= '0;
                 failed       <= 1'b0;
                 fail_cause   <= CAUSE_NONE;
                 fail_index   <= '0;
@@ -735,29 +756,14 @@ module threshold_engine
                     // ---------------------------------------------------- null
                     RUN_NULL:
                         if (step_end) begin
-                            stream_state <= stream_state_next;
-                            search_bit   <= search_bit_next;
-                            low          <= low_next;
-                            result       <= result_next;
-                            count_low    <= count_low_next;
-                            count_high   <= count_high_next;
-                            low_seen     <= low_seen_next;
-                            high_seen    <= high_seen_next;
-                            walks        <= walks_next;
-                            null_step    <= null_step + 4'd1;
-                            if (null_streams_finished || null_step + 4'd1 == NULL_STEPS) begin
+                            null_step <= null_step + 4'd1;
+                            if (null_pass_end) begin
                                 for (int s = 0; s < 4; s++) begin
                                     null_codes[2*s + (null_pass ? 1 : 0)] <= result_next[s];
                                     codes[2*s + (null_pass ? 1 : 0)]      <= result_next[s];
                                     null_failed[2*s + (null_pass ? 1 : 0)] <= stream_state_next[s] != STREAM_DONE;
                                 end
-                                null_step    <= '0;
-                                stream_state <= {4{STREAM_SEARCH}};
-                                search_bit   <= {4{3'd5}};
-                                low          <= '0;
-                                low_seen     <= '0;
-                                high_seen    <= '0;
-                                walks        <= '0;
+                                null_step <= '0;
                                 if (!null_pass)
                                     null_pass <= 1'b1;
                                 else begin
