@@ -669,3 +669,12 @@ override with forced edges, start training on one fixed word and locked within 1
        the +h1 condition at offset 0), so the tie reaches a code limit and the extension decides.
      - Not kept. No band in reach lies near the sampling phase at tt, so the rule cannot see h1 there. The row stays
        in the pending list (dr3_found_h1).
+
+The extension offsets were then looked at again on the present block data (make logic-extension-sweep, model,
+tests/cases/model_tt, 440 seeded runs with h1 of 15 to 19 % of the main cursor and null codes of 17 to 46, or h1 of
+20 to 50 mV with data_even_p nulled at 54 to 60). Every run locked with 0 errors after lock and the longest scan was
+17.56 us, but 134 runs ended with a tie at a code limit and none searched the extension. The shortest of those
+scans had used 1733 words by the end of the outer offsets. Their ties were 9 to 17 codes wide, whose search at each
+extension offset still takes about three visits (some 380 words), so no start condition on the tie's width lets the
+extension end by word 2350. No change was made, and the row scan_extension stays in the pending list with these
+figures.

@@ -13,7 +13,8 @@ LOGIC_CXX     := $(CXX) -std=c++17 -O2 -Wall -Wextra
 VERILATOR_INC  = $(shell $(VERILATOR) --getenv VERILATOR_ROOT)/include
 LOGIC_HEADERS := $(wildcard benches/logic/*.hpp) model/pi_code.hpp
 
-.PHONY: verilated lint yosys-read test-pi-rtl reset-test reset-test-run logic-bench logic-tools logic-scan-sweep
+.PHONY: verilated lint yosys-read test-pi-rtl reset-test reset-test-run logic-bench logic-tools logic-scan-sweep \
+        logic-extension-sweep
 
 # every tool must be present; a missing one stops the target
 require = @command -v $(1) >/dev/null 2>&1 || { echo "error: $(1) not found on PATH" >&2; exit 1; }
@@ -79,6 +80,10 @@ logic-bench: logic-tools
 # scan time over swings, ppm and duty-cycle distortion at tt (model)
 logic-scan-sweep: $(LOGIC_BUILD)/logic_bench
 	$(LOGIC_BUILD)/logic_bench --scan-sweep
+
+# ties left at a code limit with a strong h1 at tt (model, 440 runs)
+logic-extension-sweep: $(LOGIC_BUILD)/logic_bench
+	$(LOGIC_BUILD)/logic_bench --extension-sweep
 
 # CI's unit tests take the RTL tests too
 test: test-pi-rtl reset-test

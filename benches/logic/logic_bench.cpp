@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <functional>
 #include <map>
+#include <random>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -503,13 +504,62 @@ int scan_sweep(const sim::Blocks& blocks) {
     return failed == 0 ? 0 : 1;
 }
 
+// Ties left at a code limit over seeded runs with a strong h1, two kinds:
+// h1 of 15 to 19 % of the main cursor with null codes of 17 to 46, and h1 of
+// 20 to 50 mV with data_even_p nulled at 54 to 60. Not a case of the bench.
+int extension_sweep(const sim::Blocks& blocks) {
+    std::mt19937 random(7);
+    std::uniform_real_distribution<double> uniform(0, 1);
+    int failed = 0, clipped_runs = 0, searched = 0, runs = 0;
+    long first_clipped_words = 1L << 30;
+    double worst = 0;
+    for (int kind : {0, 1})
+        for (int n = 0; n < (kind == 0 ? 240 : 200); ++n, ++runs) {
+            sim::Knobs k = knobs_with_seed(uint64_t(300 + n));
+            k.ppm = n % 2 ? 200 : -200;
+            k.dcd = (n / 2) % 2 ? 0.05 : 0;
+            if (kind == 0) {
+                k.amplitude = 0.4 + 0.4 * uniform(random);
+                for (int d = 0; d < 4; ++d) k.null_code[d] = 17 + int(30 * uniform(random));
+                k.h1_mv = (0.15 + 0.04 * uniform(random)) * pulse_cursors(blocks, k).first;
+            } else {
+                k.amplitude = 0.45 + 0.1 * uniform(random);
+                k.null_code[0] = 54 + int(7 * uniform(random));
+                k.h1_mv = 20 + 30 * uniform(random);
+            }
+            sim::Model m(blocks, k);
+            LockRun r = bring_up(m);
+            run_words(m, 2000);
+            bool clean = r.locked && m.locked() && error_sum(m) == 0;
+            failed += !clean;
+            worst = std::max(worst, r.scan_us);
+            if (!r.locked) continue;
+            int clipped = m.read(logic::SCAN_RESULT) & 0xF;
+            int extended = 0;
+            for (int d = 0; d < 4; ++d) extended += scan_band(m, 5, d).valid || scan_band(m, 6, d).valid;
+            searched += extended > 0;
+            if (clipped) {
+                ++clipped_runs;
+                first_clipped_words = std::min(first_clipped_words, long(m.read(logic::SCAN_WORDS)));
+            }
+        }
+    std::printf("extension sweep: %d runs, %d not locked or with errors, longest scan %.2f us\n", runs, failed, worst);
+    std::printf("extension sweep: %d runs searched the extension, %d ended with a tie at a code limit", searched,
+                clipped_runs);
+    if (clipped_runs) std::printf(" (shortest such scan %ld words)", first_clipped_words);
+    std::printf("\n");
+    return failed == 0 ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string folder = "tests/cases/model_tt";
-    bool sweep = false;
-    for (int i = 1; i < argc; ++i)
+    bool sweep = false, extension = false;
+    for (int i = 1; i < argc; ++i) {
         if (std::string(argv[i]) == "--scan-sweep") sweep = true;
+        if (std::string(argv[i]) == "--extension-sweep") extension = true;
+    }
     for (int i = 1; i + 1 < argc; ++i) {
         if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
         if (std::string(argv[i]) == "--seed-offset") seed_offset = std::strtoull(argv[i + 1], nullptr, 10);
@@ -523,6 +573,7 @@ int main(int argc, char** argv) {
         return 2;
     }
     if (sweep) return scan_sweep(blocks);
+    if (extension) return extension_sweep(blocks);
 
     struct Case {
         std::string name;
