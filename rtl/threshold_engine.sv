@@ -389,30 +389,16 @@ module threshold_engine
                 // is followed by the quarter points before the band is
                 // given up. The bisection after a quarter point is short
                 // enough that the offset's probe count does not grow.
-                SEARCH_CENTER:
+                SEARCH_CENTER, SEARCH_UPPER, SEARCH_LOWER:
                     if (!errorless[d]) begin
-                        if (upper[d] != center[d])
+                        if (phase[d] == SEARCH_CENTER && upper[d] != center[d])
                             phase_next[d] = SEARCH_UPPER;
-                        else if (lower[d] != center[d])
+                        else if (phase[d] != SEARCH_LOWER && lower[d] != center[d])
                             phase_next[d] = SEARCH_LOWER;
                         else begin
                             phase_next[d]      = SEARCH_DONE;
                             band_found_next[d] = 1'b0;
                         end
-                    end
-                SEARCH_UPPER:
-                    if (!errorless[d]) begin
-                        if (lower[d] != center[d])
-                            phase_next[d] = SEARCH_LOWER;
-                        else begin
-                            phase_next[d]      = SEARCH_DONE;
-                            band_found_next[d] = 1'b0;
-                        end
-                    end
-                SEARCH_LOWER:
-                    if (!errorless[d]) begin
-                        phase_next[d]      = SEARCH_DONE;
-                        band_found_next[d] = 1'b0;
                     end
                 default: ;
             endcase

@@ -368,7 +368,7 @@ Outcome relock_case(const sim::Blocks& blocks) {
 // code, so that at one frequency offset the start codes keep their spacing
 // against the incoming data. The lock time counts from that write.
 constexpr int walk_gains = 0xF6;
-constexpr long restart_word = 800;
+constexpr long train_word = 800;
 
 int walk_to(sim::Model& m, int code) {
     start(m);
@@ -376,7 +376,7 @@ int walk_to(sim::Model& m, int code) {
     m.write(logic::CONTROL, 0x4);
     m.write(logic::GAINS, uint16_t((gains & 0xFF00) | walk_gains));
     sim::Knobs k = m.knobs();
-    while (2 * restart_word - m.cycle() > 8 && (m.read(logic::PHASE) & 0x3F) != code) {
+    while (2 * train_word - m.cycle() > 8 && (m.read(logic::PHASE) & 0x3F) != code) {
         int distance = ((code - (m.read(logic::PHASE) & 0x3F)) % 64 + 64) % 64;
         k.edge_force = distance < 32 ? sim::EdgeForce::early : sim::EdgeForce::late;
         m.set_knobs(k);
@@ -386,7 +386,7 @@ int walk_to(sim::Model& m, int code) {
     m.set_knobs(k);
     m.write(logic::CONTROL, 0x8);
     m.write(logic::GAINS, uint16_t(gains));
-    m.run(2 * restart_word - m.cycle());
+    m.run(2 * train_word - m.cycle());
     m.write(logic::CONTROL, 0x9);
     return m.read(logic::PHASE) & 0x3F;
 }
@@ -404,8 +404,8 @@ Outcome start_code_case(const sim::Blocks& blocks, int code) {
         int locked_at = m.read(logic::PHASE) & 0x3F;
         run_words(m, 2000);
         long errors = error_sum(m), bits = bits_checked(m);
-        int off = std::abs(((from - code) % 64 + 96) % 64 - 32);
-        bool pass = off <= 1 && r.locked && r.lock_us <= lock_limit_us && m.locked() && errors == 0 && bits > 20000;
+        int missed = std::abs(((from - code) % 64 + 96) % 64 - 32);
+        bool pass = missed <= 1 && r.locked && r.lock_us <= lock_limit_us && m.locked() && errors == 0 && bits > 20000;
         o.pass = o.pass && pass;
         if (!o.figure.empty()) o.figure += "; ";
         o.figure += format("%+.0f ppm: from p %.0f, lock %.2f us", ppm, from, r.lock_us) +
