@@ -129,6 +129,29 @@ void test_hmargin() {
     }
 }
 
+void test_h1_sampled() {
+    // h1 of 40 mV on a triangle one UI each side: 1.25 mV less for each code away
+    auto blocks = make_blocks({{0, 0.2, ui}, {1, 0.04, ui}});
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 0, 0), 40, 0.01);
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 0, 10), 27.5, 0.01);
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 0, 10.5), 26.875, 0.01);
+    // one code early the main cursor's tail adds 6.25 mV, across the wrap
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 0, 63), 45, 0.01);
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 0, 63.5), 42.5, 0.01);
+
+    // clk0 takes the odd bits half a period early, where h1 holds the main
+    // cursor, and clk180 takes them at their peak
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 0, 1, 0), 200, 0.01);
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 1, 1, 0), 40, 0.01);
+    CHECK_NEAR(sim::h1_sampled_mv(blocks, 1, 0, 0), 200, 0.01);
+
+    CHECK_THROWS(sim::h1_sampled_mv(blocks, 0, 0, 64));
+    CHECK_THROWS(sim::h1_sampled_mv(blocks, 0, 0, -0.5));
+    CHECK_THROWS(sim::h1_sampled_mv(blocks, 0, 0, std::nan("")));
+    CHECK_THROWS(sim::h1_sampled_mv(blocks, 2, 0, 1));
+    CHECK_THROWS(sim::h1_sampled_mv(blocks, 0, 2, 1));
+}
+
 // ---------------------------------------------------------------------------
 // Interpolator codes from controls
 // ---------------------------------------------------------------------------
@@ -327,6 +350,7 @@ void test_files() {
 int main() {
     test_eye_height();
     test_hmargin();
+    test_h1_sampled();
     test_decode();
     test_word_order();
     test_ppm();

@@ -147,24 +147,6 @@ std::array<sim::PathResult, 2> stat_at(const sim::Blocks& blocks, double dcd, in
     return result;
 }
 
-// h1 where the logic sampled: each path's own clock at the mean data code,
-// interpolated between the two codes beside it, on the parity of the bits
-// that the path took. Rounding the code or moving it by one UI to the other
-// parity misses the dither and the interpolator's error between the halves.
-double h1_sampled_mv(const sim::Blocks& blocks, int path, int parity, double code) {
-    sim::CursorSource cursors(blocks, 0);
-    const codes::Column* column[2] = {&blocks.clocks.clk0, &blocks.clocks.clk180};
-    int below = static_cast<int>(std::floor(code));
-    double fraction = code - below;
-    double h1 = 0;
-    for (int k : {0, 1}) {
-        double t = (*column[path])[pi_code::wrap(below + k)] + blocks.aperture_ps;
-        double weight = k == 0 ? 1 - fraction : fraction;
-        h1 += weight * 1e3 * cursors.at(parity, cursors.tau_of(parity, t)).at(1);
-    }
-    return h1;
-}
-
 void print_noise(const sim::Blocks& blocks) {
     figure("noise_ctle_mv_rms", blocks.noise.ctle_mv);
     figure("noise_slicer_mv_rms", blocks.noise.slicer_mv);
@@ -323,7 +305,8 @@ int main(int argc, char** argv) {
             figure("threshold_p_data_" + path + "_mv", found_p);
             figure("threshold_m_data_" + path + "_mv", found_m);
             figure("found_h1_" + path + "_mv", 0.5 * (found_p - found_m));
-            double h1 = h1_sampled_mv(blocks, p, (p + t.clk0_parity) % 2, t.mean.data);
+            // h1 where the logic sampled, on the bits that each path took
+            double h1 = sim::h1_sampled_mv(blocks, p, (p + t.clk0_parity) % 2, t.mean.data);
             figure("h1_" + path + "_mv", h1);
             figure("found_h1_error_" + path + "_steps", (0.5 * (found_p - found_m) - h1) / step_mv);
         }

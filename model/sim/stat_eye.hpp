@@ -93,6 +93,24 @@ private:
     Transmitter tx_;
 };
 
+// h1 where a path sampled: its own clock column (clk0 for path 0, clk180 for
+// path 1) at a fractional data code, interpolated between the two codes
+// beside it, for the parity of the bits that the path took.
+inline double h1_sampled_mv(const Blocks& blocks, int path, int parity, double code) {
+    if (path < 0 || path > 1 || parity < 0 || parity > 1) throw std::invalid_argument("h1_sampled_mv: no such path");
+    if (!(code >= 0 && code < 64)) throw std::invalid_argument("h1_sampled_mv: code outside 0 to 64");
+    CursorSource cursors(blocks, 0);
+    const codes::Column* column[2] = {&blocks.clocks.clk0, &blocks.clocks.clk180};
+    int below = static_cast<int>(std::floor(code));
+    double fraction = code - below;
+    double h1 = 0;
+    for (int k : {0, 1}) {
+        double t = (*column[path])[pi_code::wrap(below + k)] + blocks.aperture_ps;
+        h1 += (k == 0 ? 1 - fraction : fraction) * 1e3 * cursors.at(parity, cursors.tau_of(parity, t)).at(1);
+    }
+    return h1;
+}
+
 // ---------------------------------------------------------------------------
 // Distribution of the remaining ISI
 // ---------------------------------------------------------------------------
