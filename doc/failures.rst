@@ -673,8 +673,27 @@ override with forced edges, start training on one fixed word and locked within 1
 The extension offsets were then looked at again on the present block data (make logic-extension-sweep, model,
 tests/cases/model_tt, 440 seeded runs with h1 of 15 to 19 % of the main cursor and null codes of 17 to 46, or h1 of
 20 to 50 mV with data_even_p nulled at 54 to 60). Every run locked with 0 errors after lock and the longest scan was
-17.56 us, but 134 runs ended with a tie at a code limit and none searched the extension. The shortest of those
-scans had used 1733 words by the end of the outer offsets. Their ties were 9 to 17 codes wide, whose search at each
-extension offset still takes about three visits (some 380 words), so no start condition on the tie's width lets the
-extension end by word 2350. No change was made, and the row scan_extension stays in the pending list with these
-figures.
+17.73 us, but 134 runs ended with a tie at a code limit and none searched the extension. The shortest of those
+scans took 1754 words, some 1730 of them up to the end of the outer offsets. Their ties were 9 to 17 codes wide, whose
+search at each extension offset still takes about three visits (some 380 words), so no start condition on the tie's
+width lets the extension end by word 2350. No change was made, and the row scan_extension stays in the pending list
+with these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - closed_eye with seed 87 (logic_bench --seed-offset 3, model, tests/cases/model_tt): no fault by 39 us. The
+       logic locked at 12.71 us with 130 ps rms of jitter and counted 572, 500, 592 and 593 errors on its four
+       counters in the following words. One seed of 36 (80 to 115) locked in this way.
+     - A probe counts 16 words, about 64 bits on each counter, so a band at offset 0 can pass a closed eye by
+       chance, and the run state's loss-of-lock test does not look at the checker's errors.
+     - After the last offset the chosen codes are applied and held for one more step at offset 0 (4 flush words and
+       16 counted), and any error or loss of step there is cause 5 for the first slicer that saw it. Seed 87 then
+       stops in the fault state with cause 5 at 12.88 us, and all 36 seeds do. The scan grows by 21 words, so the
+       longest scan of the budget becomes 2371 words (18.97 us at -200 ppm). logic_bench met 0 failures of 23 and
+       0 of 23 with seed offsets 1 to 8, and make logic-scan-sweep and make logic-extension-sweep locked every run
+       with 0 errors after lock (longest scans 17.71 and 17.73 us).

@@ -575,13 +575,14 @@ module threshold_engine
     localparam logic [3:0] RUN_RETURN  = 4'd7;
     localparam logic [3:0] RUN_TRACK   = 4'd8;
     localparam logic [3:0] RUN_FINISH  = 4'd9;
+    localparam logic [3:0] RUN_CONFIRM = 4'd10;
 
     logic [3:0] run_state;
     logic [7:0] away_words, track_count;
     logic       offset_finished;
     logic [8:0] sync_words;
 
-    assign step_start = (run_state == RUN_NULL && !step_busy) ||
+    assign step_start = ((run_state == RUN_NULL || run_state == RUN_CONFIRM) && !step_busy) ||
                         (run_state == RUN_MOVE && !step_busy && data_offset == offset) ||
                         (run_state == RUN_PROBE && !step_busy &&
                          !(offset != 6'sd0 && 9'(away_words) + 9'(flush_words) + 9'(count_words) + 9'd1 >
@@ -886,15 +887,29 @@ module threshold_engine
                             track_count <= track_count + 8'd1;
 
                     RUN_FINISH: begin
-                        codes     <= final_codes;
-                        run_state <= RUN_IDLE;
-                        scan_done <= 1'b1;
+                        codes <= final_codes;
                         if (too_narrow != '0) begin
+                            run_state  <= RUN_IDLE;
+                            scan_done  <= 1'b1;
                             failed     <= 1'b1;
                             fail_cause <= CAUSE_FEW_ERRORLESS;
                             fail_index <= too_narrow[0] ? 3'd0 : too_narrow[1] ? 3'd1 : too_narrow[2] ? 3'd2 : 3'd3;
-                        end
+                        end else
+                            run_state <= RUN_CONFIRM;
                     end
+
+                    // A probe's few counts can pass a closed eye by chance,
+                    // so the chosen codes must hold one more errorless step.
+                    RUN_CONFIRM:
+                        if (step_end) begin
+                            run_state <= RUN_IDLE;
+                            scan_done <= 1'b1;
+                            if (errorless != 4'hF) begin
+                                failed     <= 1'b1;
+                                fail_cause <= CAUSE_FEW_ERRORLESS;
+                                fail_index <= !errorless[0] ? 3'd0 : !errorless[1] ? 3'd1 : !errorless[2] ? 3'd2 : 3'd3;
+                            end
+                        end
 
                     default: ;
                 endcase
