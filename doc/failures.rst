@@ -688,12 +688,13 @@ with these figures.
      - Fix
    * - closed_eye with seed 87 (logic_bench --seed-offset 3, model, tests/cases/model_tt): no fault by 39 us. The
        logic locked at 12.71 us with 130 ps rms of jitter and counted 572, 500, 592 and 593 errors on its four
-       counters in the following words. One seed of 36 (80 to 115) locked in this way.
+       counters in the following words. A short program on the model (not kept) found 1 such seed of the 36 from
+       80 to 115.
      - A probe counts 16 words, about 64 bits on each counter, so a band at offset 0 can pass a closed eye by
        chance, and the run state's loss-of-lock test does not look at the checker's errors.
      - After the last offset the chosen codes are applied and held for one more step at offset 0 (4 flush words and
        16 counted), and any error or loss of step there is cause 5 for the first slicer that saw it. Seed 87 then
-       stops in the fault state with cause 5 at 12.88 us, and all 36 seeds do. The scan grows by 21 words, so the
-       longest scan of the budget becomes 2371 words (18.97 us at -200 ppm). logic_bench met 0 failures of 23 and
-       0 of 23 with seed offsets 1 to 8, and make logic-scan-sweep and make logic-extension-sweep locked every run
-       with 0 errors after lock (longest scans 17.71 and 17.73 us).
+       stops in the fault state with cause 5 at 12.88 us, and so did the other 35 seeds. The scan grows by 21 words,
+       so the longest scan of the budget becomes 2371 words (18.97 us at -200 ppm). logic_bench met 0 failures of
+       23, and 0 of 23 with each seed offset from 1 to 30, and make logic-scan-sweep and make
+       logic-extension-sweep locked every run with 0 errors after lock (longest scans 17.71 and 17.73 us).
