@@ -697,4 +697,5 @@ with these figures.
        stops in the fault state with cause 5 at 12.88 us, and so did the other 35 seeds. The scan grows by 21 words,
        so the longest scan of the budget becomes 2371 words (18.97 us at -200 ppm). logic_bench met 0 failures of
        23, and 0 of 23 with each seed offset from 1 to 30, and make logic-scan-sweep and make
-       logic-extension-sweep locked every run with 0 errors after lock (longest scans 17.71 and 17.73 us).
+       logic-extension-sweep locked every run with 0 errors after lock (longest scans 17.71 and 17.73 us). The
+       logic_bench case closed_eye_confirm keeps seed 87; it fails on the logic before this change.

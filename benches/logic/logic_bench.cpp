@@ -614,6 +614,12 @@ int main(int argc, char** argv) {
              k.jitter_rms_ps = 130;
              return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
          }},
+        {"closed_eye_confirm", [&] {
+             // a seed whose probes at offset 0 pass the closed eye by chance
+             sim::Knobs k = knobs_with_seed(87);
+             k.jitter_rms_ps = 130;
+             return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
+         }},
         {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
         {"vote_direction", [&] { return direction_case(blocks); }},
         {"dr1_start_code_0", [&] { return start_code_case(blocks, 0); }},
