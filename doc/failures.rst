@@ -656,9 +656,10 @@ override with forced edges, start training on one fixed word and locked within 1
    * - DR3, attempt 2: outer offset of 10 codes and extension of 12 (SCAN 0x3CA6): -3.42 and -2.45 steps at seed 1,
        -0.12 to -3.42 and -2.07 to -2.91 over seeds 1 to 5 (build/bin/model ... --scan 3CA6)
      - The rule of R2.4 takes the threshold whose smaller phase margin is widest. On this block data h1 falls from
-       about 126 mV at -12 codes through 75, 38 and 17 mV to 0 at +12 codes (even path, noiseless model input at the
-       lock code). The -h1 slicer's tie is then cut at the top by the ones after a zero at -12 codes (31 mV) and at
-       the bottom by the zeros after a zero at +12 codes (-69 mV), so its middle lies about 20 mV above -h1. The
+       about 126 mV at -12 codes through 75, 38 and 17 mV to 0 at +12 codes (even path, the model's noiseless slicer
+       input at the lock code, from a short program on the model that is not kept). The -h1 slicer's tie is then cut
+       at the top by the ones after a zero at -12 codes (31 mV) and at the bottom by the zeros after a zero at
+       +12 codes (-69 mV), so its middle lies 20 to 30 mV above -h1. The
        nearer the outer offset, the nearer the tie's middle comes to h1 at offset 0. The implementation is not the
        cause: logic_bench finds every threshold within one step of the same rule on the model's eye, which also
        bounds the effect of the probes' counts.
@@ -686,10 +687,10 @@ with these figures.
    * - Failure
      - Cause
      - Fix
-   * - closed_eye with seed 87 (logic_bench --seed-offset 3, model, tests/cases/model_tt): no fault by 39 us. The
-       logic locked at 12.71 us with 130 ps rms of jitter and counted 572, 500, 592 and 593 errors on its four
-       counters in the following words. A short program on the model (not kept) found 1 such seed of the 36 from
-       80 to 115.
+   * - closed_eye with seed 87 (logic_bench --seed-offset 3, model, tests/cases/model_tt): no fault by 39 us. A
+       short program on the model (not kept) showed the logic locked at 12.71 us with 130 ps rms of jitter, with
+       572, 500, 592 and 593 errors on its four counters in the following 2000 words, and found 1 such seed of the
+       36 from 80 to 115.
      - A probe counts 16 words, about 64 bits on each counter, so a band at offset 0 can pass a closed eye by
        chance, and the run state's loss-of-lock test does not look at the checker's errors.
      - After the last offset the chosen codes are applied and held for one more step at offset 0 (4 flush words and
