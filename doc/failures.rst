@@ -689,7 +689,7 @@ with these figures.
      - Fix
    * - closed_eye with seed 87 (logic_bench --seed-offset 3, model, tests/cases/model_tt): no fault by 39 us. A
        short program on the model (not kept) showed the logic locked at 12.71 us with 130 ps rms of jitter, with
-       572, 500, 592 and 593 errors on its four counters in the following 2000 words, and found 1 such seed of the
+       572, 500, 592 and 593 errors on its four counters by 60 us after reset, and found 1 such seed of the
        36 from 80 to 115.
      - A probe counts 16 words, about 64 bits on each counter, so a band at offset 0 can pass a closed eye by
        chance, and the run state's loss-of-lock test does not look at the checker's errors.
