@@ -635,7 +635,7 @@ seeded samples, schematic.
 The runs below are model runs at tt on the typical block data of tests/cases/model_tt (schematic block runs), made
 with build/bin/model and build/logic/logic_bench. Lock from start codes 0, 16, 32 and 48 met its limits without a
 change to the logic: the logic_bench cases dr1_start_code_0 to dr1_start_code_48 walk the CDR to the start code in
-override with forced edges, start training on one fixed word and locked within 15.2 to 16.9 us at plus and minus
+override with forced edges, start training on one fixed word and locked within 15.3 to 17.1 us at plus and minus
 200 ppm, with 0 errors in 32000 bits after lock.
 
 .. list-table::
@@ -651,8 +651,9 @@ override with forced edges, start training on one fixed word and locked within 1
        the phase that the logic samples.
      - Kept. The model takes h1 on each path's own clock column at the mean code, interpolated between the two codes
        beside it, for the bit parity that the path took. The figures became -3.66 and -4.70 steps (24.4 against
-       40.9 mV and 19.8 against 41.0 mV). Over seeds 1 to 5 they are -2.8 to -4.1 and -3.9 to -6.6 steps, every run
-       locked with 0 errors (build/bin/model --blocks tests/cases/model_tt --seed N).
+       40.9 mV and 19.8 against 41.0 mV), and -3.67 and -4.71 after the confirmation step below. Over seeds 1 to 5
+       they are -2.8 to -4.1 and -3.8 to -6.6 steps, every run locked with 0 errors (build/bin/model --blocks
+       tests/cases/model_tt --seed N).
    * - DR3, attempt 2: outer offset of 10 codes and extension of 12 (SCAN 0x3CA6): -3.42 and -2.45 steps at seed 1,
        -0.12 to -3.42 and -2.07 to -2.91 over seeds 1 to 5 (build/bin/model ... --scan 3CA6)
      - The rule of R2.4 takes the threshold whose smaller phase margin is widest. On this block data h1 falls from
