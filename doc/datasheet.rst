@@ -415,7 +415,9 @@ tie's overlap with those bands if that lies in reach. Only the slicers with such
 tie. The extension starts only when the scan has used at most 1342 words, so that its longest search (1008 words)
 still ends by word 2350. A later scan keeps the tie at the code limit, whose every code is errorless out to plus and
 minus 12 codes, and flags the slicer in SCAN_RESULT. A slicer whose band at offset 0 is missing or narrower than
-three codes is a fault (cause 5).
+three codes is a fault (cause 5). The chosen codes are then held for one more probe at offset 0 (4 flush words and
+16 counted), and any error or loss of step there is also cause 5, because a probe of 16 words can pass a closed eye
+by chance.
 
 Each edge slicer pair then takes half the lift of the data pair that is steered by the same bit: the even edge
 pair follows the odd data pair, the odd edge pair the even data pair, each relative to its own null code.
@@ -432,40 +434,46 @@ Offset             Probes                                               Typical 
 +6 and -6          both ends beyond reach: 2 each; else up to 13 each   2 x 89          2 x 508
 +12 and -12        middle, then bisection of both ends, up to 12 each   2 x 488         2 x 488
 +14 and -14        tie at code 0 or 63, by word 1342: up to 12 each     2 x 378         2 x 504
-Total                                                                   1952 (15.6 us)  2350 (18.8 us)
+Confirmation       chosen codes at offset 0                             21              21
+Total                                                                   1973 (15.8 us)  2371 (19.0 us)
 =================  ===================================================  ==============  ==================
 
 The typical column is an eye taller than the DAC's reach out to plus and minus 6 codes whose tie at 12 codes still
 reaches a code limit, so the extension is visited. Without the extension the longest search is 2265 words, an eye
 inside the reach at every offset. With it, the scan has used at most 1342 words when the extension starts, so the
-longest scan is 1342 + 2 x 504 = 2350 words, 18.80 us at -200 ppm, against the 20 us budget and the 24 us time-out
+longest scan is 1342 + 2 x 504 + 21 = 2371 words, 18.97 us at -200 ppm, against the 20 us budget and the 24 us time-out
 (3000 words). The wait for the checker at the start of the scan is not counted, because the checker is normally in
 step when acquisition passes. At plus or minus 200 ppm the stored frequency moves p by about one code every ten
 words, and those steps merge with the scan's own, so the budget holds.
 
-The scan times below were measured on the model at tt, and every run locked with 0 errors in 32000 bits after lock.
-The first two rows are logic_bench cases on tests/cases/model_tt. The sweeps used the typical block data of the lane
-bench's tt runs in their earlier version, with seeded swings, plus and minus 200 ppm, 0 and 5 % duty-cycle
-distortion and null codes.
+The scan times below were measured on the model at tt with the typical block data of tests/cases/model_tt, and
+every run locked with 0 errors in 32000 bits after lock. The first two rows are logic_bench cases, the third is
+``make logic-scan-sweep`` (swings of 0.3 to 2.0 at plus and minus 200 ppm, 0 and 5 % duty-cycle distortion) and the
+last is ``make logic-extension-sweep`` (seeded h1 of 14 % of the main cursor and more, null codes and swings).
 
 ==========================================================================  ====  ============  ============
 Run (model, tt)                                                             Runs  Longest scan  Extension
 ==========================================================================  ====  ============  ============
-p4_budget_h1_15pct: h1 14.5 % of main, null codes 35, 26, 37, 33            1     13.02 us      not needed
-p4_budget_null_54_44: h1 22.6 %, data_even_p at code 54, data_odd_m at 44   1     15.46 us      not needed
-h1 15 to 19 % of main, null codes 17 to 46, swing 0.4 to 0.8                240   17.89 us      not started
-h1 of 20 to 50 mV, data_even_p nulled at 54 to 60, swing 0.45 to 0.55       200   17.89 us      not started
+p4_budget_h1_15pct: h1 15.0 % of main, null codes 35, 26, 37, 33            1     14.06 us      not needed
+p4_budget_null_54_44: h1 23.0 %, data_even_p at code 54, data_odd_m at 44   1     16.14 us      not needed
+Swings 0.3 to 2.0, plus and minus 200 ppm, 0 and 5 % DCD                    36    17.71 us      not needed
+h1 of 14 % of main and more, seeded null codes and swings                   440   17.73 us      not started
 ==========================================================================  ====  ============  ============
 
-In 214 of the 440 sweep runs a slicer's tie still reached a code limit at the end, because the scan had used more
-than 1342 words before the extension could start.
+In 134 of the 440 runs of the extension sweep a slicer's tie still reached a code limit at the end, because the
+scan had used more than 1342 words (1754 at the least) before the extension could start. Those ties were 9 to 17
+codes wide, and would need about 380 words at each extension offset.
 
 Thresholds tied at the inner level are told apart by the larger of their two phase margins, and when only one of the
 outer bands overlaps the inner tie, the tie shrinks to that overlap. This uses bands already measured and adds no
 probe. It was added when the even path's eye on the present typical block data closed at +12 codes while it stayed
 open at -14, so both even slicers scored only the inner level and the tie of the +6 band alone put the found h1 near
-0 mV (model at tt, build/bin/model on tests/cases/model_tt). The even path's found h1 is now 37.7 mV against 44.5 mV
-in its di-bit responses, and the odd path's 46.5 against 42.6 mV.
+0 mV (model at tt, build/bin/model on tests/cases/model_tt). The even path's found h1 is 24.4 mV against 41.0 mV at
+its sampled phase (-3.67 DAC steps), and the odd path's 19.8 against 41.1 mV (-4.71 steps), outside the 3 steps of
+the design review's DR3 test. On this block data h1 falls steeply with phase on the even path (about 126 mV at -12
+codes, 38 at 0 and 0 at +12), so the tie of the -h1 slicer is cut by the bands at -12 and +12 codes, and its middle
+lies 20 to 30 mV above -h1. At offsets 0 and plus and minus 6 codes the eye is taller than the DAC's reach, so
+nothing closer to the sampling phase can be measured. The row dr3_found_h1 of the pending list holds it.
 
 6.5 Checker
 ~~~~~~~~~~~
@@ -479,22 +487,23 @@ first wrong bit of a burst. The polynomial is x^7 + x^6 + 1.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following times come from the logic bench (``signoff sim signoff/meander_eye.toml logic``), which runs the
-Verilated logic on the model with the typical block data. Every figure is from the model. That run used the typical
-block data of the first lane's CTLE, and the bench now runs on block data of the present CTLE, which were not used
-for these figures.
+Verilated logic on the model with the typical block data of tests/cases/model_tt, made by the model bench at tt on
+the present design (schematic block runs). Every figure is from the model.
 
 =====================================  ===========  ===========
 Figure                                 +200 ppm     -200 ppm
 =====================================  ===========  ===========
 Offset null (us)                       2.36         2.36
 CDR acquisition (us)                   1.53         2.04
-Threshold scan (us)                    11.27        9.52
-Reset to locked (us)                   15.20        13.96
+Threshold scan (us)                    11.46        11.38
+Reset to locked (us)                   15.40        15.83
 Errors in 32000 bits after lock        0            0
 =====================================  ===========  ===========
 
 The sweep of ``make logic-scan-sweep`` (model, the same block data, swings of 0.3 to 2 times typical, plus and
-minus 200 ppm, 0 and 5 % duty-cycle distortion, 36 runs) locked in every run, and its longest scan took 17.78 us.
+minus 200 ppm, 0 and 5 % duty-cycle distortion, 36 runs) locked in every run, and its longest scan took 17.71 us.
+From start codes 0, 16, 32 and 48 at plus and minus 200 ppm the logic locked in 15.3 to 17.1 us with 0 errors in
+32000 bits after lock (logic-bench cases dr1_start_code_0 to dr1_start_code_48).
 The times to lock on the present design at each corner are in section 10.
 
 7. Model
@@ -847,7 +856,7 @@ lane     The block runs again, then the whole transistor lane on the model's cod
                                                                                               model_agreement,
                                                                                               clock_alignment,
                                                                                               edge_errors
-logic    Icarus reset test, then 17 cases on the model with the typical block data            logic_bench,
+logic    Icarus reset test, then 24 cases on the model with the typical block data            logic_bench,
          (tests/cases/model_tt), at tt only                                                   logic_cases,
                                                                                               reset_unknowns
 =======  ===================================================================================  ======================
@@ -869,6 +878,7 @@ offset_out_of_reach        Slicer edge_even_m offset 20 mV beyond the far end of
 idle_transmitter           No swing: fault in acquisition, cause 3 or 4, within 14 us
 constant_data              All ones: fault, cause 3, within 14 us
 closed_eye                 130 ps rms of jitter: fault, cause 5
+closed_eye_confirm         130 ps rms of jitter on a seed whose probes pass at offset 0: fault, cause 5
 loss_of_lock_relock        1.5 us of idle line in run: lock lost, and found again within the 8 us acquisition
                            time-out after the data returns
 vote_direction             Forced early votes raise p, forced late votes lower it
@@ -880,14 +890,19 @@ r2_5_scan_order            Typical eye: all four thresholds within one step of t
 p1_tall_eye                Swing of 1.6 times typical: every band at offset 0 from code 0 to 63, no fault,
                            thresholds within one step
 p1_null_41_h1_60           h1 of 60 mV and data_even_p nulled at code 41: thresholds within one step
+dr1_start_code_0           CDR walked to code 0 in override, training set on a fixed word: locked within 40 us at
+                           +200 and -200 ppm, then no checker error over 2000 words
+dr1_start_code_16          The same from code 16
+dr1_start_code_32          The same from code 32
+dr1_start_code_48          The same from code 48
 =========================  ==================================================================================
 
 The rule is applied (benches/logic/scan_rule.hpp) to the ends of the band spans that the codes held by the loop
 during the scan allow, so the check bounds the thresholds by the loop's phase precision. In the logic bench run of
-section 6.6 every case passed, and the same cases on nine other sets of seeds gave no failure. The reset test found
-0 unknown outputs of 516 checked. That run injected a fixed 135 mV in offset_out_of_reach (fault at 2.39 us,
-cause 1, slicer 5). The bench now injects 20 mV beyond the DAC table's far end, because on the servoed pair's
-block data 135 mV lies within reach, and it has not been run in that form for this datasheet.
+section 6.6 (bash benches/logic/logic.sh) every case passed, and so did the same cases on 30 other sets of seeds
+(build/logic/logic_bench --seed-offset 1 to 30). Before the confirmation probe of section 6.4 the set at seed offset
+3 failed closed_eye, which locked with errors, and that seed is kept as case closed_eye_confirm. The reset test found
+0 unknown outputs. offset_out_of_reach gave a fault at 2.39 us, cause 1, slicer 5.
 
 The make targets lint (Verilator --lint-only -Wall, clean), yosys-read (read_slang, hierarchy, proc and synth of
 rx_logic), test-pi-rtl (the RTL's interpolator controls against model/pi_code.hpp over all 64 codes and every
@@ -909,11 +924,12 @@ fault_layout         A layout fault of the drawn slicer pair                    
 ===================  ================================================================  ===================  =========
 
 With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
-balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 10 of 17 cases.
-With term_p_to_ground a hand run on the design before the present CTLE put the slicer input's eye about 450 mV off
-zero at tt, and the model on that front-end run did not lock at either sign of ppm (fault, cause 3). The fault
-reruns bench model at three corners and was not run on the present CTLE for this datasheet. The layout fault is not
-planted, because no layout exists.
+balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 20 of 24 cases.
+With term_p_to_ground the idle front end's output lay 0.50 V off balance at the slicers' input, and the model did
+not lock at either sign of ppm (fault, cause 3, lock_plus_200ppm 100 us against 40 us), in a model bench run at tt
+on a patched copy (signoff sim, schematic). The DAC-table run places its windows on the slicers' input, taking off
+the idle front end's output found by an operating point, so that it gives a table even with the front end this far
+off balance. The layout fault is not planted, because no layout exists.
 
 12.3 Unit tests
 ~~~~~~~~~~~~~~~
