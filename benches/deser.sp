@@ -36,12 +36,12 @@ xmp y mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xmn y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as the slicer pair's output driver
 .ends deser_bench_dec
 
-* like the last two stages of a CML-to-CMOS clock buffer
+* as the deserialiser clock driver of cml2cmos
 .subckt deser_bench_clk a y vdd vss
-xmp1 mid a   vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ fanout 4 into the last stage
-xmn1 mid a   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fanout 4 into the last stage
-xmp2 y   mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 60 fF of route and latch clocks
-xmn2 y   mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ about 60 fF of route and latch clocks
+xmp1 mid a   vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ as xpred_p
+xmn1 mid a   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xpred_n
+xmp2 y   mid vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ as xoutd_p
+xmn2 y   mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as xoutd_n
 .ends deser_bench_clk
 
 * ----------------------------------------------------------------------------
@@ -173,8 +173,8 @@ xdes_edge_odd dec_edge_odd clk90_deser clk270_deser vdd_des vss
 * lane routes
 xwire_clk0_deser   clk0_deser    vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6  $ 45 fF
 xwire_clk180_deser clk180_deser  vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6  $ 45 fF
-xwire_clk90_deser  clk90_deser   vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6  $ 45 fF
-xwire_clk270_deser clk270_deser  vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6  $ 45 fF
+xwire_clk90_deser  clk90_deser   vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 57 fF, with the lane's balance
+xwire_clk270_deser clk270_deser  vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2  $ 57 fF, with the lane's balance
 xwire_clk500       clk500        vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7  $ 30 fF
 xwire_clk250       clk250        vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3  $ 40 fF
 xwire_data_even    dec_data_even vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0  $ 20 fF

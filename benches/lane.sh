@@ -24,7 +24,7 @@ preamble=80
 frontend_tail_ps=14000   # channel delay plus the 16 UI that the di-bit fit reads
 lane_tail_ps=14000       # channel delay 4.8 ns, CTLE and slicer 1 ns, 8 ns to the word read
 settle_ps=1000           # after each move of the interpolator, lag taken off by a long hold
-window_ps=1000
+window_ps=1250          # one period and the stretch of a settling move, so no window misses its edge
 stride=2                 # clock table measured on every second code
 
 # ---------------------------------------------------------------------------

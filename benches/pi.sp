@@ -4,8 +4,8 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
-* The mixer, the two buffers, the bias and the loads have supplies of their
-* own, so that each power figure holds one block.
+* The mixer, the buffer, the bias and the loads have supplies of their own,
+* so that each power figure holds one block.
 vdd      vdd      0 {vdd}
 vdd_clk  vdd_clk  0 {vdd}
 vdd_bias vdd_bias 0 {vdd}
@@ -74,8 +74,7 @@ xwire_mix_p mix_p 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1   $ 10 fF, route to t
 xwire_mix_n mix_n 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 
 * clock and its complement, as clk0 and clk180 of the lane
-xbuf_clk  mix_p mix_n clk  clk_deser  vdd_clk 0 cml2cmos
-xbuf_clkb mix_n mix_p clkb clkb_deser vdd_clk 0 cml2cmos
+xbuf mix_p mix_n ibias_pi rst_div clk clkb clk_deser clkb_deser vdd_clk 0 cml2cmos
 
 * ---------------------------------------------------------------- loads
 * Each slicer clock is one slicer pair's clk pin, deciding a steady +10 mV
@@ -93,13 +92,30 @@ xwire_clkb clkb 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 xwire_dec_clk  dec_clk  0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 xwire_dec_clkb dec_clkb 0 sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
-* deserialiser and divider clocks: route and pins as estimated in the lane
-xwire_clk_deser  clk_deser  0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   $ 62 fF
-xwire_clkb_deser clkb_deser 0 sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4   $ 62 fF
+* Deserialiser clocks: the four deserialisers and the divider wired to
+* clk0_deser and clk180_deser as in the lane. The edge streams' capture
+* latches, which take the edge buffer in the lane, hang on the same two nets,
+* so these carry two latch clock pins more than in the lane.
+vreset reset_b 0 pwl(0 0 2n 0 2.03n {vdd})
+xdrive_reset reset_b rst_div vdd_ctl 0 pi_driver
+xdes_data_even dec_clk clkb_deser clk_deser clk_deser clkb_deser clk_deser clkb_deser
++ clk500 clk250 q_data_even_0 q_data_even_1 q_data_even_2 q_data_even_3 vdd_load 0 deser_1to4
+xdes_data_odd dec_clkb clk_deser clkb_deser vdd_load 0 clk_deser clkb_deser
++ clk500 clk250 q_data_odd_0 q_data_odd_1 q_data_odd_2 q_data_odd_3 vdd_load 0 deser_1to4
+xdes_edge_even dec_clk clkb_deser clk_deser clk_deser clkb_deser clk_deser clkb_deser
++ clk500 clk250 q_edge_even_0 q_edge_even_1 q_edge_even_2 q_edge_even_3 vdd_load 0 deser_1to4
+xdes_edge_odd dec_clkb clk_deser clkb_deser vdd_load 0 clk_deser clkb_deser
++ clk500 clk250 q_edge_odd_0 q_edge_odd_1 q_edge_odd_2 q_edge_odd_3 vdd_load 0 deser_1to4
+xdiv clkb_deser rst_div clk500 clk250 vdd_load 0 clk_div
+xwire_clk_deser  clk_deser  0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6   $ 45 fF of route as in the lane
+xwire_clkb_deser clkb_deser 0 sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+xwire_clk500 clk500 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7           $ 30 fF
+xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3           $ 40 fF
 
 * ---------------------------------------------------------------- run
 * A 20 ps step moves the measured edges by less than 1 ps against 10 ps and
 * takes 40% less time.
+.options klu
 .tran 20p {pi_stop}
 
 .control
@@ -109,7 +125,7 @@ run
 meas tran mixer_current avg i(vdd) from=13n to=140n
 meas tran buffer_current avg i(vdd_clk) from=13n to=140n
 let mixer_power_mw  = -1000*mixer_current*v(vdd)[0]
-let buffer_power_mw = -500*buffer_current*v(vdd)[0]
+let buffer_power_mw = -1000*buffer_current*v(vdd)[0]
 print mixer_power_mw
 print buffer_power_mw
 

@@ -12,9 +12,13 @@ namespace {
 
 struct Sweep {
     double start_ps = 8000;   // the clock buffers' coupling settles first
-    int count = 30;           // ramps for each data pair, 4 ps apart
-    double from_ps = -45;     // ramp midpoint against the pin crossing
-    double to_ps = 71;
+    // The sweep is centred on the clock table's crossing but reaches 150 ps
+    // either side of it, since the clock buffer's duty-cycle loop settles
+    // with the load on its deserialiser output, and this deck carries the
+    // data pairs alone: at tt it put clk0 90 ps before the table.
+    int count = 56;           // ramps for each data pair, 6 ps apart
+    double from_ps = -150;    // ramp midpoint against the pin crossing
+    double to_ps = 180;
     double ramp_ps = 150;
     double swing_mv = 300;    // differential, from one level to the other
 };

@@ -113,6 +113,9 @@ int main(int argc, char** argv) {
         if (!option.count("--sources") || !option.count("--windows") || !option.count("--hold"))
             throw std::invalid_argument("--sources, --windows and --hold are required");
         if (timing.edge_ps >= timing.settle_ps) throw std::invalid_argument("--edge-ps must be below --settle-ps");
+        const double update_ps = 100;
+        if (2 * timing.stride * update_ps + timing.edge_ps >= timing.settle_ps)
+            throw std::invalid_argument("--settle-ps must leave room for the one-toggle updates of a move");
 
         // Both mixers start at the last code, so that every measured code is
         // reached by the same move of stride codes, in one update. The
@@ -124,9 +127,21 @@ int main(int argc, char** argv) {
         std::vector<bool> start = levels(pi_code::controls(last));
         for (size_t k = 0; k < pins.size(); ++k) pins[k].initial = pins[k].level = start[k % start.size()];
         std::vector<std::pair<double, int>> windows;  // start, code
+        // A move of stride codes passes through the registers' one-toggle
+        // settings, 100 ps apart, as the logic steps them. Applied at once, the
+        // step from 30 to 32 flipped sign_q while two cells were still on Q,
+        // and at ss_hot clk180 stalled through the window of code 32.
         double time = timing.start_ps;
+        int from = last;
         for (int code = 0; code < pi_code::codes; code += timing.stride) {
-            apply(pins, pi_code::controls(code), time);
+            double update = time;
+            for (int c = from; c != code; c = pi_code::wrap(c + 1)) {
+                for (const auto& setting : pi_code::step(c, pi_code::wrap(c + 1))) {
+                    apply(pins, setting, update);
+                    update += update_ps;
+                }
+            }
+            from = code;
             windows.push_back({time + timing.settle_ps, code});
             time += timing.settle_ps + timing.window_ps;
         }

@@ -56,7 +56,11 @@ std::vector<Segment> read_segments(const wave::Table& table) {
     const auto& state = table["state"];
     const auto& code = table["code"];
 
-    // A sample between two marker levels is an edge of the marker.
+    // A sample between two marker levels is an edge of the marker. A time
+    // step can also land on a level that the marker only passes on its 1 ps
+    // ramp (4 between 3 and 5), so a level held for less than min_hold_ps is
+    // not a window.
+    constexpr double min_hold_ps = 10;
     std::vector<Segment> result;
     Segment open;
     bool started = false;
@@ -69,7 +73,7 @@ std::vector<Segment> read_segments(const wave::Table& table) {
         if (!started || level != open.state) {
             if (started) {
                 open.stop = t;
-                if (open.state != idle) result.push_back(open);
+                if (open.state != idle && open.stop - open.start >= min_hold_ps) result.push_back(open);
             }
             open = Segment{level, t, t, 0};
             started = true;

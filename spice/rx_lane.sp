@@ -67,11 +67,10 @@ xmix_edge ck_ip ck_in ck_qp ck_qn
 + cell_edge_8 cell_edge_9 cell_edge_10 cell_edge_11 cell_edge_12 cell_edge_13 cell_edge_14 cell_edge_15
 + sign_i_edge sign_q_edge ibias_pi_edge mix_edge_p mix_edge_n vdd vss pi_mixer
 
-* clk180 and clk270 take the mixer outputs swapped.
-xbuf_clk0   mix_data_p mix_data_n clk0   clk0_deser   vdd vss cml2cmos
-xbuf_clk180 mix_data_n mix_data_p clk180 clk180_deser vdd vss cml2cmos
-xbuf_clk90  mix_edge_p mix_edge_n clk90  clk90_deser  vdd vss cml2cmos
-xbuf_clk270 mix_edge_n mix_edge_p clk270 clk270_deser vdd vss cml2cmos
+* clk0 and clk180 (clk90 and clk270) are the complementary outputs of one
+* buffer, which copies its mixer's tail bias.
+xbuf_data mix_data_p mix_data_n ibias_pi_data rst_div clk0  clk180 clk0_deser  clk180_deser vdd vss cml2cmos
+xbuf_edge mix_edge_p mix_edge_n ibias_pi_edge rst_div clk90 clk270 clk90_deser clk270_deser vdd vss cml2cmos
 
 * ---------------------------------------------------------------------------
 * deserialisers and divider
@@ -105,11 +104,11 @@ xwire_ck_in ck_in vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, about 200 
 xwire_ck_qp ck_qp vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, about 200 um to two mixers
 xwire_ck_qn ck_qn vss sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7 $ 30 fF, about 200 um to two mixers
 
-* mixer outputs to two buffers each
-xwire_mix_data_p mix_data_p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to two buffers
-xwire_mix_data_n mix_data_n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to two buffers
-xwire_mix_edge_p mix_edge_p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to two buffers
-xwire_mix_edge_n mix_edge_n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to two buffers
+* mixer outputs to their buffers
+xwire_mix_data_p mix_data_p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to the buffer
+xwire_mix_data_n mix_data_n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to the buffer
+xwire_mix_edge_p mix_edge_p vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to the buffer
+xwire_mix_edge_n mix_edge_n vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 $ 10 fF, about 60 um to the buffer
 
 * slicer clocks, one pair each and equal for the four phases
 xwire_clk0   clk0   vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, about 100 um buffer to pair
@@ -120,7 +119,7 @@ xwire_clk270 clk270 vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ 15 fF, about 10
 * deserialiser clocks
 * clk90_deser and clk270_deser reach only the two edge capture latches, so
 * they carry 12 fF more in place of the other six latch clock pins and the
-* divider input, to keep the four buffers equally loaded.
+* divider input, to keep the four deserialiser drivers equally loaded.
 xwire_clk0_deser   clk0_deser   vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF, about 300 um to four deserialisers
 xwire_clk180_deser clk180_deser vss sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 $ 45 fF, about 300 um to four deserialisers and the divider
 xwire_clk90_deser  clk90_deser  vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ 57 fF, 45 fF of route and 12 fF of balance

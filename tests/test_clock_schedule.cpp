@@ -35,23 +35,29 @@ int main() {
             CHECK(cell[4].second == "{vdd}");
         }
 
-        // sign_i set over quadrants 1 and 2, sign_q over 2 and 3
+        // sign_i set over quadrants 1 and 2, sign_q over 2 and 3, each in an
+        // update of its own 100 ps after the cells that empty its phasor
         auto sign_i = generated::pwl(deck, "vsign_i_data");
         auto sign_q = generated::pwl(deck, "vsign_q_data");
         CHECK(sign_i.size() == 5);
         if (sign_i.size() == 5) {
             CHECK(sign_i[0].second == "{vdd}");
-            CHECK_NEAR(sign_i[1].first, 24000, 1e-9);
+            CHECK_NEAR(sign_i[1].first, 24300, 1e-9);
             CHECK(sign_i[2].second == "0");
-            CHECK_NEAR(sign_i[3].first, 56000, 1e-9);
+            CHECK_NEAR(sign_i[3].first, 56300, 1e-9);
         }
         CHECK(sign_q.size() == 5);
         if (sign_q.size() == 5) {
             CHECK(sign_q[0].second == "0");
-            CHECK_NEAR(sign_q[1].first, 8000, 1e-9);
+            CHECK_NEAR(sign_q[1].first, 8300, 1e-9);
             CHECK(sign_q[2].second == "{vdd}");
-            CHECK_NEAR(sign_q[3].first, 40000, 1e-9);
+            CHECK_NEAR(sign_q[3].first, 40300, 1e-9);
         }
+
+        // the last cell leaves Q 200 ps into the move from 62 to 0, before sign_q
+        auto last_cell = generated::pwl(deck, "vcell_data_15");
+        CHECK(last_cell.size() >= 3);
+        if (last_cell.size() >= 3) CHECK_NEAR(last_cell[1].first, 8200, 1e-9);
 
         // both mixers take the same setting
         auto edge = generated::pwl(deck, "vcell_edge_0");

@@ -39,6 +39,7 @@ struct Record {
     int open_step = -1;                  // step whose after window is left out
     bool drop_out_n = false;
     bool garble = false;
+    bool ramp_samples = false;           // time steps on the markers' 1 ps ramps
 
     struct Mark { double start, stop; int state, code; };
     std::vector<Mark> marks;
@@ -148,10 +149,22 @@ struct Record {
         return value;
     }
 
-    double marker(double t, bool state) const {
+    double held(double t, bool state) const {
         for (const auto& mark : marks)
             if (t >= mark.start + 1 && t < mark.stop + 1) return state ? mark.state : mark.code;
         return 0;
+    }
+
+    // Each marker change is a 1 ps ramp ending at its mark's start or stop
+    // plus 1 ps, as in the bench's PWL sources.
+    double marker(double t, bool state) const {
+        for (const auto& mark : marks)
+            for (double end : {mark.start + 1, mark.stop + 1})
+                if (t > end - 1 && t < end) {
+                    double from = held(end - 1, state), to = held(end, state);
+                    return from + (to - from) * (t - (end - 1));
+                }
+        return held(t, state);
     }
 
     void write(const fs::path& path) {
@@ -170,6 +183,8 @@ struct Record {
         }
         for (const auto& mark : marks) {
             for (double t : {mark.start, mark.start + 1, mark.stop, mark.stop + 1}) times.insert(t);
+            if (ramp_samples)
+                for (double t : {mark.stop + 0.25, mark.stop + 0.5, mark.stop + 0.75}) times.insert(t);
         }
 
         std::ofstream out(path);
@@ -318,6 +333,20 @@ int main() {
         record.step_missing = {7};
         Result r = measure(record);
         CHECK(r.ok && r["extra_edges"] == 2);
+    }
+
+    // Samples on the ramp from the after window (4) to idle pass 3, 2 and 1,
+    // which are not windows.
+    {
+        Record record;
+        record.ramp_samples = true;
+        Result r = measure(record);
+        CHECK(r.ok);
+        if (r.ok) {
+            CHECK(r["step_events"] == 64);
+            CHECK_NEAR(r["inl_deg"], 0, 0.01);
+            CHECK(r["extra_edges"] == 0);
+        }
     }
 
     // inputs that must fail
