@@ -135,7 +135,7 @@ xwire_clk500 clk500 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7                 $ 3
 xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                 $ 40 fF
 
 * ---------------------------------------------------------------- run
-* The duty-cycle loops start from their settled mean levels.
+* The divider reset holds the duty-cycle loops at zero correction until 2 ns.
 .save v(vdd) v(ck_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_clk)
 .options method=gear klu
 .tran 20p 12n
