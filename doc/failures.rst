@@ -618,3 +618,123 @@ seeded samples, schematic.
      - A later buffer revision (amplified duty-cycle loop, 20 ns filter) meets every pi row at ff, 1.71 V, 105 C
        and at ss, 1.71 V, -40 C. Bench clocks and the passive crossings were not run with it, and stay in the
        pending list with the figures above.
+
+13. Clock buffers in the lane
+-----------------------------
+
+The differential clock buffer, its gain stage and the resistor-replica mixer bias went back into the lane after the
+three failures of the CI run below were traced. The start-up figures come from a copy of benches/clock_buffer.sp
+run to 30 or 40 ns from its operating point without initial conditions (one mixer at code 8, no mismatch,
+schematic). The lane and pi figures come from signoff sim at each corner, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench lane at tt: "no latency fits the preamble, best has 27 of 64 bits wrong" (CI run, schematic)
+     - The clocks did not run for the first 15 ns. clk0 rose once at 1.05 ns and then not again until 16.06 ns,
+       while the preamble's alignment window starts with bits that reach the slicers near 14 ns, so those bits had
+       no sample. At the operating point the clocks are static, so out and outb sit at the rails and the
+       duty-cycle loop's filter starts saturated (mean_p at 0 V and mean_n at vdd). The full 120 uA of the trim
+       pair then holds stage_p between 1.06 and 1.72 V, above the restoring inverters' threshold, until the
+       20 ns filter drifts back: the clocks started at 15.8 ns at tt and 21.6 ns at ss_hot in the start-up deck.
+       A trim tail of 60 or 40 uA still stalled them until 21.7 ns at ss_hot, where the gain stage gives only
+       0.30 Vppd at code 8. In the CI run's clock-network run at ss_hot clk0 gave no rising edge between 0.35 and
+       8.21 ns, just before its first window.
+     - The divider reset rst_div also resets the loop. While it is high, a transmission gate of low-threshold
+       devices shorts mean_p to mean_n and a PMOS shorts the amplifier outputs, so the loop starts from zero
+       correction and the benches need no initial conditions. In the start-up deck the first rising edge of clk0
+       comes at 0.89, 1.22, 0.71 and 1.00 ns at tt, ss_hot, ff_cold and ss at 1.71 V and -40 C, and the clocks
+       run on from there. The lane then gives 0 errors in 127 bits at all three corners (next table).
+   * - Clock-network run at ss_hot: "code 32: no clk180 crossing in its window" (CI run of bench model, schematic)
+     - Besides the start-up stall above, both mixers moved two codes in one update and each window was one
+       period long. clk180 crossed at 40988 and 42000 ps, either side of the window from 41000 to 42000 ps, because
+       the clocks were still settling from the move 1 ns earlier (periods of 1010 to 1052 ps after the moves).
+     - The clock-network run steps the mixers through the registers' one-toggle settings 100 ps apart, as the
+       logic does, and reads windows of 1250 ps (the change of the design failures, section 10, that was taken
+       out together with the buffer and is restored with it). The ss_hot lane run then read every window.
+   * - Bench pi at ff_cold: "no settled edge in a window" (CI run, schematic)
+     - Not the buffer. The bench's state marker ramps from 3 (moving) to 5 (after and before) in 1 ps, and a
+       time step landed on it at 3.954, so pi_meas read a 0.5 ps "after" window with no edge in it. The time
+       steps differ with the buffer, which is why the first lane's buffers did not show it.
+     - pi_meas takes a marker level as a window only when it is held for at least 10 ps, with a test of samples
+       on the markers' ramps. Read with it, the CI run's own ff_cold record meets every pi row (INL 3.49 degrees,
+       glitch 0.26 codes, no extra edges), and so does a new run (INL 3.46 degrees, quarter delay 250.0 ps,
+       glitch 0.28 codes).
+   * - Row clock_alignment at 16.2 ps at ss_hot and 12.1 ps at tt with the differential buffer, against 7.6 and
+       9.7 ps with the first lane's buffers (bench lane, schematic)
+     - The duty-cycle loop reads each move of the mixer as a duty error of one period, because a later edge
+       stretches the low phase of out and the high phase of outb. After each two-code move clk0 and clk180
+       therefore shift in opposite directions and recover in about 3 ns (at the closing hold at ss_hot clk0 came
+       11 ps late and clk180 6 ps early). The lane holds its codes, so its loop is settled, while the table is
+       read 1 ns after each move. At ss_hot the table put clk0 484.7 ps before clk180 at code 10, where the lane
+       has 500.0 ps.
+     - Not fixed. A slower loop would take less from each move but would not settle before the clock-network
+       run's first window at 9 ns. The row stays in the pending list with these figures.
+
+The lane with the differential buffer, its gain stage, the loop reset and the mixer bias gives the figures below
+(signoff sim of bench lane at each corner, schematic, the logic's codes found on the model), beside those of the
+first lane's single-ended buffers from the same bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - tt
+     - ss_hot
+     - ff_cold
+   * - prbs (errors in 127 bits)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - eye_height (mV)
+     - 460.5 (457.8)
+     - 506.2 (508.7)
+     - 403.3 (388.1)
+   * - model_agreement (%)
+     - 8.07 (8.9)
+     - 6.99 (6.8)
+     - 5.60 (11.1)
+   * - edge_errors
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - clock_alignment (ps)
+     - 12.06 (9.7)
+     - 16.22 (7.6)
+     - 5.81 (3.8)
+   * - energy (pJ/bit)
+     - 11.18 (8.96)
+     - 9.50
+     - 13.13
+
+Figures in parentheses are those of the first lane's buffers. Bench pi meets every row at tt (INL 4.03 degrees,
+quarter delay 247.2 ps, glitch 0.29 codes), at ss_hot (8.99 degrees, 249.0 ps, 1.09 codes), at ff_cold (3.46
+degrees, 250.0 ps, 0.28 codes) and at ss, 1.71 V, -40 C (4.14 degrees, 247.3 ps, 0.45 codes), with no extra edges
+anywhere. Bench clock_edges counts 80 of 80 rising edges on every clock at tt, ss_hot, ff_cold and ss at -40 C. The
+deserialiser deck (benches/deser.sp, default settings) gets 0 of 176 bits wrong at the three corners. All are
+signoff sim runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Clock half-period and duty error, attempt 5 (bench clocks, 30 samples at tt, schematic)
+     - The buffer as delivered, with its gain stage and the loop held by the divider reset until 2 ns. The
+       half-period error reached 15.09 ps (sample 19, 1 of 30 above 15 ps) and the duty error 25.37 ps (sample
+       14, 9 of 30 above 15 ps). The bench reads from 6 ns, while the loop is still settling: sample 19 starts at
+       122 ps of half-period error and settles to 12.3 ps by 9 ns, which is the loop's finite gain. The duty
+       error common to clk0 and clk180 is not corrected, as in attempt 3.
+     - Both rows stay in the pending list. See the next entry for more loop gain.
+   * - Duty-cycle loop oscillated at ss_hot with an amplifier of twice the gain (the start-up deck, and a copy of
+       benches/clock_buffer.sp run to 30 ns and read at 25 ns over 8 seeded samples at tt, schematic)
+     - Amplifier input pairs of 8/0.5 um in place of 2/1 um narrowed the half-period spread over 8 samples at tt
+       from 494.1 to 506.0 ps down to 495.2 to 504.1 ps, but at ss_hot the high time of clk0 swung from 373 to
+       635 ps with growing amplitude and the clocks stopped at 14.6 ns. The loop's phase margin at ss_hot was too
+       small for the higher gain; it was not measured.
+     - Not kept. More gain needs a second pole placed well above the loop's crossover, or a compensated
+       integrator in place of the proportional amplifier.
