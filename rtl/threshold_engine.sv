@@ -356,22 +356,13 @@ module threshold_engine
                     end
                     bad_down_next[d] = 7'(cap_low[d]);
                 end
-                SEARCH_CENTER:
+                // a band found at a quarter point ends before the missed middle
+                SEARCH_CENTER, SEARCH_UPPER, SEARCH_LOWER:
                     if (errorless[d]) begin
                         good_up_next[d]   = probe[d];
                         good_down_next[d] = probe[d];
-                    end
-                SEARCH_UPPER:
-                    if (errorless[d]) begin
-                        good_up_next[d]   = probe[d];
-                        good_down_next[d] = probe[d];
-                        bad_down_next[d]  = 7'(center[d]);
-                    end
-                SEARCH_LOWER:
-                    if (errorless[d]) begin
-                        good_up_next[d]   = probe[d];
-                        good_down_next[d] = probe[d];
-                        bad_up_next[d]    = 7'(center[d]);
+                        if (phase[d] == SEARCH_UPPER) bad_down_next[d] = 7'(center[d]);
+                        if (phase[d] == SEARCH_LOWER) bad_up_next[d]   = 7'(center[d]);
                     end
                 SEARCH_UP:
                     if (errorless[d]) good_up_next[d] = probe[d];
@@ -398,30 +389,16 @@ module threshold_engine
                 // is followed by the quarter points before the band is
                 // given up. The bisection after a quarter point is short
                 // enough that the offset's probe count does not grow.
-                SEARCH_CENTER:
+                SEARCH_CENTER, SEARCH_UPPER, SEARCH_LOWER:
                     if (!errorless[d]) begin
-                        if (upper[d] != center[d])
+                        if (phase[d] == SEARCH_CENTER && upper[d] != center[d])
                             phase_next[d] = SEARCH_UPPER;
-                        else if (lower[d] != center[d])
+                        else if (phase[d] != SEARCH_LOWER && lower[d] != center[d])
                             phase_next[d] = SEARCH_LOWER;
                         else begin
                             phase_next[d]      = SEARCH_DONE;
                             band_found_next[d] = 1'b0;
                         end
-                    end
-                SEARCH_UPPER:
-                    if (!errorless[d]) begin
-                        if (lower[d] != center[d])
-                            phase_next[d] = SEARCH_LOWER;
-                        else begin
-                            phase_next[d]      = SEARCH_DONE;
-                            band_found_next[d] = 1'b0;
-                        end
-                    end
-                SEARCH_LOWER:
-                    if (!errorless[d]) begin
-                        phase_next[d]      = SEARCH_DONE;
-                        band_found_next[d] = 1'b0;
                     end
                 default: ;
             endcase
@@ -598,13 +575,14 @@ module threshold_engine
     localparam logic [3:0] RUN_RETURN  = 4'd7;
     localparam logic [3:0] RUN_TRACK   = 4'd8;
     localparam logic [3:0] RUN_FINISH  = 4'd9;
+    localparam logic [3:0] RUN_CONFIRM = 4'd10;
 
     logic [3:0] run_state;
     logic [7:0] away_words, track_count;
     logic       offset_finished;
     logic [8:0] sync_words;
 
-    assign step_start = (run_state == RUN_NULL && !step_busy) ||
+    assign step_start = ((run_state == RUN_NULL || run_state == RUN_CONFIRM) && !step_busy) ||
                         (run_state == RUN_MOVE && !step_busy && data_offset == offset) ||
                         (run_state == RUN_PROBE && !step_busy &&
                          !(offset != 6'sd0 && 9'(away_words) + 9'(flush_words) + 9'(count_words) + 9'd1 >
@@ -645,15 +623,16 @@ module threshold_engine
         final_codes[7] = add_clamped(null_codes[7], half_of(lift[1]));
     end
 
+    // ------------------------------------------------------------ null streams
+    // Each pass of the null starts its four searches afresh. A pass ends on
+    // its last step; the result and the pair's counts carry on.
+    logic null_stepping, null_pass_end;
+
+    assign null_stepping = !abort && !start_null && !apply_acquire && !start_scan && run_state == RUN_NULL && step_end;
+    assign null_pass_end = null_stepping && (null_streams_finished || null_step + 4'd1 == NULL_STEPS);
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            run_state    <= RUN_IDLE;
-            codes        <= {8{6'd31}};
-            null_codes   <= {8{6'd31}};
-            null_active  <= 1'b0;
-            null_pass    <= 1'b0;
-            null_step    <= '0;
-            null_failed  <= '0;
             stream_state <= '0;
             search_bit   <= '0;
             low          <= '0;
@@ -663,6 +642,41 @@ module threshold_engine
             low_seen     <= '0;
             high_seen    <= '0;
             walks        <= '0;
+        end else if ((start_null && !abort) || null_pass_end) begin
+            stream_state <= {4{STREAM_SEARCH}};
+            search_bit   <= {4{3'd5}};
+            low          <= '0;
+            low_seen     <= '0;
+            high_seen    <= '0;
+            walks        <= '0;
+            if (null_pass_end) begin
+                result     <= result_next;
+                count_low  <= count_low_next;
+                count_high <= count_high_next;
+            end
+        end else if (null_stepping) begin
+            stream_state <= stream_state_next;
+            search_bit   <= search_bit_next;
+            low          <= low_next;
+            result       <= result_next;
+            count_low    <= count_low_next;
+            count_high   <= count_high_next;
+            low_seen     <= low_seen_next;
+            high_seen    <= high_seen_next;
+            walks        <= walks_next;
+        end
+    end
+
+    // ------------------------------------------------------------ null and scan
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            run_state    <= RUN_IDLE;
+            codes        <= {8{6'd31}};
+            null_codes   <= {8{6'd31}};
+            null_active  <= 1'b0;
+            null_pass    <= 1'b0;
+            null_step    <= '0;
+            null_failed  <= '0;
             offset       <= '0;
             offset_index <= '0;
             scan_count   <= '0;
@@ -709,12 +723,6 @@ module threshold_engine
                 null_pass    <= 1'b0;
                 null_step    <= '0;
                 null_failed  <= '0;
-                stream_state <= {4{STREAM_SEARCH}};
-                search_bit   <= {4{3'd5}};
-                low          <= '0;
-                low_seen     <= '0;
-                high_seen    <= '0;
-                walks        <= '0;
                 failed       <= 1'b0;
                 fail_cause   <= CAUSE_NONE;
                 fail_index   <= '0;
@@ -735,29 +743,14 @@ module threshold_engine
                     // ---------------------------------------------------- null
                     RUN_NULL:
                         if (step_end) begin
-                            stream_state <= stream_state_next;
-                            search_bit   <= search_bit_next;
-                            low          <= low_next;
-                            result       <= result_next;
-                            count_low    <= count_low_next;
-                            count_high   <= count_high_next;
-                            low_seen     <= low_seen_next;
-                            high_seen    <= high_seen_next;
-                            walks        <= walks_next;
-                            null_step    <= null_step + 4'd1;
-                            if (null_streams_finished || null_step + 4'd1 == NULL_STEPS) begin
+                            null_step <= null_step + 4'd1;
+                            if (null_pass_end) begin
                                 for (int s = 0; s < 4; s++) begin
                                     null_codes[2*s + (null_pass ? 1 : 0)] <= result_next[s];
                                     codes[2*s + (null_pass ? 1 : 0)]      <= result_next[s];
                                     null_failed[2*s + (null_pass ? 1 : 0)] <= stream_state_next[s] != STREAM_DONE;
                                 end
-                                null_step    <= '0;
-                                stream_state <= {4{STREAM_SEARCH}};
-                                search_bit   <= {4{3'd5}};
-                                low          <= '0;
-                                low_seen     <= '0;
-                                high_seen    <= '0;
-                                walks        <= '0;
+                                null_step <= '0;
                                 if (!null_pass)
                                     null_pass <= 1'b1;
                                 else begin
@@ -894,15 +887,29 @@ module threshold_engine
                             track_count <= track_count + 8'd1;
 
                     RUN_FINISH: begin
-                        codes     <= final_codes;
-                        run_state <= RUN_IDLE;
-                        scan_done <= 1'b1;
+                        codes <= final_codes;
                         if (too_narrow != '0) begin
+                            run_state  <= RUN_IDLE;
+                            scan_done  <= 1'b1;
                             failed     <= 1'b1;
                             fail_cause <= CAUSE_FEW_ERRORLESS;
                             fail_index <= too_narrow[0] ? 3'd0 : too_narrow[1] ? 3'd1 : too_narrow[2] ? 3'd2 : 3'd3;
-                        end
+                        end else
+                            run_state <= RUN_CONFIRM;
                     end
+
+                    // A probe's few counts can pass a closed eye by chance,
+                    // so the chosen codes must hold one more errorless step.
+                    RUN_CONFIRM:
+                        if (step_end) begin
+                            run_state <= RUN_IDLE;
+                            scan_done <= 1'b1;
+                            if (errorless != 4'hF) begin
+                                failed     <= 1'b1;
+                                fail_cause <= CAUSE_FEW_ERRORLESS;
+                                fail_index <= !errorless[0] ? 3'd0 : !errorless[1] ? 3'd1 : !errorless[2] ? 3'd2 : 3'd3;
+                            end
+                        end
 
                     default: ;
                 endcase

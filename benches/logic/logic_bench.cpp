@@ -11,6 +11,7 @@
 #include <cstdlib>
 #include <functional>
 #include <map>
+#include <random>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -173,13 +174,14 @@ struct LockRun {
 // word at two codes or more from offset 0 is away, one at most a code off is
 // tracking. The data interpolator follows p a word or two late when p moves,
 // so a tracking run under 4 words counts as part of the stay around it.
-LockRun bring_up(sim::Model& m) {
+LockRun bring_up(sim::Model& m, bool from_reset = true) {
     LockRun r;
-    m.reset();
+    if (from_reset) m.reset();
+    const double started = m.time_us();
     long away = 0, tracking = 0;
     bool been_away = false;
     int frequency_out = 0;
-    while (m.time_since_reset_us() < lock_limit_us) {
+    while (m.time_us() - started < lock_limit_us) {
         m.step();
         if (m.cycle() % 2 == 0 && m.state() == logic::SCANNING) {
             int phase = m.read(logic::PHASE);
@@ -213,7 +215,7 @@ LockRun bring_up(sim::Model& m) {
             break;
         }
     }
-    r.lock_us = m.time_since_reset_us();
+    r.lock_us = m.time_us() - started;
     r.scan_us = m.read(logic::SCAN_WORDS) * word_us;
     return r;
 }
@@ -359,6 +361,60 @@ Outcome relock_case(const sim::Blocks& blocks) {
     return o;
 }
 
+// ---------------------------------------------------------------- start codes
+// The CDR is walked to the start code in override with training off, by
+// forced early or late edges. Override is then cleared with training still
+// off, which holds p, and training is set on a fixed word for every start
+// code, so that at one frequency offset the start codes keep their spacing
+// against the incoming data. The lock time counts from that write.
+constexpr int walk_gains = 0xF6;
+constexpr long train_word = 800;
+
+int walk_to(sim::Model& m, int code) {
+    start(m);
+    int gains = m.read(logic::GAINS);
+    m.write(logic::CONTROL, 0x4);
+    m.write(logic::GAINS, uint16_t((gains & 0xFF00) | walk_gains));
+    sim::Knobs k = m.knobs();
+    while (2 * train_word - m.cycle() > 8 && (m.read(logic::PHASE) & 0x3F) != code) {
+        int distance = ((code - (m.read(logic::PHASE) & 0x3F)) % 64 + 64) % 64;
+        k.edge_force = distance < 32 ? sim::EdgeForce::early : sim::EdgeForce::late;
+        m.set_knobs(k);
+        run_words(m, 1);
+    }
+    k.edge_force = sim::EdgeForce::none;
+    m.set_knobs(k);
+    m.write(logic::CONTROL, 0x8);
+    m.write(logic::GAINS, uint16_t(gains));
+    m.run(2 * train_word - m.cycle());
+    m.write(logic::CONTROL, 0x9);
+    return m.read(logic::PHASE) & 0x3F;
+}
+
+// Lock from one start code at both frequency offsets.
+Outcome start_code_case(const sim::Blocks& blocks, int code) {
+    Outcome o;
+    o.pass = true;
+    for (double ppm : {+200.0, -200.0}) {
+        sim::Knobs k = knobs_with_seed(uint64_t(100 + code + (ppm > 0 ? 0 : 1)));
+        k.ppm = ppm;
+        sim::Model m(blocks, k);
+        int from = walk_to(m, code);
+        LockRun r = bring_up(m, false);
+        int locked_at = m.read(logic::PHASE) & 0x3F;
+        run_words(m, 2000);
+        long errors = error_sum(m), bits = bits_checked(m);
+        int missed = std::abs(((from - code) % 64 + 96) % 64 - 32);
+        bool pass = missed <= 1 && r.locked && r.lock_us <= lock_limit_us && m.locked() && errors == 0 && bits > 20000;
+        o.pass = o.pass && pass;
+        if (!o.figure.empty()) o.figure += "; ";
+        o.figure += format("%+.0f ppm: from p %.0f, lock %.2f us", ppm, from, r.lock_us) +
+                    format(" at p %.0f, %.0f errors in %.0f bits", locked_at, double(errors), double(bits));
+        if (!r.locked) o.figure += format(", state %.0f cause %.0f", m.state(), m.fault_cause());
+    }
+    return o;
+}
+
 Outcome direction_case(const sim::Blocks& blocks) {
     // the CDR runs in override with training off, fed forced edges
     sim::Model m(blocks, knobs_with_seed(31));
@@ -448,13 +504,62 @@ int scan_sweep(const sim::Blocks& blocks) {
     return failed == 0 ? 0 : 1;
 }
 
+// Ties left at a code limit over seeded runs with a strong h1, two kinds:
+// h1 of 15 to 19 % of the main cursor with null codes of 17 to 46, and h1 of
+// 20 to 50 mV with data_even_p nulled at 54 to 60. Not a case of the bench.
+int extension_sweep(const sim::Blocks& blocks) {
+    std::mt19937 random(7);
+    std::uniform_real_distribution<double> uniform(0, 1);
+    int failed = 0, clipped_runs = 0, searched = 0, runs = 0;
+    long first_clipped_words = 1L << 30;
+    double worst = 0;
+    for (int kind : {0, 1})
+        for (int n = 0; n < (kind == 0 ? 240 : 200); ++n, ++runs) {
+            sim::Knobs k = knobs_with_seed(uint64_t(300 + n));
+            k.ppm = n % 2 ? 200 : -200;
+            k.dcd = (n / 2) % 2 ? 0.05 : 0;
+            if (kind == 0) {
+                k.amplitude = 0.4 + 0.4 * uniform(random);
+                for (int d = 0; d < 4; ++d) k.null_code[d] = 17 + int(30 * uniform(random));
+                k.h1_mv = (0.15 + 0.04 * uniform(random)) * pulse_cursors(blocks, k).first;
+            } else {
+                k.amplitude = 0.45 + 0.1 * uniform(random);
+                k.null_code[0] = 54 + int(7 * uniform(random));
+                k.h1_mv = 20 + 30 * uniform(random);
+            }
+            sim::Model m(blocks, k);
+            LockRun r = bring_up(m);
+            run_words(m, 2000);
+            bool clean = r.locked && m.locked() && error_sum(m) == 0;
+            failed += !clean;
+            worst = std::max(worst, r.scan_us);
+            if (!r.locked) continue;
+            int clipped = m.read(logic::SCAN_RESULT) & 0xF;
+            int extended = 0;
+            for (int d = 0; d < 4; ++d) extended += scan_band(m, 5, d).valid || scan_band(m, 6, d).valid;
+            searched += extended > 0;
+            if (clipped) {
+                ++clipped_runs;
+                first_clipped_words = std::min(first_clipped_words, long(m.read(logic::SCAN_WORDS)));
+            }
+        }
+    std::printf("extension sweep: %d runs, %d not locked or with errors, longest scan %.2f us\n", runs, failed, worst);
+    std::printf("extension sweep: %d runs searched the extension, %d ended with a tie at a code limit", searched,
+                clipped_runs);
+    if (clipped_runs) std::printf(" (shortest such scan %ld words)", first_clipped_words);
+    std::printf("\n");
+    return failed == 0 ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     std::string folder = "tests/cases/model_tt";
-    bool sweep = false;
-    for (int i = 1; i < argc; ++i)
+    bool sweep = false, extension = false;
+    for (int i = 1; i < argc; ++i) {
         if (std::string(argv[i]) == "--scan-sweep") sweep = true;
+        if (std::string(argv[i]) == "--extension-sweep") extension = true;
+    }
     for (int i = 1; i + 1 < argc; ++i) {
         if (std::string(argv[i]) == "--blocks") folder = argv[i + 1];
         if (std::string(argv[i]) == "--seed-offset") seed_offset = std::strtoull(argv[i + 1], nullptr, 10);
@@ -468,6 +573,7 @@ int main(int argc, char** argv) {
         return 2;
     }
     if (sweep) return scan_sweep(blocks);
+    if (extension) return extension_sweep(blocks);
 
     struct Case {
         std::string name;
@@ -508,8 +614,18 @@ int main(int argc, char** argv) {
              k.jitter_rms_ps = 130;
              return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
          }},
+        {"closed_eye_confirm", [&] {
+             // a seed whose probes at offset 0 pass the closed eye by chance
+             sim::Knobs k = knobs_with_seed(87);
+             k.jitter_rms_ps = 130;
+             return fault_case(blocks, k, {Cause::FEW_ERRORLESS}, -1, 38);
+         }},
         {"loss_of_lock_relock", [&] { return relock_case(blocks); }},
         {"vote_direction", [&] { return direction_case(blocks); }},
+        {"dr1_start_code_0", [&] { return start_code_case(blocks, 0); }},
+        {"dr1_start_code_16", [&] { return start_code_case(blocks, 16); }},
+        {"dr1_start_code_32", [&] { return start_code_case(blocks, 32); }},
+        {"dr1_start_code_48", [&] { return start_code_case(blocks, 48); }},
         {"r2_1_null_band", [&] { return null_band_case(blocks); }},
         {"r2_3_wide_eye", [&] { return wide_eye_case(blocks); }},
         {"r2_4_threshold_score", [&] {
