@@ -41,7 +41,7 @@ xwire_inn inn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 * output stage, and 15 fF of route.
 vclock clock_src 0 pulse(0 {vdd} 0.05n 30p 30p 470p 1n)
 xclock1 clock_src clock_b vdd 0 pair_bench_inv wn=1.5 wp=3.5
-xclock2 clock_b   clk     vdd 0 pair_bench_inv wn=4 wp=10
+xclock2 clock_b   clk     vdd 0 pair_bench_inv wn=4 wp=15
 xwire_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * ---------------------------------------------------------------- select and codes

@@ -897,5 +897,11 @@ row decision_setup are numbered.
        the tail keeps two tracks from the slicer's nodes. di_n and di_p fell to 10.4 and 10.7 fF, about 3 fF of it
        still to the tail inside the input devices. The schematic decides with 8 fF on each of the four nodes, so
        the remaining margin lies in the last 2 to 3 fF and in the asymmetric kicks.
+     - See the next entry.
+   * - Row decision_setup not measured at any corner after bench pair's clock driver followed the lane's clock
+       buffer (PMOS 15 um in place of 10 um): at ff_cold only the -h1 slicer's falling decision was timed, at
+       35.3 ps, and the thresholds at tt lie at +20.0 and +18.1 mV (signoff run -j 2 signoff/slicer_pair.toml)
+     - The faster clock edges leave the same incomplete precharge. The schematic slack rose to 283.8, 194.1 and
+       340.1 ps at tt, ss_hot and ff_cold.
      - Open. A tighter hand-wired core, or wider precharge devices in the schematic, is needed. The row stands
        in the pending list.

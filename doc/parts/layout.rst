@@ -164,7 +164,7 @@ other net.
 
 The schematic figures come from signoff sim signoff/slicer_pair.toml pair --schematic at each corner, and the
 extracted ones from the same run as section 4. Bench pair (benches/pair.sp) runs the pair alone with a poly-resistor DAC bias, the CTLE's 400 ohm source and
-input spine, a clock from two inverters sized as the clock buffer's output, and dec loaded with its route, the
+input spine, a clock from two inverters, the last sized as the clock buffer's output stage (4 and 15 um), and dec loaded with its route, the
 other pair's select and a deserialiser's capture latch. It bisects each slicer's threshold at codes 32 and 31 to
 0.2 mV, then times the mux output against the closing clock edge with the input 10 mV either side of that
 threshold. The results are listed below.
@@ -178,20 +178,20 @@ threshold. The results are listed below.
      - Extracted setup slack
      - Extracted thresholds (+h1, -h1)
    * - tt
-     - 265.8 ps
+     - 283.8 ps
      - not measured
-     - +18.4, +16.5 mV
+     - +20.0, +18.1 mV
    * - ss_hot
-     - 174.3 ps
+     - 194.1 ps
      - not measured
-     - +15.6, +14.6 mV
+     - +17.1, +15.9 mV
    * - ff_cold
-     - 326.1 ps
-     - 22.3 ps
-     - +19.0, +16.5 mV
+     - 340.1 ps
+     - not measured
+     - +21.3, +18.8 mV
 
-At tt and ss_hot neither slicer's decision on the extracted pair follows the +-10 mV square wave, and at ff_cold
-the worst slack is 22.3 ps, so row decision_setup stays open.
+On the extracted pair neither slicer's decision follows the +-10 mV square wave at any corner (at ff_cold only the
+-h1 slicer's falling decision is timed, at 35.3 ps), so row decision_setup stays open.
 The output and integrating nodes carry 8.5 to 10.7 fF of wiring, and with it the precharge of the low side
 through its integrating node takes the whole 500 ps low phase. The previous decision then still holds about
 60 mV on the output nodes when the next evaluation starts. The extracted netlist of the previous layout (12.5 fF on the integrating nodes)
