@@ -70,9 +70,9 @@ Within each slicer the StrongARM core is mirror-symmetric about the latch row. T
 into the channel above the latch row and those of the inn side into the channel below it, so out_n, di_n and one
 tail track stay in the upper channel and out_p, di_p and the other in the lower one. The latch devices of the two
 sides stand next to each other, the cross-coupled device of each pair turned upside down so that its gate reaches
-the other side's channel. The input pairs are split into two halves with a dummy at each end of the row. The pair
-is mirrored about the latch row rather than laid out as a common centroid, so a vertical gradient shows as offset
-and is trimmed by the DAC.
+the other side's channel. The input pairs are split into two halves, grouped with the trim and neutralisation
+devices of their side and a dummy at each end of the group. The pair is mirrored about the latch row rather than
+laid out as a common centroid, so a vertical gradient shows as offset and is trimmed by the DAC.
 
 Each binary DAC bit is a group of unit fingers: bit 5 in four groups of eight, bit 4 in two, spread over the three
 unit rows so that the large bits sit on both sides of the smaller ones. The trim loads and the hold capacitors of
@@ -163,11 +163,11 @@ other net.
 ----------------------------------------------
 
 The schematic figures come from signoff sim signoff/slicer_pair.toml pair --schematic at each corner, and the
-extracted ones from the same run as section 4. Bench pair (benches/pair.sp) runs the pair alone with a poly-resistor DAC bias, the CTLE's 400 ohm source and
-input spine, a clock from two inverters, the last sized as the clock buffer's output stage (4 and 15 um), and dec loaded with its route, the
-other pair's select and a deserialiser's capture latch. It bisects each slicer's threshold at codes 32 and 31 to
-0.2 mV, then times the mux output against the closing clock edge with the input 10 mV either side of that
-threshold. The results are listed below.
+extracted ones from the same run as section 4. Bench pair (benches/pair.sp) runs the pair alone with a poly-resistor
+DAC bias, the CTLE's 400 ohm source and input spine, a clock from two inverters (the last sized as the clock
+buffer's output stage, 4 and 15 um), and dec loaded with its route, the other pair's select and a deserialiser's
+capture latch. It bisects each slicer's threshold at codes 32 and 31 to 0.2 mV, then times the mux output against
+the closing clock edge with the input 10 mV either side of that threshold. The results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +191,9 @@ threshold. The results are listed below.
      - +21.3, +18.8 mV
 
 On the extracted pair neither slicer's decision follows the +-10 mV square wave at any corner (at ff_cold only the
--h1 slicer's falling decision is timed, at 35.3 ps), so row decision_setup stays open.
-The output and integrating nodes carry 8.5 to 10.7 fF of wiring, and with it the precharge of the low side
-through its integrating node takes the whole 500 ps low phase. The previous decision then still holds about
-60 mV on the output nodes when the next evaluation starts. The extracted netlist of the previous layout (12.5 fF on the integrating nodes)
-follows a +-30 mV wave, and follows the +-10 mV wave with the four precharge devices of each slicer twice as wide
-(decks run by hand, not kept). A tighter hand-wired core or wider precharge devices will be needed.
+-h1 slicer's falling decision is timed, at 35.3 ps), so row decision_setup stays open. The output and integrating
+nodes carry 8.5 to 10.7 fF of wiring, and with it the precharge of the low side through its integrating node takes
+the whole 500 ps low phase. The previous decision then still holds about 60 mV on the output nodes when the next
+evaluation starts. The extracted netlist of an earlier layout (12.5 fF on the integrating nodes) follows a +-30 mV
+wave, and follows the +-10 mV wave with the four precharge devices of each slicer twice as wide (decks run by hand,
+not kept). A tighter hand-wired core or wider precharge devices will be needed.
