@@ -174,14 +174,9 @@ mixer runs at code p plus the scan offset and the edge mixer at p + 16.
 4.2 Clock buffers and mixer bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The lane as signed off carries the first lane's clock buffers: four single-ended, AC-coupled inverter chains, each
-biased by its own replica, on the two outputs of each mixer, with the constant-gm mixer bias (spice/cml2cmos.sp and
-spice/bias_gen.sp). The differential buffer and the mixer bias described below were built and measured on their own
-benches, and then taken back out, because the CI sign-off run with them found the lane without a fitting
-deserialiser latency at tt (27 of 64 preamble bits wrong), the clock-network run at ss_hot without a clk180 edge in
-the window of code 32, and bench pi at ff_cold without a settled edge. Their figures below describe that design,
-which is not the one in the netlist, and rows clock_half_period and clock_duty stand in the pending list.
-
+The lane carries a differential buffer with its gain stage on each mixer, and the resistor-replica mixer bias
+(spice/cml2cmos.sp and spice/bias_gen.sp). They replace the first lane's single-ended, AC-coupled inverter chains,
+each biased by its own replica, whose trip-point mismatch became skew and duty error.
 
 Each buffer (spice/cml2cmos.sp) takes its mixer's output on an NMOS pair of 8/0.5 um with a 200 uA tail. PMOS and
 NMOS mirrors of the two side currents swing two stage nodes nearly rail to rail in opposite directions from the one
@@ -199,13 +194,15 @@ inp, inn     in         Mixer output, CML, common mode near vdd - 0.2 V
 ibias        in         Gate line of the mixer's 20 uA reference device
 out, outb    out        Slicer clocks in phase with inp and inn (clk0 and clk180, or clk90 and clk270)
 outd, outdb  out        Deserialiser clocks in phase with out and outb
+rst          in         Divider reset; while high the duty-cycle loop is held at zero correction
 vdd, vss     supply     1.8 V supply and ground
 ===========  =========  ==============================================================================
 
-Note that the loop starts from the mean levels of its operating point. With static clocks at time zero the
-cross-coupled pair can hold out and outb at opposite rails, and the saturated loop then keeps the clocks static. A
-deck that measures the clocks early must set the mean nodes (xbuf_data.mean_p, xbuf_data.mean_n and those of the
-edge buffer) to vdd/2 with .ic, as benches clocks and pi do. The lane's decks do not yet.
+With static clocks at the operating point the loop's filter starts saturated, and its full trim current then holds
+the stage for 15 to 20 ns. The divider reset rst_div therefore shorts the two filter nodes and the amplifier
+outputs, so the loop starts from zero correction and the clocks run from the first period after power-up. The first
+clk0 edge came at 0.89, 1.22, 0.71 and 1.00 ns at tt, ss_hot, ff_cold and ss at 1.71 V, -40 C (a start-up copy of
+benches/clock_buffer.sp, schematic). Each buffer takes 3.57 to 3.72 mW over the 30 samples of bench clocks at tt.
 
 The mixers' swing is their tail current times a res_high_po load. Their two bias outputs of bias_gen now copy a
 current set by a fixed share of vdd across a res_high_po replica, while the CTLE and the DACs keep the constant-gm
@@ -468,11 +465,12 @@ Thresholds tied at the inner level are told apart by the larger of their two pha
 outer bands overlaps the inner tie, the tie shrinks to that overlap. This uses bands already measured and adds no
 probe. It was added when the even path's eye on the present typical block data closed at +12 codes while it stayed
 open at -14, so both even slicers scored only the inner level and the tie of the +6 band alone put the found h1 near
-0 mV (model at tt, build/bin/model on tests/cases/model_tt). The even path's found h1 is 24.4 mV against 41.0 mV at
-its sampled phase (-3.67 DAC steps), and the odd path's 19.8 against 41.1 mV (-4.71 steps), outside the 3 steps of
-the design review's DR3 test. On this block data h1 falls steeply with phase on the even path (about 126 mV at -12
-codes, 38 at 0 and 0 at +12), so the tie of the -h1 slicer is cut by the bands at -12 and +12 codes, and its middle
-lies 20 to 30 mV above -h1. At offsets 0 and plus and minus 6 codes the eye is taller than the DAC's reach, so
+0 mV (model at tt, build/bin/model on an earlier tests/cases/model_tt). On the present typical block data the even
+path's found h1 is 22.0 mV against 38.1 mV at its sampled phase (-3.56 DAC steps), and the odd path's 26.4 against
+43.3 mV (-3.73 steps), outside the 3 steps of the design review's DR3 test (build/bin/model on tests/cases/model_tt,
+the same figures as bench model at tt). On the earlier block data h1 fell steeply with phase on the even path (about
+126 mV at -12 codes, 38 at 0 and 0 at +12), so the tie of the -h1 slicer was cut by the bands at -12 and +12 codes,
+and its middle lay 20 to 30 mV above -h1. At offsets 0 and plus and minus 6 codes the eye is taller than the DAC's reach, so
 nothing closer to the sampling phase can be measured. The row dr3_found_h1 of the pending list holds it.
 
 6.5 Checker

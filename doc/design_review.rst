@@ -28,8 +28,9 @@ while its part is not built or not met.
      - Blocks lock and PRBS rows
      - Higher code is a later clock, edge code = p + 16, early vote raises p, one step an update.
      - Row pi_quarter_delay (bench pi); row clock_alignment (bench lane, edge clock through its own table); logic-bench
-       case vote_direction; rows lock_plus_200ppm and lock_minus_200ppm (bench model). Lock from start codes 0, 16,
-       32 and 48 is not run.
+       case vote_direction; rows lock_plus_200ppm and lock_minus_200ppm (bench model); logic-bench cases
+       dr1_start_code_0, dr1_start_code_16, dr1_start_code_32 and dr1_start_code_48, which lock from each start code
+       at +200 and -200 ppm (model at tt).
    * - DR2
      - clk0 also drove the deserialisers and divider, so at ss_hot it arrived 70 to 80 ps later than the single
        code-to-time table assumed.
@@ -44,7 +45,8 @@ while its part is not built or not met.
      - Threshold chosen by the widest horizontal opening within the DAC's reach, edge thresholds at half.
      - The rule was replaced by that of R2.4 and P1. Logic-bench cases dcd_5pct_thresholds, r2_4_threshold_score,
        r2_5_scan_order, p1_tall_eye and p1_null_41_h1_60; the model prints each path's found thresholds beside the
-       h1 of its responses (benches model and lane).
+       h1 of its responses at the sampled phase (benches model and lane). The 3-step test is not met at tt (-3.56
+       and -3.73 steps, model on tests/cases/model_tt), and stands in the pending list as dr3_found_h1.
    * - DR4
      - With a fixed reference the DAC step falls to 2.5 mV at ff_cold and the span to 78 mV, short of h1 plus
        three sigma of offset.
@@ -63,7 +65,7 @@ while its part is not built or not met.
        integrator up; constant data passes a vote-balance test.
      - Blocks the failing-calibration case
      - Each sequencer state ends with a test of its own result and a cause code; integrator clamped at 500 ppm.
-     - Logic-bench cases offset_out_of_reach, idle_transmitter, constant_data, closed_eye and
+     - Logic-bench cases offset_out_of_reach, idle_transmitter, constant_data, closed_eye, closed_eye_confirm and
        loss_of_lock_relock.
    * - DR7
      - At the outer scan columns false transitions push the edge clock outward with no lock point beyond 13 codes.
@@ -201,11 +203,13 @@ built and the row or run that covers it.
        code 8, tt, five mismatch samples: clk180 rose -35 to +71 ps from 500 ps after clk0, and clk0 was high for
        435 to 633 ps.
      - Blocks margin and the latch budget
-     - A differential buffer a mixer, whose complementary outputs gave clk0 and clk180 from one stage, with a
-       duty-cycle loop, was built and then taken back out, because the lane failed with it at tt and ss_hot and bench
-       pi at ff_cold. The lane keeps the single-ended buffers.
-     - Row clock_half_period (bench clocks, 30 samples at tt), met at 12.49 ps. Row clock_duty, not met at
-       29.0 ps, because the loop leaves the error common to both outputs (meander_eye:spec:clock_duty).
+     - A differential buffer a mixer, whose complementary outputs give clk0 and clk180 from one stage, with a gain
+       stage and a duty-cycle loop held at zero correction by the divider reset. Its first lane runs failed (no
+       fitting latency at tt, clk180 lost in the clock-network run at ss_hot), because the loop started saturated
+       and held the clocks for 15 to 20 ns; with the reset the lane meets every prbs row at the three corners.
+     - Rows clock_half_period and clock_duty (bench clocks, 30 samples at tt): 15.09 ps (1 of 30 samples above
+       15 ps) and 25.37 ps, both not met and in the pending list, because the loop leaves the error common to both
+       outputs and settles late in the bench's window. Rows prbs and edge_errors (bench lane) at three corners.
    * - L2
      - The trim pair's gates hung on 24.5 kohm loads from vdd. At tt with a 400 ohm source, code 48 gave +86.0,
        +70.0 and +54.0 mV at an input common mode of 1.36, 1.46 and 1.56 V.
@@ -255,9 +259,11 @@ built and the row or run that covers it.
      - Bench pi at ss_hot with temp = -40 gave 2 to 10 rising edges in 10 ns windows where 10 were due, because the
        constant-gm bias fell to 12.9 uA and the mixers' swing with it.
      - Clocks stop at a crossing of the specified ranges
-     - The differential buffer of L1 with a mixer bias set by a share of vdd across a res_high_po replica met every
-       pi row at ss, 1.71 V and -40 C (0 extra edges, 6.25 degrees), but was taken back out with the buffer of L1.
-     - Not covered. The crossing stands in the pending list (crossed_pi_ss_cold).
+     - The differential buffer of L1, with a mixer bias set by a share of vdd across a res_high_po replica, so that
+       the mixers' swing holds. Bench pi at ss, 1.71 V, -40 C met every pi row (INL 4.14 degrees, 0 extra edges,
+       signoff sim, schematic).
+     - Rows pi_extra_edges_ss_cold and pi_inl_ss_cold (bench pi at ss_hot with temp = -40), and row
+       clock_edges_held (bench clock_edges, both mixers held between quadrants for 100 ns).
 
 5. Review of the plan for release 2
 -----------------------------------

@@ -5,7 +5,7 @@ a differential signal from its pads, through ESD and a 100 ohm termination, equa
 samples it at half rate with speculative (partial-response) slicer pairs that take the first DFE tap. Each slicer
 carries a 6-bit current DAC, referred to the input common mode by a servo, that sets both its offset trim and its
 threshold. Latch deserialisers bring the two data and two edge streams to 250 MHz words, and two current-mode phase
-interpolators with single-ended CML-to-CMOS buffers place the sampling clocks from the bench's 1 GHz quadrature
+interpolators with differential CML-to-CMOS buffers place the sampling clocks from the bench's 1 GHz quadrature
 clocks. Every block of the analog lane is a hand-written SPICE subcircuit on the kit's devices. The training logic
 rx_logic (SystemVerilog) nulls the slicers' offsets, recovers the clock and sets the thresholds by a margin scan, and
 a C++ bit-by-bit model of the lane runs around the Verilated logic. The datasheet is doc/datasheet.rst.
@@ -17,8 +17,8 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
           +---------+   +------+         +-----------------+       +------------+             +----------+
                            ^                 ^ clk0 clk90 clk180 clk270  ^ *_deser                  |
                      +----------+  +-------------+  +----------+    +---------+                    |
- ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x4 |  | bias_gen |    | clk_div |--> clk250          |
-                     | x2       |  | single-ended|  | const-gm |    +---------+                    |
+ ck I/Q 1 GHz ------>| pi_mixer |->| cml2cmos x2 |  | bias_gen |    | clk_div |--> clk250          |
+                     | x2       |  | differential|  | gm, I*R  |    +---------+                    |
                      +----------+  +-------------+  +----------+                                   |
                            ^ cell and sign controls, trim codes, cal_short, force_en/val            |
                            +------------------------------------------------------------------------+
@@ -115,9 +115,8 @@ The plots in doc/img (the channel's loss, the model's training trace and bathtub
 ## Tools
 
 The project needs ngspice 45, g++ with C++17, GNU make, rsync, patch, Verilator 5.046, Icarus Verilog 13, Yosys with
-read_slang built in, and the SKY130 kit under $PDK_ROOT. The plots need python3 with numpy and matplotlib. The
-channel plot installs them into a virtual environment under build/, and the model's plots install them with
-`pip install --user` when the system python3 lacks them.
+read_slang built in, and the SKY130 kit under $PDK_ROOT. The plots need python3 with numpy and matplotlib, which
+the plot targets install into a virtual environment under build/.
 
 Sign-off is judged by `signoff`, a tool the project needs and does not contain. `signoff run
 signoff/meander_eye.toml` runs every bench at the corners of the specification and holds each figure to its limit.
