@@ -374,7 +374,9 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        clk180 within 11 ps of half a period at every code, model bench at tt, schematic). logic_bench then met 0
        failures of 19 (model, tests/cases/model_tt): dcd_5pct_thresholds 0 steps outside with no extension
        searched, and 4 of 4 data slicers scored at the scan limit in r2_3_wide_eye. Row scan_extension stays in
-       the pending list, because the extension still cannot start late in a long scan.
+       the pending list, because the extension still cannot start late in a long scan. When the differential clock
+       buffer came back with its loop reset (section 13), the block data was made again the same way, and
+       logic_bench met 0 failures of 24 on it.
 
 9. Slicer pair, trim reference and benches
 ------------------------------------------
