@@ -752,6 +752,13 @@ and -200 ppm. All are signoff sim runs on the schematic.
      - Not kept. More gain needs a second pole placed well above the loop's crossover, or a compensated
        integrator in place of the proportional amplifier.
 
+   * - Row edge_errors at ss_hot: 1 wrong edge bit of 121 (CI sign-off run on a clean clone, bench lane, schematic,
+       with the differential clock buffer and the threshold engine's confirmation probe)
+     - Not analysed yet. The model's codes were 10 and 26, as in the run of the buffer before the logic's last
+       change, which gave 0 of 120. The edge bit is judged at the lane's own clk90 and clk270 crossings plus the
+       aperture delay of the aperture run, so the clock table's 16.2 ps error at ss_hot does not enter it directly.
+     - Open, in the pending list.
+
 14. Threshold engine, second pass
 ---------------------------------
 
