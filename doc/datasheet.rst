@@ -689,14 +689,10 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 ---------------
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
-105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). The figures come from three runs. The lane and
-model rows come from ``signoff sim signoff/meander_eye.toml lane --corner CORNER`` on the final netlist (schematic,
-with estimated wire loads, on the logic's codes found on the model). The slicer, dac, ctle and logic rows come from
-the CI sign-off run on a clean clone of the commit before the clock buffers were taken back to the first lane's,
-whose slicer pair, CTLE, logic and benches are the present ones. The pi rows come from the first release's CI
-sign-off run, whose interpolator, clock buffers, bias and bench the lane carries again. Rows of benches model and
-logic are model figures on block data from schematic runs. No layout exists. An empty cell is a corner at which the
-row is not held.
+105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
+clean clone of commit 7a52805 (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
+of benches model and logic are model figures on block data from schematic runs. No layout is extracted. An empty
+cell is a corner at which the row is not held.
 
 ======================  ===================================================  ========  ========  ========  ================  ======
 Row                     Figure                                               tt        ss_hot    ff_cold   Limit             Run
@@ -705,13 +701,13 @@ prbs_typical            PRBS7 errors over the compared bits                  0  
 prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
 prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
 prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
-eye_height              Eye height, conditioned on the previous bit (mVppd)  457.8     505.3     388.1     at least 70       lane
-energy                  Energy of the lane with clock buffers (pJ/bit)       8.96                          at most 30        lane
-model_agreement         Model eye against the lane's (%)                     8.9       10.0      11.1      at most 20        lane
-clock_alignment         Clock-pin crossings against the tables (ps)          9.7       7.5       3.8       at most 8         lane
-edge_errors             Wrong edge bits                                      0         0         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   pending                       at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          pending                       at most 15        clocks
+eye_height              Eye height, conditioned on the previous bit (mVppd)  460.6     506.3     403.8     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       11.18                         at most 30        lane
+model_agreement         Model eye against the lane's (%)                     8.0       7.0       5.5       at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          12.1      16.2      5.8       at most 8         lane
+edge_errors             Wrong edge bits                                      0         1         0         0                 lane
+clock_half_period       Half-period error, 30 samples (ps)                   15.09                         at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          25.37                         at most 15        clocks
 threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.35      at most 3         dac
 ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.21      7.81      8.01      at least 6        ctle
 ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.39                          reported          ctle
@@ -719,15 +715,15 @@ slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.1
 slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.86                         reported          slicer
 dac_span                DAC span, worse slicer, 30 samples (mV)              134.3     140.2     120.0     at least 100      slicer
 pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           3.79      3.77      4.14      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            252.6     252.4     250.7     234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.49      0.68      0.55      at most 1.5       pi
+pi_inl                  Interpolator INL (degrees)                           4.03      8.99      3.46      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     249.0     250.0     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.29      1.09      0.28      at most 1.5       pi
 pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
-lock_plus_200ppm        Reset to locked at +200 ppm (us)                     16.9      20.9      15.7      at most 40        model
-lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.7      13.4      15.7      at most 40        model
-hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.772     0.807     at least 0.35     model
-logic_bench             Failed checks of the logic bench                     2                             0                 logic
-logic_cases             Cases run by the logic bench                         19                            at least 5        logic
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.4      17.1      15.4      at most 40        model
+lock_minus_200ppm       Reset to locked at -200 ppm (us)                     17.1      14.6      15.4      at most 40        model
+hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.769     0.807     at least 0.35     model
+logic_bench             Failed checks of the logic bench                     0                             0                 logic
+logic_cases             Cases run by the logic bench                         24                            at least 5        logic
 reset_unknowns          Unknown outputs after reset, in Icarus               0                             0                 logic
 flow_setup_slow         Setup slack, routed logic, slow corner (ns)                                        at least 0        flow
 flow_hold_slow          Hold slack, routed logic, slow corner (ns)                                         at least 0        flow
@@ -737,12 +733,10 @@ flow_derate             Derate applied to the routed logic (%)                  
 flow_route              Detailed-route violations of the logic                                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Rows clock_alignment at tt and logic_bench are not met, rows clock_half_period and clock_duty have no bench in the
-sign-off, and the six flow rows are not built. The lane's
-edge check covered 123, 122 and 99 edge bits at tt, ss_hot and ff_cold. The raw offset sigma of the -h1 slicer is
-8.24 mV at tt, and the +h1 slicer's is 10.27 and 11.49 mV at ss_hot and ff_cold. At tt and ff_cold the pi figures
-were read with pi_meas from the run's waveforms, because the run's second condition (the project rows at -40 C)
-was stopped.
+Rows clock_alignment at tt and ss_hot, edge_errors at ss_hot, clock_half_period and clock_duty are not met, and the
+six flow rows are not built. The lane's edge check covered 116, 121 and 109 edge bits at tt, ss_hot and ff_cold. In
+the same run the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.14 degrees (bench pi at
+ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
 
 The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
 rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only. The model's
@@ -752,22 +746,22 @@ lane bench's codes and block figures from the same runs.
 ============================================  ============  ============  ============
 Figure                                        tt            ss_hot        ff_cold
 ============================================  ============  ============  ============
-Data and edge codes                           40, 56        33, 49        48, 0
-Aperture delay (ps)                           39.5          44.0          21.6
-Noise, CTLE and slicer (mV rms)               0.66, 0.49    0.83, 0.58    0.59, 0.49
+Data and edge codes                           25, 41        10, 26        35, 51
+Aperture delay (ps)                           35.9          54.6          26.4
+Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.56    0.54, 0.47
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
 design, ``make eye``). The training trace at 0 ppm and the bathtub at tt with 5 % duty-cycle distortion are
 doc/img/training_trace_tt.png and doc/img/bathtub_tt.png (``make plots-model``, model on tests/cases/model_tt, the
-typical block data of the present design before the clock buffer's gain stage).
+typical block data of the present design).
 
 Clock figures with mismatch come from bench clocks (both mixers, the bias and both buffers with the lane's loads,
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
 largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
 departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
-(or both long) by similar amounts, which the duty-cycle loop does not see. Without mismatch the bench gives 1.49 ps
-and 3.30 ps.
+(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.09 ps is
+sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
 11. Crossed corners
 -------------------
@@ -787,10 +781,9 @@ ss_rc_low       ss       1.71 V    105 C     low                   corner of its
 ff_rc_high      ff       1.89 V    -40 C     high                  corner of its own
 ==============  =======  ========  ========  ====================  ===========================================
 
-The following table gives the figures of ``make crossed`` and of single ``signoff sim`` runs with the same
-settings (schematic). The pi and clocks figures named "8 ns loop" are from a buffer revision with one duty-cycle
-loop and an 8 ns filter. Bench pi was run again at ss_cold and ff_hot_low with the buffer as built (amplified loop,
-20 ns filter). Bench clocks and the passive crossings were not run again with it.
+The following table gives the figures of ``make crossed`` (ctle and dac, on the present CTLE and trim DAC) and of
+single ``signoff sim`` runs with the same settings for benches pi and clocks on the clock buffers as the lane
+carries them (schematic). Bench pi runs without mismatch, bench clocks with three seeded samples.
 
 ==================================  ==========  ==========  ==========  ==========  ===========
 Figure                              ss_cold     ff_hot_low  ss_rc_low   ff_rc_high  Limit
@@ -798,26 +791,25 @@ Figure                              ss_cold     ff_hot_low  ss_rc_low   ff_rc_hi
 ctle_boost (dB)                     8.49        7.48        6.14        8.62        at least 6
 CTLE bias current (uA)              12.9        31.6        33.1        12.8
 CTLE idle output (V)                1.47        1.23        1.25        1.64
-pi_monotonic, as built (steps)      0           0                                   0
-pi_extra_edges, as built (edges)    0           0                                   0
-pi_inl, as built (deg)              6.25        4.17                                at most 15
-pi_quarter_delay, as built (ps)     248.3       250.9                               234 to 266
-pi_step_glitch, as built (codes)    0.64        0.33                                at most 1.5
-pi_extra_edges, 8 ns loop (edges)   0           no result   0           0           0
-pi_inl, 8 ns loop (deg)             6.95        no result   12.59       3.41        at most 15
-pi_quarter_delay, 8 ns loop (ps)    246.7       no result   245.2       250.1       234 to 266
-pi_step_glitch, 8 ns loop (codes)   0.53        no result   1.61        0.16        at most 1.5
-clock_half_period, 8 ns loop (ps)   10.48       no result   no result   9.59        at most 15
-clock_duty, 8 ns loop (ps)          62.5        no result   no result   20.0        at most 15
-Samples with lost clk0 edges        0 of 3      1 of 3      3 of 3      0 of 3      none
+pi_monotonic (steps)                0           0           0           0           0
+pi_extra_edges (edges)              0           0           0           0           0
+pi_inl (deg)                        4.14        4.42        9.28        3.03        at most 15
+pi_quarter_delay (ps)               247.3       247.2       247.8       249.8       234 to 266
+pi_step_glitch (codes)              0.45        0.31        0.67        0.21        at most 1.5
+clock_half_period (ps)              10.03       14.08       72.19       10.66       at most 15
+clock_duty (ps)                     47.15       23.51       154.0       16.63       at most 15
+Samples that lost a clock           0 of 3      0 of 3      1 of 3      0 of 3      none
 threshold_common_mode (mV)          0.51        0.51        0.74        0.43        at most 3
 DAC span, codes 0 and 63 (mV)       92.5        189.3       174.3       105.4
 ==================================  ==========  ==========  ==========  ==========  ===========
 
-With the 8 ns loop at ff_hot_low, pi_meas stopped on "no settled edge in a window". The DAC span is from bench dac
+At ss_rc_low the clock figures are over the two samples that kept their clocks. The DAC span is from bench dac
 without mismatch and is printed beside its row, while row dac_span is judged by bench slicer. The interpolator at
-ss_cold is held in sign-off by the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold. The passive crossings
-cannot be held by a row, and stay with ``make crossed``.
+ss_cold is held in sign-off by the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold, whose figures in the
+table come from the CI sign-off run (pi_quarter_delay and pi_step_glitch from a single run at that crossing). The
+clock buffer at ss_rc_low, the duty error at every crossing, the DAC span at ss_cold and the CTLE's boost with the
+slicers loading it are open, and stand in the pending list. The passive crossings cannot be held by a row, and stay
+with ``make crossed``.
 
 12. Verification
 ----------------
@@ -827,37 +819,39 @@ cannot be held by a row, and stay with ``make crossed``.
 
 The sign-off configuration (signoff/meander_eye.toml) runs the following benches.
 
-=======  ===================================================================================  ======================
-Bench    Contents                                                                             Rows
-=======  ===================================================================================  ======================
-ctle     AC deck of termination, CTLE and bias loaded by four slicer pairs, output offset     ctle_boost,
-         with cal_short high over 30 mismatch samples at tt                                   ctle_output_offset
-pi       One mixer and its buffer with two slicer pairs on the slicer clocks and the four     pi_monotonic, pi_inl,
-         deserialisers and divider on the deserialiser clocks, controls through inverters,    pi_quarter_delay,
-         stepped over 64 codes and across each quadrant boundary at eight output phases;      pi_step_glitch,
-         also at ss_hot with -40 C                                                            pi_extra_edges, and
-                                                                                              the two ss_cold rows
-clocks   Both mixers, the bias and both buffers with the lane's loads, 30 mismatch samples    clock_half_period,
-         at tt, measured by clocks_meas                                                       clock_duty
-dac      One slicer pair loaded as in the lane, thresholds at codes 0, 16, 48 and 63 by       threshold_common_mode
-         bisection to 0.1 mV, codes 16 and 48 at plus and minus 50 mV of common mode
-slicer   30 mismatch samples a corner, offset null of both slicers, then the residual         slicer_offset,
-         threshold and the thresholds at codes 0, 32 and 63                                   slicer_raw_sigma,
-                                                                                              dac_span
-model    Block runs at the corner, then the model around the Verilated logic                  lock_plus_200ppm,
-                                                                                              lock_minus_200ppm,
-                                                                                              hmargin_dcd
-lane     The block runs again, then the whole transistor lane on the model's codes            prbs_typical, prbs,
-                                                                                              prbs_typical_bits,
-                                                                                              prbs_bits,
-                                                                                              eye_height, energy,
-                                                                                              model_agreement,
-                                                                                              clock_alignment,
-                                                                                              edge_errors
-logic    Icarus reset test, then 24 cases on the model with the typical block data            logic_bench,
-         (tests/cases/model_tt), at tt only                                                   logic_cases,
-                                                                                              reset_unknowns
-=======  ===================================================================================  ======================
+===========  ===================================================================================  ======================
+Bench        Contents                                                                             Rows
+===========  ===================================================================================  ======================
+ctle         AC deck of termination, CTLE and bias loaded by four slicer pairs, output offset     ctle_boost,
+             with cal_short high over 30 mismatch samples at tt                                   ctle_output_offset
+pi           One mixer and its buffer with two slicer pairs on the slicer clocks and the four     pi_monotonic, pi_inl,
+             deserialisers and divider on the deserialiser clocks, controls through inverters,    pi_quarter_delay,
+             stepped over 64 codes and across each quadrant boundary at eight output phases;      pi_step_glitch,
+             also at ss_hot with -40 C                                                            pi_extra_edges, and
+                                                                                                  the two ss_cold rows
+clocks       Both mixers, the bias and both buffers with the lane's loads, 30 mismatch samples    clock_half_period,
+             at tt, measured by clocks_meas                                                       clock_duty
+clock_edges  Both mixers held between quadrants (codes 8 and 24) for 100 ns, rising edges of      clock_edges_held
+             the four slicer clocks counted from 20.5 to 100.5 ns
+dac          One slicer pair loaded as in the lane, thresholds at codes 0, 16, 48 and 63 by       threshold_common_mode
+             bisection to 0.1 mV, codes 16 and 48 at plus and minus 50 mV of common mode
+slicer       30 mismatch samples a corner, offset null of both slicers, then the residual         slicer_offset,
+             threshold and the thresholds at codes 0, 32 and 63                                   slicer_raw_sigma,
+                                                                                                  dac_span
+model        Block runs at the corner, then the model around the Verilated logic                  lock_plus_200ppm,
+                                                                                                  lock_minus_200ppm,
+                                                                                                  hmargin_dcd
+lane         The block runs again, then the whole transistor lane on the model's codes            prbs_typical, prbs,
+                                                                                                  prbs_typical_bits,
+                                                                                                  prbs_bits,
+                                                                                                  eye_height, energy,
+                                                                                                  model_agreement,
+                                                                                                  clock_alignment,
+                                                                                                  edge_errors
+logic        Icarus reset test, then 24 cases on the model with the typical block data            logic_bench,
+             (tests/cases/model_tt), at tt only                                                   logic_cases,
+                                                                                                  reset_unknowns
+===========  ===================================================================================  ======================
 
 The logic bench's cases are listed below.
 
@@ -924,10 +918,12 @@ fault_layout         A layout fault of the drawn slicer pair                    
 With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
 balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 20 of 24 cases.
 With term_p_to_ground the idle front end's output lay 0.50 V off balance at the slicers' input, and the model did
-not lock at either sign of ppm (fault, cause 3, lock_plus_200ppm 100 us against 40 us), in a model bench run at tt
-on a patched copy (signoff sim, schematic). The DAC-table run places its windows on the slicers' input, taking off
-the idle front end's output found by an operating point, so that it gives a table even with the front end this far
-off balance. The layout fault is not planted, because no layout exists.
+not lock at either sign of ppm at tt and ff_cold (fault cause 3, lock_plus_200ppm 100 us against 40 us, CI sign-off
+run on a clean clone). The DAC-table run places its windows on the slicers' input, taking off the idle front end's
+output found by an operating point, so that it gives a table even with the front end this far off balance. At
+ss_hot the saturated front end kicks the slicers' input by about 20 mV at each clock, the DAC-table run finds no
+threshold in its fine window, and that corner gives no value, so the fault is not caught and stands in the pending
+list. The layout fault is not planted, because no layout exists.
 
 12.3 Unit tests
 ~~~~~~~~~~~~~~~
@@ -959,23 +955,28 @@ response with an inverse FFT of its S21.
 
 The open items stand in signoff/pending, and are summarised below.
 
-- The clock-pin crossings lie 9.7 ps from the tables at tt against 8 ps. After each move the clock network's
-  crossings lie late by up to 12 ps and recover over about 3.4 ns, so the table run reads them late, and a settled
-  table would cost about 1300 CPU-s a corner.
-- The clock duty error is 29.0 ps at tt with mismatch against 15 ps, with 8 of 30 samples above the limit, because
-  the duty-cycle loop does not correct an error common to both outputs of a buffer.
-- Bench model took 574 CPU-s at tt against its 8 CPU-min, and bench lane 1324, 1275 and 1632 CPU-s at the three
-  corners against 20 CPU-min. Bench clocks took 33.5 CPU-min for its 30 samples against about 5 planned, and bench
-  pi about 11 CPU-min a condition.
+- The clock-pin crossings lie 12.1 and 16.2 ps from the tables at tt and ss_hot against 8 ps. The clock-network run
+  reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
+  period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
+  about 1300 CPU-s a corner.
+- One edge bit of 121 was wrong at ss_hot, and its cause is not analysed yet.
+- The half-period error is 15.09 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
+  and the duty error 25.37 ps, because the duty-cycle loop does not correct an error common to both outputs of a
+  buffer.
+- The sign-off is over its CPU budget of 200 CPU-min. In the CI sign-off run on a clean clone of commit 7a52805,
+  bench lane took 1999, 1547 and 1757 CPU-s at tt, ss_hot and ff_cold against 20 CPU-min a corner, and bench model
+  857, 749 and 843 CPU-s against 8 CPU-min, 129 CPU-min for the two benches. Bench clocks takes about 41 CPU-min for
+  its 30 samples, and bench pi about 11 CPU-min a condition over four conditions.
+- The planted fault term_p_to_ground is caught at tt and ff_cold, but gives no value at ss_hot (section 12.2).
+- The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
+  of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.
-- The slicer pair is not laid out, so its own configuration (DRC, LVS, extraction) and the layout fault are not
-  built.
+- The slicer pair is not laid out in this release, so its own configuration (DRC, LVS, extraction) and the layout
+  fault are not part of the sign-off.
 - The odd edge retiming fails at ss_hot at the far end of the scan (section 4.3), and the DR5 deck with the real
   slicer pairs is not built.
-- The lane's decks do not start the buffers' duty-cycle loops at vdd/2, and the start-up of the buffer as built is
-  not run.
-- At the crossings, bench clocks lost clk0 edges at ss_rc_low and ff_hot_low and gave a duty error of 62.5 and
-  20.0 ps at ss_cold and ff_rc_high, and pi_step_glitch was 1.61 codes at ss_rc_low, all with the 8 ns loop and not
-  run again with the buffer as built. The DAC span without mismatch falls to 92.5 mV at ss_cold.
+- At ss, 1.71 V, 105 C with low R and C one sample of three lost clk180 in bench clocks, and the others gave half-period
+  errors of 72.2 and 19.7 ps. The duty error misses 15 ps at every crossing. The DAC span without mismatch falls to
+  92.5 mV at ss_cold, and the CTLE's boost with two slicer pairs evaluating falls to 5.77 dB at ss_rc_low.
 - signoff's ``at`` key does not move the kit's R and C, so the passive crossings are held by ``make crossed`` and
   not by a sign-off row.

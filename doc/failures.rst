@@ -831,3 +831,30 @@ with these figures.
        23, and 0 of 23 with each seed offset from 1 to 30, and make logic-scan-sweep and make
        logic-extension-sweep locked every run with 0 errors after lock (longest scans 17.71 and 17.73 us). The
        logic_bench case closed_eye_confirm keeps seed 87; it fails on the logic before this change.
+
+15. Planted model fault
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault term_p_to_ground gave no value at tt: the DAC-table run stopped on "measure flip_p0 out of interval"
+       (CI sign-off run on a clean clone, faults check)
+     - The run ramped the slicers' input through windows about the thresholds expected with a balanced front end.
+       The fault puts the idle front end 0.50 V off balance, so the input never reached a threshold.
+     - The run takes the idle front end's differential output from an operating point and places its windows on
+       the slicers' input. Without the fault the table moved by 0.1 mV at tt. With it the model bench ran at tt
+       and ff_cold, and the logic did not lock (lock_plus_200ppm 100 us, fault cause 3).
+   * - Fault term_p_to_ground gave no value at ss_hot: "+h1 slicer at code 0: threshold outside the ramp window"
+       (CI sign-off run on a clean clone, faults check)
+     - The front end, saturated by the fault, has a high output resistance on one side and kicks the slicers'
+       input by about 20 mV at each clock (dac_table.dat of that run), so the fine pass, whose window is 16 mV
+       wide and whose ramp is eight times slower, no longer finds the threshold that the coarse pass placed.
+     - Not fixed. The fault stands in the pending list.
+   * - A second slip aimed at bench model, the CTLE's degeneration resistor with both ends on sp, was not caught
+       (signoff sim of bench model on a patched copy at tt, ss_hot and ff_cold, schematic)
+     - Only C_S joined the two sources, so the CTLE passed no differential signal at DC. The logic still locked
+       (lock_plus_200ppm 14.8, 15.3 and 12.9 us), and only hmargin_dcd missed (0.006, 0 and 0.127 UI against
+       0.35), which is a stretch row and gates nothing.
+     - Not kept as a fault.

@@ -26,14 +26,11 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 ## Results
 
-Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo and a new CTLE split. The
-figures come from three sources, each named here. The lane and model rows come from `signoff sim
-signoff/meander_eye.toml lane --corner CORNER` on the final netlist at each corner (schematic, the logic's codes
-found on the model). The slicer, dac, ctle and logic rows come from the CI sign-off run on a clean clone of the
-commit before the clock buffers were taken back to the first lane's, whose slicer pair, CTLE, logic and benches are
-the present ones (schematic, and model for the logic). The pi rows come from the first release's CI sign-off run,
-whose interpolator, clock buffers, bias and bench the lane carries again. An empty cell is a corner at which the row
-is not held.
+Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
+differential clock buffers. Every figure below comes from the CI sign-off run (`signoff run
+signoff/meander_eye.toml`) on a clean clone of commit 7a52805, on the schematic netlists with estimated wire loads
+and the logic's codes found on the model. Rows of the model and logic benches are model figures on block data from
+those schematic runs. An empty cell is a corner at which the row is not held.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
 |---|---|---|---|---|---|---|
@@ -41,13 +38,13 @@ is not held.
 | prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane |
 | prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane |
 | prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.8 | 508.7 | 388.1 | at least 70 | lane |
-| energy | Energy of the lane with clock buffers (pJ/bit) | 8.96 | | | at most 30 | lane |
-| model_agreement | Model eye against the lane's (%) | 8.9 | 6.8 | 11.1 | at most 20 | lane |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 9.7 (not met) | 7.6 | 3.8 | at most 8 | lane |
-| edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
-| clock_half_period | Half-period error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
-| clock_duty | Duty error, 30 samples (ps) | not run (pending) | | | at most 15 | clocks |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 460.6 | 506.3 | 403.8 | at least 70 | lane |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 11.18 | | | at most 30 | lane |
+| model_agreement | Model eye against the lane's (%) | 8.0 | 7.0 | 5.5 | at most 20 | lane |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 12.1 (not met) | 16.2 (not met) | 5.8 | at most 8 | lane |
+| edge_errors | Wrong edge bits | 0 | 1 (not met) | 0 | 0 | lane |
+| clock_half_period | Half-period error, 30 samples (ps) | 15.09 (not met) | | | at most 15 | clocks |
+| clock_duty | Duty error, 30 samples (ps) | 25.37 (not met) | | | at most 15 | clocks |
 | threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.35 | at most 3 | dac |
 | ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle |
 | ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.39 | | | reported | ctle |
@@ -55,15 +52,15 @@ is not held.
 | slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.86 | | | reported | slicer |
 | dac_span | DAC span, worse slicer, 30 samples (mV) | 134.3 | 140.2 | 120.0 | at least 100 | slicer |
 | pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
-| pi_inl | Interpolator INL (degrees) | 3.79 | 3.77 | 4.14 | at most 15 | pi |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 252.6 | 252.4 | 250.7 | 234 to 266 | pi |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.49 | 0.68 | 0.55 | at most 1.5 | pi |
+| pi_inl | Interpolator INL (degrees) | 4.03 | 8.99 | 3.46 | at most 15 | pi |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | 249.0 | 250.0 | 234 to 266 | pi |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.29 | 1.09 | 0.28 | at most 1.5 | pi |
 | pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 16.9 | 15.2 | 15.7 | at most 40 | model |
-| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.7 | 15.2 | 15.7 | at most 40 | model |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.4 | 17.1 | 15.4 | at most 40 | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 17.1 | 14.6 | 15.4 | at most 40 | model |
 | hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model |
-| logic_bench | Failed checks of the logic bench | 2 (not met) | | | 0 | logic |
-| logic_cases | Cases run by the logic bench | 19 | | | at least 5 | logic |
+| logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic |
+| logic_cases | Cases run by the logic bench | 24 | | | at least 5 | logic |
 | reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic |
 | flow_setup_slow | Setup slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
 | flow_hold_slow | Hold slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
@@ -72,12 +69,12 @@ is not held.
 | flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow |
 | flow_route | Detailed-route violations of the logic | not built | | | 0 | flow |
 
-The lock and margin figures of the model were printed by the model step of the lane bench runs, which repeats bench
-model's work. The logic bench runs on tests/cases/model_tt, typical block data made from the model bench on the
-present design before the clock buffers were taken back.
-Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
-reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
-devices are silent in transient.
+The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.14 degrees (bench pi at
+ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The lock and margin figures come
+from bench model. The logic bench runs on tests/cases/model_tt, typical block data made by bench model at tt on the
+present design (make model-cases-run). Rows not yet met, and every part of the specification not yet built, are
+listed in signoff/pending with their reasons. A short run proves no low error rate: the lane compares 127 bits after
+an 80-bit preamble, and ngspice's devices are silent in transient.
 
 ## Use
 
@@ -85,9 +82,10 @@ Everything CI runs (unit tests, lint and synthesis read of the logic, the channe
 
     make check
 
-The last whole CI run on a clean clone took about 52 minutes of wall time on 8 cores and failed in the lane with the
-differential clock buffers, before it printed its CPU record, so the sign-off's CPU total on the final netlist is
-not measured yet (the budget is 200 CPU-min, and benches model, lane and slicer each run over their own budgets).
+The sign-off is over its CPU budget of 200 CPU-min: in the CI sign-off run on a clean clone of commit 7a52805,
+benches lane and model alone took 129 CPU-min (5303 and 2449 CPU-s over their three corners), and bench clocks
+about 41 more. That run took about 72 minutes of wall time on 8 cores shared with other runs, 50 of them in the benches and 19 in the
+planted faults. CI prints the CPU of each bench (scripts/cpu_report.py) and of the whole run.
 
 The transistor lane at the typical corner:
 
