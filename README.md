@@ -82,9 +82,9 @@ Everything CI runs (unit tests, lint and synthesis read of the logic, the channe
 
     make check
 
-The sign-off is over its CPU budget of 200 CPU-min: in the CI sign-off run on a clean clone of commit 7a52805,
-benches lane and model alone took 129 CPU-min (5303 and 2449 CPU-s over their three corners), and bench clocks
-about 41 more. That run took about 72 minutes of wall time on 8 cores shared with other runs, 50 of them in the benches and 19 in the
+The sign-off is over its CPU budget of 200 CPU-min: in the CI sign-off run on a clean clone of commit 7a52805, benches
+lane and model alone took 129 CPU-min (5303 and 2449 CPU-s over their three corners), and bench clocks about 41 more.
+That run took about 72 minutes of wall time on 8 cores shared with other runs, 50 of them in the benches and 19 in the
 planted faults. CI prints the CPU of each bench (scripts/cpu_report.py) and of the whole run.
 
 The transistor lane at the typical corner:
