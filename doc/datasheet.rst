@@ -690,7 +690,7 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
-clean clone of commit 7a52805 (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
+clean clone of commit 311301c (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
 of benches model and logic are model figures on block data from schematic runs. No layout is extracted. An empty
 cell is a corner at which the row is not held.
 
@@ -963,10 +963,10 @@ The open items stand in signoff/pending, and are summarised below.
 - The half-period error is 15.09 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
   and the duty error 25.37 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
-- The sign-off is over its CPU budget of 200 CPU-min. In the CI sign-off run on a clean clone of commit 7a52805,
-  bench lane took 1999, 1547 and 1757 CPU-s at tt, ss_hot and ff_cold against 20 CPU-min a corner, and bench model
-  857, 749 and 843 CPU-s against 8 CPU-min, 129 CPU-min for the two benches. Bench clocks takes about 41 CPU-min for
-  its 30 samples, and bench pi about 11 CPU-min a condition over four conditions.
+- The sign-off is over its CPU budget of 200 CPU-min. In the CI sign-off run on a clean clone of commit 311301c,
+  bench lane took 1947, 1565 and 1721 CPU-s at tt, ss_hot and ff_cold against 20 CPU-min a corner, and bench model
+  803, 714 and 779 CPU-s against 8 CPU-min. Bench clocks takes about 41 CPU-min for its 30 samples, and bench pi
+  about 11 CPU-min a condition over four conditions, so the whole sign-off is estimated at about 250 CPU-min.
 - The planted fault term_p_to_ground is caught at tt and ff_cold, but gives no value at ss_hot (section 12.2).
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.

@@ -28,7 +28,7 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
 differential clock buffers. Every figure below comes from the CI sign-off run (`signoff run
-signoff/meander_eye.toml`) on a clean clone of commit 7a52805, on the schematic netlists with estimated wire loads
+signoff/meander_eye.toml`) on a clean clone of commit 311301c (the run of commit 7a52805 gave the same figures), on the schematic netlists with estimated wire loads
 and the logic's codes found on the model. Rows of the model and logic benches are model figures on block data from
 those schematic runs. An empty cell is a corner at which the row is not held.
 
@@ -82,10 +82,12 @@ Everything CI runs (unit tests, lint and synthesis read of the logic, the channe
 
     make check
 
-The sign-off is over its CPU budget of 200 CPU-min: in the CI sign-off run on a clean clone of commit 7a52805, benches
-lane and model alone took 129 CPU-min (5303 and 2449 CPU-s over their three corners), and bench clocks about 41 more.
-That run took about 72 minutes of wall time on 8 cores shared with other runs, 50 of them in the benches and 19 in the
-planted faults. CI prints the CPU of each bench (scripts/cpu_report.py) and of the whole run.
+The sign-off is over its CPU budget of 200 CPU-min. In the CI run on a clean clone of commit 311301c, which ended
+SIGNOFF OPEN after about 59 minutes of wall time on 8 cores (41 in the benches, 14 in the planted faults), benches
+lane and model took 5232 and 2296 CPU-s over their three corners, and the termination fault 1281 more. The deck
+benches print no CPU figure. Bench clocks takes about 41 CPU-min and bench pi about 44 in their own runs, so the
+whole sign-off is estimated at about 250 CPU-min. CI prints the CPU of each bench (scripts/cpu_report.py) and of the
+whole run.
 
 The transistor lane at the typical corner:
 
