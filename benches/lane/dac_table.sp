@@ -125,16 +125,33 @@ meas tran flip_m0  when v(xpair.lob)=$&level fall=1 from=18.7n to=38.7n
 meas tran flip_p63 when v(xpair.hib)=$&level fall=1 from=78.7n to=98.7n
 meas tran flip_m63 when v(xpair.lob)=$&level fall=1 from=78.7n to=98.7n
 
-* A flip shows about 0.25 ns after its clock edge, so the input 0.75 ns
-* before it lies halfway between the last two samples.
-let sample_p0  = flip_p0 - 0.75n
-let sample_m0  = flip_m0 - 0.75n
-let sample_p63 = flip_p63 - 0.75n
-let sample_m63 = flip_m63 - 0.75n
-meas tran coarse_p0  find vin at=$&sample_p0
-meas tran coarse_m0  find vin at=$&sample_m0
-meas tran coarse_p63 find vin at=$&sample_p63
-meas tran coarse_m63 find vin at=$&sample_m63
+* The coarse threshold is read as the fine pass reads it, just ahead of the
+* deciding edge and the edge before. Between edges the kickback of a front end
+* far off balance moves the input by up to 20 mV.
+meas tran edge_p0  when v(clk)=$&level rise=last from=18.7n to=$&flip_p0
+meas tran edge_m0  when v(clk)=$&level rise=last from=18.7n to=$&flip_m0
+meas tran edge_p63 when v(clk)=$&level rise=last from=78.7n to=$&flip_p63
+meas tran edge_m63 when v(clk)=$&level rise=last from=78.7n to=$&flip_m63
+let one_p0   = edge_p0 - 20p
+let one_m0   = edge_m0 - 20p
+let one_p63  = edge_p63 - 20p
+let one_m63  = edge_m63 - 20p
+let zero_p0  = edge_p0 - 1.02n
+let zero_m0  = edge_m0 - 1.02n
+let zero_p63 = edge_p63 - 1.02n
+let zero_m63 = edge_m63 - 1.02n
+meas tran one_vp0   find vin at=$&one_p0
+meas tran one_vm0   find vin at=$&one_m0
+meas tran one_vp63  find vin at=$&one_p63
+meas tran one_vm63  find vin at=$&one_m63
+meas tran zero_vp0  find vin at=$&zero_p0
+meas tran zero_vm0  find vin at=$&zero_m0
+meas tran zero_vp63 find vin at=$&zero_p63
+meas tran zero_vm63 find vin at=$&zero_m63
+let coarse_p0  = (one_vp0 + zero_vp0) / 2
+let coarse_m0  = (one_vm0 + zero_vm0) / 2
+let coarse_p63 = (one_vp63 + zero_vp63) / 2
+let coarse_m63 = (one_vm63 + zero_vm63) / 2
 let low  = (coarse_p0 + coarse_m0) / 2
 let high = (coarse_p63 + coarse_m63) / 2
 let step = (high - low) / 63
