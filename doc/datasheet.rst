@@ -918,12 +918,10 @@ fault_layout         A layout fault of the drawn slicer pair                    
 With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
 balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 20 of 24 cases.
 With term_p_to_ground the idle front end's output lay 0.50 V off balance at the slicers' input, and the model did
-not lock at either sign of ppm at tt and ff_cold (fault cause 3, lock_plus_200ppm 100 us against 40 us, CI sign-off
-run on a clean clone). The DAC-table run places its windows on the slicers' input, taking off the idle front end's
-output found by an operating point, so that it gives a table even with the front end this far off balance. At
-ss_hot the saturated front end kicks the slicers' input by about 20 mV at each clock, the DAC-table run finds no
-threshold in its fine window, and that corner gives no value, so the fault is not caught and stands in the pending
-list. The layout fault is not planted, because no layout exists.
+not lock at either sign of ppm (fault cause 3, lock_plus_200ppm 100 us against 40 us). The DAC-table run places its
+windows on the slicers' input, taking off the idle front end's output found by an operating point, and reads the
+input just ahead of the deciding clock edges in both passes, so that it gives a table even with the front end this
+far off balance and kicking the slicers' input by about 20 mV at each clock (ss_hot). The layout fault is not planted, because no layout exists.
 
 12.3 Unit tests
 ~~~~~~~~~~~~~~~
@@ -938,8 +936,6 @@ response with an inverse FFT of its S21.
 12.4 Not covered
 ~~~~~~~~~~~~~~~~
 
-- No lane or model run has been made on the lane as now netlisted, with the differential clock buffers and the
-  resistor-replica mixer bias.
 - The block runs of benches model and lane have no mismatch, and the noise run leaves out the channel. The edge
   slicers' aperture delay is taken equal to the data slicers'.
 - The supply is ideal. The logic's inputs are modelled by the first stages of its flops, and clk250 by one flop
@@ -967,7 +963,6 @@ The open items stand in signoff/pending, and are summarised below.
   bench lane took 1947, 1565 and 1721 CPU-s at tt, ss_hot and ff_cold against 20 CPU-min a corner, and bench model
   803, 714 and 779 CPU-s against 8 CPU-min. Bench clocks takes about 41 CPU-min for its 30 samples, and bench pi
   about 11 CPU-min a condition over four conditions, so the whole sign-off is estimated at about 250 CPU-min.
-- The planted fault term_p_to_ground is caught at tt and ff_cold, but gives no value at ss_hot (section 12.2).
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.

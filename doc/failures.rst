@@ -851,7 +851,12 @@ with these figures.
      - The front end, saturated by the fault, has a high output resistance on one side and kicks the slicers'
        input by about 20 mV at each clock (dac_table.dat of that run), so the fine pass, whose window is 16 mV
        wide and whose ramp is eight times slower, no longer finds the threshold that the coarse pass placed.
-     - Not fixed. The fault stands in the pending list.
+     - The coarse pass had read the input 0.75 ns before each flip, halfway between two clock edges, where the
+       kick lifts it by some 10 mV. It now reads the input 20 ps ahead of the deciding edge and of the edge
+       before, as the fine pass does. With the fault the DAC-table run then gave a table at ss_hot, and the logic
+       did not lock (lock_plus_200ppm 100 us, fault state from 10 us; signoff sim of bench model on a patched
+       copy at ss_hot, schematic). Without the fault the table at tt moved by at most 0.45 mV and the lock rows
+       by under 0.1 us (15.33 and 17.11 us, signoff sim of bench model at tt).
    * - A second slip aimed at bench model, the CTLE's degeneration resistor with both ends on sp, was not caught
        (signoff sim of bench model on a patched copy at tt, ss_hot and ff_cold, schematic)
      - Only C_S joined the two sources, so the CTLE passed no differential signal at DC. The logic still locked
