@@ -858,3 +858,69 @@ with these figures.
        (lock_plus_200ppm 14.8, 15.3 and 12.9 us), and only hmargin_dcd missed (0.006, 0 and 0.127 UI against
        0.35), which is a stretch row and gates nothing.
      - Not kept as a fault.
+
+16. Edge bit at ss_hot
+----------------------
+
+Row edge_errors gave 1 wrong edge bit of 121 at ss_hot in the CI sign-off run on a clean clone of commit 311301c
+(bench lane at ss_hot, schematic, codes 10 and 26). The bit was found on that run's lane.dat with a copy of
+lane_check built to print every edge bit. The lane deck of the run was then run again alone on a copy of its run
+folder, with the nodes of the edge-even slicer pair and the four decision nets saved as well (ngspice 45, one
+thread); its lane.dat was identical to the CI run's byte for byte. The short analysis programs are not kept.
+
+The wrong bit is described in the following table.
+
+==============================  ===================================================================================
+Item                            Value
+==============================  ===================================================================================
+Stream and word                 Even edge stream, q_edge_even[1] of the word read at clk250 falling at 94.38 ns
+Sent bits                       Bit 162 is 0 and bit 163 is 1, so the edge sample lies on a rising transition
+Edge clock                      clk90 rising crossing at 87429.9 ps, judged at 87484.5 ps (aperture 54.61 ps)
+Threshold in use                -h1 slicer (received bit 162 is 0), code 25, -30.64 mV
+Slicer input                    -20.48 mV at the judged instant, 10.16 mV above the threshold, rising at 1.41 mV/ps
+Own decision of the -h1 slicer  1, as the check expects
+Pair output and word            0 on dec_edge_even, 0 in the deserialised word
+==============================  ===================================================================================
+
+The next table gives the times of the decision chain after the clk90 rising crossing, read at half the supply. Bit
+146 is the same transition 13.68 mV above the same threshold, and the last column holds every even edge bit whose
+input lay more than 300 mV from its threshold.
+
+==============================  ==============  ==============  ================
+Event                           Bit 162 (ps)    Bit 146 (ps)    Large input (ps)
+==============================  ==============  ==============  ================
+StrongARM output, -h1 slicer    183.7           174.6           110 to 114
+Slicer output (lo)              322.3           309.8           195 to 242
+Mux output                      361.2           348.6           235 to 282
+Decision latch node (hold_b)    488.3           454.3           345 to 379
+clk90 falling                   489.1           489.2           489 to 492
+==============================  ==============  ==============  ================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row edge_errors at ss_hot: edge bit 162 of the even stream read 0 where the check expects 1 (CI sign-off
+       run on a clean clone of commit 311301c, bench lane at ss_hot, schematic)
+     - The pair's decision latch, transparent while clk90 is high, closed before the -h1 slicer's late decision
+       reached it. The latch takes a new mux level only if the mux passes mid-rail by about 355 ps after the
+       rising crossing (352.5 ps passed with hold_b at mid-rail 25 ps before clk90 fell, 361.2 ps did not). With
+       an input about 10 mV from its threshold at ss_hot the slicer output arrives too late, so hold_b stood at
+       0.85 V when clk90 fell and the keeper restored the previous 0. The late 1 appeared on dec_edge_even 98 ps
+       after the next clk90 rising crossing, after the deserialiser's capture latch had closed. The check, the mux
+       and the deserialiser are not the cause. On all 121 judged bits the selected slicer's own decision agrees
+       with the check, and these decisions place the -h1 slicer's instant 47.5 to 58.0 ps after the crossing,
+       which holds the 54.61 ps used. The mux took the slicer of the received data bit on all 127 edge bits, and
+       the deserialised bit equalled the pair output on all 127. The odd edge stream had no wrong bit.
+     - Proposed, not made: the pair's decision latch (xlatch_p2, xlatch_n2 and the keeper) is clocked from a copy of
+       clk delayed by about 100 ps at ss_hot, so that it closes about 590 ps after the rising crossing. Its inputs
+       stay valid until then, because lo and hi hold through precharge until at least 195 ps after the next rising
+       crossing, and sel (dec_data_even) changes 446 to 477 ps after clk0 rising, no earlier than 1196 ps after this
+       clk90 crossing. The deserialiser's capture latch closes at clk270_deser falling, about 1010 ps after the
+       crossing, so dec must settle by then. From bits 146 and 162 the mux output is about 29 ps later for each
+       halving of the input, so 100 ps covers inputs down to a few millivolts at this slope (an estimate from two
+       bits). The change touches every slicer pair, so bench slicer and bench lane must be run again at all three
+       corners. The row stays in the pending list.
