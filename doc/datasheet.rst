@@ -955,7 +955,9 @@ The open items stand in signoff/pending, and are summarised below.
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- One edge bit of 121 was wrong at ss_hot, and its cause is not analysed yet.
+- One edge bit of 121 was wrong at ss_hot. Its -h1 slicer, 10 mV from threshold, decided correctly, but the mux
+  output passed mid-rail 361 ps after the clk90 crossing, too late for the pair's decision latch, which closes with
+  clk90 falling. Closing that latch about 100 ps later is proposed and not made.
 - The half-period error is 15.09 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
   and the duty error 25.37 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
