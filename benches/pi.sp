@@ -114,7 +114,8 @@ xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3           $ 40 fF
 
 * ---------------------------------------------------------------- run
 * A 20 ps step moves the measured edges by less than 1 ps against 10 ps and
-* takes 40% less time.
+* takes 40% less time, while a 40 ps step moves the INL by 0.5 degrees.
+.save v(vdd) v(ck_ip) v(clk) v(clkb) v(mark_state) v(mark_code) i(vdd) i(vdd_clk)
 .options klu
 .tran 20p {pi_stop}
 
