@@ -165,18 +165,28 @@ xmux_hi_p hi pickb mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmux_lo_n lo pickb mux vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ passes the -h1 decision
 xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ passes the -h1 decision
 
-* decision latch, transparent while clk is high
+* decision latch clock
+* The latch closes about 200 ps after clk falls at ss_hot (105 ps at ff_cold),
+* so a slicer that resolves late, a few mV from its threshold, still reaches
+* dec. lo and hi hold until the slicers' next evaluation and sel until the
+* other pair's next decision, so the mux output stays valid past that edge,
+* and dec still settles well before the deserialiser's capture closes.
+xdly_a clk       clk_dly_b  vdd vss slicer_pair_inv wn=0.42 wp=0.84                                            $ minimum, slow into xdly_cap
+xdly_cap clk_dly_b vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                 $ 5 fF, sets most of the delay
+xdly_b clk_dly_b clk_latch  vdd vss slicer_pair_inv wn=0.84 wp=1.68                                            $ sharp edges into the latch stack and keeper
+xinv_clk clk_latch clkb_latch vdd vss slicer_pair_inv wn=0.84 wp=1.68                                          $ local clkb for the latch only
+
+* decision latch, transparent while clk_latch is high
 * The mux output only drives the gates of a clocked inverter, so the slicer
 * latch does not have to charge the storage node through two pass gates.
-xinv_clk clk clkb vdd vss slicer_pair_inv wn=0.84 wp=1.68                                                   $ local clkb for the latch only
 xlatch_p1 latch_p mux   vdd    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ stacked, twice the NMOS
-xlatch_p2 hold_b  clkb  latch_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ stacked, twice the NMOS
-xlatch_n2 hold_b  clk   latch_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ hold_b falling within 60 ps at ss_hot
-xlatch_n1 latch_n mux   vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ hold_b falling within 60 ps at ss_hot
-xkeep_p1 keep_p dec  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
-xkeep_p2 hold_b clk  keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
-xkeep_n2 hold_b clkb keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
-xkeep_n1 keep_n dec  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk is low
+xlatch_p2 hold_b  clkb_latch latch_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, twice the NMOS
+xlatch_n2 hold_b  clk_latch  latch_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold_b falls about 100 ps after mux rises (ss_hot)
+xlatch_n1 latch_n mux   vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ hold_b falls about 100 ps after mux rises (ss_hot)
+xkeep_p1 keep_p dec  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk_latch is low
+xkeep_p2 hold_b clk_latch  keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while clk_latch is low
+xkeep_n2 hold_b clkb_latch keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while clk_latch is low
+xkeep_n1 keep_n dec  vss    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk_latch is low
 xdrv hold_b dec vdd vss slicer_pair_inv wn=3 wp=6                                                           $ 50 fF of route and pins
 
 * wire loads
