@@ -6,15 +6,20 @@ meander-eye slicer_pair: decision latch timing near threshold
 * ---------------------------------------------------------------- settings
 * thr_p and thr_m are the thresholds of codes 48 (+h1) and 16 (-h1) from bench
 * dac at tt. A slicer's threshold moves towards its previous decisions, so the
-* up and down terms give where a slow ramp (1 mV a bit) turned that slicer to 1
-* and back to 0 in this deck at the same corner. Other corners take their own
-* six figures.
+* up and down terms give where a slow ramp (1 mV a bit, benches/slicer_ramp.sp)
+* turned that slicer to 1 and back to 0 at the same corner. The six figures
+* are (mV):
+*
+*   corner    thr_p    thr_m    up_p    down_p   up_m    down_m
+*   tt        +68.98   -65.53   +2.51   +1.44    -1.40   -2.58
+*   ss_hot    +75.39   -71.56   +1.65   -1.70    +1.73   -1.71
+*   ff_cold   +62.40   -59.13   +1.43   +1.49    -0.50   -1.50
 .param thr_p  = 68.98m
 .param thr_m  = -65.53m
-.param up_p   = 4.50m
-.param down_p = 3.41m
-.param up_m   = -2.40m
-.param down_m = -4.57m
+.param up_p   = 2.51m
+.param down_p = 1.44m
+.param up_m   = -1.40m
+.param down_m = -2.58m
 .param width = 438p
 
 * ---------------------------------------------------------------- gates
@@ -41,9 +46,10 @@ xwire_ibias_d ibias_dac_d 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 * The idle common mode comes from a copy of one CTLE leg, as in bench dac, and
 * each side reaches the pairs through the CTLE's 400 ohm load. Each level is
 * set 50 ps after a falling clock edge and is judged at the next rising edge.
-* After six settling bits every group of four judges thr_p - delta (1 to 0),
-* thr_m - delta (0 to 0), thr_m + delta (0 to 1) and thr_p + delta (1 to 1),
-* for delta of 5, 10 and 20 mV.
+* After six settling bits, one group of four bits for each delta (5, 10 and
+* 20 mV) judges delta below the +h1 down threshold (1 to 0), delta below the
+* -h1 down threshold (0 to 0), delta above the -h1 up threshold (0 to 1) and
+* delta above the +h1 up threshold (1 to 1).
 xcm_top  vdd      cm_gate 0 sky130_fd_pr__res_high_po w=1.41 l=54
 xcm_bot  cm_gate  0       0 sky130_fd_pr__res_high_po w=1.41 l=81
 xcm_load vdd cm_idle 0 sky130_fd_pr__res_high_po w=5.73 l=5.8

@@ -71,13 +71,13 @@ xother_b dec_b other_b vdd 0 slicer_timing_inv wn=0.84 wp=1.68
 * ---------------------------------------------------------------- figures
 * The +h1 slicer of pair a sits at code 32 (about +1 mV at tt), so rise 5 decides
 * +10 mV with about 9 mV of overdrive and rise 6 decides -10 mV with about
-* 11 mV. The setup figures run from the mux output to the falling clock edge
-* that closes the decision latch.
+* 11 mV. The setup figures run from the mux output to the falling edge of
+* clk_latch, the pair's delayed clock that closes the decision latch.
 .tran 2p 8n
 .meas tran t_clk_p    when v(clk_a)=vdd/2 rise=5
 .meas tran t_clk_n    when v(clk_a)=vdd/2 rise=6
-.meas tran t_close_p  when v(clk_a)=vdd/2 fall=5
-.meas tran t_close_n  when v(clk_a)=vdd/2 fall=6
+.meas tran t_close_p  when v(xpair_a.clk_latch)=vdd/2 fall=5
+.meas tran t_close_n  when v(xpair_a.clk_latch)=vdd/2 fall=6
 .meas tran t_hi_rise  when v(xpair_a.hi)=vdd/2 rise=1 from=4.5n to=5.9n
 .meas tran t_hi_fall  when v(xpair_a.hi)=vdd/2 fall=1 from=5.5n to=6.9n
 .meas tran t_mux_rise when v(xpair_a.mux)=vdd/2 rise=1 from=4.5n to=5.9n
