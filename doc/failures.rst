@@ -929,3 +929,119 @@ clk90 falling                   489.1           489.2           489 to 492
        halving of the input, so 100 ps covers inputs down to a few millivolts at this slope (an estimate from two
        bits). The change touches every slicer pair, so bench slicer and bench lane must be run again at all three
        corners. The row stays in the pending list.
+
+17. Decision latch timing
+-------------------------
+
+Attempt 1 at row edge_errors closes every slicer pair's decision latch later. The latch stack and keeper
+(xlatch_p2, xlatch_n2, xkeep_p2, xkeep_n2) are clocked from clk_latch, a copy of clk delayed by two inverters in the
+pair (xdly_a, minimum size into the 5 fF MIM capacitor xdly_cap, then xdly_b), and xinv_clk makes clkb_latch from
+it. The transparent window keeps its width and moves by the delay, so at ss_hot the latch closes about 690 ps
+after the rising clock crossing instead of 489 ps. Its inputs stay valid past the new closing edge, because lo and
+hi hold until the slicers' next evaluation and sel holds until the other pair's latch opens, which moves by the
+same delay. dec still settles well before the deserialiser's capture latch closes, about 1010 ps after the
+crossing, and that latch now closes before the decision latch reopens.
+
+Two other ways were considered and not taken. A latch transparent while clk is low would close at the next rising
+edge, but each data pair's latch would then close at the instant the other data pair's latch opens, so its sel
+would change as it closes. Faster stages would gain tens of picoseconds only and would change the StrongARM's
+output loads, which set its hysteresis. In the deck below at ss_hot (input 10 mV above the -h1 up threshold)
+the StrongARM's out_n crosses mid-rail 168 ps after the clock, lo 300 ps, the mux output 339 ps and hold_b 437 ps.
+A run of the same deck with the output latch's nodes measured (input 1 mV closer to the threshold) shows where the
+133 ps of the output latch go: set follows out_n after 54 ps, because out_n regenerates slowly, set_b follows 28
+ps later, and lo 51 ps after that, since q charges the mux node and 6 um of latch gates through the mux. The
+losing output fell only to 1.13 V and reset stayed below 0.07 V, so the two halves of the output latch do not
+fight. hold_b falls about 98 ps after the mux, not within 60 ps as the device comment said (corrected), because
+the stacked 2 um pair discharges the 9 um gates of xdrv.
+
+The design deck benches/slicer_decision.sp (schematic, ngspice 45 with the corner headers of the CI sign-off run)
+drives one pair at codes 48 and 16 from a copy of one CTLE leg through 400 ohm, with clocks from copies of the
+cml2cmos drivers. The clock is high for 489 ps, as clk90 was at the wrong bit. A second pair, pinned by its codes
+and clocked on the complementary clock, returns dec as sel, so the pair picks its slicer by its own previous bit
+and its sel flips soon after its latch closes. dec also drives a third pair's sel, 20 fF of wire and a
+deserialiser, whose capture latch is read. Each input lies 5, 10 or 20 mV beyond the threshold in use, in both
+directions, with the previous bit both ways. A slicer's threshold moves towards its previous decisions, so the
+threshold is the one that benches/slicer_ramp.sp finds with a slow ramp in the same direction at that corner
+(0.5 to 2.6 mV from bench dac's figure). At ss_hot the 5 mV rising bit of the old pair repeats bit 162 of the
+lane: StrongARM output 181.2 ps, lo 317.6 ps and mux 356.5 ps against 183.7, 322.3 and 361.2 ps in the lane.
+
+The following table gives the deck's figures before (commit c0b212f) and after the change (commit aee92cd), with
+the same inputs. Setup runs from the mux output's half-swing crossing to the falling crossing of the clock that
+closes the latch, and hold from that crossing to the turn of the mux output when sel flips.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt before   tt after    ss before   ss after    ff before   ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Wrong bits at the deserialiser        0 of 18     0 of 18     1 of 18     0 of 18     0 of 18     0 of 18
+Latch closing after clk falls (ps)    0           143.2       0           198.3       0           105.4
+Latch opening after clk rises (ps)    0           125.9       0           193.6       0           86.0
+Setup, 5 mV, mux rising (ps)          227.4       368.8       132.2       329.4       294.8       398.2
+Setup, 10 mV, mux rising (ps)         241.2       383.3       149.7       347.9       304.2       408.2
+Setup, 10 mV, mux falling (ps)        273.5       410.2       188.9       378.9       328.9       428.4
+Setup, 20 mV, mux rising (ps)         254.4       396.8       167.1       365.5       313.3       417.7
+Hold, 10 mV, mux falling (ps)         394.7       371.2       649.1       492.5       251.2       285.6
+Hold, 10 mV, mux rising (ps)          403.4       277.8       note 1      433.5       204.4       189.8
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The wrong bit of the old pair at ss_hot is the 5 mV rising bit, whose hold_b crossed mid-rail 28 ps before clk
+fell, so the keeper restored the previous 0. The 10 mV rising bit passed there, but its dec rose only 108 ps after
+clk fell. Note 1: the mux had not turned by the end of the window, 0.76 ns after the latch closed. The delay
+chain's fall and rise differ by 4 to 19 ps, which comes off the hold figures, and the smallest hold figure is
+189.8 ps at ff_cold. The design deck benches/slicer_timing.sp (10 mV input, schematic) gives the following
+figures for the same two commits.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt before   tt after    ss before   ss after    ff before   ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Clock to dec, rising (ps)             389.7       388.8       537.8       531.9       287.0       286.3
+Setup, rising (ps)                    252.0       393.3       155.5       352.8       316.4       420.1
+Setup, falling (ps)                   289.9       426.3       201.2       391.2       347.2       447.1
+Power of one pair (uW)                919.3       977.7       862.3       919.7       974.6       1034.0
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The delay chain costs about 58 uW a pair, mostly the crossover current of xdly_b on the slow node. Bench slicer at
+tt with five samples (signoff sim, schematic) gave trimmed offsets of 3.47, 4.41, 3.47, 3.47 and 1.22 mV against
+3.28, 4.22, 3.47, 3.47 and 1.22 mV for the same samples in the CI sign-off run, and raw offsets within 0.34 mV of
+that run. Bench dac at tt gave a common-mode shift of 0.0391 mV (unchanged) and thresholds within 0.08 mV of that
+run.
+
+The lane was run at each corner with signoff sim (bench lane, schematic) at commit aee92cd. The next table
+compares it with the CI sign-off run of commit 311301c.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt CI       tt after    ss CI       ss after    ff CI       ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+edge_errors (bits)                    0 of 116    0 of 117    1 of 121    0 of 121    0 of 109    0 of 105
+prbs (bits)                           0 of 127    0 of 127    0 of 127    0 of 127    0 of 127    0 of 127
+eye_height (mV)                       460.573     460.671     506.322     503.585     403.767     403.645
+model_agreement (%)                   8.049       8.079       6.966       7.936       5.491       5.562
+energy (pJ/bit)                       11.1793     11.2611     9.4973      9.5898      13.1292     13.215
+clock_alignment (ps)                  12.056      12.399      16.233      16.007      5.775       5.84
+Codes (data, edge)                    25, 41      25, 41      10, 26      10, 26      35, 51      35, 51
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Row edge_errors is met at all three corners, with the same codes as in the CI run. The number of judged edge
+bits follows the eye at each edge sample. The energy rises by 0.08 to 0.09 pJ/bit for the four delay chains, and
+the eye and model figures moved by under 3 mV and 1 percentage point. Row clock_alignment still misses at tt and
+ss_hot, as before. Bench lane took 1489, 1382 and 1901 CPU-s at tt, ss_hot and ff_cold.
+
+A slicer's threshold also moves with the clock's low time. At ss_hot the ramp deck found the two directions of
+the -h1 slicer 3.4 mV apart with the clock high for 489 ps (4.4 mV for the old pair), but the old pair's 7.4 mV
+apart with the clock high for 521 ps, which leaves 479 ps of precharge. This was not investigated further.
+
+The attempt is summed up in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row edge_errors, attempt 1: 1 wrong edge bit of 121 at ss_hot (CI sign-off run of commit 311301c, bench
+       lane, schematic, section 16)
+     - The pair's decision latch closed at clk falling, 128 ps after a late mux crossing, while its clocked
+       inverter needs about 100 ps to move hold_b past mid-rail at ss_hot.
+     - The latch closes on clk_latch, delayed about 200 ps at ss_hot, 143 ps at tt and 105 ps at ff_cold (commit
+       aee92cd). Bench lane gave 0 wrong edge bits at tt, ss_hot and ff_cold (signoff sim, schematic), and prbs,
+       eye_height and model_agreement are still met.
