@@ -1041,7 +1041,8 @@ The attempt is summed up in the following table.
    * - Row edge_errors, attempt 1: 1 wrong edge bit of 121 at ss_hot (CI sign-off run of commit 311301c, bench
        lane, schematic, section 16)
      - The pair's decision latch closed at clk falling, 128 ps after a late mux crossing, while its clocked
-       inverter needs about 100 ps to move hold_b past mid-rail at ss_hot.
+       inverter needs about 100 ps to move hold_b past mid-rail at ss_hot, and longer as the falling clk weakens
+       the stack.
      - The latch closes on clk_latch, delayed about 200 ps at ss_hot, 143 ps at tt and 105 ps at ff_cold (commit
        aee92cd). Bench lane gave 0 wrong edge bits at tt, ss_hot and ff_cold (signoff sim, schematic), and prbs,
        eye_height and model_agreement are still met.
