@@ -43,37 +43,39 @@ xwire_clk clk 0 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 * ---------------------------------------------------------------------------
 * input and codes
 * ---------------------------------------------------------------------------
-* Each code sits at the bottom of its window for 16 clocks (40 after the jump
-* from 0 to 63) while the trim nodes settle (5 ns at ss_hot), then ramps
-* through the window in 20 clocks. Codes change 0.7 ns after a clock edge, well away from
-* the next one. The ramp is added in series with the outputs of an idle front
-* end, so the slicers see the CTLE's own common mode and output resistance.
+* Each code sits at the bottom of its window for 16 clocks (24 after the jump
+* from 0 to 63) while the trim nodes settle, then ramps through the window in
+* 20 clocks. At ss_hot a 12-clock hold moved the thresholds at codes 48 and
+* 32 by a ramp step, and 16 clocks after the jump moved the coarse ends.
+* Codes change 0.7 ns after a clock edge, well away from the next one. The
+* ramp is added in series with the outputs of an idle front end, so the
+* slicers see the CTLE's own common mode and output resistance.
 vsig_p inp outp pwl(
 + 0 {(center0 - idle - half)/2}  2.7n {(center0 - idle - half)/2}  18.7n {(center0 - idle - half)/2}
-+ 38.7n {(center0 - idle + half)/2}  38.8n {(center1 - idle - half)/2}  78.7n {(center1 - idle - half)/2}
-+ 98.7n {(center1 - idle + half)/2}  98.8n {(center2 - idle - half)/2}  114.7n {(center2 - idle - half)/2}
-+ 134.7n {(center2 - idle + half)/2}  134.8n {(center3 - idle - half)/2}  150.7n {(center3 - idle - half)/2}
-+ 170.7n {(center3 - idle + half)/2}  170.8n {(center4 - idle - half)/2}  186.7n {(center4 - idle - half)/2}
-+ 206.7n {(center4 - idle + half)/2}
++ 38.7n {(center0 - idle + half)/2}  38.8n {(center1 - idle - half)/2}  62.7n {(center1 - idle - half)/2}
++ 82.7n {(center1 - idle + half)/2}  82.8n {(center2 - idle - half)/2}  98.7n {(center2 - idle - half)/2}
++ 118.7n {(center2 - idle + half)/2}  118.8n {(center3 - idle - half)/2}  134.7n {(center3 - idle - half)/2}
++ 154.7n {(center3 - idle + half)/2}  154.8n {(center4 - idle - half)/2}  170.7n {(center4 - idle - half)/2}
++ 190.7n {(center4 - idle + half)/2}
 + )
 vsig_n inn outn pwl(
 + 0 {-(center0 - idle - half)/2}  2.7n {-(center0 - idle - half)/2}  18.7n {-(center0 - idle - half)/2}
-+ 38.7n {-(center0 - idle + half)/2}  38.8n {-(center1 - idle - half)/2}  78.7n {-(center1 - idle - half)/2}
-+ 98.7n {-(center1 - idle + half)/2}  98.8n {-(center2 - idle - half)/2}  114.7n {-(center2 - idle - half)/2}
-+ 134.7n {-(center2 - idle + half)/2}  134.8n {-(center3 - idle - half)/2}  150.7n {-(center3 - idle - half)/2}
-+ 170.7n {-(center3 - idle + half)/2}  170.8n {-(center4 - idle - half)/2}  186.7n {-(center4 - idle - half)/2}
-+ 206.7n {-(center4 - idle + half)/2}
++ 38.7n {-(center0 - idle + half)/2}  38.8n {-(center1 - idle - half)/2}  62.7n {-(center1 - idle - half)/2}
++ 82.7n {-(center1 - idle + half)/2}  82.8n {-(center2 - idle - half)/2}  98.7n {-(center2 - idle - half)/2}
++ 118.7n {-(center2 - idle + half)/2}  118.8n {-(center3 - idle - half)/2}  134.7n {-(center3 - idle - half)/2}
++ 154.7n {-(center3 - idle + half)/2}  154.8n {-(center4 - idle - half)/2}  170.7n {-(center4 - idle - half)/2}
++ 190.7n {-(center4 - idle + half)/2}
 + )
 xwire_inp inp 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xwire_inn inn 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * code order 0 63 48 32 16
-vcode0 code0 0 pwl(0 0 38.65n 0 38.75n {vdd} 98.65n {vdd} 98.75n 0)
-vcode1 code1 0 pwl(0 0 38.65n 0 38.75n {vdd} 98.65n {vdd} 98.75n 0)
-vcode2 code2 0 pwl(0 0 38.65n 0 38.75n {vdd} 98.65n {vdd} 98.75n 0)
-vcode3 code3 0 pwl(0 0 38.65n 0 38.75n {vdd} 98.65n {vdd} 98.75n 0)
-vcode4 code4 0 pwl(0 0 38.65n 0 38.75n {vdd} 134.65n {vdd} 134.75n 0 170.65n 0 170.75n {vdd})
-vcode5 code5 0 pwl(0 0 38.65n 0 38.75n {vdd} 170.65n {vdd} 170.75n 0)
+vcode0 code0 0 pwl(0 0 38.65n 0 38.75n {vdd} 82.65n {vdd} 82.75n 0)
+vcode1 code1 0 pwl(0 0 38.65n 0 38.75n {vdd} 82.65n {vdd} 82.75n 0)
+vcode2 code2 0 pwl(0 0 38.65n 0 38.75n {vdd} 82.65n {vdd} 82.75n 0)
+vcode3 code3 0 pwl(0 0 38.65n 0 38.75n {vdd} 82.65n {vdd} 82.75n 0)
+vcode4 code4 0 pwl(0 0 38.65n 0 38.75n {vdd} 118.65n {vdd} 118.75n 0 154.65n 0 154.75n {vdd})
+vcode5 code5 0 pwl(0 0 38.65n 0 38.75n {vdd} 154.65n {vdd} 154.75n 0)
 
 * ---------------------------------------------------------------------------
 * idle front end, transmitter at its common mode
@@ -117,21 +119,21 @@ reset
 * Gear with 20 ps steps is good to a few millivolts here, enough to place
 * the fine windows.
 option method=gear
-tran 20p 98.7n
+tran 20p 82.7n
 let vin = v(inp) - v(inn)
 let level = v(vdd)[0] / 2
 meas tran flip_p0  when v(xpair.hib)=$&level fall=1 from=18.7n to=38.7n
 meas tran flip_m0  when v(xpair.lob)=$&level fall=1 from=18.7n to=38.7n
-meas tran flip_p63 when v(xpair.hib)=$&level fall=1 from=78.7n to=98.7n
-meas tran flip_m63 when v(xpair.lob)=$&level fall=1 from=78.7n to=98.7n
+meas tran flip_p63 when v(xpair.hib)=$&level fall=1 from=62.7n to=82.7n
+meas tran flip_m63 when v(xpair.lob)=$&level fall=1 from=62.7n to=82.7n
 
 * The coarse threshold is read as the fine pass reads it, just ahead of the
 * deciding edge and the edge before. Between edges the kickback of a front end
 * far off balance moves the input by up to 20 mV.
 meas tran edge_p0  when v(clk)=$&level rise=last from=18.7n to=$&flip_p0
 meas tran edge_m0  when v(clk)=$&level rise=last from=18.7n to=$&flip_m0
-meas tran edge_p63 when v(clk)=$&level rise=last from=78.7n to=$&flip_p63
-meas tran edge_m63 when v(clk)=$&level rise=last from=78.7n to=$&flip_m63
+meas tran edge_p63 when v(clk)=$&level rise=last from=62.7n to=$&flip_p63
+meas tran edge_m63 when v(clk)=$&level rise=last from=62.7n to=$&flip_m63
 let one_p0   = edge_p0 - 20p
 let one_m0   = edge_m0 - 20p
 let one_p63  = edge_p63 - 20p
@@ -167,7 +169,7 @@ reset
 * threshold moves by several millivolts, and some decisions flip, unless
 * the step is held to 5 ps.
 option method=trap
-tran 5p 206.7n 0 5p
+tran 5p 190.7n 0 5p
 let vin = v(inp) - v(inn)
 let clk = v(clk)
 let hi_b = v(xpair.hib)
