@@ -12,15 +12,18 @@ namespace {
 
 struct Sweep {
     double start_ps = 8000;   // the clock buffers' coupling settles first
-    // Only the ramps next to the sampling instant decide the figure, and a few
-    // on each side show that the sweep straddles it. The sweep is centred near
-    // the clock table's crossing but reaches 100 ps before it, since the clock
-    // buffer's duty-cycle loop settles with the load on its deserialiser
-    // output, and this deck carries the data pairs alone: at tt it once put
-    // clk0 90 ps before the table. In CI run 3 the instant lay between 16 ps
-    // before and 7 ps after the table's crossing at tt, ss_hot and ff_cold.
-    int count = 38;           // ramps for each data pair, 6 ps apart
-    double from_ps = -102;    // ramp midpoint against the pin crossing
+    // The sweep starts 150 ps ahead of the clock table's crossing, since the
+    // clock buffer's duty-cycle loop settles with the load on its
+    // deserialiser output, and this deck carries the data pairs alone: at tt
+    // it put clk0 90 ps before the table. Ramps that start later move the
+    // ones by the sampling instant earlier in the run, and a start 102 ps
+    // ahead moved the figure by 0.24 ps at tt, enough for the model's logic
+    // to settle one code lower. Past the instant the ramps only need to show
+    // a few early decisions. It lay between 16 ps before and 7 ps after the
+    // table's crossing at the three corners (CI run 3), so ramps up to 120 ps
+    // after it leave more than 18 beyond it.
+    int count = 46;           // ramps for each data pair, 6 ps apart
+    double from_ps = -150;    // ramp midpoint against the pin crossing
     double to_ps = 120;
     double ramp_ps = 150;
     double swing_mv = 300;    // differential, from one level to the other
