@@ -858,3 +858,48 @@ with these figures.
        (lock_plus_200ppm 14.8, 15.3 and 12.9 us), and only hmargin_dcd missed (0.006, 0 and 0.127 UI against
        0.35), which is a stretch row and gates nothing.
      - Not kept as a fault.
+
+16. Lane bench run time
+-----------------------
+
+Each cut of the block runs was first tried on the decks and records of CI run 3 (schematic). The attempts below
+were dropped or changed because they moved a figure. The limits are the bench costs of the sign-off budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Clock-network run with 1.0 ns windows instead of 1.25 ns (CI run 3 records read again with the shorter
+       windows, attempt 1 at the bench costs)
+     - The clock delay still drifts by picoseconds after a move, so a window with one crossing reads a different
+       delay from one with two. The table moved by up to 3.9 ps at tt, 7.4 ps at ss_hot and 2.2 ps at ff_cold.
+     - The windows stay at 1.25 ns.
+   * - Clock-network run with a 0.75 ns settle after each move (clock-network run alone at tt, attempt 2)
+     - The lag taken off by the long hold no longer fits every code. The table moved by up to 16.0 ps (code 4), and
+       the crossings of codes 0 and 32 spread over 18 and 22 ps.
+     - The settle stays at 1 ns.
+   * - Clock-network run with a shorter final hold, or every fourth code (CI run 3 records, attempt 3)
+     - A hold of 4 ns instead of 5 ns moved the table by 0.13 ps at tt, 0.31 ps at ss_hot and 0.03 ps at ff_cold,
+       and one of 3 ns by 0.21, 0.81 and 0.17 ps, for a run shorter by 1 or 2 ns of 86. Codes interpolated from
+       every fourth code missed the measured ones by up to 6.0, 19.4 and 5.2 ps.
+     - Hold and stride stay.
+   * - DAC-table run with holds of 8 or 12 clocks instead of 16 (DAC-table run alone at tt and ss_hot, attempt 4)
+     - At ss_hot the thresholds at codes 48 and 32 moved by one ramp step (0.80 mV). They lie within 0.1 mV of a
+       ramp sample there, so a trim node that has not quite settled flips one decision.
+     - The holds stay at 16 clocks, and only the 40-clock hold after the jump from code 0 to 63 falls to 24.
+   * - DAC-table run with 16 clocks after the jump from code 0 to 63 (DAC-table run alone at tt and ss_hot,
+       attempt 5)
+     - The coarse pass read code 63 before it had settled at ss_hot, so the fine windows moved and the table moved
+       by up to 0.45 mV (code 0).
+     - 24 clocks after the jump, which gave the same table (0.001 mV) at tt and ss_hot.
+   * - Front-end run with a 40 ps step limit instead of 20 ps (front-end run alone at tt, attempt 6)
+     - The di-bit responses moved by 1.1 % of their peak and the fit's rms error rose from 7.24 to 7.43 mV. The run
+       took 11 % fewer time points but no less CPU (73.9 against 65.6 s).
+     - The limit stays at 20 ps.
+   * - Aperture run starting its ramps 102 ps instead of 150 ps before the table's crossing (aperture run alone at
+       tt and ss_hot, then bench lane at tt, attempt 7)
+     - The ramps by the sampling instant came 8 ns earlier in the run, and the aperture moved by 0.24 ps at tt and
+       0.32 ps at ss_hot. The model's logic then settled at data code 24 instead of 25 at tt, so the lane deck ran
+       at other codes.
+     - The start stays at 150 ps before the crossing. Only the ramps after the instant were cut, which left the
+       figure unchanged to the last digit.
