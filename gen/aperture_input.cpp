@@ -20,11 +20,11 @@ struct Sweep {
     // ahead moved the figure by 0.24 ps at tt, enough for the model's logic
     // to settle one code lower. Past the instant the ramps only need to show
     // a few early decisions. It lay between 16 ps before and 7 ps after the
-    // table's crossing at the three corners (CI run 3), so ramps up to 120 ps
-    // after it leave more than 18 beyond it.
-    int count = 46;           // ramps for each data pair, 6 ps apart
+    // table's crossing at the three corners (CI run 3), so ramps up to 90 ps
+    // after it leave more than 13 beyond it.
+    int count = 41;           // ramps for each data pair, 6 ps apart
     double from_ps = -150;    // ramp midpoint against the pin crossing
-    double to_ps = 120;
+    double to_ps = 90;
     double ramp_ps = 150;
     double swing_mv = 300;    // differential, from one level to the other
 };
