@@ -56,29 +56,28 @@ seconds in CI run 3 and the part of the record that its measurement reads.
      - 891
      - Every compared bit up to the word read at 114.2 ns, or at 118.2 ns should the last bit fall in the next word
 
-The clock-network run and the lane deck take three quarters of bench lane, and neither could be cut without moving
-a figure. The clock delay still drifts by picoseconds for several nanoseconds after a move, so the clock table
-moved by up to 0.31 ps with a 4 ns final hold, 7.4 ps with 1 ns windows and 16 ps with a 0.75 ns settle (design
-failures, section 16). The lane deck saves only
-the vectors that lane_check reads, its step is limited by the lane's own edges (293 of its 12875 steps reached the
-20 ps limit), and its tail ends 0.1 ns after the word read at ss_hot that the last bit needs when it falls in the
-next word.
+The clock-network run and the lane deck take three quarters of bench lane, and neither could be cut without moving a
+figure. The clock delay still drifts by picoseconds for several nanoseconds after a move, so the clock table moved
+by up to 0.31 ps with a 4 ns final hold, 7.4 ps with 1 ns windows and 16 ps with a 0.75 ns settle (design failures,
+section 16). The lane deck saves only the vectors that lane_check reads, its step is limited by the lane's own edges
+(293 of its 12875 steps reached the 20 ps limit), and its tail ends 0.1 ns after the word read at ss_hot that the
+last bit needs when it falls in the next word.
 
 2. Cuts
 -------
 
 Three cuts were kept. The front-end run stops 7 ns after the last bit instead of 14 ns. The aperture run ends its
-ramps 120 ps after the clock table's crossing instead of 180 ps, 46 ramps a pair instead of 56. The DAC-table run
+ramps 90 ps after the clock table's crossing instead of 180 ps, 41 ramps a pair instead of 56. The DAC-table run
 holds code 63 for 24 clocks after the jump from code 0 instead of 40. Each left its run's output the same at tt and
-ss_hot: the di-bit responses to 0.000 % of their peak, the aperture to the last digit and the DAC table to 0.001 mV.
-The whole bench lane at tt then printed every figure but the CPU seconds as a run of the unchanged bench made at
-the same time. At ss_hot its model printed the same figures as the model run on the unchanged DAC-table run's
-table with the other block data of CI run 3.
+ss_hot: the di-bit responses to 0.000 % of their peak, the aperture to the last digit (at ff_cold as well) and the
+DAC table to 0.001 mV. The whole bench lane at tt then printed every figure but the CPU seconds as the run of the
+bench on commit 6f3285d. At ss_hot its model printed the same figures as the model run on the unchanged DAC-table
+run's table with the other block data of CI run 3.
 
 The following table gives the CPU seconds of each step of bench lane before and after the cuts. Before are CI run 3
-(commit 311301c) and a run of bench lane at tt on commit 6f3285d made at the same time as the run after; after is
-bench lane on commit 5a53b7d. CPU seconds moved by up to a third between runs of one deck on this machine under
-different loads, so the time points are given as well.
+(commit 311301c) and a run of bench lane at tt on commit 6f3285d; after is bench lane on commit 496ee65. CPU seconds
+of one unchanged deck moved by up to a third between runs under different loads on this machine (the clock-network
+run took 391 and 417 s at tt), so the time points, which do not depend on the load, are given as well.
 
 .. list-table::
    :header-rows: 1
@@ -97,58 +96,58 @@ different loads, so the time points are given as well.
      - 123.3
      - 120.7
      - 83.1
-     - 105.5
-     - 91.0
+     - 121.9
+     - 90.9
      - 7945 to 7595; 7934 to 7584
    * - dac_table_run
      - 99.3
      - 88.0
      - 96.8
      - 92.3
-     - 91.4
-     - 73.0
+     - 115.5
+     - 109.5
      - 50428 to 45980; 50313 to 45880
    * - clock_run
      - 428.1
      - 364.8
      - 520.3
      - 390.8
-     - 361.0
-     - 337.5
+     - 416.5
+     - 355.3
      - 7533; 7035 (unchanged)
    * - aperture_run
      - 159.0
      - 190.6
      - 164.4
      - 111.3
-     - 97.6
-     - 109.5
-     - 15563 to 13167; 15524 to 13155
+     - 115.5
+     - 119.7
+     - 15563 to 11983; 15524 to 11969
    * - noise_run
      - 7.3
      - 6.5
      - 15.7
      - 5.4
-     - 6.0
-     - 5.2
+     - 6.3
+     - 4.6
      - unchanged
    * - lane
      - 891.3
      - 790.2
      - 1027.9
      - 816.8
-     - 784.7
-     - 638.7
+     - 772.1
+     - 646.6
      - 12875; 11971 (unchanged)
    * - bench total
      - 1720.6
      - 1564.6
      - 1946.8
      - 1500.8
-     - 1447.4
-     - 1256.0
+     - 1548.9
+     - 1327.9
      -
 
-Weighted by their time points, the cuts take about 39 CPU-s from each set of block runs at CI run 3's load, some
-350 CPU-s over the nine sets of a sign-off. Bench model stays at 11 to 13 CPU-min a corner against its 8, bench
+Weighted by their time points, the cuts take about 51 CPU-s from each set of block runs at CI run 3's load, some
+460 CPU-s over the nine sets of a sign-off. Bench model stays at 11 to 13 CPU-min a corner against its 8, bench
 lane at 25 to 32 against its 20, and the sign-off over its 200 CPU-min.
