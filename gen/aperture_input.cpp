@@ -12,13 +12,19 @@ namespace {
 
 struct Sweep {
     double start_ps = 8000;   // the clock buffers' coupling settles first
-    // The sweep is centred on the clock table's crossing but reaches 150 ps
-    // either side of it, since the clock buffer's duty-cycle loop settles
-    // with the load on its deserialiser output, and this deck carries the
-    // data pairs alone: at tt it put clk0 90 ps before the table.
-    int count = 56;           // ramps for each data pair, 6 ps apart
+    // The sweep starts 150 ps ahead of the clock table's crossing, since the
+    // clock buffer's duty-cycle loop settles with the load on its
+    // deserialiser output, and this deck carries the data pairs alone: at tt
+    // it put clk0 90 ps before the table. Ramps that start later move the
+    // ones by the sampling instant earlier in the run, and a start 102 ps
+    // ahead moved the figure by 0.24 ps at tt, enough for the model's logic
+    // to settle one code lower. Past the instant the ramps only need to show
+    // a few early decisions. It lay between 16 ps before and 7 ps after the
+    // table's crossing at the three corners (CI run 3), so ramps up to 90 ps
+    // after it leave more than 13 beyond it.
+    int count = 41;           // ramps for each data pair, 6 ps apart
     double from_ps = -150;    // ramp midpoint against the pin crossing
-    double to_ps = 180;
+    double to_ps = 90;
     double ramp_ps = 150;
     double swing_mv = 300;    // differential, from one level to the other
 };
