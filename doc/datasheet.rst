@@ -266,7 +266,7 @@ Block          Inst  Design point                                               
 rx_term        1     200 fF MIM pads, ESD diodes, 2 x 50 ohm res_high_po, vcm 1.08 V, 2 pF
 ctle           1     LVT pair 4 x 6/0.15, 2 x 0.9 mA, R_L 400 ohm, R_S 497 ohm, C_S 3.22 pF
 bias_gen       1     Constant-gm core for CTLE and DACs, resistor-replica reference for mixers
-slicer_pair    4     StrongARM, LVT pair 6/0.3, trim pair 2/0.3, 6-bit DAC, servo, neutralisers    0.92 mW     benches/slicer_timing.sp
+slicer_pair    4     StrongARM, LVT pair 6/0.3, trim pair 2/0.3, 6-bit DAC, servo, neutralisers    0.98 mW     benches/slicer_timing.sp
 pi_mixer       2     Rounding input buffers, 16 unit cells, res_high_po load                       3.62 mW     bench pi
 cml2cmos       2     Differential stage, duty-cycle loop, separate deserialiser outputs            3.23 mW     bench pi
 deser_1to4     4     Capture latch on the slot's edge, extra latch on even streams, 1:2, 1:2
@@ -309,9 +309,12 @@ taken half a mean step below code 32, reads about 1.2 mV low. The DAC stays mono
 +h1 slicer's threshold at code 32 moves by about 0.6 mV at tt and 1.2 mV at ss_hot with the -h1 slicer's decision,
 against about plus or minus 5 mV without them (operating-point bisections in the circuit of bench dac).
 
-The design deck benches/slicer_timing.sp gives a clock-to-dec delay of 389.7 ps at tt, 537.8 ps at ss_hot and
-287.1 ps at ff_cold for a 10 mV input (schematic), and the decision latch keeps more than 150 ps of setup margin at
-ss_hot.
+The decision latch runs on a copy of the slicer clock delayed by two inverters in the pair (126 to 143 ps at tt, 194
+to 198 ps at ss_hot, 86 to 105 ps at ff_cold), so it closes well after a late slicer decision and reopens after the
+deserialiser's capture latch has closed. The design deck benches/slicer_timing.sp gives a clock-to-dec delay of
+388.8 ps at tt, 531.9 ps at ss_hot and 286.3 ps at ff_cold for a 10 mV input, and the mux output reaches the
+decision latch 353 ps before its delayed clock closes it at ss_hot (schematic). In benches/slicer_decision.sp every
+bit 5 mV or more beyond the threshold reaches the deserialiser at all three corners.
 
 6. Training
 -----------
@@ -955,9 +958,6 @@ The open items stand in signoff/pending, and are summarised below.
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- One edge bit of 121 was wrong at ss_hot. Its -h1 slicer, 10 mV from threshold, decided correctly, but the mux
-  output passed mid-rail 361 ps after the clk90 crossing, too late for the pair's decision latch, which closes with
-  clk90 falling. Closing that latch about 100 ps later is proposed and not made.
 - The half-period error is 15.09 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
   and the duty error 25.37 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
