@@ -693,7 +693,7 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
-clean clone of commit 311301c (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
+clean clone of commit a19723d (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
 of benches model and logic are model figures on block data from schematic runs. No layout is extracted. An empty
 cell is a corner at which the row is not held.
 
@@ -704,25 +704,25 @@ prbs_typical            PRBS7 errors over the compared bits                  0  
 prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
 prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
 prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
-eye_height              Eye height, conditioned on the previous bit (mVppd)  460.6     506.3     403.8     at least 70       lane
-energy                  Energy of the lane with clock buffers (pJ/bit)       11.18                         at most 30        lane
-model_agreement         Model eye against the lane's (%)                     8.0       7.0       5.5       at most 20        lane
-clock_alignment         Clock-pin crossings against the tables (ps)          12.1      16.2      5.8       at most 8         lane
-edge_errors             Wrong edge bits                                      0         1         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   15.09                         at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          25.37                         at most 15        clocks
-threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.35      at most 3         dac
+eye_height              Eye height, conditioned on the previous bit (mVppd)  460.7     503.6     403.6     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       11.26                         at most 30        lane
+model_agreement         Model eye against the lane's (%)                     8.1       7.9       5.6       at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          12.4      16.0      5.8       at most 8         lane
+edge_errors             Wrong edge bits                                      0         0         0         0                 lane
+clock_half_period       Half-period error, 30 samples (ps)                   15.69                         at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          25.04                         at most 15        clocks
+threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.43      at most 3         dac
 ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.21      7.81      8.01      at least 6        ctle
 ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.39                          reported          ctle
-slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        5.16      6.09      5.16      at most 10        slicer
-slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.86                         reported          slicer
-dac_span                DAC span, worse slicer, 30 samples (mV)              134.3     140.2     120.0     at least 100      slicer
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.97      6.09      5.16      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.92                         reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              134.3     140.0     120.0     at least 100      slicer
 pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           4.03      8.99      3.46      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     249.0     250.0     234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.29      1.09      0.28      at most 1.5       pi
+pi_inl                  Interpolator INL (degrees)                           4.02      9.00      3.43      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            247.1     249.5     249.9     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.26      1.09      0.27      at most 1.5       pi
 pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
-lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.4      17.1      15.4      at most 40        model
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.4      15.9      15.4      at most 40        model
 lock_minus_200ppm       Reset to locked at -200 ppm (us)                     17.1      14.6      15.4      at most 40        model
 hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.769     0.807     at least 0.35     model
 logic_bench             Failed checks of the logic bench                     0                             0                 logic
@@ -736,9 +736,9 @@ flow_derate             Derate applied to the routed logic (%)                  
 flow_route              Detailed-route violations of the logic                                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Rows clock_alignment at tt and ss_hot, edge_errors at ss_hot, clock_half_period and clock_duty are not met, and the
-six flow rows are not built. The lane's edge check covered 116, 121 and 109 edge bits at tt, ss_hot and ff_cold. In
-the same run the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.14 degrees (bench pi at
+Rows clock_alignment at tt and ss_hot, clock_half_period and clock_duty are not met, and the six flow rows are not
+built. The lane's edge check covered 117, 121 and 105 edge bits at tt, ss_hot and ff_cold. In the same run the
+project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.13 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
 
 The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
@@ -750,8 +750,8 @@ lane bench's codes and block figures from the same runs.
 Figure                                        tt            ss_hot        ff_cold
 ============================================  ============  ============  ============
 Data and edge codes                           25, 41        10, 26        35, 51
-Aperture delay (ps)                           35.9          54.6          26.4
-Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.56    0.54, 0.47
+Aperture delay (ps)                           35.9          51.4          26.3
+Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.58    0.54, 0.47
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
@@ -763,7 +763,7 @@ Clock figures with mismatch come from bench clocks (both mixers, the bias and bo
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
 largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
 departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
-(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.09 ps is
+(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.69 ps is
 sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
 11. Crossed corners
@@ -796,7 +796,7 @@ CTLE bias current (uA)              12.9        31.6        33.1        12.8
 CTLE idle output (V)                1.47        1.23        1.25        1.64
 pi_monotonic (steps)                0           0           0           0           0
 pi_extra_edges (edges)              0           0           0           0           0
-pi_inl (deg)                        4.14        4.42        9.28        3.03        at most 15
+pi_inl (deg)                        4.13        4.42        9.28        3.03        at most 15
 pi_quarter_delay (ps)               247.3       247.2       247.8       249.8       234 to 266
 pi_step_glitch (codes)              0.45        0.31        0.67        0.21        at most 1.5
 clock_half_period (ps)              10.03       14.08       72.19       10.66       at most 15
@@ -812,7 +812,8 @@ ss_cold is held in sign-off by the project's rows pi_extra_edges_ss_cold and pi_
 table come from the CI sign-off run (pi_quarter_delay and pi_step_glitch from a single run at that crossing). The
 clock buffer at ss_rc_low, the duty error at every crossing, the DAC span at ss_cold and the CTLE's boost with the
 slicers loading it are open, and stand in the pending list. The passive crossings cannot be held by a row, and stay
-with ``make crossed``.
+with ``make crossed``. Apart from the two rows of the CI sign-off run of commit a19723d, these runs were made before
+the slicer pairs' decision latch moved to a delayed clock, which changes the load on each slicer clock slightly.
 
 12. Verification
 ----------------
@@ -954,17 +955,20 @@ response with an inverse FFT of its S21.
 
 The open items stand in signoff/pending, and are summarised below.
 
-- The clock-pin crossings lie 12.1 and 16.2 ps from the tables at tt and ss_hot against 8 ps. The clock-network run
+- The clock-pin crossings lie 12.4 and 16.0 ps from the tables at tt and ss_hot against 8 ps. The clock-network run
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- The half-period error is 15.09 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
-  and the duty error 25.37 ps, because the duty-cycle loop does not correct an error common to both outputs of a
+- The half-period error is 15.69 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
+  and the duty error 25.04 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
-- The sign-off is over its CPU budget of 200 CPU-min. In the CI sign-off run on a clean clone of commit 311301c,
-  bench lane took 1947, 1565 and 1721 CPU-s at tt, ss_hot and ff_cold against 20 CPU-min a corner, and bench model
-  803, 714 and 779 CPU-s against 8 CPU-min. Bench clocks takes about 41 CPU-min for its 30 samples, and bench pi
-  about 11 CPU-min a condition over four conditions, so the whole sign-off is estimated at about 250 CPU-min.
+- The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit a19723d took 325.2
+  CPU-min for the build, the tests and the whole sign-off. Bench lane took 1754, 1551 and 2034 CPU-s at tt, ss_hot
+  and ff_cold against 20 CPU-min a corner, bench model 815, 739 and 855 CPU-s against 8 CPU-min, and the
+  termination fault 43.0 CPU-min over its three corners. Bench clocks takes about 41 CPU-min for its 30 samples and
+  bench pi about 12 CPU-min a condition over four conditions. On two cores the run would take at least 163 minutes.
+  The cuts tried and their effect on the figures are recorded in the design failures (section 18) and in the notes
+  Deck bench cost and Lane bench cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.

@@ -28,7 +28,7 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
 differential clock buffers. Every figure below comes from the CI sign-off run (`signoff run
-signoff/meander_eye.toml`) on a clean clone of commit 311301c (the run of commit 7a52805 gave the same figures), on the schematic netlists with estimated wire loads
+signoff/meander_eye.toml`) on a clean clone of commit a19723d, on the schematic netlists with estimated wire loads
 and the logic's codes found on the model. Rows of the model and logic benches are model figures on block data from
 those schematic runs. An empty cell is a corner at which the row is not held.
 
@@ -38,25 +38,25 @@ those schematic runs. An empty cell is a corner at which the row is not held.
 | prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane |
 | prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane |
 | prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 460.6 | 506.3 | 403.8 | at least 70 | lane |
-| energy | Energy of the lane with clock buffers (pJ/bit) | 11.18 | | | at most 30 | lane |
-| model_agreement | Model eye against the lane's (%) | 8.0 | 7.0 | 5.5 | at most 20 | lane |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 12.1 (not met) | 16.2 (not met) | 5.8 | at most 8 | lane |
-| edge_errors | Wrong edge bits | 0 | 1 (not met) | 0 | 0 | lane |
-| clock_half_period | Half-period error, 30 samples (ps) | 15.09 (not met) | | | at most 15 | clocks |
-| clock_duty | Duty error, 30 samples (ps) | 25.37 (not met) | | | at most 15 | clocks |
-| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.35 | at most 3 | dac |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 460.7 | 503.6 | 403.6 | at least 70 | lane |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 11.26 | | | at most 30 | lane |
+| model_agreement | Model eye against the lane's (%) | 8.1 | 7.9 | 5.6 | at most 20 | lane |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 12.4 (not met) | 16.0 (not met) | 5.8 | at most 8 | lane |
+| edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
+| clock_half_period | Half-period error, 30 samples (ps) | 15.69 (not met) | | | at most 15 | clocks |
+| clock_duty | Duty error, 30 samples (ps) | 25.04 (not met) | | | at most 15 | clocks |
+| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.43 | at most 3 | dac |
 | ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle |
 | ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.39 | | | reported | ctle |
-| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 5.16 | 6.09 | 5.16 | at most 10 | slicer |
-| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.86 | | | reported | slicer |
-| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.3 | 140.2 | 120.0 | at least 100 | slicer |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.97 | 6.09 | 5.16 | at most 10 | slicer |
+| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.92 | | | reported | slicer |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.3 | 140.0 | 120.0 | at least 100 | slicer |
 | pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
-| pi_inl | Interpolator INL (degrees) | 4.03 | 8.99 | 3.46 | at most 15 | pi |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | 249.0 | 250.0 | 234 to 266 | pi |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.29 | 1.09 | 0.28 | at most 1.5 | pi |
+| pi_inl | Interpolator INL (degrees) | 4.02 | 9.00 | 3.43 | at most 15 | pi |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 247.1 | 249.5 | 249.9 | 234 to 266 | pi |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.26 | 1.09 | 0.27 | at most 1.5 | pi |
 | pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.4 | 17.1 | 15.4 | at most 40 | model |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.4 | 15.9 | 15.4 | at most 40 | model |
 | lock_minus_200ppm | Reset to locked at -200 ppm (us) | 17.1 | 14.6 | 15.4 | at most 40 | model |
 | hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model |
 | logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic |
@@ -69,7 +69,7 @@ those schematic runs. An empty cell is a corner at which the row is not held.
 | flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow |
 | flow_route | Detailed-route violations of the logic | not built | | | 0 | flow |
 
-The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.14 degrees (bench pi at
+The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.13 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The lock and margin figures come
 from bench model. The logic bench runs on tests/cases/model_tt, typical block data made by bench model at tt on the
 present design (make model-cases-run). Rows not yet met, and every part of the specification not yet built, are
@@ -82,12 +82,12 @@ Everything CI runs (unit tests, lint and synthesis read of the logic, the channe
 
     make check
 
-The sign-off is over its CPU budget of 200 CPU-min. In the CI run on a clean clone of commit 311301c, which ended
-SIGNOFF OPEN after about 59 minutes of wall time on 8 cores (41 in the benches, 14 in the planted faults), benches
-lane and model took 5232 and 2296 CPU-s over their three corners, and the termination fault 1281 more. The deck
-benches print no CPU figure. Bench clocks takes about 41 CPU-min and bench pi about 44 in their own runs, so the
-whole sign-off is estimated at about 250 CPU-min. CI prints the CPU of each bench (scripts/cpu_report.py) and of the
-whole run.
+The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit a19723d ended SIGNOFF OPEN
+after 78 minutes of wall time on 8 cores (43 in the benches, 29 in the planted faults) and took 19512 CPU-s, 325.2
+CPU-min, for the build, the tests and the whole sign-off. Benches lane and model took 89.0 and 40.1 CPU-min over
+their three corners, and the termination fault 43.0. The deck benches print no CPU figure of their own (bench clocks
+about 41 CPU-min and bench pi about 50 in their own runs). CI prints the CPU of each bench that reports it
+(scripts/cpu_report.py) and of the whole run.
 
 The transistor lane at the typical corner:
 
