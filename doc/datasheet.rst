@@ -922,10 +922,11 @@ fault_layout         A layout fault of the drawn slicer pair                    
 With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
 balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 20 of 24 cases.
 With term_p_to_ground the idle front end's output lay 0.50 V off balance at the slicers' input, and the model did
-not lock at either sign of ppm (fault cause 3, lock_plus_200ppm 100 us against 40 us). The DAC-table run places its
-windows on the slicers' input, taking off the idle front end's output found by an operating point, and reads the
-input just ahead of the deciding clock edges in both passes, so that it gives a table even with the front end this
-far off balance and kicking the slicers' input by about 20 mV at each clock (ss_hot). The layout fault is not planted, because no layout exists.
+not lock at either sign of ppm at any of the three corners (fault cause 3, lock_plus_200ppm 100 us against 40 us, CI
+sign-off run on a clean clone of commit a19723d). The DAC-table run places its windows on the slicers' input, taking
+off the idle front end's output found by an operating point, and reads the input just ahead of the deciding clock
+edges in both passes, so that it gives a table even with the front end this far off balance and kicking the slicers'
+input by about 20 mV at each clock (ss_hot). The layout fault is not planted, because no layout exists.
 
 12.3 Unit tests
 ~~~~~~~~~~~~~~~
