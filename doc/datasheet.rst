@@ -946,8 +946,9 @@ response with an inverse FFT of its S21.
 - The supply is ideal. The logic's inputs are modelled by the first stages of its flops, and clk250 by one flop
   clock pin.
 - The logic is not synthesised to a routed netlist, so no timing of it exists (the flow rows).
-- The design decks benches/deser.sp, benches/slicer_timing.sp, benches/clock_buffer.sp and benches/mixer_bias.sp
-  gate nothing. The DR5 deck with the real slicer pairs is not built.
+- The design decks benches/deser.sp, benches/slicer_timing.sp, benches/slicer_decision.sp (a pair's decision
+  reaching the deserialiser for inputs 5, 10 and 20 mV beyond threshold), benches/slicer_ramp.sp (the thresholds
+  that deck uses), benches/clock_buffer.sp and benches/mixer_bias.sp gate nothing. The DR5 deck with the real slicer pairs is not built.
 - The servo's transient response to a common-mode or supply step was run once at tt in the circuit of bench dac and
   is not part of a bench.
 
