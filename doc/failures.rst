@@ -374,7 +374,9 @@ used a stand-in folder of release-1 test tables, which is not in the project.
        clk180 within 11 ps of half a period at every code, model bench at tt, schematic). logic_bench then met 0
        failures of 19 (model, tests/cases/model_tt): dcd_5pct_thresholds 0 steps outside with no extension
        searched, and 4 of 4 data slicers scored at the scan limit in r2_3_wide_eye. Row scan_extension stays in
-       the pending list, because the extension still cannot start late in a long scan.
+       the pending list, because the extension still cannot start late in a long scan. When the differential clock
+       buffer came back with its loop reset (section 13), the block data was made again the same way, and
+       logic_bench met 0 failures of 24 on it.
 
 9. Slicer pair, trim reference and benches
 ------------------------------------------
@@ -750,6 +752,13 @@ and -200 ppm. All are signoff sim runs on the schematic.
      - Not kept. More gain needs a second pole placed well above the loop's crossover, or a compensated
        integrator in place of the proportional amplifier.
 
+   * - Row edge_errors at ss_hot: 1 wrong edge bit of 121 (CI sign-off run on a clean clone, bench lane, schematic,
+       with the differential clock buffer and the threshold engine's confirmation probe)
+     - Not analysed yet. The model's codes were 10 and 26, as in the run of the buffer before the logic's last
+       change, which gave 0 of 120. The edge bit is judged at the lane's own clk90 and clk270 crossings plus the
+       aperture delay of the aperture run, so the clock table's 16.2 ps error at ss_hot does not enter it directly.
+     - Open, in the pending list.
+
 14. Threshold engine, second pass
 ---------------------------------
 
@@ -823,7 +832,267 @@ with these figures.
        logic-extension-sweep locked every run with 0 errors after lock (longest scans 17.71 and 17.73 us). The
        logic_bench case closed_eye_confirm keeps seed 87; it fails on the logic before this change.
 
-15. Slicer pair layout
+15. Planted model fault
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault term_p_to_ground gave no value at tt: the DAC-table run stopped on "measure flip_p0 out of interval"
+       (CI sign-off run on a clean clone, faults check)
+     - The run ramped the slicers' input through windows about the thresholds expected with a balanced front end.
+       The fault puts the idle front end 0.50 V off balance, so the input never reached a threshold.
+     - The run takes the idle front end's differential output from an operating point and places its windows on
+       the slicers' input. Without the fault the table moved by 0.1 mV at tt. With it the model bench ran at tt
+       and ff_cold, and the logic did not lock (lock_plus_200ppm 100 us, fault cause 3).
+   * - Fault term_p_to_ground gave no value at ss_hot: "+h1 slicer at code 0: threshold outside the ramp window"
+       (CI sign-off run on a clean clone, faults check)
+     - The front end, saturated by the fault, has a high output resistance on one side and kicks the slicers'
+       input by about 20 mV at each clock (dac_table.dat of that run), so the fine pass, whose window is 16 mV
+       wide and whose ramp is eight times slower, no longer finds the threshold that the coarse pass placed.
+     - The coarse pass had read the input 0.75 ns before each flip, halfway between two clock edges, where the
+       kick lifts it by some 10 mV. It now reads the input 20 ps ahead of the deciding edge and of the edge
+       before, as the fine pass does. With the fault the DAC-table run then gave a table at ss_hot, and the logic
+       did not lock (lock_plus_200ppm 100 us, fault state from 10 us; signoff sim of bench model on a patched
+       copy at ss_hot, schematic). Without the fault the table at tt moved by at most 0.45 mV and the lock rows
+       by under 0.1 us (15.33 and 17.11 us, signoff sim of bench model at tt).
+   * - A second slip aimed at bench model, the CTLE's degeneration resistor with both ends on sp, was not caught
+       (signoff sim of bench model on a patched copy at tt, ss_hot and ff_cold, schematic)
+     - Only C_S joined the two sources, so the CTLE passed no differential signal at DC. The logic still locked
+       (lock_plus_200ppm 14.8, 15.3 and 12.9 us), and only hmargin_dcd missed (0.006, 0 and 0.127 UI against
+       0.35), which is a stretch row and gates nothing.
+     - Not kept as a fault.
+
+16. Edge bit at ss_hot
+----------------------
+
+Row edge_errors gave 1 wrong edge bit of 121 at ss_hot in the CI sign-off run on a clean clone of commit 311301c
+(bench lane at ss_hot, schematic, codes 10 and 26). The bit was found on that run's lane.dat with a copy of
+lane_check built to print every edge bit. The lane deck of the run was then run again alone on a copy of its run
+folder, with the nodes of the edge-even slicer pair and the four decision nets saved as well (ngspice 45, one
+thread); its lane.dat was identical to the CI run's byte for byte. The short analysis programs are not kept.
+
+The wrong bit is described in the following table.
+
+==============================  ===================================================================================
+Item                            Value
+==============================  ===================================================================================
+Stream and word                 Even edge stream, q_edge_even[1] of the word read at clk250 falling at 94.38 ns
+Sent bits                       Bit 162 is 0 and bit 163 is 1, so the edge sample lies on a rising transition
+Edge clock                      clk90 rising crossing at 87429.9 ps, judged at 87484.5 ps (aperture 54.61 ps)
+Threshold in use                -h1 slicer (received bit 162 is 0), code 25, -30.64 mV
+Slicer input                    -20.48 mV at the judged instant, 10.16 mV above the threshold, rising at 1.41 mV/ps
+Own decision of the -h1 slicer  1, as the check expects
+Pair output and word            0 on dec_edge_even, 0 in the deserialised word
+==============================  ===================================================================================
+
+The next table gives the times of the decision chain after the clk90 rising crossing, read at half the supply. Bit
+146 is the same transition 13.68 mV above the same threshold, and the last column holds every even edge bit whose
+input lay more than 300 mV from its threshold.
+
+==============================  ==============  ==============  ================
+Event                           Bit 162 (ps)    Bit 146 (ps)    Large input (ps)
+==============================  ==============  ==============  ================
+StrongARM output, -h1 slicer    183.7           174.6           110 to 114
+Slicer output (lo)              322.3           309.8           195 to 242
+Mux output                      361.2           348.6           235 to 282
+Decision latch node (hold_b)    488.3           454.3           345 to 379
+clk90 falling                   489.1           489.2           489 to 492
+==============================  ==============  ==============  ================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row edge_errors at ss_hot: edge bit 162 of the even stream read 0 where the check expects 1 (CI sign-off
+       run on a clean clone of commit 311301c, bench lane at ss_hot, schematic)
+     - The pair's decision latch, transparent while clk90 is high, closed before the -h1 slicer's late decision
+       reached it. The latch takes a new mux level only if the mux passes mid-rail by about 355 ps after the
+       rising crossing (352.5 ps passed with hold_b at mid-rail 25 ps before clk90 fell, 361.2 ps did not). With
+       an input about 10 mV from its threshold at ss_hot the slicer output arrives too late, so hold_b stood at
+       0.85 V when clk90 fell and the keeper restored the previous 0. The late 1 appeared on dec_edge_even 98 ps
+       after the next clk90 rising crossing, after the deserialiser's capture latch had closed. The check, the mux
+       and the deserialiser are not the cause. On all 121 judged bits the selected slicer's own decision agrees
+       with the check, and these decisions place the -h1 slicer's instant 47.5 to 58.0 ps after the crossing,
+       which holds the 54.61 ps used. The mux took the slicer of the received data bit on all 127 edge bits, and
+       the deserialised bit equalled the pair output on all 127. The odd edge stream had no wrong bit.
+     - Proposed, not made: the pair's decision latch (xlatch_p2, xlatch_n2 and the keeper) is clocked from a copy of
+       clk delayed by about 100 ps at ss_hot, so that it closes about 590 ps after the rising crossing. Its inputs
+       stay valid until then, because lo and hi hold through precharge until at least 195 ps after the next rising
+       crossing, and sel (dec_data_even) changes 446 to 477 ps after clk0 rising, no earlier than 1196 ps after this
+       clk90 crossing. The deserialiser's capture latch closes at clk270_deser falling, about 1010 ps after the
+       crossing, so dec must settle by then. From bits 146 and 162 the mux output is about 29 ps later for each
+       halving of the input, so 100 ps covers inputs down to a few millivolts at this slope (an estimate from two
+       bits). The change touches every slicer pair, so bench slicer and bench lane must be run again at all three
+       corners. The row stays in the pending list.
+
+17. Decision latch timing
+-------------------------
+
+Attempt 1 at row edge_errors closes every slicer pair's decision latch later. The latch stack and keeper
+(xlatch_p2, xlatch_n2, xkeep_p2, xkeep_n2) are clocked from clk_latch, a copy of clk delayed by two inverters in the
+pair (xdly_a, minimum size into the 5 fF MIM capacitor xdly_cap, then xdly_b), and xinv_clk makes clkb_latch from
+it. The transparent window keeps its width and moves by the delay, so at ss_hot the latch closes about 690 ps
+after the rising clock crossing instead of 489 ps. Its inputs stay valid past the new closing edge, because lo and
+hi hold until the slicers' next evaluation and sel holds until the other pair's latch opens, which moves by the
+same delay. dec still settles well before the deserialiser's capture latch closes, about 1010 ps after the
+crossing, and that latch now closes before the decision latch reopens.
+
+Two other ways were considered and not taken. A latch transparent while clk is low would close at the next rising
+edge, but each data pair's latch would then close at the instant the other data pair's latch opens, so its sel
+would change as it closes. Faster stages would gain tens of picoseconds only and would change the StrongARM's
+output loads, which set its hysteresis. In the deck below at ss_hot (input 10 mV above the -h1 up threshold)
+the StrongARM's out_n crosses mid-rail 168 ps after the clock, lo 300 ps, the mux output 339 ps and hold_b 437 ps.
+A run of the same deck with the output latch's nodes measured (input 1 mV closer to the threshold) shows where the
+133 ps of the output latch go: set follows out_n after 54 ps, because out_n regenerates slowly, set_b follows 28
+ps later, and lo 51 ps after that, since q charges the mux node and 6 um of latch gates through the mux. The
+losing output fell only to 1.13 V and reset stayed below 0.07 V, so the two halves of the output latch do not
+fight. hold_b falls about 98 ps after the mux, not within 60 ps as the device comment said (corrected), because
+the stacked 2 um pair discharges the 9 um gates of xdrv.
+
+The design deck benches/slicer_decision.sp (schematic, ngspice 45 with the corner headers of the CI sign-off run)
+drives one pair at codes 48 and 16 from a copy of one CTLE leg through 400 ohm, with clocks from copies of the
+cml2cmos drivers. The clock is high for 489 ps, as clk90 was at the wrong bit. A second pair, pinned by its codes
+and clocked on the complementary clock, returns dec as sel, so the pair picks its slicer by its own previous bit
+and its sel flips soon after its latch closes. dec also drives a third pair's sel, 20 fF of wire and a
+deserialiser, whose capture latch is read. Each input lies 5, 10 or 20 mV beyond the threshold in use, in both
+directions, with the previous bit both ways. A slicer's threshold moves towards its previous decisions, so the
+threshold is the one that benches/slicer_ramp.sp finds with a slow ramp in the same direction at that corner
+(0.5 to 2.6 mV from bench dac's figure). At ss_hot the 5 mV rising bit of the old pair repeats bit 162 of the
+lane: StrongARM output 181.2 ps, lo 317.6 ps and mux 356.5 ps against 183.7, 322.3 and 361.2 ps in the lane.
+
+The following table gives the deck's figures before (commit c0b212f) and after the change (commit aee92cd), with
+the same inputs. Setup runs from the mux output's half-swing crossing to the falling crossing of the clock that
+closes the latch, and hold from that crossing to the turn of the mux output when sel flips.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt before   tt after    ss before   ss after    ff before   ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Wrong bits at the deserialiser        0 of 18     0 of 18     1 of 18     0 of 18     0 of 18     0 of 18
+Latch closing after clk falls (ps)    0           143.2       0           198.3       0           105.4
+Latch opening after clk rises (ps)    0           125.9       0           193.6       0           86.0
+Setup, 5 mV, mux rising (ps)          227.4       368.8       132.2       329.4       294.8       398.2
+Setup, 10 mV, mux rising (ps)         241.2       383.3       149.7       347.9       304.2       408.2
+Setup, 10 mV, mux falling (ps)        273.5       410.2       188.9       378.9       328.9       428.4
+Setup, 20 mV, mux rising (ps)         254.4       396.8       167.1       365.5       313.3       417.7
+Hold, 10 mV, mux falling (ps)         394.7       371.2       649.1       492.5       251.2       285.6
+Hold, 10 mV, mux rising (ps)          403.4       277.8       note 1      433.5       204.4       189.8
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The wrong bit of the old pair at ss_hot is the 5 mV rising bit, whose hold_b crossed mid-rail 28 ps before clk
+fell, so the keeper restored the previous 0. The 10 mV rising bit passed there, but its dec rose only 108 ps after
+clk fell. Note 1: the mux had not turned by the end of the window, 0.76 ns after the latch closed. The delay
+chain's fall and rise differ by 4 to 19 ps, which comes off the hold figures, and the smallest hold figure is
+189.8 ps at ff_cold. The design deck benches/slicer_timing.sp (10 mV input, schematic) gives the following
+figures for the same two commits.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt before   tt after    ss before   ss after    ff before   ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Clock to dec, rising (ps)             389.7       388.8       537.8       531.9       287.0       286.3
+Setup, rising (ps)                    252.0       393.3       155.5       352.8       316.4       420.1
+Setup, falling (ps)                   289.9       426.3       201.2       391.2       347.2       447.1
+Power of one pair (uW)                919.3       977.7       862.3       919.7       974.6       1034.0
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+The delay chain costs about 58 uW a pair, mostly the crossover current of xdly_b on the slow node. Bench slicer at
+tt with five samples (signoff sim, schematic) gave trimmed offsets of 3.47, 4.41, 3.47, 3.47 and 1.22 mV against
+3.28, 4.22, 3.47, 3.47 and 1.22 mV for the same samples in the CI sign-off run, and raw offsets within 0.34 mV of
+that run. Bench dac at tt gave a common-mode shift of 0.0391 mV (unchanged) and thresholds within 0.08 mV of that
+run.
+
+The lane was run at each corner with signoff sim (bench lane, schematic) at commit aee92cd. The next table
+compares it with the CI sign-off run of commit 311301c.
+
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                                tt CI       tt after    ss CI       ss after    ff CI       ff after
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+edge_errors (bits)                    0 of 116    0 of 117    1 of 121    0 of 121    0 of 109    0 of 105
+prbs (bits)                           0 of 127    0 of 127    0 of 127    0 of 127    0 of 127    0 of 127
+eye_height (mV)                       460.573     460.671     506.322     503.585     403.767     403.645
+model_agreement (%)                   8.049       8.079       6.966       7.936       5.491       5.562
+energy (pJ/bit)                       11.1793     11.2611     9.4973      9.5898      13.1292     13.215
+clock_alignment (ps)                  12.056      12.399      16.233      16.007      5.775       5.84
+Codes (data, edge)                    25, 41      25, 41      10, 26      10, 26      35, 51      35, 51
+====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Row edge_errors is met at all three corners, with the same codes as in the CI run. The number of judged edge
+bits follows the eye at each edge sample. The energy rises by 0.08 to 0.09 pJ/bit for the four delay chains, and
+the eye and model figures moved by under 3 mV and 1 percentage point. Row clock_alignment still misses at tt and
+ss_hot, as before. Bench lane took 1489, 1382 and 1901 CPU-s at tt, ss_hot and ff_cold.
+
+A slicer's threshold also moves with the clock's low time. At ss_hot the ramp deck found the two directions of
+the -h1 slicer 3.4 mV apart with the clock high for 489 ps (4.4 mV for the old pair), but the old pair's 7.4 mV
+apart with the clock high for 521 ps, which leaves 479 ps of precharge. This was not investigated further.
+
+The attempt is summed up in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Row edge_errors, attempt 1: 1 wrong edge bit of 121 at ss_hot (CI sign-off run of commit 311301c, bench
+       lane, schematic, section 16)
+     - The pair's decision latch closed at clk falling, 128 ps after a late mux crossing, while its clocked
+       inverter needs about 100 ps to move hold_b past mid-rail at ss_hot, and longer as the falling clk weakens
+       the stack.
+     - The latch closes on clk_latch, delayed about 200 ps at ss_hot, 143 ps at tt and 105 ps at ff_cold (commit
+       aee92cd). Bench lane gave 0 wrong edge bits at tt, ss_hot and ff_cold (signoff sim, schematic), and prbs,
+       eye_height and model_agreement are still met.
+
+18. Lane bench run time
+-----------------------
+
+Each cut of the block runs was first tried on the decks and records of CI run 3 (schematic). The attempts below
+were dropped or changed because they moved a figure. The limits are the bench costs of the sign-off budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Clock-network run with 1.0 ns windows instead of 1.25 ns (CI run 3 records read again with the shorter
+       windows, attempt 1 at the bench costs)
+     - The clock delay still drifts by picoseconds after a move, so a window with one crossing reads a different
+       delay from one with two. The table moved by up to 3.9 ps at tt, 7.4 ps at ss_hot and 2.2 ps at ff_cold.
+     - The windows stay at 1.25 ns.
+   * - Clock-network run with a 0.75 ns settle after each move (clock-network run alone at tt, attempt 2)
+     - The lag taken off by the long hold no longer fits every code. The table moved by up to 16.0 ps (code 4), and
+       the crossings of codes 0 and 32 spread over 18 and 22 ps.
+     - The settle stays at 1 ns.
+   * - Clock-network run with a shorter final hold, or every fourth code (CI run 3 records, attempt 3)
+     - A hold of 4 ns instead of 5 ns moved the table by 0.13 ps at tt, 0.31 ps at ss_hot and 0.03 ps at ff_cold,
+       and one of 3 ns by 0.21, 0.81 and 0.17 ps, for a run shorter by 1 or 2 ns of 86. Codes interpolated from
+       every fourth code missed the measured ones by up to 6.0, 19.4 and 5.2 ps.
+     - Hold and stride stay.
+   * - DAC-table run with holds of 8 or 12 clocks instead of 16 (DAC-table run alone at tt and ss_hot, attempt 4)
+     - At ss_hot the thresholds at codes 48 and 32 moved by one ramp step (0.80 mV). They lie within 0.1 mV of a
+       ramp sample there, so a trim node that has not quite settled flips one decision.
+     - The holds stay at 16 clocks, and only the 40-clock hold after the jump from code 0 to 63 falls to 24.
+   * - DAC-table run with 16 clocks after the jump from code 0 to 63 (DAC-table run alone at tt and ss_hot,
+       attempt 5)
+     - The coarse pass read code 63 before it had settled at ss_hot, so the fine windows moved and the table moved
+       by up to 0.45 mV (code 0).
+     - 24 clocks after the jump, which gave the same table (0.001 mV) at tt and ss_hot.
+   * - Front-end run with a 40 ps step limit instead of 20 ps (front-end run alone at tt, attempt 6)
+     - The di-bit responses moved by 1.1 % of their peak and the fit's rms error rose from 7.24 to 7.43 mV. The run
+       took 11 % fewer time points but no less CPU (73.9 against 65.6 s).
+     - The limit stays at 20 ps.
+   * - Aperture run starting its ramps 102 ps instead of 150 ps before the table's crossing (aperture run alone at
+       tt and ss_hot, then bench lane at tt, attempt 7)
+     - The ramps by the sampling instant came 8 ns earlier in the run, and the aperture moved by 0.24 ps at tt and
+       0.32 ps at ss_hot. The model's logic then settled at data code 24 instead of 25 at tt, so the lane deck ran
+       at other codes.
+     - The start stays at 150 ps before the crossing. Only the ramps after the instant were cut, which left the
+       figure unchanged to the last digit.
+
+19. Slicer pair layout
 ----------------------
 
 Every figure in this section comes from the drawn slicer pair: DRC, LVS and extraction by signoff run
