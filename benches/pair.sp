@@ -84,12 +84,13 @@ xcapture_inv deser_x deser_xb vdd 0 pair_bench_inv wn=0.42 wp=0.84
 * evaluations, read at the end of the second high phase. Then each slicer
 * in turn is selected and fed its threshold +-10 mV for five periods.
 * The decisions of the fourth and fifth rising edges are timed: the mux
-* output's half-swing crossing against the falling clock crossing after it.
+* output's half-swing crossing against the falling crossing of the latch's
+* own delayed clock (clk_latch) after it.
 .control
 option noinit
 option noopiter
 option method=trap
-save v(xpair.hi) v(xpair.lo) v(xpair.mux) v(clk) v(vdd) i(vbias_meter)
+save v(xpair.hi) v(xpair.lo) v(xpair.mux) v(xpair.clk_latch) v(clk) v(vdd) i(vbias_meter)
 
 op
 let supply = v(vdd)
@@ -166,11 +167,14 @@ alter vcenter_n dc = $&half
 tran 2p 6n
 meas tran t_open_a  when v(clk)=$supply/2 rise=4
 meas tran t_open_b  when v(clk)=$supply/2 rise=5
-meas tran t_close_a when v(clk)=$supply/2 fall=4
-meas tran t_close_b when v(clk)=$supply/2 fall=5
+meas tran t_close_a when v(xpair.clk_latch)=$supply/2 fall=4
+meas tran t_close_b when v(xpair.clk_latch)=$supply/2 fall=5
 meas tran t_mux_a   when v(xpair.mux)=$supply/2 cross=last from=$&t_open_a to=$&t_close_a
 meas tran t_mux_b   when v(xpair.mux)=$supply/2 cross=last from=$&t_open_b to=$&t_close_b
 meas tran level_a   find v(xpair.mux) at=$&t_close_a
+meas tran t_clock_fall when v(clk)=$supply/2 fall=4
+let latch_delay_ps = 1e12 * (t_close_a - t_clock_fall)
+echo latch_delay_ps = $&latch_delay_ps
 let slack_a = 1e12 * (t_close_a - t_mux_a)
 let slack_b = 1e12 * (t_close_b - t_mux_b)
 if level_a gt $supply / 2
@@ -192,8 +196,8 @@ alter vcenter_n dc = $&half
 tran 2p 6n
 meas tran t_open_a  when v(clk)=$supply/2 rise=4
 meas tran t_open_b  when v(clk)=$supply/2 rise=5
-meas tran t_close_a when v(clk)=$supply/2 fall=4
-meas tran t_close_b when v(clk)=$supply/2 fall=5
+meas tran t_close_a when v(xpair.clk_latch)=$supply/2 fall=4
+meas tran t_close_b when v(xpair.clk_latch)=$supply/2 fall=5
 meas tran t_mux_a   when v(xpair.mux)=$supply/2 cross=last from=$&t_open_a to=$&t_close_a
 meas tran t_mux_b   when v(xpair.mux)=$supply/2 cross=last from=$&t_open_b to=$&t_close_b
 meas tran level_a   find v(xpair.mux) at=$&t_close_a

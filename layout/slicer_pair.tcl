@@ -185,10 +185,10 @@ set devices {
     latch_n_p   {n 2    0.15 1}  {out_p out_n di_p}
     latch_p_n   {p 1.5  0.15 1}  {out_n out_p vdd}
     latch_p_p   {p 1.5  0.15 1}  {out_p out_n vdd}
-    pre_di_n    {p 1.5  0.15 1}  {di_n  clk   vdd}
-    pre_di_p    {p 1.5  0.15 1}  {di_p  clk   vdd}
-    pre_out_n   {p 1    0.15 1}  {out_n clk   vdd}
-    pre_out_p   {p 1    0.15 1}  {out_p clk   vdd}
+    pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
+    pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
+    pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
+    pre_out_p   {p 2    0.15 1}  {out_p clk   vdd}
     load_p      {res 12 1}       {top   trim_p}
     load_n      {res 12 1}       {top   trim_n}
     hold_p      {cap 10}         {trim_p top}
@@ -299,15 +299,20 @@ set center_devices {
     mux_hi_p    {p 2    0.15 1}  {hi    pickb mux}
     mux_lo_n    {n 1.5  0.15 1}  {lo    pickb mux}
     mux_lo_p    {p 2    0.15 1}  {lo    pickt mux}
-    inv_clk_p   {p 1.68 0.15 1}  {clkb  clk   vdd}
-    inv_clk_n   {n 0.84 0.15 1}  {clkb  clk   vss}
+    dly_a_p     {p 0.84 0.15 1}  {clk_dly_b clk vdd}
+    dly_a_n     {n 0.42 0.15 1}  {clk_dly_b clk vss}
+    dly_b_p     {p 1.68 0.15 1}  {clk_latch clk_dly_b vdd}
+    dly_b_n     {n 0.84 0.15 1}  {clk_latch clk_dly_b vss}
+    dly_cap     {n 1.2  0.5  1}  {vss   clk_dly_b vss}
+    inv_clk_p   {p 1.68 0.15 1}  {clkb_latch clk_latch vdd}
+    inv_clk_n   {n 0.84 0.15 1}  {clkb_latch clk_latch vss}
     latch_p1    {p 4    0.15 1}  {latch_p mux  vdd}
-    latch_p2    {p 4    0.15 1}  {hold_b  clkb latch_p}
-    latch_n2    {n 2    0.15 1}  {hold_b  clk  latch_n}
+    latch_p2    {p 4    0.15 1}  {hold_b  clkb_latch latch_p}
+    latch_n2    {n 2    0.15 1}  {hold_b  clk_latch  latch_n}
     latch_n1    {n 2    0.15 1}  {latch_n mux  vss}
     keep_p1     {p 0.42 0.15 1}  {keep_p  dec  vdd}
-    keep_p2     {p 0.42 0.15 1}  {hold_b  clk  keep_p}
-    keep_n2     {n 0.42 0.15 1}  {hold_b  clkb keep_n}
+    keep_p2     {p 0.42 0.15 1}  {hold_b  clk_latch  keep_p}
+    keep_n2     {n 0.42 0.15 1}  {hold_b  clkb_latch keep_n}
     keep_n1     {n 0.42 0.15 1}  {keep_n  dec  vss}
     drv_p       {p 6    0.15 1}  {dec   hold_b vdd}
     drv_n       {n 3    0.15 1}  {dec   hold_b vss}
@@ -321,6 +326,10 @@ set side_names(m) {c0 code_m0 c1 code_m1 c2 code_m2 c3 code_m3 c4 code_m4 c5 cod
 # ---------------------------------------------------------------- floorplan
 # Rows from the bottom. Slicer rows are listed from the centre line outwards
 # and drawn twice, the -h1 copy mirrored about x = 0.
+# The two output precharge devices stand side by side, so their clock drops
+# are alike. With pre_out_p at the far end of the latch row, the clock
+# coupled 0.6 fF into out_n against 0.3 fF into out_p, and both thresholds
+# lay 11 to 13 mV high at tt.
 set rows {
     units_a {unit_dummy_a src5_a src4_a src5_b unit_dummy_b}
             {center_dummy_a ref_a ref_b center_dummy_b}
@@ -333,7 +342,7 @@ set rows {
             {center_dummy_g rep_src_c rep_src_d center_dummy_h}
     input_n {1.6 in_dummy_c in_n_a neut_n pre_di_p trim_n in_n_b in_dummy_d tail_a}
             {}
-    latch   {1.3 buf_p_n ^buf_n_n latch_n_n ^latch_n_p pre_out_n latch_p_n ^latch_p_p ^pre_out_p
+    latch   {1.3 buf_p_n ^buf_n_n latch_n_n ^latch_n_p pre_out_n ^pre_out_p latch_p_n ^latch_p_p
              buf_p_p ^buf_n_p}
             {}
     input_p {1.7 ^in_dummy_a ^in_p_a ^neut_p ^pre_di_n ^trim_p ^in_p_b ^in_dummy_b ^tail_b}
@@ -341,11 +350,11 @@ set rows {
     nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
             {amp_in_r amp_tail amp_in_c inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n
-             mux_hi_n mux_lo_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+             mux_hi_n mux_lo_n dly_a_n dly_cap dly_b_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
     pmos    {1.0 inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p
              inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
             {2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p
-             mux_hi_p mux_lo_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+             mux_hi_p mux_lo_p dly_a_p 2.7 dly_b_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     resistors {load_p load_n}
             {rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b}
     capacitors {hold_p hold_n}
@@ -363,7 +372,7 @@ proc cell_of {spec} {
     set kind [lindex $spec 0]
     switch $kind {
         res { set name "res_l[string map {. p} [lindex $spec 1]]" }
-        cap { set name "cap_[lindex $spec 1]" }
+        cap { set name "cap_[string map {. p} [lindex $spec 1]]" }
         default {
             lassign $spec kind w l nf
             set name "${kind}_w[string map {. p} $w]_l[string map {. p} $l]_f$nf"
@@ -568,14 +577,14 @@ proc draw_cap {cell t b row} {
     place $cell
     set yl [expr {$py1 - 1.6}]
 
-    # bottom plate: m3 tongue down
-    set xb [expr {$px1 + 0.5}]
+    # bottom plate: m3 tongue down, a track left of the top plate's on a small cap
+    set xt [expr {($cx1 + $cx2) / 2.0}]
+    set xb [expr {min($px1 + 0.5, $xt - 0.8)}]
     paint_if vwire m3 [tx $xb] [ty [expr {$py1 + 0.3}]] [ty $yl] 0.42
     paint_if via2 [tx $xb] [ty $yl]
     exit_to $b $row [tx $xb] [ty $yl] down
 
     # top plate: m4 tongue down
-    set xt [expr {($cx1 + $cx2) / 2.0}]
     paint_if vwire m4 [tx $xt] [ty [expr {$cy1 + 0.3}]] [ty $yl] 0.42
     paint_if via3 [tx $xt] [ty $yl]
     paint_if via2 [tx $xt] [ty $yl]
@@ -623,18 +632,38 @@ foreach {row half center} $rows {
 }
 set center_half [expr {$center_half + $center_gap}]
 
+# A short device is centred in the height of its row's tallest, so the drop
+# from its top to the channel above is as long as the drop from its flipped
+# twin's bottom to the channel below. Bottom-aligned, out_n carried 1.1 fF
+# more than out_p and the slicers' thresholds lay 16 to 18 mV high.
+proc ring_height {name} {
+    global spec geometry
+    set s $spec([string trimleft $name ^])
+    if {[lsearch {res cap} [lindex $s 0]] >= 0} { return "" }
+    lassign [lindex $geometry([cell_of $s]) 1] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
 proc draw_rows {row_y} {
     global rows center_half X0 S Y0 nets
     set r 0
     foreach {row half center} $rows {
         set yr [lindex $row_y $r]
+        set tallest 0
+        foreach name $half {
+            if {[string is double $name]} { continue }
+            set h [ring_height $name]
+            if {$h ne "" && $h > $tallest} { set tallest $h }
+        }
 
         # slicer halves, from the centre line outwards
         set cursor [expr {-$center_half}]
         foreach name $half {
             if {[string is double $name]} { set cursor [expr {$cursor - $name}]; continue }
             lassign [extent $name] x1 x2 yref
-            set Y0 [expr {$yr - $yref}]
+            set h [ring_height $name]
+            set lift [expr {$h eq "" ? 0 : ($tallest - $h) / 2.0}]
+            set Y0 [expr {$yr - $yref + $lift}]
             foreach side {p m} sign {1 -1} {
                 set X0 [expr {$sign * ($cursor - $x2)}]
                 set S $sign
@@ -688,9 +717,9 @@ foreach e $exits {
 # Switching nets keep two tracks or 2.4 um of spine away from the input and
 # the StrongARM's own nodes, so neither side of the slicer takes a kick of
 # its own.
-set aggressors {clk clkb set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel tail
+set aggressors {clk clkb clk_latch clkb_latch set reset set_b reset_b hi lo hib lob mux pick pickb pickt dec sel tail
                 force_en force_enb hold_b}
-set victims {inp inn out_n out_p di_n di_p trim_p trim_n top}
+set victims {inp inn out_n out_p di_n di_p trim_p trim_n top clk_dly_b}
 proc net_class {net} {
     global aggressors victims
     set base [lindex [split $net /] 0]
@@ -934,7 +963,8 @@ foreach key [array names span] {
 # track lengths, for the log
 foreach key [lsort [array names span]] {
     lassign $span($key) a b
-    puts [format "track %-24s %7.1f um at x %7.1f" $key [expr {$b - $a}] $a]
+    lassign [split $key ,] c net
+    puts [format "track %-24s %7.1f um at x %7.1f, y %6.2f" $key [expr {$b - $a}] $a [track_y $c $net]]
 }
 foreach net [lsort [array names spine]] { puts [format "spine %-20s at x %7.1f" $net $spine($net)] }
 for {set c 0} {$c <= $nrows} {incr c} { puts "channel $c: $track_count($c) tracks" }

@@ -46,10 +46,10 @@ xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=
 * A half-finished reset leaves the last decision on the integrating nodes.
 * With 0.84 um and 0.42 um devices here the threshold moved by 50 mV towards
 * the previous decision.
-xpre_di_n  di_n  clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ complete reset at ss_hot
-xpre_di_p  di_p  clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58         $ complete reset at ss_hot
-xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ resets the output node within 150 ps
-xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ resets the output node within 150 ps
+xpre_di_n  di_n  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
+xpre_di_p  di_p  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
+xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ resets the drawn output node within 150 ps
+xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ resets the drawn output node within 150 ps
 
 * trim loads
 * The hold capacitors return to top, so the gates follow it above the
@@ -172,7 +172,7 @@ xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * other pair's next decision, so the mux output stays valid past that edge,
 * and dec still settles well before the deserialiser's capture closes.
 xdly_a clk       clk_dly_b  vdd vss slicer_pair_inv wn=0.42 wp=0.84                                            $ minimum, slow into xdly_cap
-xdly_cap clk_dly_b vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6                                                 $ 5 fF, sets most of the delay
+xdly_cap vss clk_dly_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98       $ gate as capacitor, about 5 fF above threshold, drawn beside xdly_a
 xdly_b clk_dly_b clk_latch  vdd vss slicer_pair_inv wn=0.84 wp=1.68                                            $ sharp edges into the latch stack and keeper
 xinv_clk clk_latch clkb_latch vdd vss slicer_pair_inv wn=0.84 wp=1.68                                          $ local clkb for the latch only
 
