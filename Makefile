@@ -49,9 +49,11 @@ test-channel: build/bin/channel_check
 	build/bin/channel_check build/channel/channel_ac.dat build/channel/channel_pulse.dat
 
 # everything CI runs: unit tests, lint and synthesis read of the logic, the
-# channel, then the whole sign-off
-check: test lint yosys-read test-channel model-tools logic-tools
-	signoff run $(CONFIG)
+# channel, the drawn pair, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: test lint yosys-read test-channel model-tools logic-tools layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 signoff: tools
 	signoff run $(CONFIG)

@@ -1172,5 +1172,30 @@ row decision_setup are numbered.
        35.3 ps, and the thresholds at tt lie at +20.0 and +18.1 mV (signoff run -j 2 signoff/slicer_pair.toml)
      - The faster clock edges leave the same incomplete precharge. The schematic slack rose to 283.8, 194.1 and
        340.1 ps at tt, ss_hot and ff_cold.
-     - Open. A tighter hand-wired core, or wider precharge devices in the schematic, is needed. The row stands
-       in the pending list.
+     - The four precharge devices of each slicer were made twice as wide in the schematic (di_n and di_p 3 um,
+       out_n and out_p 2 um) and in the layout. See attempt 5.
+   * - Row decision_setup not measured at tt (attempt 5), after the decision latch moved to its own delayed clock
+       clk_latch: the bench still timed the mux against clk falling, and at tt the +h1 slicer's mux crossed after
+       it
+     - The bench read the wrong closing edge. Timed against clk_latch falling, the slack is 367.9 ps at tt.
+     - The bench reads clk_latch inside the pair, and prints latch_delay_ps, the time from clk falling to
+       clk_latch falling.
+   * - Row decision_setup not measured at ss_hot (attempt 6): clk_latch never fell through half the supply a
+       fourth time in 6 ns
+     - The 5 fF MIM capacitor of the latch's delay chain stood in the capacitor row at the top of the block, and
+       the route to it added 21.9 fF of wiring to clk_dly_b (3.2 fF of it to mux), over four times the schematic's
+       load. The minimum inverter that drives it could no longer swing clk_latch within a clock phase at ss_hot.
+     - The MIM moved into the PMOS row beside the inverters collided with two metal 4 spines (LVS short, DRC
+       met4.2), so the capacitor became an NMOS gate of 1.2/0.5 um in the NMOS row between the two inverters, and
+       clk_dly_b is kept two tracks from switching nets. clk_dly_b carries 12.1 fF of wiring (2.7 fF to mux).
+       Slack 254.8, 152.8 and 334.1 ps at tt, ss_hot and ff_cold; clk_latch falls 290.0, 365.8 and 243.8 ps after
+       clk (122.0, 156.8 and 96.2 ps on the schematic).
+   * - Both slicers' thresholds lay 16 to 18 mV high at tt against about 1 mV on the schematic (codes 32 and 31,
+       +17.8 and +16.0 mV)
+     - Devices in a row stood on its lower edge, so the drops from short devices to the channel above were longer
+       than those of their flipped twins to the channel below. out_n carried 9.9 fF against 8.8 fF on out_p.
+     - Each device is centred in the height of its row's tallest device, which balanced out_n and out_p at 9.35
+       and 9.33 fF (thresholds +13.0 and +11.2 mV). With the output precharge devices side by side in the latch
+       row, the clock couples 0.49 and 0.27 fF into out_n and out_p (0.62 and 0.26 before), and the thresholds
+       lie at +7.7 and +5.9 mV at tt, +5.9 and +4.9 at ss_hot and +8.1 and +5.6 at ff_cold, against +-1.0,
+       +-0.7 and +-1.2 mV on the schematic. The rest is trimmed by each slicer's DAC.

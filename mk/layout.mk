@@ -1,6 +1,7 @@
 # ============================================================================
 # layout.mk  drawn slicer pair and its plot
 # ============================================================================
+PDK_ROOT  ?= /opt/pdk
 MAGIC     ?= magic
 MAGIC_RC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
