@@ -766,7 +766,120 @@ departure from 500 ps of the high time of any slicer clock. In the worst samples
 (or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.69 ps is
 sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
-11. Crossed corners
+11. Layout
+----------
+
+11.1 Floorplan
+~~~~~~~~~~~~~~
+
+The slicer pair (spice/slicer_pair.sp) is the one drawn block. Its layout is written by one Magic batch script,
+layout/slicer_pair.tcl, which ``make layout`` runs into build/layout/slicer_pair.gds. Every device comes from the
+PDK's own Magic generators (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po_0p35 and cap_mim_m3_1), each with
+its own guard ring, and is placed at coordinates that the script's row lists fix. The devices stand in eleven rows,
+each device centred in the height of its row's tallest. Between two rows lies a channel of metal 3 tracks, each
+terminal drops to its net's track on metal 2, and nets that use more than one channel are joined by metal 4
+spines. Every PMOS group shares one n-well, and every ring is tied to vss or vdd. All ports are labelled on their
+metal 3 tracks in the top cell.
+
+The +h1 slicer fills the left half and the -h1 slicer is its mirror image about the vertical centre line. The
+centre column holds the DAC reference mirror, the trim reference servo (replica, dividers, amplifier and pass
+device), the select pass gates, the mux, the decision latch with its clock delay chain, and the output driver. The
+rows are listed below from the bottom.
+
+===========  ==================================================================  ===========================================
+Row          Each slicer                                                         Centre column
+===========  ==================================================================  ===========================================
+units_a-c    Binary DAC sources as unit fingers (w 0.42 um, l 2 um), a dummy      Reference mirror (44 units) and replica
+             unit at each end of every row                                        source (52 units), dummy units at the ends
+steering     Twelve steering switches                                             Replica source, dummy units
+input_n      inn side of the StrongARM: in_n in two halves with dummies, trim_n,  None
+             neut_n, pre_di_p, half of the tail
+latch        Latch pairs, the output precharge devices side by side, the four     None
+             output buffers
+input_p      inp side, mirrored about the latch row                               None
+nmos, pmos   Output latch, keepers and code inverters                             Servo amplifier and pass device, select,
+                                                                                  mux, latch clock delay chain and its gate
+                                                                                  capacitor, decision latch and driver
+resistors    Trim loads (12 um)                                                   Sense and replica dividers, replica loads
+capacitors   Hold capacitors (10 x 10 um)                                         DAC decoupling, Miller and top-to-vdd
+                                                                                  capacitors
+===========  ==================================================================  ===========================================
+
+The figure below is rendered by ``make plots-layout`` (scripts/plot_layout.py) from the GDS of ``make layout``.
+
+.. image:: img/slicer_pair_layout.png
+   :width: 100%
+
+11.2 Matching and symmetry
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two slicers are exact mirror images, so their clock and input routes are equal in length. The clock spine lies
+on the centre line and the two input spines 2.4 um either side of it. Each slicer's clock tracks end at a spine of
+their own beside the centre column. Switching nets (clocks, the tail, set and reset, outputs, select and mux) keep
+two empty tracks, or 2.4 um of spine, from the inputs, from the StrongARM's own nodes and from the latch clock's
+delayed node.
+
+Within each slicer the StrongARM core is mirror-symmetric about the latch row. The devices of the inp side drain
+into the channel above the latch row and those of the inn side into the channel below it, so out_n, di_n and one
+tail track stay in the upper channel and out_p, di_p and the other in the lower one. Centring each device in its
+row makes the drops of a device and of its flipped twin equally long, so out_n and out_p carry 9.4 and 9.3 fF of
+wiring and di_n and di_p 10.9 fF each. The input pairs are split into two halves, grouped with the trim and
+neutralisation devices of their side and a dummy at each end of the group. The pair is mirrored about the latch
+row rather than laid out as a common centroid, so a vertical gradient shows as offset and is trimmed by the DAC.
+
+Each binary DAC bit is a group of unit fingers: bit 5 in four groups of eight, bit 4 in two, spread over the three
+unit rows so that the large bits sit on both sides of the smaller ones. The trim loads and the hold capacitors of
+each slicer stand side by side in the same rows.
+
+Not drawn or not checked are density fill, antenna rules, wiring resistance (the extraction is capacitance only)
+and a common-centroid arrangement across rows. No other block is drawn.
+
+11.3 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run -j 2 signoff/slicer_pair.toml`` on commit ac08980 (SIGNOFF PASS), on the
+GDS of ``make layout``.
+
+==========================================  ===============================  ==========
+Check or figure                             Value                            Check
+==========================================  ===============================  ==========
+DRC, KLayout deck and Magic full rules      0 errors                         drc
+LVS, Magic and Netgen                       match, 180 devices, 22 ports     lvs
+slicer_pair.area_um2                        49207 um2 (226.5 x 217.2 um)     lvs
+slicer_pair.wiring_fF                       2001.2 fF                        pex
+decision_setup (tt, ss_hot, ff_cold)        254.8, 152.8, 334.1 ps           spec
+Layout fault steer_to_wrong_trim            caught                           lvs
+==========================================  ===============================  ==========
+
+Bench pair (benches/pair.sp) runs the extracted pair alone with a poly-resistor DAC bias of 20 uA, the CTLE's 400
+ohm source and input spine, a clock from two inverters (the last sized as the clock buffer's output stage), and dec
+loaded with its route, the other pair's select and a deserialiser's capture latch. It bisects each slicer's
+threshold at codes 32 and 31 to 0.2 mV, then times the mux output against clk_latch falling, which closes the
+decision latch, with the input 10 mV either side of that threshold.
+
+11.4 Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimated wire loads of the schematic were taken out when the block was drawn, and the precharge devices were
+doubled (di nodes 3 um, output nodes 2 um) to reset the drawn nodes within the low phase. The table below sets
+bench pair on the schematic (``signoff sim signoff/slicer_pair.toml pair --schematic``) against the extracted
+netlist (the sign-off run above), at commit ac08980.
+
+==========================================  ==================  ==================  ==================
+Figure, schematic / extracted               tt                  ss_hot              ff_cold
+==========================================  ==================  ==================  ==================
+Setup slack (ps)                            401.7 / 254.8       352.7 / 152.8       432.7 / 334.1
+clk falling to clk_latch falling (ps)       122.0 / 290.0       156.8 / 365.8       96.2 / 243.8
+Threshold at code 32, +h1 slicer (mV)       +0.95 / +7.69       +0.66 / +5.93       +1.25 / +8.13
+Threshold at code 31, -h1 slicer (mV)       -0.95 / +5.93       -0.66 / +4.91       -1.25 / +5.64
+==========================================  ==================  ==================  ==================
+
+The drawn latch clock is slower because its delayed node carries 12.1 fF of wiring besides the gate capacitor, and
+the drawn slicers decide later for the same reason, so the slack falls by 100 to 200 ps and stays above the 100 ps
+of row decision_setup. Both thresholds lie 5 to 7 mV higher on the drawn pair, mostly from the clock coupling 0.49
+fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the cost of that much of its range.
+
+12. Crossed corners
 -------------------
 
 The locked corners put slow process with the low supply, heat and high R and C together, and fast process with the
@@ -815,10 +928,10 @@ slicers loading it are open, and stand in the pending list. The passive crossing
 with ``make crossed``. Apart from the two rows of the CI sign-off run of commit a19723d, these runs were made before
 the slicer pairs' decision latch moved to a delayed clock, which changes the load on each slicer clock slightly.
 
-12. Verification
+13. Verification
 ----------------
 
-12.1 Benches
+13.1 Benches
 ~~~~~~~~~~~~
 
 The sign-off configuration (signoff/meander_eye.toml) runs the following benches.
@@ -904,7 +1017,7 @@ The make targets lint (Verilator --lint-only -Wall, clean), yosys-read (read_sla
 rx_logic), test-pi-rtl (the RTL's interpolator controls against model/pi_code.hpp over all 64 codes and every
 one-code step) and reset-test (Icarus, reset with the clock running and stopped) run in CI through ``make check``.
 
-12.2 Planted faults
+13.2 Planted faults
 ~~~~~~~~~~~~~~~~~~~
 
 Each planted fault is a patch applied by signoff to a copy of the project. The following table gives the four
@@ -916,7 +1029,7 @@ Fault                Patch                                                      
 ctle_cs_to_ground    The degeneration capacitor from one source to ground               ctle_boost           Built
 term_p_to_ground     The positive input's termination to vss instead of vcm            lock_plus_200ppm     Built
 cdr_vote_sign        The vote sum taken as late minus early                            logic_bench          Built
-fault_layout         A layout fault of the drawn slicer pair                           (its configuration)  Not built
+steer_to_wrong_trim  Bit 3's trim_n steering switch drawn to the trim_p track          lvs (slicer_pair)    Built
 ===================  ================================================================  ===================  =========
 
 With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisition still passes because the votes
@@ -926,9 +1039,11 @@ not lock at either sign of ppm at any of the three corners (fault cause 3, lock_
 sign-off run on a clean clone of commit a19723d). The DAC-table run places its windows on the slicers' input, taking
 off the idle front end's output found by an operating point, and reads the input just ahead of the deciding clock
 edges in both passes, so that it gives a table even with the front end this far off balance and kicking the slicers'
-input by about 20 mV at each clock (ss_hot). The layout fault is not planted, because no layout exists.
+input by about 20 mV at each clock (ss_hot). The layout fault steer_to_wrong_trim is a slip in the layout script, whose
+GDS the fault's build draws again. LVS of the patched pair fails, because bit 3 then pulls trim_p in both positions
+of its code and trim_n loses a steering switch (signoff run signoff/slicer_pair.toml on commit ac08980).
 
-12.3 Unit tests
+13.3 Unit tests
 ~~~~~~~~~~~~~~~
 
 ``make test`` runs the unit tests (tests/test_*.cpp) of the waveform reader, the interpolator code map, its stimulus
@@ -938,7 +1053,7 @@ scan rule, the model's file reading, the transmitter and the channel generator a
 and reset-test. ``make test-channel`` holds SDD21 at 1 GHz within 0.3 dB of 14 dB and compares the channel's pulse
 response with an inverse FFT of its S21.
 
-12.4 Not covered
+13.4 Not covered
 ~~~~~~~~~~~~~~~~
 
 - The block runs of benches model and lane have no mismatch, and the noise run leaves out the channel. The edge
@@ -952,7 +1067,7 @@ response with an inverse FFT of its S21.
 - The servo's transient response to a common-mode or supply step was run once at tt in the circuit of bench dac and
   is not part of a bench.
 
-13. Limits and open items
+14. Limits and open items
 -------------------------
 
 The open items stand in signoff/pending, and are summarised below.
@@ -974,8 +1089,6 @@ The open items stand in signoff/pending, and are summarised below.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.
-- The slicer pair is not laid out in this release, so its own configuration (DRC, LVS, extraction) and the layout
-  fault are not part of the sign-off.
 - The odd edge retiming fails at ss_hot at the far end of the scan (section 4.3), and the DR5 deck with the real
   slicer pairs is not built.
 - At ss, 1.71 V, 105 C with low R and C one sample of three lost clk180 in bench clocks, and the others gave half-period
