@@ -78,9 +78,16 @@ an 80-bit preamble, and ngspice's devices are silent in transient.
 
 ## Use
 
-Everything CI runs (unit tests, lint and synthesis read of the logic, the channel check, then the whole sign-off):
+Everything CI runs (unit tests, lint and synthesis read of the logic, the channel check, the drawn slicer pair, then
+the whole sign-off of each configuration in signoff/):
 
     make check
+
+The slicer pair's layout, drawn into build/layout/slicer_pair.gds, and its own sign-off (DRC, LVS, extraction, the
+setup bench on the extracted pair and the layout fault):
+
+    make layout
+    signoff run signoff/slicer_pair.toml
 
 The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit a19723d ended SIGNOFF OPEN
 after 78 minutes of wall time on 8 cores (43 in the benches, 29 in the planted faults) and took 19512 CPU-s, 325.2
@@ -108,18 +115,20 @@ is part of CI):
     make crossed
     make eq-study
 
-The plots in doc/img (the channel's loss, the model's training trace and bathtub):
+The plots in doc/img (the channel's loss, the model's training trace and bathtub, the layout):
 
     make plots
 
 ## Tools
 
 The project needs ngspice 45, g++ with C++17, GNU make, rsync, patch, Verilator 5.046, Icarus Verilog 13, Yosys with
-read_slang built in, and the SKY130 kit under $PDK_ROOT. The plots need python3 with numpy and matplotlib, which
-the plot targets install into a virtual environment under build/.
+read_slang built in, Magic, Netgen and KLayout, and the SKY130 kit under $PDK_ROOT. The plots need python3 with numpy
+and matplotlib, which the plot targets install into a virtual environment under build/, and the layout plot needs
+KLayout's Python module ($PYTHON_EXE, or a virtual environment of its own).
 
 Sign-off is judged by `signoff`, a tool the project needs and does not contain. `signoff run
-signoff/meander_eye.toml` runs every bench at the corners of the specification and holds each figure to its limit.
+signoff/meander_eye.toml` runs every bench at the corners of the specification and holds each figure to its limit,
+and `signoff run signoff/slicer_pair.toml` checks the drawn slicer pair.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -128,6 +137,7 @@ on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit a block, and rx_lane.sp, which joins them |
+| layout/ | The Magic script that draws the slicer pair |
 | rtl/ | The training logic rx_logic, one SystemVerilog module a file |
 | benches/ | Sign-off decks, the lane and model bench script and its decks, the logic bench, design decks, the crossed-corner and equalisation runs, bench-side sources and channel |
 | model/ | Di-bit extraction, code calculation, the interpolator code map, and the bit-by-bit model around the Verilated logic (model/sim) |
