@@ -241,10 +241,10 @@ set devices {
     inv_set_n   {n 1.5  0.15 1}  {set_b set   vss}
     inv_reset_p {p 1.68 0.15 1}  {reset_b reset vdd}
     inv_reset_n {n 1.5  0.15 1}  {reset_b reset vss}
-    up_q        {p 3    0.15 1}  {q     set_b vdd}
-    up_qb       {p 3    0.15 1}  {qb    reset_b vdd}
-    down_q      {n 2    0.15 1}  {q     reset vss}
-    down_qb     {n 2    0.15 1}  {qb    set   vss}
+    up_q        {p 6    0.15 1}  {q     set_b vdd}
+    up_qb       {p 6    0.15 1}  {qb    reset_b vdd}
+    down_q      {n 4    0.15 1}  {q     reset vss}
+    down_qb     {n 4    0.15 1}  {qb    set   vss}
     keep_q_p    {p 0.42 0.15 1}  {q     qb    vdd}
     keep_q_n    {n 0.42 0.15 1}  {q     qb    vss}
     keep_qb_p   {p 0.42 0.15 1}  {qb    q     vdd}
@@ -291,25 +291,25 @@ set center_devices {
     pass_sel_p  {p 3    0.15 1}  {sel       force_en  pick}
     pass_val_n  {n 0.42 0.15 1}  {force_val force_en  pick}
     pass_val_p  {p 0.42 0.15 1}  {force_val force_enb pick}
-    inv_pick_p  {p 2    0.15 1}  {pickb pick  vdd}
-    inv_pick_n  {n 1    0.15 1}  {pickb pick  vss}
-    inv_pick2_p {p 3    0.15 1}  {pickt pickb vdd}
-    inv_pick2_n {n 1.5  0.15 1}  {pickt pickb vss}
-    mux_hi_n    {n 1.5  0.15 1}  {hi    pickt mux}
-    mux_hi_p    {p 2    0.15 1}  {hi    pickb mux}
-    mux_lo_n    {n 1.5  0.15 1}  {lo    pickb mux}
-    mux_lo_p    {p 2    0.15 1}  {lo    pickt mux}
+    inv_pick_p  {p 3    0.15 1}  {pickb pick  vdd}
+    inv_pick_n  {n 1.5  0.15 1}  {pickb pick  vss}
+    inv_pick2_p {p 6    0.15 1}  {pickt pickb vdd}
+    inv_pick2_n {n 3    0.15 1}  {pickt pickb vss}
+    mux_hi_n    {n 3    0.15 1}  {hi    pickt mux}
+    mux_hi_p    {p 4    0.15 1}  {hi    pickb mux}
+    mux_lo_n    {n 3    0.15 1}  {lo    pickb mux}
+    mux_lo_p    {p 4    0.15 1}  {lo    pickt mux}
     dly_a_p     {p 0.84 0.15 1}  {clk_dly_b clk vdd}
     dly_a_n     {n 0.42 0.15 1}  {clk_dly_b clk vss}
     dly_b_p     {p 1.68 0.15 1}  {clk_latch clk_dly_b vdd}
     dly_b_n     {n 0.84 0.15 1}  {clk_latch clk_dly_b vss}
     dly_cap     {n 1.2  0.5  1}  {vss   clk_dly_b vss}
-    inv_clk_p   {p 1.68 0.15 1}  {clkb_latch clk_latch vdd}
-    inv_clk_n   {n 0.84 0.15 1}  {clkb_latch clk_latch vss}
-    latch_p1    {p 4    0.15 1}  {latch_p mux  vdd}
-    latch_p2    {p 4    0.15 1}  {hold_b  clkb_latch latch_p}
-    latch_n2    {n 2    0.15 1}  {hold_b  clk_latch  latch_n}
-    latch_n1    {n 2    0.15 1}  {latch_n mux  vss}
+    inv_clk_p   {p 3.36 0.15 1}  {clkb_latch clk_latch vdd}
+    inv_clk_n   {n 1.68 0.15 1}  {clkb_latch clk_latch vss}
+    latch_p1    {p 8    0.15 1}  {latch_p mux  vdd}
+    latch_p2    {p 8    0.15 1}  {hold_b  clkb_latch latch_p}
+    latch_n2    {n 4    0.15 1}  {hold_b  clk_latch  latch_n}
+    latch_n1    {n 4    0.15 1}  {latch_n mux  vss}
     keep_p1     {p 0.42 0.15 1}  {keep_p  dec  vdd}
     keep_p2     {p 0.42 0.15 1}  {hold_b  clk_latch  keep_p}
     keep_n2     {n 0.42 0.15 1}  {hold_b  clkb_latch keep_n}
@@ -349,12 +349,12 @@ set rows {
             {}
     nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
              inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
-            {amp_in_r amp_tail amp_in_c inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n
-             mux_hi_n mux_lo_n dly_a_n dly_cap dly_b_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+            {dly_a_n dly_cap dly_b_n amp_in_r amp_tail amp_in_c inv_force_n pass_sel_n pass_val_n inv_pick_n
+             inv_pick2_n mux_hi_n mux_lo_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
     pmos    {1.0 inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p
              inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
-            {2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p
-             mux_hi_p mux_lo_p dly_a_p 2.7 dly_b_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+            {dly_a_p 2.7 dly_b_p 2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p
+             inv_pick2_p mux_hi_p mux_lo_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     resistors {load_p load_n}
             {rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b}
     capacitors {hold_p hold_n}

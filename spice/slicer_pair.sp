@@ -98,10 +98,10 @@ xbuf_n out_n set   vdd vss slicer_pair_inv wn=0.42 wp=3                         
 xbuf_p out_p reset vdd vss slicer_pair_inv wn=0.42 wp=3                                                     $ strong pull-up, small input load
 xinv_set   set   set_b   vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the q pull-up
 xinv_reset reset reset_b vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the qb pull-up
-xup_q    q  set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ q rising into the mux
-xup_qb   qb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58              $ qb rising
-xdown_q  q  reset   vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ q falling, one stage after out_p
-xdown_qb qb set     vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              $ qb falling, one stage after out_n
+xup_q    q  set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ q rising into the mux and 40 fF of drawn route
+xup_qb   qb reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ qb rising, as q
+xdown_q  q  reset   vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ q falling, one stage after out_p
+xdown_qb qb set     vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              $ qb falling, one stage after out_n
 xkeep_q  qb q  vdd vss slicer_pair_inv wn=0.42 wp=0.42                                                      $ weak, holds q while both inputs are low
 xkeep_qb q  qb vdd vss slicer_pair_inv wn=0.42 wp=0.42                                                      $ weak, holds qb while both inputs are low
 .ends slicer_pair_strongarm
@@ -156,14 +156,14 @@ xpass_sel_n sel       force_enb pick vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0
 xpass_sel_p sel       force_en  pick vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ sel path, wide for speed
 xpass_val_n force_val force_en  pick vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static path, minimum
 xpass_val_p force_val force_enb pick vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ static path, minimum
-xinv_pick  pick  pickb vdd vss slicer_pair_inv wn=1 wp=2                                                    $ drives two pass gates
-xinv_pick2 pickb pickt vdd vss slicer_pair_inv wn=1.5 wp=3                                                  $ drives two pass gates
+xinv_pick  pick  pickb vdd vss slicer_pair_inv wn=1.5 wp=3                                                  $ drives two pass gates
+xinv_pick2 pickb pickt vdd vss slicer_pair_inv wn=3 wp=6                                                    $ drives two pass gates
 
 * mux
-xmux_hi_n hi pickt mux vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ passes the +h1 decision
-xmux_hi_p hi pickb mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ passes the +h1 decision
-xmux_lo_n lo pickb mux vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ passes the -h1 decision
-xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               $ passes the -h1 decision
+xmux_hi_n hi pickt mux vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ passes the +h1 decision into 20 fF of drawn mux node
+xmux_hi_p hi pickb mux vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ passes the +h1 decision into 20 fF of drawn mux node
+xmux_lo_n lo pickb mux vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58               $ passes the -h1 decision into 20 fF of drawn mux node
+xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58               $ passes the -h1 decision into 20 fF of drawn mux node
 
 * decision latch clock
 * The latch closes about 200 ps after clk falls at ss_hot (105 ps at ff_cold),
@@ -174,15 +174,15 @@ xmux_lo_p lo pickt mux vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xdly_a clk       clk_dly_b  vdd vss slicer_pair_inv wn=0.42 wp=0.84                                            $ minimum, slow into xdly_cap
 xdly_cap vss clk_dly_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98       $ gate as capacitor, about 5 fF above threshold, drawn beside xdly_a
 xdly_b clk_dly_b clk_latch  vdd vss slicer_pair_inv wn=0.84 wp=1.68                                            $ sharp edges into the latch stack and keeper
-xinv_clk clk_latch clkb_latch vdd vss slicer_pair_inv wn=0.84 wp=1.68                                          $ local clkb for the latch only
+xinv_clk clk_latch clkb_latch vdd vss slicer_pair_inv wn=1.68 wp=3.36                                          $ local clkb for the latch only, within 50 ps of clk_latch
 
 * decision latch, transparent while clk_latch is high
 * The mux output only drives the gates of a clocked inverter, so the slicer
 * latch does not have to charge the storage node through two pass gates.
-xlatch_p1 latch_p mux   vdd    vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ stacked, twice the NMOS
-xlatch_p2 hold_b  clkb_latch latch_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stacked, twice the NMOS
-xlatch_n2 hold_b  clk_latch  latch_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hold_b falls about 100 ps after mux rises (ss_hot)
-xlatch_n1 latch_n mux   vss    vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ hold_b falls about 100 ps after mux rises (ss_hot)
+xlatch_p1 latch_p mux   vdd    vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58     $ stacked, twice the NMOS
+xlatch_p2 hold_b  clkb_latch latch_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stacked, twice the NMOS
+xlatch_n2 hold_b  clk_latch  latch_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ hold_b and its 17 fF of drawn route fall within 150 ps (ss_hot)
+xlatch_n1 latch_n mux   vss    vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ hold_b and its 17 fF of drawn route fall within 150 ps (ss_hot)
 xkeep_p1 keep_p dec  vdd    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak keeper, on while clk_latch is low
 xkeep_p2 hold_b clk_latch  keep_p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while clk_latch is low
 xkeep_n2 hold_b clkb_latch keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper, on while clk_latch is low
