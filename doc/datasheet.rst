@@ -837,17 +837,17 @@ and a common-centroid arrangement across rows. No other block is drawn.
 11.3 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run -j 2 signoff/slicer_pair.toml`` on commit ac08980 (SIGNOFF PASS), on the
-GDS of ``make layout``.
+The figures below come from ``signoff run signoff/slicer_pair.toml`` on commit 00d6edd (SIGNOFF PASS), on the GDS
+of ``make layout``.
 
 ==========================================  ===============================  ==========
 Check or figure                             Value                            Check
 ==========================================  ===============================  ==========
 DRC, KLayout deck and Magic full rules      0 errors                         drc
 LVS, Magic and Netgen                       match, 180 devices, 22 ports     lvs
-slicer_pair.area_um2                        49207 um2 (226.5 x 217.2 um)     lvs
-slicer_pair.wiring_fF                       2001.2 fF                        pex
-decision_setup (tt, ss_hot, ff_cold)        254.8, 152.8, 334.1 ps           spec
+slicer_pair.area_um2                        49365 um2                        lvs
+slicer_pair.wiring_fF                       2034.9 fF                        pex
+decision_setup (tt, ss_hot, ff_cold)        376.2, 307.2, 431.5 ps           spec
 Layout fault steer_to_wrong_trim            caught                           lvs
 ==========================================  ===============================  ==========
 
@@ -863,20 +863,23 @@ decision latch, with the input 10 mV either side of that threshold.
 The estimated wire loads of the schematic were taken out when the block was drawn, and the precharge devices were
 doubled (di nodes 3 um, output nodes 2 um) to reset the drawn nodes within the low phase. The table below sets
 bench pair on the schematic (``signoff sim signoff/slicer_pair.toml pair --schematic``) against the extracted
-netlist (the sign-off run above), at commit ac08980.
+netlist (the sign-off run above), at commit 00d6edd.
 
 ==========================================  ==================  ==================  ==================
 Figure, schematic / extracted               tt                  ss_hot              ff_cold
 ==========================================  ==================  ==================  ==================
-Setup slack (ps)                            401.7 / 254.8       352.7 / 152.8       432.7 / 334.1
-clk falling to clk_latch falling (ps)       122.0 / 290.0       156.8 / 365.8       96.2 / 243.8
-Threshold at code 32, +h1 slicer (mV)       +0.95 / +7.69       +0.66 / +5.93       +1.25 / +8.13
-Threshold at code 31, -h1 slicer (mV)       -0.95 / +5.93       -0.66 / +4.91       -1.25 / +5.64
+Setup slack (ps)                            406.5 / 376.2       358.0 / 307.2       437.4 / 431.5
+clk falling to clk_latch falling (ps)       141.6 / 362.4       181.5 / 469.0       112.1 / 298.9
+Threshold at code 32, +h1 slicer (mV)       +0.95 / +6.67       +0.66 / +4.91       +1.25 / +6.96
+Threshold at code 31, -h1 slicer (mV)       -0.95 / +4.76       -0.66 / +3.74       -1.25 / +4.32
 ==========================================  ==================  ==================  ==================
 
 The drawn latch clock is slower because its delayed node carries 12.1 fF of wiring besides the gate capacitor, and
-the drawn slicers decide later for the same reason, so the slack falls by 100 to 200 ps and stays above the 100 ps
-of row decision_setup. Both thresholds lie 5 to 7 mV higher on the drawn pair, mostly from the clock coupling 0.49
+the drawn slicers decide later, because q drives 40.6 fF of route to the centre mux. The slack falls by 6 to 51 ps
+and stays above the 100 ps of row decision_setup. The row times the mux, and bench pair was also run by hand with
+dec traced: at ss_hot dec follows a 10 mV decision 245 ps after the mux and 46 ps before the next rising clock
+edge (305 ps at tt). The output latch, mux, decision latch and their drivers are sized for these routes (design
+failures, section 19). Both thresholds lie 4 to 6 mV higher on the drawn pair, mostly from the clock coupling 0.49
 fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the cost of that much of its range.
 
 12. Crossed corners

@@ -1199,3 +1199,15 @@ row decision_setup are numbered.
        row, the clock couples 0.49 and 0.27 fF into out_n and out_p (0.62 and 0.26 before), and the thresholds
        lie at +7.7 and +5.9 mV at tt, +5.9 and +4.9 at ss_hot and +8.1 and +5.6 at ff_cold, against +-1.0,
        +-0.7 and +-1.2 mV on the schematic. The rest is trimmed by each slicer's DAC.
+   * - Bench lane at ss_hot stopped in its aperture step, "even pair: late and early decisions mix over 155.3
+       ps" (signoff sim signoff/meander_eye.toml lane --corner ss_hot, extracted pair of commit 0d39089)
+     - The first ramp's decision never reached dec. On the drawn pair at ss_hot a 10 mV decision reached q 650 ps
+       after clk rose, since q drives 40.6 fF of route to the centre mux. The mux then rose slowly, the 2/2 um
+       stack of the decision latch took over 200 ps to pull hold_b and its 30 fF, clkb_latch lagged clk_latch by
+       150 ps, and mux coupled 2.7 fF into the delay chain's node clk_dly_b, so a rising mux closed the latch 75 ps
+       early. Bench pair still met decision_setup (152.8 ps), because the row times the mux and not dec.
+     - The q drivers doubled (up_q and up_qb 6 um, down_q and down_qb 4 um), the mux pass gates doubled (3 and 4
+       um) with their pick inverters (1.5/3 and 3/6 um), the decision latch stack doubled (4 and 8 um) and its
+       clkb inverter doubled, and the delay chain moved to the far end of the centre rows, away from mux (no
+       coupling to mux left above 0.1 fF). On bench pair at ss_hot dec now follows the mux in every cycle, 245
+       ps after it, and 46 ps before the next rising clock edge for a 10 mV input (305 ps at tt).
