@@ -876,8 +876,8 @@ Threshold at code 31, -h1 slicer (mV)       -0.95 / +4.76       -0.66 / +3.74   
 
 The drawn latch clock is slower because its delayed node carries 12.1 fF of wiring besides the gate capacitor, and
 the drawn slicers decide later, because q drives 40.6 fF of route to the centre mux. The slack falls by 6 to 51 ps
-and stays above the 100 ps of row decision_setup. The row times the mux, and bench pair was also run by hand with
-dec traced: at ss_hot dec follows a 10 mV decision 245 ps after the mux and 46 ps before the next rising clock
+and stays above the 100 ps of row decision_setup. The row times the mux. A copy of bench pair that also traces
+dec (not kept) shows that at ss_hot dec follows a 10 mV decision 245 ps after the mux and 46 ps before the next rising clock
 edge (305 ps at tt). The output latch, mux, decision latch and their drivers are sized for these routes (design
 failures, section 19). Both thresholds lie 4 to 6 mV higher on the drawn pair, mostly from the clock coupling 0.49
 fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the cost of that much of its range.

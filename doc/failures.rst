@@ -1157,7 +1157,7 @@ row decision_setup are numbered.
        stands about 60 mV above out_p after a decision with out_p low, because the precharge of out_p through
        di_p takes the whole 500 ps low phase, so the previous decision wins. A deck with the same extracted
        netlist follows a +-30 mV square wave, and follows the +-10 mV wave once the four precharge devices of
-       each slicer are twice as wide (decks run by hand, not kept). The schematic still decides with 5 fF on each
+       each slicer are twice as wide (decks not kept). The schematic still decides with 5 fF on each
        of these nodes and no longer with 10 fF on each output and 7.5 fF on each integrating node.
      - See attempt 4.
    * - Row decision_setup at 22.3 ps at ff_cold and not measured at tt and ss_hot (attempt 4): thresholds at +18.4
