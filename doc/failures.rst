@@ -1091,3 +1091,22 @@ were dropped or changed because they moved a figure. The limits are the bench co
        at other codes.
      - The start stays at 150 ps before the crossing. Only the ramps after the instant were cut, which left the
        figure unchanged to the last digit.
+
+19. Shared block runs of the lane benches
+-----------------------------------------
+
+The block runs of a corner are made once for bench model and bench lane (Lane bench cost, section 3). The following
+table gives the failure met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Attempt
+     - Cause
+     - Fix
+   * - Bench lane at tt after bench model at tt, first key (signoff sim, schematic)
+     - The netlist that signoff writes for a bench names the bench in its first comment line, so the two benches
+       gave different keys and bench lane began its own block runs.
+     - The key hashes cells.spice without its comment lines, which ngspice ignores. Bench lane then copied the
+       block runs of bench model and printed the same figures as a run that made its own.

@@ -49,3 +49,30 @@ A sample of bench clocks spends 15 to 24 CPU-s reading and expanding its netlist
 about 3 CPU-s on its operating point and 40 to 50 CPU-s on the 12 ns transient, whose step is set by the clock
 edges (114 of its 1060 steps reach 20 ps). The duty-cycle loops need the first 6 ns to settle, and every period
 from there to the end of the run is read, so no part of the run can be left out.
+
+Where benches pi and clocks spend their time
+--------------------------------------------
+
+Each deck that signoff sim wrote on commit c6e604b was run again by ngspice with rusage (tt, sample 1 for bench
+clocks, schematic, one thread). The following table splits the CPU seconds of the two runs.
+
+===========  =========  ==========  =========  ===========  ===========================  ================
+Bench        Netlist    Operating   Transient  Of which     Time points (accepted,       CPU under
+             (s)        point (s)   (s)        load (s)     rejected)                    /usr/bin/time (s)
+===========  =========  ==========  =========  ===========  ===========================  ================
+pi           7.7        1.6         737.4      581.8        26989, 22 over 312.2 ns      744.1
+clocks       18.1       4.5         51.1       40.4         1069, 227 over 12 ns         68.3
+===========  =========  ==========  =========  ===========  ===========================  ================
+
+In both benches the transient takes most of the time, and four fifths of that is device evaluation, so the cost
+follows the number of time points. These are set by the bench clocks' edges and the 20 ps limit, and a larger limit moved
+the figures (table above). The netlist time of bench clocks is the expansion of the PDK's mismatch models in
+the header that signoff supplies. No change that leaves the time points alone was found beyond the saved vectors,
+which are already cut, so no cut was kept for either bench and none was tried.
+
+In bench pi, the two marker sources step by 1 ps at 264 instants, and each step is a pair of breakpoints. Where a
+marker step lies 400 ps or more from every control edge (16 steps), the tt record holds about 12 more time points in
+the next 400 ps than at the same phase of the bench clock without a marker step. Over all 264 steps that would be
+some 3000 of the 26989 points. Taking the markers out (pi_meas would then find the windows from the schedule) moves
+every time point after the first marker step, and every change of the time points tried in these benches has moved
+their figures, so it was not tried.
