@@ -1211,3 +1211,22 @@ row decision_setup are numbered.
        clkb inverter doubled, and the delay chain moved to the far end of the centre rows, away from mux (no
        coupling to mux left above 0.1 fF). On bench pair at ss_hot dec now follows the mux in every cycle, 245
        ps after it, and 46 ps before the next rising clock edge for a 10 mV input (305 ps at tt).
+
+20. Shared block runs of the lane benches
+-----------------------------------------
+
+The block runs of a corner are made once for bench model and bench lane (Lane bench cost, section 3). The following
+table gives the failure met on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Attempt
+     - Cause
+     - Fix
+   * - Bench lane at tt after bench model at tt, first key (signoff sim, schematic)
+     - The netlist that signoff writes for a bench names the bench in its first comment line, so the two benches
+       gave different keys and bench lane began its own block runs.
+     - The key hashes cells.spice without its comment lines, which ngspice ignores. Bench lane then copied the
+       block runs of bench model and printed the same figures as a run that made its own.
