@@ -647,9 +647,11 @@ claimed. The transmitter gives 800 mVppd into a matched load, 30 ps edges, 50 oh
 edges behind 50 ohm.
 
 One script, benches/lane.sh, serves benches model and lane. Bench model makes the block runs below at the corner,
-writes their results into a block folder and runs the model around the Verilated logic. Bench lane repeats that
-work, since benches share no results, then runs the whole transistor lane on the model's mean codes, measures it,
-and compares the model's eye at the same codes with the lane's. A run sends an 80-bit preamble and one 127-bit
+writes their results into a block folder and runs the model around the Verilated logic. Bench lane needs the same
+block runs. The first of the two benches at a corner makes them and the other copies its results from
+build/lane_blocks, under a key of everything the runs read (Lane bench cost, section 3). Bench lane then runs the
+whole transistor lane on the model's mean codes, measures it, and compares the model's eye at the same codes with
+the lane's. A run sends an 80-bit preamble and one 127-bit
 PRBS7 period.
 
 =============  ==========================================================================  ======================
@@ -881,6 +883,29 @@ dec (not kept) shows that at ss_hot dec follows a 10 mV decision 245 ps after th
 edge (305 ps at tt). The output latch, mux, decision latch and their drivers are sized for these routes (design
 failures, section 19). Both thresholds lie 4 to 6 mV higher on the drawn pair, mostly from the clock coupling 0.49
 fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the cost of that much of its range.
+
+11.5 The lane on the drawn pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair. With the extracted pair in
+every bench, bench lane at tt met every row but clock_alignment, and at ss_hot it stopped in its DAC-table step,
+because near its threshold the drawn StrongARM does not resolve within the 470 ps evaluation phase and the output
+latch keeps the last decision (design failures, section 19). The following table gives bench lane at tt on both
+netlists. The schematic column is the CI sign-off run of commit a19723d, before the precharge and output stage
+were resized for the drawn routes, and the extracted column is signoff sim with the layout key on commit 00d6edd.
+
+==========================================  ==================  ==================
+Figure at tt                                Schematic           Extracted pair
+==========================================  ==================  ==================
+PRBS7 errors over 127 bits                  0                   0
+Eye height (mVppd)                          460.7               399.7
+Model agreement (%)                         8.1                 7.55
+Wrong edge bits                             0 of 117            0 of 117
+Clock-pin crossings against tables (ps)     12.4                12.36
+Aperture delay (ps)                         35.9                71.3
+Energy (pJ/bit)                             11.26               13.73
+CPU of bench lane (s)                       1754                2558
+==========================================  ==================  ==================
 
 12. Crossed corners
 -------------------

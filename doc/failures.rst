@@ -1211,6 +1211,30 @@ row decision_setup are numbered.
        clkb inverter doubled, and the delay chain moved to the far end of the centre rows, away from mux (no
        coupling to mux left above 0.1 fF). On bench pair at ss_hot dec now follows the mux in every cycle, 245
        ps after it, and 46 ps before the next rising clock edge for a 10 mV input (305 ps at tt).
+   * - Lane on the drawn pair at ss_hot, attempt 1 (the aperture step above, commit 0d39089)
+     - See the entry above.
+     - See attempt 2.
+   * - Lane on the drawn pair at ss_hot, attempt 2: bench lane stopped in its DAC-table step, "+h1 slicer at code
+       63: threshold outside the ramp window" (signoff sim signoff/meander_eye.toml lane --corner ss_hot with the
+       layout key, commit 00d6edd)
+     - The coarse pass, rising from below after decisions of zero, put code 63's threshold at +159.5 to +165.5 mV.
+       The fine pass then held +154.5 mV after decisions of one, and the +h1 slicer went on deciding one through
+       its whole window, so the threshold moves with the previous decision by more than 5 mV. Near its threshold
+       the drawn StrongARM does not resolve within the 470 ps evaluation phase at ss_hot, and the output latch
+       then keeps the last decision. Removing the 1.2 fF from hi and lo to trim_p from the netlist left the
+       failure as it was.
+     - See attempt 3.
+   * - Lane on the drawn pair at ss_hot, attempt 3: the same failure with the q drivers back at 3 and 2 um, and
+       with the mux and pick drivers back at their earlier sizes as well (two runs, coarse ends -142.6 and +162.5
+       mV in both)
+     - The output stage's sizes do not set the band. The core's own nodes (out_n and out_p 9.4 fF, di_n and di_p
+       10.9 fF of wiring) slow its regeneration, and with the output stage at the earlier sizes dec again missed
+       the decision latch on bench pair at ss_hot.
+     - Open. The sign-off of the lane stays on the schematic pair and the item stands in the pending list. At tt
+       the lane on the drawn pair met every row but clock_alignment (0 errors, eye 399.7 mV against 460.7 mV on
+       the schematic, model agreement 7.55 %, aperture delay 71.3 ps against 35.9 ps), and at ff_cold it did not
+       finish within the bench's 45 minutes next to five other lane runs. A tighter core with shorter out and di
+       routes, or wider latch devices, is the next step.
 
 20. Shared block runs of the lane benches
 -----------------------------------------
