@@ -890,7 +890,9 @@ fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the
 The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair. With the extracted pair in
 every bench, bench lane at tt met every row but clock_alignment, and at ss_hot it stopped in its DAC-table step,
 because near its threshold the drawn StrongARM does not resolve within the 470 ps evaluation phase and the output
-latch keeps the last decision (design failures, section 19). The following table gives bench lane at tt on both
+latch keeps the last decision (design failures, section 19). With the StrongARM's latch NMOS pair at 4 um, the DAC
+table and the aperture step held at ss_hot and the model locked, but that core is not yet run through the whole lane
+at every corner. The following table gives bench lane at tt on both
 netlists. The schematic column is the CI sign-off run of commit a19723d, before the precharge and output stage
 were resized for the drawn routes, and the extracted column is signoff sim with the layout key on commit 00d6edd.
 
