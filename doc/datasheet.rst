@@ -695,9 +695,10 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
-clean clone of commit a19723d (schematic, with estimated wire loads, on the logic's codes found on the model). Rows
-of benches model and logic are model figures on block data from schematic runs. No layout is extracted. An empty
-cell is a corner at which the row is not held.
+clean clone of commit 5fd9e84 (schematic, on the logic's codes found on the model). The schematic slicer pair
+carries no estimated wire loads of its own since it was drawn, and has the precharge and output stage sized for the
+drawn routes (section 11). Rows of benches model and logic are model figures on block data from schematic runs. The
+drawn pair's extracted figures are in section 11. An empty cell is a corner at which the row is not held.
 
 ======================  ===================================================  ========  ========  ========  ================  ======
 Row                     Figure                                               tt        ss_hot    ff_cold   Limit             Run
@@ -706,26 +707,26 @@ prbs_typical            PRBS7 errors over the compared bits                  0  
 prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
 prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
 prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
-eye_height              Eye height, conditioned on the previous bit (mVppd)  460.7     503.6     403.6     at least 70       lane
-energy                  Energy of the lane with clock buffers (pJ/bit)       11.26                         at most 30        lane
-model_agreement         Model eye against the lane's (%)                     8.1       7.9       5.6       at most 20        lane
-clock_alignment         Clock-pin crossings against the tables (ps)          12.4      16.0      5.8       at most 8         lane
+eye_height              Eye height, conditioned on the previous bit (mVppd)  456.2     503.9     401.8     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       11.56                         at most 30        lane
+model_agreement         Model eye against the lane's (%)                     9.0       7.5       6.0       at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          12.3      16.1      6.2       at most 8         lane
 edge_errors             Wrong edge bits                                      0         0         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   15.69                         at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          25.04                         at most 15        clocks
-threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.04      0.35      0.43      at most 3         dac
+clock_half_period       Half-period error, 30 samples (ps)                   15.59                         at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          27.64                         at most 15        clocks
+threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.12      0.27      0.35      at most 3         dac
 ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.21      7.81      8.01      at least 6        ctle
-ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.39                          reported          ctle
-slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.97      6.09      5.16      at most 10        slicer
-slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.92                         reported          slicer
-dac_span                DAC span, worse slicer, 30 samples (mV)              134.3     140.0     120.0     at least 100      slicer
+ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.40                          reported          ctle
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.78      6.84      5.72      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.32                         reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              134.2     140.2     119.8     at least 100      slicer
 pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           4.02      9.00      3.43      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            247.1     249.5     249.9     234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.26      1.09      0.27      at most 1.5       pi
+pi_inl                  Interpolator INL (degrees)                           4.00      8.99      3.53      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     249.3     249.8     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.32      0.99      0.28      at most 1.5       pi
 pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
-lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.4      15.9      15.4      at most 40        model
-lock_minus_200ppm       Reset to locked at -200 ppm (us)                     17.1      14.6      15.4      at most 40        model
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.3      17.1      15.3      at most 40        model
+lock_minus_200ppm       Reset to locked at -200 ppm (us)                     17.1      15.9      15.4      at most 40        model
 hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.769     0.807     at least 0.35     model
 logic_bench             Failed checks of the logic bench                     0                             0                 logic
 logic_cases             Cases run by the logic bench                         24                            at least 5        logic
@@ -739,8 +740,8 @@ flow_route              Detailed-route violations of the logic                  
 ======================  ===================================================  ========  ========  ========  ================  ======
 
 Rows clock_alignment at tt and ss_hot, clock_half_period and clock_duty are not met, and the six flow rows are not
-built. The lane's edge check covered 117, 121 and 105 edge bits at tt, ss_hot and ff_cold. In the same run the
-project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.13 degrees (bench pi at
+built. The lane's edge check covered 117, 117 and 106 edge bits at tt, ss_hot and ff_cold. In the same run the
+project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.16 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
 
 The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
@@ -752,8 +753,8 @@ lane bench's codes and block figures from the same runs.
 Figure                                        tt            ss_hot        ff_cold
 ============================================  ============  ============  ============
 Data and edge codes                           25, 41        10, 26        35, 51
-Aperture delay (ps)                           35.9          51.4          26.3
-Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.58    0.54, 0.47
+Aperture delay (ps)                           36.0          54.3          26.8
+Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.56    0.54, 0.46
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
@@ -765,7 +766,7 @@ Clock figures with mismatch come from bench clocks (both mixers, the bias and bo
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
 largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
 departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
-(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.69 ps is
+(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.59 ps is
 sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
 11. Layout
@@ -839,8 +840,9 @@ and a common-centroid arrangement across rows. No other block is drawn.
 11.3 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/slicer_pair.toml`` on commit 00d6edd (SIGNOFF PASS), on the GDS
-of ``make layout``.
+The figures below come from ``signoff run signoff/slicer_pair.toml`` in the CI run on a clean clone of commit 5fd9e84
+(SIGNOFF PASS), on the GDS of ``make layout``. The run on commit 00d6edd, which has the same layout, gave the same
+figures.
 
 ==========================================  ===============================  ==========
 Check or figure                             Value                            Check
@@ -1066,12 +1068,13 @@ With cdr_vote_sign the loop locks its edge clock in the eye centre, the acquisit
 balance there, and the checker then finds no clean PRBS7. On a patched copy the logic bench missed 20 of 24 cases.
 With term_p_to_ground the idle front end's output lay 0.50 V off balance at the slicers' input, and the model did
 not lock at either sign of ppm at any of the three corners (fault cause 3, lock_plus_200ppm 100 us against 40 us, CI
-sign-off run on a clean clone of commit a19723d). The DAC-table run places its windows on the slicers' input, taking
+sign-off runs on clean clones of commits a19723d and 5fd9e84). The DAC-table run places its windows on the slicers' input, taking
 off the idle front end's output found by an operating point, and reads the input just ahead of the deciding clock
 edges in both passes, so that it gives a table even with the front end this far off balance and kicking the slicers'
 input by about 20 mV at each clock (ss_hot). The layout fault steer_to_wrong_trim is a slip in the layout script, whose
 GDS the fault's build draws again. LVS of the patched pair fails, because bit 3 then pulls trim_p in both positions
-of its code and trim_n loses a steering switch (signoff run signoff/slicer_pair.toml on commit ac08980).
+of its code and trim_n loses a steering switch (signoff run signoff/slicer_pair.toml on commit ac08980, and the CI run
+of commit 5fd9e84).
 
 13.3 Unit tests
 ~~~~~~~~~~~~~~~
@@ -1102,23 +1105,26 @@ response with an inverse FFT of its S21.
 
 The open items stand in signoff/pending, and are summarised below.
 
-- The clock-pin crossings lie 12.4 and 16.0 ps from the tables at tt and ss_hot against 8 ps. The clock-network run
+- The clock-pin crossings lie 12.3 and 16.1 ps from the tables at tt and ss_hot against 8 ps. The clock-network run
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- The half-period error is 15.69 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
-  and the duty error 25.04 ps, because the duty-cycle loop does not correct an error common to both outputs of a
+- The half-period error is 15.59 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
+  and the duty error 27.64 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
-- The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit a19723d took 325.2
-  CPU-min for the build, the tests and the whole sign-off. Bench lane took 1754, 1551 and 2034 CPU-s at tt, ss_hot
-  and ff_cold against 20 CPU-min a corner, bench model 815, 739 and 855 CPU-s against 8 CPU-min, and the
-  termination fault 43.0 CPU-min over its three corners. Bench clocks takes about 41 CPU-min for its 30 samples and
-  bench pi about 12 CPU-min a condition over four conditions. On two cores the run would take at least 163 minutes.
-  The cuts tried and their effect on the figures are recorded in the design failures (section 18) and in the notes
-  Deck bench cost and Lane bench cost.
+- The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 took 263.5
+  CPU-min for the build, the tests and both sign-offs. Benches model and lane share their block runs at a corner and
+  took 1621, 1425 and 1894 CPU-s together at tt, ss_hot and ff_cold against 28 CPU-min a corner, and the termination
+  fault 33.6 CPU-min over its three corners. Bench clocks takes about 36 CPU-min for its 30 samples and bench pi
+  about 12 CPU-min a condition over four conditions. On two cores the run would take at least 132 minutes. The cuts
+  tried and their effect on the figures are recorded in the design failures (section 18) and in the notes Deck bench
+  cost and Lane bench cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.
+- The lane's sign-off simulates the schematic slicer pair. On the extracted pair bench lane meets every row but
+  clock_alignment at tt, and stops in its DAC-table step at ss_hot, where the drawn StrongARM does not resolve near
+  its threshold within the evaluation phase (section 11.5).
 - The odd edge retiming fails at ss_hot at the far end of the scan (section 4.3), and the DR5 deck with the real
   slicer pairs is not built.
 - At ss, 1.71 V, 105 C with low R and C one sample of three lost clk180 in bench clocks, and the others gave half-period

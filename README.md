@@ -26,55 +26,67 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 ## Results
 
-Release 2 adds the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
-differential clock buffers. Every figure below comes from the CI sign-off run (`signoff run
-signoff/meander_eye.toml`) on a clean clone of commit a19723d, on the schematic netlists with estimated wire loads
-and the logic's codes found on the model. Rows of the model and logic benches are model figures on block data from
-those schematic runs. An empty cell is a corner at which the row is not held.
+Release 2 added the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
+differential clock buffers. Release 3 draws the slicer pair, which has a sign-off of its own on its extracted
+layout. Every figure of the lane's table below comes from the CI sign-off run (`signoff run
+signoff/meander_eye.toml`) on a clean clone of commit 5fd9e84, on the logic's codes found on the model. The Netlist
+column says what was simulated: the schematic blocks, whose slicer pair carries no estimated wire loads since it was
+drawn, or the model on block data from those schematic runs. The lane does not yet run on the extracted pair
+(signoff/pending, row slicer_pair_in_lane). An empty cell is a corner at which the row is not held.
 
-| Row | Figure | tt | ss_hot | ff_cold | Limit | Run |
+| Row | Figure | tt | ss_hot | ff_cold | Limit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| prbs_typical | PRBS7 errors over the compared bits | 0 | | | 0 | lane | schematic |
+| prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane | schematic |
+| prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane | schematic |
+| prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane | schematic |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 456.2 | 503.9 | 401.8 | at least 70 | lane | schematic |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 11.56 | | | at most 30 | lane | schematic |
+| model_agreement | Model eye against the lane's (%) | 9.0 | 7.5 | 6.0 | at most 20 | lane | model against schematic |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 12.3 (not met) | 16.1 (not met) | 6.2 | at most 8 | lane | schematic |
+| edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane | schematic |
+| clock_half_period | Half-period error, 30 samples (ps) | 15.59 (not met) | | | at most 15 | clocks | schematic |
+| clock_duty | Duty error, 30 samples (ps) | 27.64 (not met) | | | at most 15 | clocks | schematic |
+| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.12 | 0.27 | 0.35 | at most 3 | dac | schematic |
+| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle | schematic |
+| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.40 | | | reported | ctle | schematic |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.78 | 6.84 | 5.72 | at most 10 | slicer | schematic |
+| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.32 | | | reported | slicer | schematic |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.2 | 140.2 | 119.8 | at least 100 | slicer | schematic |
+| pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi | schematic |
+| pi_inl | Interpolator INL (degrees) | 4.00 | 8.99 | 3.53 | at most 15 | pi | schematic |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | 249.3 | 249.8 | 234 to 266 | pi | schematic |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.32 | 0.99 | 0.28 | at most 1.5 | pi | schematic |
+| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi | schematic |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.3 | 17.1 | 15.3 | at most 40 | model | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 17.1 | 15.9 | 15.4 | at most 40 | model | model |
+| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model | model |
+| logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic | model |
+| logic_cases | Cases run by the logic bench | 24 | | | at least 5 | logic | model |
+| reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic | RTL |
+| flow_setup_slow | Setup slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow | |
+| flow_hold_slow | Hold slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow | |
+| flow_setup_fast | Setup slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow | |
+| flow_hold_fast | Hold slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow | |
+| flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow | |
+| flow_route | Detailed-route violations of the logic | not built | | | 0 | flow | |
+
+The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.16 degrees (bench pi at
+ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The logic bench runs on
+tests/cases/model_tt, typical block data made by bench model at tt on the present design (make model-cases-run).
+Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
+reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
+devices are silent in transient.
+
+The drawn slicer pair's own sign-off (`signoff run signoff/slicer_pair.toml`) in the same CI run is given below.
+
+| Check or row | Figure | tt | ss_hot | ff_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
-| prbs_typical | PRBS7 errors over the compared bits | 0 | | | 0 | lane |
-| prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane |
-| prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane |
-| prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 460.7 | 503.6 | 403.6 | at least 70 | lane |
-| energy | Energy of the lane with clock buffers (pJ/bit) | 11.26 | | | at most 30 | lane |
-| model_agreement | Model eye against the lane's (%) | 8.1 | 7.9 | 5.6 | at most 20 | lane |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 12.4 (not met) | 16.0 (not met) | 5.8 | at most 8 | lane |
-| edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane |
-| clock_half_period | Half-period error, 30 samples (ps) | 15.69 (not met) | | | at most 15 | clocks |
-| clock_duty | Duty error, 30 samples (ps) | 25.04 (not met) | | | at most 15 | clocks |
-| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.04 | 0.35 | 0.43 | at most 3 | dac |
-| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle |
-| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.39 | | | reported | ctle |
-| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.97 | 6.09 | 5.16 | at most 10 | slicer |
-| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.92 | | | reported | slicer |
-| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.3 | 140.0 | 120.0 | at least 100 | slicer |
-| pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi |
-| pi_inl | Interpolator INL (degrees) | 4.02 | 9.00 | 3.43 | at most 15 | pi |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 247.1 | 249.5 | 249.9 | 234 to 266 | pi |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.26 | 1.09 | 0.27 | at most 1.5 | pi |
-| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.4 | 15.9 | 15.4 | at most 40 | model |
-| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 17.1 | 14.6 | 15.4 | at most 40 | model |
-| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model |
-| logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic |
-| logic_cases | Cases run by the logic bench | 24 | | | at least 5 | logic |
-| reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic |
-| flow_setup_slow | Setup slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
-| flow_hold_slow | Hold slack, routed logic, slow corner (ns) | not built | | | at least 0 | flow |
-| flow_setup_fast | Setup slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow |
-| flow_hold_fast | Hold slack, routed logic, fast corner (ns) | not built | | | at least 0 | flow |
-| flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow |
-| flow_route | Detailed-route violations of the logic | not built | | | 0 | flow |
-
-The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.13 degrees (bench pi at
-ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The lock and margin figures come
-from bench model. The logic bench runs on tests/cases/model_tt, typical block data made by bench model at tt on the
-present design (make model-cases-run). Rows not yet met, and every part of the specification not yet built, are
-listed in signoff/pending with their reasons. A short run proves no low error rate: the lane compares 127 bits after
-an 80-bit preamble, and ngspice's devices are silent in transient.
+| drc | DRC errors, KLayout deck and Magic | 0 | | | 0 | layout |
+| lvs | Layout against schematic | match | | | match | layout |
+| decision_setup | Mux crossing to clk_latch falling (ps) | 376.2 | 307.2 | 431.5 | at least 100 | extracted |
+| slicer_pair.area_um2 | Area (um2) | 49365 | | | | layout |
+| slicer_pair.wiring_fF | Extracted wiring capacitance (fF) | 2034.9 | | | | extracted |
 
 ## Use
 
@@ -89,12 +101,13 @@ setup bench on the extracted pair and the layout fault):
     make layout
     signoff run signoff/slicer_pair.toml
 
-The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit a19723d ended SIGNOFF OPEN
-after 78 minutes of wall time on 8 cores (43 in the benches, 29 in the planted faults) and took 19512 CPU-s, 325.2
-CPU-min, for the build, the tests and the whole sign-off. Benches lane and model took 89.0 and 40.1 CPU-min over
-their three corners, and the termination fault 43.0. The deck benches print no CPU figure of their own (bench clocks
-about 41 CPU-min and bench pi about 50 in their own runs). CI prints the CPU of each bench that reports it
-(scripts/cpu_report.py) and of the whole run.
+The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 ended SIGNOFF OPEN
+for the lane and SIGNOFF PASS for the drawn pair after 62 minutes of wall time on 8 cores (34 in the benches, 22 in
+the planted faults) and took 15809 CPU-s, 263.5 CPU-min, for the build, the tests and both sign-offs. Benches lane
+and model share their block runs at each corner and took 82.3 CPU-min together over the three corners, and the
+termination fault 33.6. The deck benches print no CPU figure of their own (bench clocks about 36 CPU-min and bench
+pi about 50 in their own runs). CI prints the CPU of each bench that reports it (scripts/cpu_report.py) and of the
+whole run.
 
 The transistor lane at the typical corner:
 
