@@ -207,8 +207,9 @@ built and the row or run that covers it.
        stage and a duty-cycle loop held at zero correction by the divider reset. Its first lane runs failed (no
        fitting latency at tt, clk180 lost in the clock-network run at ss_hot), because the loop started saturated
        and held the clocks for 15 to 20 ns; with the reset the lane meets every prbs row at the three corners.
-     - Rows clock_half_period and clock_duty (bench clocks, 30 samples at tt): 15.69 ps (1 of 30 samples above
-       15 ps) and 25.04 ps (CI sign-off run of commit a19723d), both not met and in the pending list, because the loop leaves the error common to both
+     - Rows clock_half_period and clock_duty (bench clocks, 30 samples at tt): 15.59 ps (1 of 30 samples above
+       15 ps) and 27.64 ps (CI sign-off run of commit 5fd9e84), both not met and in the pending list, because the
+       loop leaves the error common to both
        outputs and settles late in the bench's window. Rows prbs and edge_errors (bench lane) at three corners.
    * - L2
      - The trim pair's gates hung on 24.5 kohm loads from vdd. At tt with a 400 ohm source, code 48 gave +86.0,
