@@ -1174,6 +1174,13 @@ row decision_setup are numbered.
        340.1 ps at tt, ss_hot and ff_cold.
      - The four precharge devices of each slicer were made twice as wide in the schematic (di_n and di_p 3 um,
        out_n and out_p 2 um) and in the layout. See attempt 5.
+   * - make layout: "couldn't load file cap_1.6" after the 1.6 um MIM of the latch delay chain was listed
+     - The script named a capacitor cell after its size, and Magic read the decimal point as a file suffix.
+     - Capacitor cells are named like the transistor cells, with p for the point (cap_1p6).
+   * - make layout: "can't use empty string as operand" for transistors of two fingers in the output latch and mux
+     - The script sorts a device's metal strips into drains and sources from the generator's layout of one finger
+       per device type, and the two-finger devices of those rows did not fit it.
+     - Those devices are drawn as single fingers of the full width, as the rest of their rows.
    * - Row decision_setup not measured at tt (attempt 5), after the decision latch moved to its own delayed clock
        clk_latch: the bench still timed the mux against clk falling, and at tt the +h1 slicer's mux crossed after
        it
