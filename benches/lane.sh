@@ -54,7 +54,7 @@ step_may_fail() {
     times > times.txt
     local before
     before=$(children_seconds)
-    "$@" > "$name.out" 2> "$name.log" 9>&- || status=$?
+    "$@" > "$name.out" 2> "$name.log" || status=$?
     times > times.txt
     local after
     after=$(children_seconds)
@@ -81,66 +81,6 @@ spice() {
         return 1
     fi
     [[ -s $output ]] || { echo "$deck: $output not written" >&2; return 1; }
-}
-
-# Key of the block runs: the content of everything that they read. The
-# model and lane benches of a corner give the same key, a patched netlist
-# another. The functions and settings are hashed as this shell parsed them.
-block_key() {
-    local tool
-    {
-        declare -f
-        declare -p delay_ps preamble frontend_tail_ps lane_tail_ps settle_ps window_ps stride
-        env | awk '/^(SIGNOFF_|SPICE_|NGSPICE)/ && !/^(SIGNOFF_DIR|SIGNOFF_HEADER|SIGNOFF_NETLIST|SPICE_USERINIT_DIR)=/' |
-            LC_ALL=C sort
-
-        # tools and simulator
-        for tool in txgen dac_table clock_schedule clock_table aperture_input aperture noise_figures; do
-            printf '%s %s\n' "$tool" "$(sha256sum < "$bin/$tool")"
-        done
-        local ngspice_path folder
-        ngspice_path=$(realpath "$(command -v ngspice)")
-        printf 'ngspice %s\n' "$(sha256sum < "$ngspice_path")"
-        for folder in "${ngspice_path%/bin/*}"/{lib,share}/ngspice; do
-            if [[ -d $folder ]]; then
-                find "$folder" -type f -print0 | LC_ALL=C sort -z | xargs -0 -r sha256sum
-            fi
-        done
-        if [[ -n ${SPICE_USERINIT_DIR:-} && -f $SPICE_USERINIT_DIR/.spiceinit ]]; then
-            printf 'userinit %s\n' "$(sha256sum < "$SPICE_USERINIT_DIR/.spiceinit")"
-        fi
-
-        # run folder, less the files that signoff and the timer write
-        find . -maxdepth 1 -type f ! -name command.log ! -name 'command.log.*' ! -name times.txt ! -name cells.spice \
-            -print0 | LC_ALL=C sort -z | xargs -0 sha256sum
-
-        # The netlist names its bench in a comment, which is left out.
-        printf 'cells %s\n' "$(awk '!/^[[:space:]]*\*/' cells.spice | sha256sum)"
-
-        # kit files reached from the header and the netlist
-        included_files header.spice cells.spice | xargs -r sha256sum
-    } | sha256sum | cut -d ' ' -f 1
-}
-
-# Files named by .include and .lib lines, followed through every level;
-# those outside the run folder, which is hashed as a whole.
-included_files() {
-    local -A seen=()
-    local queue=("$@") file path
-    while ((${#queue[@]})); do
-        file=${queue[0]}
-        queue=("${queue[@]:1}")
-        [[ -n ${seen[$file]:-} ]] && continue
-        seen[$file]=1
-        [[ -f $file ]] || fail "$file is included but missing"
-        while read -r path; do
-            [[ $path == /* ]] || path=$(dirname "$file")/$path
-            queue+=("$(realpath -m "$path")")
-        done < <(awk 'tolower($1) == ".include" || tolower($1) == ".inc" || tolower($1) == ".lib" && NF >= 3 {
-                          path = $2; gsub(/["\047]/, "", path); print path }' "$file")
-    done
-    printf '%s\n' "${!seen[@]}" |
-        awk -v here="$PWD/" '$0 != "header.spice" && $0 != "cells.spice" && index($0, here) != 1' | LC_ALL=C sort
 }
 
 # Every step from the front-end run to the noise figures.
@@ -212,52 +152,7 @@ awk -v front="$frontend_tail_ps" -v tail="$lane_tail_ps" '
 # ---------------------------------------------------------------------------
 # block runs
 # ---------------------------------------------------------------------------
-# Bench model and bench lane of a corner read the same block runs. The first
-# to take the key's lock makes them and keeps every file they wrote in the
-# cache, and the other copies those in. A cache entry appears by a rename
-# once complete, so a failed run leaves none.
-cache=$root/build/lane_blocks
-key=$(block_key)
-[[ $key =~ ^[0-9a-f]{64}$ ]] || fail "no key for the block runs"
-entry=$cache/$key
-mkdir -p "$cache"
-exec 9> "$cache/$key.lock"
-if ! flock -n 9; then
-    echo "lane: waiting for the block runs $key" >&2
-    flock 9
-fi
-
-reused=0
-if [[ -d $entry ]]; then
-    (cd "$entry/files" && sha256sum --quiet -c ../manifest.txt) >&2 || fail "cache entry $entry is damaged"
-    cp -R -p "$entry/files/." .
-    # The block runs were made by the other bench, or by an earlier run, so
-    # their steps print 0.0 cpu seconds here.
-    while read -r name _ _; do
-        figures+=("$name = 0.0")
-    done < "$entry/cpu.txt"
-    reused=1
-    echo "lane: block runs $key copied from $entry" >&2
-else
-    mapfile -t inputs < <(find . -maxdepth 1 -type f -printf '%f\n' | LC_ALL=C sort)
-    first_figure=${#figures[@]}
-    block_runs
-
-    staging=$cache/.$key.$$
-    trap 'rm -rf "$staging"' EXIT
-    rm -rf "$staging"
-    mkdir -p "$staging/files"
-    find . -maxdepth 1 -type f -printf '%f\n' | LC_ALL=C sort |
-        LC_ALL=C comm -23 - <(printf '%s\n' "${inputs[@]}") |
-        awk '$0 != "times.txt" && $0 != "command.log"' > "$staging/made.txt"
-    [[ -s $staging/made.txt ]] || fail "the block runs wrote no file"
-    xargs -r -d '\n' cp -p -t "$staging/files" < "$staging/made.txt"
-    (cd "$staging/files" && xargs -r -d '\n' sha256sum < ../made.txt) > "$staging/manifest.txt"
-    printf '%s\n' "${figures[@]:first_figure}" > "$staging/cpu.txt"
-    mv -T "$staging" "$entry"
-    trap - EXIT
-fi
-exec 9>&-
+block_runs
 
 aperture_ps=$(awk '$1 == "aperture_ps" { print $3 }' aperture.out)
 [[ -n $aperture_ps ]] || fail "aperture.out holds no aperture_ps"
@@ -313,7 +208,7 @@ fi
 # One line per name, the first kept: the model repeats the block figures.
 awk '$2 == "=" && $1 ~ /^[A-Za-z_][A-Za-z0-9_]*$/ && !seen[$1]++ { print $1 " = " $3; printed++ }
      END { exit !printed }' "${outputs[@]}" || fail "no figures printed"
-printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds" "block_runs_reused = $reused"
+printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds"
 }
 
 main "$@"; exit
