@@ -181,10 +181,10 @@ set devices {
     trim_n      {nl 2   0.3  1}  {di_p  trim_n tail}
     neut_p      {nl 2.2 0.3  1}  {di_n  inn   di_n}
     neut_n      {nl 2.2 0.3  1}  {di_p  inp   di_p}
-    latch_n_n   {n 2    0.15 1}  {out_n out_p di_n}
-    latch_n_p   {n 2    0.15 1}  {out_p out_n di_p}
-    latch_p_n   {p 1.5  0.15 1}  {out_n out_p vdd}
-    latch_p_p   {p 1.5  0.15 1}  {out_p out_n vdd}
+    latch_n_n   {n 4    0.15 1}  {out_n out_p di_n}
+    latch_n_p   {n 4    0.15 1}  {out_p out_n di_p}
+    latch_p_n   {p 3    0.15 1}  {out_n out_p vdd}
+    latch_p_p   {p 3    0.15 1}  {out_p out_n vdd}
     pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
     pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}

@@ -37,10 +37,10 @@ xneut_p di_n inn di_n vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.
 xneut_n di_p inp di_p vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.3 ad=0.638 as=0.638 pd=5.02 ps=5.02        $ width from bench runs, leaves 1.2 mV of cross kick
 
 * regenerative latch
-xlatch_n_n out_n out_p di_n vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
-xlatch_n_p out_p out_n di_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ regeneration gain
-xlatch_p_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ restores the high side, kept small for speed
-xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ restores the high side, kept small for speed
+xlatch_n_n out_n out_p di_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ regeneration against the drawn out and di wiring
+xlatch_n_p out_p out_n di_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ regeneration against the drawn out and di wiring
+xlatch_p_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ regeneration with the NMOS pair, 3/4 of its width
+xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ regeneration with the NMOS pair, 3/4 of its width
 
 * precharge
 * A half-finished reset leaves the last decision on the integrating nodes.
