@@ -647,12 +647,10 @@ claimed. The transmitter gives 800 mVppd into a matched load, 30 ps edges, 50 oh
 edges behind 50 ohm.
 
 One script, benches/lane.sh, serves benches model and lane. Bench model makes the block runs below at the corner,
-writes their results into a block folder and runs the model around the Verilated logic. Bench lane needs the same
-block runs. The first of the two benches at a corner makes them and the other copies its results from
-build/lane_blocks, under a key of everything the runs read (Lane bench cost, section 3). Bench lane then runs the
+writes their results into a block folder and runs the model around the Verilated logic. Bench lane makes the same
+block runs again in its own run folder, and neither bench reads what another run wrote. Bench lane then runs the
 whole transistor lane on the model's mean codes, measures it, and compares the model's eye at the same codes with
-the lane's. A run sends an 80-bit preamble and one 127-bit
-PRBS7 period.
+the lane's. A run sends an 80-bit preamble and one 127-bit PRBS7 period.
 
 =============  ==========================================================================  ======================
 Run            Contents                                                                    Figures
@@ -1113,12 +1111,13 @@ The open items stand in signoff/pending, and are summarised below.
   and the duty error 27.64 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
 - The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 took 263.5
-  CPU-min for the build, the tests and both sign-offs. Benches model and lane share their block runs at a corner and
-  took 1621, 1425 and 1894 CPU-s together at tt, ss_hot and ff_cold against 28 CPU-min a corner, and the termination
-  fault 33.6 CPU-min over its three corners. Bench clocks takes about 36 CPU-min for its 30 samples and bench pi
-  about 12 CPU-min a condition over four conditions. On two cores the run would take at least 132 minutes. The cuts
-  tried and their effect on the figures are recorded in the design failures (section 18) and in the notes Deck bench
-  cost and Lane bench cost.
+  CPU-min for the build, the tests and both sign-offs. In that run benches model and lane still shared their block
+  runs at a corner and took 1621, 1425 and 1894 CPU-s together at tt, ss_hot and ff_cold against 28 CPU-min a
+  corner, and the termination fault 33.6 CPU-min over its three corners. Each bench now makes its own block runs,
+  and together they take FIGURE-TBD CPU-s at tt, ss_hot and ff_cold (CI sign-off run, schematic). Bench clocks
+  takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a condition over four conditions. On two
+  cores the run would take at least 132 minutes. The cuts tried and their effect on the figures are recorded in the
+  design failures (section 18) and in the notes Deck bench cost and Lane bench cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.

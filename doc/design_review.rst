@@ -389,3 +389,141 @@ loop at ss, 1.71 V and -40 C (clocks after about 18 ns); a tall eye at plus and 
 away from offset 0 at -200 ppm; and the loss-of-lock test in run against PRBS7's transition density. Not covered:
 the bias start-up against the reset release, duty and half-period with mismatch at ss_hot, CTLE boost with mismatch,
 the energy, and any lane run on transistors.
+
+7. Review of release 3
+----------------------
+
+Release 3 was reviewed at commit a56a7a5. The review read the drawn slicer pair with a fresh extraction, the logic
+with a Yosys synthesis and an OpenSTA estimate on its unplaced netlist, and the benches, the pending list and the
+documents against the project's rules. The time constants below come from two short ngspice decks of the StrongARM
+core at ss_hot with the drawn wiring added as lumped capacitors, and the areas and wiring from the review's
+extraction. No figure of the review comes from a whole extracted bench. Ten faults were shown, each with a failing
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 10 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Benches model and lane kept the block runs of a corner in build/lane_blocks under a key of their inputs, so
+       bench model copied what bench lane or an earlier run had made and printed 0.0 CPU seconds for them. Benches
+       share no results and write no cache.
+     - Rule, and one bench's figures came from another
+     - Each bench makes its own block runs in its own run folder and reads nothing that another run wrote. The
+       added cost falls under S10.
+     - Commit e6d67e0 takes the cache out of benches/lane.sh. Benches model and lane each make their own block
+       runs in their own run folder and print the CPU seconds of every step (the cpu_*_s figures). Bench model's
+       block runs took FIGURE-TBD CPU-s at tt, ss_hot and ff_cold (CI sign-off run, schematic).
+   * - S2
+     - With the drawn wiring (out_n and out_p 9.4 fF, di_n and di_p 10.9 fF) the regeneration time constant at
+       ss_hot rose from about 42 to about 65 ps, and a 1 mV input took about 480 ps to decide in a 470 ps
+       evaluation phase. Bench lane on the drawn pair at ss_hot read code 63's threshold at +159.5 to +165.5 mV
+       after zeros and below +154.5 mV after ones, and its DAC-table step stopped (commit 00d6edd, extracted).
+     - Blocks the drawn pair in the lane
+     - Latch NMOS pair 4 um and PMOS pair 3 um, with the compact core of S3. The review's deck decides 1 mV in
+       about 385 ps with them, and the added load costs about 0.07 pJ/bit.
+     - Commit 6820d9c sizes the latch pairs in the schematic and the layout script. Row decision_hysteresis of the
+       slicer pair's configuration, at most 1 mV, gives FIGURE-TBD mV at tt, ss_hot and ff_cold (extracted).
+       Bench lane on the drawn pair at ss_hot gives FIGURE-TBD (extracted).
+   * - S3
+     - The pair measured 226.6 by 217.9 um (49,365 um2) against about 8,600 um2 of devices, MIM capacitors and
+       resistors. The three core rows left an empty centre column, so inp and inn ran 104 to 119 um on adjacent
+       metal 3 tracks with 20.5 fF between them. Each input carried 56 to 66 fF of wiring against about 25 fF of
+       gates, clk 80 fF against 37 fF and ibias_dac 369 fF, 2,035 fF in all. The 200 kohm servo resistors in
+       res_high_po took about 4,200 um2.
+     - Loads the inputs, the clock and the core's nodes
+     - The two cores back to back about the centre line with the clock and input spines between them. The mux and
+       decision latch stand between the cores, each output stage beside its core and the DAC arrays under the
+       cores. The servo's MIM capacitors lie over xhigh_po resistors, about 35 um long for 200 kohm. The review
+       estimates 9,500 um2 and 700 to 900 fF of wiring.
+     - slicer_pair.area_um2 and slicer_pair.wiring_fF of the compact pair, FIGURE-TBD um2 and FIGURE-TBD fF
+       against 49365 um2 and 2034.9 fF (signoff run of the slicer pair, extracted), side by side in the datasheet.
+       Rows decision_setup, decision_hysteresis and systematic_offset give FIGURE-TBD at tt, ss_hot and ff_cold
+       (extracted).
+   * - S4
+     - Every device, dummies included, was drawn with one finger and a guard ring of its own, so no dummy shared
+       its device's diffusion or ring, and the two halves of the input pair lay 28.9 um apart. inp carried 55.9 fF
+       of wiring and inn 66.3 fF (4.4 against 13.0 fF to vdd), and clk coupled 2.06 fF into inp against 0.95 fF
+       into inn. The drawn pair's thresholds at mid code lay at +7.7 and +5.9 mV at tt against about 1 mV on the
+       schematic (signoff run of the slicer pair, extracted).
+     - Costs DAC range
+     - The input pair, the latch pair and the DAC's unit array are drawn as interdigitated or common-centroid
+       groups of fingers, with dummy fingers in the same diffusion and one ring a group. inp and inn run in one
+       channel, shielded from clk.
+     - The compact pair of S3, with the same figures. Row systematic_offset of the slicer pair's configuration, at
+       most 2 mV, gives FIGURE-TBD mV at tt, ss_hot and ff_cold (extracted).
+   * - S5
+     - The output buffers xbuf_n and xbuf_p (PMOS 3 um, NMOS 0.42 um) switch near 0.9 V, while near threshold out_n
+       and out_p both fall to 0.70 to 0.81 V at ss_hot before one recovers. At 0.1 mV of input, set and reset were
+       both high for 59 to 128 ps, so up_q fought down_q and the output latch kept the side that won. The 3 um gate
+       is also about a third of each out node's load.
+     - A cause of hysteresis
+     - The output buffers are resized to switch below the dip, with a PMOS of FIGURE-TBD um.
+     - Row decision_hysteresis, with the figures of S2.
+   * - S6
+     - Yosys mapped rx_logic to 17,614 cells, 11,983 of them in threshold_engine. The consumers read data_word
+       combinationally, and the path from data_word to the CDR's phase register is about 66 cells deep (popcount,
+       barrel shift, 24-bit adds and clamps), launched on clk250 and captured 4 ns later. OpenSTA gave -36 ns of
+       slack for cdr_filter alone.
+     - Blocks the flow rows
+     - None yet. The words are to be registered on the word clock, the loop filter pipelined with its vote counts
+       registered and its clamps on saturation bits, and the error counts and window sums registered. The lock,
+       relock and scan-budget cases then run again, since the loop gains delay.
+     - Open for later work, held in the pending list by the flow rows (meander_eye:spec:flow_setup_slow,
+       flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_derate and flow_route) and openroad_flow.
+   * - S7
+     - word_phase is the root of clk_word (1,627 flops) and also the enable of 114 clk250 flops, and a generated
+       clock on a divider's own output stops OpenROAD's clock tree builder. word_reset_n is released by a clk250
+       flop with 4 ns of recovery into clk_word. locked, fault and reg_rdata are combinational from state and
+       reg_addr, and after an abort the slicer codes keep the last probe value.
+     - Unsafe for implementation
+     - None yet. A kept clock buffer after the divider is to carry the generated clock, with the enables from a
+       flop of their own. Each domain releases its reset through its own flop, the status outputs and reg_rdata
+       are registered, and an abort restores the null or acquisition codes.
+     - Open for later work, held in the pending list by the flow rows and openroad_flow.
+   * - S8
+     - The found data thresholds lie 3.6 to 4.7 DAC steps inside h1 at tt and about 10 at ss_hot (model on
+       schematic block data, pending dr3_found_h1). h1 falls from 126 mV at -12 codes to 0 at +12, so scoring a
+       threshold by its smaller phase margin pulls it inward. The extension starts only before word 1342, and
+       every scan had used at least 1,754 words by then, so none of 440 model runs started it (make
+       logic-extension-sweep).
+     - Costs margin
+     - None yet. A speculative threshold belongs at plus or minus h1 at the CDR's sampling phase, where the eye is
+       taller than the DAC's reach, so the engine is to estimate that centre from the vertical centres at
+       symmetric phase offsets within reach. R2.4's smaller phase margin still decides which thresholds are
+       errorless. The extension gets a budget it can meet, or is removed.
+     - Open for later work, held in the pending list by dr3_found_h1 and scan_extension.
+   * - S9
+     - The pending list and the design failures quoted a 4 um latch NMOS pair tried outside the project, and the
+       CPU rows quoted bench model at 0.0 CPU-min because of S1.
+     - Documents quoted runs not in the project
+     - A figure of a run that is not in the project leaves the pending list and the documents. The 4 um latch has
+       landed (S2), so the trial's figures are dropped and the lane is run again on the landed core. The CPU rows
+       are restated from each bench's own runs.
+     - The pending row slicer_pair_in_lane and the design failures, section 19 (attempt 4 of the lane on the drawn
+       pair at ss_hot), keep no figure of the trial. The pending rows cost_lane_bench and cost_signoff give each
+       bench's own CPU from the CI run of commit FIGURE-TBD.
+   * - S10
+     - Every cut of the deck benches was dropped because a figure moved, with no finer run to show which setting
+       lay nearer the converged figure. Bench pi at a 40 ps step moved its INL from 4.03 to 4.57 degrees and its
+       CPU from 837 to 669 CPU-s (ngspice -b, schematic). scripts/cpu_report.py skipped the runs that print no CPU figure
+       and still printed a total. The whole CI run took 217 to 264 CPU-min against 200 (commits 632b7fc and
+       5fd9e84), before S1 and the drawn pair in the lane add to it.
+     - Risk to the CI time
+     - None yet. A step or tolerance is to stand when every figure lies within a stated tolerance of a run at half
+       the step (timing 1 ps, thresholds and offsets 0.5 mV, INL 0.5 degrees, ratios 1 %, bit counts exactly). The
+       CPU of every bench and fault is to come from its own run's record, and a run without one fails the report.
+     - Open for later work, held in the pending list by cost_signoff, cpu_clock_benches, cost_lane_bench and
+       cost_slicer_bench.
+
+The review left one remark for after release 4. The clock buffer's duty-cycle loop has a 20 ns dominant pole, so it
+takes each one-code step of the interpolator as a duty error and moves clk0 and clk180 apart for about 3 ns (11 ps at
+ss_hot). That disturbs every CDR update, and the lane never shows it because it holds its codes. A loop well below
+the CDR's update rate, with a fast-settle mode during reset, would pass phase steps untouched and let the clock table
+read settled crossings (clock_alignment). The loop also senses only the difference of the two outputs' duty cycles,
+so the error common to both stays (clock_duty). Both rows stay in the pending list until then.

@@ -1242,31 +1242,9 @@ row decision_setup are numbered.
        the schematic, model agreement 7.55 %, aperture delay 71.3 ps against 35.9 ps), and at ff_cold it did not
        finish within the bench's 45 minutes next to five other lane runs. A tighter core with shorter out and di
        routes, or wider latch devices, is the next step.
-   * - Lane on the drawn pair at ss_hot, attempt 4: the StrongARM's latch NMOS pair at 4 um instead of 2 um
-       (branch r3-core, not in the sign-off; signoff sim signoff/meander_eye.toml lane --corner ss_hot with the
-       layout key)
-     - The DAC table held: code 63 read +156.5 mV in the coarse pass and +156.7 mV in the fine pass. The aperture
-       step passed at 108.6 ps, and the model locked at 17.4 and 18.0 us with a horizontal margin of 0.733 UI. On
-       bench pair at ss_hot the thresholds moved to +3.0 and +1.8 mV. The lane deck then did not finish within the
-       bench's 45 minutes, next to a whole CI run.
-     - Open. The lane still has to be run to its end at the three corners on this core, and the extracted lane
-       needs more than the bench's 45 minutes on a loaded machine (2558 CPU-s at tt with the 2 um pair).
-
-20. Shared block runs of the lane benches
------------------------------------------
-
-The block runs of a corner are made once for bench model and bench lane (Lane bench cost, section 3). The following
-table gives the failure met on the way.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 40 40
-
-   * - Attempt
-     - Cause
-     - Fix
-   * - Bench lane at tt after bench model at tt, first key (signoff sim, schematic)
-     - The netlist that signoff writes for a bench names the bench in its first comment line, so the two benches
-       gave different keys and bench lane began its own block runs.
-     - The key hashes cells.spice without its comment lines, which ngspice ignores. Bench lane then copied the
-       block runs of bench model and printed the same figures as a run that made its own.
+   * - Lane on the drawn pair at ss_hot, attempt 4: the StrongARM's latch NMOS pair at 4 um instead of 2 um, tried
+       outside the sign-off
+     - The trial ran on a change that was not yet in the project, so its figures are not kept.
+     - The latch pairs landed at 4 um (NMOS) and 3 um (PMOS) in commit 6820d9c, and the lane is run again on that
+       core. Bench lane on the drawn pair at ss_hot then gives FIGURE-TBD (signoff sim with the layout key,
+       extracted).

@@ -6,10 +6,9 @@ Lane bench cost
 ===============
 
 Bench model runs the five block runs (front end, DAC table, clock network, aperture, noise) and the model. Bench
-lane needs the same block runs, then runs the model and the whole transistor lane deck. Both benches run at three
-corners, and the planted fault of bench model reruns it at three more. The block runs of a corner are made once for
-both benches (section 3), so a sign-off makes them six times instead of nine. Every figure here comes from schematic
-runs.
+lane makes the same block runs, then runs the model and the whole transistor lane deck. Both benches run at three
+corners, and the planted fault of bench model reruns it at three more. Each bench makes its own block runs in its
+own run folder, so a sign-off makes them nine times. Every figure here comes from schematic runs.
 
 1. Where the time goes
 ----------------------
@@ -150,83 +149,6 @@ run took 391 and 417 s at tt), so the time points, which do not depend on the lo
      -
 
 Weighted by their time points, the cuts take about 51 CPU-s from each set of block runs at CI run 3's load, some
-460 CPU-s over the nine sets that a sign-off made before the block runs were shared. Bench model stays at 11 to 13
-CPU-min a corner against its 8, bench lane at 25 to 32 against its 20, and the sign-off over its 200 CPU-min.
-
-3. Shared block runs
---------------------
-
-Bench model and bench lane make the same block runs at a corner, from the same files and settings, so the first of
-the two to reach them makes them and the other copies the results. Both benches start in the project root, under
-signoff sim as under signoff run, so both find the results in build/lane_blocks/KEY/ of the same clone. The planted
-fault's bench runs in its own patched copy, whose netlist gives another key, so its block runs are its own.
-
-The key is the SHA-256 of the inputs in the following table, hashed by content and never by path, after the
-transmitter files are written.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Input
-     - Hashed
-   * - benches/lane.sh
-     - Its functions and settings as the running shell parsed them
-   * - Run folder
-     - Every file but command.log, command.log.* and times.txt: header.spice, the decks and libraries copied in,
-       rx_clock.sp and rx_aperture.sp, .spiceinit, the transmitter files (tx.txt, bits.txt, tx_pwl.sp and the PWL
-       records) and stimulus.spice
-   * - cells.spice
-     - Every line but the comment lines, which name the bench
-   * - PDK
-     - Every file reached by .include and .lib lines from header.spice and cells.spice, at any depth
-   * - Tools
-     - txgen, dac_table, clock_schedule, clock_table, aperture_input, aperture and noise_figures
-   * - Simulator
-     - The ngspice binary, its lib/ngspice and share/ngspice files and the .spiceinit in SPICE_USERINIT_DIR
-   * - Environment
-     - The SIGNOFF_*, SPICE_* and NGSPICE* variables, less the paths SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST
-       and SPICE_USERINIT_DIR
-
-Each bench takes an exclusive flock on build/lane_blocks/KEY.lock before it looks for the results, and a bench that
-finds the lock held waits for it. Without a folder KEY, the bench makes the block runs in its own run folder, copies
-every file that they wrote into a staging folder with a SHA-256 manifest and the CPU figures of its steps, renames
-the staging folder to KEY and only then releases the lock. With a folder KEY, the bench checks the manifest, copies
-the files into its run folder, prints the cpu figures of the block steps as 0.0 and prints block_runs_reused = 1.
-Both then build the model's block folder from the same files, so the model and the lane deck read exactly what the
-bench's own block runs would have given. A failed step ends the bench before the rename, so it leaves no results,
-and the waiting bench then makes the block runs itself and fails in the same way. The simulator does not inherit
-the lock, so a bench that is stopped releases it at once.
-
-The following table gives the CPU seconds of both benches at tt (signoff sim, schematic). Before is commit c6e604b,
-on which each bench makes its own block runs. After is commit 3983490, run one bench after the other and then both
-at once.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - Runs
-     - Bench model
-     - Bench lane
-     - Both
-   * - c6e604b, both at once, each its own block runs
-     - 662.6
-     - 1474.2
-     - 2136.8
-   * - 3983490, model first, lane copies its block runs
-     - 616.1
-     - 841.1
-     - 1457.2
-   * - 3983490, both at once, model started 8 s ahead, lane waits and copies
-     - 678.8
-     - 800.8
-     - 1479.6
-
-Every figure of each run but the cpu figures, model_cpu_s and block_runs_reused was the same as in the runs of
-commit c6e604b. The block-run records (frontend.dat, dac_table.dat, clock.dat, aperture.dat, both noise records),
-the model's block folder and the lane deck's record were the same to the byte.
-
-In the CI sign-off run on commit a19723d, whose decks and tools are those of c6e604b, bench model took 815, 739 and
-855 CPU-s at tt, ss_hot and ff_cold, nearly all of it in the block runs. Sharing them should take about 2400 CPU-s
-(40 CPU-min) from the 325.2 CPU-min of that run, which leaves the sign-off near 285 CPU-min, still over its 200.
+460 CPU-s over the nine sets that a sign-off makes. Bench model stays at 11 to 13 CPU-min a corner against its 8,
+bench lane at 25 to 32 against its 20, and the sign-off over its 200 CPU-min. In the CI sign-off run on commit
+a19723d bench model took 815, 739 and 855 CPU-s at tt, ss_hot and ff_cold, nearly all of it in the block runs.
