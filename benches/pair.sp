@@ -6,8 +6,14 @@ meander-eye slicer_pair: decision setup of the pair alone
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------- settings
-* vcm is the CTLE output common mode at tt.
-.param vcm = {vdd - 0.34}
+* vcm is the CTLE output common mode at tt. The hysteresis ramps move the
+* input by ramp_rate a clock period, and start ramp_margin short of where
+* the coarse pass saw the decisions change.
+.param vcm         = {vdd - 0.34}
+.param ramp_rate   = 0.1m
+.param ramp_coarse = 1m
+.param ramp_margin = 1.5m
+.param ramp_step   = 5p
 
 .subckt pair_bench_inv a y vdd vss params: wn=1 wp=2
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -79,13 +85,16 @@ xcapture_p dec clk deser_x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xcapture_inv deser_x deser_xb vdd 0 pair_bench_inv wn=0.42 wp=0.84
 
 * ---------------------------------------------------------------- figures
-* First each threshold is bisected to 0.2 mV within +-150 mV, with the square
-* wave off, as the DAC bench does: a run is the operating point with the clock low and two
-* evaluations, read at the end of the second high phase. Then each slicer
-* in turn is selected and fed its threshold +-10 mV for five periods.
-* The decisions of the fourth and fifth rising edges are timed: the mux
-* output's half-swing crossing against the falling crossing of the latch's
-* own delayed clock (clk_latch) after it.
+* Each threshold is bisected to 0.2 mV, with the square wave off, as the DAC
+* bench does. A run is the operating point with the clock low and two
+* evaluations, read at the end of the second high phase, so it carries no
+* earlier decision. The bisection runs at four code settings, +h1 and -h1
+* at 32 and 31, then at 31 and 32, then both at 0 and both at 63.
+.csparam ramp_rate   = {ramp_rate}
+.csparam ramp_coarse = {ramp_coarse}
+.csparam ramp_margin = {ramp_margin}
+.csparam ramp_step   = {ramp_step}
+
 .control
 option noinit
 option noopiter
@@ -99,65 +108,124 @@ let bias_ua = 1e6 * i(vbias_meter)
 echo ibias_dac_ua = $&bias_ua
 destroy all
 
-* thresholds
+* thresholds at four code settings
 alter @vstep_p[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
 alter @vstep_n[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
-set low_p = -0.15
-set high_p = 0.15
-set low_m = -0.15
-set high_m = 0.15
-let width_p = 0.3
-let width_m = 0.3
+let found_p = vector(4)
+let found_m = vector(4)
 let runs = 0
-while (width_p gt 2e-4) or (width_m gt 2e-4)
-  if width_p gt 2e-4
-    let middle = ($low_p + $high_p) / 2
-  else
-    let middle = ($low_m + $high_m) / 2
+foreach setting 0 1 2 3
+  if $setting eq 0
+    set low_bits_p = 0
+    set top_bit_p  = $supply
+    set low_bits_m = $supply
+    set top_bit_m  = 0
   end
-  set input = "$&middle"
-  let half = middle / 2
-  alter vcenter_p dc = $&half
-  alter vcenter_n dc = $&half
-  tran 5p 1.58n 1.55n 5p
-  let one_p = mean(v(xpair.hi)) gt $supply / 2
-  let one_m = mean(v(xpair.lo)) gt $supply / 2
-  set decision_p = "$&one_p"
-  set decision_m = "$&one_m"
-  destroy $curplot
-  if ($input gt $low_p) and ($input lt $high_p)
-    if $decision_p
-      set high_p = "$input"
+  if $setting eq 1
+    set low_bits_p = $supply
+    set top_bit_p  = 0
+    set low_bits_m = 0
+    set top_bit_m  = $supply
+  end
+  if $setting eq 2
+    set low_bits_p = 0
+    set top_bit_p  = 0
+    set low_bits_m = 0
+    set top_bit_m  = 0
+  end
+  if $setting eq 3
+    set low_bits_p = $supply
+    set top_bit_p  = $supply
+    set low_bits_m = $supply
+    set top_bit_m  = $supply
+  end
+  foreach bit 0 1 2 3 4
+    alter vcode_p$bit dc = $low_bits_p
+    alter vcode_m$bit dc = $low_bits_m
+  end
+  alter vcode_p5 dc = $top_bit_p
+  alter vcode_m5 dc = $top_bit_m
+  set low_p = -0.25
+  set high_p = 0.25
+  set low_m = -0.25
+  set high_m = 0.25
+  let width_p = 0.5
+  let width_m = 0.5
+  while (width_p gt 2e-4) or (width_m gt 2e-4)
+    if width_p gt 2e-4
+      let middle = ($low_p + $high_p) / 2
     else
-      set low_p = "$input"
+      let middle = ($low_m + $high_m) / 2
     end
-  end
-  if ($input gt $low_m) and ($input lt $high_m)
-    if $decision_m
-      set high_m = "$input"
-    else
-      set low_m = "$input"
+    set input = "$&middle"
+    let half = middle / 2
+    alter vcenter_p dc = $&half
+    alter vcenter_n dc = $&half
+    tran 5p 1.58n 1.55n 5p
+    let one_p = mean(v(xpair.hi)) gt $supply / 2
+    let one_m = mean(v(xpair.lo)) gt $supply / 2
+    set decision_p = "$&one_p"
+    set decision_m = "$&one_m"
+    destroy $curplot
+    if ($input gt $low_p) and ($input lt $high_p)
+      if $decision_p
+        set high_p = "$input"
+      else
+        set low_p = "$input"
+      end
     end
+    if ($input gt $low_m) and ($input lt $high_m)
+      if $decision_m
+        set high_m = "$input"
+      else
+        set low_m = "$input"
+      end
+    end
+    let width_p = $high_p - $low_p
+    let width_m = $high_m - $low_m
+    let runs = runs + 1
   end
-  let width_p = $high_p - $low_p
-  let width_m = $high_m - $low_m
-  let runs = runs + 1
-  set runs = "$&runs"
+  if ($low_p eq -0.25) or ($high_p eq 0.25) or ($low_m eq -0.25) or ($high_m eq 0.25)
+    echo pair: a threshold at code setting $setting lies outside -250 to +250 mV
+    quit 1
+  end
+  let found_p[$setting] = ($low_p + $high_p) / 2
+  let found_m[$setting] = ($low_m + $high_m) / 2
 end
-if ($low_p eq -0.15) or ($high_p eq 0.15) or ($low_m eq -0.15) or ($high_m eq 0.15)
-  echo pair: a threshold lies outside -150 to +150 mV
-  quit 1
-end
-let threshold_p = ($low_p + $high_p) / 2
-let threshold_m = ($low_m + $high_m) / 2
+echo threshold_runs = $&runs
+
+* thresholds and offset at codes 32 and 31
+let threshold_p = found_p[0]
+let threshold_m = found_m[0]
 let threshold_p_mv = 1000 * threshold_p
 let threshold_m_mv = 1000 * threshold_m
 echo threshold_p_mv = $&threshold_p_mv
 echo threshold_m_mv = $&threshold_m_mv
+let offset_p_mv = 500 * (found_p[0] + found_p[1])
+let offset_m_mv = 500 * (found_m[0] + found_m[1])
+echo offset_p_mv = $&offset_p_mv
+echo offset_m_mv = $&offset_m_mv
+let offset_mv = abs(offset_p_mv)
+if abs(offset_m_mv) gt offset_mv
+  let offset_mv = abs(offset_m_mv)
+end
+echo offset_mv = $&offset_mv
 set threshold_p = "$&threshold_p"
 set threshold_m = "$&threshold_m"
 
+* codes 32 and 31 for the timing runs
+foreach bit 0 1 2 3 4
+  alter vcode_p$bit dc = 0
+  alter vcode_m$bit dc = $supply
+end
+alter vcode_p5 dc = $supply
+alter vcode_m5 dc = 0
+
 * timing, +h1 slicer
+* Each slicer in turn is selected and fed its threshold +-10 mV for five
+* periods. The decisions of the fourth and fifth rising edges are timed:
+* the mux output's half-swing crossing against the falling crossing of the
+* latch's own delayed clock (clk_latch) after it.
 alter @vstep_p[pulse] = [ -5m 5m 0.55n 50p 50p 950p 2n ]
 alter @vstep_n[pulse] = [ -5m 5m 0.55n 50p 50p 950p 2n ]
 let half = $threshold_p / 2
@@ -216,6 +284,195 @@ destroy $curplot
 
 let worst = min(min($rise_p, $fall_p), min($rise_m, $fall_m))
 echo setup_slack_ps = $&worst
-echo threshold_runs = $runs
+
+* hysteresis at codes 0, 31 and 63
+* Both slicers sit at one code and share one input, which the deck moves
+* between clock edges while the transient is paused, 0.15 ns before each
+* rising edge, after reading both decisions. The operating point's
+* threshold is not the clocked one: the clocked threshold at codes 0 and 63
+* lies up to a few mV away, so a coarse pass finds it first.
+* 0 settle    hold 6 mV below the bisected threshold until four zeros
+* 1 coarse    climb ramp_coarse a period until both decide one
+* 2 below     drop ramp_margin under the first change, hold for three zeros
+* 3 rising    climb ramp_rate a period until both have changed
+* 4 above     rise ramp_margin over the last change, hold for three ones
+* 5 falling   fall ramp_rate a period until both have changed
+* A slicer's threshold in a pass lies halfway between the inputs of the
+* periods before and after its decision changed.
+alter @vstep_p[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
+alter @vstep_n[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
+alter vselect dc = 0
+set worst_hysteresis = 0
+foreach code 0 31 63
+  if $code eq 0
+    let centre = (found_p[2] + found_m[2]) / 2
+    set low_bits = 0
+    set top_bit  = 0
+  end
+  if $code eq 31
+    let centre = (found_p[1] + found_m[0]) / 2
+    set low_bits = $supply
+    set top_bit  = 0
+  end
+  if $code eq 63
+    let centre = (found_p[3] + found_m[3]) / 2
+    set low_bits = $supply
+    set top_bit  = $supply
+  end
+  foreach bit 0 1 2 3 4
+    alter vcode_p$bit dc = $low_bits
+    alter vcode_m$bit dc = $low_bits
+  end
+  alter vcode_p5 dc = $top_bit
+  alter vcode_m5 dc = $top_bit
+
+  let half = (centre - 6m) / 2
+  set start = "$&half"
+  alter vcenter_p dc = $&half
+  alter vcenter_n dc = $&half
+  delete all
+  save v(xpair.hi) v(xpair.lo) v(clk)
+  stop when time > 0.9n
+  tran $&ramp_step 400n 0 $&ramp_step
+
+  let phase = 0
+  let input = 2 * $start
+  let last = input
+  let count = 0
+  let first_change = 0
+  let changed = 0 * vector(2)
+  let threshold = 0 * vector(4)
+  let cycle = 1
+  let t_pause = 0.9n
+  while cycle le 160
+    let now = length(time) - 1
+    let one = 0 * vector(2)
+    let one[0] = v(xpair.hi)[now] gt $supply / 2
+    let one[1] = v(xpair.lo)[now] gt $supply / 2
+    let both_one = one[0] and one[1]
+    let both_zero = (one[0] eq 0) and (one[1] eq 0)
+    echo code $code cycle $&cycle phase $&phase: input $&input V, decisions $&one
+    let next = input
+
+    if phase eq 0
+      if both_zero
+        let count = count + 1
+      else
+        let count = 0
+        let next = input - 4m
+      end
+      if count ge 4
+        let phase = 1
+        let next = input + ramp_coarse
+      end
+    else
+    if phase eq 1
+      if (one[0] or one[1]) and (first_change eq 0)
+        let first_change = input
+      end
+      if both_one
+        let phase = 2
+        let next = first_change - ramp_margin
+        let count = 0
+      else
+        let next = input + ramp_coarse
+      end
+    else
+    if phase eq 2
+      if both_zero
+        let count = count + 1
+      else
+        let count = 0
+        let next = input - 0.5m
+      end
+      if count ge 3
+        let phase = 3
+        let changed = 0 * vector(2)
+        let next = input + ramp_rate
+      end
+    else
+    if phase eq 3
+      foreach side 0 1
+        if (changed[$side] eq 0) and one[$side]
+          let changed[$side] = 1
+          let threshold[$side] = (last + input) / 2
+        end
+      end
+      if changed[0] and changed[1]
+        let phase = 4
+        let next = input + ramp_margin
+        let count = 0
+      else
+        let next = input + ramp_rate
+      end
+    else
+    if phase eq 4
+      if both_one
+        let count = count + 1
+      else
+        let count = 0
+        let next = input + 0.5m
+      end
+      if count ge 3
+        let phase = 5
+        let changed = 0 * vector(2)
+        let next = input - ramp_rate
+      end
+    else
+    if phase eq 5
+      foreach side 0 1
+        if (changed[$side] eq 0) and (one[$side] eq 0)
+          let changed[$side] = 1
+          let slot = $side + 2
+          let threshold[slot] = (last + input) / 2
+        end
+      end
+      if changed[0] and changed[1]
+        let phase = 6
+      else
+        let next = input - ramp_rate
+      end
+    end
+    end
+    end
+    end
+    end
+    end
+    if phase eq 6
+      break
+    end
+
+    let last = input
+    let input = next
+    let half = input / 2
+    alter vcenter_p dc = $&half
+    alter vcenter_n dc = $&half
+    let cycle = cycle + 1
+    let t_pause = t_pause + 1n
+    delete all
+    stop when time > $&t_pause
+    resume
+  end
+  delete all
+  if phase ne 6
+    echo pair: code $code, the ramps did not find both thresholds within 160 periods
+    quit 1
+  end
+  let rise_p_mv = 1000 * threshold[0]
+  let rise_m_mv = 1000 * threshold[1]
+  let fall_p_mv = 1000 * threshold[2]
+  let fall_m_mv = 1000 * threshold[3]
+  let hysteresis_p = abs(rise_p_mv - fall_p_mv)
+  let hysteresis_m = abs(rise_m_mv - fall_m_mv)
+  echo code $code: +h1 rises at $&rise_p_mv mV and falls at $&fall_p_mv mV, -h1 rises at $&rise_m_mv mV and falls at $&fall_m_mv mV
+  if hysteresis_p gt $worst_hysteresis
+    set worst_hysteresis = "$&hysteresis_p"
+  end
+  if hysteresis_m gt $worst_hysteresis
+    set worst_hysteresis = "$&hysteresis_m"
+  end
+  destroy $curplot
+end
+echo hysteresis_mv = $worst_hysteresis
 .endc
 .end

@@ -24,8 +24,8 @@ xbias_res bias_top ibias_dac 0 sky130_fd_pr__res_high_po w=0.35 l=55
 xwire_ibias ibias_dac 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 * ---------------------------------------------------------------- input
-* A differential ramp of 0.1 mV a clock period from -span to +span, so
-* each slicer meets every input within 0.05 mV of its threshold.
+* A differential ramp from -span to +span over ramp_end, 0.24 mV a clock
+* period, so each slicer meets an input within 0.12 mV of its threshold.
 vcm cm 0 {vcm}
 vramp_p sig_p cm pwl(0 {-span/2} {ramp_end} {span/2})
 vramp_n cm sig_n pwl(0 {-span/2} {ramp_end} {span/2})
