@@ -187,8 +187,8 @@ set devices {
     latch_p_p   {p 3    0.15 1}  {out_p out_n vdd}
     pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
-    pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
-    pre_out_p   {p 2    0.15 1}  {out_p clk   vdd}
+    pre_out_n   {p 4    0.15 1}  {out_n clk   vdd}
+    pre_out_p   {p 4    0.15 1}  {out_p clk   vdd}
     load_p      {res 12 1}       {top   trim_p}
     load_n      {res 12 1}       {top   trim_n}
     hold_p      {cap 10}         {trim_p top}
