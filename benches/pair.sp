@@ -288,9 +288,9 @@ echo setup_slack_ps = $&worst
 * hysteresis at codes 0, 31 and 63
 * Both slicers sit at one code and share one input, which the deck moves
 * between clock edges while the transient is paused, 0.15 ns before each
-* rising edge, after reading both decisions. The operating point's
-* threshold is not the clocked one: the clocked threshold at codes 0 and 63
-* lies up to a few mV away, so a coarse pass finds it first.
+* rising edge, after reading both decisions. The bisected threshold is not
+* the clocked one (4 mV apart at code 0 at tt on the schematic, about 10 mV
+* at mid code at ss_hot on the drawn pair), so a coarse pass finds it first.
 * 0 settle    hold 6 mV below the bisected threshold until four zeros
 * 1 coarse    climb ramp_coarse a period until both decide one
 * 2 below     drop ramp_margin under the first change, hold for three zeros
