@@ -233,10 +233,10 @@ set devices {
     steer4_n    {n 0.42 0.15 1}  {trim_n c4b  s4}
     steer5_p    {n 0.42 0.15 1}  {trim_p c5   s5}
     steer5_n    {n 0.42 0.15 1}  {trim_n c5b  s5}
-    buf_n_p     {p 1.5  0.15 1}  {set   out_n vdd}
-    buf_n_n     {n 3    0.15 1}  {set   out_n vss}
-    buf_p_p     {p 1.5  0.15 1}  {reset out_p vdd}
-    buf_p_n     {n 3    0.15 1}  {reset out_p vss}
+    buf_n_p     {p 3    0.15 1}  {set   out_n vdd}
+    buf_n_n     {n 4    0.15 1}  {set   out_n vss}
+    buf_p_p     {p 3    0.15 1}  {reset out_p vdd}
+    buf_p_n     {n 4    0.15 1}  {reset out_p vss}
     inv_set_p   {p 1.68 0.15 1}  {set_b set   vdd}
     inv_set_n   {n 1.5  0.15 1}  {set_b set   vss}
     inv_reset_p {p 1.68 0.15 1}  {reset_b reset vdd}

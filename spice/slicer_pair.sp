@@ -94,13 +94,13 @@ xsteer5_n trim_n c5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * each evaluation from the same state. A gate whose load depends on the stored
 * decision (a NAND input, or a PMOS with its drain on q) gave 34 to 66 mV of
 * hysteresis here.
-* Near threshold out_n and out_p fall together to about 0.86 V before one
+* Near threshold out_n and out_p fall together to about 0.82 V before one
 * recovers (schematic with the drawn wiring, ss_hot), so the buffers switch at
-* 0.76 to 0.78 V and set and reset no longer rise together. A lower switching
-* point needs a weaker PMOS, and a 0.42 um one did not lift set within the
-* evaluation phase.
-xbuf_n out_n set   vdd vss slicer_pair_inv wn=3 wp=1.5                                                      $ switches at 0.76 V (ss_hot) to 0.78 V (ff_cold)
-xbuf_p out_p reset vdd vss slicer_pair_inv wn=3 wp=1.5                                                      $ switches at 0.76 V (ss_hot) to 0.78 V (ff_cold)
+* 0.78 V and set and reset no longer rise together. The PMOS stays at 3 um:
+* at 1.5 um set rose too late on the drawn pair at ss_hot and q never settled,
+* and a 0.42 um NMOS left set at 0.86 V into the next evaluation.
+xbuf_n out_n set   vdd vss slicer_pair_inv wn=4 wp=3                                                        $ switches at 0.78 V at every corner
+xbuf_p out_p reset vdd vss slicer_pair_inv wn=4 wp=3                                                        $ switches at 0.78 V at every corner
 xinv_set   set   set_b   vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the q pull-up
 xinv_reset reset reset_b vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the qb pull-up
 xup_q    q  set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ q rising into the mux and 40 fF of drawn route
