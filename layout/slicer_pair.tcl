@@ -187,8 +187,8 @@ set devices {
     latch_p_p   {p 3    0.15 1}  {out_p out_n vdd}
     pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
-    pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
-    pre_out_p   {p 2    0.15 1}  {out_p clk   vdd}
+    pre_out_n   {p 4    0.15 1}  {out_n clk   vdd}
+    pre_out_p   {p 4    0.15 1}  {out_p clk   vdd}
     load_p      {res 12 1}       {top   trim_p}
     load_n      {res 12 1}       {top   trim_n}
     hold_p      {cap 10}         {trim_p top}
@@ -234,9 +234,9 @@ set devices {
     steer5_p    {n 0.42 0.15 1}  {trim_p c5   s5}
     steer5_n    {n 0.42 0.15 1}  {trim_n c5b  s5}
     buf_n_p     {p 3    0.15 1}  {set   out_n vdd}
-    buf_n_n     {n 0.42 0.15 1}  {set   out_n vss}
+    buf_n_n     {n 4    0.15 1}  {set   out_n vss}
     buf_p_p     {p 3    0.15 1}  {reset out_p vdd}
-    buf_p_n     {n 0.42 0.15 1}  {reset out_p vss}
+    buf_p_n     {n 4    0.15 1}  {reset out_p vss}
     inv_set_p   {p 1.68 0.15 1}  {set_b set   vdd}
     inv_set_n   {n 1.5  0.15 1}  {set_b set   vss}
     inv_reset_p {p 1.68 0.15 1}  {reset_b reset vdd}

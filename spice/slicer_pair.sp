@@ -48,8 +48,8 @@ xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 * the previous decision.
 xpre_di_n  di_n  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
 xpre_di_p  di_p  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
-xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ resets the drawn output node within 150 ps
-xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             $ resets the drawn output node within 150 ps
+xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ at 2 um the drawn out_p still sat 40 mV low at the next edge (ss_hot)
+xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ at 2 um the drawn out_p still sat 40 mV low at the next edge (ss_hot)
 
 * trim loads
 * The hold capacitors return to top, so the gates follow it above the
@@ -94,8 +94,13 @@ xsteer5_n trim_n c5b s5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 * each evaluation from the same state. A gate whose load depends on the stored
 * decision (a NAND input, or a PMOS with its drain on q) gave 34 to 66 mV of
 * hysteresis here.
-xbuf_n out_n set   vdd vss slicer_pair_inv wn=0.42 wp=3                                                     $ strong pull-up, small input load
-xbuf_p out_p reset vdd vss slicer_pair_inv wn=0.42 wp=3                                                     $ strong pull-up, small input load
+* Near threshold out_n and out_p fall together to about 0.82 V before one
+* recovers (schematic with the drawn wiring, ss_hot), so the buffers switch at
+* 0.78 V and set and reset no longer rise together. The PMOS stays at 3 um:
+* at 1.5 um set rose too late on the drawn pair at ss_hot and q never settled,
+* and a 0.42 um NMOS left set at 0.86 V into the next evaluation.
+xbuf_n out_n set   vdd vss slicer_pair_inv wn=4 wp=3                                                        $ switches at 0.78 V at every corner
+xbuf_p out_p reset vdd vss slicer_pair_inv wn=4 wp=3                                                        $ switches at 0.78 V at every corner
 xinv_set   set   set_b   vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the q pull-up
 xinv_reset reset reset_b vdd vss slicer_pair_inv wn=1.5 wp=1.68                                             $ drives the qb pull-up
 xup_q    q  set_b   vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58            $ q rising into the mux and 40 fF of drawn route
