@@ -52,8 +52,19 @@ test-channel: build/bin/channel_check
 # channel, the drawn pair, then the whole sign-off of every configuration
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, because the drawn pair's own sign-off
+# would otherwise wait for the lane's; each log is printed when both are done.
 check: test lint yosys-read test-channel model-tools logic-tools layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/check
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 signoff: tools
 	signoff run $(CONFIG)

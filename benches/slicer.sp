@@ -79,9 +79,11 @@ xdeser_load dec deser_in vdd 0 slicer_bench_inv wn=0.42 wp=0.84
 * ---------------------------------------------------------------- search
 * The sources are altered between runs, so the circuit is never reloaded and
 * the sample keeps its mismatch. A run is the operating point with the clock
-* low and one evaluation. The decision is read at the end of the clock's high
-* phase, because near the threshold the latch takes most of the phase to
-* resolve at ss_hot, and an earlier read moved thresholds by 2 mV. The null is
+* low and one evaluation. The decision is read at the end of the clock's low
+* phase, just before the next rising edge, because on the drawn pair at
+* ss_hot it reaches q only after clk has fallen (the pair's decision latch
+* closes about 470 ps later), and a read at the end of the high phase saw
+* the operating point's q in every run. The null is
 * a binary search of each code with the inputs shorted, as the logic's, run
 * for both slicers at once. Each threshold is then bisected on the input,
 * both slicers sharing every run whose input lies inside the other's
@@ -118,7 +120,7 @@ foreach step 5 4 3 2 1 0
     alter vcode_m$bit dc = $&level_m
     let bit_weight = 2 * bit_weight
   end
-  tran 5p 0.55n 0.52n 5p
+  tran 5p 1n 0.95n 5p
   let one_p = mean(v(xpair.hi)) gt $supply / 2
   let one_m = mean(v(xpair.lo)) gt $supply / 2
   set decision_p = "$&one_p"
@@ -222,7 +224,7 @@ foreach job 1 2 3 4
       let half = middle / 2
       alter vsig_p dc = $&half
       alter vsig_n dc = $&half
-      tran 5p 0.55n 0.52n 5p
+      tran 5p 1n 0.95n 5p
       let one_p = mean(v(xpair.hi)) gt $supply / 2
       let one_m = mean(v(xpair.lo)) gt $supply / 2
       set decision_p = "$&one_p"
