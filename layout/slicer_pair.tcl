@@ -38,6 +38,11 @@ proc mcon {x y} { square m1 $x $y 0.36; square mcon $x $y 0.17 }
 proc via1 {x y} { square m1 $x $y 0.36; square m2 $x $y 0.36; square via1 $x $y 0.26 }
 proc via2 {x y} { square m2 $x $y 0.38; square m3 $x $y 0.38; square via2 $x $y 0.28 }
 proc via3 {x y} { square m3 $x $y 0.42; square m4 $x $y 0.42; square via3 $x $y 0.32 }
+# on a track the m3 of a via3 is no taller than the track
+proc track_via3 {x y} {
+    rect m3 [expr {$x - 0.23}] [expr {$y - 0.19}] [expr {$x + 0.23}] [expr {$y + 0.19}]
+    square m4 $x $y 0.42; square via3 $x $y 0.32
+}
 
 # ---------------------------------------------------------------- device cells
 # Each distinct device is drawn once by the PDK's own generator into a cell
@@ -136,12 +141,12 @@ proc make_mos {cell kind w l nf} {
     set geometry($cell) [list mos $ring $drains $sources $gates $kind]
 }
 
-proc make_res {cell l} {
+proc make_res {cell l kind} {
     global outdir geometry
     load $cell -silent
     box values 0 0 0 0
-    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge \
-        [sky130::sky130_fd_pr__res_high_po_0p35_defaults] [list w 0.35 l $l]]
+    set gen [dict get {h sky130_fd_pr__res_high_po_0p35 x sky130_fd_pr__res_xhigh_po_0p35} $kind]
+    sky130::${gen}_draw [dict merge [sky130::${gen}_defaults] [list w 0.35 l $l]]
     save $outdir/cells/$cell
     set rects [read_mag $outdir/cells/$cell.mag]
     set metal [lsort -real -index 1 [groups [pick $rects {metal1 viali}]]]
@@ -162,37 +167,172 @@ proc make_cap {cell size} {
     set geometry($cell) [list cap $plate $contact]
 }
 
+# ---------------------------------------------------------------- finger groups
+# A group is one diffusion strip of fingers in one guard ring: node, gate,
+# node, gate, ... node. A gate named ^net takes its contact above the strip,
+# ~ is a dummy tied to the ring below. Columns of nets in $up leave upwards,
+# columns of the body net tie to the ring, the rest leave downwards.
+proc group_length {l seq} {
+    return [expr {([llength $seq] - 1) / 2 * ($l + 0.29) + 0.29}]
+}
+
+proc draw_group {kind w l seq up body row} {
+    set p [expr {$l + 0.29}]
+    set gates [expr {([llength $seq] - 1) / 2}]
+    set X [expr {$gates * $p + 0.29}]
+    set diff [dict get {n ndiff nl ndiff p pdiff} $kind]
+    set fet [dict get {n nfet nl nfetlvt p pfet} $kind]
+    set cont [dict get {n ndc nl ndc p pdc} $kind]
+    set tap [dict get {n psc nl psc p nsc} $kind]
+    set sub [dict get {n psd nl psd p nsd} $kind]
+    set padh [expr {$l > 0.27 ? $l / 2.0 : 0.135}]
+    set rx1 -1.17; set ry1 -1.32; set rx2 [expr {$X + 1.17}]; set ry2 [expr {$w + 0.97}]
+
+    paint_if rect $diff [tx 0] [ty 0] [tx $X] [ty $w]
+
+    # node columns
+    for {set i 0} {$i <= $gates} {incr i} {
+        set net [lindex $seq [expr {2 * $i}]]
+        set xc [expr {$i * $p + 0.145}]
+        paint_if rect $cont [tx [expr {$xc - 0.085}]] [ty 0.06] [tx [expr {$xc + 0.085}]] [ty [expr {$w - 0.06}]]
+        paint_if rect viali [tx [expr {$xc - 0.085}]] [ty 0.06] [tx [expr {$xc + 0.085}]] [ty [expr {$w - 0.06}]]
+        paint_if rect li [tx [expr {$xc - 0.085}]] [ty -0.02] [tx [expr {$xc + 0.085}]] [ty [expr {$w + 0.02}]]
+        set joined [expr {$i > 0 && [lindex $seq [expr {2 * $i - 2}]] eq $net}]
+        if {[lsearch $up $net] >= 0} {
+            set yv [expr {$w + 1.3}]
+            paint_if rect m1 [tx [expr {$xc - 0.115}]] [ty 0] [tx [expr {$xc + 0.115}]] [ty $yv]
+            paint_if via1 [tx $xc] [ty $yv]
+            if {$joined} {
+                paint_if rect m1 [tx [expr {$xc - $p}]] [ty [expr {$yv - 0.18}]] [tx $xc] [ty [expr {$yv + 0.18}]]
+                paint_if rect m2 [tx [expr {$xc - $p}]] [ty [expr {$yv - 0.18}]] [tx $xc] [ty [expr {$yv + 0.18}]]
+            }
+            exit_to $net $row [tx $xc] [ty $yv] up
+        } elseif {$net eq $body} {
+            set yv [expr {$ry1 + 0.085}]
+            paint_if rect m1 [tx [expr {$xc - 0.115}]] [ty $w] [tx [expr {$xc + 0.115}]] [ty [expr {$yv - 0.145}]]
+            paint_if square viali [tx $xc] [ty $yv] 0.17
+        } else {
+            set yv -1.65
+            paint_if rect m1 [tx [expr {$xc - 0.115}]] [ty $w] [tx [expr {$xc + 0.115}]] [ty $yv]
+            paint_if via1 [tx $xc] [ty $yv]
+            if {$joined} {
+                paint_if rect m1 [tx [expr {$xc - $p}]] [ty [expr {$yv - 0.18}]] [tx $xc] [ty [expr {$yv + 0.18}]]
+                paint_if rect m2 [tx [expr {$xc - $p}]] [ty [expr {$yv - 0.18}]] [tx $xc] [ty [expr {$yv + 0.18}]]
+            }
+            exit_to $net $row [tx $xc] [ty $yv] down
+        }
+    }
+
+    # gates, with the pads of neighbours on one net joined
+    # A P-diffusion keeps its poly contacts 0.235 um away, an N one 0.19 um.
+    set off [expr {$kind eq "p" ? 0.235 : 0.19}]
+    array set bar {}
+    set last ""
+    for {set j 0} {$j < $gates} {incr j} {
+        set g [lindex $seq [expr {2 * $j + 1}]]
+        set x1 [expr {0.29 + $j * $p}]
+        set x2 [expr {$x1 + $l}]
+        set gc [expr {($x1 + $x2) / 2.0}]
+        paint_if rect $fet [tx $x1] [ty 0] [tx $x2] [ty $w]
+        set top [expr {[string index $g 0] eq "^"}]
+        if {$g eq "~"} {
+            set ya -0.635; set yb -0.965; set yc -0.8
+            paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty $ya]
+            paint_if rect poly [tx $x1] [ty $w] [tx $x2] [ty [expr {$w + 0.13}]]
+            paint_if rect poly [tx [expr {$gc - $padh}]] [ty $ya] [tx [expr {$gc + $padh}]] [ty $yb]
+            paint_if square pc [tx $gc] [ty $yc] 0.17
+            # a dummy on a node of its own ties its gate to that node,
+            # so that it is dropped as shorted
+            set k [expr {$j < $gates / 2 ? 0 : $gates}]
+            set node [lindex $seq [expr {2 * $k}]]
+            if {$node eq $body} {
+                paint_if rect li [tx [expr {$gc - 0.085}]] [ty [expr {$yc + 0.165}]] [tx [expr {$gc + 0.085}]] [ty $ry1]
+            } else {
+                set xa [expr {$j * $p + 0.145}]
+                set xb [expr {$xa + $p}]
+                paint_if rect li [tx [expr {$gc - 0.165}]] [ty [expr {$yc - 0.085}]] [tx [expr {$gc + 0.165}]] [ty [expr {$yc + 0.085}]]
+                paint_if square viali [tx $gc] [ty $yc] 0.17
+                paint_if rect m1 [tx [expr {$xa - 0.115}]] [ty [expr {$yc - 0.18}]] [tx [expr {$xb + 0.115}]] [ty [expr {$yc + 0.18}]]
+                foreach xn [list $xa $xb] {
+                    paint_if rect m1 [tx [expr {$xn - 0.115}]] [ty [expr {$yc - 0.18}]] [tx [expr {$xn + 0.115}]] [ty 0]
+                }
+            }
+            set last ""
+            continue
+        }
+        if {$top} {
+            set ya [expr {$w + $off - 0.08}]; set yb [expr {$w + $off + 0.25}]; set yc [expr {$w + $off + 0.085}]
+            paint_if rect poly [tx $x1] [ty $w] [tx $x2] [ty $ya]
+            paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty -0.13]
+        } else {
+            set ya [expr {0.08 - $off}]; set yb [expr {-0.25 - $off}]; set yc [expr {-0.085 - $off}]
+            paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty $ya]
+            paint_if rect poly [tx $x1] [ty $w] [tx $x2] [ty [expr {$w + 0.13}]]
+        }
+        paint_if rect poly [tx [expr {$gc - $padh}]] [ty $ya] [tx [expr {$gc + $padh}]] [ty $yb]
+        if {$last eq $g} {
+            paint_if rect poly [tx [expr {$gc - $p}]] [ty $ya] [tx $gc] [ty $yb]
+        }
+        set last $g
+        paint_if square pc [tx $gc] [ty $yc] 0.17
+        paint_if rect li [tx [expr {$gc - 0.165}]] [ty [expr {$yc - 0.085}]] [tx [expr {$gc + 0.165}]] [ty [expr {$yc + 0.085}]]
+        lappend bar([string trimleft $g ^]) $gc $yc $top
+    }
+
+    # gate bars, one net a side: the lower leaves at the right, the upper at the left
+    foreach net [array names bar] {
+        set xs {}
+        foreach {gc yc top} $bar($net) { lappend xs $gc }
+        set xe [expr {$top ? -0.6 : $X + 0.6}]
+        set lo [expr {min([tcl::mathfunc::min {*}$xs], $xe) - 0.165}]
+        set hi [expr {max([tcl::mathfunc::max {*}$xs], $xe) + 0.165}]
+        paint_if rect li [tx $lo] [ty [expr {$yc - 0.085}]] [tx $hi] [ty [expr {$yc + 0.085}]]
+        paint_if square viali [tx $xe] [ty $yc] 0.17
+        paint_if via1 [tx $xe] [ty $yc]
+        exit_to $net $row [tx $xe] [ty $yc] [expr {$top ? "up" : "down"}]
+    }
+
+    # guard ring, its contacts clear of the corners, tapped on its left side
+    set sides [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.17}]  $rx1 [expr {$ry2 - 0.17}] $rx2 $ry2 \
+                    $rx1 $ry1 [expr {$rx1 + 0.17}] $ry2  [expr {$rx2 - 0.17}] $ry1 $rx2 $ry2]
+    foreach {a b c d} $sides { paint_if rect $sub [tx $a] [ty $b] [tx $c] [ty $d] }
+    paint_if rect $tap [tx [expr {$rx1 + 0.4}]] [ty $ry1] [tx [expr {$rx2 - 0.4}]] [ty [expr {$ry1 + 0.17}]]
+    paint_if rect $tap [tx [expr {$rx1 + 0.4}]] [ty [expr {$ry2 - 0.17}]] [tx [expr {$rx2 - 0.4}]] [ty $ry2]
+    paint_if rect $tap [tx $rx1] [ty [expr {$ry1 + 0.4}]] [tx [expr {$rx1 + 0.17}]] [ty [expr {$ry2 - 0.4}]]
+    paint_if rect $tap [tx [expr {$rx2 - 0.17}]] [ty [expr {$ry1 + 0.4}]] [tx $rx2] [ty [expr {$ry2 - 0.4}]]
+    foreach {a b c d} $sides { paint_if rect li [tx $a] [ty $b] [tx $c] [ty $d] }
+    set bx [expr {$rx1 + 0.085}]; set by [expr {$ry1 + 0.75}]
+    paint_if square viali [tx $bx] [ty $by] 0.17
+    paint_if via1 [tx $bx] [ty $by]
+    exit_to $body $row [tx $bx] [ty $by] down
+    if {$kind eq "p" && !$::dry} {
+        set side [expr {[tx 0] < -$::center_half ? "left" : ([tx 0] > $::center_half ? "right" : "centre")}]
+        well_union $row,$side [tx [expr {$rx1 - 0.2}]] [ty [expr {$ry1 - 0.2}]] [tx [expr {$rx2 + 0.2}]] [ty [expr {$ry2 + 0.2}]]
+    }
+}
+
 # ---------------------------------------------------------------- device list
-# name, cell, D G S nets (resistors: two ends; capacitors: top plate, bottom plate)
+# One line a device and its size: kind w l fingers, resistors l segments
+# kind, capacitors side. A group (grp kind finger_w l up_nets) lists its
+# strip instead of its terminals.
 # Nets of one slicer carry no suffix here: the left copy is the +h1 slicer,
 # the mirrored right copy the -h1 slicer.
 set devices {
-    tail_a      {n 1.5  0.15 1}  {tail  clk   vss}
-    tail_b      {n 1.5  0.15 1}  {tail  clk   vss}
-    in_p_a      {nl 3   0.3  1}  {di_n  inp   tail}
-    in_p_b      {nl 3   0.3  1}  {di_n  inp   tail}
-    in_n_a      {nl 3   0.3  1}  {di_p  inn   tail}
-    in_n_b      {nl 3   0.3  1}  {di_p  inn   tail}
-    in_dummy_a  {nl 3   0.3  1}  {vss   vss   vss}
-    in_dummy_b  {nl 3   0.3  1}  {vss   vss   vss}
-    in_dummy_c  {nl 3   0.3  1}  {vss   vss   vss}
-    in_dummy_d  {nl 3   0.3  1}  {vss   vss   vss}
-    trim_p      {nl 2   0.3  1}  {di_n  trim_p tail}
-    trim_n      {nl 2   0.3  1}  {di_p  trim_n tail}
-    neut_p      {nl 2.2 0.3  1}  {di_n  inn   di_n}
-    neut_n      {nl 2.2 0.3  1}  {di_p  inp   di_p}
-    latch_n_n   {n 4    0.15 1}  {out_n out_p di_n}
-    latch_n_p   {n 4    0.15 1}  {out_p out_n di_p}
-    latch_p_n   {p 3    0.15 1}  {out_n out_p vdd}
-    latch_p_p   {p 3    0.15 1}  {out_p out_n vdd}
+    tail        {grp n 1.5 0.15 {tail}}    {vss ~ vss clk tail clk vss ~ vss}
+    input       {grp nl 1.5 0.3 {di_n di_p}}
+                {tail ~ tail inp di_n inp tail ^inn di_p ^inn tail inp di_n inp tail ^inn di_p ^inn tail ~ tail}
+    trim        {grp nl 0.5 0.3 {di_n di_p}}
+                {tail ~ tail trim_p di_n trim_p tail ^trim_n di_p ^trim_n tail trim_p di_n trim_p tail ^trim_n di_p ^trim_n tail ~ tail}
+    neut_p      {grp nl 1.1 0.3 {di_n}}    {di_n ~ di_n ^inn di_n ^inn di_n ~ di_n}
+    neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p ^inp di_p ^inp di_p ~ di_p}
+    latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n out_p di_n out_p out_n ~ out_n}
+    latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p out_n di_p out_n out_p ~ out_p}
+    latch_p     {grp p 0.75 0.15 {out_n out_p}}
+                {vdd ~ vdd out_p out_n out_p vdd ^out_n out_p ^out_n vdd ^out_n out_p ^out_n vdd out_p out_n out_p vdd ~ vdd}
     pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
     pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
     pre_out_p   {p 2    0.15 1}  {out_p clk   vdd}
-    load_p      {res 12 1}       {top   trim_p}
-    load_n      {res 12 1}       {top   trim_n}
-    hold_p      {cap 10}         {trim_p top}
-    hold_n      {cap 10}         {trim_n top}
     inv0_p      {p 0.84 0.15 1}  {c0b   c0    vdd}
     inv0_n      {n 0.42 0.15 1}  {c0b   c0    vss}
     inv1_p      {p 0.84 0.15 1}  {c1b   c1    vdd}
@@ -205,22 +345,20 @@ set devices {
     inv4_n      {n 0.42 0.15 1}  {c4b   c4    vss}
     inv5_p      {p 0.84 0.15 1}  {c5b   c5    vdd}
     inv5_n      {n 0.42 0.15 1}  {c5b   c5    vss}
-    src0        {n 0.42 2 1}     {s0    vbn   vss}
-    src1        {n 0.42 2 2}     {s1    vbn   vss}
-    src2        {n 0.42 2 4}     {s2    vbn   vss}
-    src3        {n 0.42 2 8}     {s3    vbn   vss}
-    src4_a      {n 0.42 2 8}     {s4    vbn   vss}
-    src4_b      {n 0.42 2 8}     {s4    vbn   vss}
-    src5_a      {n 0.42 2 8}     {s5    vbn   vss}
-    src5_b      {n 0.42 2 8}     {s5    vbn   vss}
-    src5_c      {n 0.42 2 8}     {s5    vbn   vss}
-    src5_d      {n 0.42 2 8}     {s5    vbn   vss}
-    unit_dummy_a {n 0.42 2 1}    {vss   vss   vss}
-    unit_dummy_b {n 0.42 2 1}    {vss   vss   vss}
-    unit_dummy_c {n 0.42 2 1}    {vss   vss   vss}
-    unit_dummy_d {n 0.42 2 1}    {vss   vss   vss}
-    unit_dummy_e {n 0.42 2 1}    {vss   vss   vss}
-    unit_dummy_f {n 0.42 2 1}    {vss   vss   vss}
+    bias_a      {grp n 0.42 2 {vbn replica amp_s}}
+                {vss ~ vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn amp_s vbn vss ~ vss}
+    bias_b      {grp n 0.42 2 {vbn replica amp_s}}
+                {vss ~ vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn amp_s vbn vss ~ vss}
+    bias_c      {grp n 0.42 2 {vbn replica amp_s}}
+                {vss ~ vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn vbn vbn vss vbn replica vbn vss vbn replica vbn vss vbn replica vbn vss vbn amp_s ~ amp_s}
+    units_a     {grp n 0.42 2 {s1 s2 s3 s4 s5}}
+                {vss ~ vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss vbn s3 vbn vss vbn s3 vbn vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss ~ vss}
+    units_b     {grp n 0.42 2 {s1 s2 s3 s4 s5}}
+                {vss ~ vss vbn s4 vbn vss vbn s5 vbn vss vbn s2 vbn vss vbn s5 vbn vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss vbn s1 vbn vss ~ vss}
+    units_c     {grp n 0.42 2 {s0 s2 s3 s4 s5}}
+                {vss ~ vss vbn s4 vbn vss vbn s5 vbn vss vbn s2 vbn vss vbn s5 vbn vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss vbn s0 ~ s0}
+    units_d     {grp n 0.42 2 {s1 s2 s3 s4 s5}}
+                {vss ~ vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss vbn s3 vbn vss vbn s3 vbn vss vbn s5 vbn vss vbn s4 vbn vss vbn s5 vbn vss ~ vss}
     steer0_p    {n 0.42 0.15 1}  {trim_p c0   s0}
     steer0_n    {n 0.42 0.15 1}  {trim_n c0b  s0}
     steer1_p    {n 0.42 0.15 1}  {trim_p c1   s1}
@@ -241,8 +379,8 @@ set devices {
     inv_set_n   {n 1.5  0.15 1}  {set_b set   vss}
     inv_reset_p {p 1.68 0.15 1}  {reset_b reset vdd}
     inv_reset_n {n 1.5  0.15 1}  {reset_b reset vss}
-    up_q        {p 6    0.15 1}  {q     set_b vdd}
-    up_qb       {p 6    0.15 1}  {qb    reset_b vdd}
+    up_q        {grp p 3 0.15 {q}}          {vdd set_b q set_b vdd}
+    up_qb       {grp p 3 0.15 {qb}}         {vdd reset_b qb reset_b vdd}
     down_q      {n 4    0.15 1}  {q     reset vss}
     down_qb     {n 4    0.15 1}  {qb    set   vss}
     keep_q_p    {p 0.42 0.15 1}  {q     qb    vdd}
@@ -252,23 +390,6 @@ set devices {
 }
 
 set center_devices {
-    ref_a       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
-    ref_b       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
-    ref_c       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
-    ref_d       {n 0.42 2 11}    {ibias_dac ibias_dac vss}
-    rep_src_a   {n 0.42 2 13}    {replica ibias_dac vss}
-    rep_src_b   {n 0.42 2 13}    {replica ibias_dac vss}
-    rep_src_c   {n 0.42 2 13}    {replica ibias_dac vss}
-    rep_src_d   {n 0.42 2 13}    {replica ibias_dac vss}
-    amp_tail    {n 0.42 2 10}    {amp_s ibias_dac vss}
-    center_dummy_a {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_b {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_c {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_d {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_e {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_f {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_g {n 0.42 2 1}  {vss   vss   vss}
-    center_dummy_h {n 0.42 2 1}  {vss   vss   vss}
     amp_in_r    {n 2    1    1}  {amp_d   rep_tap amp_s}
     amp_in_c    {n 2    1    1}  {amp_out cm_tap  amp_s}
     amp_ld_r    {p 2    1    1}  {amp_d   amp_d   vdd}
@@ -277,14 +398,22 @@ set center_devices {
     decouple    {cap 4}          {ibias_dac vss}
     miller      {cap 15}         {top amp_out}
     decouple_top {cap 22}        {top vdd}
-    sense_p     {res 49 4}       {inp     cm_tap}
-    sense_n     {res 49 4}       {inn     cm_tap}
-    sense_lo    {res 49 4}       {cm_tap  vss}
-    rep_a       {res 49 4}       {replica rep_tap}
-    rep_b       {res 49 4}       {replica rep_tap}
-    rep_lo      {res 49 4}       {rep_tap vss}
-    rep_load_a  {res 12 1}       {top     replica}
-    rep_load_b  {res 12 1}       {top     replica}
+    hold_p_p    {cap 10}         {trim_p/p top}
+    hold_n_p    {cap 10}         {trim_n/p top}
+    hold_p_m    {cap 10}         {trim_p/m top}
+    hold_n_m    {cap 10}         {trim_n/m top}
+    sense_p     {res 13 2 x}     {inp     cm_tap}
+    sense_n     {res 13 2 x}     {inn     cm_tap}
+    sense_lo    {res 13 2 x}     {cm_tap  vss}
+    rep_a       {res 13 2 x}     {replica rep_tap}
+    rep_b       {res 13 2 x}     {replica rep_tap}
+    rep_lo      {res 13 2 x}     {rep_tap vss}
+    rep_load_a  {res 6 2 h}      {top     replica}
+    rep_load_b  {res 6 2 h}      {top     replica}
+    load_p_p    {res 6 2 h}      {top     trim_p/p}
+    load_n_p    {res 6 2 h}      {top     trim_n/p}
+    load_p_m    {res 6 2 h}      {top     trim_p/m}
+    load_n_m    {res 6 2 h}      {top     trim_n/m}
     inv_force_p {p 0.84 0.15 1}  {force_enb force_en vdd}
     inv_force_n {n 0.42 0.15 1}  {force_enb force_en vss}
     pass_sel_n  {n 2    0.15 1}  {sel       force_enb pick}
@@ -293,7 +422,7 @@ set center_devices {
     pass_val_p  {p 0.42 0.15 1}  {force_val force_enb pick}
     inv_pick_p  {p 3    0.15 1}  {pickb pick  vdd}
     inv_pick_n  {n 1.5  0.15 1}  {pickb pick  vss}
-    inv_pick2_p {p 6    0.15 1}  {pickt pickb vdd}
+    inv_pick2_p {grp p 3 0.15 {pickt}}      {vdd pickb pickt pickb vdd}
     inv_pick2_n {n 3    0.15 1}  {pickt pickb vss}
     mux_hi_n    {n 3    0.15 1}  {hi    pickt mux}
     mux_hi_p    {p 4    0.15 1}  {hi    pickb mux}
@@ -306,20 +435,20 @@ set center_devices {
     dly_cap     {n 1.2  0.5  1}  {vss   clk_dly_b vss}
     inv_clk_p   {p 3.36 0.15 1}  {clkb_latch clk_latch vdd}
     inv_clk_n   {n 1.68 0.15 1}  {clkb_latch clk_latch vss}
-    latch_p1    {p 8    0.15 1}  {latch_p mux  vdd}
-    latch_p2    {p 8    0.15 1}  {hold_b  clkb_latch latch_p}
+    latch_p1    {grp p 4 0.15 {latch_p}}    {vdd mux latch_p mux vdd}
+    latch_p2    {grp p 4 0.15 {hold_b}}     {latch_p clkb_latch hold_b clkb_latch latch_p}
     latch_n2    {n 4    0.15 1}  {hold_b  clk_latch  latch_n}
     latch_n1    {n 4    0.15 1}  {latch_n mux  vss}
     keep_p1     {p 0.42 0.15 1}  {keep_p  dec  vdd}
     keep_p2     {p 0.42 0.15 1}  {hold_b  clk_latch  keep_p}
     keep_n2     {n 0.42 0.15 1}  {hold_b  clkb_latch keep_n}
     keep_n1     {n 0.42 0.15 1}  {keep_n  dec  vss}
-    drv_p       {p 6    0.15 1}  {dec   hold_b vdd}
+    drv_p       {grp p 3 0.15 {dec}}        {vdd hold_b dec hold_b vdd}
     drv_n       {n 3    0.15 1}  {dec   hold_b vss}
 }
 
 # nets that both slicers share, and the ports that each slicer's own nets become
-set shared {inp inn clk vbn top vdd vss}
+set shared {inp inn clk vbn top vdd vss replica amp_s}
 set side_names(p) {c0 code_p0 c1 code_p1 c2 code_p2 c3 code_p3 c4 code_p4 c5 code_p5 q hi qb hib vbn ibias_dac}
 set side_names(m) {c0 code_m0 c1 code_m1 c2 code_m2 c3 code_m3 c4 code_m4 c5 code_m5 q lo qb lob vbn ibias_dac}
 
@@ -331,47 +460,50 @@ set side_names(m) {c0 code_m0 c1 code_m1 c2 code_m2 c3 code_m3 c4 code_m4 c5 cod
 # coupled 0.6 fF into out_n against 0.3 fF into out_p, and both thresholds
 # lay 11 to 13 mV high at tt.
 set rows {
-    units_a {unit_dummy_a src5_a src4_a src5_b unit_dummy_b}
-            {center_dummy_a ref_a ref_b center_dummy_b}
-    units_b {unit_dummy_c src5_c src3 src5_d unit_dummy_d}
-            {center_dummy_c ref_c ref_d center_dummy_d}
-    units_c {2.0 unit_dummy_e src0 src1 src2 src4_b unit_dummy_f}
-            {center_dummy_e rep_src_a rep_src_b center_dummy_f}
-    steering {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
-              steer4_p steer4_n steer5_p steer5_n}
-            {center_dummy_g rep_src_c rep_src_d center_dummy_h}
-    input_n {1.6 in_dummy_c in_n_a neut_n pre_di_p trim_n in_n_b in_dummy_d tail_a}
-            {}
-    latch   {1.3 buf_p_n ^buf_n_n latch_n_n ^latch_n_p pre_out_n ^pre_out_p latch_p_n ^latch_p_p
-             buf_p_p ^buf_n_p}
-            {}
-    input_p {1.7 ^in_dummy_a ^in_p_a ^neut_p ^pre_di_n ^trim_p ^in_p_b ^in_dummy_b ^tail_b}
-            {}
-    nmos    {inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n
-             inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
-            {dly_a_n dly_cap dly_b_n amp_in_r amp_tail amp_in_c inv_force_n pass_sel_n pass_val_n inv_pick_n
-             inv_pick2_n mux_hi_n mux_lo_n inv_clk_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
-    pmos    {1.0 inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p
-             inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
-            {dly_a_p 2.7 dly_b_p 2.4 amp_ld_r amp_ld_c pass inv_force_p pass_sel_p pass_val_p inv_pick_p
-             inv_pick2_p mux_hi_p mux_lo_p inv_clk_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
-    resistors {load_p load_n}
-            {rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b}
-    capacitors {hold_p hold_n}
-            {decouple miller decouple_top}
+    bias_a    {bias_a}   {}
+    bias_b    {bias_b}   {}
+    bias_c    {bias_c}   {}
+    units_a   {units_a}  {}
+    units_b   {units_b}  {}
+    units_c   {units_c}  {}
+    units_d   {units_d}  {}
+    steering  {steer0_p steer0_n steer1_p steer1_n steer2_p steer2_n steer3_p steer3_n
+               steer4_p steer4_n steer5_p steer5_n}
+              {inv_force_n pass_sel_n pass_val_n inv_pick_n inv_pick2_n}
+    code_n    {inv0_n inv1_n inv2_n inv3_n inv4_n inv5_n}
+              {dly_a_n dly_cap dly_b_n inv_clk_n}
+    code_p    {tail inv0_p inv1_p inv2_p inv3_p inv4_p inv5_p}
+              {dly_a_p dly_b_p inv_clk_p inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p}
+    input     {input trim neut_p neut_n}
+              {}
+    latch_n   {1.2 latch_n_n latch_n_p buf_p_n buf_n_n inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
+              {mux_hi_n mux_lo_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+    latch_p   {latch_p pre_out_n pre_out_p pre_di_n pre_di_p buf_p_p buf_n_p inv_set_p inv_reset_p
+               up_q up_qb keep_q_p keep_qb_p}
+              {mux_hi_p mux_lo_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+    servo     {}
+              {amp_in_r amp_in_c amp_ld_r amp_ld_c pass}
+    resistors {}
+              {load_p_p load_n_p rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b load_n_m load_p_m}
+    capacitors {}
+              {hold_p_p hold_n_p decouple miller decouple_top hold_n_m hold_p_m}
 }
+
+# The capacitors stand over the resistors and share their channel.
+set over_row [expr {[llength $rows] / 3 - 1}]
 
 set device_gap 1.5
 set mos_gap 0.6
 set resistor_pitch 3.2
-set track_pitch 0.8
+set track_pitch 0.7
 set center_gap 4.0
 
 # ---------------------------------------------------------------- cells
 proc cell_of {spec} {
     set kind [lindex $spec 0]
     switch $kind {
-        res { set name "res_l[string map {. p} [lindex $spec 1]]" }
+        res { set name "res[lindex $spec 3]_l[string map {. p} [lindex $spec 1]]" }
+        grp { return grp }
         cap { set name "cap_[string map {. p} [lindex $spec 1]]" }
         default {
             lassign $spec kind w l nf
@@ -381,7 +513,7 @@ proc cell_of {spec} {
     global geometry
     if {![info exists geometry($name)]} {
         switch $kind {
-            res { make_res $name [lindex $spec 1] }
+            res { make_res $name [lindex $spec 1] [lindex $spec 3] }
             cap { make_cap $name [lindex $spec 1] }
             default { make_mos $name $kind $w $l $nf }
         }
@@ -399,6 +531,11 @@ proc extent {entry} {
     global spec geometry resistor_pitch
     set name [string trimleft $entry ^]
     set s $spec($name)
+    if {[lindex $s 0] eq "grp"} {
+        lassign $s type kind w l
+        set x2 [expr {[group_length $l $::nets($name)] + 1.17}]
+        return [list -1.17 $x2 -1.32 -0.55 [expr {$w + 2.82}]]
+    }
     set cell [cell_of $s]
     set g $geometry($cell)
     switch [lindex $g 0] {
@@ -440,8 +577,9 @@ proc tx {x} { global X0 S; return [expr {$X0 + $S * $x}] }
 proc ty {y} { global Y0 SY; return [expr {$Y0 + $SY * $y}] }
 proc paint_if {args} { global dry; if {!$dry} { {*}$args } }
 proc exit_to {net row x y dir} {
-    global exits SY
+    global exits SY over_row
     if {$SY < 0} { set dir [expr {$dir eq "up" ? "down" : "up"}] }
+    if {$row == $over_row} { set row [expr {$row - 1}] }
     if {$dir eq "up"} { incr row }
     lappend exits [list $net $row $x $y $dir]
 }
@@ -569,17 +707,38 @@ proc draw_res {cell nseg a b row} {
     }
 }
 
+proc clear_x {lo hi prefer row taken} {
+    # nearest x to prefer, within lo..hi, 0.62 um from every drop of the channel
+    global exits over_row
+    set c [expr {$row == $over_row ? $row - 1 : $row}]
+    set busy $taken
+    foreach e $exits { if {[lindex $e 1] == $c} { lappend busy [lindex $e 2] } }
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$prefer + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.05}]
+        if {$x < $lo || $x > $hi} { continue }
+        set ok 1
+        foreach b $busy { if {abs($b - $x) < 0.62} { set ok 0; break } }
+        if {$ok} { return $x }
+    }
+    error "no clear drop under a capacitor"
+}
+
 proc draw_cap {cell t b row} {
-    global geometry
+    global geometry S X0
     lassign $geometry($cell) type plate contact
     lassign $plate px1 py1 px2 py2
     lassign $contact cx1 cy1 cx2 cy2
     place $cell
     set yl [expr {$py1 - 1.6}]
 
-    # bottom plate: m3 tongue down, a track left of the top plate's on a small cap
+    # tongues clear of the resistor drops below
     set xt [expr {($cx1 + $cx2) / 2.0}]
-    set xb [expr {min($px1 + 0.5, $xt - 0.8)}]
+    set gxt [clear_x [tx [expr {$cx1 + 0.3}]] [tx [expr {$cx2 - 0.3}]] [tx $xt] $row {}]
+    set xt [expr {($gxt - $X0) / $S}]
+    set gxb [clear_x [tx [expr {$px1 + 0.3}]] [tx [expr {$px2 - 0.3}]] [tx [expr {$px1 + 0.5}]] $row [list $gxt]]
+    set xb [expr {($gxb - $X0) / $S}]
+
+    # bottom plate: m3 tongue down
     paint_if vwire m3 [tx $xb] [ty [expr {$py1 + 0.3}]] [ty $yl] 0.42
     paint_if via2 [tx $xb] [ty $yl]
     exit_to $b $row [tx $xb] [ty $yl] down
@@ -597,6 +756,14 @@ proc draw_device {entry netlist row} {
     set name [string trimleft $entry ^]
     set SY [expr {[string index $entry 0] eq "^" ? -1 : 1}]
     set s $spec($name)
+    if {[lindex $s 0] eq "grp"} {
+        lassign $s type kind w l up
+        set body [expr {$kind eq "p" ? "vdd" : "vss"}]
+        set mapped {}
+        foreach n $up { lappend mapped [lindex $netlist [lsearch $::nets($name) $n]] }
+        draw_group $kind $w $l $netlist $mapped $body $row
+        return
+    }
     set cell [cell_of $s]
     switch [lindex $s 0] {
         res { draw_res $cell [lindex $s 2] {*}$netlist $row }
@@ -620,6 +787,7 @@ set row_extent {}
 set center_half 0
 foreach {row half center} $rows {
     lappend row_names $row
+    if {![llength $half]} { continue }
     set width 0
     foreach name $center {
         if {[string is double $name]} { set width [expr {$width + $name}]; continue }
@@ -627,7 +795,7 @@ foreach {row half center} $rows {
         set width [expr {$width + $x2 - $x1 + [gap_of $name]}]
         set last [gap_of $name]
     }
-    set width [expr {$width - $last}]
+    if {[info exists last]} { set width [expr {$width - $last}]; unset last }
     if {$width / 2.0 > $center_half} { set center_half [expr {$width / 2.0}] }
 }
 set center_half [expr {$center_half + $center_gap}]
@@ -640,6 +808,7 @@ proc ring_height {name} {
     global spec geometry
     set s $spec([string trimleft $name ^])
     if {[lsearch {res cap} [lindex $s 0]] >= 0} { return "" }
+    if {[lindex $s 0] eq "grp"} { return [expr {[lindex $s 2] + 2.29}] }
     lassign [lindex $geometry([cell_of $s]) 1] x1 y1 x2 y2
     return [expr {$y2 - $y1}]
 }
@@ -668,7 +837,11 @@ proc draw_rows {row_y} {
                 set X0 [expr {$sign * ($cursor - $x2)}]
                 set S $sign
                 set local {}
-                foreach n $nets([string trimleft $name ^]) { lappend local [side_net $n $side] }
+                foreach n $nets([string trimleft $name ^]) {
+                    if {$n eq "~"} { lappend local $n; continue }
+                    set hat [expr {[string index $n 0] eq "^" ? "^" : ""}]
+                    lappend local $hat[side_net [string trimleft $n ^] $side]
+                }
                 draw_device $name $local $r
             }
             set cursor [expr {$cursor - ($x2 - $x1) - [gap_of $name]}]
@@ -676,6 +849,7 @@ proc draw_rows {row_y} {
 
         # centre column
         set width 0
+        set last 0
         foreach name $center {
             if {[string is double $name]} { set width [expr {$width + $name}]; continue }
             lassign [extent $name] x1 x2
@@ -878,10 +1052,18 @@ set track_y0 {}
 set y 0.0
 set r 0
 foreach {row half center} $rows {
+    if {$r == $over_row} {
+        lappend track_y0 [lindex $track_y0 end]
+        lappend row_y [lindex $row_y end]
+        incr r
+        continue
+    }
     lappend track_y0 [expr {$y + $margin}]
     set top [expr {$y + 2 * $margin + $track_count($r) * $track_pitch}]
     set below 0; set above 0
-    foreach name [concat $half $center] {
+    set items [concat $half $center]
+    if {$r + 1 == $over_row} { set items [concat $items [lindex $rows [expr {3 * $over_row + 2}]]] }
+    foreach name $items {
         if {[string is double $name]} { continue }
         lassign [extent $name] x1 x2 yref lo hi
         if {$lo < $below} { set below $lo }
@@ -890,6 +1072,7 @@ foreach {row half center} $rows {
     set yr [expr {$top - $below}]
     lappend row_y $yr
     set y [expr {$yr + $above}]
+    puts [format "row %-10s channel %5.1f um, row %5.1f um, at %6.1f" $row [expr {$top - [lindex $track_y0 end] + $margin}] [expr {$above - $below}] $yr]
     incr r
 }
 lappend track_y0 [expr {$y + $margin}]
@@ -934,7 +1117,7 @@ foreach {x which} [list 0.0 clock_centre [expr {-$clock_side}] clock_half $clock
     set lo 1e9; set hi -1e9
     foreach c [array names $which] {
         set yt [track_y $c clk]
-        via3 $x $yt
+        track_via3 $x $yt
         widen [span_key $c clk $x] $x
         if {$yt < $lo} { set lo $yt }
         if {$yt > $hi} { set hi $yt }
@@ -946,7 +1129,7 @@ foreach net [array names spine] {
     set lo 1e9; set hi -1e9
     foreach c $net_channels($net) {
         set yt [track_y $c $net]
-        via3 $spine($net) $yt
+        track_via3 $spine($net) $yt
         widen $c,$net $spine($net)
         if {$yt < $lo} { set lo $yt }
         if {$yt > $hi} { set hi $yt }
@@ -957,7 +1140,7 @@ foreach key [array names span] {
     lassign [split $key ,] c net
     lassign $span($key) a b
     if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
-    hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.42
+    hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.38
 }
 
 # track lengths, for the log

@@ -126,12 +126,12 @@ xslicer_m inp inn clk code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac 
 * balances the two dividers. Both dividers are alike, so their ratio drops
 * out. The dividers bring both inputs of the amplifier down to 0.67 of the
 * common mode, inside its input range at ss_hot.
-xsense_p  inp       cm_tap    vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ 200 kohm, 2.4 uA from the CTLE
-xsense_n  inn       cm_tap    vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ 200 kohm, 2.4 uA from the CTLE
-xsense_lo cm_tap    vss       vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ ratio 2/3
-xrep_a    replica   rep_tap   vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_p
-xrep_b    replica   rep_tap   vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_n
-xrep_lo   rep_tap   vss       vss sky130_fd_pr__res_high_po w=0.35 l=196                                     $ as xsense_lo
+xsense_p  inp       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt (181 to 199 over corners), 2.4 uA from the CTLE
+xsense_n  inn       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt (181 to 199 over corners), 2.4 uA from the CTLE
+xsense_lo cm_tap    vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ ratio 2/3
+xrep_a    replica   rep_tap   vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ as xsense_p
+xrep_b    replica   rep_tap   vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ as xsense_n
+xrep_lo   rep_tap   vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ as xsense_lo
 xrep_load_a top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
 xrep_load_b top     replica   vss sky130_fd_pr__res_high_po w=0.35 l=12                                      $ as one trim load
 xrep_src  replica   ibias_dac vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 mult=52 m=52 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 63 units less the divider's 4.9 uA
