@@ -170,7 +170,8 @@ proc make_cap {cell size} {
 # ---------------------------------------------------------------- finger groups
 # A group is one diffusion strip of fingers in one guard ring: node, gate,
 # node, gate, ... node. A gate named ^net takes its contact above the strip,
-# ~ is a dummy tied to the ring below. Columns of nets in $up leave upwards,
+# _net a second contact row below it, ~ is a dummy tied to its node or to
+# the ring. Columns of nets in $up leave upwards,
 # columns of the body net tie to the ring, the rest leave downwards.
 proc group_length {l seq} {
     return [expr {([llength $seq] - 1) / 2 * ($l + 0.29) + 0.29}]
@@ -186,7 +187,7 @@ proc draw_group {kind w l seq up body row} {
     set tap [dict get {n psc nl psc p nsc} $kind]
     set sub [dict get {n psd nl psd p nsd} $kind]
     set padh [expr {$l > 0.27 ? $l / 2.0 : 0.135}]
-    set rx1 -1.17; set ry1 -1.32; set rx2 [expr {$X + 1.17}]; set ry2 [expr {$w + 0.97}]
+    set rx1 -1.17; set ry1 -1.55; set rx2 [expr {$X + 1.17}]; set ry2 [expr {$w + 0.97}]
 
     paint_if rect $diff [tx 0] [ty 0] [tx $X] [ty $w]
 
@@ -212,7 +213,7 @@ proc draw_group {kind w l seq up body row} {
             paint_if rect m1 [tx [expr {$xc - 0.115}]] [ty $w] [tx [expr {$xc + 0.115}]] [ty [expr {$yv - 0.145}]]
             paint_if square viali [tx $xc] [ty $yv] 0.17
         } else {
-            set yv -1.65
+            set yv -1.75
             paint_if rect m1 [tx [expr {$xc - 0.115}]] [ty $w] [tx [expr {$xc + 0.115}]] [ty $yv]
             paint_if via1 [tx $xc] [ty $yv]
             if {$joined} {
@@ -235,8 +236,9 @@ proc draw_group {kind w l seq up body row} {
         set gc [expr {($x1 + $x2) / 2.0}]
         paint_if rect $fet [tx $x1] [ty 0] [tx $x2] [ty $w]
         set top [expr {[string index $g 0] eq "^"}]
+        set deep [expr {[string index $g 0] eq "_"}]
         if {$g eq "~"} {
-            set ya -0.635; set yb -0.965; set yc -0.8
+            set ya -0.885; set yb -1.215; set yc -1.05
             paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty $ya]
             paint_if rect poly [tx $x1] [ty $w] [tx $x2] [ty [expr {$w + 0.13}]]
             paint_if rect poly [tx [expr {$gc - $padh}]] [ty $ya] [tx [expr {$gc + $padh}]] [ty $yb]
@@ -252,7 +254,7 @@ proc draw_group {kind w l seq up body row} {
                 set xb [expr {$xa + $p}]
                 paint_if rect li [tx [expr {$gc - 0.165}]] [ty [expr {$yc - 0.085}]] [tx [expr {$gc + 0.165}]] [ty [expr {$yc + 0.085}]]
                 paint_if square viali [tx $gc] [ty $yc] 0.17
-                paint_if rect m1 [tx [expr {$xa - 0.115}]] [ty [expr {$yc - 0.18}]] [tx [expr {$xb + 0.115}]] [ty [expr {$yc + 0.18}]]
+                paint_if rect m1 [tx [expr {$xa - 0.115}]] [ty [expr {$yc + 0.18}]] [tx [expr {$xb + 0.115}]] [ty -1.93]
                 foreach xn [list $xa $xb] {
                     paint_if rect m1 [tx [expr {$xn - 0.115}]] [ty [expr {$yc - 0.18}]] [tx [expr {$xn + 0.115}]] [ty 0]
                 }
@@ -266,6 +268,7 @@ proc draw_group {kind w l seq up body row} {
             paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty -0.13]
         } else {
             set ya [expr {0.08 - $off}]; set yb [expr {-0.25 - $off}]; set yc [expr {-0.085 - $off}]
+            if {$deep} { set ya [expr {$ya - 0.34}]; set yb [expr {$yb - 0.34}]; set yc [expr {$yc - 0.34}] }
             paint_if rect poly [tx $x1] [ty 0] [tx $x2] [ty $ya]
             paint_if rect poly [tx $x1] [ty $w] [tx $x2] [ty [expr {$w + 0.13}]]
         }
@@ -276,14 +279,14 @@ proc draw_group {kind w l seq up body row} {
         set last $g
         paint_if square pc [tx $gc] [ty $yc] 0.17
         paint_if rect li [tx [expr {$gc - 0.165}]] [ty [expr {$yc - 0.085}]] [tx [expr {$gc + 0.165}]] [ty [expr {$yc + 0.085}]]
-        lappend bar([string trimleft $g ^]) $gc $yc $top
+        lappend bar([string trimleft $g ^_]) $gc $yc $top
     }
 
     # gate bars, one net a side: the lower leaves at the right, the upper at the left
     foreach net [array names bar] {
         set xs {}
         foreach {gc yc top} $bar($net) { lappend xs $gc }
-        set xe [expr {$top ? -0.6 : $X + 0.6}]
+        set xe [expr {$top || $yc < -0.5 ? -0.6 : $X + 0.6}]
         set lo [expr {min([tcl::mathfunc::min {*}$xs], $xe) - 0.165}]
         set hi [expr {max([tcl::mathfunc::max {*}$xs], $xe) + 0.165}]
         paint_if rect li [tx $lo] [ty [expr {$yc - 0.085}]] [tx $hi] [ty [expr {$yc + 0.085}]]
@@ -292,7 +295,7 @@ proc draw_group {kind w l seq up body row} {
         exit_to $net $row [tx $xe] [ty $yc] [expr {$top ? "up" : "down"}]
     }
 
-    # guard ring, its contacts clear of the corners, tapped on its left side
+    # guard ring, its contacts clear of the corners, tapped at its upper right
     set sides [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.17}]  $rx1 [expr {$ry2 - 0.17}] $rx2 $ry2 \
                     $rx1 $ry1 [expr {$rx1 + 0.17}] $ry2  [expr {$rx2 - 0.17}] $ry1 $rx2 $ry2]
     foreach {a b c d} $sides { paint_if rect $sub [tx $a] [ty $b] [tx $c] [ty $d] }
@@ -301,10 +304,10 @@ proc draw_group {kind w l seq up body row} {
     paint_if rect $tap [tx $rx1] [ty [expr {$ry1 + 0.4}]] [tx [expr {$rx1 + 0.17}]] [ty [expr {$ry2 - 0.4}]]
     paint_if rect $tap [tx [expr {$rx2 - 0.17}]] [ty [expr {$ry1 + 0.4}]] [tx $rx2] [ty [expr {$ry2 - 0.4}]]
     foreach {a b c d} $sides { paint_if rect li [tx $a] [ty $b] [tx $c] [ty $d] }
-    set bx [expr {$rx1 + 0.085}]; set by [expr {$ry1 + 0.75}]
+    set bx [expr {$rx2 - 0.085}]; set by [expr {$ry2 - 0.75}]
     paint_if square viali [tx $bx] [ty $by] 0.17
     paint_if via1 [tx $bx] [ty $by]
-    exit_to $body $row [tx $bx] [ty $by] down
+    exit_to $body $row [tx $bx] [ty $by] up
     if {$kind eq "p" && !$::dry} {
         set side [expr {[tx 0] < -$::center_half ? "left" : ([tx 0] > $::center_half ? "right" : "centre")}]
         well_union $row,$side [tx [expr {$rx1 - 0.2}]] [ty [expr {$ry1 - 0.2}]] [tx [expr {$rx2 + 0.2}]] [ty [expr {$ry2 + 0.2}]]
@@ -320,15 +323,15 @@ proc draw_group {kind w l seq up body row} {
 set devices {
     tail        {grp n 1.5 0.15 {tail}}    {vss ~ vss clk tail clk vss ~ vss}
     input       {grp nl 1.5 0.3 {di_n di_p}}
-                {tail ~ tail inp di_n inp tail ^inn di_p ^inn tail inp di_n inp tail ^inn di_p ^inn tail ~ tail}
+                {tail ~ tail inp di_n inp tail _inn di_p _inn tail inp di_n inp tail _inn di_p _inn tail ~ tail}
     trim        {grp nl 0.5 0.3 {di_n di_p}}
-                {tail ~ tail trim_p di_n trim_p tail ^trim_n di_p ^trim_n tail trim_p di_n trim_p tail ^trim_n di_p ^trim_n tail ~ tail}
-    neut_p      {grp nl 1.1 0.3 {di_n}}    {di_n ~ di_n ^inn di_n ^inn di_n ~ di_n}
-    neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p ^inp di_p ^inp di_p ~ di_p}
+                {tail ~ tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail ~ tail}
+    neut_p      {grp nl 1.1 0.3 {di_n}}    {di_n ~ di_n inn di_n inn di_n ~ di_n}
+    neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p inp di_p inp di_p ~ di_p}
     latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n out_p di_n out_p out_n ~ out_n}
     latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p out_n di_p out_n out_p ~ out_p}
-    latch_p     {grp p 0.75 0.15 {out_n out_p}}
-                {vdd ~ vdd out_p out_n out_p vdd ^out_n out_p ^out_n vdd ^out_n out_p ^out_n vdd out_p out_n out_p vdd ~ vdd}
+    latch_p_n   {grp p 1.5 0.15 {out_n}}   {vdd ~ vdd out_p out_n out_p vdd ~ vdd}
+    latch_p_p   {grp p 1.5 0.15 {out_p}}   {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
     pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
     pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
     pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
@@ -478,7 +481,7 @@ set rows {
               {}
     latch_n   {1.2 latch_n_n latch_n_p buf_p_n buf_n_n inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
               {mux_hi_n mux_lo_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
-    latch_p   {latch_p pre_out_n pre_out_p pre_di_n pre_di_p buf_p_p buf_n_p inv_set_p inv_reset_p
+    latch_p   {1.2 latch_p_n latch_p_p pre_out_n pre_out_p pre_di_n pre_di_p 1.2 buf_p_p buf_n_p inv_set_p inv_reset_p
                up_q up_qb keep_q_p keep_qb_p}
               {mux_hi_p mux_lo_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     servo     {}
@@ -488,6 +491,10 @@ set rows {
     capacitors {}
               {hold_p_p hold_n_p decouple miller decouple_top hold_n_m hold_p_m}
 }
+
+# The second of each matched pair is drawn mirrored, so the pair is
+# symmetric about the line between them.
+set mirrored {latch_n_p latch_p_p neut_n}
 
 # The capacitors stand over the resistors and share their channel.
 set over_row [expr {[llength $rows] / 3 - 1}]
@@ -534,7 +541,7 @@ proc extent {entry} {
     if {[lindex $s 0] eq "grp"} {
         lassign $s type kind w l
         set x2 [expr {[group_length $l $::nets($name)] + 1.17}]
-        return [list -1.17 $x2 -1.32 -0.55 [expr {$w + 2.82}]]
+        return [list -1.17 $x2 -1.55 -0.4 [expr {$w + 3.05}]]
     }
     set cell [cell_of $s]
     set g $geometry($cell)
@@ -808,7 +815,7 @@ proc ring_height {name} {
     global spec geometry
     set s $spec([string trimleft $name ^])
     if {[lsearch {res cap} [lindex $s 0]] >= 0} { return "" }
-    if {[lindex $s 0] eq "grp"} { return [expr {[lindex $s 2] + 2.29}] }
+    if {[lindex $s 0] eq "grp"} { return [expr {[lindex $s 2] + 2.52}] }
     lassign [lindex $geometry([cell_of $s]) 1] x1 y1 x2 y2
     return [expr {$y2 - $y1}]
 }
@@ -836,11 +843,15 @@ proc draw_rows {row_y} {
             foreach side {p m} sign {1 -1} {
                 set X0 [expr {$sign * ($cursor - $x2)}]
                 set S $sign
+                if {[lsearch $::mirrored $name] >= 0} {
+                    set X0 [expr {$sign * ($cursor + $x1)}]
+                    set S [expr {-$sign}]
+                }
                 set local {}
                 foreach n $nets([string trimleft $name ^]) {
                     if {$n eq "~"} { lappend local $n; continue }
-                    set hat [expr {[string index $n 0] eq "^" ? "^" : ""}]
-                    lappend local $hat[side_net [string trimleft $n ^] $side]
+                    set hat [expr {[string index $n 0] in {^ _} ? [string index $n 0] : ""}]
+                    lappend local $hat[side_net [string trimleft $n ^_] $side]
                 }
                 draw_device $name $local $r
             }
@@ -922,6 +933,14 @@ proc twin {net} {
     foreach {pn mn} {hi lo hib lob code_p0 code_m0 code_p1 code_m1 code_p2 code_m2
                      code_p3 code_m3 code_p4 code_m4 code_p5 code_m5} {
         if {$net eq $pn} { return $mn }
+    }
+    return ""
+}
+proc untwin {net} {
+    if {[regexp {^(.*)/m$} $net -> base]} { return "$base/p" }
+    foreach {pn mn} {hi lo hib lob code_p0 code_m0 code_p1 code_m1 code_p2 code_m2
+                     code_p3 code_m3 code_p4 code_m4 code_p5 code_m5} {
+        if {$net eq $mn} { return $pn }
     }
     return ""
 }
@@ -1020,8 +1039,18 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
     set base 0
     foreach group $groups {
-        set used {}
+        # each net of one slicer is followed by its twin of the other, so
+        # the mirrored slicers take the same tracks
+        set paired {}
         foreach net $group {
+            if {[lsearch $paired $net] >= 0} { continue }
+            lappend paired $net
+            set mate [twin $net]
+            if {$mate eq ""} { set mate [untwin $net] }
+            if {$mate ne "" && [lsearch $group $mate] >= 0} { lappend paired $mate }
+        }
+        set used {}
+        foreach net $paired {
             set lo [lindex $reach($c,$net) 0]
             set hi [lindex $reach($c,$net) 1]
             for {set i 0} {1} {incr i} {
