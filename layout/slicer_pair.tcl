@@ -330,12 +330,12 @@ set devices {
     neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p inp di_p inp di_p ~ di_p}
     latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n out_p di_n out_p out_n ~ out_n}
     latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p out_n di_p out_n out_p ~ out_p}
-    latch_p_n   {grp p 1.5 0.15 {out_n}}   {vdd ~ vdd out_p out_n out_p vdd ~ vdd}
-    latch_p_p   {grp p 1.5 0.15 {out_p}}   {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
-    pre_di_n    {p 3    0.15 1}  {di_n  clk   vdd}
-    pre_di_p    {p 3    0.15 1}  {di_p  clk   vdd}
-    pre_out_n   {p 2    0.15 1}  {out_n clk   vdd}
-    pre_out_p   {p 2    0.15 1}  {out_p clk   vdd}
+    latch_p_n   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_p out_n out_p vdd ~ vdd}
+    latch_p_p   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
+    pre_di_n    {grp p 1.5 0.15 {}}        {vdd ^clk di_n ^clk vdd}
+    pre_di_p    {grp p 1.5 0.15 {}}        {vdd ^clk di_p ^clk vdd}
+    pre_out_n   {grp p 1 0.15 {}}          {vdd clk out_n clk vdd}
+    pre_out_p   {grp p 1 0.15 {}}          {vdd clk out_p clk vdd}
     inv0_p      {p 0.84 0.15 1}  {c0b   c0    vdd}
     inv0_n      {n 0.42 0.15 1}  {c0b   c0    vss}
     inv1_p      {p 0.84 0.15 1}  {c1b   c1    vdd}
@@ -479,11 +479,12 @@ set rows {
               {dly_a_p dly_b_p inv_clk_p inv_force_p pass_sel_p pass_val_p inv_pick_p inv_pick2_p}
     input     {input trim neut_p neut_n}
               {}
-    latch_n   {1.2 latch_n_n latch_n_p buf_p_n buf_n_n inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
-              {mux_hi_n mux_lo_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
-    latch_p   {1.2 latch_p_n latch_p_p pre_out_n pre_out_p pre_di_n pre_di_p 1.2 buf_p_p buf_n_p inv_set_p inv_reset_p
-               up_q up_qb keep_q_p keep_qb_p}
-              {mux_hi_p mux_lo_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+    latch_n   {latch_n_n latch_n_p pre_di_n pre_di_p}
+              {latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+    latch_p   {latch_p_n latch_p_p pre_out_n pre_out_p buf_n_p buf_p_p buf_n_n buf_p_n}
+              {latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+    output    {inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
+              {mux_hi_n mux_lo_n mux_hi_p mux_lo_p}
     servo     {}
               {amp_in_r amp_in_c amp_ld_r amp_ld_c pass}
     resistors {}
@@ -494,7 +495,7 @@ set rows {
 
 # The second of each matched pair is drawn mirrored, so the pair is
 # symmetric about the line between them.
-set mirrored {latch_n_p latch_p_p neut_n}
+set mirrored {latch_n_p latch_p_p neut_n pre_di_p pre_out_p}
 
 # The capacitors stand over the resistors and share their channel.
 set over_row [expr {[llength $rows] / 3 - 1}]
@@ -820,6 +821,64 @@ proc ring_height {name} {
     return [expr {$y2 - $y1}]
 }
 
+proc draw_half {name cursor r} {
+    global X0 S nets
+    lassign [extent $name] x1 x2
+    foreach side {p m} sign {1 -1} {
+        set X0 [expr {$sign * ($cursor - $x2)}]
+        set S $sign
+        if {[lsearch $::mirrored $name] >= 0} {
+            set X0 [expr {$sign * ($cursor + $x1)}]
+            set S [expr {-$sign}]
+        }
+        set local {}
+        foreach n $nets([string trimleft $name ^]) {
+            if {$n eq "~"} { lappend local $n; continue }
+            set hat [expr {[string index $n 0] in {^ _} ? [string index $n 0] : ""}]
+            lappend local $hat[side_net [string trimleft $n ^_] $side]
+        }
+        draw_device $name $local $r
+    }
+}
+
+proc draw_centre {name cursor r} {
+    global X0 S nets
+    lassign [extent $name] x1 x2
+    set X0 [expr {$cursor - $x1}]
+    set S 1
+    draw_device $name $nets([string trimleft $name ^]) $r
+}
+
+# An item whose drops would land within 0.62 um of another net's drop from
+# the same side of a channel, or of a net that like its own enters the
+# channel from both sides, moves outwards in 0.2 um steps until none does.
+proc clear_cursor {kind name cursor r step} {
+    global exits dry
+    for {set k 0} {$k < 100} {incr k} {
+        set before $exits
+        set n [llength $exits]
+        set keep $dry
+        set dry 1
+        draw_$kind $name $cursor $r
+        set dry $keep
+        set fresh [lrange $exits $n end]
+        set exits $before
+        set clash 0
+        foreach e $fresh {
+            lassign $e net c x y dir
+            foreach o $before {
+                lassign $o onet oc ox oy odir
+                if {$oc != $c || $onet eq $net || abs($ox - $x) >= 0.62} { continue }
+                if {$odir eq $dir || ([info exists ::both($c,$net)] && [info exists ::both($c,$onet)])} { set clash 1; break }
+            }
+            if {$clash} { break }
+        }
+        if {!$clash} { return $cursor }
+        set cursor [expr {$cursor + $step}]
+    }
+    error "no clear place for $name"
+}
+
 proc draw_rows {row_y} {
     global rows center_half X0 S Y0 nets
     set r 0
@@ -840,21 +899,9 @@ proc draw_rows {row_y} {
             set h [ring_height $name]
             set lift [expr {$h eq "" ? 0 : ($tallest - $h) / 2.0}]
             set Y0 [expr {$yr - $yref + $lift}]
-            foreach side {p m} sign {1 -1} {
-                set X0 [expr {$sign * ($cursor - $x2)}]
-                set S $sign
-                if {[lsearch $::mirrored $name] >= 0} {
-                    set X0 [expr {$sign * ($cursor + $x1)}]
-                    set S [expr {-$sign}]
-                }
-                set local {}
-                foreach n $nets([string trimleft $name ^]) {
-                    if {$n eq "~"} { lappend local $n; continue }
-                    set hat [expr {[string index $n 0] in {^ _} ? [string index $n 0] : ""}]
-                    lappend local $hat[side_net [string trimleft $n ^_] $side]
-                }
-                draw_device $name $local $r
-            }
+            set cursor [clear_cursor half $name $cursor $r -0.2]
+            set Y0 [expr {$yr - $yref + $lift}]
+            draw_half $name $cursor $r
             set cursor [expr {$cursor - ($x2 - $x1) - [gap_of $name]}]
         }
 
@@ -872,9 +919,9 @@ proc draw_rows {row_y} {
             if {[string is double $name]} { set cursor [expr {$cursor + $name}]; continue }
             lassign [extent $name] x1 x2 yref
             set Y0 [expr {$yr - $yref}]
-            set X0 [expr {$cursor - $x1}]
-            set S 1
-            draw_device $name $nets([string trimleft $name ^]) $r
+            set cursor [clear_cursor centre $name $cursor $r 0.2]
+            set Y0 [expr {$yr - $yref}]
+            draw_centre $name $cursor $r
             set cursor [expr {$cursor + ($x2 - $x1) + [gap_of $name]}]
         }
         incr r
@@ -884,7 +931,20 @@ proc draw_rows {row_y} {
 set nrows [llength $row_names]
 set provisional {}
 for {set r 0} {$r < $nrows} {incr r} { lappend provisional [expr {$r * 100.0}] }
-draw_rows $provisional
+# The nets that enter a channel from both sides come from a first pass.
+array set both {}
+foreach pass {1 2} {
+    set exits {}
+    draw_rows $provisional
+    array unset both
+    array set side_of {}
+    foreach e $exits {
+        lassign $e net c x y dir
+        if {[info exists side_of($c,$net)] && $side_of($c,$net) ne $dir} { set both($c,$net) 1 }
+        set side_of($c,$net) $dir
+    }
+    array unset side_of
+}
 
 # ---------------------------------------------------------------- spines
 # Nets on more than one channel get an m4 spine near the middle of their
