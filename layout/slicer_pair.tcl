@@ -328,8 +328,8 @@ set devices {
                 {tail ~ tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail ~ tail}
     neut_p      {grp nl 1.1 0.3 {di_n}}    {di_n ~ di_n inn di_n inn di_n ~ di_n}
     neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p inp di_p inp di_p ~ di_p}
-    latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n out_p di_n out_p out_n ~ out_n}
-    latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p out_n di_p out_n out_p ~ out_p}
+    latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n ^out_p di_n ^out_p out_n ~ out_n}
+    latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p ^out_n di_p ^out_n out_p ~ out_p}
     latch_p_n   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_p out_n out_p vdd ~ vdd}
     latch_p_p   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
     pre_di_n    {grp p 1.5 0.15 {}}        {vdd ^clk di_n ^clk vdd}
@@ -1072,6 +1072,20 @@ foreach key [array names reach] {
     set reach($key) [list [expr {[tcl::mathfunc::min {*}$reach($key)] - 1.0}] [expr {[tcl::mathfunc::max {*}$reach($key)] + 1.0}]]
 }
 
+# the two nets of a matched pair run over the same span
+foreach key [array names reach] {
+    lassign [split $key ,] c net
+    foreach {first second} {di_n di_p out_n out_p} {
+        if {![regexp "^$first/(\[pm\])\$" $net -> sfx]} { continue }
+        set other $c,$second/$sfx
+        if {![info exists reach($other)]} { continue }
+        set lo [expr {min([lindex $reach($key) 0], [lindex $reach($other) 0])}]
+        set hi [expr {max([lindex $reach($key) 1], [lindex $reach($other) 1])}]
+        set reach($key) [list $lo $hi]
+        set reach($other) [list $lo $hi]
+    }
+}
+
 array set track_index {}
 array set track_count {}
 for {set c 0} {$c <= $nrows} {incr c} {
@@ -1101,6 +1115,23 @@ for {set c 0} {$c <= $nrows} {incr c} {
     foreach group $groups {
         # each net of one slicer is followed by its twin of the other, so
         # the mirrored slicers take the same tracks
+        # A matched pair takes neighbouring tracks, with the ground between
+        # them where it shares their group, so both see the same neighbours.
+        foreach {first second} {di_n di_p out_n out_p} {
+            foreach sfx {/p /m} {
+                set a [lsearch $group $first$sfx]
+                set b [lsearch $group $second$sfx]
+                if {$a < 0 || $b < 0} { continue }
+                set rest [lsearch -all -inline -not -exact $group $first$sfx]
+                set rest [lsearch -all -inline -not -exact $rest $second$sfx]
+                set middle {}
+                if {[lsearch $rest vss] >= 0} {
+                    set rest [lsearch -all -inline -not -exact $rest vss]
+                    set middle vss
+                }
+                set group [concat [list $first$sfx] $middle [list $second$sfx] $rest]
+            }
+        }
         set paired {}
         foreach net $group {
             if {[lsearch $paired $net] >= 0} { continue }
@@ -1227,6 +1258,11 @@ foreach net [array names spine] {
 }
 foreach key [array names span] {
     lassign [split $key ,] c net
+    if {[regexp {^(di|out)_[np]/[pm]$} $net] && [info exists reach($key)]} {
+        lassign $reach($key) lo hi
+        widen $key [expr {$lo + 1.0}]
+        widen $key [expr {$hi - 1.0}]
+    }
     lassign $span($key) a b
     if {$b - $a < 0.2} { set a [expr {$a - 0.1}]; set b [expr {$b + 0.1}] }
     hwire m3 [track_y $c $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.38
