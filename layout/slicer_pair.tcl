@@ -328,8 +328,8 @@ set devices {
                 {tail ~ tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail trim_p di_n trim_p tail _trim_n di_p _trim_n tail ~ tail}
     neut_p      {grp nl 1.1 0.3 {di_n}}    {di_n ~ di_n inn di_n inn di_n ~ di_n}
     neut_n      {grp nl 1.1 0.3 {di_p}}    {di_p ~ di_p inp di_p inp di_p ~ di_p}
-    latch_n_n   {grp n 2 0.15 {out_n}}     {out_n ~ out_n ^out_p di_n ^out_p out_n ~ out_n}
-    latch_n_p   {grp n 2 0.15 {out_p}}     {out_p ~ out_p ^out_n di_p ^out_n out_p ~ out_p}
+    latch_n_n   {grp n 2 0.15 {out_n}}     {di_n ~ di_n ^out_p out_n ^out_p di_n ~ di_n}
+    latch_n_p   {grp n 2 0.15 {out_p}}     {di_p ~ di_p ^out_n out_p ^out_n di_p ~ di_p}
     latch_p_n   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_p out_n out_p vdd ~ vdd}
     latch_p_p   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
     pre_di_n    {grp p 1.5 0.15 {}}        {vdd ^clk di_n ^clk vdd}
@@ -480,13 +480,13 @@ set rows {
     input     {input trim neut_p neut_n}
               {}
     latch_n   {latch_n_n latch_n_p pre_di_n pre_di_p}
-              {latch_n1 latch_n2 keep_n2 keep_n1 drv_n}
+              {}
     latch_p   {latch_p_n latch_p_p pre_out_n pre_out_p buf_n_p buf_p_p buf_n_n buf_p_n}
-              {latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
+              {}
     output    {inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
-              {mux_hi_n mux_lo_n mux_hi_p mux_lo_p}
+              {mux_hi_p mux_lo_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     servo     {}
-              {amp_in_r amp_in_c amp_ld_r amp_ld_c pass}
+              {amp_in_r amp_in_c mux_hi_n mux_lo_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n amp_ld_r amp_ld_c pass}
     resistors {}
               {load_p_p load_n_p rep_load_a rep_a sense_p sense_lo rep_lo sense_n rep_b rep_load_b load_n_m load_p_m}
     capacitors {}
@@ -1075,7 +1075,7 @@ foreach key [array names reach] {
 # the two nets of a matched pair run over the same span
 foreach key [array names reach] {
     lassign [split $key ,] c net
-    foreach {first second} {di_n di_p out_n out_p} {
+    foreach {first second} {di_n di_p} {
         if {![regexp "^$first/(\[pm\])\$" $net -> sfx]} { continue }
         set other $c,$second/$sfx
         if {![info exists reach($other)]} { continue }
@@ -1224,7 +1224,7 @@ array set via2_at {}
 foreach e $exits {
     lassign $e net c x y dir
     set yt [track_y $c $net]
-    vwire m2 $x $y $yt 0.36
+    vwire m2 $x $y $yt 0.2
     set near 0
     if {[info exists via2_at($c,$net)]} {
         foreach v $via2_at($c,$net) { if {abs($v - $x) < 0.56} { set near 1 } }
@@ -1258,7 +1258,7 @@ foreach net [array names spine] {
 }
 foreach key [array names span] {
     lassign [split $key ,] c net
-    if {[regexp {^(di|out)_[np]/[pm]$} $net] && [info exists reach($key)]} {
+    if {[regexp {^di_[np]/[pm]$} $net] && [info exists reach($key)]} {
         lassign $reach($key) lo hi
         widen $key [expr {$lo + 1.0}]
         widen $key [expr {$hi - 1.0}]
@@ -1278,10 +1278,24 @@ foreach net [lsort [array names spine]] { puts [format "spine %-20s at x %7.1f" 
 for {set c 0} {$c <= $nrows} {incr c} { puts "channel $c: $track_count($c) tracks" }
 foreach d $drops { lassign $d c net x lo hi; puts [format "drop %-16s channel %d x %7.1f length %5.1f" $net $c $x [expr {$hi - $lo}]] }
 
-# wells of the PMOS rows
+# wells of the PMOS rows, and a bridge where two of one row stand closer
+# than the well spacing
+set grown {}
 foreach row [array names well] {
     lassign $well($row) x1 y1 x2 y2
-    rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    set w [list [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]]
+    rect nwell {*}$w
+    lappend grown $w
+}
+foreach a $grown {
+    lassign $a ax1 ay1 ax2 ay2
+    foreach b $grown {
+        lassign $b bx1 by1 bx2 by2
+        if {$bx1 <= $ax2 || $bx1 - $ax2 >= 1.27} { continue }
+        set lo [expr {max($ay1, $by1)}]
+        set hi [expr {min($ay2, $by2)}]
+        if {$hi > $lo} { rect nwell $ax2 $lo $bx1 $hi }
+    }
 }
 
 # m2 drops of different nets that come too close
