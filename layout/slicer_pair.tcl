@@ -495,7 +495,7 @@ set rows {
 
 # The second of each matched pair is drawn mirrored, so the pair is
 # symmetric about the line between them.
-set mirrored {latch_n_p latch_p_p neut_n pre_di_p pre_out_p}
+set mirrored {latch_n_p latch_p_n neut_p pre_di_p pre_out_n buf_n_p buf_n_n}
 
 # The capacitors stand over the resistors and share their channel.
 set over_row [expr {[llength $rows] / 3 - 1}]
@@ -1111,10 +1111,25 @@ for {set c 0} {$c <= $nrows} {incr c} {
             lset groups $g [concat [lindex $groups $g] [list $net]]
         }
     }
+    # the ground joins the group of a matched pair, to stand between its nets
+    foreach {first second} {di_n di_p out_n out_p} {
+        foreach g {0 1 2} {
+            set grp [lindex $groups $g]
+            if {[lsearch $grp $first/p] < 0 || [lsearch $grp $second/p] < 0} { continue }
+            for {set h 0} {$h < 3} {incr h} {
+                if {$h == $g} { continue }
+                set other [lindex $groups $h]
+                if {[lsearch $other vss] >= 0} {
+                    lset groups $h [lsearch -all -inline -not -exact $other vss]
+                    lset groups $g [concat [lindex $groups $g] vss]
+                }
+            }
+        }
+    }
     set base 0
     foreach group $groups {
-        # each net of one slicer is followed by its twin of the other, so
-        # the mirrored slicers take the same tracks
+        # Each net of one slicer is followed by its twin of the other, so
+        # the mirrored slicers take the same tracks.
         # A matched pair takes neighbouring tracks, with the ground between
         # them where it shares their group, so both see the same neighbours.
         foreach {first second} {di_n di_p out_n out_p} {
