@@ -458,10 +458,9 @@ set side_names(m) {c0 code_m0 c1 code_m1 c2 code_m2 c3 code_m3 c4 code_m4 c5 cod
 # ---------------------------------------------------------------- floorplan
 # Rows from the bottom. Slicer rows are listed from the centre line outwards
 # and drawn twice, the -h1 copy mirrored about x = 0.
-# The two output precharge devices stand side by side, so their clock drops
-# are alike. With pre_out_p at the far end of the latch row, the clock
-# coupled 0.6 fF into out_n against 0.3 fF into out_p, and both thresholds
-# lay 11 to 13 mV high at tt.
+# The integrating nodes stay in the channel under the latch row and the
+# output nodes in the channel over it. The output stage sits over its
+# buffers, so set and reset run about 10 um.
 set rows {
     bias_a    {bias_a}   {}
     bias_b    {bias_b}   {}
@@ -483,7 +482,7 @@ set rows {
               {}
     latch_p   {latch_p_n latch_p_p pre_out_n pre_out_p buf_n_p buf_p_p buf_n_n buf_p_n}
               {}
-    output    {inv_set_p inv_reset_p up_q up_qb keep_q_p keep_qb_p inv_set_n inv_reset_n down_q down_qb keep_q_n keep_qb_n}
+    output    {keep_q_p keep_qb_p up_q up_qb inv_set_p inv_reset_p inv_set_n inv_reset_n down_qb down_q keep_q_n keep_qb_n}
               {mux_hi_p mux_lo_p latch_p1 latch_p2 keep_p2 keep_p1 drv_p}
     servo     {}
               {amp_in_r amp_in_c mux_hi_n mux_lo_n latch_n1 latch_n2 keep_n2 keep_n1 drv_n amp_ld_r amp_ld_c pass}
@@ -493,8 +492,11 @@ set rows {
               {hold_p_p hold_n_p decouple miller decouple_top hold_n_m hold_p_m}
 }
 
-# The second of each matched pair is drawn mirrored, so the pair is
-# symmetric about the line between them.
+# One of each matched pair is drawn mirrored, so the pair is symmetric about
+# the line between them and both gate drops stand in that middle. With the
+# clock drop of pre_out_n beside an out_n drop, out_n took 0.29 fF more of
+# the clock than out_p; in the extracted pair at tt that alone set the +h1
+# threshold at +8.8 mV against -0.8 mV with the two equal.
 set mirrored {latch_n_p latch_p_n neut_p pre_di_p pre_out_n buf_n_p buf_n_n}
 
 # The capacitors stand over the resistors and share their channel.
@@ -891,8 +893,10 @@ proc draw_rows {row_y} {
             if {$h ne "" && $h > $tallest} { set tallest $h }
         }
 
-        # slicer halves, from the centre line outwards
+        # slicer halves, from the centre line outwards; the current source
+        # rows have no centre column and close up to the middle
         set cursor [expr {-$center_half}]
+        if {[regexp {^(bias|units)_} $row]} { set cursor -1.5 }
         foreach name $half {
             if {[string is double $name]} { set cursor [expr {$cursor - $name}]; continue }
             lassign [extent $name] x1 x2 yref

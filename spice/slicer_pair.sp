@@ -126,8 +126,8 @@ xslicer_m inp inn clk code_m0 code_m1 code_m2 code_m3 code_m4 code_m5 ibias_dac 
 * balances the two dividers. Both dividers are alike, so their ratio drops
 * out. The dividers bring both inputs of the amplifier down to 0.67 of the
 * common mode, inside its input range at ss_hot.
-xsense_p  inp       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt (181 to 199 over corners), 2.4 uA from the CTLE
-xsense_n  inn       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt (181 to 199 over corners), 2.4 uA from the CTLE
+xsense_p  inp       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt, 181 to 199 over corners (kit model, ngspice op), 2.4 uA from the CTLE
+xsense_n  inn       cm_tap    vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ 192 kohm at tt, 181 to 199 over corners (kit model, ngspice op), 2.4 uA from the CTLE
 xsense_lo cm_tap    vss       vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ ratio 2/3
 xrep_a    replica   rep_tap   vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ as xsense_p
 xrep_b    replica   rep_tap   vss sky130_fd_pr__res_xhigh_po w=0.35 l=26                                     $ as xsense_n
