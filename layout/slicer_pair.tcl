@@ -1149,6 +1149,15 @@ for {set c 0} {$c <= $nrows} {incr c} {
                     set middle vss
                 }
                 set group [concat [list $first$sfx] $middle [list $second$sfx] $rest]
+                if {$first eq "out_n"} {
+                    # empty tracks outside the output pair, so that neither
+                    # of its nets has a supply track beside it that the
+                    # other lacks
+                    foreach gap [list below$sfx above$sfx] {
+                        set reach($c,$gap) $reach($c,$first$sfx)
+                    }
+                    set group [concat [list below$sfx] [lrange $group 0 2] [list above$sfx] [lrange $group 3 end]]
+                }
             }
         }
         set paired {}
