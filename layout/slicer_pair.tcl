@@ -171,8 +171,8 @@ proc make_cap {cell size} {
 # A group is one diffusion strip of fingers in one guard ring: node, gate,
 # node, gate, ... node. A gate named ^net takes its contact above the strip,
 # _net a second contact row below it, ~ is a dummy tied to its node or to
-# the ring. Columns of nets in $up leave upwards,
-# columns of the body net tie to the ring, the rest leave downwards.
+# the ring. Columns of nets in $up leave upwards, columns of the body net
+# tie to the ring, the rest leave downwards.
 proc group_length {l seq} {
     return [expr {([llength $seq] - 1) / 2 * ($l + 0.29) + 0.29}]
 }
@@ -315,10 +315,10 @@ proc draw_group {kind w l seq up body row} {
 }
 
 # ---------------------------------------------------------------- device list
-# One line a device and its size: kind w l fingers, resistors l segments
-# kind, capacitors side. A group (grp kind finger_w l up_nets) lists its
-# strip instead of its terminals.
-# Nets of one slicer carry no suffix here: the left copy is the +h1 slicer,
+# One line a device and its size (kind w l fingers, resistors l segments
+# kind, capacitors side). A group (grp kind finger_w l up_nets) lists its
+# strip in place of its terminals.
+# Nets of one slicer carry no suffix here. The left copy is the +h1 slicer,
 # the mirrored right copy the -h1 slicer.
 set devices {
     tail        {grp n 1.5 0.15 {tail}}    {vss ~ vss clk tail clk vss ~ vss}
