@@ -303,6 +303,7 @@ alter @vstep_p[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
 alter @vstep_n[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
 alter vselect dc = 0
 set worst_hysteresis = 0
+set hysteresis_found = 1
 foreach code 0 31 63
   if $code eq 0
     let centre = (found_p[2] + found_m[2]) / 2
@@ -454,25 +455,33 @@ foreach code 0 31 63
     resume
   end
   delete all
+
+  * A ramp that finds no threshold leaves the figure unprinted, so the row
+  * fails, while the setup and offset figures above still stand.
   if phase ne 6
     echo pair: code $code, the ramps did not find both thresholds within 160 periods
-    quit 1
-  end
-  let rise_p_mv = 1000 * threshold[0]
-  let rise_m_mv = 1000 * threshold[1]
-  let fall_p_mv = 1000 * threshold[2]
-  let fall_m_mv = 1000 * threshold[3]
-  let hysteresis_p = abs(rise_p_mv - fall_p_mv)
-  let hysteresis_m = abs(rise_m_mv - fall_m_mv)
-  echo code $code: +h1 rises at $&rise_p_mv mV and falls at $&fall_p_mv mV, -h1 rises at $&rise_m_mv mV and falls at $&fall_m_mv mV
-  if hysteresis_p gt $worst_hysteresis
-    set worst_hysteresis = "$&hysteresis_p"
-  end
-  if hysteresis_m gt $worst_hysteresis
-    set worst_hysteresis = "$&hysteresis_m"
+    set hysteresis_found = 0
+  else
+    let rise_p_mv = 1000 * threshold[0]
+    let rise_m_mv = 1000 * threshold[1]
+    let fall_p_mv = 1000 * threshold[2]
+    let fall_m_mv = 1000 * threshold[3]
+    let hysteresis_p = abs(rise_p_mv - fall_p_mv)
+    let hysteresis_m = abs(rise_m_mv - fall_m_mv)
+    echo code $code: +h1 rises at $&rise_p_mv mV and falls at $&fall_p_mv mV, -h1 rises at $&rise_m_mv mV and falls at $&fall_m_mv mV
+    if hysteresis_p gt $worst_hysteresis
+      set worst_hysteresis = "$&hysteresis_p"
+    end
+    if hysteresis_m gt $worst_hysteresis
+      set worst_hysteresis = "$&hysteresis_m"
+    end
   end
   destroy $curplot
 end
-echo hysteresis_mv = $worst_hysteresis
+if $hysteresis_found
+  echo hysteresis_mv = $worst_hysteresis
+else
+  echo pair: no hysteresis figure, a ramp found no threshold
+end
 .endc
 .end

@@ -1248,3 +1248,84 @@ row decision_setup are numbered.
      - The latch pairs landed at 4 um (NMOS) and 3 um (PMOS) in commit 6820d9c, and the lane is run again on that
        core. Bench lane on the drawn pair at ss_hot then gives FIGURE-TBD (signoff sim with the layout key,
        extracted).
+
+20. Slicer pair sized for its wiring and drawn compact
+-----------------------------------------------------
+
+The StrongARM's latch and output stage were resized for the drawn wiring, and the pair was drawn again with the two
+cores back to back about the centre line. Figures marked schematic come from ``signoff sim signoff/slicer_pair.toml
+pair --schematic`` or the design deck benches/slicer_regen.sp, and the others from the extracted pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Output buffers with a 0.42 um PMOS (schematic with the drawn node loads, ss_hot): set never reached half the
+       supply within the 470 ps evaluation phase
+     - A weaker PMOS lowers the buffer's switching point but cannot lift set's load in time.
+     - The PMOS stays at 3 um and the NMOS becomes the stronger device (4 um), which puts the switching point at
+       0.78 V at every corner, below the common-mode dip of out_n and out_p (0.83 to 0.86 V at ss_hot).
+   * - Output buffers at 3/1.5 um on the drawn pair at ss_hot: set peaked at 1.16 V and q never settled
+     - The 1.5 um PMOS is too weak for set's drawn load. The earlier 0.42 um NMOS had left set at 0.86 V into the
+       next evaluation, so set also fell too slowly.
+     - Buffers at 4/3 um (NMOS/PMOS).
+   * - Row decision_setup not measured on the drawn pair at ss_hot: out_p still about 40 mV low at the next rising
+       clock edge, so the previous decision won every cycle
+     - The 2 um output precharge devices could not reset the drawn output nodes within the low phase.
+     - Output precharge devices of 4 um.
+   * - Bench pair's hysteresis ramp, first form: a fixed ramp built about the bisected threshold found the decision
+       already flipped before the ramp began
+     - The bisection (an operating point and two evaluations) is not the clocked threshold. They differ by 4.2 mV
+       at code 0 at tt on the schematic, and by about 10 mV at mid code at ss_hot on the large drawn pair.
+     - A coarse clocked pass at 1 mV a period finds the crossing first, and the slow ramps (0.1 mV a period) start
+       1.5 mV beyond it after three decisions of the same sign. A ramp at half the rate (0.05 mV a period) and
+       a step of 2.5 ps in place of 5 ps gave the same hysteresis (0.1 mV) and thresholds within 0.05 mV
+       (schematic, ss_hot).
+   * - Bench slicer on the drawn pair at ss_hot: "found no threshold within +-0.3 V" in every search, 30 of 30
+       samples (signoff sim signoff/meander_eye.toml slicer --corner ss_hot)
+     - The bench read each decision at the end of the clock's high phase, while on the drawn pair at ss_hot the
+       decision reaches q only after clk has fallen, so every read saw the operating point's q.
+     - The bench reads each decision just before the next rising clock edge, as the pair's decision latch, which
+       closes about 470 ps after clk falls, would take it. On the schematic at tt the later read moved the trimmed
+       offset from 0.84 to 1.03 mV, the raw offset from -1.43 to -1.36 mV and the span from 140.73 to 140.36 mV
+       (no mismatch), within 0.5 mV.
+   * - DRC licon.7 and li.5 on the group rings
+     - Magic turns local interconnect painted over tap diffusion into a contact, and the ring's contacts ran into
+       its corners.
+     - Contacts stop 0.4 um short of each corner, and the local interconnect is painted after them.
+   * - LVS: 98 nfet against 91 and 18 nfet_01v8_lvt against 12
+     - Dummy fingers with drain and source on one signal net but their gate on the ring are not shorted dummies,
+       so they are not dropped.
+     - A dummy finger on a signal node has its gate tied to that node.
+   * - DRC li.3 (KLayout 456, Magic 1644), licon.9 and psdm.5a, m1.2, m1.7, m3.2
+     - Local interconnect pads came 0.09 um from the contact columns, poly contacts stood 0.19 um from P diffusion
+       where 0.235 um is needed, via pads of neighbouring columns of one net stood 0.08 um apart, a dummy tie
+       closed a small metal 1 hole, and 0.42 um metal 3 tracks at a 0.7 um pitch were too close.
+     - Pads enclose the contact sideways only, the PMOS contact offset is 0.235 um, gaps of one net are filled and
+       the tie is solid, and tracks are 0.38 um with via 3 pads no taller than the track.
+   * - LVS shorts: inn to vss, clk to vdd, hib to out_n
+     - A second-row gate bar reached the ring, and wires of two nets landed at the same x from both sides of a
+       channel.
+     - The gate exit stays inside the ring, and each item steps outwards until none of its wires lands on another
+       net's wire in the same channel.
+   * - DRC nwell.2a and hvi.5 between the centre and half wells
+     - The wells stood under 1.27 um apart.
+     - Gaps that short are bridged.
+   * - Layout build: "no clear drop under a capacitor"
+     - The small MIM found no free place for its connection among the resistor row's wires.
+     - The servo row was ordered so that it does.
+   * - Generator devices of two fingers at l = 0.15 um
+     - Their gate contacts above and below were read as drains by the strip reader.
+     - Those devices are drawn as hand-made finger groups.
+   * - Compact pair: mux never switched on bench pair, out_p recharged only to 1.57 to 1.67 V, with the output
+       buffers at 0.42/3 um
+     - Dummy fingers on the output nodes and output and integrating nodes spread over two channels added load.
+     - No dummies on the output nodes, each of out and di in one channel, the output stage over its buffers.
+   * - Compact pair, thresholds +8.8 mV at tt
+     - out_n took 0.29 fF more of the clock than out_p. With that capacitor alone equalised in the extracted netlist,
+       the threshold moved to -0.8 mV.
+     - Mirrored pairs face each other, with ground between each matched pair and empty tracks outside the output
+       pair.
