@@ -304,7 +304,12 @@ alter @vstep_n[pulse] = [ 0 0 0.55n 50p 50p 950p 2n ]
 alter vselect dc = 0
 set worst_hysteresis = 0
 set hysteresis_found = 1
+* After a code whose ramps find no threshold, the later codes are skipped,
+* since the figure stays unprinted and each such code costs 100 periods.
 foreach code 0 31 63
+  if $hysteresis_found eq 0
+    continue
+  end
   if $code eq 0
     let centre = (found_p[2] + found_m[2]) / 2
     set low_bits = 0
@@ -345,7 +350,7 @@ foreach code 0 31 63
   let threshold = 0 * vector(4)
   let cycle = 1
   let t_pause = 0.9n
-  while cycle le 160
+  while cycle le 100
     let now = length(time) - 1
     let one = 0 * vector(2)
     let one[0] = v(xpair.hi)[now] gt $supply / 2
@@ -459,7 +464,7 @@ foreach code 0 31 63
   * A ramp that finds no threshold leaves the figure unprinted, so the row
   * fails, while the setup and offset figures above still stand.
   if phase ne 6
-    echo pair: code $code, the ramps did not find both thresholds within 160 periods
+    echo pair: code $code, the ramps did not find both thresholds within 100 periods
     set hysteresis_found = 0
   else
     let rise_p_mv = 1000 * threshold[0]

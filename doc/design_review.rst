@@ -463,7 +463,9 @@ case.
        both high for 59 to 128 ps, so up_q fought down_q and the output latch kept the side that won. The 3 um gate
        is also about a third of each out node's load.
      - A cause of hysteresis
-     - The output buffers are resized to switch below the dip, with a PMOS of FIGURE-TBD um.
+     - The output buffers become NMOS 4 um and PMOS 3 um, which switch at 0.78 V at every corner (DC sweep,
+       schematic), below the dip. The PMOS stays at 3 um, because a weaker one could not lift set within the
+       evaluation phase (design failures, section 20).
      - Row decision_hysteresis, with the figures of S2.
    * - S6
      - Yosys mapped rx_logic to 17,614 cells, 11,983 of them in threshold_engine. The consumers read data_word

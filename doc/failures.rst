@@ -1245,9 +1245,24 @@ row decision_setup are numbered.
    * - Lane on the drawn pair at ss_hot, attempt 4: the StrongARM's latch NMOS pair at 4 um instead of 2 um, tried
        outside the sign-off
      - The trial ran on a change that was not yet in the project, so its figures are not kept.
-     - The latch pairs landed at 4 um (NMOS) and 3 um (PMOS) in commit 6820d9c, and the lane is run again on that
-       core. Bench lane on the drawn pair at ss_hot then gives FIGURE-TBD (signoff sim with the layout key,
-       extracted).
+     - The latch pairs landed at 4 um (NMOS) and 3 um (PMOS) in commit 6820d9c. On that core and the large drawn
+       pair (signoff sim signoff/meander_eye.toml lane --corner ss_hot with the layout key, commit b861185) the DAC
+       table held (-142.04 to +158.32 mV), the aperture step gave 111.7 ps and the model locked at 17.42 and 18.17
+       us, but the lane deck had not finished when the bench's 45 minutes ran out, on a machine running five
+       other simulations. See attempt 5.
+   * - Lane on the drawn pair at ss_hot, attempt 5: the compact pair with output buffers of 4/3 um and output
+       precharge devices of 4 um (signoff sim signoff/meander_eye.toml lane --corner ss_hot with the layout key,
+       commit ee82315): "+h1 slicer at code 63: threshold outside the ramp window"
+     - Bench pair on the same netlist shows the cause. At ss_hot the output nodes separate about 400 ps after the
+       rising clock edge for an input 12 mV from the threshold, so an input within a few mV of it leaves both
+       outputs above the buffers' switching point, and the output latch keeps the last decision. The rising and
+       falling ramps at code 0 found thresholds more than 6 mV apart. Each output node carries 13.6 fF of wiring
+       against 9.4 fF on the large pair, and the wider precharge devices and buffers load it further. In the
+       extracted netlist at ss_hot, a tail of twice the width brought the separation 65 ps earlier, and output
+       buffers of a quarter of the width 40 ps earlier (but then too weak to drive set).
+     - Open. The lane's sign-off stays on the schematic pair (signoff/pending, slicer_pair_in_lane). The next step
+       is a faster core: a wider tail, and a small first buffer stage with the low switching point followed by
+       the drivers of set and reset, so the output nodes carry less gate load.
 
 20. Slicer pair sized for its wiring and drawn compact
 -----------------------------------------------------

@@ -116,9 +116,10 @@ alterparam idle = $&idle_out
 reset
 
 * coarse pass, codes 0 and 63, 120 mV windows about -125 and +125 mV
-* Gear with 20 ps steps is good to a few millivolts here, enough to place
-* the fine windows.
-option method=gear
+* Trapezoidal steps of 20 ps place the ends within about 2.5 mV, enough for
+* the fine windows. Gear at 20 ps put code 0 of the latch with 4 um NMOS
+* 7 mV low at ff_cold, and the fine window missed its threshold.
+option method=trap
 tran 20p 82.7n
 let vin = v(inp) - v(inn)
 let level = v(vdd)[0] / 2
