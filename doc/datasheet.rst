@@ -774,37 +774,40 @@ sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 ~~~~~~~~~~~~~~
 
 The slicer pair (spice/slicer_pair.sp) is the one drawn block. Its layout is written by one Magic batch script,
-layout/slicer_pair.tcl, which ``make layout`` runs into build/layout/slicer_pair.gds. Every device comes from the
-PDK's own Magic generators (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po_0p35 and cap_mim_m3_1), each with
-its own guard ring, and is placed at coordinates that the script's row lists fix. The devices stand in eleven rows,
-each device centred in the height of its row's tallest. Between two rows lies a channel of metal 3 tracks, each
-terminal drops to its net's track on metal 2, and nets that use more than one channel are joined by metal 4
-spines. Every PMOS group shares one n-well, and every ring is tied to vss or vdd. All ports are labelled on their
-metal 3 tracks in the top cell.
+layout/slicer_pair.tcl, which ``make layout`` runs into build/layout/slicer_pair.gds. Single devices come from the
+PDK's own Magic generators (nfet_01v8, pfet_01v8, res_xhigh_po_0p35 and cap_mim_m3_1). Matched devices are drawn
+by the script as finger groups, each in one diffusion strip with dummy fingers at its ends and one guard ring
+around the group. Every device and group is placed at coordinates that the script's row lists fix. Between two
+rows lies a channel of metal 3 tracks, each terminal drops to its net's track on metal 2, and nets that use more
+than one channel are joined by metal 4 spines. All ports are labelled on their metal 3 tracks in the top cell.
 
-The +h1 slicer fills the left half and the -h1 slicer is its mirror image about the vertical centre line. The
-centre column holds the DAC reference mirror, the trim reference servo (replica, dividers, amplifier and pass
-device), the select pass gates, the mux, the decision latch with its clock delay chain, and the output driver. The
-rows are listed below from the bottom.
+The two StrongARM cores stand back to back about the vertical centre line, the +h1 slicer on the left and the
+-h1 slicer as its mirror image on the right. The clock and input spines run up the centre between them. The rows
+are listed below from the bottom.
 
-===========  ==================================================================  ===========================================
-Row          Each slicer                                                         Centre column
-===========  ==================================================================  ===========================================
-units_a-c    Binary DAC sources as unit fingers (w 0.42 um, l 2 um), a dummy      Reference mirror (44 units) and replica
-             unit at each end of every row                                        source (52 units), dummy units at the ends
-steering     Twelve steering switches                                             Replica source, dummy units
-input_n      inn side of the StrongARM: in_n in two halves with dummies, trim_n,  None
-             neut_n, pre_di_p, half of the tail
-latch        Latch pairs, the output precharge devices side by side, the four     None
-             output buffers
-input_p      inp side, mirrored about the latch row                               None
-nmos, pmos   Output latch, keepers and code inverters                             Servo amplifier and pass device, select,
-                                                                                  mux, latch clock delay chain and its gate
-                                                                                  capacitor, decision latch and driver
-resistors    Trim loads (12 um)                                                   Sense and replica dividers, replica loads
-capacitors   Hold capacitors (10 x 10 um)                                         DAC decoupling, Miller and top-to-vdd
-                                                                                  capacitors
-===========  ==================================================================  ===========================================
+===========  ==============================================================  ========================================
+Rows         Each slicer                                                     Centre
+===========  ==============================================================  ========================================
+bias_a-c     DAC reference mirror (44 units), replica source (52 units)      None
+             and servo amplifier tail (10 units) as one centroid-ordered
+             finger pattern across both halves
+units_a-d    The six binary DAC sources as 63 unit fingers (w 0.42 um,       None
+             l 2 um) in four strips, bit 5 and bit 4 spread over all four
+steering     Twelve steering switches                                        Select pass gates and pick inverters
+code_n/p     Code inverters, the tail group                                  Latch clock delay chain and its gate
+                                                                             capacitor, select and pick PMOS
+input        Input pair interdigitated (inp, inn, four 1.5 um fingers        None
+             each), trim pair, neutralisation devices
+latch_n/p    Latch NMOS and PMOS pairs as mirrored halves, precharge         None
+             pairs, output buffers
+output       Output latch and keepers beside the core                        Mux PMOS, decision latch and driver
+servo        None                                                            Servo amplifier and pass device, mux
+                                                                             NMOS, decision latch NMOS
+resistors    Trim loads                                                      Sense and replica dividers (xhigh_po),
+                                                                             replica loads
+capacitors   Hold capacitors over the trim loads                             DAC decoupling, Miller and top-to-vdd
+                                                                             capacitors over the dividers
+===========  ==============================================================  ========================================
 
 The figure below is rendered by ``make plots-layout`` (scripts/plot_layout.py) from the GDS of ``make layout``.
 
@@ -814,100 +817,105 @@ The figure below is rendered by ``make plots-layout`` (scripts/plot_layout.py) f
 11.2 Matching and symmetry
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The two slicers are exact mirror images, so their clock and input routes are equal in length. The clock spine lies
-on the centre line and the two input spines 2.4 um either side of it. Each slicer's clock tracks end at a spine of
-their own beside the centre column. Switching nets (clocks, the tail, set and reset, outputs, select and mux) keep
-two empty tracks, or 2.4 um of spine, from the inputs, from the StrongARM's own nodes and from the latch clock's
-delayed node.
+The two slicers are mirror images, so their clock and input routes are equal in length, and twin nets of the two
+slicers take the same tracks. The input pair is one interdigitated group (inp, inn, inp, inn) with a dummy finger at
+each end, and the trim pair is drawn the same way. The latch and precharge pairs are drawn as mirrored halves that
+face each other, with both gate drops between them, so the clock reaches out_n and out_p alike. Matched nets run on
+neighbouring tracks of equal span with a ground track between them. No dummy stands on the output nodes, and out_n
+and out_p each stay in one channel, as do di_n and di_p.
 
-Within each slicer the StrongARM core is mirror-symmetric about the latch row. The devices of the inp side drain
-into the channel above the latch row and those of the inn side into the channel below it, so out_n, di_n and one
-tail track stay in the upper channel and out_p, di_p and the other in the lower one. Centring each device in its
-row makes the drops of a device and of its flipped twin equally long, so out_n and out_p carry 9.4 and 9.3 fF of
-wiring and di_n and di_p 10.9 fF each. The input pairs are split into two halves, grouped with the trim and
-neutralisation devices of their side and a dummy at each end of the group. The pair is mirrored about the latch
-row rather than laid out as a common centroid, so a vertical gradient shows as offset and is trimmed by the DAC.
+The DAC unit arrays follow a centroid order within each strip, and bits 5 and 4 are spread over all four strips.
+The reference, replica and amplifier-tail units share one pattern, so the mirror ratios follow one gradient. The
+six 200 kohm servo resistors are xhigh_po (w 0.35 um, l 26 um, two 13 um segments), all alike, so the ratio of the
+sense and replica dividers does not depend on the sheet resistance. They give 191.6, 198.7 and 180.8 kohm at tt,
+ss_hot and ff_cold against 191.4, 225.4 and 162.8 kohm for the earlier res_high_po of 196 um (ngspice operating
+point with the kit's models).
 
-Each binary DAC bit is a group of unit fingers: bit 5 in four groups of eight, bit 4 in two, spread over the three
-unit rows so that the large bits sit on both sides of the smaller ones. The trim loads and the hold capacitors of
-each slicer stand side by side in the same rows.
+The extracted wiring capacitance of the matched nets is given below (``signoff extract signoff/slicer_pair.toml``
+on commit ee82315). inp and inn carry 9.4 fF between them.
 
-Not drawn or not checked are density fill, antenna rules, wiring resistance (the extraction is capacitance only)
-and a common-centroid arrangement across rows. No other block is drawn.
+==========================  ===================  ===================
+Net (wiring, fF)            +h1 slicer           -h1 slicer
+==========================  ===================  ===================
+out_n, out_p                13.70, 13.60         13.69, 13.60
+di_n, di_p                  13.85, 14.05         13.85, 14.05
+set, reset                  10.11, 9.95          as +h1
+inp, inn, clk (shared)      36.78, 38.36, 39.26
+Clock into out_n, out_p     0.62, 0.51
+Clock into inp, inn         0.22, 0.21
+==========================  ===================  ===================
+
+Not drawn or not checked are density fill, antenna rules and wiring resistance (the extraction is capacitance
+only). No other block is drawn.
 
 11.3 Sign-off figures
 ~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/slicer_pair.toml`` in the CI run on a clean clone of commit 5fd9e84
-(SIGNOFF PASS), on the GDS of ``make layout``. The run on commit 00d6edd, which has the same layout, gave the same
-figures.
+The figures below come from ``make layout`` and ``signoff run signoff/slicer_pair.toml --only drc,lvs,pex`` on
+commit ee82315, and from bench pair in the runs of section 11.4 (extracted). The earlier large floorplan's figures
+(CI sign-off run on a clean clone of commit 5fd9e84) stand beside them.
 
-==========================================  ===============================  ==========
-Check or figure                             Value                            Check
-==========================================  ===============================  ==========
-DRC, KLayout deck and Magic full rules      0 errors                         drc
-LVS, Magic and Netgen                       match, 180 devices, 22 ports     lvs
-slicer_pair.area_um2                        49365 um2                        lvs
-slicer_pair.wiring_fF                       2034.9 fF                        pex
-decision_setup (tt, ss_hot, ff_cold)        376.2, 307.2, 431.5 ps           spec
-Layout fault steer_to_wrong_trim            caught                           lvs
-==========================================  ===============================  ==========
+============================================  ==============================  ==============================
+Check or figure                               Compact pair                    Earlier pair
+============================================  ==============================  ==============================
+DRC, KLayout deck and Magic full rules        0 errors                        0 errors
+LVS, Magic and Netgen                         match                           match
+slicer_pair.area_um2                          20944                           49365
+slicer_pair.wiring_fF                         1665.7                          2034.9
+decision_setup, tt, ss_hot, ff_cold (ps)      273.1, 163.0, 359.7             376.2, 307.2, 431.5
+decision_hysteresis, three corners (mV)       0.9, none found, 1.0            not built
+systematic_offset, tt, ss_hot, ff_cold (mV)   1.16, 0.37, 0.55                not built
+Layout fault steer_to_wrong_trim              caught by lvs                   caught by lvs
+============================================  ==============================  ==============================
 
 Bench pair (benches/pair.sp) runs the extracted pair alone with a poly-resistor DAC bias of 20 uA, the CTLE's 400
 ohm source and input spine, a clock from two inverters (the last sized as the clock buffer's output stage), and dec
 loaded with its route, the other pair's select and a deserialiser's capture latch. It bisects each slicer's
-threshold at codes 32 and 31 to 0.2 mV, then times the mux output against clk_latch falling, which closes the
-decision latch, with the input 10 mV either side of that threshold.
+threshold to 0.2 mV (an operating point and two evaluations) at codes 32 and 31 and at 31 and 32, and the offset is
+the mean of each slicer's thresholds at codes 31 and 32, the worse slicer taken. It then times the mux output
+against clk_latch falling, which closes the decision latch, with the input 10 mV either side of the threshold.
+Last, at codes 0, 31 and 63, it moves the input between clock edges: a coarse climb of 1 mV a period finds where
+the decisions change, a rising ramp of 0.1 mV a period starts 1.5 mV below it after three decisions of zero, and a
+falling ramp starts 1.5 mV above it after three decisions of one. The hysteresis is the larger difference of the
+two crossings over both slicers and the three codes. A ramp at half the rate and a step of half the length gave
+the same figure on the schematic at ss_hot (0.1 mV).
 
 11.4 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The estimated wire loads of the schematic were taken out when the block was drawn, and the precharge devices were
-doubled (di nodes 3 um, output nodes 2 um) to reset the drawn nodes within the low phase. The table below sets
-bench pair on the schematic (``signoff sim signoff/slicer_pair.toml pair --schematic``) against the extracted
-netlist (the sign-off run above), at commit 00d6edd.
+The table below sets bench pair on the schematic (``signoff sim signoff/slicer_pair.toml pair --schematic``)
+against the extracted compact pair (the same without ``--schematic``), on commit ee82315 at tt and ff_cold and on
+commit 717b77a at ss_hot, which differ only in how bench pair ends a ramp that finds no threshold. At ss_hot the
+ramps at code 0 found no threshold, so no hysteresis figure was printed.
 
 ==========================================  ==================  ==================  ==================
 Figure, schematic / extracted               tt                  ss_hot              ff_cold
 ==========================================  ==================  ==================  ==================
-Setup slack (ps)                            406.5 / 376.2       358.0 / 307.2       437.4 / 431.5
-clk falling to clk_latch falling (ps)       141.6 / 362.4       181.5 / 469.0       112.1 / 298.9
-Threshold at code 32, +h1 slicer (mV)       +0.95 / +6.67       +0.66 / +4.91       +1.25 / +6.96
-Threshold at code 31, -h1 slicer (mV)       -0.95 / +4.76       -0.66 / +3.74       -1.25 / +4.32
+Setup slack (ps)                            365.3 / 273.1       301.8 / 163.0       409.9 / 359.7
+clk falling to clk_latch falling (ps)       144.4 / 306.9       183.4 / 371.6       114.1 / 259.3
+Hysteresis (mV)                             0.1 / 0.9           0.1 / none found    0.1 / 1.0
+Systematic offset (mV)                      0.06 / 1.16         0.06 / 0.37         0.00 / 0.55
+Threshold at code 32, +h1 slicer (mV)       +1.04 / -0.31       +0.55 / +0.79       +1.28 / +0.79
+Threshold at code 31, -h1 slicer (mV)       -0.92 / -2.01       -0.67 / -0.18       -1.28 / -1.77
 ==========================================  ==================  ==================  ==================
 
-The drawn latch clock is slower because its delayed node carries 12.1 fF of wiring besides the gate capacitor, and
-the drawn slicers decide later, because q drives 40.6 fF of route to the centre mux. The slack falls by 6 to 51 ps
-and stays above the 100 ps of row decision_setup. The row times the mux. A copy of bench pair that also traces
-dec (not kept) shows that at ss_hot dec follows a 10 mV decision 245 ps after the mux and 46 ps before the next rising clock
-edge (305 ps at tt). The output latch, mux, decision latch and their drivers are sized for these routes (design
-failures, section 19). Both thresholds lie 4 to 6 mV higher on the drawn pair, mostly from the clock coupling 0.49
-fF into out_n against 0.27 fF into out_p. Each slicer's DAC trims it out, at the cost of that much of its range.
+The drawn latch clock is slower because the delay chain's node carries wiring besides its gate capacitor, and the
+drawn slicers decide later. At ss_hot the drawn StrongARM does not resolve an input near its threshold within the
+clock's high phase: the integrating nodes fall within about 160 ps of the clock edge, but the output nodes, loaded
+by 13.6 fF of wiring besides the latch, precharge and buffer devices, separate only about 400 ps after it for an
+input 12 mV from the threshold. Within the band where neither side crosses the buffers' switching point, the output
+latch keeps the last decision, which the rising and falling ramps see as hysteresis (design failures, section 20).
 
 11.5 The lane on the drawn pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair. With the extracted pair in
-every bench, bench lane at tt met every row but clock_alignment, and at ss_hot it stopped in its DAC-table step,
-because near its threshold the drawn StrongARM does not resolve within the 470 ps evaluation phase and the output
-latch keeps the last decision (design failures, section 19). With the StrongARM's latch NMOS pair at 4 um, the DAC
-table and the aperture step held at ss_hot and the model locked, but that core is not yet run through the whole lane
-at every corner. The following table gives bench lane at tt on both
-netlists. The schematic column is the CI sign-off run of commit a19723d, before the precharge and output stage
-were resized for the drawn routes, and the extracted column is signoff sim with the layout key on commit 00d6edd.
-
-==========================================  ==================  ==================
-Figure at tt                                Schematic           Extracted pair
-==========================================  ==================  ==================
-PRBS7 errors over 127 bits                  0                   0
-Eye height (mVppd)                          460.7               399.7
-Model agreement (%)                         8.1                 7.55
-Wrong edge bits                             0 of 117            0 of 117
-Clock-pin crossings against tables (ps)     12.4                12.36
-Aperture delay (ps)                         35.9                71.3
-Energy (pJ/bit)                             11.26               13.73
-CPU of bench lane (s)                       1754                2558
-==========================================  ==================  ==================
+The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair, because at ss_hot the
+drawn pair does not give bench lane a DAC table. With the layout key on the pair, bench lane at ss_hot stopped in
+its DAC-table step on the compact pair ("+h1 slicer at code 63: threshold outside the ramp window", commit
+ee82315), for the cause given in section 11.4. On the large pair with the latch at 4/3 um (commit b861185) the
+DAC table held (-142.0 to +158.3 mV), the aperture step gave 111.7 ps and the model locked at 17.42 and 18.17 us,
+but the lane deck had not finished within the bench's 45 minutes. @@LANE_TT@@ The attempts are recorded in the
+design failures (sections 19 and 20) and the item stands in the pending list (slicer_pair_in_lane).
 
 12. Crossed corners
 -------------------

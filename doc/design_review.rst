@@ -428,8 +428,11 @@ case.
      - Latch NMOS pair 4 um and PMOS pair 3 um, with the compact core of S3. The review's deck decides 1 mV in
        about 385 ps with them, and the added load costs about 0.07 pJ/bit.
      - Commit 6820d9c sizes the latch pairs in the schematic and the layout script. Row decision_hysteresis of the
-       slicer pair's configuration, at most 1 mV, gives FIGURE-TBD mV at tt, ss_hot and ff_cold (extracted).
-       Bench lane on the drawn pair at ss_hot gives FIGURE-TBD (extracted).
+       slicer pair's configuration, at most 1 mV, gives 0.9 mV at tt and 1.0 mV at ff_cold, and no figure at
+       ss_hot, where the ramps find no threshold (extracted compact pair, pending
+       slicer_pair:spec:decision_hysteresis). Bench lane on the drawn pair at ss_hot still stops in its DAC-table
+       step (commit ee82315, extracted), so the lane's sign-off stays on the schematic pair (pending
+       slicer_pair_in_lane).
    * - S3
      - The pair measured 226.6 by 217.9 um (49,365 um2) against about 8,600 um2 of devices, MIM capacitors and
        resistors. The three core rows left an empty centre column, so inp and inn ran 104 to 119 um on adjacent
@@ -441,10 +444,11 @@ case.
        decision latch stand between the cores, each output stage beside its core and the DAC arrays under the
        cores. The servo's MIM capacitors lie over xhigh_po resistors, about 35 um long for 200 kohm. The review
        estimates 9,500 um2 and 700 to 900 fF of wiring.
-     - slicer_pair.area_um2 and slicer_pair.wiring_fF of the compact pair, FIGURE-TBD um2 and FIGURE-TBD fF
-       against 49365 um2 and 2034.9 fF (signoff run of the slicer pair, extracted), side by side in the datasheet.
-       Rows decision_setup, decision_hysteresis and systematic_offset give FIGURE-TBD at tt, ss_hot and ff_cold
-       (extracted).
+     - slicer_pair.area_um2 and slicer_pair.wiring_fF of the compact pair, 20944 um2 and 1665.7 fF against 49365
+       um2 and 2034.9 fF (commit ee82315, extracted), side by side in the datasheet, short of the estimate. Row
+       decision_setup gives 273.1, 163.0 and 359.7 ps at tt, ss_hot and ff_cold, and decision_hysteresis and
+       systematic_offset as under S2 and S4 (extracted). The output nodes carry 13.6 fF of wiring, more than on
+       the large pair, which is open under S2.
    * - S4
      - Every device, dummies included, was drawn with one finger and a guard ring of its own, so no dummy shared
        its device's diffusion or ring, and the two halves of the input pair lay 28.9 um apart. inp carried 55.9 fF
@@ -456,7 +460,8 @@ case.
        groups of fingers, with dummy fingers in the same diffusion and one ring a group. inp and inn run in one
        channel, shielded from clk.
      - The compact pair of S3, with the same figures. Row systematic_offset of the slicer pair's configuration, at
-       most 2 mV, gives FIGURE-TBD mV at tt, ss_hot and ff_cold (extracted).
+       most 2 mV, gives 1.16, 0.37 and 0.55 mV at tt, ss_hot and ff_cold (extracted), against thresholds of +6 to
+       +8 mV at mid code on the large pair.
    * - S5
      - The output buffers xbuf_n and xbuf_p (PMOS 3 um, NMOS 0.42 um) switch near 0.9 V, while near threshold out_n
        and out_p both fall to 0.70 to 0.81 V at ss_hot before one recovers. At 0.1 mV of input, set and reset were

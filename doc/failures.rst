@@ -1344,3 +1344,17 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
        the threshold moved to -0.8 mV.
      - Mirrored pairs face each other, with ground between each matched pair and empty tracks outside the output
        pair.
+   * - Bench lane at ff_cold on the schematic pair with the resized core: "+h1 slicer at code 0: threshold outside
+       the ramp window" (signoff run signoff/meander_eye.toml on commit a9d1f2a)
+     - The coarse pass of the DAC-table run used Gear with 20 ps steps, which put code 0 at -133.5 mV while the
+       fine pass finds -126.3 mV, so the 16 mV fine window missed the threshold.
+     - The coarse pass runs trapezoidal at the same 20 ps step, which put the ends at -127.4 and +124.0 mV at
+       ff_cold, within 2.5 mV of the fine pass (Gear at 10 ps gave -127.4 and +130.0 mV). The fine table moved by
+       at most 0.59 mV at tt and 0.07 mV at ss_hot, under the fine ramp's step of 0.8 mV, as its windows moved
+       (DAC-table run alone on the records of the same sign-off run).
+   * - Bench pair at ss_hot under signoff run: "ngspice had not finished after 30 minutes", so decision_setup and
+       systematic_offset gave no value either
+     - A hysteresis ramp that finds no threshold ran its full 160 periods at each of the three codes, on a machine
+       running the lane's sign-off beside it.
+     - The ramps stop after 100 periods (the passing runs need at most 53), the codes after a failed one are
+       skipped, and the bench has 45 minutes.
