@@ -909,13 +909,16 @@ latch keeps the last decision, which the rising and falling ramps see as hystere
 11.5 The lane on the drawn pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair, because at ss_hot the
-drawn pair does not give bench lane a DAC table. With the layout key on the pair, bench lane at ss_hot stopped in
-its DAC-table step on the compact pair ("+h1 slicer at code 63: threshold outside the ramp window", commit
-ee82315), for the cause given in section 11.4. On the large pair with the latch at 4/3 um (commit b861185) the
-DAC table held (-142.0 to +158.3 mV), the aperture step gave 111.7 ps and the model locked at 17.42 and 18.17 us,
-but the lane deck had not finished within the bench's 45 minutes. @@LANE_TT@@ The attempts are recorded in the
-design failures (sections 19 and 20) and the item stands in the pending list (slicer_pair_in_lane).
+The sign-off of the lane (signoff/meander_eye.toml) still simulates the schematic pair, because at ss_hot the drawn
+pair does not give bench lane a DAC table. With the layout key on the pair, bench lane at ss_hot stopped in its
+DAC-table step on the compact pair ("+h1 slicer at code 63: threshold outside the ramp window", commit ee82315), for
+the cause given in section 11.4. On the large pair with the latch at 4/3 um (commit b861185) the DAC table held
+(-142.0 to +158.3 mV), the aperture step gave 111.7 ps and the model locked at 17.42 and 18.17 us, but the lane deck
+had not finished within the bench's 45 minutes. At tt, bench lane on the extracted compact pair (commit ee82315) met
+every row but clock_alignment: 0 errors of 127 bits, an eye of 426.8 mV, 14.10 pJ/bit, model agreement 7.34 %, 0
+wrong edge bits and clock_alignment 16.7 ps, with an aperture delay of 79.0 ps. It took 4183 CPU-s, against 2285
+CPU-s for the same bench on the schematic pair in the sign-off run of commit a9d1f2a. The attempts are recorded in
+the design failures (sections 19 and 20) and the item stands in the pending list (slicer_pair_in_lane).
 
 12. Crossed corners
 -------------------
