@@ -1265,7 +1265,7 @@ row decision_setup are numbered.
        the drivers of set and reset, so the output nodes carry less gate load.
 
 20. Slicer pair sized for its wiring and drawn compact
------------------------------------------------------
+------------------------------------------------------
 
 The StrongARM's latch and output stage were resized for the drawn wiring, and the pair was drawn again with the two
 cores back to back about the centre line. Figures marked schematic come from ``signoff sim signoff/slicer_pair.toml
