@@ -274,7 +274,9 @@ clk_div        1     Synchronous 2-bit counter on clk180_deser, reset by rst_div
 =============  ====  ============================================================================  ==========  ==============================
 
 Every power figure is from the schematic. Bench clocks gives 3.20 to 3.34 mW for each buffer over 30 mismatch
-samples at tt. The slicer pair's figure comes from the design deck benches/slicer_timing.sp, which gates nothing.
+samples at tt. The slicer pair's figure comes from the design deck benches/slicer_timing.sp, which gates nothing,
+and was taken before the latch, precharge and output buffers were resized for the drawn wiring. It has not been
+run since.
 The whole lane's energy is in section 10, from a lane run on the first lane's four single-ended buffers of 0.76 mW
 each. The two differential buffers add about 3.4 mW, about 1.7 pJ/bit, which is an estimate from the block figures
 and not a lane run.
@@ -1105,7 +1107,9 @@ response with an inverse FFT of its S21.
 - The logic is not synthesised to a routed netlist, so no timing of it exists (the flow rows).
 - The design decks benches/deser.sp, benches/slicer_timing.sp, benches/slicer_decision.sp (a pair's decision
   reaching the deserialiser for inputs 5, 10 and 20 mV beyond threshold), benches/slicer_ramp.sp (the thresholds
-  that deck uses), benches/clock_buffer.sp and benches/mixer_bias.sp gate nothing. The DR5 deck with the real slicer pairs is not built.
+  that deck uses), benches/slicer_regen.sp (the StrongARM's output stage near threshold, with the drawn node
+  loads), benches/clock_buffer.sp and benches/mixer_bias.sp gate nothing. The DR5 deck with the real slicer pairs
+  is not built.
 - The servo's transient response to a common-mode or supply step was run once at tt in the circuit of bench dac and
   is not part of a bench.
 
