@@ -73,7 +73,8 @@ drawn, or the model on block data from those schematic runs. The lane does not y
 
 The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.16 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The logic bench runs on
-tests/cases/model_tt, typical block data made by bench model at tt on the present design (make model-cases-run).
+tests/cases/model_tt, typical block data made by bench model at tt (make model-cases-run) on commit 5fd9e84,
+before the pair's latch, precharge and output buffers were resized. It has not been made again on the present pair.
 Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
 reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
 devices are silent in transient.
