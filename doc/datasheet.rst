@@ -695,9 +695,9 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
-clean clone of commit 5fd9e84 (schematic, on the logic's codes found on the model). The schematic slicer pair
-carries no estimated wire loads of its own since it was drawn, and has the precharge and output stage sized for the
-drawn routes (section 11). Rows of benches model and logic are model figures on block data from schematic runs. The
+clean clone of commit 6604f6d (schematic, on the logic's codes found on the model). The schematic slicer pair
+carries no estimated wire loads of its own since it was drawn, and has its latch, precharge and output buffers sized
+for the drawn wiring (section 11). Rows of benches model and logic are model figures on block data from schematic runs. The
 drawn pair's extracted figures are in section 11. An empty cell is a corner at which the row is not held.
 
 ======================  ===================================================  ========  ========  ========  ================  ======

@@ -28,11 +28,14 @@ a C++ bit-by-bit model of the lane runs around the Verilated logic. The datashee
 
 Release 2 added the training logic, the bit-by-bit model, the slicer pair's trim servo, a new CTLE split and the
 differential clock buffers. Release 3 draws the slicer pair, which has a sign-off of its own on its extracted
-layout. Every figure of the lane's table below comes from the CI sign-off run (`signoff run
-signoff/meander_eye.toml`) on a clean clone of commit 5fd9e84, on the logic's codes found on the model. The Netlist
-column says what was simulated: the schematic blocks, whose slicer pair carries no estimated wire loads since it was
-drawn, or the model on block data from those schematic runs. The lane does not yet run on the extracted pair
-(signoff/pending, row slicer_pair_in_lane). An empty cell is a corner at which the row is not held.
+layout. The pair is now drawn compact, with its StrongARM latch, precharge and output buffers resized for the drawn
+wiring. Every figure of the lane's table below comes from the CI sign-off run (`signoff run
+signoff/meander_eye.toml`) on a clean clone of commit 6604f6d, on the logic's codes found on the model. The
+Netlist column says what was simulated: the schematic blocks, whose slicer pair carries no estimated wire loads
+since it was drawn, or the model on block data from those schematic runs. The lane does not yet run on the
+extracted pair, because at ss_hot the drawn pair does not resolve near its threshold within the clock's high phase
+(signoff/pending, rows slicer_pair_in_lane and slicer_pair:spec:decision_hysteresis). An empty cell is a corner at
+which the row is not held.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -80,14 +83,17 @@ reasons. A short run proves no low error rate: the lane compares 127 bits after 
 devices are silent in transient.
 
 The drawn slicer pair's own sign-off (`signoff run signoff/slicer_pair.toml`) in the same CI run is given below.
+At ss_hot the hysteresis ramps find no threshold, so that row has no figure there.
 
 | Check or row | Figure | tt | ss_hot | ff_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|
 | drc | DRC errors, KLayout deck and Magic | 0 | | | 0 | layout |
 | lvs | Layout against schematic | match | | | match | layout |
-| decision_setup | Mux crossing to clk_latch falling (ps) | 376.2 | 307.2 | 431.5 | at least 100 | extracted |
-| slicer_pair.area_um2 | Area (um2) | 49365 | | | | layout |
-| slicer_pair.wiring_fF | Extracted wiring capacitance (fF) | 2034.9 | | | | extracted |
+| decision_setup | Mux crossing to clk_latch falling (ps) | 273.1 | 163.0 | 359.7 | at least 100 | extracted |
+| decision_hysteresis | Rising against falling threshold, codes 0, 31, 63 (mV) | 0.9 | none found (not met) | 1.0 | at most 1 | extracted |
+| systematic_offset | Mean threshold at codes 31 and 32 (mV) | 1.16 | 0.37 | 0.55 | at most 2 | extracted |
+| slicer_pair.area_um2 | Area (um2) | 20944 | | | | layout |
+| slicer_pair.wiring_fF | Extracted wiring capacitance (fF) | 1665.7 | | | | extracted |
 
 ## Use
 
