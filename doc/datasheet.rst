@@ -739,9 +739,10 @@ flow_derate             Derate applied to the routed logic (%)                  
 flow_route              Detailed-route violations of the logic                                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Rows clock_alignment at tt and ss_hot, clock_half_period and clock_duty are not met, and the six flow rows are not
-built. The lane's edge check covered 117, 117 and 106 edge bits at tt, ss_hot and ff_cold. In the same run the
-project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.16 degrees (bench pi at
+Row clock_alignment at the three corners, clock_half_period and clock_duty are not met, the interpolator rows have
+no figure at ss_hot (bench pi lost clock edges there with the resized pair as its load), and the six flow rows are
+not built. The lane's edge check covered 116, 119 and 120 edge bits at tt, ss_hot and ff_cold. In the same run the
+project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.25 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
 
 The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
@@ -766,7 +767,7 @@ Clock figures with mismatch come from bench clocks (both mixers, the bias and bo
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
 largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
 departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
-(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 15.59 ps is
+(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 16.38 ps is
 sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
 11. Layout
@@ -1122,8 +1123,8 @@ The open items stand in signoff/pending, and are summarised below.
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- The half-period error is 15.59 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
-  and the duty error 27.64 ps, because the duty-cycle loop does not correct an error common to both outputs of a
+- The half-period error is 16.38 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
+  and the duty error 29.71 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
 - The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 took 263.5
   CPU-min for the build, the tests and both sign-offs. In that run benches model and lane still shared their block

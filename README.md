@@ -74,7 +74,7 @@ which the row is not held.
 | flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow | |
 | flow_route | Detailed-route violations of the logic | not built | | | 0 | flow | |
 
-The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.16 degrees (bench pi at
+The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.25 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The logic bench runs on
 tests/cases/model_tt, typical block data made by bench model at tt (make model-cases-run) on commit 5fd9e84,
 before the pair's latch, precharge and output buffers were resized. It has not been made again on the present pair.
