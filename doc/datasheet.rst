@@ -707,27 +707,27 @@ prbs_typical            PRBS7 errors over the compared bits                  0  
 prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
 prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
 prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
-eye_height              Eye height, conditioned on the previous bit (mVppd)  456.2     503.9     401.8     at least 70       lane
-energy                  Energy of the lane with clock buffers (pJ/bit)       11.56                         at most 30        lane
-model_agreement         Model eye against the lane's (%)                     9.0       7.5       6.0       at most 20        lane
-clock_alignment         Clock-pin crossings against the tables (ps)          12.3      16.1      6.2       at most 8         lane
+eye_height              Eye height, conditioned on the previous bit (mVppd)  457.1     510.3     402.1     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       11.86                         at most 30        lane
+model_agreement         Model eye against the lane's (%)                     9.3       7.3       5.8       at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          15.4      12.8      8.2       at most 8         lane
 edge_errors             Wrong edge bits                                      0         0         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   15.59                         at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          27.64                         at most 15        clocks
-threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.12      0.27      0.35      at most 3         dac
-ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.21      7.81      8.01      at least 6        ctle
-ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.40                          reported          ctle
-slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.78      6.84      5.72      at most 10        slicer
-slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    11.32                         reported          slicer
-dac_span                DAC span, worse slicer, 30 samples (mV)              134.2     140.2     119.8     at least 100      slicer
-pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           4.00      8.99      3.53      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     249.3     249.8     234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.32      0.99      0.28      at most 1.5       pi
-pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
-lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.3      17.1      15.3      at most 40        model
-lock_minus_200ppm       Reset to locked at -200 ppm (us)                     17.1      15.9      15.4      at most 40        model
-hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.783     0.769     0.807     at least 0.35     model
+clock_half_period       Half-period error, 30 samples (ps)                   16.38                         at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          29.71                         at most 15        clocks
+threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.20      0.43      0.20      at most 3         dac
+ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.27      7.91      8.05      at least 6        ctle
+ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.41                          reported          ctle
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.97      4.78      6.09      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    9.61                          reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              129.7     137.2     115.8     at least 100      slicer
+pi_monotonic            Interpolator non-monotonic steps                     0         none      0         0                 pi
+pi_inl                  Interpolator INL (degrees)                           3.99      none      3.56      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     none      249.6     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.32      none      0.25      at most 1.5       pi
+pi_extra_edges          Extra or missing edges across quadrant steps         0         none      0         0                 pi
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.9      15.9      15.4      at most 40        model
+lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.4      15.8      15.3      at most 40        model
+hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.784     0.771     0.807     at least 0.35     model
 logic_bench             Failed checks of the logic bench                     0                             0                 logic
 logic_cases             Cases run by the logic bench                         24                            at least 5        logic
 reset_unknowns          Unknown outputs after reset, in Icarus               0                             0                 logic
@@ -753,9 +753,9 @@ lane bench's codes and block figures from the same runs.
 ============================================  ============  ============  ============
 Figure                                        tt            ss_hot        ff_cold
 ============================================  ============  ============  ============
-Data and edge codes                           25, 41        10, 26        35, 51
-Aperture delay (ps)                           36.0          54.3          26.8
-Noise, CTLE and slicer (mV rms)               0.66, 0.51    0.75, 0.56    0.54, 0.46
+Data and edge codes                           24, 40        9, 25         34, 50
+Aperture delay (ps)                           40.4          61.6          31.8
+Noise, CTLE and slicer (mV rms)               0.68, 0.48    0.78, 0.53    0.56, 0.43
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1

@@ -43,27 +43,27 @@ which the row is not held.
 | prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane | schematic |
 | prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane | schematic |
 | prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane | schematic |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 456.2 | 503.9 | 401.8 | at least 70 | lane | schematic |
-| energy | Energy of the lane with clock buffers (pJ/bit) | 11.56 | | | at most 30 | lane | schematic |
-| model_agreement | Model eye against the lane's (%) | 9.0 | 7.5 | 6.0 | at most 20 | lane | model against schematic |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 12.3 (not met) | 16.1 (not met) | 6.2 | at most 8 | lane | schematic |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.1 | 510.3 | 402.1 | at least 70 | lane | schematic |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 11.86 | | | at most 30 | lane | schematic |
+| model_agreement | Model eye against the lane's (%) | 9.3 | 7.3 | 5.8 | at most 20 | lane | model against schematic |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 15.4 (not met) | 12.8 (not met) | 8.2 (not met) | at most 8 | lane | schematic |
 | edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane | schematic |
-| clock_half_period | Half-period error, 30 samples (ps) | 15.59 (not met) | | | at most 15 | clocks | schematic |
-| clock_duty | Duty error, 30 samples (ps) | 27.64 (not met) | | | at most 15 | clocks | schematic |
-| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.12 | 0.27 | 0.35 | at most 3 | dac | schematic |
-| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.21 | 7.81 | 8.01 | at least 6 | ctle | schematic |
-| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.40 | | | reported | ctle | schematic |
-| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.78 | 6.84 | 5.72 | at most 10 | slicer | schematic |
-| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 11.32 | | | reported | slicer | schematic |
-| dac_span | DAC span, worse slicer, 30 samples (mV) | 134.2 | 140.2 | 119.8 | at least 100 | slicer | schematic |
-| pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi | schematic |
-| pi_inl | Interpolator INL (degrees) | 4.00 | 8.99 | 3.53 | at most 15 | pi | schematic |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | 249.3 | 249.8 | 234 to 266 | pi | schematic |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.32 | 0.99 | 0.28 | at most 1.5 | pi | schematic |
-| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi | schematic |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.3 | 17.1 | 15.3 | at most 40 | model | model |
-| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 17.1 | 15.9 | 15.4 | at most 40 | model | model |
-| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.783 | 0.769 | 0.807 | at least 0.35 | model | model |
+| clock_half_period | Half-period error, 30 samples (ps) | 16.38 (not met) | | | at most 15 | clocks | schematic |
+| clock_duty | Duty error, 30 samples (ps) | 29.71 (not met) | | | at most 15 | clocks | schematic |
+| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.20 | 0.43 | 0.20 | at most 3 | dac | schematic |
+| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.27 | 7.91 | 8.05 | at least 6 | ctle | schematic |
+| ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.41 | | | reported | ctle | schematic |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.97 | 4.78 | 6.09 | at most 10 | slicer | schematic |
+| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 9.61 | | | reported | slicer | schematic |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 129.7 | 137.2 | 115.8 | at least 100 | slicer | schematic |
+| pi_monotonic | Interpolator non-monotonic steps | 0 | none (not met) | 0 | 0 | pi | schematic |
+| pi_inl | Interpolator INL (degrees) | 3.99 | none (not met) | 3.56 | at most 15 | pi | schematic |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | none (not met) | 249.6 | 234 to 266 | pi | schematic |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.32 | none (not met) | 0.25 | at most 1.5 | pi | schematic |
+| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | none (not met) | 0 | 0 | pi | schematic |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.9 | 15.9 | 15.4 | at most 40 | model | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.4 | 15.8 | 15.3 | at most 40 | model | model |
+| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.784 | 0.771 | 0.807 | at least 0.35 | model | model |
 | logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic | model |
 | logic_cases | Cases run by the logic bench | 24 | | | at least 5 | logic | model |
 | reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic | RTL |
