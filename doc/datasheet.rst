@@ -1130,7 +1130,8 @@ The open items stand in signoff/pending, and are summarised below.
   CPU-min for the build, the tests and both sign-offs. In that run benches model and lane still shared their block
   runs at a corner and took 1621, 1425 and 1894 CPU-s together at tt, ss_hot and ff_cold against 28 CPU-min a
   corner, and the termination fault 33.6 CPU-min over its three corners. Each bench now makes its own block runs,
-  and together they take FIGURE-TBD CPU-s at tt, ss_hot and ff_cold (CI sign-off run, schematic). Bench clocks
+  and together they took 3267, 2919 and 3701 CPU-s at tt, ss_hot and ff_cold in the CI run on a clean clone of
+  commit 6604f6d (schematic). Bench clocks
   takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a condition over four conditions. On two
   cores the run would take at least 132 minutes. The cuts tried and their effect on the figures are recorded in the
   design failures (section 18) and in the notes Deck bench cost and Lane bench cost.

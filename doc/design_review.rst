@@ -418,7 +418,8 @@ case.
        added cost falls under S10.
      - Commit e6d67e0 takes the cache out of benches/lane.sh. Benches model and lane each make their own block
        runs in their own run folder and print the CPU seconds of every step (the cpu_*_s figures). Bench model's
-       block runs took FIGURE-TBD CPU-s at tt, ss_hot and ff_cold (CI sign-off run, schematic).
+       block runs took nearly all of its 1007, 921 and 1104 CPU-s at tt, ss_hot and ff_cold (CI run on a clean
+       clone of commit 6604f6d, schematic).
    * - S2
      - With the drawn wiring (out_n and out_p 9.4 fF, di_n and di_p 10.9 fF) the regeneration time constant at
        ss_hot rose from about 42 to about 65 ps, and a 1 mV input took about 480 ps to decide in a 470 ps
@@ -514,7 +515,7 @@ case.
        are restated from each bench's own runs.
      - The pending row slicer_pair_in_lane and the design failures, section 19 (attempt 4 of the lane on the drawn
        pair at ss_hot), keep no figure of the trial. The pending rows cost_lane_bench and cost_signoff give each
-       bench's own CPU from the CI run of commit FIGURE-TBD.
+       bench's own CPU from the CI run on a clean clone of commit 6604f6d.
    * - S10
      - Every cut of the deck benches was dropped because a figure moved, with no finer run to show which setting
        lay nearer the converged figure. Bench pi at a 40 ps step moved its INL from 4.03 to 4.57 degrees and its
