@@ -1361,8 +1361,9 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
    * - Bench pi at ss_hot with the resized schematic pair as the clocks' loads: "pi_meas: fewer than two edges in
        a sweep window", so rows pi_monotonic, pi_inl, pi_quarter_delay, pi_step_glitch and pi_extra_edges have no
        ss_hot figure (CI run on a clean clone of commit 6604f6d, schematic)
-     - The resized pair loads each slicer clock with output precharge devices of 4 um in place of 2 um, and the
-       nodes that its clock devices drive carry wider latch and buffer devices. At ss_hot the clock buffers no
-       longer give every edge of the sweep. The same bench met every row at tt, ff_cold and ss at -40 C in the
-       same run.
-     - Open. The rows stand in the pending list. The cause is not yet isolated.
+     - The resized pair loads each slicer clock with output precharge devices of 4 um in place of 2 um, and at
+       ss_hot the clock buffers no longer give every edge of the sweep. The same bench met every row at tt, ff_cold
+       and ss at -40 C in the same run, and a trial of the same design with the output precharge back at 2 um,
+       outside the sign-off, met every pi row at ss_hot.
+     - Open. The rows stand in the pending list. The output precharge needs a smaller device with the out nodes'
+       wiring reduced, or the clock buffer's output stage a larger one.
