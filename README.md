@@ -108,13 +108,11 @@ setup bench on the extracted pair and the layout fault):
     make layout
     signoff run signoff/slicer_pair.toml
 
-The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 ended SIGNOFF OPEN
-for the lane and SIGNOFF PASS for the drawn pair after 62 minutes of wall time on 8 cores (34 in the benches, 22 in
-the planted faults) and took 15809 CPU-s, 263.5 CPU-min, for the build, the tests and both sign-offs. Benches lane
-and model share their block runs at each corner and took 82.3 CPU-min together over the three corners, and the
-termination fault 33.6. The deck benches print no CPU figure of their own (bench clocks about 36 CPU-min and bench
-pi about 50 in their own runs). CI prints the CPU of each bench that reports it (scripts/cpu_report.py) and of the
-whole run.
+The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 6604f6d, next to other
+simulations on the same 8 cores, spent about 7 minutes in the build, 64 in the sign-off benches and 42 in the
+planted faults. Benches lane and model each make their own block runs, and took 6855 and 3032 CPU-s over the three
+corners. The two configurations run side by side. CI prints the CPU of the build, the tests and both sign-offs at
+the end of its log.
 
 The transistor lane at the typical corner:
 
