@@ -1127,13 +1127,12 @@ The open items stand in signoff/pending, and are summarised below.
   and the duty error 29.71 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
 - The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 took 263.5
-  CPU-min for the build, the tests and both sign-offs. In that run benches model and lane still shared their block
-  runs at a corner and took 1621, 1425 and 1894 CPU-s together at tt, ss_hot and ff_cold against 28 CPU-min a
-  corner, and the termination fault 33.6 CPU-min over its three corners. Each bench now makes its own block runs,
-  and together they took 3267, 2919 and 3701 CPU-s at tt, ss_hot and ff_cold in the CI run on a clean clone of
-  commit 6604f6d (schematic). Bench clocks
-  takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a condition over four conditions. On two
-  cores the run would take at least 132 minutes. The cuts tried and their effect on the figures are recorded in the
+  CPU-min, when benches model and lane still shared their block runs. Each bench now makes its own block runs, and
+  together they took 3267, 2919 and 3701 CPU-s at tt, ss_hot and ff_cold in the CI run on a clean clone of commit
+  6604f6d (schematic), which spent about 64 minutes in the benches and 42 in the planted faults on 8 cores, next to
+  other simulations. Bench clocks takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a
+  condition over four conditions. On two cores the run would not fit 120 minutes. The cuts tried and their effect
+  on the figures are recorded in the
   design failures (section 18) and in the notes Deck bench cost and Lane bench cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
