@@ -28,9 +28,10 @@ build/bin build/tests:
 	mkdir -p $@
 
 
-# unit tests of the measurements, the model and the generators
+# unit tests of the measurements, the model, the generators and the CPU record
 test: tools $(TESTS)
-	@status=0; for t in $(TESTS); do $$t || status=1; done; exit $$status
+	@status=0; for t in $(TESTS); do $$t || status=1; done; \
+	$(PYTHON) -m unittest discover --start-directory tests --pattern 'test_*.py' || status=1; exit $$status
 
 # interpolator bench stimulus, regenerated into the committed deck include
 stimulus: build/bin/pi_stimulus

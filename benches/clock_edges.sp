@@ -114,6 +114,9 @@ echo "clk90_rises = $&clk90_rises"
 echo "clk180_rises = $&clk180_rises"
 echo "clk270_rises = $&clk270_rises"
 echo "edge_errors = $&edge_errors"
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 
 .end

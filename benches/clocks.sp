@@ -157,6 +157,9 @@ let clock270 = v(clk270)
 set wr_singlescale
 set wr_vecnames
 wrdata clocks.dat ck_ref clock0 clock90 clock180 clock270
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 
 .end

@@ -118,6 +118,9 @@ if $mismatch_value < 0.5
   let startup_us = 1e6*startup_s
   print startup_us
 end
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 
 .end

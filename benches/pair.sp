@@ -187,6 +187,7 @@ foreach setting 0 1 2 3
   end
   if ($low_p eq -0.25) or ($high_p eq 0.25) or ($low_m eq -0.25) or ($high_m eq 0.25)
     echo pair: a threshold at code setting $setting lies outside -250 to +250 mV
+    shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
     quit 1
   end
   let found_p[$setting] = ($low_p + $high_p) / 2
@@ -488,5 +489,8 @@ if $hysteresis_found
 else
   echo pair: no hysteresis figure, a ramp found no threshold
 end
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 .end

@@ -139,6 +139,9 @@ let code   = v(mark_code)
 set wr_singlescale
 set wr_vecnames
 wrdata pi.dat ck_ref out_p out_n state code
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 
 .end

@@ -291,5 +291,8 @@ if failed eq 0
 else
   echo slicer: no figures, a search failed
 end
+
+* CPU of this run
+shell sh $ROOT/benches/lib/deck_cpu.sh /proc/$$/stat
 .endc
 .end
