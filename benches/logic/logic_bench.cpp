@@ -23,7 +23,7 @@ using logic::Cause;
 // ---------------------------------------------------------------- settings
 constexpr double word_us = 8e-3;          // one clk_word cycle
 constexpr double lock_limit_us = 40;      // the specification's lock row
-constexpr double scan_budget_us = 20;     // meander-eye architecture, section 5
+constexpr double scan_budget_us = 20;     // the scan's budget, datasheet section 6.1
 constexpr double null_timeout_us = 6;
 constexpr double acquire_timeout_us = 8;
 constexpr int grid[] = {0, 6, -6, 12, -12, 14, -14};
