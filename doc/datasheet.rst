@@ -1061,6 +1061,17 @@ The make targets lint (Verilator --lint-only -Wall, clean), yosys-read (read_sla
 rx_logic), test-pi-rtl (the RTL's interpolator controls against model/pi_code.hpp over all 64 codes and every
 one-code step) and reset-test (Icarus, reset with the clock running and stopped) run in CI through ``make check``.
 
+Every bench run records its own CPU time. At the end of its control block a deck bench prints the line
+``cpu_deck_s: N``, the user and system time of its ngspice process (benches/lib/deck_cpu.sh), and a sampled bench
+prints it once a sample. The line has a colon in place of an equals sign, so signoff does not read it as a figure.
+A figure that differs in every run would otherwise keep signoff from noticing a sampled bench whose samples all
+measured the same. Benches model, lane and logic print the CPU of each step as cpu_STEP_s figures and their sum as
+cpu_bench_total. scripts/cpu_report.py reads finished sign-off run folders and prints the CPU of every bench and
+fault run, the samples of one condition added up, against the 200 CPU-min of the sign-off. It fails when any run
+lacks its CPU line or prints a garbled one. A fault that reruns no bench (steer_to_wrong_trim) is listed with the
+wall time of its checks. The post-processing programs of benches pi and clocks (pi_meas and clocks_meas) are not
+counted.
+
 13.2 Planted faults
 ~~~~~~~~~~~~~~~~~~~
 
@@ -1094,9 +1105,10 @@ of commit 5fd9e84).
 ``make test`` runs the unit tests (tests/test_*.cpp) of the waveform reader, the interpolator code map, its stimulus
 and measurement, the di-bit extraction and code calculation, the DAC and clock tables and clock schedule, the
 aperture and noise figures, the clocks measurement, the lane check, the agreement figure, the eye and margin, the
-scan rule, the model's file reading, the transmitter and the channel generator and check. It also runs test-pi-rtl
-and reset-test. ``make test-channel`` holds SDD21 at 1 GHz within 0.3 dB of 14 dB and compares the channel's pulse
-response with an inverse FFT of its S21.
+scan rule, the model's file reading, the transmitter and the channel generator and check, and the Python tests
+(tests/test_*.py) of the CPU report on a made-up run folder and of the deck's CPU line on made-up process records.
+It also runs test-pi-rtl and reset-test. ``make test-channel`` holds SDD21 at 1 GHz within 0.3 dB of 14 dB and
+compares the channel's pulse response with an inverse FFT of its S21.
 
 13.4 Not covered
 ~~~~~~~~~~~~~~~~

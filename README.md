@@ -111,8 +111,11 @@ setup bench on the extracted pair and the layout fault):
 The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 6604f6d, next to other
 simulations on the same 8 cores, spent about 7 minutes in the build, 64 in the sign-off benches and 42 in the
 planted faults. Benches lane and model each make their own block runs, and took 6855 and 3032 CPU-s over the three
-corners. The two configurations run side by side. CI prints the CPU of the build, the tests and both sign-offs at
-the end of its log.
+corners. The two configurations run side by side. At the end of its log CI prints the CPU of the build, the tests
+and both sign-offs, and then the report of scripts/cpu_report.py on the run folders build/signoff/meander_eye and
+build/signoff/slicer_pair, which gives the wall time of each check and the CPU that every bench and fault run
+recorded for itself, against the budget. The wall times of the sign-off and the CPU of the benches given here are
+taken from that report.
 
 The transistor lane at the typical corner:
 
