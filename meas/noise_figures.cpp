@@ -11,16 +11,10 @@ int main(int argc, char** argv) {
     try {
         auto options = lane::parse_options(argc, argv, {"--ctle", "--slicer", "--aperture-ps"});
         double aperture = lane::number(options["--aperture-ps"], "--aperture-ps");
-        if (!(aperture > 1 && aperture < 500)) throw std::runtime_error("--aperture-ps outside 1 to 500 ps");
+        double band = noise_figures::slicer_band_hz(aperture);
 
-        // The CTLE's output noise is taken over the whole sweep. The slicer
-        // integrates for about twice its aperture delay, since the
-        // sampling instant lies near the middle of a window that opens at
-        // the clock edge, and an integration of length T has a noise
-        // bandwidth of 1/(2 T).
+        // The CTLE's output noise is taken over the whole sweep.
         const double from = 1e6;
-        double integration_s = 2 * aperture * 1e-12;
-        double band = 1 / (2 * integration_s);
         auto ctle = wave::read(options["--ctle"], "frequency");
         auto slicer = wave::read(options["--slicer"], "frequency");
         double ctle_mv = 1e3 * noise_figures::rms(ctle["frequency"], ctle["ctle_out"], from, ctle["frequency"].back());

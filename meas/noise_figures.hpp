@@ -1,5 +1,5 @@
 // ============================================================================
-// noise_figures.hpp  integrated noise from .noise densities
+// noise_figures.hpp  integrated noise and the slicer band from .noise densities
 // ============================================================================
 #pragma once
 
@@ -37,6 +37,15 @@ inline double rms(const std::vector<double>& frequency, const std::vector<double
     }
     sum += 0.5 * (s_last + squared(to)) * (to - f_last);
     return std::sqrt(sum);
+}
+
+// The slicer integrates for about twice its aperture delay, since the
+// sampling instant lies near the middle of a window that opens at the clock
+// edge, and an integration of length T has a noise bandwidth of 1/(2 T).
+inline double slicer_band_hz(double aperture_ps) {
+    if (!(aperture_ps > 1 && aperture_ps < 500)) throw std::runtime_error("aperture outside 1 to 500 ps");
+    double integration_s = 2 * aperture_ps * 1e-12;
+    return 1 / (2 * integration_s);
 }
 
 }  // namespace noise_figures
