@@ -21,11 +21,11 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 # settings
 # ---------------------------------------------------------------------------
 delay_ps=1000            # bench bit clock to transmitter, shared with the model
-preamble=80
-frontend_tail_ps=7000    # the di-bit fit's last sample lies 4.5 ns after the last bit
+preamble=64              # the lane checker's alignment window
+frontend_tail_ps=5000    # the di-bit fit's last sample lies 4.5 ns after the last bit
 lane_tail_ps=14000       # channel delay 4.8 ns, CTLE and slicer 1 ns, 8 ns to the word read
 settle_ps=1000           # after each move of the interpolator, lag taken off by a long hold
-window_ps=1250          # one period and the stretch of a settling move, so no window misses its edge
+window_ps=1250           # one period and the stretch of a settling move, so no window misses its edge
 stride=2                 # clock table measured on every second code
 
 # ---------------------------------------------------------------------------
