@@ -652,7 +652,7 @@ One script, benches/lane.sh, serves benches model and lane. Bench model makes th
 writes their results into a block folder and runs the model around the Verilated logic. Bench lane makes the same
 block runs again in its own run folder, and neither bench reads what another run wrote. Bench lane then runs the
 whole transistor lane on the model's mean codes, measures it, and compares the model's eye at the same codes with
-the lane's. A run sends an 80-bit preamble and one 127-bit PRBS7 period.
+the lane's. A run sends a 64-bit preamble and one 127-bit PRBS7 period.
 
 =============  ==========================================================================  ======================
 Run            Contents                                                                    Figures
@@ -745,7 +745,7 @@ not built. The lane's edge check covered 116, 119 and 120 edge bits at tt, ss_ho
 project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.25 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
 
-The lane compares 127 PRBS7 bits after an 80-bit preamble at each corner. Such a short run proves no low error
+The lane compares 127 PRBS7 bits after a 64-bit preamble at each corner. Such a short run proves no low error
 rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only. The model's
 error rates are estimates at its printed noise and an assumed 1 ps rms of jitter. The following table gives the
 lane bench's codes and block figures from the same runs.

@@ -1091,6 +1091,16 @@ were dropped or changed because they moved a figure. The limits are the bench co
        at other codes.
      - The start stays at 150 ps before the crossing. Only the ramps after the instant were cut, which left the
        figure unchanged to the last digit.
+   * - DAC-table run with a 10 ps step limit in the fine pass instead of 5 ps (DAC-table run alone at ss_hot and
+       ff_cold on the decks of commit af2dbe8, attempt 8)
+     - At ff_cold the threshold at code 16 moved by 0.795 mV against a run at 2.5 ps, while 5 ps stayed within
+       0.005 mV of it. The StrongARM resolves within tens of picoseconds there, and a coarser step moves the
+       instant of its decision.
+     - The fine pass keeps its 5 ps step.
+   * - Aperture run with a 10 ps step limit instead of 5 ps (aperture run alone at ss_hot on the decks of commit
+       af2dbe8, attempt 9)
+     - The aperture moved by 1.19 ps against a run at 2.5 ps, while 5 ps stayed within 0.31 ps of it.
+     - The step stays at 5 ps.
 
 19. Slicer pair layout
 ----------------------

@@ -79,7 +79,7 @@ ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corne
 tests/cases/model_tt, typical block data made by bench model at tt (make model-cases-run) on commit 5fd9e84,
 before the pair's latch, precharge and output buffers were resized. It has not been made again on the present pair.
 Rows not yet met, and every part of the specification not yet built, are listed in signoff/pending with their
-reasons. A short run proves no low error rate: the lane compares 127 bits after an 80-bit preamble, and ngspice's
+reasons. A short run proves no low error rate: the lane compares 127 bits after a 64-bit preamble, and ngspice's
 devices are silent in transient.
 
 The drawn slicer pair's own sign-off (`signoff run signoff/slicer_pair.toml`) in the same CI run is given below.
