@@ -46,6 +46,13 @@ children_seconds() {
 figures=()
 total_seconds=0
 
+# The CPU of the steps run so far, printed on a failure as well, so that a
+# stopped run still has its record.
+report_cpu() {
+    printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds"
+}
+trap 'status=$?; (( status == 0 )) || report_cpu; exit "$status"' EXIT
+
 # Runs a step with its output in NAME.out and NAME.log, and records its CPU
 # seconds; a failure is returned to the caller.
 step_may_fail() {
@@ -208,7 +215,7 @@ fi
 # One line per name, the first kept: the model repeats the block figures.
 awk '$2 == "=" && $1 ~ /^[A-Za-z_][A-Za-z0-9_]*$/ && !seen[$1]++ { print $1 " = " $3; printed++ }
      END { exit !printed }' "${outputs[@]}" || fail "no figures printed"
-printf '%s\n' "${figures[@]}" "cpu_bench_total = $total_seconds"
+report_cpu
 }
 
 main "$@"; exit
