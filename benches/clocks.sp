@@ -136,9 +136,13 @@ xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3                 $ 4
 
 * ---------------------------------------------------------------- run
 * The divider reset holds the duty-cycle loops at zero correction until 2 ns.
+* The step is held to 10 ps. At 20 ps the duty error of single clocks moved
+* by up to 1.5 ps against 5 ps, while 10 ps kept every figure within 0.3 ps
+* for about 7% more Newton iterations, because at 20 ps ngspice rejects one
+* step in six.
 .save v(vdd) v(ck_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_clk)
 .options method=gear klu
-.tran 20p 12n
+.tran 10p 12n
 
 .control
 run
