@@ -97,8 +97,10 @@ let out_cm_v     = (v(vin_p)+v(vin_n))/2
 print power_mw ibias_ua gm_rl switch_rc_ps zero_mhz out_cm_v
 
 * ---------------------------------------------------------------- response
-* vdb is not parsed under hsa, so the gain is taken in dB from a vector
-ac dec 50 1e3 20e9
+* vdb is not parsed under hsa, so the gain is taken in dB from a vector.
+* 1 kHz and 1 GHz are points of the sweep, and against 100 points a decade
+* 25 moved the boost by 0.003 dB and the peak by 0.001 dB at tt.
+ac dec 25 1e3 20e9
 let gain    = (v(vin_p)-v(vin_n))/(v(inp)-v(inn))
 let gain_db = db(gain)
 meas ac dc_gain_db find gain_db at=1e3
@@ -110,7 +112,7 @@ print boost_db
 * ---------------------------------------------------------------- start-up
 if $mismatch_value < 0.5
   save @m.xramp_ctle.msky130_fd_pr__nfet_01v8[id]
-  tran 20n 4u
+  tran 40n 4u
   let ramp_ua = 1e6*@m.xramp_ctle.msky130_fd_pr__nfet_01v8[id]
   meas tran startup_ua find ramp_ua at=4u
   let startup_level = 0.9*startup_ua
