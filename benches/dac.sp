@@ -82,8 +82,6 @@ xdeser_load dec deser_in vdd 0 dac_bench_inv wn=0.42 wp=0.84
 * inside the other slicer's interval narrows that one too. The sources are
 * altered between runs, so the circuit is never reloaded. A threshold that
 * leaves its starting interval stops the bench.
-* A run takes steps of up to 10 ps. Against 2.5 ps no threshold moved by
-* more than 0.4 mV at ss_hot, and the bench takes under half the time of 5 ps.
 .control
 option noinit
 option noopiter
@@ -185,7 +183,7 @@ foreach job 1 2 3 4 5 6 7 8
     let half = middle / 2
     alter vsig_p dc = $&half
     alter vsig_n dc = $&half
-    tran 10p 1.58n 1.55n 10p
+    tran 5p 1.58n 1.55n 5p
     let one_p = mean(v(xpair.hi)) gt $supply / 2
     let one_m = mean(v(xpair.lo)) gt $supply / 2
     set decision_p = "$&one_p"
