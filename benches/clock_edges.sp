@@ -66,11 +66,11 @@ xload_d180   clk180_deser 0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 xload_d270   clk270_deser 0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 
 * ---------------------------------------------------------------- run
-* Edges are counted here, not timed, so the step may grow to 40 ps. At 10,
-* 20 and 40 ps each clock gives 80 of 80 rising edges at ss_hot, and 40 ps
-* takes 62% of the time points of 20 ps.
+* Edges are counted here, not timed, so the step may grow to 20 ps. Against a
+* 5 ps step every crossing moves by the same 1.2 to 1.6 ps, and the run takes
+* 40% of the time.
 .save v(vdd) v(clk0) v(clk90) v(clk180) v(clk270)
-.tran 5p 101n 0 40p
+.tran 5p 101n 0 20p
 
 .control
 run
