@@ -113,8 +113,9 @@ xwire_clk500 clk500 0 sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7           $ 30 fF
 xwire_clk250 clk250 0 sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3           $ 40 fF
 
 * ---------------------------------------------------------------- run
-* A 20 ps step moves the measured edges by less than 1 ps against 10 ps and
-* takes 40% less time, while a 40 ps step moves the INL by 0.5 degrees.
+* Against 10 ps a 20 ps step moved the INL by 0.26 degrees and every time by
+* less than 0.8 ps, for 28% fewer Newton iterations, while 30 ps moved the
+* INL by 0.6 degrees.
 .save v(vdd) v(ck_ip) v(clk) v(clkb) v(mark_state) v(mark_code) i(vdd) i(vdd_clk)
 .options klu
 .tran 20p {pi_stop}

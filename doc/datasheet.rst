@@ -1133,7 +1133,7 @@ The open items stand in signoff/pending, and are summarised below.
   other simulations. Bench clocks takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a
   condition over four conditions. On two cores the run would not fit 120 minutes. The cuts tried and their effect
   on the figures are recorded in the
-  design failures (section 18) and in the notes Deck bench cost and Lane bench cost.
+  design failures (sections 18 and 21) and in the notes Deck bench cost and Lane bench cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.

@@ -1367,3 +1367,44 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
        outside the sign-off, met every pi row at ss_hot.
      - Open. The rows stand in the pending list. The output precharge needs a smaller device with the out nodes'
        wiring reduced, or the clock buffer's output stage a larger one.
+
+21. Deck bench run time
+-----------------------
+
+The settings of the deck benches were tried against runs at half the step, each deck written by signoff sim on
+commit af2dbe8 and run again with one setting changed (schematic, except bench pair on the extracted pair). The
+note Deck bench cost holds every run. The attempts below are attempts at the CPU budget of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bench pi with a 30 ps step limit instead of 20 ps (tt, attempt 1)
+     - Against 10 ps the INL moved by 0.60 degrees and the duty error by 1.84 ps, while 1865 rejected steps left
+       only 3 % fewer Newton iterations than 20 ps.
+     - The limit stays at 20 ps, which is within 0.26 degrees and 0.73 ps of 10 ps.
+   * - Bench pi with a sweep slot of 1.75 ns instead of 2 ns (tt, attempt 2): "pi_meas: no rising edge in a
+       window"
+     - Each window is one period long. With a slot that is not a whole number of periods the windows start at
+       other phases, and the window of code 30 began on the output's rising edge.
+     - The slot stays at 2 ns. A shorter sweep needs each window placed half a period away from the edge that its
+       code is expected to give.
+   * - Bench clocks with a 40 ps step limit (tt, samples 1 and 2, attempt 3)
+     - The clock edges set the step, so 40 ps took as many iterations as 20 ps. Both moved single-clock duty
+       errors by up to 1.46 ps against 5 ps.
+     - The limit is now 10 ps, within 0.26 ps of 5 ps for about 7 % more iterations than 20 ps.
+   * - Bench slicer with a 10 ps step limit instead of 5 ps (ff_cold, samples 1 and 2, attempt 4)
+     - The thresholds at codes 0 and 63 moved by up to 2.3 mV and the DAC span by 1.9 mV against 2.5 ps.
+     - The limit stays at 5 ps.
+   * - Bench dac with a 10 ps step limit instead of 5 ps (ss_hot, tt and ff_cold, attempt 5)
+     - At ss_hot every threshold stayed within 0.37 mV of 2.5 ps and the bench took 40 CPU-s against 90, but at
+       ff_cold thresholds moved by up to 0.59 mV from 5 ps.
+     - The limit stays at 5 ps.
+   * - Bench clock_edges with a 40 ps step limit instead of 20 ps (ss_hot, tt and ff_cold, attempt 6)
+     - Every clock gave 80 of 80 rising edges at ss_hot and tt with 62 % of the time points, but at ff_cold
+       clk270 gave 79. The crossings are not written out, so whether an edge was lost or moved across an end of
+       the count window was not found.
+     - The limit stays at 20 ps.

@@ -10,8 +10,8 @@
 
 int main(int argc, char** argv) {
     try {
-        // The duty-cycle loops start from their mean levels and settle
-        // within about 6 ns, so the window starts there.
+        // The window starts at 6 ns, while the duty-cycle loops of some
+        // samples are still settling (Deck bench cost, section 4).
         double start_ps = 6000;
         std::string path;
         if (argc >= 2) {

@@ -1,78 +1,315 @@
 .. ============================================================================
-.. cost.rst  CPU time of the deck benches
+.. cost.rst  convergence and CPU time of the deck benches
 .. ============================================================================
 
 Deck bench cost
 ===============
 
-The deck benches print no CPU time of their own, so each was timed under /usr/bin/time with one ngspice thread
-(signoff sim at the corners named, schematic, on a machine shared with other runs), before and after the change
-of its deck. The CPU time of each bench in CI is scaled from those runs and given below. Together they come to
-about 130 CPU-min before and 126 after.
+The deck benches are the plain ngspice decks that signoff runs itself: ctle, pi, slicer, dac, clocks and
+clock_edges in the receiver's configuration and pair in the slicer pair's. Each step, settle and sweep density of
+these decks is chosen against a run at half the step, at the corners named below. A setting stands when every figure that the bench prints lies within the following tolerances of the finer
+run: 1 ps for a time, 0.5 mV for a threshold or offset, 0.5 degrees for INL, 1 % for a power, a gain or another
+ratio, and exactly for a count of bits or edges.
 
-===========  ====================================  ===========  ===========  ======================================
-Bench        Runs in CI                            Before       After        Runs timed (signoff sim)
-===========  ====================================  ===========  ===========  ======================================
-clocks       30 samples at tt                      41 CPU-min   41 CPU-min   --samples 2 at tt: 164 CPU-s
-pi           tt, ss_hot, ff_cold, ss_hot at -40 C  50 CPU-min   50 CPU-min   tt and ss_hot, each with its -40 C
-                                                                             row: 1514 and 1521 CPU-s before,
-                                                                             1568 and 1471 after
-slicer       30 samples at tt, ss_hot, ff_cold     23 CPU-min   23 CPU-min   --samples 2 at tt: 31 CPU-s
-dac          tt, ss_hot, ff_cold                   2.7 CPU-min  2.7 CPU-min  the three corners: 162 CPU-s
-clock_edges  tt, ss_hot, ff_cold                   7.2 CPU-min  2.9 CPU-min  the three corners: 430 CPU-s before,
-                                                                             177 after
-ctle         30 samples at tt, the three corners   about 6      about 6      tt and --samples 2 at tt: 35 CPU-s
-                                                   CPU-min      CPU-min
-===========  ====================================  ===========  ===========  ======================================
+1. Runs
+-------
 
-Bench clock_edges counts edges and times none, so its largest step was raised from 5 to 20 ps. Every crossing then
-moves by the same 1.2 to 1.6 ps and each clock still gives 80 of 80 rising edges at every corner. Bench pi saves
-only the vectors that pi_meas and its power figures read, which halves its memory (2.06 to 1.08 GB at tt) and gives
-the same waveform file to the byte, but not less CPU time.
+Each deck was written by ``signoff sim`` on commit af2dbe8 (for example ``signoff sim signoff/meander_eye.toml pi
+--corner tt --out build/signoff/dk_pi_tt``) and run again by ``ngspice -b`` in a copy of its run folder, with one
+setting changed, ``rusage all`` before the end of its control block and one thread. The steps of benches ctle and
+pair were changed together. The bench's post tool then read the waveform file. A mismatch sample of bench slicer is the nominal ff_cold deck with MC_MM_SWITCH set to 1
+and the sample's seed, which is how signoff writes it. Every run is of the schematic except those of bench pair,
+which simulates the slicer pair extracted by Magic.
 
-The other changes tried moved the figures, and most saved little or nothing, so none was kept. They are listed
-below, each tried on a copy of one run's deck (ngspice -b, schematic).
+Other simulations shared the machine, so the CPU time of one deck varied by up to a factor of 1.8 between runs. The
+netlist expansion of bench clocks, which is the same work in every run, took from 8.0 to 17.7 s. The time points
+and the Newton iterations are therefore given beside the CPU time, because they count the work itself.
 
-===========  ==============================  ==================  ==================================================
-Bench        Change tried                    CPU time            Figures
-===========  ==============================  ==================  ==================================================
-clocks       largest step 50 ps, not 20 ps   45 to 51 CPU-s      duty_error_ps 22.46 to 22.77, half_period_0_180_ps
-                                                                 11.29 to 11.77 (tt, sample 1)
-pi           largest step 40 ps, not 20 ps   837 to 669 CPU-s    inl_deg 4.029 to 4.570, quarter_delay_ps 247.16
-                                                                 to 248.42, step_glitch_codes 0.288 to 0.341 (tt)
-slicer       largest step 10 ps, not 5 ps    13.7 to 14.8 CPU-s  offset_trimmed_mv 3.28 to 3.66 (tt, sample 1)
-dac          largest step 10 ps, not 5 ps    162 to 108 CPU-s    threshold_cm_shift_mv 0.3516 to 0.4298 (ss_hot)
-clock_edges  device bypass at 20 ps          47 to 50 CPU-s      crossings moved by up to 4.9 ps (tt)
-===========  ==============================  ==================  ==================================================
+2. Convergence
+--------------
 
-A sample of bench clocks spends 15 to 24 CPU-s reading and expanding its netlist with the kit's mismatch models,
-about 3 CPU-s on its operating point and 40 to 50 CPU-s on the 12 ns transient, whose step is set by the clock
-edges (114 of its 1060 steps reach 20 ps). The duty-cycle loops need the first 6 ns to settle, and every period
-from there to the end of the run is read, so no part of the run can be left out.
+The following table lists every run. A figure is given as its value in the finest run, and as its move from that
+value in the others. CPU is user and system time under /usr/bin/time.
 
-Where benches pi and clocks spend their time
---------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 10 8 14 42
 
-Each deck that signoff sim wrote on commit c6e604b was run again by ngspice with rusage (tt, sample 1 for bench
-clocks, schematic, one thread). The following table splits the CPU seconds of the two runs.
+   * - Bench
+     - Setting
+     - Corner, sample
+     - CPU (s)
+     - Time points (accepted, rejected), iterations
+     - Figures
+   * - pi
+     - Largest step 10 ps
+     - tt
+     - 1303
+     - 42123, 0, 154304
+     - inl_deg 3.734, quarter_delay_ps 247.38, step_glitch_codes 0.315, duty_error_ps 8.53, extra_edges 0,
+       nonmonotonic_steps 0, buffer power 3.662 mW
+   * - pi
+     - Largest step 20 ps (kept)
+     - tt
+     - 958
+     - 27422, 315, 111102
+     - INL +0.258 degrees, quarter delay -0.23 ps, glitch +0.009 codes (0.14 ps), duty error +0.73 ps, counts
+       equal, power +0.05 %
+   * - pi
+     - Largest step 30 ps
+     - tt
+     - 838
+     - 24430, 1865, 107759
+     - INL +0.601 degrees and duty error +1.84 ps, so not converged
+   * - pi
+     - Sweep slot 3.0 ns (settle 1.75 ns after the second update), 20 ps
+     - tt
+     - 1015
+     - 32219, 381, 131200
+     - No figures: "pi_meas: fewer than two edges in a sweep window". The window of code 14 held one edge of
+       clk, because its rising edge lay within 0.4 ps of the window's start (section 4).
+   * - pi
+     - Sweep slot 2.0 ns (settle 0.75 ns, kept)
+     - tt
+     - 958
+     - 27422, 315, 111102
+     - Not compared, because the finer run gave no figures
+   * - pi
+     - Sweep slot 1.75 ns (settle 0.5 ns)
+     - tt
+     - 837
+     - 26235, 293, 106031
+     - No figures: "pi_meas: no rising edge in a window". The window of code 30 began on the output's rising edge.
+   * - clocks
+     - Largest step 5 ps
+     - tt, 1 and 2
+     - 136, 98
+     - 2702, 0, 9722; 2702, 0, 9813
+     - half_period_error_ps 13.00 and 9.83, duty_error_ps 25.68 and 24.19
+   * - clocks
+     - Largest step 10 ps (now)
+     - tt, 1 and 2
+     - 87, 93
+     - 1507, 9, 6233; 1505, 18, 6343
+     - Every figure within 0.26 ps
+   * - clocks
+     - Largest step 20 ps (before)
+     - tt, 1 and 2
+     - 72, 88
+     - 1122, 224, 5821; 1120, 236, 5902
+     - duty_clock180_ps +1.21 ps (sample 1) and duty_clock270_ps +1.46 ps (sample 2), so not converged. The
+       bench's rows moved by up to 0.66 ps.
+   * - clocks
+     - Largest step 40 ps
+     - tt, 1 and 2
+     - 98, 87
+     - 1108, 256, 5965; 1106, 280, 6139
+     - Single-clock duty errors +1.37 and +1.38 ps, and no less work than 20 ps
+   * - slicer
+     - Largest step 2.5 ps
+     - ff_cold, 1 and 2
+     - 43, 53
+     - 22518, 0, 72111; 20016, 0, 69948
+     - offset_trimmed_mv 3.84 and 1.59, offset_raw_mv 6.56 and -6.89, dac_span_mv 131.76 and 120.74
+   * - slicer
+     - Largest step 5 ps (kept)
+     - ff_cold, 1 and 2
+     - 27, 30
+     - 11067, 0, 42662; 10416, 0, 45444
+     - Sample 2 the same to the last digit. Sample 1: every threshold found at the same code within 0.12 mV, raw
+       offsets and span within 0.04 mV, but offset_trimmed_mv 0.66 (section 4)
+   * - slicer
+     - Largest step 10 ps
+     - ff_cold, 1 and 2
+     - 18, 23
+     - 5967, 0, 28036; 5265, 0, 29864
+     - dac_span_mv -1.89 and -1.43 mV, thresholds at codes 0 and 63 by up to 2.3 mV, so not converged
+   * - dac
+     - Largest step 2.5 ps
+     - ss_hot
+     - 153
+     - 68744, 0, 210113
+     - threshold_cm_shift_mv 0.430, span_mv 146.52
+   * - dac
+     - Largest step 5 ps (kept)
+     - ss_hot
+     - 90
+     - 32430, 0, 106902
+     - All 16 thresholds within 0.22 mV, shift unchanged
+   * - dac
+     - Largest step 10 ps
+     - ss_hot
+     - 40
+     - 17765, 0, 68241
+     - All 16 thresholds within 0.37 mV, shift -0.078 mV
+   * - dac
+     - Largest step 5 and 10 ps
+     - tt
+     - 60, 50
+     - 27945, 0, 93992; 15334, 0, 60480
+     - At 10 ps every threshold within 0.07 mV of 5 ps
+   * - dac
+     - Largest step 5 and 10 ps
+     - ff_cold
+     - 60, 31
+     - 25530, 0, 96353; 13838, 0, 63421
+     - At 10 ps thresholds moved by up to 0.59 mV and span_mv by 0.62 mV from 5 ps, so 10 ps is not converged
+   * - clock_edges
+     - Largest step 10, 20 (kept) and 40 ps
+     - ss_hot
+     - 80, 90, 36
+     - 12539, 0, 38693; 8497, 0, 27215; 5274, 2, 19083
+     - 80 rising edges of each clock and edge_errors 0 in all three
+   * - clock_edges
+     - Largest step 40 ps
+     - tt, ff_cold
+     - Not timed
+     - Not counted
+     - 0 edge errors at tt, but 79 rising edges of clk270 and edge_errors 1 at ff_cold, so 40 ps fails
+   * - ctle
+     - 100 AC points a decade, start-up step 10 ns
+     - tt
+     - 21
+     - 412, 3, 2336
+     - boost_db 8.2675, peak 7.8176 dB, startup_us 0.9471
+   * - ctle
+     - 50 points, 20 ns (before)
+     - tt
+     - 16
+     - 217, 7, 1934
+     - Boost -0.0001 dB, start-up -0.2 ns
+   * - ctle
+     - 25 points, 40 ns (now)
+     - tt
+     - 14
+     - 118, 5, 1704
+     - Boost -0.0024 dB, peak -0.0005 dB, start-up -1.9 ns (0.2 %)
+   * - pair
+     - Bisection 2.5 ps, timing runs 1 ps, hysteresis ramps 2.5 ps
+     - tt, extracted
+     - 1033
+     - 108462, 0, 329591
+     - setup_slack_ps 273.133, offset_mv 1.160, threshold_p_mv -0.305, threshold_m_mv -2.014, hysteresis_mv 0.9
+   * - pair
+     - Bisection 5 ps, timing 2 ps, ramps 5 ps (before)
+     - tt, extracted
+     - 576, under signoff sim with the extraction
+     - Not counted
+     - Setup times within 0.003 ps, bisected thresholds the same, ramp crossings within 0.2 mV, hysteresis 0.9 mV
+   * - pair
+     - Bisection and ramps 10 ps, timing 2 ps (now)
+     - tt, extracted
+     - 435
+     - 33534, 0, 112395
+     - Setup times within 0.003 ps, bisected thresholds the same, ramp crossings within 0.2 mV, hysteresis 1.0 mV
+   * - pair
+     - Bisection 5 ps, timing 2 ps, ramps 5 ps (before)
+     - ff_cold, extracted
+     - 582
+     - 56674, 0, 200483
+     - setup_slack_ps 335.889, offset_mv 0.854, hysteresis_mv 0.8
+   * - pair
+     - Bisection and ramps 10 ps, timing 2 ps (now)
+     - ff_cold, extracted
+     - 418
+     - 33788, 0, 138742
+     - Setup times and bisected thresholds the same, ramp crossings within 0.2 mV, hysteresis 0.8 mV
 
-===========  =========  ==========  =========  ===========  ===========================  ================
-Bench        Netlist    Operating   Transient  Of which     Time points (accepted,       CPU under
-             (s)        point (s)   (s)        load (s)     rejected)                    /usr/bin/time (s)
-===========  =========  ==========  =========  ===========  ===========================  ================
-pi           7.7        1.6         737.4      581.8        26989, 22 over 312.2 ns      744.1
-clocks       18.1       4.5         51.1       40.4         1069, 227 over 12 ns         68.3
-===========  =========  ==========  =========  ===========  ===========================  ================
+3. Cuts
+-------
 
-In both benches the transient takes most of the time, and four fifths of that is device evaluation, so the cost
-follows the number of time points. These are set by the bench clocks' edges and the 20 ps limit, and a larger limit moved
-the figures (table above). The netlist time of bench clocks is the expansion of the PDK's mismatch models in
-the header that signoff supplies. No change that leaves the time points alone was found beyond the saved vectors,
-which are already cut, so no cut was kept for either bench and none was tried.
+The settings below were changed on the strength of the table. The CPU time in CI is that of the bench over all its
+conditions in the earlier CI runs, scaled by the Newton iterations of the runs in section 2, because their CPU
+times were disturbed.
 
-In bench pi, the two marker sources step by 1 ps at 264 instants, and each step is a pair of breakpoints. Where a
-marker step lies 400 ps or more from every control edge (16 steps), the tt record holds about 12 more time points in
-the next 400 ps than at the same phase of the bench clock without a marker step. Over all 264 steps that would be
-some 3000 of the 26989 points. Taking the markers out (pi_meas would then find the windows from the schedule) moves
-every time point after the first marker step, and every change of the time points tried in these benches has moved
-their figures, so it was not tried.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 22 18 18
+
+   * - Bench
+     - Change
+     - Run compared
+     - CPU of that run (s)
+     - CPU in CI (min)
+   * - ctle
+     - 25 AC points a decade and a 40 ns start-up step
+     - tt
+     - 16 to 14
+     - About 6 to 5.8
+   * - clocks
+     - Largest step 20 ps to 10 ps, which is finer, because 20 ps was not converged
+     - tt, samples 1 and 2
+     - 72 to 87, 88 to 93
+     - About 41 to 44
+   * - pair
+     - Bisection and hysteresis ramps 5 ps to 10 ps
+     - tt and ff_cold, extracted
+     - 576 to 435, 582 to 418
+     - About 30 to 22
+
+Benches pi, slicer, dac and clock_edges keep their settings. The deck benches then come to about 150 CPU-min
+against about 156 before, counting bench pair at about 22 and 30 CPU-min. The pair's time at ss_hot was not
+measured and is taken as that of the other two corners. The finer step of bench clocks takes back about half of
+what the pair's coarser step saves. At 10 ps the pair's hysteresis at tt reads 1.0 mV, the row's limit, against
+0.9 mV at 5 and 2.5 ps.
+
+4. Settings that are not converged or could not be cut
+------------------------------------------------------
+
+The window of bench clocks starts at 6 ns, while the duty-cycle loops are still settling. Sample 1 run to 20 ns at
+20 ps and read from 6, 7, 8, 10 and 12 ns gave a half-period error of 12.58, 10.15, 10.15, 10.16 and 10.16 ps and a
+duty error of 26.34, 24.72, 24.73, 24.75 and 24.75 ps, and the half-period from clk90 to clk270 fell from 12.58 to
+6.72 ps. Sample 2 read from 7 ns instead of 6 ns moved that half-period from 3.56 to 1.81 ps. The rows read the
+loops' settling as well as their settled errors, so the figures at 6 ns are not converged. A settled window would
+need a longer run, at least 16 ns with the window from 10 ns, and was not adopted without all 30 samples.
+
+The sweep windows of bench pi are one clock period long and start where the marker has reached its level, about
+1 ps after a whole nanosecond. At tt the output's rising edge at code 14 lies within 1 ps of such a start (41000.95
+ps at 20 ps, 41000.24 ps at 10 ps), and its falling edge at code 46 within 1 ps of a window's end (105998.97 ps at
+20 ps). Whether these windows hold a rising and a falling edge therefore turns on fractions of a picosecond, and
+both schedules tried stopped pi_meas. The 3 ns slot left code 14's window with one edge, and the 1.75 ns slot,
+whose windows start at other phases, put code 30's start on its rising edge. The settle of the sweep could not be
+checked for this reason, and no shorter sweep can be measured until each window is placed half a period away from
+the edges expected at its code.
+
+The same deck with the ss_hot header that signoff writes (the kit's ss section with high resistors and
+capacitors, 1.71 V, 105 C), run by ``ngspice -b`` at 20 ps, gave every figure of bench pi: INL 6.89 degrees,
+quarter delay 249.25 ps, glitch 0.72 codes, duty error 15.26 ps, no extra edges and no non-monotonic step (835
+CPU-s). A rising edge of clk there lies 1.04 ps from the boundary of a sweep window. The CI run on a clean clone
+of commit 6604f6d, with the same circuits, stopped at ss_hot with "pi_meas: fewer than two edges in a sweep
+window", so that failure may come from the placement of the windows and not from lost clock edges. Bench pi was
+not run at ss_hot under signoff here.
+
+The trimmed offset of bench slicer is a choice between two codes where the threshold at one of them lies within a
+fraction of a millivolt of zero. In sample 1 at ff_cold the -h1 slicer's threshold at code 34 lies 0.09 mV from
+zero, so the null search took code 33 at 2.5 ps and code 34 at 5 ps, and the trimmed offset moved from 3.84 to
+0.66 mV. Both trims lie within one DAC step of zero and every threshold moved by less than 0.12 mV, so the step
+stands.
+
+A largest step of 30 ps in bench pi moved the INL by 0.60 degrees, and its 1865 rejected steps left 3 % fewer
+iterations than 20 ps. A step of 40 ps in bench clocks gave no fewer iterations than 20 ps, because the clock edges
+and not the limit set its step.
+
+5. Netlist expansion of bench clocks
+------------------------------------
+
+A sample of bench clocks reads 151 lines of deck and 369 of cells, which ngspice expands to 334918 lines. Each of
+its 2085 devices is a subcircuit of the kit, and the model bins inside it (48 for nfet_01v8) are copied for every
+instance, because they depend on the instance's width and finger count. In the runs above the expansion took 8.0
+to 17.7 s and the parsing 3.5 to 9.1 s, while bench pi (about 1430 devices, no mismatch) expands to 233590 lines
+in 3.8 to 6.4 s in all but one run. The time therefore follows the number of devices. The four slicer pairs hold 720 of them, the four deserialisers 668, the
+two mixers 350, the two buffers 126, the divider 92, the bias 30 and the control and reset inverters 74. All but
+the inverters are the clocks' loads as in the lane, so no device was taken out. The 74 inverters make up under 4 %
+of the expansion.
+
+6. Not run
+----------
+
+Bench pi was checked at tt, and run once more at ss_hot at 20 ps outside signoff, but not at ff_cold or at ss_hot
+with -40 C. Its reltol and the edges of its marker sources were not varied, and no bench's reltol was. Bench clocks
+was run for samples 1 and 2 of 30, and its window read late on sample 1 alone. Bench slicer was run at ff_cold on
+samples 1 and 2. Bench dac was run at the three corners, with 2.5 ps at ss_hot alone, bench clock_edges
+at tt and ff_cold at 40 ps alone, and bench ctle at tt on its nominal deck alone.
+
+Bench pair was run at tt and at ff_cold, the latter on the tt deck with the ff_cold header written in the same way
+as for bench pi at ss_hot, and not at ss_hot, where the hysteresis ramps find no threshold on the extracted pair.
