@@ -248,8 +248,9 @@ times were disturbed.
      - About 30 to 22
 
 Benches pi, slicer, dac and clock_edges keep their settings. The deck benches then come to about 150 CPU-min
-against about 156 before, counting bench pair at about 22 and 30 CPU-min. The pair's time at ss_hot was not
-measured and is taken as that of the other two corners. The finer step of bench clocks takes back about half of
+against about 156 before, counting bench pair at about 30 CPU-min before and 22 after. The pair's figure comes
+from the runs at tt and ff_cold, since its time at ss_hot was not measured and is taken as that of the other two
+corners. The finer step of bench clocks takes back about half of
 what the pair's coarser step saves. At 10 ps the pair's hysteresis at tt reads 1.0 mV, the row's limit, against
 0.9 mV at 5 and 2.5 ps.
 
