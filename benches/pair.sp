@@ -8,15 +8,12 @@ vdd vdd 0 {vdd}
 * ---------------------------------------------------------------- settings
 * vcm is the CTLE output common mode at tt. The hysteresis ramps move the
 * input by ramp_rate a clock period, and start ramp_margin short of where
-* the coarse pass saw the decisions change. The bisection and the ramps take
-* steps of up to 10 ps. Against 2.5 ps at tt and 5 ps at ff_cold on the
-* extracted pair the thresholds stayed the same and the ramp crossings moved
-* by at most 0.2 mV, and the hysteresis at tt read 1.0 mV against 0.9 mV.
+* the coarse pass saw the decisions change.
 .param vcm         = {vdd - 0.34}
 .param ramp_rate   = 0.1m
 .param ramp_coarse = 1m
 .param ramp_margin = 1.5m
-.param ramp_step   = 10p
+.param ramp_step   = 5p
 
 .subckt pair_bench_inv a y vdd vss params: wn=1 wp=2
 xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -164,7 +161,7 @@ foreach setting 0 1 2 3
     let half = middle / 2
     alter vcenter_p dc = $&half
     alter vcenter_n dc = $&half
-    tran 10p 1.58n 1.55n 10p
+    tran 5p 1.58n 1.55n 5p
     let one_p = mean(v(xpair.hi)) gt $supply / 2
     let one_m = mean(v(xpair.lo)) gt $supply / 2
     set decision_p = "$&one_p"
