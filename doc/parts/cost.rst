@@ -241,18 +241,12 @@ times were disturbed.
      - tt, samples 1 and 2
      - 72 to 87, 88 to 93
      - About 41 to 44
-   * - pair
-     - Bisection and hysteresis ramps 5 ps to 10 ps
-     - tt and ff_cold, extracted
-     - 576 to 435, 582 to 418
-     - About 30 to 22
 
-Benches pi, slicer, dac and clock_edges keep their settings. The deck benches then come to about 150 CPU-min
-against about 156 before, counting bench pair at about 30 CPU-min before and 22 after. The pair's figure comes
-from the runs at tt and ff_cold, since its time at ss_hot was not measured and is taken as that of the other two
-corners. The finer step of bench clocks takes back about half of
-what the pair's coarser step saves. At 10 ps the pair's hysteresis at tt reads 1.0 mV, the row's limit, against
-0.9 mV at 5 and 2.5 ps.
+Benches pi, slicer, dac, clock_edges and pair keep their settings. The deck benches then come to about 158
+CPU-min against about 156 before, counting bench pair at about 30 CPU-min (its runs at tt and ff_cold, the time at
+ss_hot taken as theirs). Bench pair at 10 ps bisection and ramp steps took 435 and 418 CPU-s against 576 and 582
+at tt and ff_cold, with ramp crossings within 0.2 mV of the finer runs, but its hysteresis at tt then read 1.0 mV,
+the row's limit, against 0.9 mV at 5 and 2.5 ps, so the cut was not kept.
 
 4. Settings that are not converged or could not be cut
 ------------------------------------------------------
