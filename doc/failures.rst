@@ -1361,9 +1361,22 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
    * - Bench pi at ss_hot with the resized schematic pair as the clocks' loads: "pi_meas: fewer than two edges in
        a sweep window", so rows pi_monotonic, pi_inl, pi_quarter_delay, pi_step_glitch and pi_extra_edges have no
        ss_hot figure (CI run on a clean clone of commit 6604f6d, schematic)
-     - The resized pair loads each slicer clock with output precharge devices of 4 um in place of 2 um, and at
-       ss_hot the clock buffers no longer give every edge of the sweep. The same bench met every row at tt, ff_cold
-       and ss at -40 C in the same run, and a trial of the same design with the output precharge back at 2 um,
-       outside the sign-off, met every pi row at ss_hot.
-     - Open. The rows stand in the pending list. The output precharge needs a smaller device with the out nodes'
-       wiring reduced, or the clock buffer's output stage a larger one.
+     - In every nanosecond of the run both clocks fall below 0.02 V and rise above 1.69 V, so neither the
+       buffer's output stage nor its duty-cycle loop stops. The window without a second edge is code 32's (77.001 to 78.001 ns), where at ss_hot
+       every clock edge lies within 10 ps of the window's ends. After the quadrant step at that code the edges are
+       still moving when the window opens: clk rose 26.9 ps later in the slot's first period and 7.7 ps earlier in
+       the second, and the rising edges of clkb lay 1011.8 ps apart, at 76.989 ns before the window and at 78.001
+       ns, 0.26 ps after it. The 4 um output precharge devices of the two slicers delay the clocks by about 2.5 ps
+       at that code, which took clkb's edge out of the window (signoff sim signoff/meander_eye.toml pi --corner
+       ss_hot on commit af2dbe8, schematic).
+     - Output precharge devices of 3 um, with which bench pi at ss_hot meets every row: 0 non-monotonic steps, INL
+       8.94 degrees, quarter delay 249.3 ps, step glitch 0.995 codes and 0 extra edges, and 0 edges and INL 4.16
+       degrees at -40 C (signoff sim signoff/meander_eye.toml pi --corner ss_hot, schematic, 1566 CPU-s). clkb's
+       rising edge at code 32 now lies 2.3 ps inside the window's end, so the figure holds only while the edges at
+       that code move by less than about 2 ps later or 9 ps earlier. The devices still reset the drawn output
+       nodes at ss_hot. On the extracted pair, bench pair gives a setup slack of 271.5, 153.9 and 360.4 ps,
+       hysteresis of 0.9 mV, none found and 0.8 mV, and a systematic offset of 1.10, 0.18 and 0.55 mV at tt,
+       ss_hot and ff_cold (signoff sim signoff/slicer_pair.toml pair --corner X), against 273.1, 163.0 and 359.7
+       ps, 0.9 mV, none found and 1.0 mV, and 1.16, 0.37 and 0.55 mV with 4 um (commits ee82315 and 717b77a). DRC
+       has 0 errors and LVS matches. The lane and the clock benches simulate the schematic pair, so their figures
+       from earlier runs were made with the 4 um devices.

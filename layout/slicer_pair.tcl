@@ -334,8 +334,8 @@ set devices {
     latch_p_p   {grp p 1.5 0.15 {}}        {vdd ~ vdd out_n out_p out_n vdd ~ vdd}
     pre_di_n    {grp p 1.5 0.15 {}}        {vdd ^clk di_n ^clk vdd}
     pre_di_p    {grp p 1.5 0.15 {}}        {vdd ^clk di_p ^clk vdd}
-    pre_out_n   {grp p 2 0.15 {}}          {vdd clk out_n clk vdd}
-    pre_out_p   {grp p 2 0.15 {}}          {vdd clk out_p clk vdd}
+    pre_out_n   {grp p 1.5 0.15 {}}          {vdd clk out_n clk vdd}
+    pre_out_p   {grp p 1.5 0.15 {}}          {vdd clk out_p clk vdd}
     inv0_p      {p 0.84 0.15 1}  {c0b   c0    vdd}
     inv0_n      {n 0.42 0.15 1}  {c0b   c0    vss}
     inv1_p      {p 0.84 0.15 1}  {c1b   c1    vdd}

@@ -48,8 +48,8 @@ xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.8
 * the previous decision.
 xpre_di_n  di_n  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
 xpre_di_p  di_p  clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                 $ complete reset at ss_hot with 10 fF of drawn wiring
-xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ at 2 um the drawn out_p still sat 40 mV low at the next edge (ss_hot)
-xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             $ at 2 um the drawn out_p still sat 40 mV low at the next edge (ss_hot)
+xpre_out_n out_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ 2 um left the drawn out_p 40 mV low at ss_hot, 4 um loaded the clock
+xpre_out_p out_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58             $ 2 um left the drawn out_p 40 mV low at ss_hot, 4 um loaded the clock
 
 * trim loads
 * The hold capacitors return to top, so the gates follow it above the
