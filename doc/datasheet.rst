@@ -855,8 +855,9 @@ only). No other block is drawn.
 ~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``make layout`` and ``signoff run signoff/slicer_pair.toml --only drc,lvs,pex`` on
-commit ee82315, and from bench pair in the runs of section 11.4 (extracted). The earlier large floorplan's figures
-(CI sign-off run on a clean clone of commit 5fd9e84) stand beside them.
+commit ee82315, and from bench pair (``signoff sim signoff/slicer_pair.toml pair --corner X``, extracted) with the
+output precharge devices at 3 um in place of 4 um (design failures, section 20), which DRC and LVS also pass. The
+earlier large floorplan's figures (CI sign-off run on a clean clone of commit 5fd9e84) stand beside them.
 
 ============================================  ==============================  ==============================
 Check or figure                               Compact pair                    Earlier pair
@@ -865,9 +866,9 @@ DRC, KLayout deck and Magic full rules        0 errors                        0 
 LVS, Magic and Netgen                         match                           match
 slicer_pair.area_um2                          20944                           49365
 slicer_pair.wiring_fF                         1665.7                          2034.9
-decision_setup, tt, ss_hot, ff_cold (ps)      273.1, 163.0, 359.7             376.2, 307.2, 431.5
-decision_hysteresis, three corners (mV)       0.9, none found, 1.0            not built
-systematic_offset, tt, ss_hot, ff_cold (mV)   1.16, 0.37, 0.55                not built
+decision_setup, tt, ss_hot, ff_cold (ps)      271.5, 153.9, 360.4             376.2, 307.2, 431.5
+decision_hysteresis, three corners (mV)       0.9, none found, 0.8            not built
+systematic_offset, tt, ss_hot, ff_cold (mV)   1.10, 0.18, 0.55                not built
 Layout fault steer_to_wrong_trim              caught by lvs                   caught by lvs
 ============================================  ==============================  ==============================
 
@@ -888,7 +889,8 @@ the same figure on the schematic at ss_hot (0.1 mV).
 
 The table below sets bench pair on the schematic (``signoff sim signoff/slicer_pair.toml pair --schematic``)
 against the extracted compact pair (the same without ``--schematic``), on commit ee82315 at tt and ff_cold and on
-commit 717b77a at ss_hot, which differ only in how bench pair ends a ramp that finds no threshold. At ss_hot the
+commit 717b77a at ss_hot, which differ only in how bench pair ends a ramp that finds no threshold. Both have the
+output precharge devices at 4 um. At ss_hot the
 ramps at code 0 found no threshold, so no hysteresis figure was printed.
 
 ==========================================  ==================  ==================  ==================
