@@ -523,11 +523,16 @@ case.
        and still printed a total. The whole CI run took 217 to 264 CPU-min against 200 (commits 632b7fc and
        5fd9e84), before S1 and the drawn pair in the lane add to it.
      - Risk to the CI time
-     - None yet. A step or tolerance is to stand when every figure lies within a stated tolerance of a run at half
-       the step (timing 1 ps, thresholds and offsets 0.5 mV, INL 0.5 degrees, ratios 1 %, bit counts exactly). The
-       CPU of every bench and fault is to come from its own run's record, and a run without one fails the report.
-     - Open for later work, held in the pending list by cost_signoff, cpu_clock_benches, cost_lane_bench and
-       cost_slicer_bench.
+     - A step or tolerance stands when every figure lies within a stated tolerance of a run at half the step
+       (timing 1 ps, thresholds and offsets 0.5 mV, INL 0.5 degrees, eye height and ratios 1 %, bit and edge counts
+       exactly). Every deck bench prints its own CPU from its process record (cpu_deck_s), benches model, lane and
+       logic print the CPU of each step, and scripts/cpu_report.py fails on a run without its CPU line.
+     - The convergence tables are in the notes Lane bench cost and Deck bench cost, section 2 of each. They kept a
+       64-bit preamble, a 5 ns front-end tail and a coarser AC sweep of bench ctle, made bench clocks finer (10 ps),
+       and found the lane's front-end and clock-network runs not converged at today's cost. The sign-off is still
+       over 200 CPU-min, held in the pending list by cost_signoff, cpu_clock_benches, cost_lane_bench and
+       cost_slicer_bench. tests/test_cpu_report.py gives the report a known answer and runs without a CPU line,
+       with a garbled line and without report.json, each of which must fail.
 
 The review left one remark for after release 4. The clock buffer's duty-cycle loop has a 20 ns dominant pole, so it
 takes each one-code step of the interpolator as a duty error and moves clk0 and clk180 apart for about 3 ns (11 ps at
