@@ -1361,14 +1361,14 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
    * - Bench pi at ss_hot with the resized schematic pair as the clocks' loads: "pi_meas: fewer than two edges in
        a sweep window", so rows pi_monotonic, pi_inl, pi_quarter_delay, pi_step_glitch and pi_extra_edges have no
        ss_hot figure (CI run on a clean clone of commit 6604f6d, schematic)
-     - In every nanosecond of the run both clocks fall below 0.02 V and rise above 1.69 V, so neither the
-       buffer's output stage nor its duty-cycle loop stops. The window without a second edge is code 32's (77.001 to 78.001 ns), where at ss_hot
-       every clock edge lies within 10 ps of the window's ends. After the quadrant step at that code the edges are
-       still moving when the window opens: clk rose 26.9 ps later in the slot's first period and 7.7 ps earlier in
-       the second, and the rising edges of clkb lay 1011.8 ps apart, at 76.989 ns before the window and at 78.001
-       ns, 0.26 ps after it. The 4 um output precharge devices of the two slicers delay the clocks by about 2.5 ps
-       at that code, which took clkb's edge out of the window (signoff sim signoff/meander_eye.toml pi --corner
-       ss_hot on commit af2dbe8, schematic).
+     - In every nanosecond of the run both clocks fall below 0.02 V and rise above 1.69 V, so neither the buffer's
+       output stage nor its duty-cycle loop stops. The window without a second edge is code 32's (77.001 to 78.001
+       ns), where at ss_hot the falling edge of clk and the rising edge of clkb lie within 10 ps of the window's
+       end. After the quadrant step at that code the edges are still moving when the window opens: the rising edges
+       of clk came 1026.9 and 992.3 ps apart over the slot's two periods, and those of clkb lay 1011.8 ps apart, at
+       76.989 ns before the window and at 78.001 ns, 0.26 ps after it. The 4 um output precharge devices of the two
+       slicers delay the clocks by about 2.5 ps at that code, which took clkb's edge out of the window (signoff sim
+       signoff/meander_eye.toml pi --corner ss_hot on commit af2dbe8, schematic, 1893 CPU-s).
      - Output precharge devices of 3 um, with which bench pi at ss_hot meets every row: 0 non-monotonic steps, INL
        8.94 degrees, quarter delay 249.3 ps, step glitch 0.995 codes and 0 extra edges, and 0 edges and INL 4.16
        degrees at -40 C (signoff sim signoff/meander_eye.toml pi --corner ss_hot, schematic, 1566 CPU-s). clkb's
@@ -1380,3 +1380,42 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
        ps, 0.9 mV, none found and 1.0 mV, and 1.16, 0.37 and 0.55 mV with 4 um (commits ee82315 and 717b77a). DRC
        has 0 errors and LVS matches. The lane and the clock benches simulate the schematic pair, so their figures
        from earlier runs were made with the 4 um devices.
+   * - Row decision_hysteresis at ss_hot on the drawn pair, attempt 6: the tail at 6 um (four fingers of 1.5 um)
+       in place of 3 um, the input and trim pairs as they were (signoff sim signoff/slicer_pair.toml pair --corner
+       ss_hot, extracted, 515 CPU-s; DRC 0 errors, LVS match, area unchanged): no hysteresis figure, and
+       systematic_offset missed at 2.32 mV
+     - The mux crossed 65 ps earlier (setup slack 219.4 ps against 153.9 ps), but the band in which the slicers
+       keep the last decision did not narrow. At code 0 the rising ramp crossed at -111.8 mV, the falling ramp
+       still decided one at -113.6 mV after 100 periods, and the coarse pass kept decisions of one down to -115.3
+       mV, against -111.0, -113.3 and -114.2 mV on the pair with the 3 um tail. A larger tail current ends the
+       integration sooner, so regeneration starts from a smaller imbalance, and a small input takes about as long
+       to resolve.
+     - Not kept. See attempt 7.
+   * - Row decision_hysteresis at ss_hot on the drawn pair, attempt 7: the tail of attempt 6, output buffers of
+       1/0.75 um (the same switching point), an inverter of 1.5/3 um from their outputs to set_b and reset_b in the
+       same row, and the former set and reset inverters turned round to make set and reset from those (same run,
+       524 CPU-s; DRC 0 errors, LVS match, area 22768 um2): no hysteresis figure, systematic_offset 2.08 mV and a
+       setup slack of 109.7 ps
+     - The lighter buffers took 5.25 um of gate width off each output node, but the longer row added 1.4 fF of
+       wiring to each, the light stage drives 8.8 fF of route, and qb falls two stages later. The rising ramp
+       crossed at -112.4 mV, the falling ramp still decided one at -113.3 mV, and the coarse pass kept decisions of
+       one down to -116.8 mV.
+     - Not kept. The runs below locate the cause.
+   * - Cause of the band at ss_hot on the pair as committed (ngspice on the deck and extracted netlist of signoff sim
+       signoff/slicer_pair.toml pair --corner ss_hot, the input at code 0 held at -108.0, -112.3, -116.0 and -112.3
+       mV for six periods each, 45 CPU-s)
+     - The clock at the pair rises about 180 ps into each period and falls at about 725 ps. The integrating nodes
+       reach 0.8 V 170 ps after the rising edge, and only then do the output nodes start to fall. They pass 1.1 V,
+       where the PMOS latch pair conducts, about 320 ps after the edge, and at -108.0 mV set crosses half the
+       supply only as the clock falls. At -112.3 mV the output nodes stand 38 mV apart after decisions of one and
+       149 mV apart after decisions of zero when the clock falls, neither set nor reset rises above 0.21 V, and the
+       output latch keeps the last decision. The output nodes still differ by up to 6 mV at the next rising edge,
+       but in the same netlist output precharge devices of 6 um gave no threshold on the rising ramp within 100
+       periods. Without the trim nets' wiring coupling to switching nets, the falling ramp still decided one 2.6
+       mV below the rising crossing after 100 periods, and latch devices of 1.5 times the width kept decisions of
+       one 3.8 mV below it in the coarse pass. With the output nodes' wiring capacitance halved, every ramp found
+       its threshold: hysteresis 1.3, 1.7 and 2.3 mV at codes 0, 31 and 63, setup slack 194.2 ps (bench pair's
+       deck, 747 CPU-s). The output nodes' 13.5 fF of wiring is the load that sets the band.
+     - Open. The lane's sign-off stays on the schematic pair (signoff/pending, slicer_pair_in_lane), and the
+       hysteresis row at ss_hot stays unmet. The next step is a core drawn with the output nodes' routes at half
+       their present length or less, with the light first buffer stage beside the core.
