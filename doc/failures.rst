@@ -1415,7 +1415,10 @@ pair --schematic`` or the design deck benches/slicer_regen.sp, and the others fr
        mV below the rising crossing after 100 periods, and latch devices of 1.5 times the width kept decisions of
        one 3.8 mV below it in the coarse pass. With the output nodes' wiring capacitance halved, every ramp found
        its threshold: hysteresis 1.3, 1.7 and 2.3 mV at codes 0, 31 and 63, setup slack 194.2 ps (bench pair's
-       deck, 747 CPU-s). The output nodes' 13.5 fF of wiring is the load that sets the band.
+       deck, 747 CPU-s). With a quarter of it the hysteresis was 0.7, 0.8 and 1.3 mV and the setup slack 214.6 ps
+       (473 CPU-s). The netlist of attempt 7 with its output wiring halved gave 1.9, 2.2 and 2.7 mV (691 CPU-s),
+       so the light buffer stage as drawn does not help. The output nodes' wiring sets most of the band, but even
+       a quarter of it leaves code 63 over the 1.0 mV limit.
      - Open. The lane's sign-off stays on the schematic pair (signoff/pending, slicer_pair_in_lane), and the
-       hysteresis row at ss_hot stays unmet. The next step is a core drawn with the output nodes' routes at half
-       their present length or less, with the light first buffer stage beside the core.
+       hysteresis row at ss_hot stays unmet. The next step is a core drawn with the output nodes' routes at a
+       quarter of their present length or less, together with less device load on those nodes.
