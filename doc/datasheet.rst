@@ -695,7 +695,7 @@ model_eye_error_pct       The model's eye at the lane's codes against the lane's
 
 The table below gives every row of the specification at the three corners: tt (1.8 V, 27 C), ss_hot (ss, 1.71 V,
 105 C, high R and C) and ff_cold (ff, 1.89 V, -40 C, low R and C). Every figure comes from the CI sign-off run on a
-clean clone of commit 6604f6d (schematic, on the logic's codes found on the model). The schematic slicer pair
+clean clone of commit d008e25 (schematic, on the logic's codes found on the model). The schematic slicer pair
 carries no estimated wire loads of its own since it was drawn, and has its latch, precharge and output buffers sized
 for the drawn wiring (section 11). Rows of benches model and logic are model figures on block data from schematic runs. The
 drawn pair's extracted figures are in section 11. An empty cell is a corner at which the row is not held.
@@ -707,27 +707,27 @@ prbs_typical            PRBS7 errors over the compared bits                  0  
 prbs_typical_bits       PRBS7 bits compared                                  127                           at least 127      lane
 prbs                    PRBS7 errors over the compared bits                  0         0         0         0                 lane
 prbs_bits               PRBS7 bits compared                                  127       127       127       at least 127      lane
-eye_height              Eye height, conditioned on the previous bit (mVppd)  457.1     510.3     402.1     at least 70       lane
-energy                  Energy of the lane with clock buffers (pJ/bit)       11.86                         at most 30        lane
-model_agreement         Model eye against the lane's (%)                     9.3       7.3       5.8       at most 20        lane
-clock_alignment         Clock-pin crossings against the tables (ps)          15.4      12.8      8.2       at most 8         lane
+eye_height              Eye height, conditioned on the previous bit (mVppd)  457.6     509.1     394.5     at least 70       lane
+energy                  Energy of the lane with clock buffers (pJ/bit)       11.82                         at most 30        lane
+model_agreement         Model eye against the lane's (%)                     8.8       8.1       7.5       at most 20        lane
+clock_alignment         Clock-pin crossings against the tables (ps)          14.8      13.1      8.4       at most 8         lane
 edge_errors             Wrong edge bits                                      0         0         0         0                 lane
-clock_half_period       Half-period error, 30 samples (ps)                   16.38                         at most 15        clocks
-clock_duty              Duty error, 30 samples (ps)                          29.71                         at most 15        clocks
-threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.20      0.43      0.20      at most 3         dac
-ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.27      7.91      8.05      at least 6        ctle
+clock_half_period       Half-period error, 30 samples (ps)                   16.3                          at most 15        clocks
+clock_duty              Duty error, 30 samples (ps)                          27.61                         at most 15        clocks
+threshold_common_mode   Threshold shift for 50 mV of common mode (mV)        0.12      0.43      0.20      at most 3         dac
+ctle_boost              CTLE boost at 1 GHz over DC (dB)                     8.27      7.91      8.04      at least 6        ctle
 ctle_output_offset      CTLE output offset, sigma of 30 samples (mV)         4.41                          reported          ctle
-slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.97      4.78      6.09      at most 10        slicer
-slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    9.61                          reported          slicer
-dac_span                DAC span, worse slicer, 30 samples (mV)              129.7     137.2     115.8     at least 100      slicer
-pi_monotonic            Interpolator non-monotonic steps                     0         none      0         0                 pi
-pi_inl                  Interpolator INL (degrees)                           3.99      none      3.56      at most 15        pi
-pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     none      249.6     234 to 266        pi
-pi_step_glitch          Edge move across a quadrant step (codes)             0.32      none      0.25      at most 1.5       pi
-pi_extra_edges          Extra or missing edges across quadrant steps         0         none      0         0                 pi
-lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.9      15.9      15.4      at most 40        model
-lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.4      15.8      15.3      at most 40        model
-hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.784     0.771     0.807     at least 0.35     model
+slicer_offset           Trimmed offset, worse slicer, 30 samples (mV)        4.97      4.78      5.91      at most 10        slicer
+slicer_raw_sigma        Raw offset sigma, 30 samples (mV)                    9.66                          reported          slicer
+dac_span                DAC span, worse slicer, 30 samples (mV)              129.7     137.1     115.8     at least 100      slicer
+pi_monotonic            Interpolator non-monotonic steps                     0         0         0         0                 pi
+pi_inl                  Interpolator INL (degrees)                           3.95      8.94      3.53      at most 15        pi
+pi_quarter_delay        Code 16 after code 0 (ps)                            247.2     249.3     249.9     234 to 266        pi
+pi_step_glitch          Edge move across a quadrant step (codes)             0.32      0.995     0.26      at most 1.5       pi
+pi_extra_edges          Extra or missing edges across quadrant steps         0         0         0         0                 pi
+lock_plus_200ppm        Reset to locked at +200 ppm (us)                     15.9      17.1      15.4      at most 40        model
+lock_minus_200ppm       Reset to locked at -200 ppm (us)                     15.4      16.4      15.3      at most 40        model
+hmargin_dcd             Horizontal margin at 1e-12, 5 % DCD (UI)             0.786     0.775     0.807     at least 0.35     model
 logic_bench             Failed checks of the logic bench                     0                             0                 logic
 logic_cases             Cases run by the logic bench                         24                            at least 5        logic
 reset_unknowns          Unknown outputs after reset, in Icarus               0                             0                 logic
@@ -739,11 +739,13 @@ flow_derate             Derate applied to the routed logic (%)                  
 flow_route              Detailed-route violations of the logic                                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Row clock_alignment at the three corners, clock_half_period and clock_duty are not met, the interpolator rows have
-no figure at ss_hot (bench pi lost clock edges there with the resized pair as its load), and the six flow rows are
-not built. The lane's edge check covered 116, 119 and 120 edge bits at tt, ss_hot and ff_cold. In the same run the
-project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.25 degrees (bench pi at
-ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
+Row clock_alignment at the three corners, clock_half_period and clock_duty are not met, and the six flow rows are
+not built. The lane's edge check covered 117, 118 and 118 edge bits at tt, ss_hot and ff_cold. In the same run the
+project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.16 degrees (bench pi at
+ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners. Bench pi at ss_hot meets
+every row with the slicer pairs' output precharge at 3 um, but clkb's rising edge at code 32 lies only 2.3 ps inside
+the end of its one-period window, because the edges still settle from the quadrant step when the window opens
+(design failures, section 20).
 
 The lane compares 127 PRBS7 bits after a 64-bit preamble at each corner. Such a short run proves no low error
 rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only. The model's
@@ -754,8 +756,8 @@ lane bench's codes and block figures from the same runs.
 Figure                                        tt            ss_hot        ff_cold
 ============================================  ============  ============  ============
 Data and edge codes                           24, 40        9, 25         34, 50
-Aperture delay (ps)                           40.4          61.6          31.8
-Noise, CTLE and slicer (mV rms)               0.68, 0.48    0.78, 0.53    0.56, 0.43
+Aperture delay (ps)                           43.3          61.5          31.7
+Noise, CTLE and slicer (mV rms)               0.68, 0.47    0.78, 0.53    0.56, 0.43
 ============================================  ============  ============  ============
 
 The eye of the first lane's tt run, on its own codes, is doc/img/lane_eye_tt.png (lane bench, schematic, release-1
@@ -767,7 +769,7 @@ Clock figures with mismatch come from bench clocks (both mixers, the bias and bo
 data mixer at code 8 and edge mixer at code 24, 30 seeded samples at tt, schematic). The half-period error is the
 largest departure from 500 ps of clk180 after clk0 and of clk270 after clk90, and the duty error the largest
 departure from 500 ps of the high time of any slicer clock. In the worst samples both outputs of one buffer are short
-(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 16.38 ps is
+(or both long) by similar amounts, which the duty-cycle loop does not see. The half-period error of 16.3 ps is
 sample 19, whose loop is still settling when the bench starts to read at 6 ns.
 
 11. Layout
@@ -1137,17 +1139,16 @@ The open items stand in signoff/pending, and are summarised below.
   reads each code 1 ns after the move, and the buffers' duty-cycle loops take each move as a duty error of one
   period, so clk0 and clk180 shift in opposite directions and recover in about 3 ns. A settled table would cost
   about 1300 CPU-s a corner.
-- The half-period error is 16.38 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
-  and the duty error 29.71 ps, because the duty-cycle loop does not correct an error common to both outputs of a
+- The half-period error is 16.3 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
+  and the duty error 27.61 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
-- The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 5fd9e84 took 263.5
-  CPU-min, when benches model and lane still shared their block runs. Each bench now makes its own block runs, and
-  together they took 3267, 2919 and 3701 CPU-s at tt, ss_hot and ff_cold in the CI run on a clean clone of commit
-  6604f6d (schematic), which spent about 64 minutes in the benches and 42 in the planted faults on 8 cores, next to
-  other simulations. Bench clocks takes about 36 CPU-min for its 30 samples and bench pi about 12 CPU-min a
-  condition over four conditions. On two cores the run would not fit 120 minutes. The cuts tried and their effect
-  on the figures are recorded in the
-  design failures (sections 18 and 21) and in the notes Deck bench cost and Lane bench cost.
+- The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit d008e25 took 73 minutes
+  on 8 cores, and its bench and fault runs recorded 353.6 CPU-min (scripts/cpu_report.py): bench lane 85.5, pi
+  58.3, clocks 46.6, slicer 40.4, model 38.8, the termination fault 37.2 and bench pair 32.1 CPU-min. On two cores
+  the run would not fit 120 minutes. The convergence of every setting that sets the cost, the cuts kept and those
+  that moved a figure are recorded in the notes Deck bench cost and Lane bench cost (section 2 of each) and in the
+  design failures (sections 18 and 21). The lane's front-end and clock-network runs are not converged at today's
+  cost.
 - The found thresholds lie 3.56 and 3.73 DAC steps inside the h1 of the di-bit responses at tt, against the 3 steps
   of the design review's DR3 test, and the threshold scan's extension offsets cannot start late in a long scan.
 - The logic's OpenROAD flow script is not written, so its six flow rows have no figures.

@@ -195,8 +195,9 @@ Two settings of lane.sh were cut.
 * The front-end run stops 5 ns after the last bit instead of 7 ns, which leaves 0.5 ns past the fit's last sample.
 
 No other setting could be cut. The DAC table's fine step and the aperture's step moved a figure at 10 ps, and the
-front end and the clock network would need a finer step, not a coarser one. Bench lane has a limit of 60 minutes,
-from its 43 CPU-min at ff_cold in the CI run of commit 6604f6d.
+front end and the clock network would need a finer step, not a coarser one. Bench lane has a limit of 80 minutes,
+from its 43 CPU-min at ff_cold in the CI run of commit 6604f6d, with room for a machine that runs every bench at
+once.
 
 4. Runs with the cuts
 ---------------------
@@ -251,3 +252,24 @@ The time points fall by 9 % in the front-end run and 8 % in the lane deck, some 
 tt 827.7 CPU-s (12131 time points). The benches stay over their budgets, and a front end and clock network at the
 5 ps step would add about 480 CPU-s to each set of block runs, some 70 CPU-min over the nine sets, by the runs of
 section 2.
+
+5. The CI run with the cuts
+---------------------------
+
+The CI run on a clean clone of commit d008e25 carries both cuts and the slicer pairs' output precharge at 3 um
+(schematic). There the model settled at codes 9 and 25 at ss_hot, so the lane gave an eye of 509.1 mV, a model
+agreement of 8.1 % and a clock_alignment of 13.1 ps there (457.6 mV, 8.8 % and 14.8 ps at tt, 394.5 mV, 7.5 % and
+8.4 ps at ff_cold). The following table gives the CPU seconds of each bench of this note in that run, from each
+run's own record (scripts/cpu_report.py).
+
+=============================  ==========  ==========  ==========
+Bench or fault                 tt          ss_hot      ff_cold
+=============================  ==========  ==========  ==========
+lane                           1649.7      1503.8      1974.1
+model                          781.4       677.2       871.2
+fault term_p_to_ground         782.3       703.8       744.1
+=============================  ==========  ==========  ==========
+
+Together they took 9688 CPU-s (161.5 CPU-min) of the 353.6 CPU-min that the run's benches and faults recorded.
+Benches lane and model took 7457 CPU-s against 9887 in the CI run of commit 6604f6d, which shared the machine with
+other simulations. The cuts account for some 5 CPU-min of the difference, and the load for most of the rest.

@@ -30,7 +30,7 @@ Release 2 added the training logic, the bit-by-bit model, the slicer pair's trim
 differential clock buffers. Release 3 draws the slicer pair, which has a sign-off of its own on its extracted
 layout. The pair is now drawn compact, with its StrongARM latch, precharge and output buffers resized for the drawn
 wiring. Every figure of the lane's table below comes from the CI sign-off run (`signoff run
-signoff/meander_eye.toml`) on a clean clone of commit 6604f6d, on the logic's codes found on the model. The
+signoff/meander_eye.toml`) on a clean clone of commit d008e25, on the logic's codes found on the model. The
 Netlist column says what was simulated: the schematic blocks, whose slicer pair carries no estimated wire loads
 since it was drawn, or the model on block data from those schematic runs. The lane does not yet run on the
 extracted pair, because at ss_hot the drawn pair does not resolve near its threshold within the clock's high phase
@@ -43,27 +43,27 @@ which the row is not held.
 | prbs_typical_bits | PRBS7 bits compared | 127 | | | at least 127 | lane | schematic |
 | prbs | PRBS7 errors over the compared bits | 0 | 0 | 0 | 0 | lane | schematic |
 | prbs_bits | PRBS7 bits compared | 127 | 127 | 127 | at least 127 | lane | schematic |
-| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.1 | 510.3 | 402.1 | at least 70 | lane | schematic |
-| energy | Energy of the lane with clock buffers (pJ/bit) | 11.86 | | | at most 30 | lane | schematic |
-| model_agreement | Model eye against the lane's (%) | 9.3 | 7.3 | 5.8 | at most 20 | lane | model against schematic |
-| clock_alignment | Clock-pin crossings against the tables (ps) | 15.4 (not met) | 12.8 (not met) | 8.2 (not met) | at most 8 | lane | schematic |
+| eye_height | Eye height, conditioned on the previous bit (mVppd) | 457.6 | 509.1 | 394.5 | at least 70 | lane | schematic |
+| energy | Energy of the lane with clock buffers (pJ/bit) | 11.82 | | | at most 30 | lane | schematic |
+| model_agreement | Model eye against the lane's (%) | 8.8 | 8.1 | 7.5 | at most 20 | lane | model against schematic |
+| clock_alignment | Clock-pin crossings against the tables (ps) | 14.8 (not met) | 13.1 (not met) | 8.4 (not met) | at most 8 | lane | schematic |
 | edge_errors | Wrong edge bits | 0 | 0 | 0 | 0 | lane | schematic |
-| clock_half_period | Half-period error, 30 samples (ps) | 16.38 (not met) | | | at most 15 | clocks | schematic |
-| clock_duty | Duty error, 30 samples (ps) | 29.71 (not met) | | | at most 15 | clocks | schematic |
-| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.20 | 0.43 | 0.20 | at most 3 | dac | schematic |
-| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.27 | 7.91 | 8.05 | at least 6 | ctle | schematic |
+| clock_half_period | Half-period error, 30 samples (ps) | 16.3 (not met) | | | at most 15 | clocks | schematic |
+| clock_duty | Duty error, 30 samples (ps) | 27.61 (not met) | | | at most 15 | clocks | schematic |
+| threshold_common_mode | Threshold shift for 50 mV of common mode (mV) | 0.12 | 0.43 | 0.20 | at most 3 | dac | schematic |
+| ctle_boost | CTLE boost at 1 GHz over DC (dB) | 8.27 | 7.91 | 8.04 | at least 6 | ctle | schematic |
 | ctle_output_offset | CTLE output offset, sigma of 30 samples (mV) | 4.41 | | | reported | ctle | schematic |
-| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.97 | 4.78 | 6.09 | at most 10 | slicer | schematic |
-| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 9.61 | | | reported | slicer | schematic |
-| dac_span | DAC span, worse slicer, 30 samples (mV) | 129.7 | 137.2 | 115.8 | at least 100 | slicer | schematic |
-| pi_monotonic | Interpolator non-monotonic steps | 0 | none (not met) | 0 | 0 | pi | schematic |
-| pi_inl | Interpolator INL (degrees) | 3.99 | none (not met) | 3.56 | at most 15 | pi | schematic |
-| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | none (not met) | 249.6 | 234 to 266 | pi | schematic |
-| pi_step_glitch | Edge move across a quadrant step (codes) | 0.32 | none (not met) | 0.25 | at most 1.5 | pi | schematic |
-| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | none (not met) | 0 | 0 | pi | schematic |
-| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.9 | 15.9 | 15.4 | at most 40 | model | model |
-| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.4 | 15.8 | 15.3 | at most 40 | model | model |
-| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.784 | 0.771 | 0.807 | at least 0.35 | model | model |
+| slicer_offset | Trimmed offset, worse slicer, 30 samples (mV) | 4.97 | 4.78 | 5.91 | at most 10 | slicer | schematic |
+| slicer_raw_sigma | Raw offset sigma, 30 samples (mV) | 9.66 | | | reported | slicer | schematic |
+| dac_span | DAC span, worse slicer, 30 samples (mV) | 129.7 | 137.1 | 115.8 | at least 100 | slicer | schematic |
+| pi_monotonic | Interpolator non-monotonic steps | 0 | 0 | 0 | 0 | pi | schematic |
+| pi_inl | Interpolator INL (degrees) | 3.95 | 8.94 | 3.53 | at most 15 | pi | schematic |
+| pi_quarter_delay | Code 16 after code 0 (ps) | 247.2 | 249.3 | 249.9 | 234 to 266 | pi | schematic |
+| pi_step_glitch | Edge move across a quadrant step (codes) | 0.32 | 0.995 | 0.26 | at most 1.5 | pi | schematic |
+| pi_extra_edges | Extra or missing edges across quadrant steps | 0 | 0 | 0 | 0 | pi | schematic |
+| lock_plus_200ppm | Reset to locked at +200 ppm (us) | 15.9 | 17.1 | 15.4 | at most 40 | model | model |
+| lock_minus_200ppm | Reset to locked at -200 ppm (us) | 15.4 | 16.4 | 15.3 | at most 40 | model | model |
+| hmargin_dcd | Horizontal margin at 1e-12, 5 % DCD (UI) | 0.786 | 0.775 | 0.807 | at least 0.35 | model | model |
 | logic_bench | Failed checks of the logic bench | 0 | | | 0 | logic | model |
 | logic_cases | Cases run by the logic bench | 24 | | | at least 5 | logic | model |
 | reset_unknowns | Unknown outputs after reset, in Icarus | 0 | | | 0 | logic | RTL |
@@ -74,7 +74,7 @@ which the row is not held.
 | flow_derate | Derate applied to the routed logic (%) | not built | | | at least 5 | flow | |
 | flow_route | Detailed-route violations of the logic | not built | | | 0 | flow | |
 
-The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.25 degrees (bench pi at
+The project's own rows in the same run: pi_extra_edges_ss_cold 0 and pi_inl_ss_cold 4.16 degrees (bench pi at
 ss_hot with the temperature at -40 C), and clock_edges_held 0 at the three corners. The logic bench runs on
 tests/cases/model_tt, typical block data made by bench model at tt (make model-cases-run) on commit 5fd9e84,
 before the pair's latch, precharge and output buffers were resized. It has not been made again on the present pair.
@@ -89,11 +89,11 @@ At ss_hot the hysteresis ramps find no threshold, so that row has no figure ther
 |---|---|---|---|---|---|---|
 | drc | DRC errors, KLayout deck and Magic | 0 | | | 0 | layout |
 | lvs | Layout against schematic | match | | | match | layout |
-| decision_setup | Mux crossing to clk_latch falling (ps) | 273.1 | 163.0 | 359.7 | at least 100 | extracted |
-| decision_hysteresis | Rising against falling threshold, codes 0, 31, 63 (mV) | 0.9 | none found (not met) | 1.0 | at most 1 | extracted |
-| systematic_offset | Mean threshold at codes 31 and 32 (mV) | 1.16 | 0.37 | 0.55 | at most 2 | extracted |
+| decision_setup | Mux crossing to clk_latch falling (ps) | 271.5 | 153.9 | 360.4 | at least 100 | extracted |
+| decision_hysteresis | Rising against falling threshold, codes 0, 31, 63 (mV) | 0.9 | none found (not met) | 0.8 | at most 1 | extracted |
+| systematic_offset | Mean threshold at codes 31 and 32 (mV) | 1.10 | 0.18 | 0.55 | at most 2 | extracted |
 | slicer_pair.area_um2 | Area (um2) | 20944 | | | | layout |
-| slicer_pair.wiring_fF | Extracted wiring capacitance (fF) | 1665.7 | | | | extracted |
+| slicer_pair.wiring_fF | Extracted wiring capacitance (fF) | 1662.8 | | | | extracted |
 
 ## Use
 
@@ -108,11 +108,13 @@ setup bench on the extracted pair and the layout fault):
     make layout
     signoff run signoff/slicer_pair.toml
 
-The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit 6604f6d, next to other
-simulations on the same 8 cores, spent about 7 minutes in the build, 64 in the sign-off benches and 42 in the
-planted faults. Benches lane and model each make their own block runs, and took 6855 and 3032 CPU-s over the three
-corners. The two configurations run side by side. At the end of its log CI prints the CPU of the build, the tests
-and both sign-offs, and then the report of scripts/cpu_report.py on the run folders build/signoff/meander_eye and
+The sign-off is over its CPU budget of 200 CPU-min. The CI run on a clean clone of commit d008e25 on 8 cores took
+73 minutes: about 3 in the build and tests, 46 in the sign-off benches and 24 in the planted faults, with the two
+configurations side by side. scripts/cpu_report.py on its run folders gave 353.6 CPU-min of bench and fault runs
+(bench lane 85.5, pi 58.3, clocks 46.6, slicer 40.4, model 38.8, the termination fault 37.2 and the slicer pair's
+bench pair 32.1), and the children's time of the whole CI run was 358.1 CPU-min, so on two cores the run would not
+fit 120 minutes (signoff/pending, cost_signoff). At the end of its log CI prints the CPU of the build, the tests and
+both sign-offs, and then the report of scripts/cpu_report.py on the run folders build/signoff/meander_eye and
 build/signoff/slicer_pair, which gives the wall time of each check and the CPU that every bench and fault run
 recorded for itself, against the budget. The wall times of the sign-off and the CPU of the benches given here are
 taken from that report.
