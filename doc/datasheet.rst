@@ -1192,15 +1192,15 @@ flow_derate             Derate applied to the routed logic (%)               5  
 flow_route              Detailed-route violations of the logic               1                             0                 flow
 ======================  ===================================================  ========  ========  ========  ================  ======
 
-Row clock_alignment at the three corners, clock_half_period and clock_duty are not met. Of the flow rows, which the
-sign-off does not run, setup at the slow corner, hold at both corners and the route are not met in the run of
-``make flow``. The logic bench counts its two failing cases of section 6.4 apart as listed misses. The lane's edge
-check covered 116, 121 and 113 edge bits at tt, ss_hot and ff_cold. In the same run the
-project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and 4.16 degrees (bench pi at
-ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners. Bench pi at ss_hot meets
-every row with the slicer pairs' output precharge at 3 um, but clkb's rising edge at code 32 lies only 2.3 ps inside
-the end of its one-period window, because the edges still settle from the quadrant step when the window opens
-(design failures, section 20).
+Bench ctle loads the CTLE with schematic pairs with every clock low. Row clock_alignment at the three corners,
+clock_half_period and clock_duty are not met. Of the flow rows, which the sign-off does not run, setup at the slow
+corner, hold at both corners and the route are not met in the run of ``make flow``. The logic bench counts its two
+failing cases of section 6.4 apart as listed misses. The lane's edge check covered 116, 121 and 113 edge bits at tt,
+ss_hot and ff_cold. In the same run the project's rows pi_extra_edges_ss_cold and pi_inl_ss_cold gave 0 edges and
+4.16 degrees (bench pi at ss_hot with the temperature at -40 C), and clock_edges_held gave 0 at the three corners.
+Bench pi at ss_hot meets every row with the slicer pairs' output precharge at 3 um, but clkb's rising edge at code
+32 lies only 2.3 ps inside the end of its one-period window, because the edges still settle from the quadrant step
+when the window opens (design failures, section 20).
 
 The lane compares 127 PRBS7 bits after a 64-bit preamble at each corner. Such a short run proves no low error
 rate, and ngspice's devices are silent in transient, so the lane shows function and eye opening only. The model's
@@ -1337,6 +1337,8 @@ loaded with its route, the other pair's select and a deserialiser's capture latc
 threshold to 0.2 mV (an operating point and two evaluations) at codes 32 and 31 and at 31 and 32, and the offset is
 the mean of each slicer's thresholds at codes 31 and 32, the worse slicer taken. It then times the mux output
 against clk_latch falling, which closes the decision latch, with the input 10 mV either side of the threshold.
+decision_setup compares crossings. On the drawn pair at ss_hot clk_latch does not reach the rails, so the row does
+not show that the latch takes the decision.
 Last, at codes 0, 31 and 63, it moves the input between clock edges: a coarse climb of 1 mV a period finds where
 the decisions change, a rising ramp of 0.1 mV a period starts 1.5 mV below it after three decisions of zero, and a
 falling ramp starts 1.5 mV above it after three decisions of one. The hysteresis is the larger difference of the
@@ -1381,8 +1383,11 @@ the cause given in section 11.4. On the large pair with the latch at 4/3 um (com
 had not finished within the bench's 45 minutes. At tt, bench lane on the extracted compact pair (commit ee82315) met
 every row but clock_alignment: 0 errors of 127 bits, an eye of 426.8 mV, 14.10 pJ/bit, model agreement 7.34 %, 0
 wrong edge bits and clock_alignment 16.7 ps, with an aperture delay of 79.0 ps. It took 4183 CPU-s, against 2285
-CPU-s for the same bench on the schematic pair in the sign-off run of commit a9d1f2a. The attempts are recorded in
-the design failures (sections 19 and 20) and the item stands in the pending list (slicer_pair_in_lane).
+CPU-s for the same bench on the schematic pair in the sign-off run of commit a9d1f2a. On the drawn pair the lane
+fails PRBS7 at ss_hot, because the pair's decision latch loses decisions there, the CTLE's boost with one data and
+one edge pair evaluating falls below 6 dB at ss_hot, and no trimmed slicer threshold is found at ss_hot. The
+attempts are recorded in the design failures (sections 19 and 20) and the item stands in the pending list
+(slicer_pair_in_lane).
 
 11.6 Logic implementation
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1775,7 +1780,9 @@ The open items stand in signoff/pending, and are summarised below.
   against the 15 CPU-min that the sign-off can spend on it, so it runs as ``make flow`` and not in CI.
 - The lane's sign-off simulates the schematic slicer pair. On the extracted pair bench lane meets every row but
   clock_alignment at tt, and stops in its DAC-table step at ss_hot, where the drawn StrongARM does not resolve near
-  its threshold within the evaluation phase (section 11.5).
+  its threshold within the evaluation phase (section 11.5). On the drawn pair the lane fails PRBS7 at ss_hot,
+  because the pair's decision latch loses decisions there, the CTLE's boost with one data and one edge pair
+  evaluating falls below 6 dB at ss_hot, and no trimmed slicer threshold is found at ss_hot.
 - The odd edge retiming fails at ss_hot at the far end of the scan in the deserialiser deck with 83 ps of
   interpolator mismatch (section 4.3). The whole lane with its real pairs retimes every stream at -12, 0 and +12
   codes, but plus and minus 16 codes and ff_cold are not run on it.

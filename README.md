@@ -39,7 +39,10 @@ on commit 3855680 (the same logic). The Netlist column says what was simulated: 
 pair carries no estimated wire loads since it was drawn, the model on block data from those schematic runs, or the
 routed logic. The lane does not yet run on the extracted pair, because at ss_hot the drawn pair does not resolve
 near its threshold within the clock's high phase (signoff/pending, rows slicer_pair_in_lane and
-slicer_pair:spec:decision_hysteresis). An empty cell is a corner at which the row is not held.
+slicer_pair:spec:decision_hysteresis). On the drawn pair the lane fails PRBS7 at ss_hot, because the pair's
+decision latch loses decisions there, the CTLE's boost with one data and one edge pair evaluating falls below 6 dB
+at ss_hot, and no trimmed slicer threshold is found at ss_hot. An empty cell is a corner at which the row is not
+held.
 
 | Row | Figure | tt | ss_hot | ff_cold | Limit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
