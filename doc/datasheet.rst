@@ -1763,15 +1763,18 @@ The open items stand in signoff/pending, and are summarised below.
 - The half-period error is 16.3 ps in one sample of 30 at tt, whose loop is still settling when the bench reads,
   and the duty error 27.61 ps, because the duty-cycle loop does not correct an error common to both outputs of a
   buffer.
-- The sign-off lies at its CPU budget of 200 CPU-min, with no margin. A second CI run, on a clean clone of commit
-  6245c92, recorded 194.2 CPU-min of bench and fault runs. The CI run on a clean clone of commit 22cc67c took 43 minutes
-  on 8 cores, and its bench and fault runs recorded 201.8 CPU-min (scripts/cpu_report.py): bench lane 48.2, pi
-  32.0, slicer 29.1, clocks 25.3, model 23.6, the termination fault 20.8 and bench pair 15.0 CPU-min. The same
-  settings recorded 353.6 CPU-min in the CI run of commit d008e25, so the CPU time of one run moves by up to 1.75
-  times with the machine, and on two cores the run would not surely fit 120 minutes. The convergence of every
-  setting that sets the cost, the cuts kept and those that moved a figure are recorded in the notes Deck bench cost
-  and Lane bench cost (section 2 of each) and in the design failures (sections 18, 21 and 26). The lane's
-  front-end and clock-network runs and bench pi's sweep settle are not converged at today's cost.
+- The sign-off does not hold its CPU budget of 200 CPU-min. The CI run on a clean clone of commit bc4b3b8, with the
+  same bench settings, took 47 minutes on 8 cores and recorded 234.3 CPU-min of bench and fault runs (bench lane
+  58.6, pi 38.8, clocks 33.7, slicer 27.7, model 25.9, the termination fault 20.6 and bench pair 19.9), over the
+  budget. A second CI run, on a clean clone of commit 6245c92, recorded 194.2 CPU-min of bench and fault runs. The
+  CI run on a clean clone of commit 22cc67c took 43 minutes on 8 cores, and its bench and fault runs recorded 201.8
+  CPU-min (scripts/cpu_report.py): bench lane 48.2, pi 32.0, slicer 29.1, clocks 25.3, model 23.6, the termination
+  fault 20.8 and bench pair 15.0 CPU-min. The same settings recorded 353.6 CPU-min in the CI run of commit d008e25,
+  so the CPU time of one run moves by up to 1.75 times with the machine, and on two cores the run would not surely
+  fit 120 minutes. The convergence of every setting that sets the cost, the cuts kept and those that moved a figure
+  are recorded in the notes Deck bench cost and Lane bench cost (section 2 of each) and in the design failures
+  (sections 18, 21 and 26). The lane's front-end and clock-network runs and bench pi's sweep settle are not
+  converged at today's cost.
 - The found thresholds lie 2.2 to 4.5 DAC steps inside the h1 of the di-bit responses at the three corners,
   against the 3 steps of the design review's DR3 test, because the eye at offset 0 is taller than the DAC's reach
   (section 6.4).

@@ -116,15 +116,18 @@ setup bench on the extracted pair and the layout fault):
     make layout
     signoff run signoff/slicer_pair.toml
 
-The sign-off lies at its CPU budget of 200 CPU-min, with no margin. The CI run on a clean clone of commit 22cc67c on
-8 cores took 43 minutes, and scripts/cpu_report.py on its run folders gave 201.8 CPU-min of bench and fault runs (bench lane 48.2,
-pi 32.0, slicer 29.1, clocks 25.3, model 23.6, the termination fault 20.8 and the slicer pair's bench pair 15.0),
-while the children's time of the whole CI run was 205.3 CPU-min. The same bench settings gave 353.6 CPU-min in the
-CI run of commit d008e25, so the CPU time of one run moves by up to 1.75 times with the machine it lands on, and on
-two cores the run would not surely fit 120 minutes (signoff/pending, cost_signoff). A second CI run, on a clean
-clone of commit 6245c92 (documents and pending text only changed), took 41 minutes and recorded 194.2 CPU-min of
-bench and fault runs (197.9 with the build and tests), with the same figures. At the end of its log CI prints the CPU of the build, the tests and
-both sign-offs, and then the report of scripts/cpu_report.py on the run folders build/signoff/meander_eye and
+The sign-off does not hold its CPU budget of 200 CPU-min. The CI run on a clean clone of commit bc4b3b8, with the
+same bench settings, took 47 minutes on 8 cores and recorded 234.3 CPU-min of bench and fault runs (bench lane
+58.6, pi 38.8, clocks 33.7, slicer 27.7, model 25.9, the termination fault 20.6 and bench pair 19.9), over the
+budget. The CI run on a clean clone of commit 22cc67c on 8 cores took 43 minutes, and scripts/cpu_report.py on its
+run folders gave 201.8 CPU-min of bench and fault runs (bench lane 48.2, pi 32.0, slicer 29.1, clocks 25.3, model
+23.6, the termination fault 20.8 and the slicer pair's bench pair 15.0), while the children's time of the whole CI
+run was 205.3 CPU-min. The same bench settings gave 353.6 CPU-min in the CI run of commit d008e25, so the CPU time
+of one run moves by up to 1.75 times with the machine it lands on, and on two cores the run would not surely fit
+120 minutes (signoff/pending, cost_signoff). A second CI run, on a clean clone of commit 6245c92 (documents and
+pending text only changed), took 41 minutes and recorded 194.2 CPU-min of bench and fault runs (197.9 with the
+build and tests), with the same figures. At the end of its log CI prints the CPU of the build, the tests and both
+sign-offs, and then the report of scripts/cpu_report.py on the run folders build/signoff/meander_eye and
 build/signoff/slicer_pair, which gives the wall time of each check and the CPU that every bench and fault run
 recorded for itself, against the budget. The wall times of the sign-off and the CPU of the benches given here are
 taken from that report.
